@@ -1,0 +1,27 @@
+# Gorset build, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/gorset.toml
+CORNER ?= tt
+
+.PHONY: setup test signoff loop bench clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+
+test: setup
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,122 @@
+"""Edge, phase and lock measurements on the waveforms of a loop run."""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path} is empty")
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise MeasureError(f"{path} has no column {', '.join(missing)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape[0]} rows of {data.shape[1]} values for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has a time column that does not rise")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def rising_edges(time, voltage, level):
+    """Times at which the voltage rises through level, interpolated between samples."""
+    below = voltage[:-1] < level
+    above = voltage[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_errors(ref_edges, fb_edges):
+    """Feedback edge time minus reference edge time, one value for each reference edge that has a feedback edge.
+
+    Each reference edge is paired with the nearest feedback edge, so a positive error means the feedback is late.
+    """
+    if len(ref_edges) < 2 or len(fb_edges) < 1:
+        raise MeasureError("too few reference or feedback edges to pair")
+    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1)
+    earlier, later = fb_edges[index - 1], fb_edges[index]
+    nearest = np.where(np.abs(earlier - ref_edges) <= np.abs(later - ref_edges), earlier, later)
+    return nearest - ref_edges
+
+
+def output_phase(out_edges, ref_edges, ratio, start):
+    """Output phase error in seconds at each output edge after start.
+
+    The ideal output is locked to the reference: one edge every period/ratio, counted from the first output edge
+    after the first reference edge past start. A lost or extra edge shows as a step of one output period.
+    """
+    period = float(np.median(np.diff(ref_edges)))
+    after = ref_edges[ref_edges >= start]
+    if len(after) < 2:
+        raise MeasureError("no reference edge after the start of the phase record")
+    edges = out_edges[out_edges >= after[0]]
+    if len(edges) < ratio:
+        raise MeasureError("too few output edges after the start of the phase record")
+    ideal = after[0] + (edges[0] - after[0]) + np.arange(len(edges)) * period / ratio
+    return edges, edges - ideal
+
+
+def hold_cycles(ref_edges, fb_edges, out_edges, ratio, cycles=20, band=25e-12):
+    """Of the last reference cycles, those whose phase error lies within band of its mean and that count ratio edges."""
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"the run has {len(ref_edges)} reference edges, fewer than {cycles + 1}")
+    last = ref_edges[-(cycles + 1):]
+    errors = cycle_errors(last, fb_edges)
+    centre = float(np.mean(errors[:-1]))
+    # Output edges are counted between paired feedback edges, which follow an output edge by the divider's delay.
+    # Bins between reference edges would split an output edge that lies on a reference edge.
+    bounds = np.searchsorted(out_edges, last + errors)
+    counts = np.diff(bounds)
+    held = (np.abs(errors[:-1] - centre) <= band) & (counts == ratio)
+    return int(np.sum(held)), centre
+
+
+def deposit_response(edges, phase, ref_edges, strike, before=10, settle=0.05):
+    """Peak phase displacement after a strike and the reference cycles until it stays within settle of that peak.
+
+    The displacement is taken against the mean output phase over the before reference cycles ahead of the strike.
+    Recovery counts the reference edges from the strike up to the first one after which every later sample of the
+    record stays within settle times the peak. The record should end where the next event begins.
+    """
+    ahead = ref_edges[ref_edges < strike]
+    if len(ahead) < before + 1:
+        raise MeasureError(f"fewer than {before} reference cycles before the strike at {strike:g} s")
+    quiet = (edges >= ahead[-(before + 1)]) & (edges < strike)
+    if not np.any(quiet):
+        raise MeasureError("no output edge in the quiet cycles before the strike")
+    baseline = float(np.mean(phase[quiet]))
+    after = edges >= strike
+    if not np.any(after):
+        raise MeasureError(f"no output edge after the strike at {strike:g} s")
+    displacement = phase[after] - baseline
+    times = edges[after]
+    peak = float(np.max(np.abs(displacement)))
+    outside = np.nonzero(np.abs(displacement) > settle * peak)[0]
+    cycles_ref = ref_edges[ref_edges >= strike]
+    if len(outside) == 0:
+        return peak, 0
+    last_out = times[outside[-1]]
+    if last_out >= cycles_ref[-1]:
+        raise MeasureError("the phase has not settled within the record after the strike")
+    return peak, int(np.searchsorted(cycles_ref, last_out, side="right")) + 1
+
+
+def mean_power(time, current, supply, start, stop):
+    """Average power drawn from a supply over a window, from the current into the supply's positive terminal."""
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 2:
+        raise MeasureError("the power window holds fewer than two samples")
+    energy = np.trapezoid(current[inside], time[inside])
+    return -supply * energy / (time[inside][-1] - time[inside][0])
