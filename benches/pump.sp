@@ -1,0 +1,195 @@
+* Hardened and plain pump side by side at N = 20
+.include ../cells/pfd.sp
+.include ../cells/vcp.sp
+.include ../cells/cpplain.sp
+.include ../cells/lpf.sp
+
+vdd vdd 0 {vdd}
+
+* reference edges, 80 ps, each PFD input behind two kit inverters
+vclk clk 0 pulse(0 {vdd} 2n 80p 80p 9.92n 20n)
+xi1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xi1n clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi2p refh clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi2n refh clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi3p fbh clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi3n fbh clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi4p refp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi4n refp clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi5p fbp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi5n fbp clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* hardened path on its own supply branch for the power figure
+vsh vdd vddh 0
+xpfdh refh fbh uph uphb dnh dnhb vddh 0 pfd
+xvcp uph uphb dnh dnhb vddh vddh 0 vddh 0 0 vchp sw4 vddh 0 vcp
+vmh vchp vch 0
+xlpfh vch vcaph vddh 0 vddh 0 0 vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh 0 lpf
+* lock-window detector input
+clwh1 uph 0 3f
+clwh2 dnh 0 3f
+
+* plain path, with ibias from a pmos mirror whose reference is a 20 uA source
+vsp vdd vddp 0
+xpfdp refp fbp upp uppb dnp dnpb vddp 0 pfd
+xcpp upp uppb dnp dnpb vddp 0 vddp 0 0 ibp vcpp vddp 0 cpplain
+vmp vcpp vcp 0
+xlpfp vcp vcapp vddp 0 vddp 0 0 vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 0 lpf
+clwp1 upp 0 3f
+clwp2 dnp 0 3f
+xbm1 bref bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbm2 ibp bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibref bref 0 20u
+
+* 100 fC double-exponential deposits (10 ps rise, 100 ps fall) at sw4 and at the plain pump's output
+* Positive means current into the node, as from a hit on a p-type drain. Each lands 10 ns after a reference
+* edge, so that no pump pulse falls inside its 10 ns window.
+ishp 0 sw4 exp(0 1.1111m 72n 10p 72n 100p)
+ishn 0 sw4 exp(0 -1.1111m 92n 10p 92n 100p)
+ispp 0 vcpp exp(0 1.1111m 72n 10p 72n 100p)
+ispn 0 vcpp exp(0 -1.1111m 92n 10p 92n 100p)
+
+* static copies for the pump current, with vc forced and the inputs set from the control block
+vforce vcf 0 0.9
+vsu su 0 {vdd}
+vsub sub 0 0
+vsd sd 0 0
+vsdb sdb 0 {vdd}
+vs4 s4 0 {vdd}
+vs3 s3 0 0
+vs2 s2 0 {vdd}
+vs1 s1 0 0
+vs0 s0 0 0
+xhs su sub sd sdb vdd s4 s3 s2 s1 s0 hs shs vdd 0 vcp
+vhs vcf hs 0
+xps su sub sd sdb s4 s3 s2 s1 s0 ibs ps vdd 0 cpplain
+vps vcf ps 0
+xbm3 ibs bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ic v(vch)=0.9 v(vcaph)=0.9 v(vcp)=0.9 v(vcapp)=0.9
+
+.control
+set num_threads=1
+
+* up current against vc at N = 20
+dc vforce 0.72 1.17 0.09
+let vv = v(vdd)[0]
+meas dc iu find i(vhs) at=0.9
+meas dc iu_lo find i(vhs) at=0.72
+meas dc iu_hi find i(vhs) at=1.08
+meas dc ipu find i(vps) at=0.9
+let hard_up_ua = -1e6*iu
+let hard_up_lo_ua = -1e6*iu_lo
+let hard_up_hi_ua = -1e6*iu_hi
+let plain_up_ua = -1e6*ipu
+print hard_up_ua hard_up_lo_ua hard_up_hi_ua plain_up_ua
+
+* down at N = 20
+alter vsu dc = 0
+alter vsub dc = vv
+alter vsd dc = vv
+alter vsdb dc = 0
+dc vforce 0.72 1.17 0.09
+let vv = v(vdd)[0]
+meas dc id find i(vhs) at=0.9
+meas dc id_lo find i(vhs) at=0.72
+meas dc id_hi find i(vhs) at=1.08
+meas dc ipd find i(vps) at=0.9
+let hard_dn_ua = 1e6*id
+let hard_dn_lo_ua = 1e6*id_lo
+let hard_dn_hi_ua = 1e6*id_hi
+let plain_dn_ua = 1e6*ipd
+let hard_mismatch_pct = 200*(dc1.hard_up_ua - hard_dn_ua)/(dc1.hard_up_ua + hard_dn_ua)
+let plain_mismatch_pct = 200*(dc1.plain_up_ua - plain_dn_ua)/(dc1.plain_up_ua + plain_dn_ua)
+print hard_dn_ua hard_dn_lo_ua hard_dn_hi_ua plain_dn_ua hard_mismatch_pct plain_mismatch_pct
+
+* down and up at N = 10
+alter vs4 dc = 0
+alter vs3 dc = vv
+alter vs2 dc = 0
+alter vs1 dc = vv
+dc vforce 0.72 1.17 0.09
+let vv = v(vdd)[0]
+meas dc id10 find i(vhs) at=0.9
+meas dc id10_lo find i(vhs) at=0.72
+meas dc id10_hi find i(vhs) at=1.08
+let hard_dn_n10_ua = 1e6*id10
+let hard_dn_n10_lo_ua = 1e6*id10_lo
+let hard_dn_n10_hi_ua = 1e6*id10_hi
+print hard_dn_n10_ua hard_dn_n10_lo_ua hard_dn_n10_hi_ua
+alter vsu dc = vv
+alter vsub dc = 0
+alter vsd dc = 0
+alter vsdb dc = vv
+dc vforce 0.72 1.17 0.09
+let vv = v(vdd)[0]
+meas dc iu10 find i(vhs) at=0.9
+meas dc iu10_lo find i(vhs) at=0.72
+meas dc iu10_hi find i(vhs) at=1.08
+let hard_up_n10_ua = -1e6*iu10
+let hard_up_n10_lo_ua = -1e6*iu10_lo
+let hard_up_n10_hi_ua = -1e6*iu10_hi
+print hard_up_n10_ua hard_up_n10_lo_ua hard_up_n10_hi_ua
+
+* locked cycles with both copies idle, then the two deposits
+alter vsu dc = 0
+alter vsub dc = vv
+tran 10p 101n 0 10p
+meas tran qh0 integ i(vmh) from=40n to=60n
+meas tran qp0 integ i(vmp) from=40n to=60n
+meas tran vh_max max v(vch) from=40n to=60n
+meas tran vh_min min v(vch) from=40n to=60n
+meas tran vp_max max v(vcp) from=40n to=60n
+meas tran vp_min min v(vcp) from=40n to=60n
+
+* 50 MHz component of vc over the locked cycle
+let cosref = cos(2*pi*50e6*time)
+let sinref = sin(2*pi*50e6*time)
+let vh_cv = v(vch)*cosref
+let vh_sv = v(vch)*sinref
+let vp_cv = v(vcp)*cosref
+let vp_sv = v(vcp)*sinref
+meas tran vh_c integ vh_cv from=40n to=60n
+meas tran vh_s integ vh_sv from=40n to=60n
+meas tran vp_c integ vp_cv from=40n to=60n
+meas tran vp_s integ vp_sv from=40n to=60n
+
+* supply and deposits
+meas tran ih_avg avg i(vsh) from=40n to=60n
+meas tran ip_avg avg i(vsp) from=40n to=60n
+meas tran qhp integ i(vmh) from=71n to=81n
+meas tran qhn integ i(vmh) from=91n to=101n
+meas tran qpp integ i(vmp) from=71n to=81n
+meas tran qpn integ i(vmp) from=91n to=101n
+meas tran vhp0 find v(vch) at=72n
+meas tran vhp1 max v(vch) from=72n to=81n
+meas tran vhn0 find v(vch) at=92n
+meas tran vhn1 min v(vch) from=92n to=101n
+meas tran vpp0 find v(vcp) at=72n
+meas tran vpp1 max v(vcp) from=72n to=81n
+meas tran vpn0 find v(vcp) at=92n
+meas tran vpn1 min v(vcp) from=92n to=101n
+let hard_offset_fc = 1e15*qh0
+let plain_offset_fc = 1e15*qp0
+let hard_ripple_mv = 1e3*(vh_max - vh_min)
+let plain_ripple_mv = 1e3*(vp_max - vp_min)
+let hard_ripple_50m_mv = 1e3*2/20e-9*sqrt(vh_c^2 + vh_s^2)
+let plain_ripple_50m_mv = 1e3*2/20e-9*sqrt(vp_c^2 + vp_s^2)
+let hard_power_uw = 1e6*ih_avg*v(vdd)[0]
+let plain_power_uw = 1e6*ip_avg*v(vdd)[0]
+let hard_set_pos_fc = 1e15*qhp
+let hard_set_neg_fc = -1e15*qhn
+let plain_set_pos_fc = 1e15*qpp
+let plain_set_neg_fc = -1e15*qpn
+let hard_set_pos_mv = 1e3*(vhp1 - vhp0)
+let hard_set_neg_mv = 1e3*(vhn0 - vhn1)
+let plain_set_pos_mv = 1e3*(vpp1 - vpp0)
+let plain_set_neg_mv = 1e3*(vpn0 - vpn1)
+let set_worse_sign = 2*(hard_set_pos_fc ge hard_set_neg_fc) - 1
+print hard_offset_fc plain_offset_fc hard_ripple_mv plain_ripple_mv hard_ripple_50m_mv plain_ripple_50m_mv
+print hard_power_uw plain_power_uw
+print hard_set_pos_fc hard_set_neg_fc plain_set_pos_fc plain_set_neg_fc
+print hard_set_pos_mv hard_set_neg_mv plain_set_pos_mv plain_set_neg_mv
+print set_worse_sign
+.endc
+.end
