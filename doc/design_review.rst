@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Three reviewers with no part in the plan read only the
-specification and the plan, and worked concrete cases through it by hand and with small loop models (sampled
-z-domain and cycle by cycle). No circuit was simulated for the review. Each finding below was checked, the plan was
-changed where the table says so, and bandwidth, phase margin and deposit recovery were recomputed with a sampled
-loop model over N = 10 to 20, window position, supply, V0 of +-5 %, R and C corners and R2/R1 of +-2 %.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases
+were worked through it by hand and with small loop models (sampled z-domain and cycle by cycle), and no circuit was
+simulated for the review. Each finding below was checked, the plan was changed where the table says so, and
+bandwidth, phase margin and deposit recovery were recomputed with a sampled loop model over N = 10 to 20, window
+position, supply, V0 of +-5 %, R and C corners and R2/R1 of +-2 %.
 
 The last column names the row or bench that covers the finding. Where that part is not built yet, the finding is
 listed in ``signoff/pending`` under its number.

@@ -23,9 +23,9 @@ TARGET = 1.0e9
 RATIO = 20
 
 # loop run, in reference cycles after the pump is enabled
-STRIKE_CYCLE = 35
-STRIKE200_CYCLE = 60
-END_CYCLE = 88
+STRIKE_CYCLE = 30
+STRIKE200_CYCLE = 55
+END_CYCLE = 83
 PHASE_LEAD = 2e-9
 STRIKE_RISE = 10e-12
 STRIKE_FALL = 100e-12

@@ -6,3 +6,5 @@ source on vc, vcap settles through R2 into C1 with R2 C1 = 8.65 kOhm x 48 pF = 0
 this becomes about 2.8 us, and we measure 2.45 us at tt, 3.56 us at ss and 1.84 us at ff. Meeting
 2 us needs a path that drives vcap directly during hold, or R2 bypassed while hold is high, or a
 longer wait before band search starts counting.
+We keep the path as it is and let band search wait 200 reference cycles (4 us) after hold before its first count,
+which covers the 3.6 us at ss. The cmp bench holds hold_settle_us to that wait.
