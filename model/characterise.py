@@ -37,7 +37,6 @@ class SimulationError(Exception):
 
 class Corner:
     def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
@@ -252,9 +251,9 @@ def plan_start(corner, code, vc):
     if len(later) < 2 or len(steady) < 10:
         raise SimulationError(f"the free-running loop gave {len(fb)} feedback and {len(out)} output edges in 60 ns")
     first = later[0] - PHASE_LEAD
-    held = np.interp(first - 6e-9, columns["time"], columns["v(xtop.dn)"]) > corner.vdd / 2
+    dn_held = np.interp(first - 6e-9, columns["time"], columns["v(xtop.dn)"]) > corner.vdd / 2
     frequency_free = (len(steady) - 1) / (steady[-1] - steady[0])
-    return first, held, frequency_free
+    return first, dn_held, frequency_free
 
 
 def run_together(corner, decks):
@@ -285,12 +284,12 @@ def loop(corner):
 
     # The free-running frequency in the loop corrects the preset, since any error left would settle only with
     # the filter zero's time constant, tens of cycles.
-    first, held, frequency_free = plan_start(corner, code, vc)
+    first, dn_held, frequency_free = plan_start(corner, code, vc)
     figure("preset_error_ppm", (frequency_free / TARGET - 1) * 1e6)
     vc += (TARGET - frequency_free) / gain
     figure("vc_preset_v", vc)
 
-    edges = [first - 5e-9] * int(held) + list(first + REF_PERIOD * np.arange(END_CYCLE + 2))
+    edges = [first - 5e-9] * int(dn_held) + list(first + REF_PERIOD * np.arange(END_CYCLE + 2))
     stop = first + REF_PERIOD * (END_CYCLE + 1)
     start = first + PHASE_LEAD + 1e-9
     strike = first + REF_PERIOD * STRIKE_CYCLE + 5e-9

@@ -25,7 +25,8 @@ that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C
 Every figure below comes from the schematic, simulated by the project's benches with junction areas and estimated
 wire loads, at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
 low R and C). Each was printed by `signoff sim signoff/gorset.toml BENCH --corner C` for the bench named in the
-first column. Nothing is drawn yet, so no figure comes from an extracted layout. The loop figures come from the
+first column, and the sign-off run (`make signoff`) gave the same figures. Nothing is drawn yet, so no figure comes
+from an extracted layout. The loop figures come from the
 whole loop on transistors at N = 20 (the loop bench), preset near lock with the reference 2 ns ahead, and struck
 with 100 fC and then 200 fC at the switch node of the largest pump slice. The deposit figures are the difference
 between that run and an unstruck twin that runs beside it, so the tail of the 2 ns start does not count as
