@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gorset.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff loop bench clean
+.PHONY: setup test signoff bench clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,9 +19,6 @@ signoff: setup
 # one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -81,6 +81,13 @@ def cth_nodes(ratio):
     return " ".join("vdd" if unit < ratio - 10 else "0" for unit in range(9, -1, -1))
 
 
+def strike_line(name, sign, charge, time):
+    """A double-exponential current deposit into the largest pump slice's switch node, or out of it for sign -1."""
+    nodes = "0 sw4" if sign > 0 else "sw4 0"
+    amplitude = charge / (STRIKE_FALL - STRIKE_RISE)
+    return f"{name} {nodes} exp(0 {amplitude:.6g} {time:.6g} {STRIKE_RISE:g} {time:.6g} {STRIKE_FALL:g})"
+
+
 def oscillator_deck(corner, code, vc):
     """The ring with vtoi, its output buffer and the prescaler's load, at a fixed control voltage."""
     return f"""* oscillator at code {code}, vc {vc:.4f} V
@@ -160,8 +167,6 @@ def strike_polarity(corner):
     """The sign of the deposit at the largest slice's switch node that moves vc the most, pump idle at N = 20."""
     swings = {}
     for sign in (1, -1):
-        nodes = "0 sw4" if sign > 0 else "sw4 0"
-        amplitude = 100e-15 / (STRIKE_FALL - STRIKE_RISE)
         output = ngspice(corner, f"polarity{sign:+d}", f"""* deposit polarity at the pump's switch node
 .include {corner.header}
 .include {corner.netlist}
@@ -169,7 +174,7 @@ def strike_polarity(corner):
 vdd vdd 0 {corner.vdd}
 xvcp 0 vdd 0 vdd vdd {icp_nodes(RATIO)} vc sw4 vdd 0 vcp
 xlpf vc vcap {icp_nodes(RATIO)} {cth_nodes(RATIO)} vdd 0 lpf
-istrike {nodes} exp(0 {amplitude:.6g} 2n {STRIKE_RISE:g} 2n {STRIKE_FALL:g})
+{strike_line("istrike", sign, 100e-15, 2e-9)}
 .ic v(vc)={0.5 * corner.vdd} v(vcap)={0.5 * corner.vdd}
 .control
 set num_threads=1
@@ -188,16 +193,11 @@ print swing
 
 def loop_deck(corner, code, vc, stop, ref_wave, pen_on, strikes, sign, record):
     """The whole loop on transistors at N = 20, started with vc and vcap preset."""
-    ratio = RATIO
-    strike_lines = []
-    for index, (time, charge) in enumerate(strikes):
-        amplitude = charge / (STRIKE_FALL - STRIKE_RISE)
-        nodes = "0 sw4" if sign > 0 else "sw4 0"
-        strike_lines.append(f"istrike{index} {nodes} exp(0 {amplitude:.6g} {time:.6g} {STRIKE_RISE:g} {time:.6g} {STRIKE_FALL:g})")
-    strike_text = "\n".join(strike_lines) or "* no strike"
+    strike_text = "\n".join(strike_line(f"istrike{index}", sign, charge, time)
+                            for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
     pen_line = f"vpen pen 0 pwl(0 0 {pen_on:.6g} 0 {pen_on + 100e-12:.6g} {corner.vdd})" if pen_on < stop else "vpen pen 0 0"
-    return f"""* loop at N = {ratio}, code {code}
+    return f"""* loop at N = {RATIO}, code {code}
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/cells/gorset_analog.sp
@@ -207,8 +207,8 @@ vref ref_source 0 pwl({points})
 rref ref_source ref 200
 {pen_line}
 vclr clr 0 0
-xtop ref clk_out fb vc vcap sw4 slip vhigh vlow pen vdd 0 0 {icp_nodes(ratio)} {cth_nodes(ratio)}
-+ {code_nodes(code)} {ratio_nodes(ratio)} vdd 0 gorset_analog
+xtop ref clk_out fb vc vcap sw4 slip vhigh vlow pen vdd 0 0 {icp_nodes(RATIO)} {cth_nodes(RATIO)}
++ {code_nodes(code)} {ratio_nodes(RATIO)} vdd 0 gorset_analog
 cload clk_out 0 100f
 {strike_text}
 * Presets: the filter at the lock voltage, the PFD idle and one ring node low to start the ring.
@@ -353,7 +353,7 @@ def loop(corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=["loop"])
-    arguments = parser.parse_args()
+    parser.parse_args()
     corner = Corner()
     try:
         loop(corner)
