@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 0.5n 80p 80p 1 2)
 vcs vcsrc 0 {0.5*vdd}
 Rvc vcsrc vc 10k
-Xvtoi vc en vbp vbn vdd 0 vtoi
+Xvtoi vc en ibias vbp vbn vdd 0 vtoi
 
 * code steps from base to base+1 at tswitch
 vb0 b0 0 pulse({vdd*(floor(base/1)-2*floor(base/2))} {vdd*(floor((base+1)/1)-2*floor((base+1)/2))} {tswitch} 80p 80p 1 2)

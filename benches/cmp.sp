@@ -12,7 +12,7 @@ xrin clk refb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * window ladder and both comparators on their own ammeter, hold low
 vpw vdd vdd_w 0
 rhold holdl 0 1k
-xw vh vl vmid holdl vc_w vdd_w 0 vwin
+xw vh vl vmid vsh vsl holdl vc_w vdd_w 0 vwin
 xcvc vc_w 0 sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xhi clk vcap vh qh qhb vdd_w 0 cmp
 xlo clk vl vcap ql qlb vdd_w 0 cmp
@@ -52,14 +52,14 @@ xcs vcap 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 vhold holdr 0 pulse(0 {vdd} 0.2u 80p 80p 20u 40u)
 rhr holdr holdp 1k
 vph vdd vdd_h 0
-xh0 vh0 vl0 vmid0 holdp vc0 vdd_h 0 vwin
+xh0 vh0 vl0 vmid0 vsh0 vsl0 holdp vc0 vdd_h 0 vwin
 xc20 vc0 0 sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xr20 vc0 vcap0 0 sky130_fd_pr__res_high_po w=1.41 l=36.4
 xc10a vcap0 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xc10b vcap0 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xc10c vcap0 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xc10d vcap0 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
-xh1 vh1 vl1 vmid1 holdp vc1 vdd 0 vwin
+xh1 vh1 vl1 vmid1 vsh1 vsl1 holdp vc1 vdd 0 vwin
 xc21 vc1 0 sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xr21 vc1 vcap1 0 sky130_fd_pr__res_high_po w=1.41 l=36.4
 xc11a vcap1 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3

@@ -435,7 +435,7 @@ xcip clr clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xcin clr clrb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 vpw vdd vdd_l 0
-xlw up dn clr slip vdd_l 0 lockwin
+xlw up dn clr slip ibias vdd_l 0 lockwin
 
 * logic input on slip
 xsip sl slip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

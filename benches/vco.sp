@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 0.5n 80p 80p 1 2)
 vcs vcsrc 0 {vcr*vdd}
 Rvc vcsrc vc 10k
-Xvtoi vc en vbp vbn vdd 0 vtoi
+Xvtoi vc en ibias vbp vbn vdd 0 vtoi
 
 * code counter: bit k toggles every 2^k code periods
 vb0 b0 0 pulse(0 {vdd} {tstart+tcode} 80p 80p {tcode-80p} {2*tcode})

@@ -1,5 +1,5 @@
 * Gorset analog top: the loop's leaf cells and their wiring
-.subckt gorset_analog ref clk_out fb vc vcap sw4 slip vhigh vlow pen en hold clr
+.subckt gorset_analog ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold clr
 + icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0
 + code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0 s vdd vss
 
@@ -8,8 +8,11 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 xvcp up upb dn dnb pen icp4 icp3 icp2 icp1 icp0 vc sw4 vdd vss vcp
 xlpf vc vcap icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0 vdd vss lpf
 
+* the loop's one reference current: vtoi's amplifier tail and lockwin's ramp
+xbias en ibn ibp vdd vss bias
+
 * oscillator and output
-xvtoi vc en vbp vbn vdd vss vtoi
+xvtoi vc en ibp vbp vbn vdd vss vtoi
 xring vbp vbn code7 code6 code5 code4 code3 code2 code1 code0 ring_out ring_outb vdd vss ring
 xbuf ring_out clk_out tap vdd vss clkbuf
 
@@ -21,13 +24,15 @@ xdummyn dummy_out ring_outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xpresc tap mc presc_out vdd vss presc
 xcount presc_out p3 p2 p1 p0 s mc fb vdd vss counters
 
-* window comparators on vcap, each with its own input RC against the reference ripple
-xwin vh vl vmid hold vc vdd vss vwin
+* window and step comparators on vcap, each with its own input RC against the reference ripple
+xwin vh vl vmid vsh vsl hold vc vdd vss vwin
 xcmph ref vcap vh vhigh vhighb vdd vss cmp
 xcmpl ref vl vcap vlow vlowb vdd vss cmp
+xcmpsh ref vcap vsh vmid_high vmid_highb vdd vss cmp
+xcmpsl ref vsl vcap vmid_low vmid_lowb vdd vss cmp
 
 * lock window
-xlock up dn clr slip vdd vss lockwin
+xlock up dn clr slip ibn vdd vss lockwin
 
 * wire loads of the nets between cells
 cw_up up vss 4f

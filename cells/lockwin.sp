@@ -1,5 +1,5 @@
 * Lock window: slip is set by any up or dn pulse longer than about 3.2 ns, cleared by clr
-.subckt lockwin up dn clr slip vdd vss
+.subckt lockwin up dn clr slip ibias vdd vss
 
 * own constant-gm core, 10 uA a branch, as in the bias cell. Over the three sign-off corners
 * its current holds within a few percent while R moves by +17/-14 %, so the ramp time is set

@@ -1,5 +1,5 @@
 * Control voltage to ring bias: ring current (vc + v0)/Rv with v0 = 0.51 vdd, clamped above the window
-.subckt vtoi vc en vbp vbn vdd vss
+.subckt vtoi vc en ibias vbp vbn vdd vss
 
 * enable
 Xen1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,13 +1,16 @@
 * Window ladder and vc hold buffer
-.subckt vwin vh vl vmid hold vc vdd vss
+.subckt vwin vh vl vmid vsh vsl hold vc vdd vss
 
-* ladder: ten equal units of about 6.2 kOhm, taps at 4, 5 and 6 units from vss
+* ladder: ten equal units of about 6.2 kOhm, taps at 4, 5 and 6 units from vss, and the
+* middle units split 9:1 for the step taps at 0.49 and 0.51 vdd
 xr1 vss t1 vss sky130_fd_pr__res_high_po w=0.69 l=12
 xr2 t1 t2 vss sky130_fd_pr__res_high_po w=0.69 l=12
 xr3 t2 t3 vss sky130_fd_pr__res_high_po w=0.69 l=12
 xr4 t3 vl vss sky130_fd_pr__res_high_po w=0.69 l=12
-xr5 vl vmid vss sky130_fd_pr__res_high_po w=0.69 l=12
-xr6 vmid vh vss sky130_fd_pr__res_high_po w=0.69 l=12
+xr5a vl vsl vss sky130_fd_pr__res_high_po w=0.69 l=10.8
+xr5b vsl vmid vss sky130_fd_pr__res_high_po w=0.69 l=1.2
+xr6a vmid vsh vss sky130_fd_pr__res_high_po w=0.69 l=1.2
+xr6b vsh vh vss sky130_fd_pr__res_high_po w=0.69 l=10.8
 xr7 vh t7 vss sky130_fd_pr__res_high_po w=0.69 l=12
 xr8 t7 t8 vss sky130_fd_pr__res_high_po w=0.69 l=12
 xr9 t8 t9 vss sky130_fd_pr__res_high_po w=0.69 l=12

@@ -1,0 +1,122 @@
+"""Shared pieces of the command benches: the corner, ngspice runs, printed figures and control levels."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+REF_PERIOD = 20e-9
+TARGET = 1.0e9
+RATIO = 20
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def ngspice(corner, name, text):
+    """Run one deck in the corner's folder and return its log."""
+    run_together(corner, {name: text})
+    return (corner.folder / f"{name}.log").read_text(errors="replace")
+
+
+def printed(output, name):
+    """The value that a deck printed as 'name = value'; a missing or garbled one fails."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", output)
+    if not found:
+        raise SimulationError(f"the deck printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"the deck printed {name} = {found[-1]}, which is not a number") from None
+
+
+def code_nodes(code):
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(7, -1, -1))
+
+
+def ratio_nodes(ratio):
+    program, swallow = ratio >> 1, ratio & 1
+    return " ".join("vdd" if program >> bit & 1 else "0" for bit in range(3, -1, -1)) + (" vdd" if swallow else " 0")
+
+
+def icp_nodes(ratio):
+    return " ".join("vdd" if ratio >> bit & 1 else "0" for bit in range(4, -1, -1))
+
+
+def cth_nodes(ratio):
+    return " ".join("vdd" if unit < ratio - 10 else "0" for unit in range(9, -1, -1))
+
+
+def oscillator_deck(corner, code, vc):
+    """The ring with vtoi, its output buffer and the prescaler's load, at a fixed control voltage."""
+    return f"""* oscillator at code {code}, vc {vc:.4f} V
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+vdd vdd 0 {corner.vdd}
+vctl vcs 0 {vc}
+rctl vcs vc 1k
+xvtoi vc vdd ibias vbp vbn vdd 0 vtoi
+xring vbp vbn {code_nodes(code)} ring_out ring_outb vdd 0 ring
+xbuf ring_out clk_out tap vdd 0 clkbuf
+xdummyp dummy_out ring_outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummyn dummy_out ring_outb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpresc tap 0 presc_out vdd 0 presc
+cload clk_out 0 100f
+* The ring can sit at its symmetric operating point in simulation, so one stage node starts low.
+.ic v(ring_out)=0
+.control
+set num_threads=1
+tran 5p 36n 0 5p
+meas tran first when v(clk_out)={corner.vdd / 2} rise=3
+meas tran last when v(clk_out)={corner.vdd / 2} rise=13
+let freq = 10 / (last - first)
+print freq
+.endc
+.end
+"""
+
+
+def frequency(corner, code, vc):
+    output = ngspice(corner, f"osc_{code}_{vc:.3f}", oscillator_deck(corner, code, vc))
+    return printed(output, "freq")
+
+
+def pulse_wave(vdd, edges, stop, width=10e-9, edge=50e-12):
+    """Piecewise-linear points of a clock with real edges, rising at each given time."""
+    points = [(0.0, 0.0)]
+    for time in edges:
+        points += [(time, 0.0), (time + edge, vdd), (time + width, vdd), (time + width + edge, 0.0)]
+    points.append((stop, 0.0))
+    return points
+
+
+def run_together(corner, decks):
+    """Run decks side by side, one ngspice process each, and fail if any of them fails."""
+    running = []
+    for name, text in decks.items():
+        (corner.folder / f"{name}.sp").write_text(text)
+        handle = open(corner.folder / f"{name}.log", "w")
+        running.append((name, handle, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
+                                                       stdout=handle, stderr=subprocess.STDOUT)))
+    for name, handle, process in running:
+        process.wait()
+        handle.close()
+        output = (corner.folder / f"{name}.log").read_text(errors="replace")
+        trouble = re.findall(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|singular matrix).*$", output)
+        if process.returncode != 0 or trouble:
+            raise SimulationError(f"{name}: ngspice returned {process.returncode}; {trouble[:2]}; see {handle.name}")

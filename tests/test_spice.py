@@ -1,0 +1,56 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import spice  # noqa: E402
+
+
+class Controls(unittest.TestCase):
+    def test_code_is_msb_first(self):
+        self.assertEqual(spice.code_nodes(1), "0 0 0 0 0 0 0 vdd")
+        self.assertEqual(spice.code_nodes(128), "vdd 0 0 0 0 0 0 0")
+        self.assertEqual(spice.code_nodes(43), "0 0 vdd 0 vdd 0 vdd vdd")
+
+    def test_ratio_splits_into_program_and_swallow(self):
+        # N = 2P + S, p3..p0 then s
+        self.assertEqual(spice.ratio_nodes(20), "vdd 0 vdd 0 0")
+        self.assertEqual(spice.ratio_nodes(11), "0 vdd 0 vdd vdd")
+
+    def test_pump_slices_follow_the_ratio(self):
+        self.assertEqual(spice.icp_nodes(20), "vdd 0 vdd 0 0")
+        self.assertEqual(spice.icp_nodes(10), "0 vdd 0 vdd 0")
+
+    def test_filter_units_are_a_thermometer(self):
+        self.assertEqual(spice.cth_nodes(10), " ".join(["0"] * 10))
+        self.assertEqual(spice.cth_nodes(12), " ".join(["0"] * 8 + ["vdd"] * 2))
+        self.assertEqual(spice.cth_nodes(20), " ".join(["vdd"] * 10))
+
+
+class Printed(unittest.TestCase):
+    log = "freq = 1.000000e+09\nfirst               =  2.931989e-08\nbad = 1.2.3\n"
+
+    def test_value(self):
+        self.assertEqual(spice.printed(self.log, "freq"), 1.0e9)
+        self.assertAlmostEqual(spice.printed(self.log, "first"), 2.931989e-08)
+
+    def test_missing(self):
+        with self.assertRaises(spice.SimulationError):
+            spice.printed(self.log, "last")
+
+    def test_garbled(self):
+        with self.assertRaises(spice.SimulationError):
+            spice.printed(self.log, "bad")
+
+
+class Clock(unittest.TestCase):
+    def test_edges_rise_at_the_given_times(self):
+        points = spice.pulse_wave(1.8, [5e-9, 25e-9], 40e-9)
+        rising = [time for (time, volts), (_, before) in zip(points[1:], points) if volts == 1.8 and before == 0.0]
+        self.assertEqual(rising, [5e-9 + 50e-12, 25e-9 + 50e-12])
+        times = [time for time, _ in points]
+        self.assertEqual(times, sorted(times))
+
+
+if __name__ == "__main__":
+    unittest.main()
