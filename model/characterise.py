@@ -10,19 +10,29 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop_bench  # noqa: E402
 import measure  # noqa: E402
 from spice import Corner, SimulationError  # noqa: E402
 
 
+def model(corner):
+    import fit
+    import sv_model
+    params = fit.characterise(corner)
+    sv_model.model_figures(corner, params)
+
+
+def loop(corner):
+    import loop_bench
+    loop_bench.loop(corner)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["model", "loop"])
     arguments = parser.parse_args()
     corner = Corner()
     try:
-        if arguments.bench == "loop":
-            loop_bench.loop(corner)
+        {"model": model, "loop": loop}[arguments.bench](corner)
     except (SimulationError, measure.MeasureError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         sys.exit(1)
