@@ -92,6 +92,119 @@ listed in ``signoff/pending`` under its number.
        alternative that the specification allows.
      - CI wall time, printed by each ``signoff run``.
 
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it (every cell netlist, the benches, the loop bench and its
+waveforms at tt, ss and ff), and a clean clone was run through the project's own CI with an empty HOME. The revised
+logic was then worked through cycle by cycle by a reader who had no part in it. A second reading of the plan, from
+the specification and the plan alone, found four more cases (S1 to S4 below). Nothing was simulated for either
+reading; each case was then run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 32 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R10
+     - serious
+     - At tt the loop bench had not finished within its 40 minutes on a clean clone (the struck and the unstruck
+       runs took about 31 CPU minutes each), so lock and the deposit rows had no value.
+     - Each corner's loop is split into runs that go side by side: the settling run from the 2 ns phase error, and
+       the struck runs with an unstruck twin, started in lock. No run takes more than 20 minutes, and each time-out
+       is at least twice the measured time.
+     - CPU and wall time of every run, printed by the ``loop`` bench as ``cpu_*_s`` and recorded in the README.
+   * - R11
+     - minor
+     - The static phase goal named a figure that a run never has, so the goals check failed.
+     - Static phase error is a stretch row with no limit.
+     - Row static_phase prints at every corner.
+   * - R12
+     - serious
+     - The hold switch put about 60 um of drain junction straight on vc, so a 100 fC deposit there reached the
+       filter whole, as into the plain pump.
+     - Nothing wide sits on vc. The hold path reaches vc through a series res_high_po, as the pump's R1 isolates
+       its switch node.
+     - ``pump`` bench: a deposit at every junction on vc beside the slice's switch node.
+   * - R13
+     - serious
+     - lockwin's threshold, timed by R and C alone, was 4.9 ns at ss and -40 °C and 2.2 ns at ff, 125 °C and
+       1.71 V. At 2.2 ns a drift step on top of the parked-unit tail sets slip in a locked loop.
+     - The ramp current is referred to the reference period, so the threshold is a capacitor ratio times Tref.
+     - ``lockwin`` rows at every corner and, through ``at``, at the crossed temperature and supply.
+   * - R14
+     - minor
+     - The constant-gm bias fed no block of the loop. vtoi's tail came from a resistor and lockwin kept its own
+       core.
+     - The bias cell is the loop's one reference current. vtoi's amplifier tail and lockwin's ramp take mirrors of
+       it.
+     - The ``loop`` and ``model`` benches hold the bias cell; ``vco`` and ``bank`` feed vtoi from it.
+   * - R15
+     - minor
+     - At N = 10 ten parked C1 units hang on vcap through 1 MOhm each, about 1.2 ns of phase error for
+       microseconds after an 11 to 10 step, and the transistor loop runs only at N = 20.
+     - The model carries the parked units with a time constant fitted from a short lpf run at N = 10.
+     - ``model`` bench fit (park_tau_s) and the rows ratio_step and model_agreement.
+   * - R16
+     - serious
+     - Ratio writes of 11 to 15 on consecutive cycles from a lock at N = 10 each kept the code, and N = 15 needs
+       more than the clamp allows.
+     - A write that arrives inside the mask of an earlier change runs band search.
+     - Logic bench case of back-to-back one-step writes.
+   * - R17
+     - serious
+     - N = 10 to 11 with vcap at 1.07 V keeps the code and vc settles at 1.27 V, where the crossover falls to
+       about 1.2 MHz for the tens of microseconds that drift tracking needs.
+     - The code is kept only where the step lands inside the window, judged by comparators at 0.49 and 0.51 VDD.
+       Any other write runs band search.
+     - Logic bench cases from both halves of the window; ``model`` rows ratio_step and bandwidth_low.
+   * - R18
+     - serious
+     - The loop run struck before the logic's lock could rise, and judged lock 9 cycles after the last deposit.
+     - The deposit comes once the logic's lock output is high, and lock is judged over 20 cycles that begin at
+       least 20 cycles after the last deposit.
+     - ``loop`` bench at every corner, which fails when lock is low at the strike.
+   * - R19
+     - serious
+     - With the logic in the loop no register sequence makes it live within a short run, so lol = 0 would hold by
+       construction.
+     - A bench-side wrapper loads the logic's state at time zero. The product RTL has no preset mode.
+     - ``loop`` bench figure lol_flags, held at 0 by a row of the project's own.
+   * - R20
+     - minor
+     - vtoi's Rv was res_high_po at w = 1 um, a width the kit's generator cannot draw.
+     - Rv at one of the kit's widths. Every resistor of the cells is checked.
+     - ``tests/test_cells.py``.
+   * - S1
+     - serious
+     - A ratio write during lock starts a 640-cycle band search, but the 128-cycle mask ended during it, so lock
+       stayed high over trial codes up to 41 % fast and the open loop then set lol.
+     - Lock falls when a search starts, and the mask lasts until 128 cycles after pen rises again.
+     - Logic bench cases of a write during lock and during a search.
+   * - S2
+     - serious
+     - One-step writes of 11, 12, 13 and 14 from N = 10 each kept the code and walked vc to the supply.
+     - As R16 and R17.
+     - Logic bench case of successive one-step writes.
+   * - S3
+     - serious
+     - A clear made from ref lasts half a cycle, so one sign of a steady 5 ns error trips during the clear and is
+       lost.
+     - slip is sampled on ref's falling edge, and clr's rising edge then starts a clear of about 2 ns that lockwin
+       times itself, so both signs trip before the sample and neither is lost.
+     - ``lockwin`` bench with early and late errors and the real clear; logic bench loss-of-lock cases.
+   * - S4
+     - serious
+     - The first band-search trial counted before the hold path had settled vc, so at ss a good part could read
+       15 % slow and set cal_fail.
+     - Band search waits 200 reference cycles after hold. vwin has a settling row, and the model takes the hold
+       path's measured source resistance.
+     - Row hold_settling at every corner; the model's hold_r_ohm; logic bench cold starts.
+
 The budgets that passed the review: power sums to 5.7 mW against 9 mW, jitter to about 11 ps rms against 15 ps,
 the reference spur to about -43 to -45 dBc against -32 dBc, and a one-code step costs at most about 1.3 ns of phase
 error, inside the lock detector's 3 ns.
