@@ -92,6 +92,10 @@ listed in ``signoff/pending`` under its number.
        alternative that the specification allows.
      - CI wall time, printed by each ``signoff run``.
 
+The budgets that passed the review: power sums to 5.7 mW against 9 mW, jitter to about 11 ps rms against 15 ps,
+the reference spur to about -43 to -45 dBc against -32 dBc, and a one-code step costs at most about 1.3 ns of phase
+error, inside the lock detector's 3 ns.
+
 Review of the first loop
 ------------------------
 
@@ -204,7 +208,3 @@ reading; each case was then run on the shortest bench that shows it.
      - Band search waits 200 reference cycles after hold. vwin has a settling row, and the model takes the hold
        path's measured source resistance.
      - Row hold_settling at every corner; the model's hold_r_ohm; logic bench cold starts.
-
-The budgets that passed the review: power sums to 5.7 mW against 9 mW, jitter to about 11 ps rms against 15 ps,
-the reference spur to about -43 to -45 dBc against -32 dBc, and a one-code step costs at most about 1.3 ns of phase
-error, inside the lock detector's 3 ns.
