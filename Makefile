@@ -9,6 +9,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is not installed"; exit 1; }
 
 test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
