@@ -1,0 +1,365 @@
+// Real-number model of the Gorset analog top, seen from the logic.
+//
+// The model keeps the filter voltages and the oscillator phase as reals and moves them forward only at events
+// (reference edges, pump pulse ends, terminal counts, input changes), solving the filter exactly over each interval
+// and integrating the oscillator phase along the way. The divider's terminal count is predicted from that solution
+// and rescheduled at every event, so fb edges fall at their exact times without one event per output edge.
+// The pump is the voltage pump as R1 legs to the rails, the filter carries the parked C1 units, and the
+// comparators and lock window follow their cells' timing.
+
+`timescale 1ps/1fs
+
+module gorset_model
+  import gorset_pkg::*;
+(
+  input  logic       ref_clk,
+  input  logic [7:0] code,
+  input  logic [4:0] icp,
+  input  logic [9:0] cth,
+  input  logic [3:0] p,
+  input  logic       s,
+  input  logic       pen,
+  input  logic       hold,
+  input  logic       en,
+  input  logic       clr,
+  output logic       fb,
+  output logic       slip,
+  output logic       vc_high,
+  output logic       vc_low,
+  output logic       vc_mid_high,
+  output logic       vc_mid_low
+);
+
+  // Monitors
+  real vc, vcap, vpark;
+  real freq;
+  real phase_error;
+  real fb_period;
+  real temperature;
+  int  fb_edges;
+  int  assertion_failures;
+
+  // Filter and divider state
+  real phase_left;
+  real last_time;
+  real last_ref, ref_period;
+  real last_fb;
+  int  ratio_loaded;
+  real c1, c2, c_park, g_r2;
+  real pump_g, pump_i, code_now;
+  int  active_units;
+  logic up, dn;
+
+  // Scheduling
+  int  count_generation, count_alarm;
+  int  slip_alarm;
+  int  reset_generation, reset_alarm;
+  int  up_pulse, dn_pulse;
+  real up_start, dn_start;
+
+  function real now_s();
+    return $realtime * 1e-12;
+  endfunction
+
+  function automatic int ones(logic [9:0] bits);
+    int count = 0;
+    for (int k = 0; k < 10; k++) count += (bits[k] === 1'b1);
+    return count;
+  endfunction
+
+  function automatic real code_value();
+    return $isunknown(code) ? 0.0 : real'(code);
+  endfunction
+
+  function automatic int slices();
+    return $isunknown(icp) ? 0 : int'(icp);
+  endfunction
+
+  // Conductance and current into vc from the pump and the hold path
+  function automatic real pump_conductance();
+    real g = 0.0;
+    if (pen === 1'b1 && slices() > 0) begin
+      if (up) g += slices() / r1_up_ohm;
+      if (dn) g += slices() / r1_dn_ohm;
+    end
+    if (hold === 1'b1) g += 1.0 / hold_r_ohm;
+    return g;
+  endfunction
+
+  function automatic real pump_current();
+    real i = 0.0;
+    if (pen === 1'b1 && slices() > 0 && up) i += vdd * slices() / r1_up_ohm;
+    if (hold === 1'b1) i += vmid_v / hold_r_ohm;
+    return i;
+  endfunction
+
+  // Oscillator frequency and slope at a control voltage, into osc_f and osc_k
+  function void oscillator(real v);
+    if (en === 1'b1) osc_eval(code_now, v, temperature);
+    else begin
+      osc_f = 0.0;
+      osc_k = 0.0;
+    end
+  endfunction
+
+  // Move the state from last_time to time t under the present inputs
+  task advance(real t);
+    real span, f0, slope, park_current;
+    while (t > last_time) begin
+      span = t - last_time;
+      if (span > 10e-9) span = 10e-9;
+      oscillator(vc);
+      f0 = osc_f;
+      slope = osc_k;
+      park_current = c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0;
+      propagate(vc, vcap, span, c2, c1, g_r2, pump_g, pump_i, park_current);
+      phase_left -= f0 * span + slope * (area_vc - vc * span);
+      if (c_park > 0.0) vpark += (vcap - vpark) * span / park_tau_s;
+      vc = next_vc;
+      vcap = next_vcap;
+      last_time += span;
+    end
+    last_time = t;
+    oscillator(vc);
+    freq = osc_f;
+
+    if (vc < -0.05 || vc > vdd + 0.05 || vcap < -0.05 || vcap > vdd + 0.05) begin
+      assertion_failures++;
+      assert (0) else $error("filter outside the rails: vc %0.4f V, vcap %0.4f V", vc, vcap);
+    end
+  endtask
+
+  // Phase the oscillator runs through in a time span from now, and its frequency at the end
+  real span_phase, span_freq;
+
+  task look_ahead(real span);
+    real f0, slope;
+    oscillator(vc);
+    f0 = osc_f;
+    slope = osc_k;
+    propagate(vc, vcap, span, c2, c1, g_r2, pump_g, pump_i,
+              c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0);
+    span_phase = f0 * span + slope * (area_vc - vc * span);
+    span_freq = f0 + slope * (next_vc - vc);
+  endtask
+
+  // Predict the terminal count by Newton steps on the phase and schedule it; stale alarms are ignored
+  task schedule_count();
+    real span, f0, correction;
+    count_generation++;
+    oscillator(vc);
+    f0 = osc_f;
+    if (f0 <= 0.0) return;
+    if (phase_left <= 0.0) begin
+      count_alarm <= #(0.001) count_generation;
+      return;
+    end
+    span = phase_left / f0;
+    for (int k = 0; k < 6; k++) begin
+      look_ahead(span);
+      if (span_freq <= 0.0) break;
+      correction = (span_phase - phase_left) / span_freq;
+      span -= correction;
+      if (span < 0.0) span = 0.0;
+      if (correction < 1e-15 && correction > -1e-15) break;
+    end
+    count_alarm <= #(span * 1e12 + 0.001) count_generation;
+  endtask
+
+  // Pump and hold, refreshed whenever up, dn, pen, hold or the slices change
+  function void set_pump();
+    pump_g = pump_conductance();
+    pump_i = pump_current();
+    code_now = code_value();
+  endfunction
+
+  // Filter capacitors from the slice code and the thermometer, sharing charge with units that move
+  task automatic set_filter();
+    int units, moved;
+    real unit_v;
+    units = 10 + ones(cth);
+    if (units != active_units) begin
+      moved = units - active_units;
+      if (moved > 0) begin
+        vcap = (active_units * vcap + moved * vpark) / units;
+      end else if (20 - units > 0) begin
+        vpark = ((20 - active_units) * vpark - moved * vcap) / (20 - units);
+      end
+      active_units = units;
+    end
+    c1 = units * c1_unit_f;
+    c_park = (20 - units) * c1_unit_f;
+    if (slices() > 0) begin
+      c2 = slices() * c2_f_n;
+      g_r2 = slices() / r2_ohm_n;
+    end else begin
+      c2 = 10e-15;
+      g_r2 = 1e-9;
+    end
+    set_pump();
+  endtask
+
+  task automatic settle_inputs();
+    advance(now_s());
+    set_filter();
+    schedule_count();
+  endtask
+
+  // Start-up
+  initial begin
+    string path;
+    temperature = temp;
+    fb = 0;
+    slip = 0;
+    {vc_high, vc_low, vc_mid_high, vc_mid_low} = 4'b0;
+    up = 0;
+    dn = 0;
+    fb_edges = 0;
+    assertion_failures = 0;
+    count_generation = 0;
+    reset_generation = 0;
+    up_pulse = 0;
+    dn_pulse = 0;
+    if ($value$plusargs("params=%s", path)) begin
+      if (load_params(path) != 0) $fatal(1, "parameter file %s has %0d errors", path, load_errors);
+    end
+    temperature = temp;
+    vc = 0.0;
+    vcap = 0.0;
+    vpark = 0.0;
+    phase_left = 10.0;
+    ratio_loaded = 10;
+    last_time = 0.0;
+    last_ref = -1.0;
+    last_fb = -1.0;
+    ref_period = REF_PERIOD;
+    phase_error = 0.0;
+    fb_period = 0.0;
+    active_units = 10;
+    set_filter();
+  end
+
+  // Benches preset the loop through this task before the first edge
+  task automatic preset(real vc_start, real vcap_start, real phase_cycles);
+    advance(now_s());
+    vc = vc_start;
+    vcap = vcap_start;
+    vpark = vcap_start;
+    phase_left = phase_cycles;
+    set_filter();
+    schedule_count();
+  endtask
+
+  // Deposit of charge q (C) into vc, positive into the filter
+  task automatic inject_pump(real q);
+    advance(now_s());
+    vc += q / c2;
+    schedule_count();
+  endtask
+
+  // Oscillator phase kick: the output edges move earlier by kick seconds
+  task automatic inject_osc(real kick);
+    advance(now_s());
+    oscillator(vc);
+    phase_left -= kick * osc_f;
+    schedule_count();
+  endtask
+
+  // Terminal count: the counters reload from P and S and fb follows after the divider delay
+  always @(count_alarm) begin
+    if (count_alarm == count_generation) begin
+      advance(now_s());
+      ratio_loaded = 2 * p + s;
+      if ($isunknown({p, s})) ratio_loaded = 10;
+      phase_left = ratio_loaded;
+      fb <= #(div_delay_s * 1e12) 1'b1;
+      fb <= #((div_delay_s + 0.5 * ratio_loaded / (freq > 0.0 ? freq : 1e9)) * 1e12) 1'b0;
+      schedule_count();
+    end
+  end
+
+  // Phase-frequency detector
+  always @(posedge ref_clk) begin
+    advance(now_s());
+    if (last_ref >= 0.0) ref_period = now_s() - last_ref;
+    last_ref = now_s();
+    if (!up) begin
+      up = 1;
+      up_pulse++;
+      up_start = now_s();
+      slip_alarm <= #(slip_up_s * 1e12) up_pulse;
+    end
+    if (dn) begin
+      reset_generation++;
+      reset_alarm <= #(pfd_reset_s * 1e12) reset_generation;
+    end
+    set_pump();
+    schedule_count();
+
+    if (en === 1'b1) begin
+      if ($isunknown({code, icp, cth, p, s, pen, hold})) begin
+        assertion_failures++;
+        assert (0) else $error("unknown control input with en high");
+      end
+      if (pen === 1'b1 && (2 * p + s < 10 || 2 * p + s > 20)) begin
+        assertion_failures++;
+        assert (0) else $error("ratio %0d outside 10 .. 20 with the pump on", 2 * p + s);
+      end
+    end
+  end
+
+  always @(posedge fb) begin
+    advance(now_s());
+    if (last_fb >= 0.0) fb_period = now_s() - last_fb;
+    last_fb = now_s();
+    fb_edges++;
+    phase_error = now_s() - last_ref;
+    if (phase_error > 0.5 * ref_period) phase_error -= ref_period;
+    if (!dn) begin
+      dn = 1;
+      dn_pulse++;
+      dn_start = now_s();
+      slip_alarm <= #(slip_dn_s * 1e12) -dn_pulse;
+    end
+    if (up) begin
+      reset_generation++;
+      reset_alarm <= #(pfd_reset_s * 1e12) reset_generation;
+    end
+    set_pump();
+    schedule_count();
+
+    if (en === 1'b1 && fb_edges > 2 && (fb_period < 0.2 * REF_PERIOD || fb_period > 5.0 * REF_PERIOD)) begin
+      assertion_failures++;
+      assert (0) else $error("fb period %0.3g s outside the plausible range", fb_period);
+    end
+  end
+
+  always @(reset_alarm) begin
+    advance(now_s());
+    up = 0;
+    dn = 0;
+    set_pump();
+    schedule_count();
+  end
+
+  // Lock window: slip rises when a pulse outlasts its threshold; up pulses are numbered positive, dn negative
+  always @(slip_alarm) begin
+    if ((slip_alarm > 0 && up && slip_alarm == up_pulse) || (slip_alarm < 0 && dn && -slip_alarm == dn_pulse))
+      slip = 1;
+  end
+
+  always @(posedge clr) slip = 0;
+
+  // Window comparators, on vcap, valid about 1 ns after ref falls
+  always @(negedge ref_clk) begin
+    advance(now_s());
+    vc_high <= #1000 (vcap + cmp_offset_v > vh_v);
+    vc_low <= #1000 (vcap - cmp_offset_v < vl_v);
+    vc_mid_high <= #1000 (vcap + cmp_offset_v > vsh_v);
+    vc_mid_low <= #1000 (vcap - cmp_offset_v < vsl_v);
+  end
+
+  // Control inputs
+  always @(code or icp or cth or pen or hold or en) settle_inputs();
+
+endmodule

@@ -1,0 +1,732 @@
+// Gorset model parameters, oscillator table, filter propagation, sampled loop and deposit estimates
+
+package gorset_pkg;
+
+  localparam real REF_PERIOD = 20e-9;
+  localparam int MAX_ROWS = 32768;
+  localparam int MAX_TEMPS = 8;
+  localparam int MAX_CODES = 256;
+  localparam int MAX_VCS = 64;
+
+  // Design values from the loop numbers, replaced by the parameter file
+  real vdd = 1.8;
+  real temp = 27.0;
+  real r1_up_ohm = 260e3;
+  real r1_dn_ohm = 260e3;
+  real pfd_reset_s = 200e-12;
+  real r2_ohm_n = 173e3;
+  real c1_unit_f = 2.4e-12;
+  real c2_f_n = 61.5e-15;
+  real park_tau_s = 2.4e-6;
+  real hold_r_ohm = 100e3;
+  real vh_v = 1.08;
+  real vl_v = 0.72;
+  real vmid_v = 0.90;
+  real vsh_v = 0.918;
+  real vsl_v = 0.882;
+  real cmp_offset_v = 0.0;
+  real slip_up_s = 3.2e-9;
+  real slip_dn_s = 3.2e-9;
+  real div_delay_s = 0.5e-9;
+  real ripple_v = 1e-3;
+  real kv_hz_per_v = 550e6;
+
+  // Oscillator table, one grid of code and vc at each temperature
+  int table_temps = 0;
+  real temps [0:MAX_TEMPS-1];
+  int grid_codes [0:MAX_TEMPS-1];
+  int grid_vcs [0:MAX_TEMPS-1];
+  real codes [0:MAX_TEMPS-1][0:MAX_CODES-1];
+  real vcs [0:MAX_TEMPS-1][0:MAX_VCS-1];
+  real freqs [0:MAX_TEMPS-1][0:MAX_CODES-1][0:MAX_VCS-1];
+  bit filled [0:MAX_TEMPS-1][0:MAX_CODES-1][0:MAX_VCS-1];
+
+  // Raw rows while the file is read
+  int rows = 0;
+  real row_temp [0:MAX_ROWS-1];
+  real row_code [0:MAX_ROWS-1];
+  real row_vc [0:MAX_ROWS-1];
+  real row_freq [0:MAX_ROWS-1];
+
+  int load_errors = 0;
+  bit params_loaded = 0;
+
+  function automatic void set_scalar(string name, real value);
+    case (name)
+      "vdd": vdd = value;
+      "temp": temp = value;
+      "r1_up_ohm": r1_up_ohm = value;
+      "r1_dn_ohm": r1_dn_ohm = value;
+      "pfd_reset_s": pfd_reset_s = value;
+      "r2_ohm_n": r2_ohm_n = value;
+      "c1_unit_f": c1_unit_f = value;
+      "c2_f_n": c2_f_n = value;
+      "park_tau_s": park_tau_s = value;
+      "hold_r_ohm": hold_r_ohm = value;
+      "vh_v": vh_v = value;
+      "vl_v": vl_v = value;
+      "vmid_v": vmid_v = value;
+      "vsh_v": vsh_v = value;
+      "vsl_v": vsl_v = value;
+      "cmp_offset_v": cmp_offset_v = value;
+      "slip_up_s": slip_up_s = value;
+      "slip_dn_s": slip_dn_s = value;
+      "div_delay_s": div_delay_s = value;
+      "ripple_v": ripple_v = value;
+      "kv_hz_per_v": kv_hz_per_v = value;
+      default: ;
+    endcase
+  endfunction
+
+  function automatic void load_error(string what);
+    $display("ERROR: params: %s", what);
+    load_errors++;
+  endfunction
+
+  // Insert into a sorted list of distinct values and return the position
+  function automatic int place_temp(real value);
+    int k;
+    for (k = 0; k < table_temps; k++)
+      if (temps[k] == value) return k;
+    if (table_temps == MAX_TEMPS) begin
+      load_error("too many temperatures");
+      return 0;
+    end
+    k = table_temps;
+    while (k > 0 && temps[k-1] > value) begin
+      temps[k] = temps[k-1];
+      k--;
+    end
+    temps[k] = value;
+    table_temps++;
+    return k;
+  endfunction
+
+  function automatic void add_grid_value(int t, bit is_code, real value);
+    int k, count;
+    count = is_code ? grid_codes[t] : grid_vcs[t];
+    for (k = 0; k < count; k++)
+      if ((is_code ? codes[t][k] : vcs[t][k]) == value) return;
+    if (count == (is_code ? MAX_CODES : MAX_VCS)) begin
+      load_error("too many grid points");
+      return;
+    end
+    k = count;
+    if (is_code) begin
+      while (k > 0 && codes[t][k-1] > value) begin
+        codes[t][k] = codes[t][k-1];
+        k--;
+      end
+      codes[t][k] = value;
+      grid_codes[t]++;
+    end else begin
+      while (k > 0 && vcs[t][k-1] > value) begin
+        vcs[t][k] = vcs[t][k-1];
+        k--;
+      end
+      vcs[t][k] = value;
+      grid_vcs[t]++;
+    end
+  endfunction
+
+  function automatic int grid_index(int t, bit is_code, real value);
+    int count;
+    count = is_code ? grid_codes[t] : grid_vcs[t];
+    for (int k = 0; k < count; k++)
+      if ((is_code ? codes[t][k] : vcs[t][k]) == value) return k;
+    return -1;
+  endfunction
+
+  // Build the grids from the rows; every grid point must be present
+  function automatic void build_table();
+    int t, c, v;
+    for (int r = 0; r < rows; r++) void'(place_temp(row_temp[r]));
+    for (t = 0; t < table_temps; t++) begin
+      grid_codes[t] = 0;
+      grid_vcs[t] = 0;
+    end
+    for (int r = 0; r < rows; r++) begin
+      t = place_temp(row_temp[r]);
+      add_grid_value(t, 1, row_code[r]);
+      add_grid_value(t, 0, row_vc[r]);
+    end
+    for (t = 0; t < table_temps; t++)
+      for (c = 0; c < grid_codes[t]; c++)
+        for (v = 0; v < grid_vcs[t]; v++)
+          filled[t][c][v] = 0;
+    for (int r = 0; r < rows; r++) begin
+      t = place_temp(row_temp[r]);
+      c = grid_index(t, 1, row_code[r]);
+      v = grid_index(t, 0, row_vc[r]);
+      freqs[t][c][v] = row_freq[r];
+      filled[t][c][v] = 1;
+    end
+    for (t = 0; t < table_temps; t++) begin
+      if (grid_codes[t] < 2 || grid_vcs[t] < 2)
+        load_error($sformatf("the table at %0g C needs two codes and two vc points", temps[t]));
+      for (c = 0; c < grid_codes[t]; c++)
+        for (v = 0; v < grid_vcs[t]; v++)
+          if (!filled[t][c][v])
+            load_error($sformatf("no oscillator row at %0g C, code %0g, vc %0g", temps[t], codes[t][c], vcs[t][v]));
+    end
+  endfunction
+
+  function automatic bit is_number(string text);
+    int digits = 0;
+    if (text.len() == 0) return 0;
+    for (int k = 0; k < text.len(); k++) begin
+      byte ch = text[k];
+      if (ch >= "0" && ch <= "9") digits++;
+      else if (!(ch == "." || ch == "-" || ch == "+" || ch == "e" || ch == "E")) return 0;
+    end
+    return digits > 0;
+  endfunction
+
+  // Read NAME VALUE lines and osc TEMP CODE VC FREQ rows; returns the number of errors
+  function automatic int load_params(string path);
+    int fd, count;
+    string line, name, field [0:4];
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      load_error($sformatf("cannot open %s", path));
+      return load_errors;
+    end
+    rows = 0;
+    table_temps = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) == 0) break;
+      for (int k = 0; k < line.len(); k++)
+        if (line[k] == "#") begin
+          line = line.substr(0, k - 1);
+          break;
+        end
+      for (int k = 0; k < 5; k++) field[k] = "";
+      count = $sscanf(line, "%s %s %s %s %s", field[0], field[1], field[2], field[3], field[4]);
+      if (count <= 0 || field[0] == "") continue;
+      if (field[0] == "osc") begin
+        if (count != 5 || !is_number(field[1]) || !is_number(field[2]) || !is_number(field[3])
+            || !is_number(field[4])) begin
+          load_error($sformatf("bad oscillator row: %s", line));
+          continue;
+        end
+        if (rows == MAX_ROWS) begin
+          load_error("too many oscillator rows");
+          continue;
+        end
+        row_temp[rows] = field[1].atoreal();
+        row_code[rows] = field[2].atoreal();
+        row_vc[rows] = field[3].atoreal();
+        row_freq[rows] = field[4].atoreal();
+        if (row_freq[rows] <= 0.0) load_error($sformatf("oscillator row with no frequency: %s", line));
+        rows++;
+      end else begin
+        if (count != 2 || !is_number(field[1])) begin
+          load_error($sformatf("bad line: %s", line));
+          continue;
+        end
+        set_scalar(field[0], field[1].atoreal());
+      end
+    end
+    $fclose(fd);
+    if (rows > 0) build_table();
+    params_loaded = 1;
+    return load_errors;
+  endfunction
+
+  // Oscillator
+
+  function automatic real design_freq(real code, real vc);
+    real v0, top, base;
+    v0 = 0.51 * vdd;
+    base = 1.55e9 / (1.0 + 3.8 * code / 255.0);
+    top = base * (0.60 * vdd + v0) / (0.5 * vdd + v0);
+    if (vc < 0.0) vc = 0.0;
+    return base * (vc + v0) / (0.5 * vdd + v0) < 1.3 * top ? base * (vc + v0) / (0.5 * vdd + v0) : 1.3 * top;
+  endfunction
+
+  // Frequency and its slope in vc, left in osc_f and osc_k. These run at every model event, so they are static.
+  real osc_f, osc_k;
+  real grid_f, grid_k;
+
+  function int bracket_code(int t, real code);
+    int low, high, middle;
+    low = 0;
+    high = grid_codes[t] - 2;
+    while (low < high) begin
+      middle = (low + high + 1) / 2;
+      if (codes[t][middle] < code) low = middle;
+      else high = middle - 1;
+    end
+    return low;
+  endfunction
+
+  function int bracket_vc(int t, real vc);
+    int low, high, middle;
+    low = 0;
+    high = grid_vcs[t] - 2;
+    while (low < high) begin
+      middle = (low + high + 1) / 2;
+      if (vcs[t][middle] < vc) low = middle;
+      else high = middle - 1;
+    end
+    return low;
+  endfunction
+
+  // Bilinear inside the grid at one temperature; vc is held at the grid's ends, where the slope is zero
+  function void grid_eval(int t, real code, real vc);
+    int c, v;
+    real a, b, low, high, width;
+    bit held;
+    c = bracket_code(t, code);
+    v = bracket_vc(t, vc);
+    held = 0;
+    if (vc < vcs[t][0]) begin
+      vc = vcs[t][0];
+      held = 1;
+    end
+    if (vc > vcs[t][grid_vcs[t]-1]) begin
+      vc = vcs[t][grid_vcs[t]-1];
+      held = 1;
+    end
+    width = vcs[t][v+1] - vcs[t][v];
+    a = (code - codes[t][c]) / (codes[t][c+1] - codes[t][c]);
+    b = (vc - vcs[t][v]) / width;
+    low = freqs[t][c][v] + a * (freqs[t][c+1][v] - freqs[t][c][v]);
+    high = freqs[t][c][v+1] + a * (freqs[t][c+1][v+1] - freqs[t][c][v+1]);
+    grid_f = low + b * (high - low);
+    grid_k = held ? 0.0 : (high - low) / width;
+  endfunction
+
+  function void osc_eval(real code, real vc, real temperature);
+    int t;
+    real f_low, k_low, w;
+    real v0, top, base;
+    if (table_temps == 0) begin
+      // Plan's ring: Kv/f = 1/(vc + 0.51 VDD), a bank of 4.8:1, clamped 30% over the window top
+      v0 = 0.51 * vdd;
+      base = 1.55e9 / (1.0 + 3.8 * code / 255.0) / (0.5 * vdd + v0);
+      top = 1.3 * base * (0.60 * vdd + v0);
+      if (vc < 0.0) vc = 0.0;
+      osc_f = base * (vc + v0);
+      osc_k = base;
+      if (osc_f > top) begin
+        osc_f = top;
+        osc_k = 0.0;
+      end
+      return;
+    end
+    if (table_temps == 1) begin
+      grid_eval(0, code, vc);
+      osc_f = grid_f;
+      osc_k = grid_k;
+      return;
+    end
+    t = 0;
+    while (t < table_temps - 2 && temps[t+1] < temperature) t++;
+    grid_eval(t, code, vc);
+    f_low = grid_f;
+    k_low = grid_k;
+    grid_eval(t + 1, code, vc);
+    w = (temperature - temps[t]) / (temps[t+1] - temps[t]);
+    osc_f = f_low + w * (grid_f - f_low);
+    osc_k = k_low + w * (grid_k - k_low);
+  endfunction
+
+  function real osc_freq(real code, real vc, real temperature);
+    osc_eval(code, vc, temperature);
+    return osc_f;
+  endfunction
+
+  function real osc_slope(real code, real vc, real temperature);
+    osc_eval(code, vc, temperature);
+    return osc_k;
+  endfunction
+
+  // Control voltage at which a code runs at a frequency, by bisection over 0 .. vdd; -1 if out of reach
+  function automatic real lock_vc(real code, real frequency, real temperature);
+    real low = 0.0, high = vdd, middle;
+    if (osc_freq(code, low, temperature) > frequency || osc_freq(code, high, temperature) < frequency) return -1.0;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (osc_freq(code, middle, temperature) < frequency) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // Filter propagation
+  //
+  // vc and vcap form a two-node RC network: conductance g between them, conductance gv from vc to ground, and
+  // constant currents into each node. The solution over a time t is written with the phi functions of the two
+  // eigenvalues, so a whole interval is one step however long it is.
+
+  function real phi1(real z);
+    if (z > -1e-4 && z < 1e-4) return 1.0 + z / 2.0 + z * z / 6.0;
+    return ($exp(z) - 1.0) / z;
+  endfunction
+
+  function real phi2(real z);
+    if (z > -1e-3 && z < 1e-3) return 0.5 + z / 6.0 + z * z / 24.0;
+    return ($exp(z) - 1.0 - z) / (z * z);
+  endfunction
+
+  // Results of propagate()
+  real next_vc, next_vcap, area_vc;
+
+  // One interval of length t: node capacitances c_vc and c_cap, currents i_vc and i_cap
+  function void propagate(real vc, real vcap, real t, real c_vc, real c_cap, real g, real gv,
+                                    real i_vc, real i_cap);
+    real a11, a12, a21, a22, b1, b2, trace, det, root, l1, l2, span;
+    real e1, e2, f1, f2, h1, h2, m0, m1, n0, n1, p0, p1;
+    real x1, x2, s1, s2;
+    if (t <= 0.0) begin
+      next_vc = vc;
+      next_vcap = vcap;
+      area_vc = 0.0;
+      return;
+    end
+    a11 = -(g + gv) / c_vc;
+    a12 = g / c_vc;
+    a21 = g / c_cap;
+    a22 = -g / c_cap;
+    b1 = i_vc / c_vc;
+    b2 = i_cap / c_cap;
+    trace = a11 + a22;
+    det = a11 * a22 - a12 * a21;
+    root = $sqrt((a11 - a22) * (a11 - a22) + 4.0 * a12 * a21);
+    l1 = trace < 0.0 ? 0.5 * (trace - root) : 0.5 * (trace + root);
+    l2 = l1 != 0.0 ? det / l1 : 0.5 * (trace - root);
+    span = l1 - l2;
+
+    // f(A) = (f(l1)(A - l2) - f(l2)(A - l1)) / (l1 - l2), written as f(l2) I + [f(l1) - f(l2)]/(l1 - l2) (A - l2)
+    e1 = $exp(l1 * t);
+    e2 = $exp(l2 * t);
+    f1 = t * phi1(l1 * t);
+    f2 = t * phi1(l2 * t);
+    h1 = t * t * phi2(l1 * t);
+    h2 = t * t * phi2(l2 * t);
+    m0 = e2;
+    m1 = (e1 - e2) / span;
+    n0 = f2;
+    n1 = (f1 - f2) / span;
+    p0 = h2;
+    p1 = (h1 - h2) / span;
+
+    // x(t) = E0 x0 + E1 b, and the integral of vc is E1 x0 + E2 b (first row only)
+    x1 = m0 * vc + m1 * ((a11 - l2) * vc + a12 * vcap) + n0 * b1 + n1 * ((a11 - l2) * b1 + a12 * b2);
+    x2 = m0 * vcap + m1 * (a21 * vc + (a22 - l2) * vcap) + n0 * b2 + n1 * (a21 * b1 + (a22 - l2) * b2);
+    s1 = n0 * vc + n1 * ((a11 - l2) * vc + a12 * vcap) + p0 * b1 + p1 * ((a11 - l2) * b1 + a12 * b2);
+    next_vc = x1;
+    next_vcap = x2;
+    area_vc = s1;
+  endfunction
+
+  // Sampled loop
+  //
+  // States: vc, vcap, the parked units' voltage, and the fb timing advance in seconds. A unit charge into vc
+  // gives the timing response h(t); the sampled open loop is L(z) = Icp sum h(nT) z^-n = Icp c (zI - F)^-1 F b
+  // with F = exp(A T), and the continuous one is Icp fref c (sI - A)^-1 b.
+
+  real sys [0:3][0:3];
+  real step_matrix [0:3][0:3];
+  real sys_b [0:3];
+
+  function automatic void loop_system(real c2, real c1, real r2, real c_park, real tau_park, real kv, real f_out);
+    real g, gp;
+    g = 1.0 / r2;
+    gp = c_park > 0.0 ? c_park / tau_park : 0.0;
+    for (int i = 0; i < 4; i++) begin
+      sys_b[i] = 0.0;
+      for (int j = 0; j < 4; j++) sys[i][j] = 0.0;
+    end
+    sys[0][0] = -g / c2;
+    sys[0][1] = g / c2;
+    sys[1][0] = g / c1;
+    sys[1][1] = -(g + gp) / c1;
+    sys[1][2] = gp / c1;
+    if (c_park > 0.0) begin
+      sys[2][1] = gp / c_park;
+      sys[2][2] = -gp / c_park;
+    end
+    sys[3][0] = kv / f_out;
+    sys_b[0] = 1.0 / c2;
+  endfunction
+
+  // exp(sys * t) into step_matrix, by scaling and squaring a Taylor series
+  function automatic void expm(real t);
+    real scaled [0:3][0:3];
+    real term [0:3][0:3];
+    real work [0:3][0:3];
+    real norm, row;
+    int squarings;
+    norm = 0.0;
+    for (int i = 0; i < 4; i++) begin
+      row = 0.0;
+      for (int j = 0; j < 4; j++) row += (sys[i][j] * t < 0.0 ? -sys[i][j] * t : sys[i][j] * t);
+      if (row > norm) norm = row;
+    end
+    squarings = 0;
+    while (norm > 0.25) begin
+      norm /= 2.0;
+      squarings++;
+    end
+    for (int i = 0; i < 4; i++)
+      for (int j = 0; j < 4; j++) begin
+        scaled[i][j] = sys[i][j] * t / (2.0 ** squarings);
+        term[i][j] = (i == j) ? 1.0 : 0.0;
+        step_matrix[i][j] = term[i][j];
+      end
+    for (int k = 1; k <= 14; k++) begin
+      for (int i = 0; i < 4; i++)
+        for (int j = 0; j < 4; j++) begin
+          work[i][j] = 0.0;
+          for (int m = 0; m < 4; m++) work[i][j] += term[i][m] * scaled[m][j];
+        end
+      for (int i = 0; i < 4; i++)
+        for (int j = 0; j < 4; j++) begin
+          term[i][j] = work[i][j] / k;
+          step_matrix[i][j] += term[i][j];
+        end
+    end
+    repeat (squarings) begin
+      for (int i = 0; i < 4; i++)
+        for (int j = 0; j < 4; j++) begin
+          work[i][j] = 0.0;
+          for (int m = 0; m < 4; m++) work[i][j] += step_matrix[i][m] * step_matrix[m][j];
+        end
+      for (int i = 0; i < 4; i++)
+        for (int j = 0; j < 4; j++) step_matrix[i][j] = work[i][j];
+    end
+  endfunction
+
+  // c (zI - M)^-1 v for a complex z, with M = step_matrix (sampled) or sys (continuous); result in gain_re, gain_im
+  real gain_re, gain_im;
+
+  function automatic void resolvent(real z_re, real z_im, bit sampled);
+    real mr [0:3][0:3];
+    real mi [0:3][0:3];
+    real vr [0:3];
+    real vi [0:3];
+    real pr, pi, mag, fr, fi, tr, ti;
+    int pivot;
+    for (int i = 0; i < 4; i++) begin
+      for (int j = 0; j < 4; j++) begin
+        mr[i][j] = -(sampled ? step_matrix[i][j] : sys[i][j]);
+        mi[i][j] = 0.0;
+      end
+      mr[i][i] += z_re;
+      mi[i][i] += z_im;
+      vr[i] = 0.0;
+      if (sampled)
+        for (int m = 0; m < 4; m++) vr[i] += step_matrix[i][m] * sys_b[m];
+      else
+        vr[i] = sys_b[i];
+      vi[i] = 0.0;
+    end
+
+    // Gaussian elimination with partial pivoting
+    for (int k = 0; k < 4; k++) begin
+      pivot = k;
+      for (int i = k + 1; i < 4; i++)
+        if (mr[i][k] * mr[i][k] + mi[i][k] * mi[i][k] > mr[pivot][k] * mr[pivot][k] + mi[pivot][k] * mi[pivot][k])
+          pivot = i;
+      if (pivot != k) begin
+        for (int j = 0; j < 4; j++) begin
+          tr = mr[k][j]; mr[k][j] = mr[pivot][j]; mr[pivot][j] = tr;
+          ti = mi[k][j]; mi[k][j] = mi[pivot][j]; mi[pivot][j] = ti;
+        end
+        tr = vr[k]; vr[k] = vr[pivot]; vr[pivot] = tr;
+        ti = vi[k]; vi[k] = vi[pivot]; vi[pivot] = ti;
+      end
+      pr = mr[k][k];
+      pi = mi[k][k];
+      mag = pr * pr + pi * pi;
+      for (int i = k + 1; i < 4; i++) begin
+        fr = (mr[i][k] * pr + mi[i][k] * pi) / mag;
+        fi = (mi[i][k] * pr - mr[i][k] * pi) / mag;
+        for (int j = k; j < 4; j++) begin
+          mr[i][j] -= fr * mr[k][j] - fi * mi[k][j];
+          mi[i][j] -= fr * mi[k][j] + fi * mr[k][j];
+        end
+        vr[i] -= fr * vr[k] - fi * vi[k];
+        vi[i] -= fr * vi[k] + fi * vr[k];
+      end
+    end
+    for (int k = 3; k >= 0; k--) begin
+      tr = vr[k];
+      ti = vi[k];
+      for (int j = k + 1; j < 4; j++) begin
+        tr -= mr[k][j] * vr[j] - mi[k][j] * vi[j];
+        ti -= mr[k][j] * vi[j] + mi[k][j] * vr[j];
+      end
+      pr = mr[k][k];
+      pi = mi[k][k];
+      mag = pr * pr + pi * pi;
+      vr[k] = (tr * pr + ti * pi) / mag;
+      vi[k] = (ti * pr - tr * pi) / mag;
+    end
+    gain_re = vr[3];
+    gain_im = vi[3];
+  endfunction
+
+  // Open-loop gain at angular frequency w for pump current icp_a; sets gain_re, gain_im
+  function automatic void open_loop(real w, real icp_a, bit sampled);
+    if (sampled) begin
+      resolvent($cos(w * REF_PERIOD), $sin(w * REF_PERIOD), 1);
+      gain_re *= icp_a;
+      gain_im *= icp_a;
+    end else begin
+      resolvent(0.0, w, 0);
+      gain_re *= icp_a / REF_PERIOD;
+      gain_im *= icp_a / REF_PERIOD;
+    end
+  endfunction
+
+  function automatic real open_magnitude(real w, real icp_a, bit sampled);
+    open_loop(w, icp_a, sampled);
+    return $sqrt(gain_re * gain_re + gain_im * gain_im);
+  endfunction
+
+  function automatic real closed_magnitude(real w, real icp_a, bit sampled);
+    real dr, mag;
+    open_loop(w, icp_a, sampled);
+    dr = 1.0 + gain_re;
+    mag = $sqrt((gain_re * gain_re + gain_im * gain_im) / (dr * dr + gain_im * gain_im));
+    return mag;
+  endfunction
+
+  localparam real PI = 3.141592653589793;
+  localparam real W_LOW = 2.0 * PI * 10e3;
+  localparam real W_NYQUIST = PI / REF_PERIOD;
+
+  // Least crossover of |L| = 1 in Hz, scanning up from 10 kHz; -1 if |L| never crosses below Nyquist
+  function automatic real crossover_hz(real icp_a, bit sampled);
+    real low, high, w, ratio, middle;
+    ratio = $pow(W_NYQUIST / W_LOW, 1.0 / 400.0);
+    low = W_LOW;
+    if (open_magnitude(low, icp_a, sampled) < 1.0) return -1.0;
+    for (int k = 1; k <= 400; k++) begin
+      w = W_LOW * $pow(ratio, k);
+      if (w > W_NYQUIST * 0.999999) w = W_NYQUIST * 0.999999;
+      if (open_magnitude(w, icp_a, sampled) < 1.0) begin
+        high = w;
+        repeat (50) begin
+          middle = $sqrt(low * high);
+          if (open_magnitude(middle, icp_a, sampled) < 1.0) high = middle;
+          else low = middle;
+        end
+        return $sqrt(low * high) / (2.0 * PI);
+      end
+      low = w;
+    end
+    return -1.0;
+  endfunction
+
+  // Phase margin in degrees at the crossover
+  function automatic real margin_deg(real crossover, real icp_a, bit sampled);
+    real angle;
+    open_loop(2.0 * PI * crossover, icp_a, sampled);
+    angle = $atan2(gain_im, gain_re) * 180.0 / PI;
+    return angle <= 0.0 ? 180.0 + angle : angle - 180.0;
+  endfunction
+
+  // Closed-loop -3 dB frequency in Hz: the first fall of |T| below 1/sqrt(2); Nyquist if it never falls
+  function automatic real bandwidth_hz(real icp_a, bit sampled);
+    real low, high, w, ratio, middle, limit;
+    limit = $sqrt(0.5);
+    ratio = $pow(W_NYQUIST / W_LOW, 1.0 / 400.0);
+    low = W_LOW;
+    for (int k = 1; k <= 400; k++) begin
+      w = W_LOW * $pow(ratio, k);
+      if (w > W_NYQUIST * 0.999999) w = W_NYQUIST * 0.999999;
+      if (closed_magnitude(w, icp_a, sampled) < limit) begin
+        high = w;
+        repeat (50) begin
+          middle = $sqrt(low * high);
+          if (closed_magnitude(middle, icp_a, sampled) < limit) high = middle;
+          else low = middle;
+        end
+        return $sqrt(low * high) / (2.0 * PI);
+      end
+      low = w;
+    end
+    return W_NYQUIST / (2.0 * PI);
+  endfunction
+
+  // The loop at ratio n, code and vc: filter from the slice code, Kv from the table
+  function automatic void loop_at(int n, real code, real vc, real temperature);
+    real c1, c2, r2, c_park, kv;
+    c1 = n * c1_unit_f;
+    c2 = n * c2_f_n;
+    r2 = r2_ohm_n / n;
+    c_park = (20 - n) * c1_unit_f;
+    kv = osc_slope(code, vc, temperature);
+    loop_system(c2, c1, r2, c_park, park_tau_s, kv, n / REF_PERIOD);
+    expm(REF_PERIOD);
+  endfunction
+
+  function automatic real pump_up_a(int n, real vc);
+    return (vdd - vc) * n / r1_up_ohm;
+  endfunction
+
+  function automatic real pump_dn_a(int n, real vc);
+    return vc * n / r1_dn_ohm;
+  endfunction
+
+  // Deposit estimates
+  //
+  // A charge q reaching vc from the pump moves vc by q/C2 at once and q/(C1 + C2) once shared, and the loop
+  // pulls it back with its pump (recovery about q/Icp plus a reference period plus the loop settling). The
+  // displacement and the settling come from the sampled closed loop driven by that charge, at the lock point.
+
+  real deposit_peak_s, deposit_settle_cycles;
+
+  // Closed-loop response to a charge q into vc at time zero (pump current icp_a), over a number of cycles
+  function automatic void deposit_response(real q, real icp_a, int cycles);
+    real x [0:3];
+    real y [0:3];
+    real error, peak;
+    int last_out;
+    for (int i = 0; i < 4; i++) x[i] = q * sys_b[i];
+    peak = 0.0;
+    last_out = 0;
+    deposit_peak_s = 0.0;
+    for (int n = 1; n <= cycles; n++) begin
+      for (int i = 0; i < 4; i++) begin
+        y[i] = 0.0;
+        for (int m = 0; m < 4; m++) y[i] += step_matrix[i][m] * x[m];
+      end
+      // fb timing advance of y[3] is a phase error of the opposite sign, which the pump answers
+      error = -y[3];
+      for (int i = 0; i < 4; i++) x[i] = y[i] + icp_a * error * sys_b[i];
+      if ((error < 0.0 ? -error : error) > peak) peak = error < 0.0 ? -error : error;
+    end
+    deposit_peak_s = peak;
+
+    // Settling: last cycle outside 5% of the peak
+    for (int i = 0; i < 4; i++) x[i] = q * sys_b[i];
+    for (int n = 1; n <= cycles; n++) begin
+      for (int i = 0; i < 4; i++) begin
+        y[i] = 0.0;
+        for (int m = 0; m < 4; m++) y[i] += step_matrix[i][m] * x[m];
+      end
+      error = -y[3];
+      for (int i = 0; i < 4; i++) x[i] = y[i] + icp_a * error * sys_b[i];
+      if ((error < 0.0 ? -error : error) > 0.05 * peak) last_out = n;
+    end
+    deposit_settle_cycles = last_out;
+  endfunction
+
+  // Pump deposit: recovery in reference cycles, after the dissertation's q/Icp + t_SET + T_REF + t_s
+  function automatic real pump_recovery_cycles(real q, real icp_a, real settle_cycles);
+    return (q < 0.0 ? -q : q) / icp_a / REF_PERIOD + 1.0 + settle_cycles;
+  endfunction
+
+  // Oscillator kick of kick_s seconds: the displacement is the kick itself, and the recovery |Tc| + T_REF + t_s
+  function automatic real oscillator_recovery_cycles(real kick_s, real settle_cycles);
+    return (kick_s < 0.0 ? -kick_s : kick_s) / REF_PERIOD + 1.0 + settle_cycles;
+  endfunction
+
+endpackage
