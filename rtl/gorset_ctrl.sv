@@ -52,6 +52,7 @@ module gorset_ctrl (
   logic       write_status;
   logic       ratio_valid;
   logic       start_search;
+  logic       search_request;
 
   logic [4:0] n;
   logic [8:0] fb_count;
@@ -82,7 +83,8 @@ module gorset_ctrl (
   assign write_status = reg_we && reg_addr == ADDR_STATUS;
   assign ratio_valid  = reg_wdata >= N_MIN && reg_wdata <= N_MAX;
 
-  // A search starts on the start bit, or when the logic is first enabled
+  // A search starts on the start bit, or when the logic is first enabled. The request is passed
+  // on a cycle later, once enable is set.
   assign start_search = write_ctrl && reg_wdata[0] && (reg_wdata[1] || !enable);
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -91,7 +93,10 @@ module gorset_ctrl (
       drift_enable <= 1'b0;
       override     <= 1'b0;
       bad_ratio    <= 1'b0;
+      search_request <= 1'b0;
     end else begin
+      search_request <= start_search;
+
       if (write_ctrl) begin
         enable       <= reg_wdata[0];
         drift_enable <= reg_wdata[2];
@@ -130,7 +135,7 @@ module gorset_ctrl (
     .reset_n         (reset_n),
     .enable          (enable),
     .override        (override),
-    .start_search    (start_search),
+    .start_search    (search_request),
     .ratio_write     (write_ratio && ratio_valid),
     .ratio_value     (reg_wdata[4:0]),
     .code_write      (write_code),
