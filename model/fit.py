@@ -1,0 +1,778 @@
+"""The model's parameters at one corner, fitted from block simulations, and the reference spur."""
+
+import concurrent.futures
+import math
+import os
+
+import numpy as np
+
+import measure
+from spice import (RATIO, REF_PERIOD, TARGET, SimulationError, code_nodes, cth_nodes, figure, icp_nodes, ngspice, ratio_nodes)
+
+# oscillator table
+TABLE_CODES = tuple(range(0, 256, 16)) + (255,)
+TABLE_VC = (0.30, 0.40, 0.50, 0.60, 0.70)
+TABLE_TEMPERATURES = (-40.0, 125.0)
+OSC_START = 50e-9
+VC_SETTLE = 20e-9
+OSC_STEP = 25e-12
+PARALLEL = 3
+
+INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+
+
+def deck_head(corner, title, temperature=None):
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    # A later .temp replaces the corner's own, which the header sets.
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += [".options method=trap", f"vdd vdd 0 {corner.vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def record_lines(record, vectors):
+    names = " ".join(vectors)
+    return f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata {record} {names}\n"
+
+
+def stepped_source(name, node, levels, times, edge=80e-12, resistance=1e3):
+    """A voltage source behind a resistor that moves to levels[k] at times[k], with real edges."""
+    points = [f"0 {levels[0]:.6g}"]
+    for level, before, time in zip(levels[1:], levels, times[1:]):
+        if level != before:
+            points.append(f"{time:.6g} {before:.6g} {time + edge:.6g} {level:.6g}")
+    return (f"v{name} {node}_source 0 pwl({' '.join(points)})\n"
+            f"r{name} {node}_source {node} {resistance:g}\n")
+
+
+# Oscillator
+
+def code_dwell(code):
+    """Time spent at a code: the ring runs about five times slower at code 255 than at code 0."""
+    return 3e-9 + 15e-9 * code / 255
+
+
+def oscillator_schedule(codes, shares):
+    """Start and end of every (vc share, code) point; vc steps at code 0, then the codes run in order."""
+    schedule = []
+    time = OSC_START
+    for share in shares:
+        time += VC_SETTLE
+        for code in codes:
+            dwell = code_dwell(code)
+            schedule.append((share, code, time, time + dwell))
+            time += dwell
+    return schedule, time
+
+
+def oscillator_deck(corner, temperature, record, codes=TABLE_CODES, shares=TABLE_VC, step=OSC_STEP):
+    schedule, stop = oscillator_schedule(codes, shares)
+    times = [start for _, _, start, _ in schedule]
+    firsts = [(share, start) for share, code, start, _ in schedule if code == codes[0]]
+    vc_levels = [share * corner.vdd for share, _ in firsts]
+    vc_times = [0.0] + [start - VC_SETTLE for _, start in firsts[1:]]
+    bits = "".join(stepped_source(f"code{bit}", f"code{bit}",
+                                  [corner.vdd * (code >> bit & 1) for _, code, _, _ in schedule], times)
+                   for bit in range(8))
+    return deck_head(corner, f"oscillator table at {temperature:g} C", temperature) + f"""
+* enable after the supply, bias with lockwin's diode load, vtoi, ring, buffer and prescaler load
+ven en_source 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})
+ren en_source en 1k
+xbias en ibn ibp vdd 0 bias
+xlockload ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+{stepped_source("ctl", "vc", vc_levels, vc_times, edge=1e-9)}
+xvtoi vc en ibp vbp vbn vdd 0 vtoi
+xring vbp vbn code7 code6 code5 code4 code3 code2 code1 code0 ring_out ring_outb vdd 0 ring
+xbuf ring_out clk_out tap vdd 0 clkbuf
+xdummyp dummy_out ring_outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummyn dummy_out ring_outb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpresc tap 0 presc_out vdd 0 presc
+cload clk_out 0 100f
+{bits}
+* The ring can rest at its symmetric point in simulation, so one stage node starts low.
+.ic v(ring_out)=0
+.control
+set num_threads=1
+tran {step:g} {stop:.6g} 0 {step:g}
+{record_lines(record, ["v(clk_out)"])}.endc
+.end
+"""
+
+
+def point_frequencies(time, voltage, level, windows):
+    """Frequency over the whole cycles inside each (start, end) window, from rising edges at level.
+
+    The first third of each window is skipped, which lets the ring settle after a code or vc step.
+    """
+    edges = measure.rising_edges(time, voltage, level)
+    result = []
+    for start, end in windows:
+        inside = edges[(edges >= start + (end - start) / 3) & (edges <= end)]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"fewer than two rising edges between {start:.4g} s and {end:.4g} s")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+# Pump, PFD and ripple
+
+PUMP_SHARES = tuple(0.30 + 0.05 * k for k in range(9))
+RIPPLE_CYCLES = (1, 3)
+
+
+def gain_deck(corner, record):
+    """Two pump copies at N = 20, up held on in one and dn in the other, with vc forced across the window."""
+    vdd = corner.vdd
+    slices = icp_nodes(RATIO)
+    start, stop = PUMP_SHARES[0] * vdd, PUMP_SHARES[-1] * vdd
+    step = 0.05 * vdd
+    return deck_head(corner, f"pump gains against vc at N = {RATIO}") + f"""
+vforce vforce 0 {0.5 * vdd:.5f}
+vmeter_up vforce vc_up 0
+vmeter_dn vforce vc_dn 0
+xup vdd 0 0 vdd vdd {slices} vc_up sw_up vdd 0 vcp
+xdn 0 vdd vdd 0 vdd {slices} vc_dn sw_dn vdd 0 vcp
+
+.control
+set num_threads=1
+dc vforce {start:.5f} {stop + step / 2:.5f} {step:.5f}
+{record_lines(record, ["v(vforce)", "i(vmeter_up)", "i(vmeter_dn)"])}.endc
+.end
+"""
+
+
+def ripple_deck(corner, record):
+    """PFD, pump and filter at N = 20 with ref and fb aligned, started at mid-window."""
+    vdd = corner.vdd
+    slices = icp_nodes(RATIO)
+    end = 2e-9 + (RIPPLE_CYCLES[1] + 0.1) * REF_PERIOD
+    return deck_head(corner, f"PFD overlap and vc ripple in lock at N = {RATIO}") + f"""
+* one reference behind a kit inverter, and two more inverters so that ref and fb arrive together
+vclk clk 0 pulse(0 {vdd} 2n 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD:.6g})
+xi1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xi1n clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi2p ref clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi2n ref clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi3p fb clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi3n fb clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* PFD, hardened pump and filter, with lockwin's input as load
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xvcp up upb dn dnb vdd {slices} vc sw4 vdd 0 vcp
+xlpf vc vcap {slices} {cth_nodes(RATIO)} vdd 0 lpf
+clockwin_up up 0 3f
+clockwin_dn dn 0 3f
+.ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
+
+.control
+set num_threads=1
+tran 10p {end:.6g} 0 10p
+{record_lines(record, ["v(up)", "v(dn)", "v(vc)"])}.endc
+.end
+"""
+
+
+def fit_resistance(drive, current):
+    """R of current = drive / R by least squares through the origin."""
+    drive, current = np.asarray(drive, float), np.asarray(current, float)
+    if len(drive) < 2 or len(drive) != len(current):
+        raise measure.MeasureError("a resistance fit needs at least two matching points")
+    weight = float(np.dot(drive, current))
+    if weight <= 0:
+        raise measure.MeasureError("the current does not follow the drive")
+    return float(np.dot(drive, drive)) / weight
+
+
+def falling_edges(time, voltage, level):
+    return measure.rising_edges(time, -np.asarray(voltage), -level)
+
+
+def reset_overlap(time, up, dn, level, start):
+    """Mean time that up and dn are both high, over the pulses after start, from rise of the later to fall of the earlier."""
+    edges = {}
+    for name, wave in (("up", up), ("dn", dn)):
+        rises = measure.rising_edges(time, wave, level)
+        falls = falling_edges(time, wave, level)
+        rises = rises[rises >= start]
+        falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+        edges[name] = (rises[:len(falls)], falls)
+    count = min(len(edges["up"][0]), len(edges["dn"][0]))
+    if count < 1:
+        raise measure.MeasureError("no up and dn pulse pair after the start")
+    (up_rise, up_fall), (dn_rise, dn_fall) = [(rise[:count], fall[:count]) for rise, fall in edges.values()]
+    if np.any(np.abs(up_rise - dn_rise) > REF_PERIOD / 4):
+        raise measure.MeasureError("up and dn pulses do not pair within a quarter of a reference period")
+    return float(np.mean(np.minimum(up_fall, dn_fall) - np.maximum(up_rise, dn_rise)))
+
+
+def fundamental(time, voltage, frequency, start, stop, harmonics=8):
+    """Amplitude of the sinusoid at frequency in the voltage between start and stop.
+
+    The window should hold whole cycles. A least-squares fit of a straight line and the first harmonics keeps the
+    slow drift of vc, from the pump's small mismatch, out of the fundamental.
+    """
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 4 * harmonics:
+        raise measure.MeasureError(f"fewer than {4 * harmonics} samples in the ripple window")
+    grid = np.linspace(start, stop, 4096)
+    samples = np.interp(grid, time, voltage)
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = [np.ones_like(grid), (grid - start) / (stop - start)]
+    for order in range(1, harmonics + 1):
+        basis += [np.cos(order * phase), np.sin(order * phase)]
+    weights, *_ = np.linalg.lstsq(np.stack(basis, axis=1), samples, rcond=None)
+    return float(math.hypot(weights[2], weights[3]))
+
+
+# Filter and parked units
+
+PARK_STEP = 0.17
+PARK_RATIO = 10
+PARK_STOP = 5e-6
+BIAS_RESISTANCE = 1e9
+
+
+def filter_deck(corner, record):
+    vdd = corner.vdd
+    low, high = 0.45 * vdd, 0.45 * vdd + PARK_STEP
+    units = " ".join(f"v(xpark.cb{unit})" for unit in range(10))
+    return deck_head(corner, f"filter impedance at N = {RATIO}, parked units at N = {PARK_RATIO}") + f"""
+* impedance at vc, with vc held at mid-window through a high resistance
+xlpf vc vcap {icp_nodes(RATIO)} {cth_nodes(RATIO)} vdd 0 lpf
+vmid mid 0 {0.5 * vdd:.5f}
+rmid mid vc {BIAS_RESISTANCE:g}
+iac 0 vc dc 0 ac 1
+
+* vc stepped by {PARK_STEP} V with every thermometer unit parked
+vstep step_source 0 pwl(0 {low:.5f} 20n {low:.5f} 20.1n {high:.5f})
+rstep step_source vc_park 10
+xpark vc_park vcap_park {icp_nodes(PARK_RATIO)} {cth_nodes(PARK_RATIO)} vdd 0 lpf
+
+.control
+set num_threads=1
+ac dec 10 10k 200meg
+{record_lines(str(record) + ".ac", ["real(v(vc))", "imag(v(vc))"])}tran 1n {PARK_STOP:g} 0 10n
+{record_lines(record, ["v(vcap_park)", units])}.endc
+.end
+"""
+
+
+def filter_impedance(frequency, r2, c1, c2, series=0.0):
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return series + 1 / (s * c2 + 1 / (r2 + 1 / (s * c1)))
+
+
+def fit_filter(frequency, impedance, tolerance=0.02):
+    """R2, C1 and C2 of C2 in parallel with R2 + C1, and a small series resistance, fitted to the impedance.
+
+    The start comes from the lowest frequency, where the filter is C1 + C2 with R2 (C1 / (C1 + C2))^2 in series,
+    and from the highest, where it is mostly C2. A Gauss-Newton fit on the logarithm of the impedance then refines
+    all four, and the fit must match every point within tolerance. The series part (switches and plates) is kept
+    out of R2, since it only shows near the top of the sweep.
+    """
+    frequency, impedance = np.asarray(frequency, float), np.asarray(impedance, complex)
+    if len(frequency) < 5 or len(frequency) != len(impedance) or not np.all(np.isfinite(impedance)):
+        raise measure.MeasureError("the filter fit needs at least five finite impedance points")
+    order = np.argsort(frequency)
+    frequency, impedance = frequency[order], impedance[order]
+    omega = 2 * np.pi * frequency
+    total = (1 / impedance[0]).imag / omega[0]
+    c2 = (1 / impedance[-1]).imag / omega[-1]
+    c1 = total - c2
+    if min(total, c2, c1, impedance[0].real) <= 0:
+        raise measure.MeasureError("the impedance does not look like C2 beside R2 and C1")
+    guess = np.array([math.log(impedance[0].real * (total / c1) ** 2), math.log(c1), math.log(c2), 0.0])
+    scale = np.array([1.0, 1.0, 1.0, impedance[0].real])
+
+    def model(values):
+        return filter_impedance(frequency, *np.exp(values[:3]), values[3] * scale[3])
+
+    def residual(values):
+        error = np.log(model(values) / impedance)
+        return np.concatenate([error.real, error.imag])
+
+    for _ in range(50):
+        base = residual(guess)
+        jacobian = np.stack([(residual(guess + 1e-7 * np.eye(4)[k]) - base) / 1e-7 for k in range(4)], axis=1)
+        step, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+        guess = guess + np.clip(step, -1, 1)
+        if np.max(np.abs(step)) < 1e-10:
+            break
+    misfit = float(np.max(np.abs(model(guess) / impedance - 1)))
+    if misfit > tolerance:
+        raise measure.MeasureError(f"the filter model misses the impedance by {100 * misfit:.1f} %")
+    r2, c1, c2 = np.exp(guess[:3])
+    return float(r2), float(c1), float(c2), float(guess[3] * scale[3])
+
+
+def park_time_constant(time, vcap, bottom):
+    """Time constant of a parked unit, whose stored voltage vcap - bottom moves at bottom / tau.
+
+    The unit's bottom plate goes to vss through its resistor, so the current through the resistor is the current
+    that charges the unit, and tau is the integral of the bottom-plate voltage over the change of stored voltage.
+    """
+    time, vcap, bottom = (np.asarray(array, float) for array in (time, vcap, bottom))
+    stored = vcap - bottom
+    change = stored[-1] - stored[0]
+    if abs(change) < 1e-3:
+        raise measure.MeasureError("the parked unit's stored voltage hardly changed")
+    tau = float(np.trapezoid(bottom, time)) / change
+    if tau <= 0:
+        raise measure.MeasureError("the parked unit charged away from vcap")
+    return tau
+
+
+# Hold path, ladder taps and comparators
+
+HOLD_SPAN = 0.05
+CMP_SPAN = 6e-3
+CMP_CYCLES = 60
+CMP_START = 2
+
+
+# The comparator's input RC lags the ramp by about 1 mV, so decisions are judged on its gate nodes.
+GATES = ["v(xhigh.gp)", "v(xhigh.gn)", "v(xlow.gp)", "v(xlow.gn)"]
+
+
+def window_deck(corner, record):
+    """The ladder with hold on and vc forced around vmid, and two comparators whose input ramps through a tap."""
+    vdd = corner.vdd
+    first = CMP_START * REF_PERIOD
+    end = first + CMP_CYCLES * REF_PERIOD
+    stop = end + REF_PERIOD
+    return deck_head(corner, "hold path, ladder taps and comparator offset") + f"""
+vhold hold 0 {vdd}
+vforce vforce 0 {0.5 * vdd:.5f}
+vmeter vforce vc 0
+xwin vh vl vmid vsh vsl hold vc vdd 0 vwin
+
+* ref behind a kit inverter, falling at 10 ns + k * 20 ns
+vrefb refb 0 pulse(0 {vdd} 10n 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD:.6g})
+xrp ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn ref refb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcap rises through vh on the high comparator and falls through vl on the low one, {2 * CMP_SPAN * 1e3:g} mV in {CMP_CYCLES} cycles
+bup up_source 0 v = v(vh) + {-CMP_SPAN:g} + {2 * CMP_SPAN:g} * max(0, min(1, (time - {first:g}) / {end - first:g}))
+rup up_source vcap_high 1k
+bdown down_source 0 v = v(vl) + {CMP_SPAN:g} - {2 * CMP_SPAN:g} * max(0, min(1, (time - {first:g}) / {end - first:g}))
+rdown down_source vcap_low 1k
+xhigh ref vcap_high vh qhigh qhighb vdd 0 cmp
+xlow ref vl vcap_low qlow qlowb vdd 0 cmp
+xl1p l1 qhigh vdd vdd {INVERTER_P}
+xl1n l1 qhigh 0 0 {INVERTER_N}
+xl2p l2 qlow vdd vdd {INVERTER_P}
+xl2n l2 qlow 0 0 {INVERTER_N}
+
+.control
+set num_threads=1
+dc vforce {(0.5 - HOLD_SPAN) * vdd:.5f} {(0.5 + HOLD_SPAN) * vdd:.5f} {HOLD_SPAN * vdd / 2:.5f}
+{record_lines(str(record) + ".dc", ["v(vforce)", "i(vmeter)", "v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"])}tran 20p {stop:.6g} 0 0.2n
+{record_lines(record, ["v(ref)", "v(qhigh)", "v(qlow)"] + GATES)}.endc
+.end
+"""
+
+
+def decision_offset(time, clock, difference, q, level, period=REF_PERIOD):
+    """Input difference at which a comparator's decisions turn from low to high.
+
+    Decisions are taken at each falling clock edge, from the difference just before the edge, and read from q 0.4
+    of a period later. The trip point is the middle between the largest difference decided low and the smallest
+    decided high, so a band of mixed decisions near the trip point widens the band but does not move the middle.
+    Returns the trip point and the band, which is negative when the decisions change cleanly.
+    """
+    falls = falling_edges(time, clock, level)
+    falls = falls[(falls - 0.3e-9 >= time[0]) & (falls + 0.4 * period <= time[-1])]
+    if len(falls) < 3:
+        raise measure.MeasureError("fewer than three comparator decisions")
+    values = np.interp(falls - 0.3e-9, time, difference)
+    high = np.interp(falls + 0.4 * period, time, q) > level
+    if np.all(high) or not np.any(high):
+        raise measure.MeasureError("the comparator's decisions never changed over the ramp")
+    largest_low, smallest_high = values[~high].max(), values[high].min()
+    return float(largest_low + smallest_high) / 2, float(largest_low - smallest_high)
+
+
+def larger(first, second):
+    """The value of larger magnitude, with its sign."""
+    return first if abs(first) >= abs(second) else second
+
+
+# Lock window
+
+SLIP_WIDTHS = tuple(2.0e-9 + 25e-12 * k for k in range(101))
+SLIP_SAMPLE = 13e-9
+SLIP_CLEAR = 15e-9
+SLIP_OVERLAP = 0.2e-9
+
+
+def lockwin_deck(corner, polarity, record, widths=SLIP_WIDTHS):
+    """Pulses of growing width on up (polarity 'up') or dn, each with a reset-width pulse on the other at its end."""
+    vdd = corner.vdd
+    cycles = len(widths) + 3
+    main, other = [f"0 {vdd}"], [f"0 {vdd}"]
+    for index in range(cycles):
+        begin = (index + 1) * REF_PERIOD + 1e-9
+        width = widths[index - 3] if index >= 3 else SLIP_OVERLAP
+        finish = begin + width
+        main.append(f"{begin:.6g} {vdd} {begin + 50e-12:.6g} 0 {finish:.6g} 0 {finish + 50e-12:.6g} {vdd}")
+        other.append(f"{finish - SLIP_OVERLAP:.6g} {vdd} {finish - SLIP_OVERLAP + 50e-12:.6g} 0 "
+                     f"{finish:.6g} 0 {finish + 50e-12:.6g} {vdd}")
+    stop = (cycles + 1) * REF_PERIOD
+    pulsed, quiet = ("up", "dn") if polarity == "up" else ("dn", "up")
+    return deck_head(corner, f"lock window threshold on {pulsed}") + f"""
+ven en 0 {vdd}
+xbias en ibn ibp vdd 0 bias
+xvtoiload ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PFD-like pulses behind kit inverters, starting 1 ns into each reference cycle
+v{pulsed}b {pulsed}b 0 pwl({" ".join(main)})
+v{quiet}b {quiet}b 0 pwl({" ".join(other)})
+xup_p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_n up upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn_p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn_n dn dnb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clr from the logic, after slip is sampled
+vclrb clrb 0 pulse({vdd} 0 {REF_PERIOD + SLIP_CLEAR:.6g} 80p 80p 2n {REF_PERIOD:.6g})
+xcp clr clrb vdd vdd {INVERTER_P}
+xcn clr clrb 0 0 {INVERTER_N}
+
+xlock up dn clr slip ibn vdd 0 lockwin
+xsp slip_load slip vdd vdd {INVERTER_P}
+xsn slip_load slip 0 0 {INVERTER_N}
+
+.control
+set num_threads=1
+tran 5p {stop:.6g} 0 0.1n
+{record_lines(record, [f"v({pulsed})", "v(slip)"])}.endc
+.end
+"""
+
+
+def pulse_threshold(time, pulse, slip, level, period=REF_PERIOD, sample=SLIP_SAMPLE):
+    """Shortest pulse that sets slip, from the pulses in a record whose widths grow cycle by cycle.
+
+    Each pulse is judged by slip sampled at sample after the start of its reference cycle. Every wider pulse must
+    set slip and every narrower one must not.
+    """
+    rises = measure.rising_edges(time, pulse, level)
+    falls = falling_edges(time, pulse, level)
+    widths, flags = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        moment = math.floor(rise / period) * period + sample
+        if len(later) == 0 or moment > time[-1]:
+            continue
+        widths.append(later[0] - rise)
+        flags.append(np.interp(moment, time, slip) > level)
+    widths, flags = np.array(widths), np.array(flags)
+    if not np.any(flags):
+        raise measure.MeasureError(f"no pulse up to {widths.max() if len(widths) else 0:.3g} s set slip")
+    order = np.argsort(widths, kind="stable")
+    widths, flags = widths[order], flags[order]
+    first = int(np.argmax(flags))
+    if not np.all(flags[first:]):
+        raise measure.MeasureError("a pulse wider than the threshold left slip clear")
+    if first == 0:
+        raise measure.MeasureError("the narrowest pulse already set slip")
+    return float(widths[first])
+
+
+# Divider
+
+DIVIDER_PERIODS = (1.0e-9, 1.25e-9)
+DIVIDER_CYCLES = 50
+
+
+def divider_edges():
+    """Rising input edges: DIVIDER_CYCLES at each period in turn, and the time at which each run begins."""
+    edges, starts = [], []
+    time = 1e-9
+    for period in DIVIDER_PERIODS:
+        starts.append(time)
+        edges += list(time + period * np.arange(DIVIDER_CYCLES))
+        time += period * DIVIDER_CYCLES
+    return edges, starts, time
+
+
+def divider_deck(corner, record):
+    vdd = corner.vdd
+    edges, _, stop = divider_edges()
+    points = []
+    for start, period in zip(edges, [p for p in DIVIDER_PERIODS for _ in range(DIVIDER_CYCLES)]):
+        points += [(start, 0.0), (start + 60e-12, vdd), (start + period / 2, vdd), (start + period / 2 + 60e-12, 0.0)]
+    wave = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in [(0.0, 0.0)] + points)
+    return deck_head(corner, f"divider delay at N = {RATIO}") + f"""
+* the oscillator's edges through a kit inverter into the buffer, then prescaler and counters
+vclk clk_source 0 pwl({wave})
+xd1 ring_outb clk_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 ring_outb clk_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 ring_out ring_outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4 ring_out ring_outb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf ring_out clk_out tap vdd 0 clkbuf
+cload clk_out 0 100f
+xpresc tap mc presc_out vdd 0 presc
+xcount presc_out {ratio_nodes(RATIO)} mc fb vdd 0 counters
+xfp fb_load fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfn fb_load fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cfb fb 0 4f
+
+.control
+set num_threads=1
+tran 20p {stop:.6g} 0 20p
+{record_lines(record, ["v(clk_out)", "v(fb)"])}.endc
+.end
+"""
+
+
+def divider_delay(runs, ratio=RATIO, limit=4e-9, agreement=30e-12):
+    """Delay to the rise of fb from the output edge that launches it, and whether that edge rises or falls.
+
+    runs holds (period, rising output edges, falling output edges, fb edges) for runs at different output periods.
+    Within one run the delay is known only modulo the period, so the delay is the one candidate under limit that
+    every run agrees on, taken from rising or from falling edges, whichever agrees.
+    """
+    results = []
+    for kind in (1, 2):
+        candidates = []
+        for run in runs:
+            period, out_edges, fb_edges = run[0], np.asarray(run[kind]), np.asarray(run[3])
+            if len(fb_edges) < 1 or len(out_edges) < ratio:
+                raise measure.MeasureError(f"the run at {period:.4g} s has too few output or fb edges")
+            residues = []
+            for edge in fb_edges:
+                before = out_edges[out_edges <= edge]
+                if len(before) == 0:
+                    raise measure.MeasureError("an fb edge comes before any output edge")
+                residues.append(edge - before[-1])
+            options = float(np.median(residues)) + period * np.arange(int(limit / period) + 1)
+            candidates.append(options[options < limit])
+        for value in candidates[0]:
+            picks = [options[np.argmin(np.abs(options - value))] for options in candidates[1:] if len(options)]
+            if len(picks) < len(candidates) - 1:
+                continue
+            gap = max([abs(pick - value) for pick in picks], default=0.0)
+            results.append((gap, float(np.mean([value] + picks)), "rising" if kind == 1 else "falling"))
+    if not results or min(results)[0] > agreement:
+        raise measure.MeasureError(f"the runs agree on no divider delay under {limit:g} s")
+    _, delay, kind = min(results)
+    return delay, kind
+
+
+# Oscillator table, gain and spur
+
+def bilinear(codes, shares, grid, code, share):
+    """The table's frequency at a code and vc share, interpolated bilinearly as the model does."""
+    i = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2))
+    j = int(np.clip(np.searchsorted(shares, share, side="right") - 1, 0, len(shares) - 2))
+    u = (code - codes[i]) / (codes[i + 1] - codes[i])
+    v = (share - shares[j]) / (shares[j + 1] - shares[j])
+    return ((1 - u) * (1 - v) * grid[i, j] + u * (1 - v) * grid[i + 1, j]
+            + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
+
+
+def table_gain(codes, shares, grid, vdd, target=TARGET, share=0.5, half_span=0.05):
+    """Oscillator gain in Hz/V at the target frequency with vc at share of vdd, from the table.
+
+    grid[i, j] is the frequency at codes[i] and shares[j]. The code is the fractional one that gives the target at
+    share, and the gain is the slope between share - half_span and share + half_span at that code.
+    """
+    codes, shares, grid = np.asarray(codes, float), np.asarray(shares, float), np.asarray(grid, float)
+    column = np.array([bilinear(codes, shares, grid, code, share) for code in codes])
+    if not column.min() <= target <= column.max():
+        raise measure.MeasureError(f"the table does not reach {target:g} Hz at {share:g} vdd")
+    if np.any(np.diff(column) >= 0):
+        raise measure.MeasureError("the table's frequency does not fall with the code")
+    code = float(np.interp(target, column[::-1], codes[::-1]))
+    low = bilinear(codes, shares, grid, code, share - half_span)
+    high = bilinear(codes, shares, grid, code, share + half_span)
+    return (high - low) / (2 * half_span * vdd)
+
+
+def spur_dbc(kv, ripple, fref=1 / REF_PERIOD):
+    """Reference sideband against the carrier for a sinusoidal vc ripple of amplitude ripple at fref.
+
+    The ripple frequency-modulates the oscillator with a peak deviation kv * ripple, so the index is
+    kv * ripple / fref, and in the narrow-band limit each first sideband is half the index.
+    """
+    if kv <= 0 or ripple <= 0:
+        raise measure.MeasureError(f"the spur needs a positive gain and ripple, not {kv:g} Hz/V and {ripple:g} V")
+    return 20 * math.log10(kv * ripple / (2 * fref))
+
+
+# Parameter file
+
+def write_params(path, scalars, table, title):
+    """Scalars as 'name value' and the oscillator table as 'osc temp code vc freq', one item a line."""
+    lines = [f"# {title}"]
+    for name, value in scalars.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is not a finite number")
+        lines.append(f"{name} {value:.9g}")
+    if not table:
+        raise SimulationError("the oscillator table is empty")
+    lines.append("# osc temp_c code vc_v freq_hz")
+    for temperature, code, vc, frequency in table:
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise SimulationError(f"the oscillator frequency at {temperature:g} C, code {code}, vc {vc:g} V is {frequency}")
+        lines.append(f"osc {temperature:g} {code:d} {vc:.6g} {frequency:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def check(name, value, low, high):
+    """A fitted value outside the range that the design allows means a failed block or a broken fit."""
+    if not (math.isfinite(value) and low <= value <= high):
+        raise SimulationError(f"{name} = {value:.4g} is outside the plausible range {low:.4g} to {high:.4g}")
+    return value
+
+
+# The whole characterisation
+
+def run_decks(corner, decks):
+    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {name: pool.submit(ngspice, corner, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def characterise(corner):
+    vdd = corner.vdd
+    folder = corner.folder
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    temperatures = [temperature] + [other for other in TABLE_TEMPERATURES if other != temperature]
+    records = {name: folder / f"fit_{name}.txt" for name in ("gain", "ripple", "filter", "window", "slip_up", "slip_dn", "divider")}
+    decks = {f"fit_osc{index}": oscillator_deck(corner, other, folder / f"fit_osc{index}.txt")
+             for index, other in enumerate(temperatures)}
+    decks.update({
+        "fit_slip_up": lockwin_deck(corner, "up", records["slip_up"]),
+        "fit_slip_dn": lockwin_deck(corner, "dn", records["slip_dn"]),
+        "fit_divider": divider_deck(corner, records["divider"]),
+        "fit_ripple": ripple_deck(corner, records["ripple"]),
+        "fit_gain": gain_deck(corner, records["gain"]),
+        "fit_window": window_deck(corner, records["window"]),
+        "fit_filter": filter_deck(corner, records["filter"]),
+    })
+    run_decks(corner, decks)
+    half = vdd / 2
+    params = {"vdd": vdd, "temp": temperature}
+
+    # pump gains at N = 20
+    sweep = measure.read_columns(records["gain"], ["v(vforce)", "i(vmeter_up)", "i(vmeter_dn)"])
+    vc = sweep["v(vforce)"]
+    params["r1_up_ohm"] = RATIO * fit_resistance(vdd - vc, -sweep["i(vmeter_up)"])
+    params["r1_dn_ohm"] = RATIO * fit_resistance(vc, sweep["i(vmeter_dn)"])
+
+    # PFD overlap and ripple in lock
+    locked = measure.read_columns(records["ripple"], ["time", "v(up)", "v(dn)", "v(vc)"])
+    first, last = (2e-9 + cycles * REF_PERIOD for cycles in RIPPLE_CYCLES)
+    params["pfd_reset_s"] = reset_overlap(locked["time"], locked["v(up)"], locked["v(dn)"], half, first)
+    params["ripple_v"] = fundamental(locked["time"], locked["v(vc)"], 1 / REF_PERIOD, first, last)
+
+    # filter and parked units
+    ac = measure.read_columns(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
+    impedance = ac["real(v(vc))"] + 1j * ac["imag(v(vc))"]
+    impedance = 1 / (1 / impedance - 1 / BIAS_RESISTANCE)
+    r2, c1, c2, series = fit_filter(ac["frequency"], impedance)
+    figure("filter_series_ohm", series)
+    params["r2_ohm_n"] = r2 * RATIO
+    params["c1_unit_f"] = c1 / RATIO
+    params["c2_f_n"] = c2 / RATIO
+    units = [f"v(xpark.cb{unit})" for unit in range(10)]
+    parked = measure.read_columns(records["filter"], ["time", "v(vcap_park)"] + units)
+    taus = [park_time_constant(parked["time"], parked["v(vcap_park)"], parked[unit]) for unit in units]
+    params["park_tau_s"] = float(np.mean(taus))
+    stored = [parked["v(vcap_park)"][-1] - parked[unit][-1] - parked["v(vcap_park)"][0] + parked[unit][0] for unit in units]
+    figure("park_charge_pc", params["c1_unit_f"] * float(np.sum(stored)) * 1e12)
+
+    # hold path and ladder taps
+    hold = measure.read_columns(str(records["window"]) + ".dc",
+                                ["v(vforce)", "i(vmeter)", "v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"])
+    # The ammeter's current flows into the hold path, so the slope of vc against it is the source resistance.
+    params["hold_r_ohm"] = float(np.polyfit(hold["i(vmeter)"], hold["v(vforce)"], 1)[0])
+    middle = len(hold["v(vforce)"]) // 2
+    for tap in ("vh", "vl", "vmid", "vsh", "vsl"):
+        params[f"{tap}_v"] = float(hold[f"v({tap})"][middle])
+
+    # comparator offset, the larger of the two orientations
+    window = measure.read_columns(records["window"], ["time", "v(ref)", "v(qhigh)", "v(qlow)"] + GATES)
+    offsets = {}
+    for side in ("high", "low"):
+        gates = window[f"v(x{side}.gp)"] - window[f"v(x{side}.gn)"]
+        offsets[side], band = decision_offset(window["time"], window["v(ref)"], gates, window[f"v(q{side})"], half)
+        figure(f"cmp_offset_{side}_mv", offsets[side] * 1e3)
+        figure(f"cmp_band_{side}_mv", band * 1e3)
+    high, low = offsets["high"], offsets["low"]
+    params["cmp_offset_v"] = larger(high, low)
+
+    # lock window thresholds
+    for polarity in ("up", "dn"):
+        slip = measure.read_columns(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)"])
+        params[f"slip_{polarity}_s"] = pulse_threshold(slip["time"], slip[f"v({polarity})"], slip["v(slip)"], half)
+
+    # divider delay from the two output periods
+    divided = measure.read_columns(records["divider"], ["time", "v(clk_out)", "v(fb)"])
+    rising = measure.rising_edges(divided["time"], divided["v(clk_out)"], half)
+    falling = falling_edges(divided["time"], divided["v(clk_out)"], half)
+    fb_edges = measure.rising_edges(divided["time"], divided["v(fb)"], half)
+    _, starts, stop = divider_edges()
+    runs = []
+    for period, start, end in zip(DIVIDER_PERIODS, starts, starts[1:] + [stop]):
+        # The counters need one divide cycle to load, and the first cycle of a run mixes two periods.
+        settled = start + RATIO * period
+        runs.append((period, rising[(rising >= start) & (rising < end)], falling[(falling >= start) & (falling < end)],
+                     fb_edges[(fb_edges >= settled) & (fb_edges < end)]))
+    delay, kind = divider_delay(runs)
+    # The model counts rising output edges, so a delay from a falling edge gets the high time at 1.0 GHz added.
+    if kind == "falling":
+        high_time = float(np.median(runs[0][2] - runs[0][1][:len(runs[0][2])]))
+        figure("div_delay_from_fall_s", delay)
+        delay += high_time
+    params["div_delay_s"] = delay
+
+    # oscillator table at every temperature
+    schedule, _ = oscillator_schedule(TABLE_CODES, TABLE_VC)
+    windows = [(start, end) for _, _, start, end in schedule]
+    table = []
+    grids = {}
+    for index, other in enumerate(temperatures):
+        columns = measure.read_columns(folder / f"fit_osc{index}.txt", ["time", "v(clk_out)"])
+        frequencies = point_frequencies(columns["time"], columns["v(clk_out)"], half, windows)
+        grid = np.zeros((len(TABLE_CODES), len(TABLE_VC)))
+        for (share, code, _, _), frequency in zip(schedule, frequencies):
+            grid[TABLE_CODES.index(code), TABLE_VC.index(share)] = frequency
+            table.append((other, code, share * vdd, frequency))
+        grids[other] = grid
+    grid = grids[temperature]
+    inside = [TABLE_VC.index(share) for share in (0.40, 0.60)]
+    if np.any(grid[:, inside[1]] <= grid[:, inside[0]]):
+        raise SimulationError("the oscillator does not speed up with vc across the window at every code")
+    params["kv_hz_per_v"] = table_gain(TABLE_CODES, TABLE_VC, grid, vdd)
+    figure("fmax_window_ghz", grid[0, inside[1]] / 1e9)
+    figure("fmin_window_ghz", grid[-1, inside[0]] / 1e9)
+
+    # plausible ranges around the design values
+    check("r1_up_ohm", params["r1_up_ohm"], 130e3, 520e3)
+    check("r1_dn_ohm", params["r1_dn_ohm"], 130e3, 520e3)
+    check("pfd_reset_s", params["pfd_reset_s"], 50e-12, 500e-12)
+    check("r2_ohm_n", params["r2_ohm_n"], 87e3, 350e3)
+    check("c1_unit_f", params["c1_unit_f"], 1.2e-12, 4.8e-12)
+    check("c2_f_n", params["c2_f_n"], 30e-15, 125e-15)
+    check("park_tau_s", params["park_tau_s"], 0.8e-6, 7e-6)
+    check("hold_r_ohm", params["hold_r_ohm"], 10, 1e6)
+    for tap, share in (("vh", 0.60), ("vl", 0.40), ("vmid", 0.50), ("vsh", 0.51), ("vsl", 0.49)):
+        check(f"{tap}_v", params[f"{tap}_v"] / vdd, share - 0.02, share + 0.02)
+    check("cmp_offset_v", params["cmp_offset_v"], -CMP_SPAN, CMP_SPAN)
+    check("slip_up_s", params["slip_up_s"], 1e-9, 8e-9)
+    check("slip_dn_s", params["slip_dn_s"], 1e-9, 8e-9)
+    check("div_delay_s", params["div_delay_s"], 0, 5e-9)
+    check("ripple_v", params["ripple_v"], 1e-7, 0.05)
+    check("kv_hz_per_v", params["kv_hz_per_v"], 1e8, 3e9)
+
+    for name, value in params.items():
+        figure(name, value)
+    figure("ref_spur_dbc", spur_dbc(params["kv_hz_per_v"], params["ripple_v"]))
+    return write_params(folder / "model.params", params, table,
+                        f"Gorset model parameters at {vdd:g} V and {temperature:g} C, fitted from block simulations")

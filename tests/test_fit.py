@@ -1,0 +1,339 @@
+import math
+import os
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fit  # noqa: E402
+import measure  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+VDD = 1.8
+TREF = 20e-9
+
+
+def square(edges_up, edges_down, stop, step=1e-12, edge=20e-12):
+    """A wave that rises at edges_up and falls at edges_down, with linear edges of the given length."""
+    time = np.arange(0, stop, step)
+    voltage = np.zeros_like(time)
+    for rise in edges_up:
+        voltage += np.clip((time - rise) / edge, 0, 1)
+    for fall in edges_down:
+        voltage -= np.clip((time - fall) / edge, 0, 1)
+    return time, VDD * voltage
+
+
+def pulses(starts, widths, stop, step=2e-12):
+    starts = np.asarray(starts)
+    return square(starts, starts + np.asarray(widths), stop, step)
+
+
+class PointFrequencies(unittest.TestCase):
+    def test_two_windows(self):
+        first = 1e-9 + np.arange(0, 20e-9, 1 / 1.5e9)
+        second = 30e-9 + np.arange(0, 30e-9, 1 / 0.4e9)
+        rises = np.concatenate([first, second])
+        time, voltage = square(rises, rises + 0.2e-9, 62e-9, step=2e-12)
+        result = fit.point_frequencies(time, voltage, VDD / 2, [(0, 21e-9), (29e-9, 61e-9)])
+        np.testing.assert_allclose(result, [1.5e9, 0.4e9], rtol=1e-3)
+
+    def test_window_without_edges_fails(self):
+        time, voltage = square([1e-9], [2e-9], 10e-9)
+        with self.assertRaises(measure.MeasureError):
+            fit.point_frequencies(time, voltage, VDD / 2, [(3e-9, 9e-9)])
+
+
+class Resistance(unittest.TestCase):
+    def test_up_and_down(self):
+        vc = np.linspace(0.54, 1.26, 9)
+        resistance = 13e3
+        self.assertAlmostEqual(fit.fit_resistance(VDD - vc, (VDD - vc) / resistance), resistance, delta=1)
+        self.assertAlmostEqual(fit.fit_resistance(vc, vc / (2 * resistance)), 2 * resistance, delta=1)
+
+    def test_wrong_sign_fails(self):
+        vc = np.linspace(0.54, 1.26, 9)
+        with self.assertRaises(measure.MeasureError):
+            fit.fit_resistance(vc, -vc / 13e3)
+
+    def test_mismatched_points_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.fit_resistance([0.5, 0.6, 0.7], [1e-5, 2e-5])
+
+
+class ResetOverlap(unittest.TestCase):
+    def overlap(self, up_start, dn_start, up_width, dn_width):
+        starts = 2e-9 + TREF * np.arange(4)
+        time, up = pulses(starts + up_start, [up_width] * 4, 4 * TREF)
+        _, dn = pulses(starts + dn_start, [dn_width] * 4, 4 * TREF)
+        return fit.reset_overlap(time, up, dn, VDD / 2, 10e-9)
+
+    def test_aligned(self):
+        self.assertAlmostEqual(self.overlap(0, 0, 190e-12, 200e-12), 190e-12, delta=3e-12)
+
+    def test_either_edge_first(self):
+        self.assertAlmostEqual(self.overlap(0, 50e-12, 400e-12, 200e-12), 200e-12, delta=3e-12)
+        self.assertAlmostEqual(self.overlap(50e-12, 0, 200e-12, 400e-12), 200e-12, delta=3e-12)
+
+    def test_no_pulses_fail(self):
+        time = np.linspace(0, 80e-9, 1000)
+        with self.assertRaises(measure.MeasureError):
+            fit.reset_overlap(time, 0 * time, 0 * time, VDD / 2, 10e-9)
+
+
+class Fundamental(unittest.TestCase):
+    def test_amplitude_under_drift_and_harmonic(self):
+        time = np.linspace(0, 100e-9, 20001)
+        voltage = (0.9 + 2e5 * time + 1e-3 * np.sin(2 * np.pi * 50e6 * time + 0.7)
+                   + 3e-3 * np.sin(2 * np.pi * 100e6 * time))
+        self.assertAlmostEqual(fit.fundamental(time, voltage, 50e6, 20e-9, 80e-9), 1e-3, delta=2e-5)
+
+    def test_pulse_train(self):
+        # A rectangular step of height h every period with duty d has a fundamental of 2 h sin(pi d) / pi.
+        time = np.linspace(0, 100e-9, 40001)
+        voltage = 0.9 + 4e-3 * (((time / TREF) % 1) < 0.25)
+        expected = 2 * 4e-3 * math.sin(math.pi * 0.25) / math.pi
+        self.assertAlmostEqual(fit.fundamental(time, voltage, 50e6, 20e-9, 80e-9), expected, delta=2e-5)
+
+    def test_empty_window_fails(self):
+        time = np.linspace(0, 10e-9, 100)
+        with self.assertRaises(measure.MeasureError):
+            fit.fundamental(time, 0 * time, 50e6, 20e-9, 40e-9)
+
+
+class Filter(unittest.TestCase):
+    def test_recovers_r2_c1_c2(self):
+        r2, c1, c2 = 8.65e3, 48e-12, 1.23e-12
+        frequency = np.logspace(4, 8.3, 44)
+        s = 2j * np.pi * frequency
+        impedance = 1 / (s * c2 + 1 / (r2 + 1 / (s * c1)))
+        result = fit.fit_filter(frequency, impedance)
+        np.testing.assert_allclose(result[:3], [r2, c1, c2], rtol=1e-6)
+
+    def test_series_resistance_kept_apart(self):
+        r2, c1, c2 = 8.65e3, 48e-12, 1.23e-12
+        frequency = np.logspace(4, 8.3, 44)
+        impedance = fit.filter_impedance(frequency, r2, c1, c2, 35.0)
+        np.testing.assert_allclose(fit.fit_filter(frequency, impedance), [r2, c1, c2, 35.0], rtol=1e-4)
+
+    def test_c2_and_c1_are_not_swapped(self):
+        r2, c1, c2 = 17.3e3, 24e-12, 0.6e-12
+        frequency = np.logspace(4, 8.3, 44)
+        result = fit.fit_filter(frequency, fit.filter_impedance(frequency, r2, c1, c2))
+        self.assertGreater(result[1], 10 * result[2])
+
+    def test_plain_capacitor_fails(self):
+        frequency = np.logspace(4, 8.3, 44)
+        with self.assertRaises(measure.MeasureError):
+            fit.fit_filter(frequency, 1 / (2j * np.pi * frequency * 50e-12))
+
+    def test_garbled_impedance_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.fit_filter([1e4, 1e5, 1e6, 1e7], [1 - 1j, np.nan, 2 - 1j, 1 - 1j])
+
+
+class ParkedUnit(unittest.TestCase):
+    def run_unit(self, tau, step):
+        # vcap follows a step with its own time constant; the unit is a series RC to vss.
+        time = np.linspace(0, 5e-6, 50001)
+        vcap = 0.81 + step * (1 - np.exp(-np.maximum(time - 20e-9, 0) / 0.4e-6))
+        stored = np.empty_like(time)
+        stored[0] = vcap[0]
+        for k in range(1, len(time)):
+            dt = time[k] - time[k - 1]
+            stored[k] = stored[k - 1] + dt * (vcap[k] - stored[k - 1]) / tau
+        return fit.park_time_constant(time, vcap, vcap - stored)
+
+    def test_time_constant(self):
+        self.assertAlmostEqual(self.run_unit(2.4e-6, 0.17) / 2.4e-6, 1, delta=0.01)
+        self.assertAlmostEqual(self.run_unit(1.2e-6, -0.17) / 1.2e-6, 1, delta=0.01)
+
+    def test_no_change_fails(self):
+        time = np.linspace(0, 5e-6, 101)
+        with self.assertRaises(measure.MeasureError):
+            fit.park_time_constant(time, 0.9 + 0 * time, 0 * time)
+
+
+class ComparatorOffset(unittest.TestCase):
+    def decisions(self, offset, band=(0.0, 0.0)):
+        step = 0.2e-9
+        time = np.arange(0, 64 * TREF, step)
+        clock = VDD * (((time - 10e-9) / TREF) % 1 < 0.5)
+        difference = -6e-3 + 12e-3 * np.clip((time - 40e-9) / (60 * TREF), 0, 1)
+        q = np.zeros_like(time)
+        for fall in fit.falling_edges(time, clock, VDD / 2):
+            value = np.interp(fall - 0.3e-9, time, difference)
+            decided = value > offset and not band[0] < value < band[1]
+            q[(time >= fall + 1e-9) & (time < fall + TREF)] = VDD * decided
+        return fit.decision_offset(time, clock, difference, q, VDD / 2)
+
+    def test_signed_offset(self):
+        self.assertAlmostEqual(self.decisions(1.5e-3)[0], 1.5e-3, delta=0.15e-3)
+        self.assertAlmostEqual(self.decisions(-2.0e-3)[0], -2.0e-3, delta=0.15e-3)
+        self.assertLess(self.decisions(1.5e-3)[1], 0)
+
+    def test_mixed_band(self):
+        # decisions wrongly low between 1 and 3 mV, above a trip point at 0
+        offset, band = self.decisions(0.0, band=(1e-3, 3e-3))
+        self.assertAlmostEqual(offset, 1.5e-3, delta=0.15e-3)
+        self.assertAlmostEqual(band, 3e-3, delta=0.25e-3)
+
+    def test_no_decision_change_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.decisions(10e-3)
+
+    def test_larger_keeps_sign_in_either_order(self):
+        self.assertEqual(fit.larger(1e-3, -2e-3), -2e-3)
+        self.assertEqual(fit.larger(-2e-3, 1e-3), -2e-3)
+        self.assertEqual(fit.larger(3e-3, -2e-3), 3e-3)
+
+
+class SlipThreshold(unittest.TestCase):
+    def record(self, threshold, widths):
+        starts = TREF * np.arange(1, len(widths) + 1) + 1e-9
+        time, pulse = pulses(starts, widths, (len(widths) + 2) * TREF, step=5e-12)
+        slip = np.zeros_like(time)
+        for start, width in zip(starts, widths):
+            if width >= threshold:
+                slip[(time >= start + width + 0.3e-9) & (time < start + 14e-9)] = VDD
+        return time, pulse, slip
+
+    def test_threshold(self):
+        widths = 2.0e-9 + 25e-12 * np.arange(60)
+        time, pulse, slip = self.record(3.2e-9, widths)
+        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2), 3.2e-9, delta=5e-12)
+
+    def test_missed_set_fails(self):
+        widths = 2.0e-9 + 25e-12 * np.arange(60)
+        time, pulse, slip = self.record(3.2e-9, widths)
+        # clear slip in the cycle of the widest pulse
+        slip[time > 60 * TREF] = 0
+        with self.assertRaises(measure.MeasureError):
+            fit.pulse_threshold(time, pulse, slip, VDD / 2)
+
+    def test_never_set_fails(self):
+        widths = 2.0e-9 + 25e-12 * np.arange(20)
+        time, pulse, slip = self.record(5e-9, widths)
+        with self.assertRaises(measure.MeasureError):
+            fit.pulse_threshold(time, pulse, slip, VDD / 2)
+
+
+class DividerDelay(unittest.TestCase):
+    def runs(self, delay, ratio=20, shift=0.0, falling=False):
+        result = []
+        for index, period in enumerate((1.0e-9, 1.25e-9)):
+            rises = 1e-9 + period * np.arange(100)
+            falls = rises + period / 2
+            launch = (falls if falling else rises)[ratio - 1::ratio]
+            result.append((period, rises, falls, launch + delay + (shift if index else 0.0)))
+        return result
+
+    def test_delay_past_one_period(self):
+        for delay in (1.7e-9, 0.3e-9):
+            found, kind = fit.divider_delay(self.runs(delay))
+            self.assertAlmostEqual(found, delay, delta=1e-13)
+            self.assertEqual(kind, "rising")
+
+    def test_launched_by_falling_edge(self):
+        found, kind = fit.divider_delay(self.runs(0.86e-9, falling=True))
+        self.assertAlmostEqual(found, 0.86e-9, delta=1e-13)
+        self.assertEqual(kind, "falling")
+
+    def test_disagreeing_runs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.divider_delay(self.runs(1.7e-9, shift=60e-12))
+
+    def test_missing_fb_fails(self):
+        runs = self.runs(1.7e-9)
+        runs[1] = runs[1][:3] + (np.array([]),)
+        with self.assertRaises(measure.MeasureError):
+            fit.divider_delay(runs)
+
+
+class TableGain(unittest.TestCase):
+    codes = (0, 64, 128, 192, 255)
+    shares = (0.3, 0.4, 0.5, 0.6, 0.7)
+
+    def grid(self, scale=1.0):
+        # f = k(code) (vc + 0.51 vdd), with k falling with code
+        per_volt = scale * 1.2e9 / (1 + 3.8 * np.array(self.codes) / 255)
+        return np.outer(per_volt, np.array(self.shares) * VDD + 0.51 * VDD)
+
+    def test_gain_at_target(self):
+        # Kv/f is 1/(vc + v0) at every code, so at the target Kv = f / (0.5 vdd + 0.51 vdd).
+        gain = fit.table_gain(self.codes, self.shares, self.grid(), VDD)
+        self.assertAlmostEqual(gain / (1e9 / (1.01 * VDD)), 1, delta=0.02)
+
+    def test_out_of_reach_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.table_gain(self.codes, self.shares, self.grid(0.3), VDD)
+
+    def test_code_order_checked(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.table_gain(self.codes, self.shares, self.grid()[::-1], VDD)
+
+    def test_bilinear_corners_and_middle(self):
+        grid = np.array([[1.0, 2.0], [3.0, 5.0]])
+        self.assertEqual(fit.bilinear((0, 10), (0.4, 0.6), grid, 10, 0.4), 3.0)
+        self.assertAlmostEqual(fit.bilinear((0, 10), (0.4, 0.6), grid, 5, 0.5), 2.75)
+
+
+class Spur(unittest.TestCase):
+    def test_known_value(self):
+        # 550 MHz/V and 1 mV: index 0.011, sideband 0.0055
+        self.assertAlmostEqual(fit.spur_dbc(550e6, 1e-3), 20 * math.log10(0.0055), places=6)
+        self.assertAlmostEqual(fit.spur_dbc(550e6, 2e-3) - fit.spur_dbc(550e6, 1e-3), 6.0206, places=3)
+
+    def test_zero_ripple_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.spur_dbc(550e6, 0.0)
+
+
+class ParameterFile(unittest.TestCase):
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "model.params"
+            fit.write_params(path, {"vdd": 1.8, "r1_up_ohm": 260e3}, [(25.0, 0, 0.72, 1.23456789e9)], "test")
+            items, rows = {}, []
+            for line in path.read_text().splitlines():
+                words = line.split("#")[0].split()
+                if words and words[0] == "osc":
+                    rows.append(tuple(float(word) for word in words[1:]))
+                elif words:
+                    items[words[0]] = float(words[1])
+        self.assertEqual(items, {"vdd": 1.8, "r1_up_ohm": 260e3})
+        self.assertEqual(rows, [(25.0, 0.0, 0.72, 1.23456789e9)])
+
+    def test_bad_values_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "model.params"
+            with self.assertRaises(SimulationError):
+                fit.write_params(path, {"ripple_v": float("nan")}, [(25.0, 0, 0.72, 1e9)], "test")
+            with self.assertRaises(SimulationError):
+                fit.write_params(path, {"vdd": 1.8}, [], "test")
+            with self.assertRaises(SimulationError):
+                fit.write_params(path, {"vdd": 1.8}, [(25.0, 0, 0.72, 0.0)], "test")
+
+    def test_check_range(self):
+        self.assertEqual(fit.check("c1_unit_f", 2.4e-12, 1.2e-12, 4.8e-12), 2.4e-12)
+        for value in (0.6e-12, 9.6e-12, float("nan")):
+            with self.assertRaises(SimulationError):
+                fit.check("c1_unit_f", value, 1.2e-12, 4.8e-12)
+
+
+class Schedule(unittest.TestCase):
+    def test_points_follow_each_other(self):
+        schedule, stop = fit.oscillator_schedule(fit.TABLE_CODES, fit.TABLE_VC)
+        self.assertEqual(len(schedule), len(fit.TABLE_CODES) * len(fit.TABLE_VC))
+        ends = [end for _, _, _, end in schedule]
+        starts = [start for _, _, start, _ in schedule]
+        self.assertTrue(all(end > start for start, end in zip(starts, ends)))
+        self.assertTrue(all(later >= end for end, later in zip(ends, starts[1:])))
+        self.assertAlmostEqual(stop, ends[-1])
+
+
+if __name__ == "__main__":
+    unittest.main()
