@@ -1,4 +1,5 @@
 * bank: one-code steps at mid-window across the major carries, with device mismatch
+.include ../cells/bias.sp
 .include ../cells/vtoi.sp
 .include ../cells/ring.sp
 
@@ -10,7 +11,11 @@ vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 0.5n 80p 80p 1 2)
 vcs vcsrc 0 {0.5*vdd}
 Rvc vcsrc vc 10k
-Xvtoi vc en ibias vbp vbn vdd 0 vtoi
+
+* bias as in the loop, ibn into a stand-in for lockwin's diode
+Xbias en ibn ibp vdd 0 bias
+Xlw ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvtoi vc en ibp vbp vbn vdd 0 vtoi
 
 * code steps from base to base+1 at tswitch
 vb0 b0 0 pulse({vdd*(floor(base/1)-2*floor(base/2))} {vdd*(floor((base+1)/1)-2*floor((base+1)/2))} {tswitch} 80p 80p 1 2)

@@ -1,4 +1,5 @@
 * vco: oscillator range, code overlap and code step over all 256 codes at both window edges
+.include ../cells/bias.sp
 .include ../cells/vtoi.sp
 .include ../cells/ring.sp
 
@@ -9,7 +10,11 @@ vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 0.5n 80p 80p 1 2)
 vcs vcsrc 0 {vcr*vdd}
 Rvc vcsrc vc 10k
-Xvtoi vc en ibias vbp vbn vdd 0 vtoi
+
+* bias as in the loop, ibn into a stand-in for lockwin's diode
+Xbias en ibn ibp vdd 0 bias
+Xlw ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvtoi vc en ibp vbp vbn vdd 0 vtoi
 
 * code counter: bit k toggles every 2^k code periods
 vb0 b0 0 pulse(0 {vdd} {tstart+tcode} 80p 80p {tcode-80p} {2*tcode})

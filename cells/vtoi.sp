@@ -10,16 +10,15 @@ Xdiv1 divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XRdiv1 divtop v0 vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRdiv2 v0 vss vss sky130_fd_pr__res_high_po w=0.35 l=48
 
-* tail bias, about 20 uA
-Xbias1 biastop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRbias biastop tail vss sky130_fd_pr__res_high_po w=0.35 l=60
-Xbias2 tail tail vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias3 tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail mirror of the bias cell's 20 uA
+* The tail drains sit only 0.1 to 0.2 V above vss, so each tail carries 10 to 18 uA across the window.
+Xtd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtoff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * difference amplifier: two pairs on one load force a = (vc + v0)/2
 * The pairs saturate 0.2 V outside the window, which is the clamp on the ring current.
-Xt1 src1 tail vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xt2 src2 tail vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt1 src1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt2 src2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xa1 load a src1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa2 vbp vc src1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa3 load a src2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,8 +27,9 @@ Xl1 load load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 Xl2 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * converter, about 90 uA at mid-window
+* Rv is about 10.1 kohm at 1.41 um, because the kit draws no 1 um res_high_po
 Xcv a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRv a vss vss sky130_fd_pr__res_high_po w=1 l=30
+XRv a vss vss sky130_fd_pr__res_high_po w=1.41 l=42.75
 
 * pull-down bias, ring pull-downs run at twice the pull-up current
 Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
