@@ -35,6 +35,7 @@ module gorset_model
   real freq;
   real phase_error;
   real fb_period;
+  real cycle_freq;
   real temperature;
   int  fb_edges;
   int  assertion_failures;
@@ -44,7 +45,7 @@ module gorset_model
   real last_time;
   real last_ref, ref_period;
   real last_fb;
-  int  ratio_loaded;
+  int  ratio_loaded, completed_ratio;
   real c1, c2, c_park, g_r2;
   real pump_g, pump_i, code_now;
   int  active_units;
@@ -68,11 +69,11 @@ module gorset_model
   endfunction
 
   function automatic real code_value();
-    return $isunknown(code) ? 0.0 : real'(code);
+    return (^code) === 1'bx ? 0.0 : real'(code);
   endfunction
 
   function automatic int slices();
-    return $isunknown(icp) ? 0 : int'(icp);
+    return (^icp) === 1'bx ? 0 : int'(icp);
   endfunction
 
   // Conductance and current into vc from the pump and the hold path
@@ -229,6 +230,8 @@ module gorset_model
     vpark = 0.0;
     phase_left = 10.0;
     ratio_loaded = 10;
+    completed_ratio = 10;
+    cycle_freq = 0.0;
     last_time = 0.0;
     last_ref = -1.0;
     last_fb = -1.0;
@@ -239,9 +242,14 @@ module gorset_model
     set_filter();
   end
 
-  // Benches preset the loop through this task before the first edge
+  // Benches start the loop through this task: filter voltages, cycles left to the next terminal count, and an
+  // idle PFD
   task automatic preset(real vc_start, real vcap_start, real phase_cycles);
     advance(now_s());
+    up = 0;
+    dn = 0;
+    slip = 0;
+    last_fb = -1.0;
     vc = vc_start;
     vcap = vcap_start;
     vpark = vcap_start;
@@ -269,8 +277,9 @@ module gorset_model
   always @(count_alarm) begin
     if (count_alarm == count_generation) begin
       advance(now_s());
-      ratio_loaded = 2 * p + s;
-      if ($isunknown({p, s})) ratio_loaded = 10;
+      completed_ratio = ratio_loaded;
+      if ((^{p, s}) === 1'bx) ratio_loaded = 10;
+      else ratio_loaded = 2 * int'(p) + int'(s);
       phase_left = ratio_loaded;
       fb <= #(div_delay_s * 1e12) 1'b1;
       fb <= #((div_delay_s + 0.5 * ratio_loaded / (freq > 0.0 ? freq : 1e9)) * 1e12) 1'b0;
@@ -297,20 +306,23 @@ module gorset_model
     schedule_count();
 
     if (en === 1'b1) begin
-      if ($isunknown({code, icp, cth, p, s, pen, hold})) begin
+      if ((^{code, icp, cth, p, s, pen, hold}) === 1'bx) begin
         assertion_failures++;
         assert (0) else $error("unknown control input with en high");
       end
-      if (pen === 1'b1 && (2 * p + s < 10 || 2 * p + s > 20)) begin
+      if (pen === 1'b1 && (2 * int'(p) + int'(s) < 10 || 2 * int'(p) + int'(s) > 20)) begin
         assertion_failures++;
-        assert (0) else $error("ratio %0d outside 10 .. 20 with the pump on", 2 * p + s);
+        assert (0) else $error("ratio %0d outside 10 .. 20 with the pump on", 2 * int'(p) + int'(s));
       end
     end
   end
 
   always @(posedge fb) begin
     advance(now_s());
-    if (last_fb >= 0.0) fb_period = now_s() - last_fb;
+    if (last_fb >= 0.0) begin
+      fb_period = now_s() - last_fb;
+      cycle_freq = completed_ratio / fb_period;
+    end
     last_fb = now_s();
     fb_edges++;
     phase_error = now_s() - last_ref;

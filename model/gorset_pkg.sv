@@ -51,31 +51,29 @@ package gorset_pkg;
   int load_errors = 0;
   bit params_loaded = 0;
 
+  // Names the model does not know are other fitted figures and are skipped
   function automatic void set_scalar(string name, real value);
-    case (name)
-      "vdd": vdd = value;
-      "temp": temp = value;
-      "r1_up_ohm": r1_up_ohm = value;
-      "r1_dn_ohm": r1_dn_ohm = value;
-      "pfd_reset_s": pfd_reset_s = value;
-      "r2_ohm_n": r2_ohm_n = value;
-      "c1_unit_f": c1_unit_f = value;
-      "c2_f_n": c2_f_n = value;
-      "park_tau_s": park_tau_s = value;
-      "hold_r_ohm": hold_r_ohm = value;
-      "vh_v": vh_v = value;
-      "vl_v": vl_v = value;
-      "vmid_v": vmid_v = value;
-      "vsh_v": vsh_v = value;
-      "vsl_v": vsl_v = value;
-      "cmp_offset_v": cmp_offset_v = value;
-      "slip_up_s": slip_up_s = value;
-      "slip_dn_s": slip_dn_s = value;
-      "div_delay_s": div_delay_s = value;
-      "ripple_v": ripple_v = value;
-      "kv_hz_per_v": kv_hz_per_v = value;
-      default: ;
-    endcase
+    if (name == "vdd") vdd = value;
+    else if (name == "temp") temp = value;
+    else if (name == "r1_up_ohm") r1_up_ohm = value;
+    else if (name == "r1_dn_ohm") r1_dn_ohm = value;
+    else if (name == "pfd_reset_s") pfd_reset_s = value;
+    else if (name == "r2_ohm_n") r2_ohm_n = value;
+    else if (name == "c1_unit_f") c1_unit_f = value;
+    else if (name == "c2_f_n") c2_f_n = value;
+    else if (name == "park_tau_s") park_tau_s = value;
+    else if (name == "hold_r_ohm") hold_r_ohm = value;
+    else if (name == "vh_v") vh_v = value;
+    else if (name == "vl_v") vl_v = value;
+    else if (name == "vmid_v") vmid_v = value;
+    else if (name == "vsh_v") vsh_v = value;
+    else if (name == "vsl_v") vsl_v = value;
+    else if (name == "cmp_offset_v") cmp_offset_v = value;
+    else if (name == "slip_up_s") slip_up_s = value;
+    else if (name == "slip_dn_s") slip_dn_s = value;
+    else if (name == "div_delay_s") div_delay_s = value;
+    else if (name == "ripple_v") ripple_v = value;
+    else if (name == "kv_hz_per_v") kv_hz_per_v = value;
   endfunction
 
   function automatic void load_error(string what);
@@ -185,8 +183,7 @@ package gorset_pkg;
   // Read NAME VALUE lines and osc TEMP CODE VC FREQ rows; returns the number of errors
   function automatic int load_params(string path);
     int fd, count;
-    string line, name, field [0:4];
-    real value;
+    string line, name, first, second, third, fourth;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       load_error($sformatf("cannot open %s", path));
@@ -199,15 +196,19 @@ package gorset_pkg;
       if ($fgets(line, fd) == 0) break;
       for (int k = 0; k < line.len(); k++)
         if (line[k] == "#") begin
-          line = line.substr(0, k - 1);
+          if (k > 0) line = line.substr(0, k - 1);
+          else line = "";
           break;
         end
-      for (int k = 0; k < 5; k++) field[k] = "";
-      count = $sscanf(line, "%s %s %s %s %s", field[0], field[1], field[2], field[3], field[4]);
-      if (count <= 0 || field[0] == "") continue;
-      if (field[0] == "osc") begin
-        if (count != 5 || !is_number(field[1]) || !is_number(field[2]) || !is_number(field[3])
-            || !is_number(field[4])) begin
+      name = "";
+      first = "";
+      second = "";
+      third = "";
+      fourth = "";
+      count = $sscanf(line, "%s %s %s %s %s", name, first, second, third, fourth);
+      if (count <= 0 || name == "") continue;
+      if (name == "osc") begin
+        if (count != 5 || !is_number(first) || !is_number(second) || !is_number(third) || !is_number(fourth)) begin
           load_error($sformatf("bad oscillator row: %s", line));
           continue;
         end
@@ -215,36 +216,28 @@ package gorset_pkg;
           load_error("too many oscillator rows");
           continue;
         end
-        row_temp[rows] = field[1].atoreal();
-        row_code[rows] = field[2].atoreal();
-        row_vc[rows] = field[3].atoreal();
-        row_freq[rows] = field[4].atoreal();
+        row_temp[rows] = first.atoreal();
+        row_code[rows] = second.atoreal();
+        row_vc[rows] = third.atoreal();
+        row_freq[rows] = fourth.atoreal();
         if (row_freq[rows] <= 0.0) load_error($sformatf("oscillator row with no frequency: %s", line));
         rows++;
       end else begin
-        if (count != 2 || !is_number(field[1])) begin
+        if (count != 2 || !is_number(first)) begin
           load_error($sformatf("bad line: %s", line));
           continue;
         end
-        set_scalar(field[0], field[1].atoreal());
+        set_scalar(name, first.atoreal());
       end
     end
     $fclose(fd);
     if (rows > 0) build_table();
+    check_shared_vcs();
     params_loaded = 1;
     return load_errors;
   endfunction
 
   // Oscillator
-
-  function automatic real design_freq(real code, real vc);
-    real v0, top, base;
-    v0 = 0.51 * vdd;
-    base = 1.55e9 / (1.0 + 3.8 * code / 255.0);
-    top = base * (0.60 * vdd + v0) / (0.5 * vdd + v0);
-    if (vc < 0.0) vc = 0.0;
-    return base * (vc + v0) / (0.5 * vdd + v0) < 1.3 * top ? base * (vc + v0) / (0.5 * vdd + v0) : 1.3 * top;
-  endfunction
 
   // Frequency and its slope in vc, left in osc_f and osc_k. These run at every model event, so they are static.
   real osc_f, osc_k;
@@ -299,8 +292,50 @@ package gorset_pkg;
     grid_k = held ? 0.0 : (high - low) / width;
   endfunction
 
+  // The model asks for one code at one temperature many times, so the frequency against vc is kept for the last
+  // pair asked. The cache holds only when every temperature has the same vc grid.
+  bit cache_valid = 0;
+  bit shared_vcs = 0;
+  real cache_code, cache_temp;
+  real cache_f [0:MAX_VCS-1];
+  int cache_segment = 0;
+
+  function void check_shared_vcs();
+    shared_vcs = table_temps > 0;
+    for (int t = 1; t < table_temps; t++) begin
+      if (grid_vcs[t] != grid_vcs[0]) shared_vcs = 0;
+      else
+        for (int v = 0; v < grid_vcs[0]; v++)
+          if (vcs[t][v] != vcs[0][v]) shared_vcs = 0;
+    end
+    cache_valid = 0;
+  endfunction
+
+  function void fill_cache(real code, real temperature);
+    int t, c;
+    real a, w, low, high;
+    t = 0;
+    while (t < table_temps - 2 && temps[t+1] < temperature) t++;
+    w = table_temps > 1 ? (temperature - temps[t]) / (temps[t+1] - temps[t]) : 0.0;
+    for (int v = 0; v < grid_vcs[0]; v++) begin
+      c = bracket_code(t, code);
+      a = (code - codes[t][c]) / (codes[t][c+1] - codes[t][c]);
+      low = freqs[t][c][v] + a * (freqs[t][c+1][v] - freqs[t][c][v]);
+      if (w != 0.0) begin
+        c = bracket_code(t + 1, code);
+        a = (code - codes[t+1][c]) / (codes[t+1][c+1] - codes[t+1][c]);
+        high = freqs[t+1][c][v] + a * (freqs[t+1][c+1][v] - freqs[t+1][c][v]);
+        low += w * (high - low);
+      end
+      cache_f[v] = low;
+    end
+    cache_code = code;
+    cache_temp = temperature;
+    cache_valid = 1;
+  endfunction
+
   function void osc_eval(real code, real vc, real temperature);
-    int t;
+    int t, v, last;
     real f_low, k_low, w;
     real v0, top, base;
     if (table_temps == 0) begin
@@ -317,6 +352,28 @@ package gorset_pkg;
       end
       return;
     end
+    if (shared_vcs) begin
+      if (!cache_valid || code != cache_code || temperature != cache_temp) fill_cache(code, temperature);
+      last = grid_vcs[0] - 1;
+      if (vc <= vcs[0][0]) begin
+        osc_f = cache_f[0];
+        osc_k = 0.0;
+        return;
+      end
+      if (vc >= vcs[0][last]) begin
+        osc_f = cache_f[last];
+        osc_k = 0.0;
+        return;
+      end
+      v = cache_segment;
+      if (v >= last || vc < vcs[0][v] || vc > vcs[0][v+1]) begin
+        v = bracket_vc(0, vc);
+        cache_segment = v;
+      end
+      osc_k = (cache_f[v+1] - cache_f[v]) / (vcs[0][v+1] - vcs[0][v]);
+      osc_f = cache_f[v] + osc_k * (vc - vcs[0][v]);
+      return;
+    end
     if (table_temps == 1) begin
       grid_eval(0, code, vc);
       osc_f = grid_f;
@@ -328,8 +385,13 @@ package gorset_pkg;
     grid_eval(t, code, vc);
     f_low = grid_f;
     k_low = grid_k;
-    grid_eval(t + 1, code, vc);
     w = (temperature - temps[t]) / (temps[t+1] - temps[t]);
+    if (w == 0.0) begin
+      osc_f = f_low;
+      osc_k = k_low;
+      return;
+    end
+    grid_eval(t + 1, code, vc);
     osc_f = f_low + w * (grid_f - f_low);
     osc_k = k_low + w * (grid_k - k_low);
   endfunction
@@ -344,16 +406,20 @@ package gorset_pkg;
     return osc_k;
   endfunction
 
-  // Control voltage at which a code runs at a frequency, by bisection over 0 .. vdd; -1 if out of reach
-  function automatic real lock_vc(real code, real frequency, real temperature);
-    real low = 0.0, high = vdd, middle;
+  // Control voltage between low and high at which a code runs at a frequency, by bisection; -1 if out of reach
+  function automatic real lock_vc_between(real code, real frequency, real temperature, real low, real high);
+    real middle;
     if (osc_freq(code, low, temperature) > frequency || osc_freq(code, high, temperature) < frequency) return -1.0;
-    repeat (60) begin
+    repeat (40) begin
       middle = 0.5 * (low + high);
       if (osc_freq(code, middle, temperature) < frequency) low = middle;
       else high = middle;
     end
     return 0.5 * (low + high);
+  endfunction
+
+  function automatic real lock_vc(real code, real frequency, real temperature);
+    return lock_vc_between(code, frequency, temperature, 0.0, vdd);
   endfunction
 
   // Filter propagation
@@ -455,7 +521,7 @@ package gorset_pkg;
   endfunction
 
   // exp(sys * t) into step_matrix, by scaling and squaring a Taylor series
-  function automatic void expm(real t);
+  function void expm(real t);
     real scaled [0:3][0:3];
     real term [0:3][0:3];
     real work [0:3][0:3];
@@ -501,18 +567,20 @@ package gorset_pkg;
     end
   endfunction
 
-  // c (zI - M)^-1 v for a complex z, with M = step_matrix (sampled) or sys (continuous); result in gain_re, gain_im
+  // Timing response c (zI - M)^-1 v at a complex z, M = step_matrix (sampled) or sys (continuous), into gain_re
+  // and gain_im. The timing state only integrates vc, so the solve is over the three filter states and the timing
+  // follows from them.
   real gain_re, gain_im;
+  real mr [0:2][0:2];
+  real mi [0:2][0:2];
+  real vr [0:2];
+  real vi [0:2];
 
-  function automatic void resolvent(real z_re, real z_im, bit sampled);
-    real mr [0:3][0:3];
-    real mi [0:3][0:3];
-    real vr [0:3];
-    real vi [0:3];
-    real pr, pi, mag, fr, fi, tr, ti;
+  function void resolvent(real z_re, real z_im, bit sampled);
+    real pr, pi, mag, fr, fi, tr, ti, wr, dr, di;
     int pivot;
-    for (int i = 0; i < 4; i++) begin
-      for (int j = 0; j < 4; j++) begin
+    for (int i = 0; i < 3; i++) begin
+      for (int j = 0; j < 3; j++) begin
         mr[i][j] = -(sampled ? step_matrix[i][j] : sys[i][j]);
         mi[i][j] = 0.0;
       end
@@ -527,13 +595,13 @@ package gorset_pkg;
     end
 
     // Gaussian elimination with partial pivoting
-    for (int k = 0; k < 4; k++) begin
+    for (int k = 0; k < 3; k++) begin
       pivot = k;
-      for (int i = k + 1; i < 4; i++)
+      for (int i = k + 1; i < 3; i++)
         if (mr[i][k] * mr[i][k] + mi[i][k] * mi[i][k] > mr[pivot][k] * mr[pivot][k] + mi[pivot][k] * mi[pivot][k])
           pivot = i;
       if (pivot != k) begin
-        for (int j = 0; j < 4; j++) begin
+        for (int j = 0; j < 3; j++) begin
           tr = mr[k][j]; mr[k][j] = mr[pivot][j]; mr[pivot][j] = tr;
           ti = mi[k][j]; mi[k][j] = mi[pivot][j]; mi[pivot][j] = ti;
         end
@@ -543,10 +611,10 @@ package gorset_pkg;
       pr = mr[k][k];
       pi = mi[k][k];
       mag = pr * pr + pi * pi;
-      for (int i = k + 1; i < 4; i++) begin
+      for (int i = k + 1; i < 3; i++) begin
         fr = (mr[i][k] * pr + mi[i][k] * pi) / mag;
         fi = (mi[i][k] * pr - mr[i][k] * pi) / mag;
-        for (int j = k; j < 4; j++) begin
+        for (int j = k; j < 3; j++) begin
           mr[i][j] -= fr * mr[k][j] - fi * mi[k][j];
           mi[i][j] -= fr * mi[k][j] + fi * mr[k][j];
         end
@@ -554,10 +622,10 @@ package gorset_pkg;
         vi[i] -= fr * vi[k] + fi * vr[k];
       end
     end
-    for (int k = 3; k >= 0; k--) begin
+    for (int k = 2; k >= 0; k--) begin
       tr = vr[k];
       ti = vi[k];
-      for (int j = k + 1; j < 4; j++) begin
+      for (int j = k + 1; j < 3; j++) begin
         tr -= mr[k][j] * vr[j] - mi[k][j] * vi[j];
         ti -= mr[k][j] * vi[j] + mi[k][j] * vr[j];
       end
@@ -567,12 +635,32 @@ package gorset_pkg;
       vr[k] = (tr * pr + ti * pi) / mag;
       vi[k] = (ti * pr - tr * pi) / mag;
     end
-    gain_re = vr[3];
-    gain_im = vi[3];
+
+    // Timing: (z - 1) y3 = w3 + r y (sampled), or s y3 = k y0 (continuous)
+    if (sampled) begin
+      wr = 0.0;
+      for (int m = 0; m < 4; m++) wr += step_matrix[3][m] * sys_b[m];
+      tr = wr;
+      ti = 0.0;
+      for (int j = 0; j < 3; j++) begin
+        tr += step_matrix[3][j] * vr[j];
+        ti += step_matrix[3][j] * vi[j];
+      end
+      dr = z_re - 1.0;
+      di = z_im;
+    end else begin
+      tr = sys[3][0] * vr[0];
+      ti = sys[3][0] * vi[0];
+      dr = z_re;
+      di = z_im;
+    end
+    mag = dr * dr + di * di;
+    gain_re = (tr * dr + ti * di) / mag;
+    gain_im = (ti * dr - tr * di) / mag;
   endfunction
 
   // Open-loop gain at angular frequency w for pump current icp_a; sets gain_re, gain_im
-  function automatic void open_loop(real w, real icp_a, bit sampled);
+  function void open_loop(real w, real icp_a, bit sampled);
     if (sampled) begin
       resolvent($cos(w * REF_PERIOD), $sin(w * REF_PERIOD), 1);
       gain_re *= icp_a;
@@ -584,12 +672,12 @@ package gorset_pkg;
     end
   endfunction
 
-  function automatic real open_magnitude(real w, real icp_a, bit sampled);
+  function real open_magnitude(real w, real icp_a, bit sampled);
     open_loop(w, icp_a, sampled);
     return $sqrt(gain_re * gain_re + gain_im * gain_im);
   endfunction
 
-  function automatic real closed_magnitude(real w, real icp_a, bit sampled);
+  function real closed_magnitude(real w, real icp_a, bit sampled);
     real dr, mag;
     open_loop(w, icp_a, sampled);
     dr = 1.0 + gain_re;
@@ -601,56 +689,59 @@ package gorset_pkg;
   localparam real W_LOW = 2.0 * PI * 10e3;
   localparam real W_NYQUIST = PI / REF_PERIOD;
 
-  // Least crossover of |L| = 1 in Hz, scanning up from 10 kHz; -1 if |L| never crosses below Nyquist
-  function automatic real crossover_hz(real icp_a, bit sampled);
-    real low, high, w, ratio, middle;
-    ratio = $pow(W_NYQUIST / W_LOW, 1.0 / 400.0);
+  // Crossover of |L| = 1 in Hz by bisection in log frequency, since |L| falls monotonically for this filter;
+  // -1 if |L| is below 1 at 10 kHz or above 1 at Nyquist
+  function real crossover_hz(real icp_a, bit sampled);
+    real low, high, middle;
     low = W_LOW;
-    if (open_magnitude(low, icp_a, sampled) < 1.0) return -1.0;
-    for (int k = 1; k <= 400; k++) begin
-      w = W_LOW * $pow(ratio, k);
-      if (w > W_NYQUIST * 0.999999) w = W_NYQUIST * 0.999999;
-      if (open_magnitude(w, icp_a, sampled) < 1.0) begin
-        high = w;
-        repeat (50) begin
-          middle = $sqrt(low * high);
-          if (open_magnitude(middle, icp_a, sampled) < 1.0) high = middle;
-          else low = middle;
-        end
-        return $sqrt(low * high) / (2.0 * PI);
-      end
-      low = w;
+    high = W_NYQUIST * 0.999999;
+    if (open_magnitude(low, icp_a, sampled) < 1.0 || open_magnitude(high, icp_a, sampled) > 1.0) return -1.0;
+    repeat (18) begin
+      middle = $sqrt(low * high);
+      if (open_magnitude(middle, icp_a, sampled) < 1.0) high = middle;
+      else low = middle;
     end
-    return -1.0;
+    return $sqrt(low * high) / (2.0 * PI);
   endfunction
 
   // Phase margin in degrees at the crossover
-  function automatic real margin_deg(real crossover, real icp_a, bit sampled);
+  function real margin_deg(real crossover, real icp_a, bit sampled);
     real angle;
     open_loop(2.0 * PI * crossover, icp_a, sampled);
     angle = $atan2(gain_im, gain_re) * 180.0 / PI;
     return angle <= 0.0 ? 180.0 + angle : angle - 180.0;
   endfunction
 
-  // Closed-loop -3 dB frequency in Hz: the first fall of |T| below 1/sqrt(2); Nyquist if it never falls
-  function automatic real bandwidth_hz(real icp_a, bit sampled);
-    real low, high, w, ratio, middle, limit;
+  // Closed-loop -3 dB frequency in Hz. |T| stays above 1/sqrt(2) wherever |L| > 1 + sqrt(2), so the scan starts
+  // there and climbs in 15% steps to the first point below, which bisection then refines. -1 if the start cannot
+  // be found; Nyquist if |T| never falls.
+  function real bandwidth_hz(real icp_a, bit sampled);
+    real low, high, middle, limit, w;
     limit = $sqrt(0.5);
-    ratio = $pow(W_NYQUIST / W_LOW, 1.0 / 400.0);
     low = W_LOW;
-    for (int k = 1; k <= 400; k++) begin
-      w = W_LOW * $pow(ratio, k);
-      if (w > W_NYQUIST * 0.999999) w = W_NYQUIST * 0.999999;
-      if (closed_magnitude(w, icp_a, sampled) < limit) begin
-        high = w;
-        repeat (50) begin
+    high = W_NYQUIST * 0.999999;
+    if (open_magnitude(low, icp_a, sampled) < 1.0 + $sqrt(2.0)) return -1.0;
+    if (open_magnitude(high, icp_a, sampled) < 1.0 + $sqrt(2.0)) begin
+      repeat (12) begin
+        middle = $sqrt(low * high);
+        if (open_magnitude(middle, icp_a, sampled) < 1.0 + $sqrt(2.0)) high = middle;
+        else low = middle;
+      end
+    end
+    w = low;
+    while (w < W_NYQUIST) begin
+      high = w * 1.15 < W_NYQUIST * 0.999999 ? w * 1.15 : W_NYQUIST * 0.999999;
+      if (closed_magnitude(high, icp_a, sampled) < limit) begin
+        low = w;
+        repeat (12) begin
           middle = $sqrt(low * high);
           if (closed_magnitude(middle, icp_a, sampled) < limit) high = middle;
           else low = middle;
         end
         return $sqrt(low * high) / (2.0 * PI);
       end
-      low = w;
+      if (high >= W_NYQUIST * 0.999999) break;
+      w = high;
     end
     return W_NYQUIST / (2.0 * PI);
   endfunction
@@ -683,39 +774,31 @@ package gorset_pkg;
 
   real deposit_peak_s, deposit_settle_cycles;
 
-  // Closed-loop response to a charge q into vc at time zero (pump current icp_a), over a number of cycles
-  function automatic void deposit_response(real q, real icp_a, int cycles);
+  // Closed-loop response to a charge q into vc, or an fb timing advance kick, at time zero (pump current icp_a)
+  function automatic void closed_response(real q, real kick, real icp_a, int cycles);
     real x [0:3];
     real y [0:3];
-    real error, peak;
+    real error, peak, size;
     int last_out;
-    for (int i = 0; i < 4; i++) x[i] = q * sys_b[i];
     peak = 0.0;
     last_out = 0;
-    deposit_peak_s = 0.0;
-    for (int n = 1; n <= cycles; n++) begin
-      for (int i = 0; i < 4; i++) begin
-        y[i] = 0.0;
-        for (int m = 0; m < 4; m++) y[i] += step_matrix[i][m] * x[m];
+    for (int pass = 0; pass < 2; pass++) begin
+      for (int i = 0; i < 4; i++) x[i] = q * sys_b[i];
+      x[3] += kick;
+      for (int n = 1; n <= cycles; n++) begin
+        for (int i = 0; i < 4; i++) begin
+          y[i] = 0.0;
+          for (int m = 0; m < 4; m++) y[i] += step_matrix[i][m] * x[m];
+        end
+        // An fb timing advance is a phase error of the opposite sign, which the pump answers
+        error = -y[3];
+        for (int i = 0; i < 4; i++) x[i] = y[i] + icp_a * error * sys_b[i];
+        size = error < 0.0 ? -error : error;
+        if (pass == 0 && size > peak) peak = size;
+        if (pass == 1 && size > 0.05 * peak) last_out = n;
       end
-      // fb timing advance of y[3] is a phase error of the opposite sign, which the pump answers
-      error = -y[3];
-      for (int i = 0; i < 4; i++) x[i] = y[i] + icp_a * error * sys_b[i];
-      if ((error < 0.0 ? -error : error) > peak) peak = error < 0.0 ? -error : error;
     end
     deposit_peak_s = peak;
-
-    // Settling: last cycle outside 5% of the peak
-    for (int i = 0; i < 4; i++) x[i] = q * sys_b[i];
-    for (int n = 1; n <= cycles; n++) begin
-      for (int i = 0; i < 4; i++) begin
-        y[i] = 0.0;
-        for (int m = 0; m < 4; m++) y[i] += step_matrix[i][m] * x[m];
-      end
-      error = -y[3];
-      for (int i = 0; i < 4; i++) x[i] = y[i] + icp_a * error * sys_b[i];
-      if ((error < 0.0 ? -error : error) > 0.05 * peak) last_out = n;
-    end
     deposit_settle_cycles = last_out;
   endfunction
 

@@ -1,0 +1,249 @@
+// Model runs at one corner: sampled-loop sweep, deposit estimates, ratio steps and the phase step
+
+`timescale 1ps/1fs
+
+module gorset_runs;
+  import gorset_pkg::*;
+
+  logic       ref_clk = 1'b0;
+  logic [7:0] code = 8'd128;
+  logic [4:0] icp = 5'd20;
+  logic [9:0] cth = 10'h3ff;
+  logic [3:0] p = 4'd10;
+  logic       s = 1'b0;
+  logic       pen = 1'b0, hold = 1'b0, en = 1'b0, clr = 1'b0;
+  logic       fb, slip, vc_high, vc_low, vc_mid_high, vc_mid_low;
+
+  gorset_model model (.*);
+
+  always #10000 ref_clk = ~ref_clk;
+
+  // Ratio controls as the logic drives them
+  task automatic set_ratio(int n);
+    p = n >> 1;
+    s = n & 1;
+    icp = n;
+    for (int k = 0; k < 10; k++) cth[k] = (k + 10) < n;
+  endtask
+
+  // Start locked at ratio n on a code with vc and vcap at v; the next fb edge follows the next ref edge by lead
+  task automatic start_locked(int n, int start_code, real v, real lead);
+    real f;
+
+    // Stop the oscillator for two cycles so that no edge of an earlier run is still on its way
+    en = 0;
+    pen = 0;
+    repeat (2) @(posedge ref_clk);
+    #1;
+    code = start_code;
+    set_ratio(n);
+    en = 1;
+    pen = 1;
+    hold = 0;
+    f = osc_freq(start_code, v, model.temperature);
+    model.preset(v, v, f * (REF_PERIOD + lead - div_delay_s - 1e-15));
+  endtask
+
+  // Sampled-loop sweep over every ratio and every code that locks inside the window. The PFD's reset overlap
+  // leaves a static phase error that puts small errors on the weaker side of the pump, so the gain is the lesser
+  // of the up and dn currents. The continuous figures are worked at the cases that set the sampled extremes.
+  int worst_n [0:2];
+  int worst_code [0:2];
+  real worst_gain [0:2];
+
+  task automatic sweep_loop();
+    real v, gain, crossing, margin, band;
+    real worst [0:2];
+    int cases, codes_found;
+    worst[0] = 1e30;
+    worst[1] = 0.0;
+    worst[2] = 1e30;
+    cases = 0;
+    for (int n = 10; n <= 20; n++) begin
+      codes_found = 0;
+      for (int c = 0; c < 256; c++) begin
+        v = lock_vc_between(c, n / REF_PERIOD, temp, vl_v, vh_v);
+        if (v < 0.0) continue;
+        codes_found++;
+        loop_at(n, c, v, temp);
+        begin
+          gain = pump_up_a(n, v) < pump_dn_a(n, v) ? pump_up_a(n, v) : pump_dn_a(n, v);
+          crossing = crossover_hz(gain, 1);
+          margin = margin_deg(crossing, gain, 1);
+          band = bandwidth_hz(gain, 1);
+          if (crossing <= 0.0 || band <= 0.0)
+            $display("ERROR: no crossover at ratio %0d code %0d vc %0.4f", n, c, v);
+          cases++;
+          if (crossing < worst[0]) begin
+            worst[0] = crossing;
+            worst_n[0] = n; worst_code[0] = c; worst_gain[0] = gain;
+          end
+          if (band > worst[1]) begin
+            worst[1] = band;
+            worst_n[1] = n; worst_code[1] = c; worst_gain[1] = gain;
+          end
+          if (margin < worst[2]) begin
+            worst[2] = margin;
+            worst_n[2] = n; worst_code[2] = c; worst_gain[2] = gain;
+          end
+        end
+      end
+      if (codes_found == 0) $display("ERROR: no code locks ratio %0d inside the window", n);
+    end
+    $display("loop_cases = %0d", cases);
+    $display("bw_min_mhz = %.6g", worst[0] / 1e6);
+    $display("bw_max_mhz = %.6g", worst[1] / 1e6);
+    $display("pm_min_deg = %.6g", worst[2]);
+
+    for (int k = 0; k < 3; k++) begin
+      v = lock_vc(worst_code[k], worst_n[k] / REF_PERIOD, temp);
+      loop_at(worst_n[k], worst_code[k], v, temp);
+      $display("worst %s at ratio %0d code %0d vc %0.4f pump %0.3g A",
+               k == 0 ? "crossover" : k == 1 ? "bandwidth" : "margin", worst_n[k], worst_code[k], v, worst_gain[k]);
+      crossing = crossover_hz(worst_gain[k], 0);
+      if (k == 0) $display("bw_min_cont_mhz = %.6g", crossing / 1e6);
+      if (k == 1) $display("bw_max_cont_mhz = %.6g", bandwidth_hz(worst_gain[k], 0) / 1e6);
+      if (k == 2) $display("pm_min_cont_deg = %.6g", margin_deg(crossing, worst_gain[k], 0));
+    end
+  endtask
+
+  // Code at ratio n whose lock vc lies nearest a target inside [low, high]; -1 if none
+  function automatic int code_near(int n, real target, real low, real high);
+    int best = -1;
+    real v, distance = 1e30;
+    for (int c = 0; c < 256; c++) begin
+      v = lock_vc_between(c, n / REF_PERIOD, model.temperature, low, high);
+      if (v < 0.0) continue;
+      if ((v - target) * (v - target) < distance) begin
+        distance = (v - target) * (v - target);
+        best = c;
+      end
+    end
+    return best;
+  endfunction
+
+  // Deposit estimates at ratio 20 on the code nearest mid-window
+  task automatic estimates();
+    int c;
+    real v, gain_dn, gain_up, settle;
+    c = code_near(20, vmid_v, vl_v, vh_v);
+    if (c < 0) begin
+      $display("ERROR: no code locks ratio 20 inside the window");
+      return;
+    end
+    v = lock_vc(c, 20 / REF_PERIOD, temp);
+    gain_dn = pump_dn_a(20, v);
+    gain_up = pump_up_a(20, v);
+    loop_at(20, c, v, temp);
+    $display("estimate code %0d vc %0.4f kv %0.4g", c, v, osc_slope(c, v, temp));
+
+    // Charge into the filter raises vc, so fb runs early and the dn side answers
+    closed_response(100e-15, 0.0, gain_dn, 200);
+    settle = deposit_settle_cycles;
+    $display("set_peak_est_ps = %.6g", deposit_peak_s * 1e12);
+    $display("set_recovery_est_cycles = %.6g", pump_recovery_cycles(100e-15, gain_dn, settle));
+    closed_response(200e-15, 0.0, gain_dn, 200);
+    $display("set200_peak_est_ps = %.6g", deposit_peak_s * 1e12);
+    $display("set200_recovery_est_cycles = %.6g", pump_recovery_cycles(200e-15, gain_dn, deposit_settle_cycles));
+    $display("set_vc_step_est_mv = %.6g", 100e-15 / (20 * (c1_unit_f + c2_f_n)) * 1e3);
+
+    // A 100 ps oscillator kick: the loop starts from that phase error, answered by the up side
+    closed_response(0.0, 100e-12, gain_up, 200);
+    $display("osc_recovery_est_cycles = %.6g", oscillator_recovery_cycles(100e-12, deposit_settle_cycles));
+  endtask
+
+  // One-step ratio changes that keep the code, from both ends of each half window that the logic accepts
+  task automatic ratio_steps();
+    int from, to, c;
+    real low, high, t_step;
+    for (int direction = 0; direction < 2; direction++)
+      for (int n = 10; n <= 20; n++) begin
+        from = n;
+        to = direction == 0 ? n + 1 : n - 1;
+        if (to < 10 || to > 20) continue;
+        low = direction == 0 ? vl_v : vsh_v;
+        high = direction == 0 ? vsl_v : vh_v;
+        for (int end_point = 0; end_point < 2; end_point++) begin
+          c = code_near(from, end_point == 0 ? low : high, low, high);
+          if (c < 0) begin
+            $display("ERROR: no code locks ratio %0d between %0.3f and %0.3f V", from, low, high);
+            continue;
+          end
+          start_locked(from, c, lock_vc(c, from / REF_PERIOD, model.temperature), 0.0);
+          repeat (20) @(posedge ref_clk);
+          @(negedge ref_clk);
+          set_ratio(to);
+          t_step = $realtime * 1e-12;
+          $display("step %0d %0d code %0d vcap %0.4f at %.9e", from, to, c, model.vcap, t_step);
+          repeat (250) begin
+            @(posedge fb);
+            #1;
+            $display("cycle %.9e %.9e", $realtime * 1e-12, model.cycle_freq);
+          end
+          $display("step end");
+        end
+      end
+  endtask
+
+  // Phase step for the agreement row: ratio 20, vc and vcap preset, ref leading fb by lead
+  task automatic phase_step();
+    int c, cycles;
+    real v, lead;
+    if (!$value$plusargs("code=%d", c)) $fatal(1, "phase step needs +code");
+    if (!$value$plusargs("vc=%f", v)) $fatal(1, "phase step needs +vc");
+    if (!$value$plusargs("lead=%f", lead)) $fatal(1, "phase step needs +lead");
+    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "phase step needs +cycles");
+    start_locked(20, c, v, lead);
+    repeat (cycles) begin
+      @(posedge fb);
+      #1;
+      $display("error %.9e", model.phase_error);
+    end
+  endtask
+
+  // Oscillator table lookup at one point
+  task automatic lookup();
+    real c, v, temperature;
+    if (!$value$plusargs("code=%f", c) || !$value$plusargs("vc=%f", v) || !$value$plusargs("temp=%f", temperature))
+      $fatal(1, "lookup needs +code, +vc and +temp");
+    $display("freq = %.9g", osc_freq(c, v, temperature));
+    $display("slope = %.9g", osc_slope(c, v, temperature));
+    $display("vh_v = %.9g", vh_v);
+    $display("r2_ohm_n = %.9g", r2_ohm_n);
+  endtask
+
+  // A loop given by its parts, without parked units, for checking the sampled and continuous figures
+  task automatic loop_case();
+    real c2, c1, r2, kv, gain, crossing;
+    int n;
+    if (!$value$plusargs("c2=%f", c2) || !$value$plusargs("c1=%f", c1) || !$value$plusargs("r2=%f", r2)
+        || !$value$plusargs("kv=%f", kv) || !$value$plusargs("ratio=%d", n) || !$value$plusargs("icp=%f", gain))
+      $fatal(1, "loop_case needs +c2, +c1, +r2, +kv, +ratio and +icp");
+    loop_system(c2, c1, r2, 0.0, 1.0, kv, n / REF_PERIOD);
+    expm(REF_PERIOD);
+    crossing = crossover_hz(gain, 1);
+    $display("crossover_hz = %.9g", crossing);
+    $display("margin_deg = %.9g", margin_deg(crossing, gain, 1));
+    $display("bandwidth_hz = %.9g", bandwidth_hz(gain, 1));
+    crossing = crossover_hz(gain, 0);
+    $display("crossover_cont_hz = %.9g", crossing);
+    $display("margin_cont_deg = %.9g", margin_deg(crossing, gain, 0));
+    $display("bandwidth_cont_hz = %.9g", bandwidth_hz(gain, 0));
+  endtask
+
+  initial begin
+    string run;
+    #1;
+    if (!$value$plusargs("run=%s", run)) $fatal(1, "no +run given");
+    if (run == "loop") sweep_loop();
+    else if (run == "estimates") estimates();
+    else if (run == "ratio_step") ratio_steps();
+    else if (run == "phase_step") phase_step();
+    else if (run == "lookup") lookup();
+    else if (run == "loop_case") loop_case();
+    else $fatal(1, "unknown run %s", run);
+    $display("assertion_failures = %0d", model.assertion_failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,199 @@
+"""The real-number SystemVerilog model: compiled with Icarus, run at a corner, and its figures printed."""
+
+import math
+import pathlib
+import re
+import subprocess
+
+from spice import REF_PERIOD, ROOT, SimulationError, figure, printed
+
+MODEL = ROOT / "model"
+PACKAGE = [MODEL / "gorset_pkg.sv", MODEL / "gorset_model.sv"]
+SETTLE_BAND = 1e-3
+SETTLED_SAMPLES = 10
+
+
+def compile_top(folder, top, sources):
+    """Compile one top into the folder once; a later call reuses the image."""
+    image = (folder / f"{top}.vvp").resolve()
+    if image.exists():
+        return image
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.exists():
+        image.unlink(missing_ok=True)
+        raise SimulationError(f"iverilog could not build {top}: {result.stderr.strip()[:2000]}")
+    return image
+
+
+def check_output(name, returncode, output):
+    """A run fails on a non-zero exit, any error or fatal line, or a model assertion."""
+    trouble = re.findall(r"(?m)^.*(ERROR|FATAL|Error|Fatal|VVP error).*$", output)
+    if returncode != 0 or trouble:
+        raise SimulationError(f"model run {name} failed (exit {returncode}): {trouble[:3]}")
+    if printed(output, "assertion_failures") != 0:
+        raise SimulationError(f"model run {name}: the model's assertions fired")
+
+
+def simulate(corner, top, sources, params, arguments=(), name=None):
+    image = compile_top(corner.folder, top, sources)
+    name = name or top
+    command = ["vvp", "-n", str(image), f"+params={pathlib.Path(params).resolve()}"] + list(arguments)
+    result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (corner.folder / f"{name}.log").write_text(output)
+    check_output(name, result.returncode, output)
+    return output
+
+
+def runs(corner, params, run, arguments=()):
+    return simulate(corner, "gorset_runs", PACKAGE + [MODEL / "gorset_runs.sv"], params,
+                    [f"+run={run}"] + list(arguments), name=f"model_{run}")
+
+
+# Measurements
+
+def settle_time(samples, target, step_time, band=SETTLE_BAND, settled=SETTLED_SAMPLES):
+    """Time from the step until the frequency stays within band of the target.
+
+    samples are (time, frequency) pairs, one for each feedback cycle after the step, each stamped at the end of its
+    cycle. The settling time runs to the first sample of the final run inside the band, which must hold at least
+    `settled` samples, so a record that ends before the loop has settled fails.
+    """
+    if not samples:
+        raise SimulationError("no frequency samples after the step")
+    if target <= 0 or not math.isfinite(target):
+        raise SimulationError(f"the target frequency {target} is not a positive number")
+    for time, frequency in samples:
+        if not (math.isfinite(time) and math.isfinite(frequency)):
+            raise SimulationError(f"a frequency sample is not a number: {time}, {frequency}")
+    inside = [abs(frequency / target - 1) <= band for _, frequency in samples]
+    if not inside[-1]:
+        raise SimulationError(f"the frequency is still {samples[-1][1] / target - 1:+.2%} off at the end of the record")
+    first = len(inside)
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    if len(inside) - first < settled:
+        raise SimulationError(f"only {len(inside) - first} samples inside the band at the end of the record")
+    return samples[first][0] - step_time
+
+
+def ratio_steps(output):
+    """The ratio-step cases of a model run: start and end ratio, code, vcap, step time and the samples."""
+    cases = []
+    case = None
+    for line in output.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "step" and words[1] != "end":
+                if case is not None:
+                    raise SimulationError("a ratio step has no end")
+                case = {"from": int(words[1]), "to": int(words[2]), "code": int(words[4]), "vcap": float(words[6]),
+                        "time": float(words[8]), "samples": []}
+            elif words[0] == "step":
+                if case is None:
+                    raise SimulationError("a ratio step ends before it starts")
+                cases.append(case)
+                case = None
+            elif words[0] == "cycle":
+                if case is None:
+                    raise SimulationError("a frequency sample lies outside any ratio step")
+                case["samples"].append((float(words[1]), float(words[2])))
+        except (IndexError, ValueError):
+            raise SimulationError(f"garbled line in the ratio-step record: {line!r}") from None
+    if case is not None:
+        raise SimulationError("the last ratio step has no end")
+    if not cases:
+        raise SimulationError("the ratio-step record holds no step")
+    return cases
+
+
+def worst_settle(cases):
+    """The longest settling time over the cases, with its case."""
+    worst = None
+    for case in cases:
+        time = settle_time(case["samples"], case["to"] / REF_PERIOD, case["time"])
+        if worst is None or time > worst[0]:
+            worst = (time, case)
+    return worst
+
+
+def phase_errors(output):
+    """fb minus ref, one value a reference cycle, from a phase-step run."""
+    errors = []
+    for line in output.splitlines():
+        if line.startswith("error"):
+            try:
+                errors.append(float(line.split()[1]))
+            except (IndexError, ValueError):
+                raise SimulationError(f"garbled phase error line: {line!r}") from None
+    if not errors:
+        raise SimulationError("the phase-step run printed no phase error")
+    return errors
+
+
+# Runs
+
+def phase_step(corner, params_path, code, vc_start, lead_s, cycles):
+    """Phase error per reference cycle of the model started like the transistor loop.
+
+    Ratio 20 on the given code, with vc and vcap preset to vc_start and the reference lead_s ahead of the first
+    feedback edge, so the first value is lead_s.
+    """
+    output = runs(corner, params_path, "phase_step",
+                  [f"+code={int(code)}", f"+vc={vc_start:.9g}", f"+lead={lead_s:.9g}", f"+cycles={int(cycles)}"])
+    errors = phase_errors(output)
+    if len(errors) != cycles:
+        raise SimulationError(f"the phase-step run gave {len(errors)} cycles, not {cycles}")
+    return errors
+
+
+def ramp_sources():
+    logic = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "gorset_ctrl.sv" for path in logic):
+        raise SimulationError("the temperature ramp needs the logic (rtl/gorset_ctrl.sv), which is not there")
+    return PACKAGE + [MODEL / "gorset_ramp.sv"] + logic
+
+
+def model_figures(corner, params_path):
+    """Print the model's figures at the corner; every run is tried, and any that failed fails the whole."""
+    failures = []
+
+    def attempt(name, action):
+        try:
+            action()
+        except SimulationError as error:
+            failures.append(f"{name}: {error}")
+
+    def loop():
+        output = runs(corner, params_path, "loop")
+        for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw_min_cont_mhz", "bw_max_cont_mhz",
+                     "pm_min_cont_deg", "loop_cases"):
+            figure(name, printed(output, name))
+
+    def estimates():
+        output = runs(corner, params_path, "estimates")
+        for name in ("set_peak_est_ps", "set_recovery_est_cycles", "set200_peak_est_ps", "set200_recovery_est_cycles",
+                     "set_vc_step_est_mv", "osc_recovery_est_cycles"):
+            figure(name, printed(output, name))
+
+    def steps():
+        time, case = worst_settle(ratio_steps(runs(corner, params_path, "ratio_step")))
+        figure("ratio_step_settle_us", time * 1e6)
+        figure("ratio_step_worst_from", case["from"])
+        figure("ratio_step_worst_to", case["to"])
+        figure("ratio_step_worst_vcap_v", case["vcap"])
+
+    def ramp():
+        output = simulate(corner, "gorset_ramp", ramp_sources(), params_path)
+        for name in ("ramp_lock_cycles", "ramp_code_steps", "ramp_peak_error_ps", "ramp_lol_flags"):
+            figure(name, printed(output, name))
+
+    attempt("loop", loop)
+    attempt("estimates", estimates)
+    attempt("ratio step", steps)
+    attempt("ramp", ramp)
+    if failures:
+        raise SimulationError("; ".join(failures))

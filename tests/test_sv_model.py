@@ -1,0 +1,189 @@
+import math
+import os
+import pathlib
+import shutil
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import spice  # noqa: E402
+import sv_model  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+HAVE_ICARUS = shutil.which("iverilog") is not None and shutil.which("vvp") is not None
+
+
+class Folder:
+    """Stands in for a corner: the model only needs its folder."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+
+
+def exponential(start, step, tau, error, count, target=1e9, period=20e-9):
+    """Frequency samples settling exponentially from a relative error to the target."""
+    return [(step + k * period, target * (1 + error * math.exp(-k * period / tau))) for k in range(1, count + 1)]
+
+
+class Settling(unittest.TestCase):
+    def test_known_exponential(self):
+        # 1% error with tau = 200 ns falls to 0.1% after tau ln 10 = 460.5 ns
+        samples = exponential(0, 1e-6, 200e-9, 0.01, 200)
+        time = sv_model.settle_time(samples, 1e9, 1e-6)
+        self.assertGreaterEqual(time, 460.5e-9)
+        self.assertLess(time, 460.5e-9 + 20e-9)
+
+    def test_sign_of_error_does_not_matter(self):
+        low = sv_model.settle_time(exponential(0, 0, 200e-9, -0.01, 200), 1e9, 0)
+        high = sv_model.settle_time(exponential(0, 0, 200e-9, 0.01, 200), 1e9, 0)
+        self.assertAlmostEqual(low, high)
+
+    def test_ringing_counts_the_last_excursion(self):
+        samples = [(k * 20e-9, 1e9 * (1 + (0.002 if k in (3, 30) else 0.0))) for k in range(1, 100)]
+        self.assertAlmostEqual(sv_model.settle_time(samples, 1e9, 0), 31 * 20e-9)
+
+    def test_not_settled_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            sv_model.settle_time(exponential(0, 0, 2e-6, 0.01, 100), 1e9, 0)
+
+    def test_too_short_a_settled_tail_fails(self):
+        samples = exponential(0, 0, 200e-9, 0.01, 28)
+        with self.assertRaises(spice.SimulationError):
+            sv_model.settle_time(samples, 1e9, 0)
+
+    def test_empty_and_garbled_fail(self):
+        with self.assertRaises(spice.SimulationError):
+            sv_model.settle_time([], 1e9, 0)
+        with self.assertRaises(spice.SimulationError):
+            sv_model.settle_time([(0.0, float("nan"))] * 20, 1e9, 0)
+
+
+def step_record(cases):
+    lines = []
+    for start, end, tau in cases:
+        lines.append(f"step {start} {end} code 40 vcap 0.7500 at 1.000000000e-06")
+        for time, frequency in exponential(0, 1e-6, tau, 0.01, 200, target=end * 50e6):
+            lines.append(f"cycle {time:.9e} {frequency:.9e}")
+        lines.append("step end")
+    return "\n".join(lines) + "\n"
+
+
+class RatioSteps(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        for order in ([(10, 11, 100e-9), (12, 11, 300e-9)], [(12, 11, 300e-9), (10, 11, 100e-9)]):
+            time, case = sv_model.worst_settle(sv_model.ratio_steps(step_record(order)))
+            self.assertEqual(case["from"], 12)
+            self.assertAlmostEqual(time, 300e-9 * math.log(10), delta=20e-9)
+
+    def test_target_is_the_new_ratio(self):
+        # Judged against the old ratio the record would never settle
+        cases = sv_model.ratio_steps(step_record([(10, 11, 100e-9)]))
+        self.assertEqual(cases[0]["to"], 11)
+        self.assertLess(sv_model.worst_settle(cases)[0], 1e-6)
+
+    def test_missing_and_garbled_fail(self):
+        with self.assertRaises(spice.SimulationError):
+            sv_model.ratio_steps("")
+        with self.assertRaises(spice.SimulationError):
+            sv_model.ratio_steps("step 10 11 code 40 vcap 0.75 at 1e-6\ncycle 1e-6 fast\nstep end\n")
+        with self.assertRaises(spice.SimulationError):
+            sv_model.ratio_steps("step 10 11 code 40 vcap 0.75 at 1e-6\ncycle 1e-6 5e8\n")
+
+
+class Output(unittest.TestCase):
+    def test_phase_errors(self):
+        self.assertEqual(sv_model.phase_errors("error 2e-9\nerror -1.5e-10\n"), [2e-9, -1.5e-10])
+        with self.assertRaises(spice.SimulationError):
+            sv_model.phase_errors("nothing here\n")
+        with self.assertRaises(spice.SimulationError):
+            sv_model.phase_errors("error late\n")
+
+    def test_assertions_and_errors_fail(self):
+        sv_model.check_output("run", 0, "x = 1\nassertion_failures = 0\n")
+        for returncode, output in ((0, "assertion_failures = 2\n"), (0, "x = 1\n"), (1, "assertion_failures = 0\n"),
+                                   (0, "ERROR: filter outside the rails\nassertion_failures = 0\n")):
+            with self.assertRaises(spice.SimulationError):
+                sv_model.check_output("run", returncode, output)
+
+
+@unittest.skipUnless(HAVE_ICARUS, "Icarus Verilog is not installed")
+class Model(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.corner = Folder(cls.folder.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def lookup(self, params, code, vc, temp):
+        output = sv_model.runs(self.corner, params, "lookup", [f"+code={code}", f"+vc={vc}", f"+temp={temp}"])
+        return spice.printed(output, "freq"), spice.printed(output, "slope"), output
+
+    def test_table_is_bilinear_in_code_and_vc_and_linear_in_temperature(self):
+        frequency, slope, output = self.lookup(CASES / "model_params_small.txt", 25, 0.6, 25)
+        self.assertAlmostEqual(frequency / 1e9, 0.915, places=6)
+        self.assertAlmostEqual(slope / 1e9, 0.4, places=4)
+        self.assertEqual(spice.printed(output, "vh_v"), 1.08)
+        self.assertEqual(spice.printed(output, "r2_ohm_n"), 150e3)
+
+    def test_vc_is_held_at_the_table_ends(self):
+        frequency, slope, _ = self.lookup(CASES / "model_params_small.txt", 0, 1.5, 0)
+        self.assertAlmostEqual(frequency / 1e9, 1.2, places=6)
+        self.assertEqual(slope, 0.0)
+
+    def test_bad_parameter_files_fail(self):
+        for name in ("model_params_garbled.txt", "model_params_hole.txt", "no_such_file.txt"):
+            with self.assertRaises(spice.SimulationError, msg=name):
+                self.lookup(CASES / name, 0, 0.6, 0)
+
+    def loop(self, **parts):
+        arguments = [f"+{name}={value!r}" for name, value in parts.items()]
+        output = sv_model.runs(self.corner, CASES / "model_params_small.txt", "loop_case", arguments)
+        return {name: spice.printed(output, name) for name in
+                ("crossover_hz", "margin_deg", "bandwidth_hz", "crossover_cont_hz", "margin_cont_deg", "bandwidth_cont_hz")}
+
+    def test_loop_with_zero_and_pole(self):
+        # C1 = 15 C2 puts the zero and pole a factor 16 apart, and the pump current sets crossover midway at
+        # 1 MHz, where the margin is atan(4) - atan(1/4)
+        crossover = 2 * math.pi * 1e6
+        pump = 20 * crossover ** 2 * 16e-12 / (4 * 1e9)
+        figures = self.loop(c2=1e-12, c1=15e-12, r2=4 / (crossover * 15e-12), kv=1e9, ratio=20, icp=pump)
+        self.assertAlmostEqual(figures["crossover_cont_hz"] / 1e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["margin_cont_deg"], math.degrees(math.atan(4) - math.atan(0.25)), delta=0.01)
+        self.assertAlmostEqual(figures["crossover_hz"] / 1e6, 1.0, delta=0.01)
+        self.assertLess(figures["margin_deg"], figures["margin_cont_deg"])
+        self.assertGreater(figures["margin_deg"], figures["margin_cont_deg"] - 1)
+
+    def test_loop_on_a_capacitor_alone(self):
+        # h(t) = a t with a = Kv / (C2 N fref): the continuous loop crosses at sqrt(Icp a / T), the sampled one at
+        # (2/T) asin(sqrt(Icp a T) / 2), both with no margin; |T| falls to -3 dB where |L| = sqrt(2) - 1
+        period = 20e-9
+        pump = 3e-6
+        a = 1e9 / (1e-12 * 20 / period)
+        figures = self.loop(c2=1e-12, c1=1e-12, r2=1e30, kv=1e9, ratio=20, icp=pump)
+        continuous = math.sqrt(pump * a / period) / (2 * math.pi)
+        sampled = 2 / period * math.asin(math.sqrt(pump * a * period) / 2) / (2 * math.pi)
+        self.assertAlmostEqual(figures["crossover_cont_hz"] / continuous, 1, delta=1e-4)
+        self.assertAlmostEqual(figures["crossover_hz"] / sampled, 1, delta=1e-4)
+        self.assertAlmostEqual(figures["margin_deg"], 0, delta=0.01)
+        self.assertAlmostEqual(figures["bandwidth_cont_hz"] / (continuous * math.sqrt(1 + math.sqrt(2))), 1, delta=1e-3)
+        band = 2 / period * math.asin(math.sqrt(pump * a * period / (math.sqrt(2) - 1)) / 2) / (2 * math.pi)
+        self.assertAlmostEqual(figures["bandwidth_hz"] / band, 1, delta=1e-3)
+
+    def test_phase_step_settles_to_the_pump_offset(self):
+        # Code 0 runs at 1.0 GHz with vc at 0.5675 V at 27 C in the small table. The first up pulse speeds the
+        # oscillator a little before the first feedback edge, so that edge comes some tens of ps early. In lock the
+        # 200 ps reset overlap pumps up (1.8 - vc)/R1 against vc/R1 down, so fb settles early by
+        # 200 ps (1.8 / vc - 2) = 234 ps.
+        errors = sv_model.phase_step(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 150)
+        self.assertEqual(len(errors), 150)
+        self.assertAlmostEqual(errors[0], 2e-9, delta=50e-12)
+        self.assertLess(errors[1], errors[0])
+        self.assertAlmostEqual(errors[-1], -200e-12 * (1.8 / 0.5675 - 2), delta=12e-12)
+        self.assertAlmostEqual(errors[-1], errors[-10], delta=2e-12)
+
+if __name__ == "__main__":
+    unittest.main()
