@@ -84,6 +84,25 @@ module reset_tb;
     #1;
     check_outputs();
 
+    // Reset again in the middle of a search, between clock edges
+    @(negedge clk);
+    reg_addr = 3'd0;
+    reg_wdata = 8'd17;
+    reg_we = 1'b1;
+    @(negedge clk);
+    reg_addr = 3'd1;
+    reg_wdata = 8'h05;
+    @(negedge clk);
+    reg_we = 1'b0;
+    repeat (300) @(posedge clk);
+    #4 rst_n = 1'b0;
+    #1;
+    check_outputs();
+    #30 rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    check_outputs();
+
     $display("reset_checks = %0d", checks);
     $display("reset_unknown_outputs = %0d", unknown_bits);
     if (unknown_bits != 0)
