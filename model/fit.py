@@ -10,12 +10,12 @@ import measure
 from spice import (RATIO, REF_PERIOD, TARGET, SimulationError, code_nodes, cth_nodes, figure, icp_nodes, ngspice, ratio_nodes)
 
 # oscillator table
-TABLE_CODES = tuple(range(0, 256, 16)) + (255,)
+TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
 TABLE_VC = (0.30, 0.40, 0.50, 0.60, 0.70)
 TABLE_TEMPERATURES = (-40.0, 125.0)
-OSC_START = 50e-9
-VC_SETTLE = 20e-9
-OSC_STEP = 25e-12
+OSC_START = 5e-9
+VC_SETTLE = 8e-9
+OSC_STEP = 30e-12
 PARALLEL = 3
 
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
@@ -50,7 +50,7 @@ def stepped_source(name, node, levels, times, edge=80e-12, resistance=1e3):
 
 def code_dwell(code):
     """Time spent at a code: the ring runs about five times slower at code 255 than at code 0."""
-    return 3e-9 + 15e-9 * code / 255
+    return 4e-9 + 14e-9 * code / 255
 
 
 def oscillator_schedule(codes, shares):
@@ -76,8 +76,9 @@ def oscillator_deck(corner, temperature, record, codes=TABLE_CODES, shares=TABLE
                                   [corner.vdd * (code >> bit & 1) for _, code, _, _ in schedule], times)
                    for bit in range(8))
     return deck_head(corner, f"oscillator table at {temperature:g} C", temperature) + f"""
-* enable after the supply, bias with lockwin's diode load, vtoi, ring, buffer and prescaler load
-ven en_source 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})
+* bias with lockwin's diode load, vtoi, ring, buffer and prescaler load
+* Enable is high from the operating point, because the bias takes up to 65 ns to start from a ramp at ss.
+ven en_source 0 {corner.vdd}
 ren en_source en 1k
 xbias en ibn ibp vdd 0 bias
 xlockload ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -103,12 +104,12 @@ tran {step:g} {stop:.6g} 0 {step:g}
 def point_frequencies(time, voltage, level, windows):
     """Frequency over the whole cycles inside each (start, end) window, from rising edges at level.
 
-    The first third of each window is skipped, which lets the ring settle after a code or vc step.
+    The first half of each window is skipped, which lets the ring settle after a code or vc step.
     """
     edges = measure.rising_edges(time, voltage, level)
     result = []
     for start, end in windows:
-        inside = edges[(edges >= start + (end - start) / 3) & (edges <= end)]
+        inside = edges[(edges >= (start + end) / 2) & (edges <= end)]
         if len(inside) < 2:
             raise measure.MeasureError(f"fewer than two rising edges between {start:.4g} s and {end:.4g} s")
         result.append((len(inside) - 1) / (inside[-1] - inside[0]))
@@ -451,13 +452,15 @@ tran 5p {stop:.6g} 0 0.1n
 """
 
 
-def pulse_threshold(time, pulse, slip, level, period=REF_PERIOD, sample=SLIP_SAMPLE):
-    """Shortest pulse that sets slip, from the pulses in a record whose widths grow cycle by cycle.
+def pulse_threshold(time, pulse, slip, level, start, period=REF_PERIOD, sample=SLIP_SAMPLE):
+    """Shortest pulse that sets slip, from the pulses after start in a record whose widths grow cycle by cycle.
 
     Each pulse is judged by slip sampled at sample after the start of its reference cycle. Every wider pulse must
-    set slip and every narrower one must not.
+    set slip and every narrower one must not. The latch powers up in either state, so start should follow the
+    first clear.
     """
     rises = measure.rising_edges(time, pulse, level)
+    rises = rises[rises >= start]
     falls = falling_edges(time, pulse, level)
     widths, flags = [], []
     for rise in rises:
@@ -483,17 +486,20 @@ def pulse_threshold(time, pulse, slip, level, period=REF_PERIOD, sample=SLIP_SAM
 # Divider
 
 DIVIDER_PERIODS = (1.0e-9, 1.25e-9)
-DIVIDER_CYCLES = 50
+DIVIDER_CYCLES = (45, 44)
 
 
 def divider_edges():
-    """Rising input edges: DIVIDER_CYCLES at each period in turn, and the time at which each run begins."""
+    """Rising input edges, DIVIDER_CYCLES of each of DIVIDER_PERIODS in turn, and the time at which each run begins.
+
+    Each run is long enough for one divide cycle to load the counters and two more to follow.
+    """
     edges, starts = [], []
     time = 1e-9
-    for period in DIVIDER_PERIODS:
+    for period, cycles in zip(DIVIDER_PERIODS, DIVIDER_CYCLES):
         starts.append(time)
-        edges += list(time + period * np.arange(DIVIDER_CYCLES))
-        time += period * DIVIDER_CYCLES
+        edges += list(time + period * np.arange(cycles))
+        time += period * cycles
     return edges, starts, time
 
 
@@ -501,7 +507,8 @@ def divider_deck(corner, record):
     vdd = corner.vdd
     edges, _, stop = divider_edges()
     points = []
-    for start, period in zip(edges, [p for p in DIVIDER_PERIODS for _ in range(DIVIDER_CYCLES)]):
+    periods = [period for period, cycles in zip(DIVIDER_PERIODS, DIVIDER_CYCLES) for _ in range(cycles)]
+    for start, period in zip(edges, periods):
         points += [(start, 0.0), (start + 60e-12, vdd), (start + period / 2, vdd), (start + period / 2 + 60e-12, 0.0)]
     wave = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in [(0.0, 0.0)] + points)
     return deck_head(corner, f"divider delay at N = {RATIO}") + f"""
@@ -521,7 +528,7 @@ cfb fb 0 4f
 
 .control
 set num_threads=1
-tran 20p {stop:.6g} 0 20p
+tran 25p {stop:.6g} 0 25p
 {record_lines(record, ["v(clk_out)", "v(fb)"])}.endc
 .end
 """
@@ -710,7 +717,8 @@ def characterise(corner):
     # lock window thresholds
     for polarity in ("up", "dn"):
         slip = measure.read_columns(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)"])
-        params[f"slip_{polarity}_s"] = pulse_threshold(slip["time"], slip[f"v({polarity})"], slip["v(slip)"], half)
+        params[f"slip_{polarity}_s"] = pulse_threshold(slip["time"], slip[f"v({polarity})"], slip["v(slip)"], half,
+                                                       2 * REF_PERIOD)
 
     # divider delay from the two output periods
     divided = measure.read_columns(records["divider"], ["time", "v(clk_out)", "v(fb)"])

@@ -204,7 +204,15 @@ class SlipThreshold(unittest.TestCase):
     def test_threshold(self):
         widths = 2.0e-9 + 25e-12 * np.arange(60)
         time, pulse, slip = self.record(3.2e-9, widths)
-        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2), 3.2e-9, delta=5e-12)
+        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0), 3.2e-9, delta=5e-12)
+
+    def test_power_up_state_ignored(self):
+        widths = np.concatenate([[0.2e-9] * 3, 2.0e-9 + 25e-12 * np.arange(60)])
+        time, pulse, slip = self.record(3.2e-9, widths)
+        slip[time < 35e-9] = VDD
+        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 2 * TREF), 3.2e-9, delta=5e-12)
+        with self.assertRaises(measure.MeasureError):
+            fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0)
 
     def test_missed_set_fails(self):
         widths = 2.0e-9 + 25e-12 * np.arange(60)
@@ -212,13 +220,13 @@ class SlipThreshold(unittest.TestCase):
         # clear slip in the cycle of the widest pulse
         slip[time > 60 * TREF] = 0
         with self.assertRaises(measure.MeasureError):
-            fit.pulse_threshold(time, pulse, slip, VDD / 2)
+            fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0)
 
     def test_never_set_fails(self):
         widths = 2.0e-9 + 25e-12 * np.arange(20)
         time, pulse, slip = self.record(5e-9, widths)
         with self.assertRaises(measure.MeasureError):
-            fit.pulse_threshold(time, pulse, slip, VDD / 2)
+            fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0)
 
 
 class DividerDelay(unittest.TestCase):
