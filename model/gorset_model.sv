@@ -38,6 +38,7 @@ module gorset_model
   real cycle_freq;
   real temperature;
   int  fb_edges;
+  int  pen_cycles;
   int  assertion_failures;
 
   // Filter and divider state
@@ -56,7 +57,6 @@ module gorset_model
   int  slip_alarm;
   int  reset_generation, reset_alarm;
   int  up_pulse, dn_pulse;
-  real up_start, dn_start;
 
   function real now_s();
     return $realtime * 1e-12;
@@ -177,7 +177,6 @@ module gorset_model
   // Filter capacitors from the slice code and the thermometer, sharing charge with units that move
   task automatic set_filter();
     int units, moved;
-    real unit_v;
     units = 10 + ones(cth);
     if (units != active_units) begin
       moved = units - active_units;
@@ -216,6 +215,7 @@ module gorset_model
     up = 0;
     dn = 0;
     fb_edges = 0;
+    pen_cycles = 0;
     assertion_failures = 0;
     count_generation = 0;
     reset_generation = 0;
@@ -291,11 +291,11 @@ module gorset_model
   always @(posedge ref_clk) begin
     advance(now_s());
     if (last_ref >= 0.0) ref_period = now_s() - last_ref;
+    pen_cycles = pen === 1'b1 ? pen_cycles + 1 : 0;
     last_ref = now_s();
     if (!up) begin
       up = 1;
       up_pulse++;
-      up_start = now_s();
       slip_alarm <= #(slip_up_s * 1e12) up_pulse;
     end
     if (dn) begin
@@ -330,7 +330,6 @@ module gorset_model
     if (!dn) begin
       dn = 1;
       dn_pulse++;
-      dn_start = now_s();
       slip_alarm <= #(slip_dn_s * 1e12) -dn_pulse;
     end
     if (up) begin
@@ -340,7 +339,7 @@ module gorset_model
     set_pump();
     schedule_count();
 
-    if (en === 1'b1 && fb_edges > 2 && (fb_period < 0.2 * REF_PERIOD || fb_period > 5.0 * REF_PERIOD)) begin
+    if (pen === 1'b1 && pen_cycles > 2 && (fb_period < 0.2 * REF_PERIOD || fb_period > 5.0 * REF_PERIOD)) begin
       assertion_failures++;
       assert (0) else $error("fb period %0.3g s outside the plausible range", fb_period);
     end

@@ -150,6 +150,43 @@ module gorset_runs;
     // A 100 ps oscillator kick: the loop starts from that phase error, answered by the up side
     closed_response(0.0, 100e-12, gain_up, 200);
     $display("osc_recovery_est_cycles = %.6g", oscillator_recovery_cycles(100e-12, deposit_settle_cycles));
+
+    deposit_run(100e-15, "set");
+    deposit_run(200e-15, "set200");
+  endtask
+
+  // The same deposit in the event model: a locked loop and its unstruck twin, run one after the other from the
+  // same start, give the displacement cycle by cycle
+  task automatic deposit_run(real q, string label);
+    int c;
+    real v, twin [0:99], struck [0:99], peak, size;
+    int last_out;
+    c = code_near(20, vmid_v, vl_v, vh_v);
+    v = lock_vc(c, 20 / REF_PERIOD, model.temperature);
+    for (int pass = 0; pass < 2; pass++) begin
+      start_locked(20, c, v, 0.0);
+      repeat (150) @(posedge ref_clk);
+      #5000;
+      if (pass == 1) model.inject_pump(q);
+      for (int k = 0; k < 100; k++) begin
+        @(posedge fb);
+        #1;
+        if (pass == 0) twin[k] = model.phase_error;
+        else struck[k] = model.phase_error;
+      end
+    end
+    peak = 0.0;
+    for (int k = 0; k < 100; k++) begin
+      size = struck[k] - twin[k] < 0.0 ? twin[k] - struck[k] : struck[k] - twin[k];
+      if (size > peak) peak = size;
+    end
+    last_out = 0;
+    for (int k = 0; k < 100; k++) begin
+      size = struck[k] - twin[k] < 0.0 ? twin[k] - struck[k] : struck[k] - twin[k];
+      if (size > 0.05 * peak) last_out = k + 1;
+    end
+    $display("%s_peak_model_ps = %.6g", label, peak * 1e12);
+    $display("%s_recovery_model_cycles = %0d", label, last_out);
   endtask
 
   // One-step ratio changes that keep the code, from both ends of each half window that the logic accepts
