@@ -376,12 +376,11 @@ dc vforce {(0.5 - HOLD_SPAN) * vdd:.5f} {(0.5 + HOLD_SPAN) * vdd:.5f} {HOLD_SPAN
 
 
 def decision_offset(time, clock, difference, q, level, period=REF_PERIOD):
-    """Input difference at which a comparator's decisions turn from low to high.
+    """Input difference at which a comparator's decisions turn from low to high, and the decisions that disagree.
 
     Decisions are taken at each falling clock edge, from the difference just before the edge, and read from q 0.4
-    of a period later. The trip point is the middle between the largest difference decided low and the smallest
-    decided high, so a band of mixed decisions near the trip point widens the band but does not move the middle.
-    Returns the trip point and the band, which is negative when the decisions change cleanly.
+    of a period later. The trip point is the threshold that the fewest decisions contradict (in the middle of the
+    best run of thresholds), so an isolated wrong decision far from the trip point does not move it.
     """
     falls = falling_edges(time, clock, level)
     falls = falls[(falls - 0.3e-9 >= time[0]) & (falls + 0.4 * period <= time[-1])]
@@ -391,8 +390,15 @@ def decision_offset(time, clock, difference, q, level, period=REF_PERIOD):
     high = np.interp(falls + 0.4 * period, time, q) > level
     if np.all(high) or not np.any(high):
         raise measure.MeasureError("the comparator's decisions never changed over the ramp")
-    largest_low, smallest_high = values[~high].max(), values[high].min()
-    return float(largest_low + smallest_high) / 2, float(largest_low - smallest_high)
+    order = np.argsort(values)
+    values, high = values[order], high[order]
+    # a threshold below sorted value k: highs among the first k and lows from k on are wrong
+    wrong = np.array([np.sum(high[:k]) + np.sum(~high[k:]) for k in range(len(values) + 1)])
+    best = np.nonzero(wrong == wrong.min())[0]
+    if best[0] == 0 or best[-1] == len(values):
+        raise measure.MeasureError("the comparator's best threshold lies at the end of the ramp")
+    thresholds = (values[best - 1] + values[best]) / 2
+    return float(np.mean(thresholds[[0, -1]])), int(wrong.min())
 
 
 def larger(first, second):
@@ -708,9 +714,9 @@ def characterise(corner):
     offsets = {}
     for side in ("high", "low"):
         gates = window[f"v(x{side}.gp)"] - window[f"v(x{side}.gn)"]
-        offsets[side], band = decision_offset(window["time"], window["v(ref)"], gates, window[f"v(q{side})"], half)
+        offsets[side], wrong = decision_offset(window["time"], window["v(ref)"], gates, window[f"v(q{side})"], half)
         figure(f"cmp_offset_{side}_mv", offsets[side] * 1e3)
-        figure(f"cmp_band_{side}_mv", band * 1e3)
+        figure(f"cmp_wrong_{side}", wrong)
     high, low = offsets["high"], offsets["low"]
     params["cmp_offset_v"] = larger(high, low)
 

@@ -158,28 +158,29 @@ class ParkedUnit(unittest.TestCase):
 
 
 class ComparatorOffset(unittest.TestCase):
-    def decisions(self, offset, band=(0.0, 0.0)):
+    def decisions(self, offset, flip_every=0):
         step = 0.2e-9
         time = np.arange(0, 64 * TREF, step)
         clock = VDD * (((time - 10e-9) / TREF) % 1 < 0.5)
         difference = -6e-3 + 12e-3 * np.clip((time - 40e-9) / (60 * TREF), 0, 1)
         q = np.zeros_like(time)
-        for fall in fit.falling_edges(time, clock, VDD / 2):
+        for index, fall in enumerate(fit.falling_edges(time, clock, VDD / 2)):
             value = np.interp(fall - 0.3e-9, time, difference)
-            decided = value > offset and not band[0] < value < band[1]
+            decided = value > offset
+            if flip_every and index % flip_every == 0 and abs(value - offset) > 1e-3:
+                decided = not decided
             q[(time >= fall + 1e-9) & (time < fall + TREF)] = VDD * decided
         return fit.decision_offset(time, clock, difference, q, VDD / 2)
 
     def test_signed_offset(self):
         self.assertAlmostEqual(self.decisions(1.5e-3)[0], 1.5e-3, delta=0.15e-3)
         self.assertAlmostEqual(self.decisions(-2.0e-3)[0], -2.0e-3, delta=0.15e-3)
-        self.assertLess(self.decisions(1.5e-3)[1], 0)
+        self.assertEqual(self.decisions(1.5e-3)[1], 0)
 
-    def test_mixed_band(self):
-        # decisions wrongly low between 1 and 3 mV, above a trip point at 0
-        offset, band = self.decisions(0.0, band=(1e-3, 3e-3))
-        self.assertAlmostEqual(offset, 1.5e-3, delta=0.15e-3)
-        self.assertAlmostEqual(band, 3e-3, delta=0.25e-3)
+    def test_isolated_wrong_decisions(self):
+        offset, wrong = self.decisions(1.0e-3, flip_every=7)
+        self.assertAlmostEqual(offset, 1.0e-3, delta=0.15e-3)
+        self.assertGreaterEqual(wrong, 8)
 
     def test_no_decision_change_fails(self):
         with self.assertRaises(measure.MeasureError):
