@@ -465,6 +465,7 @@ module logic_tb;
     expect_ratio_outputs(label, ratio);
     expect_lock(label, ratio, MASK_CYCLES + 600);
     check(lol === 1'b0, {label, ": no lol"});
+    $display("  %s: code %0d, vcap %0.3f V", label, code, model.vcap);
   endtask
 
   task automatic begin_case(input string name);
@@ -510,6 +511,7 @@ module logic_tb;
     park(from_upper, parked);
     keep = to_ratio > from_ratio ? !from_upper : from_upper;
     code_at_write = code;
+    $display("  %s: vcap %0.3f V at the write, %s expected", label, model.vcap, keep ? "kept code" : "search");
     write_reg(RATIO, to_ratio[7:0]);
     if (keep) begin
       cycles(4);
@@ -539,6 +541,7 @@ module logic_tb;
       model.inject_osc(kick);
     end
     cycles(20);
+    $display("  %s: %0d lock losses seen so far", label, lock_losses);
     check(lol === 1'b1, {label, ": lol set"});
     read_reg(STATUS, status);
     check(status[1] === 1'b1, {label, ": STATUS shows lol"});
@@ -561,7 +564,8 @@ module logic_tb;
     int         ratio_before;
     bit         seen;
     real        step_c;
-    int         steps_before;
+    int         down_before;
+    int         up_before;
     int         ratio_14_write;
 
     cases_expected = 9;
@@ -694,7 +698,8 @@ module logic_tb;
     model.temperature = -40.0;
     cold_start(20, 1'b1);
     cycles(200);
-    steps_before = drift_steps_down + drift_steps_up;
+    down_before = drift_steps_down;
+    up_before = drift_steps_up;
     lol_rises = 0;
     seen = 1'b1;
     step_c = 100.0 / 1e-3 / REF_HZ;
@@ -707,11 +712,13 @@ module logic_tb;
       end
     end
     cycles(1000);
+    $display("  ramp: %0d steps down, %0d up, code %0d at the end, vcap %0.3f V", drift_steps_down - down_before,
+             drift_steps_up - up_before, code, model.vcap);
     check(lol === 1'b0 && lol_rises == 0, "no lol through the ramp");
     check(lock === 1'b1, "lock at the end of the ramp");
-    check(drift_steps_down > 0 && drift_steps_up == 0,
-          $sformatf("drift stepped the code down as the ring slowed (%0d down, %0d up)", drift_steps_down,
-                    drift_steps_up));
+    check(drift_steps_down > down_before && drift_steps_up == up_before,
+          $sformatf("drift stepped the code down as the ring slowed (%0d down, %0d up)", drift_steps_down - down_before,
+                    drift_steps_up - up_before));
     check(vc_high === 1'b0 && vc_low === 1'b0, $sformatf("vcap back in the window (%0.3f V)", model.vcap));
     check(abs_real(frequency_error(20)) < 1e-3, $sformatf("output at %0.4f GHz", model.freq / 1e9));
     end_case();
