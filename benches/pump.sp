@@ -3,6 +3,7 @@
 .include ../cells/vcp.sp
 .include ../cells/cpplain.sp
 .include ../cells/lpf.sp
+.include ../cells/vwin.sp
 
 vdd vdd 0 {vdd}
 
@@ -41,13 +42,33 @@ xbm1 bref bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xbm2 ibp bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ibref bref 0 20u
 
-* 100 fC double-exponential deposits (10 ps rise, 100 ps fall) at sw4 and at the plain pump's output
-* Positive means current into the node, as from a hit on a p-type drain. Each lands 10 ns after a reference
-* edge, so that no pump pulse falls inside its 10 ns window.
+* hold divider on the hardened filter's vcap, hold low, as at the top level
+rhw holdw 0 1k
+xwh wvh wvl wvmid wvsh wvsl holdw wout vdd 0 vwin
+vmw wout vcaph 0
+
+* 100 fC double-exponential deposits (10 ps rise, 100 ps fall), one a reference cycle, 10 ns after an
+* edge so that no pump pulse falls inside the 10 ns charge window. Positive means current into the
+* node, as from a hit on a p-type drain.
+* slice 4 switch node and the plain pump's output
 ishp 0 sw4 exp(0 1.1111m 72n 10p 72n 100p)
 ishn 0 sw4 exp(0 -1.1111m 92n 10p 92n 100p)
 ispp 0 vcpp exp(0 1.1111m 72n 10p 72n 100p)
 ispn 0 vcpp exp(0 -1.1111m 92n 10p 92n 100p)
+* hold divider switch nodes, behind their 16 kOhm legs
+ihpp 0 xwh.hp exp(0 1.1111m 112n 10p 112n 100p)
+ihpn 0 xwh.hp exp(0 -1.1111m 132n 10p 132n 100p)
+ihnp 0 xwh.hn exp(0 1.1111m 152n 10p 152n 100p)
+ihnn 0 xwh.hn exp(0 -1.1111m 172n 10p 172n 100p)
+* switch node of R2 leg 3, off at N = 20
+ir3p 0 xlpfh.rl3 exp(0 1.1111m 192n 10p 192n 100p)
+ir3n 0 xlpfh.rl3 exp(0 -1.1111m 212n 10p 212n 100p)
+* bottom plate of C2 leg 3, off at N = 20 and tied to vss only through 1 MOhm
+ic3p 0 xlpfh.c2b3 exp(0 1.1111m 232n 10p 232n 100p)
+ic3n 0 xlpfh.c2b3 exp(0 -1.1111m 252n 10p 252n 100p)
+* vcap, which holds the junctions of the R2 switches that are on, and the comparator inputs
+icvp 0 vcaph exp(0 1.1111m 272n 10p 272n 100p)
+icvn 0 vcaph exp(0 -1.1111m 292n 10p 292n 100p)
 
 * static copies for the pump current, with vc forced and the inputs set from the control block
 vforce vcf 0 0.9
@@ -191,5 +212,92 @@ print hard_power_uw plain_power_uw
 print hard_set_pos_fc hard_set_neg_fc plain_set_pos_fc plain_set_neg_fc
 print hard_set_pos_mv hard_set_neg_mv plain_set_pos_mv plain_set_neg_mv
 print set_worse_sign
+
+* charge into the filter from each struck node beside it, in a second run to 312 ns
+* The 50 ps step moves these charges by under 2% against a 10 ps step, but moves the 50 MHz ripple by
+* 15%, so the ripple and the slice-4 rows above keep their own run at 10 ps.
+* Nodes behind a hold leg are read on the ammeter at the divider output. Nodes inside the filter are
+* read from the charge-conserving mean p = (vc + 39 vcap)/40 of C2 and C1 over one reference cycle,
+* less a quiet cycle, scaled by the plain filter, whose input charge is measured.
+tran 10p 312n 0 50p
+let ph = (v(vch) + 39*v(vcaph))/40
+let pp = (v(vcp) + 39*v(vcapp))/40
+meas tran qpp2 integ i(vmp) from=71n to=81n
+meas tran qpn2 integ i(vmp) from=91n to=101n
+meas tran pp51 find pp at=51n
+meas tran pp71 find pp at=71n
+meas tran pp91 find pp at=91n
+meas tran pp111 find pp at=111n
+meas tran ph51 find ph at=51n
+meas tran ph71 find ph at=71n
+meas tran ph91 find ph at=91n
+meas tran ph111 find ph at=111n
+let dpp_quiet = pp71 - pp51
+let dph_quiet = ph71 - ph51
+let cscale = 1e15*(qpp2 - qpn2)/(pp91 - pp71 - dpp_quiet - (pp111 - pp91 - dpp_quiet))
+let hard_set_pos_check_fc = cscale*(ph91 - ph71 - dph_quiet)
+let hard_set_neg_check_fc = -cscale*(ph111 - ph91 - dph_quiet)
+meas tran vhold_hp_pos0 find v(vch) at=112n
+meas tran vhold_hp_pos1 max v(vch) from=112n to=121n
+meas tran qhold_hp_pos integ i(vmw) from=111n to=121n
+let hold_hp_pos_fc = 1e15*qhold_hp_pos
+let hold_hp_pos_mv = 1e3*(vhold_hp_pos1 - vhold_hp_pos0)
+meas tran vhold_hp_neg0 find v(vch) at=132n
+meas tran vhold_hp_neg1 min v(vch) from=132n to=141n
+meas tran qhold_hp_neg integ i(vmw) from=131n to=141n
+let hold_hp_neg_fc = -1e15*qhold_hp_neg
+let hold_hp_neg_mv = 1e3*(vhold_hp_neg0 - vhold_hp_neg1)
+meas tran vhold_hn_pos0 find v(vch) at=152n
+meas tran vhold_hn_pos1 max v(vch) from=152n to=161n
+meas tran qhold_hn_pos integ i(vmw) from=151n to=161n
+let hold_hn_pos_fc = 1e15*qhold_hn_pos
+let hold_hn_pos_mv = 1e3*(vhold_hn_pos1 - vhold_hn_pos0)
+meas tran vhold_hn_neg0 find v(vch) at=172n
+meas tran vhold_hn_neg1 min v(vch) from=172n to=181n
+meas tran qhold_hn_neg integ i(vmw) from=171n to=181n
+let hold_hn_neg_fc = -1e15*qhold_hn_neg
+let hold_hn_neg_mv = 1e3*(vhold_hn_neg0 - vhold_hn_neg1)
+meas tran vlpf_rl3_pos0 find v(vch) at=192n
+meas tran vlpf_rl3_pos1 max v(vch) from=192n to=201n
+meas tran plpf_rl3_posa find ph at=191n
+meas tran plpf_rl3_posb find ph at=211n
+let lpf_rl3_pos_fc = cscale*(plpf_rl3_posb - plpf_rl3_posa - dph_quiet)
+let lpf_rl3_pos_mv = 1e3*(vlpf_rl3_pos1 - vlpf_rl3_pos0)
+meas tran vlpf_rl3_neg0 find v(vch) at=212n
+meas tran vlpf_rl3_neg1 min v(vch) from=212n to=221n
+meas tran plpf_rl3_nega find ph at=211n
+meas tran plpf_rl3_negb find ph at=231n
+let lpf_rl3_neg_fc = -cscale*(plpf_rl3_negb - plpf_rl3_nega - dph_quiet)
+let lpf_rl3_neg_mv = 1e3*(vlpf_rl3_neg0 - vlpf_rl3_neg1)
+meas tran vlpf_c2b3_pos0 find v(vch) at=232n
+meas tran vlpf_c2b3_pos1 max v(vch) from=232n to=241n
+meas tran plpf_c2b3_posa find ph at=231n
+meas tran plpf_c2b3_posb find ph at=251n
+let lpf_c2b3_pos_fc = cscale*(plpf_c2b3_posb - plpf_c2b3_posa - dph_quiet)
+let lpf_c2b3_pos_mv = 1e3*(vlpf_c2b3_pos1 - vlpf_c2b3_pos0)
+meas tran vlpf_c2b3_neg0 find v(vch) at=252n
+meas tran vlpf_c2b3_neg1 min v(vch) from=252n to=261n
+meas tran plpf_c2b3_nega find ph at=251n
+meas tran plpf_c2b3_negb find ph at=271n
+let lpf_c2b3_neg_fc = -cscale*(plpf_c2b3_negb - plpf_c2b3_nega - dph_quiet)
+let lpf_c2b3_neg_mv = 1e3*(vlpf_c2b3_neg0 - vlpf_c2b3_neg1)
+meas tran vvcap_pos0 find v(vch) at=272n
+meas tran vvcap_pos1 max v(vch) from=272n to=281n
+meas tran pvcap_posa find ph at=271n
+meas tran pvcap_posb find ph at=291n
+let vcap_pos_fc = cscale*(pvcap_posb - pvcap_posa - dph_quiet)
+let vcap_pos_mv = 1e3*(vvcap_pos1 - vvcap_pos0)
+meas tran vvcap_neg0 find v(vch) at=292n
+meas tran vvcap_neg1 min v(vch) from=292n to=301n
+meas tran pvcap_nega find ph at=291n
+meas tran pvcap_negb find ph at=311n
+let vcap_neg_fc = -cscale*(pvcap_negb - pvcap_nega - dph_quiet)
+let vcap_neg_mv = 1e3*(vvcap_neg0 - vvcap_neg1)
+print cscale hard_set_pos_check_fc hard_set_neg_check_fc
+print hold_hp_pos_fc hold_hp_neg_fc hold_hp_pos_mv hold_hp_neg_mv
+print hold_hn_pos_fc hold_hn_neg_fc hold_hn_pos_mv hold_hn_neg_mv
+print lpf_rl3_pos_fc lpf_rl3_neg_fc lpf_rl3_pos_mv lpf_rl3_neg_mv
+print lpf_c2b3_pos_fc lpf_c2b3_neg_fc lpf_c2b3_pos_mv lpf_c2b3_neg_mv
+print vcap_pos_fc vcap_neg_fc vcap_pos_mv vcap_neg_mv
 .endc
 .end
