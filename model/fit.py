@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 import measure
-from spice import (RATIO, REF_PERIOD, TARGET, SimulationError, code_nodes, cth_nodes, figure, icp_nodes, ngspice, ratio_nodes)
+from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ngspice, ratio_nodes
 
 # oscillator table
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
@@ -34,6 +34,13 @@ def deck_head(corner, title, temperature=None):
 def record_lines(record, vectors):
     names = " ".join(vectors)
     return f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata {record} {names}\n"
+
+
+def read(path, names):
+    """Columns of a record that a deck wrote; a record that is missing fails like a garbled one."""
+    if not os.path.exists(path):
+        raise measure.MeasureError(f"{path} was not written")
+    return measure.read_columns(path, names)
 
 
 def stepped_source(name, node, levels, times, edge=80e-12, resistance=1e3):
@@ -673,19 +680,19 @@ def characterise(corner):
     params = {"vdd": vdd, "temp": temperature}
 
     # pump gains at N = 20
-    sweep = measure.read_columns(records["gain"], ["v(vforce)", "i(vmeter_up)", "i(vmeter_dn)"])
+    sweep = read(records["gain"], ["v(vforce)", "i(vmeter_up)", "i(vmeter_dn)"])
     vc = sweep["v(vforce)"]
     params["r1_up_ohm"] = RATIO * fit_resistance(vdd - vc, -sweep["i(vmeter_up)"])
     params["r1_dn_ohm"] = RATIO * fit_resistance(vc, sweep["i(vmeter_dn)"])
 
     # PFD overlap and ripple in lock
-    locked = measure.read_columns(records["ripple"], ["time", "v(up)", "v(dn)", "v(vc)"])
+    locked = read(records["ripple"], ["time", "v(up)", "v(dn)", "v(vc)"])
     first, last = (2e-9 + cycles * REF_PERIOD for cycles in RIPPLE_CYCLES)
     params["pfd_reset_s"] = reset_overlap(locked["time"], locked["v(up)"], locked["v(dn)"], half, first)
     params["ripple_v"] = fundamental(locked["time"], locked["v(vc)"], 1 / REF_PERIOD, first, last)
 
     # filter and parked units
-    ac = measure.read_columns(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
+    ac = read(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
     impedance = ac["real(v(vc))"] + 1j * ac["imag(v(vc))"]
     impedance = 1 / (1 / impedance - 1 / BIAS_RESISTANCE)
     r2, c1, c2, series = fit_filter(ac["frequency"], impedance)
@@ -694,14 +701,14 @@ def characterise(corner):
     params["c1_unit_f"] = c1 / RATIO
     params["c2_f_n"] = c2 / RATIO
     units = [f"v(xpark.cb{unit})" for unit in range(10)]
-    parked = measure.read_columns(records["filter"], ["time", "v(vcap_park)"] + units)
+    parked = read(records["filter"], ["time", "v(vcap_park)"] + units)
     taus = [park_time_constant(parked["time"], parked["v(vcap_park)"], parked[unit]) for unit in units]
     params["park_tau_s"] = float(np.mean(taus))
     stored = [parked["v(vcap_park)"][-1] - parked[unit][-1] - parked["v(vcap_park)"][0] + parked[unit][0] for unit in units]
     figure("park_charge_pc", params["c1_unit_f"] * float(np.sum(stored)) * 1e12)
 
     # hold path and ladder taps
-    hold = measure.read_columns(str(records["window"]) + ".dc",
+    hold = read(str(records["window"]) + ".dc",
                                 ["v(vforce)", "i(vmeter)", "v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"])
     # The ammeter's current flows into the hold path, so the slope of vc against it is the source resistance.
     params["hold_r_ohm"] = float(np.polyfit(hold["i(vmeter)"], hold["v(vforce)"], 1)[0])
@@ -710,7 +717,7 @@ def characterise(corner):
         params[f"{tap}_v"] = float(hold[f"v({tap})"][middle])
 
     # comparator offset, the larger of the two orientations
-    window = measure.read_columns(records["window"], ["time", "v(ref)", "v(qhigh)", "v(qlow)"] + GATES)
+    window = read(records["window"], ["time", "v(ref)", "v(qhigh)", "v(qlow)"] + GATES)
     offsets = {}
     for side in ("high", "low"):
         gates = window[f"v(x{side}.gp)"] - window[f"v(x{side}.gn)"]
@@ -722,12 +729,12 @@ def characterise(corner):
 
     # lock window thresholds
     for polarity in ("up", "dn"):
-        slip = measure.read_columns(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)"])
+        slip = read(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)"])
         params[f"slip_{polarity}_s"] = pulse_threshold(slip["time"], slip[f"v({polarity})"], slip["v(slip)"], half,
                                                        2 * REF_PERIOD)
 
     # divider delay from the two output periods
-    divided = measure.read_columns(records["divider"], ["time", "v(clk_out)", "v(fb)"])
+    divided = read(records["divider"], ["time", "v(clk_out)", "v(fb)"])
     rising = measure.rising_edges(divided["time"], divided["v(clk_out)"], half)
     falling = falling_edges(divided["time"], divided["v(clk_out)"], half)
     fb_edges = measure.rising_edges(divided["time"], divided["v(fb)"], half)
@@ -752,7 +759,7 @@ def characterise(corner):
     table = []
     grids = {}
     for index, other in enumerate(temperatures):
-        columns = measure.read_columns(folder / f"fit_osc{index}.txt", ["time", "v(clk_out)"])
+        columns = read(folder / f"fit_osc{index}.txt", ["time", "v(clk_out)"])
         frequencies = point_frequencies(columns["time"], columns["v(clk_out)"], half, windows)
         grid = np.zeros((len(TABLE_CODES), len(TABLE_VC)))
         for (share, code, _, _), frequency in zip(schedule, frequencies):

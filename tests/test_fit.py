@@ -10,7 +10,10 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import fit  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 from spice import SimulationError  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8
 TREF = 20e-9
@@ -331,6 +334,62 @@ class ParameterFile(unittest.TestCase):
         for value in (0.6e-12, 9.6e-12, float("nan")):
             with self.assertRaises(SimulationError):
                 fit.check("c1_unit_f", value, 1.2e-12, 4.8e-12)
+
+
+class Characterise(unittest.TestCase):
+    """The whole characterisation with its decks replaced: records missing or garbled must fail it."""
+
+    def run_with(self, write):
+        with tempfile.TemporaryDirectory() as folder:
+            names = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": folder,
+                     "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
+                     "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice")}
+            saved = {name: os.environ.get(name) for name in names}
+            original = fit.run_decks
+            os.environ.update(names)
+            fit.run_decks = lambda corner, decks: write(pathlib.Path(folder), decks)
+            try:
+                fit.characterise(spice.Corner())
+            finally:
+                fit.run_decks = original
+                for name, value in saved.items():
+                    if value is None:
+                        os.environ.pop(name, None)
+                    else:
+                        os.environ[name] = value
+
+    def test_missing_records_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_with(lambda folder, decks: None)
+
+    def test_garbled_records_fail(self):
+        garbled = (CASES / "wrdata_garbled.txt").read_text()
+
+        def write(folder, decks):
+            for name in decks:
+                for suffix in ("", ".dc", ".ac"):
+                    (folder / f"{name}.txt{suffix}").write_text(garbled)
+
+        with self.assertRaises(measure.MeasureError):
+            self.run_with(write)
+
+
+class Decks(unittest.TestCase):
+    def test_stepped_source_moves_only_on_change(self):
+        text = fit.stepped_source("code7", "code7", [0.0, 0.0, 1.8, 0.0], [0.0, 1e-9, 2e-9, 3e-9], edge=1e-10)
+        self.assertIn("pwl(0 0 2e-09 0 2.1e-09 1.8 3e-09 1.8 3.1e-09 0)", text)
+        self.assertIn("rcode7 code7_source code7 1000", text)
+
+    def test_oscillator_deck_temperature_and_bits(self):
+        class Corner:
+            vdd, header, netlist = 1.8, "header.spice", "cells.spice"
+
+        text = fit.oscillator_deck(Corner(), -40.0, "osc.txt", codes=(0, 128), shares=(0.5,))
+        self.assertIn(".temp -40\n", text)
+        schedule, _ = fit.oscillator_schedule((0, 128), (0.5,))
+        start = schedule[1][2]
+        self.assertIn(f"vcode7 code7_source 0 pwl(0 0 {start:.6g} 0", text)
+        self.assertIn("vcode0 code0_source 0 pwl(0 0)", text)
 
 
 class Schedule(unittest.TestCase):
