@@ -465,6 +465,7 @@ module logic_tb;
     expect_ratio_outputs(label, ratio);
     expect_lock(label, ratio, MASK_CYCLES + 600);
     check(lol === 1'b0, {label, ": no lol"});
+    check(vc_high === 1'b0 && vc_low === 1'b0, $sformatf("%s: vcap %0.3f V inside the window", label, model.vcap));
     $display("  %s: code %0d, vcap %0.3f V", label, code, model.vcap);
   endtask
 
@@ -751,8 +752,9 @@ module logic_tb;
     write_reg(CTRL, ENABLE | DRIFT);
     follow_search(label, last_write + 1);
     check(dut.cal_fail === 1'b1, {label, ": cal_fail set"});
-    check(end_code == 8'd0 ? code <= 8'd1 : code >= 8'd254,
-          $sformatf("%s: code left at %0d, next to the end of the bank", label, code));
+    // Near the end of this bank a few codes give the same count, and the search keeps the first
+    check(end_code == 8'd0 ? code < 8'd8 : code > 8'd247,
+          $sformatf("%s: code left at %0d, in the last trial bits at the end of the bank", label, code));
     read_reg(STATUS, status);
     check(status[3:2] == 2'b11, $sformatf("%s: STATUS shows cal_done and cal_fail (%s)", label, hex(status)));
     wait_lock(MASK_CYCLES + 1000, seen);
