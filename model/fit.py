@@ -197,7 +197,7 @@ def falling_edges(time, voltage, level):
 
 
 def reset_overlap(time, up, dn, level, start):
-    """Mean time that up and dn are both high, over the pulses after start, from rise of the later to fall of the earlier."""
+    """Mean time that up and dn are both high over the pulses after start, from the later rise to the earlier fall."""
     edges = {}
     for name, wave in (("up", up), ("dn", dn)):
         rises = measure.rising_edges(time, wave, level)
@@ -342,6 +342,7 @@ CMP_START = 2
 
 # The comparator's input RC lags the ramp by about 1 mV, so decisions are judged on its gate nodes.
 GATES = ["v(xhigh.gp)", "v(xhigh.gn)", "v(xlow.gp)", "v(xlow.gn)"]
+TAPS = ["v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"]
 
 
 def window_deck(corner, record):
@@ -361,7 +362,8 @@ vrefb refb 0 pulse(0 {vdd} 10n 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD
 xrp ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn ref refb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcap rises through vh on the high comparator and falls through vl on the low one, {2 * CMP_SPAN * 1e3:g} mV in {CMP_CYCLES} cycles
+* vcap rises through vh on the high comparator and falls through vl on the low one,
+* {2 * CMP_SPAN * 1e3:g} mV in {CMP_CYCLES} cycles
 bup up_source 0 v = v(vh) + {-CMP_SPAN:g} + {2 * CMP_SPAN:g} * max(0, min(1, (time - {first:g}) / {end - first:g}))
 rup up_source vcap_high 1k
 bdown down_source 0 v = v(vl) + {CMP_SPAN:g} - {2 * CMP_SPAN:g} * max(0, min(1, (time - {first:g}) / {end - first:g}))
@@ -376,7 +378,7 @@ xl2n l2 qlow 0 0 {INVERTER_N}
 .control
 set num_threads=1
 dc vforce {(0.5 - HOLD_SPAN) * vdd:.5f} {(0.5 + HOLD_SPAN) * vdd:.5f} {HOLD_SPAN * vdd / 2:.5f}
-{record_lines(str(record) + ".dc", ["v(vforce)", "i(vmeter)", "v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"])}tran 20p {stop:.6g} 0 0.2n
+{record_lines(str(record) + ".dc", ["v(vforce)", "i(vmeter)"] + TAPS)}tran 20p {stop:.6g} 0 0.2n
 {record_lines(record, ["v(ref)", "v(qhigh)", "v(qlow)"] + GATES)}.endc
 .end
 """
@@ -636,7 +638,8 @@ def write_params(path, scalars, table, title):
     lines.append("# osc temp_c code vc_v freq_hz")
     for temperature, code, vc, frequency in table:
         if not (math.isfinite(frequency) and frequency > 0):
-            raise SimulationError(f"the oscillator frequency at {temperature:g} C, code {code}, vc {vc:g} V is {frequency}")
+            raise SimulationError(f"the oscillator frequency at {temperature:g} C, code {code}, vc {vc:g} V "
+                                  f"is {frequency}")
         lines.append(f"osc {temperature:g} {code:d} {vc:.6g} {frequency:.9g}")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -663,7 +666,8 @@ def characterise(corner):
     folder = corner.folder
     temperature = float(os.environ["SIGNOFF_TEMP"])
     temperatures = [temperature] + [other for other in TABLE_TEMPERATURES if other != temperature]
-    records = {name: folder / f"fit_{name}.txt" for name in ("gain", "ripple", "filter", "window", "slip_up", "slip_dn", "divider")}
+    names = ("gain", "ripple", "filter", "window", "slip_up", "slip_dn", "divider")
+    records = {name: folder / f"fit_{name}.txt" for name in names}
     decks = {f"fit_osc{index}": oscillator_deck(corner, other, folder / f"fit_osc{index}.txt")
              for index, other in enumerate(temperatures)}
     decks.update({
@@ -704,12 +708,11 @@ def characterise(corner):
     parked = read(records["filter"], ["time", "v(vcap_park)"] + units)
     taus = [park_time_constant(parked["time"], parked["v(vcap_park)"], parked[unit]) for unit in units]
     params["park_tau_s"] = float(np.mean(taus))
-    stored = [parked["v(vcap_park)"][-1] - parked[unit][-1] - parked["v(vcap_park)"][0] + parked[unit][0] for unit in units]
+    stored = [np.diff((parked["v(vcap_park)"] - parked[unit])[[0, -1]])[0] for unit in units]
     figure("park_charge_pc", params["c1_unit_f"] * float(np.sum(stored)) * 1e12)
 
     # hold path and ladder taps
-    hold = read(str(records["window"]) + ".dc",
-                                ["v(vforce)", "i(vmeter)", "v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"])
+    hold = read(str(records["window"]) + ".dc", ["v(vforce)", "i(vmeter)"] + TAPS)
     # The ammeter's current flows into the hold path, so the slope of vc against it is the source resistance.
     params["hold_r_ohm"] = float(np.polyfit(hold["i(vmeter)"], hold["v(vforce)"], 1)[0])
     middle = len(hold["v(vforce)"]) // 2
