@@ -1,20 +1,36 @@
-"""The closed transistor loop at 1.0 GHz, started from a preset with a phase error and struck at the pump."""
+"""The closed transistor loop at 1.0 GHz with the logic in it, as a settling run and struck runs side by side."""
 
+import subprocess
 import sys
 
 import numpy as np
 
 import measure
-from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, code_nodes, cth_nodes, figure, frequency,
-                   icp_nodes, ngspice, printed, pulse_wave, ratio_nodes, run_together)
+from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, figure, finish_decks, frequencies,
+                   icp_nodes, printed, pulse_wave, run_together, start_decks)
 
-# loop run, in reference cycles after the pump is enabled
-STRIKE_CYCLE = 30
-STRIKE200_CYCLE = 55
-END_CYCLE = 83
+# run lengths in reference cycles from the first reference edge
+SETTLE_CYCLES = 37
+QUIET_CYCLES = 1
+JUDGE_GAP = 20
+HOLD_WINDOW = 20
+STRUCK_CYCLES = QUIET_CYCLES + JUDGE_GAP + HOLD_WINDOW + 1
 PHASE_LEAD = 2e-9
+STRIKE_DELAY = 5e-9
+RESET_EDGE = 10e-12
+FREE_STOP = 80e-9
+FREE_WINDOW = 15e-9
 STRIKE_RISE = 10e-12
 STRIKE_FALL = 100e-12
+DEPOSITS = {"struck": ("set", 100e-15), "struck200": ("set200", 200e-15)}
+
+# logic outputs in the order of the wrapper's ports, and the inputs it reads
+LOGIC_INPUTS = ["ref", "fb", "slip", "vhigh", "vlow", "vmid_high", "vmid_low"]
+LOGIC_OUTPUTS = (["clr"] + [f"code{bit}" for bit in range(7, -1, -1)] + [f"icp{bit}" for bit in range(4, -1, -1)]
+                 + [f"cth{bit}" for bit in range(9, -1, -1)] + [f"p{bit}" for bit in range(3, -1, -1)]
+                 + ["s", "pen", "hold", "en", "lock", "lol"])
+MONITORS = ["lock", "lol"]
+RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(lock)", "v(lol)", "i(vdd)"]
 
 
 def strike_line(name, sign, charge, time):
@@ -33,16 +49,22 @@ def band_code(corner):
     middle = 0.5 * corner.vdd
     known = {}
 
+    def fetch(*codes):
+        missing = [(code, middle) for code in codes if code not in known]
+        if missing:
+            known.update({code: value for (code, _), value in frequencies(corner, missing).items()})
+
     def at(code):
-        if code not in known:
-            known[code] = frequency(corner, code, middle)
+        fetch(code)
         return known[code]
 
+    fetch(0, 128)
     slope = (1 / at(128) - 1 / at(0)) / 128
     if slope <= 0:
         raise SimulationError(f"the bank does not slow the ring: {at(0):.4g} Hz at code 0, {at(128):.4g} Hz at code 128")
     code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
     for _ in range(8):
+        fetch(code, code + 1)
         if at(code) < TARGET and code > 0:
             code -= 1
         elif at(code + 1) >= TARGET and code < 254:
@@ -57,18 +79,16 @@ def band_code(corner):
 def tuning_gain(corner, code):
     """Frequency and its slope against vc at mid-window, from points 0.05 vdd either side."""
     low, high = 0.45 * corner.vdd, 0.55 * corner.vdd
-    f_low, f_high = frequency(corner, code, low), frequency(corner, code, high)
+    found = frequencies(corner, [(code, low), (code, high)])
+    f_low, f_high = found[(code, low)], found[(code, high)]
     if f_high <= f_low:
         raise SimulationError(f"code {code} does not speed up with vc: {f_low:.4g} Hz at {low:.3f} V, {f_high:.4g} Hz at {high:.3f} V")
     gain = (f_high - f_low) / (high - low)
     return low + (TARGET - f_low) / gain, gain
 
 
-def strike_polarity(corner):
-    """The sign of the deposit at the largest slice's switch node that moves vc the most, pump idle at N = 20."""
-    swings = {}
-    for sign in (1, -1):
-        output = ngspice(corner, f"polarity{sign:+d}", f"""* deposit polarity at the pump's switch node
+def polarity_deck(corner, sign):
+    return f"""* deposit polarity at the pump's switch node
 .include {corner.header}
 .include {corner.netlist}
 .options method=trap
@@ -87,18 +107,65 @@ let swing = max(abs(high - quiet), abs(low - quiet))
 print swing
 .endc
 .end
-""")
-        swings[sign] = printed(output, "swing")
+"""
+
+
+def strike_polarity(corner):
+    """The sign of the deposit at the largest slice's switch node that moves vc the most, pump idle at N = 20."""
+    names = {1: "polarity+1", -1: "polarity-1"}
+    run_together(corner, {name: polarity_deck(corner, sign) for sign, name in names.items()})
+    swings = {sign: printed((corner.folder / f"{name}.log").read_text(errors="replace"), "swing")
+              for sign, name in names.items()}
     return (1 if swings[1] >= swings[-1] else -1), swings
 
 
-def loop_deck(corner, code, vc, stop, ref_wave, pen_on, strikes, sign, record):
-    """The whole loop on transistors at N = 20, started with vc and vcap preset."""
+def compile_logic(corner):
+    """The preset wrapper and the RTL, compiled for vvp into the corner's folder."""
+    wrapper = ROOT / "benches" / "loop_ctrl.sv"
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not wrapper.exists() or not sources:
+        raise SimulationError(f"the logic can't run in the loop: {wrapper} or the RTL in {ROOT / 'rtl'} is missing")
+    target = corner.folder / "loop_ctrl.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(target), str(wrapper)]
+                            + [str(source) for source in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog could not compile the logic: {result.stderr.strip()[:400]}")
+    return target.name
+
+
+def logic_lines(corner, vvp, code, locked):
+    """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm."""
+    vdd = corner.vdd
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    driven = [name for name in LOGIC_OUTPUTS if name not in MONITORS]
+    resistors = "\n".join(f"rdrive_{name} drive_{name} {name} 1k" for name in driven)
+    loads = "\n".join(f"cread_{name} {name} 0 2f" for name in LOGIC_INPUTS[1:])
+    return f"""* logic: preset wrapper around the RTL, clocked by ref
+aread [{" ".join(LOGIC_INPUTS)}] [{digital_in}] logic_in
+.model logic_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=20p fall_delay=20p)
+{loads}
+actl [{digital_in}] [{digital_out}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+code={code}" "+locked={int(locked)}"] delay=200p
+* Outputs rise and fall in 100 ps and drive through 1 kOhm, like a small standard cell.
+adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(f"drive_{name}" for name in driven)}] logic_out
+amonitor [{" ".join(f"d_{name}" for name in MONITORS)}] [{" ".join(MONITORS)}] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
+{resistors}
+"""
+
+
+def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record):
+    """The whole loop on transistors at N = 20 with the logic, started with vc and vcap preset.
+
+    Every strike source is placed in every run, with zero charge where there is no deposit, so all the runs share
+    their breakpoints and stay identical up to the strike.
+    """
     strike_text = "\n".join(strike_line(f"istrike{index}", sign, charge, time)
                             for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
-    pen_line = f"vpen pen 0 pwl(0 0 {pen_on:.6g} 0 {pen_on + 100e-12:.6g} {corner.vdd})" if pen_on < stop else "vpen pen 0 0"
-    return f"""* loop at N = {RATIO}, code {code}
+    outputs = " ".join(RECORD)
+    return f"""* loop at N = {RATIO}, code {code}, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/cells/gorset_analog.sp
@@ -106,46 +173,89 @@ def loop_deck(corner, code, vc, stop, ref_wave, pen_on, strikes, sign, record):
 vdd vdd 0 {corner.vdd}
 vref ref_source 0 pwl({points})
 rref ref_source ref 200
-{pen_line}
-vclr clr 0 0
-xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen vdd 0 0 {icp_nodes(RATIO)} {cth_nodes(RATIO)}
-+ {code_nodes(code)} {ratio_nodes(RATIO)} vdd 0 gorset_analog
+xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold clr
++ icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0
++ code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0 s vdd 0 gorset_analog
 cload clk_out 0 100f
+{logic_lines(corner, vvp, code, locked)}
 {strike_text}
 * Presets: the filter at the lock voltage, the PFD idle and one ring node low to start the ring.
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
 .control
 set num_threads=1
-save v(ref) v(fb) v(clk_out) v(xtop.up) v(xtop.dn) v(vc) i(vdd)
+save {outputs}
 tran 20p {stop:.6g} 0 20p
+rusage totiter traniter tranpoints tranaccept tranrej trantime
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {record} v(ref) v(fb) v(clk_out) v(xtop.up) v(xtop.dn) v(vc) i(vdd)
+wrdata {record} {outputs}
 .endc
 .end
 """
 
 
-def plan_start(corner, code, vc):
-    """A free-running first run with the pump off and no reference, which gives the feedback edges and frequency.
+def free_run(corner, vvp, code, vc):
+    """The loop with the logic and no reference after the reset edge, up to its first feedback edge.
 
-    The reference then starts PHASE_LEAD ahead of a feedback edge. If the PFD was left holding dn by earlier
-    feedback edges, one more reference edge clears it first.
+    The logic drives its outputs from the start, so the bias and the ring start up as in the loop runs. With no
+    reference the PFD holds dn from the first feedback edge, so only the output edges in the FREE_WINDOW before it
+    give the free-running frequency.
     """
-    record = corner.folder / "start.txt"
-    ngspice(corner, "start", loop_deck(corner, code, vc, 60e-9, [(0, 0), (60e-9, 0)], 60e-9, [], 1, record))
-    columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)", "v(xtop.dn)"])
-    fb = measure.rising_edges(columns["time"], columns["v(fb)"], corner.vdd / 2)
-    out = measure.rising_edges(columns["time"], columns["v(clk_out)"], corner.vdd / 2)
-    later = fb[fb >= 12e-9]
-    steady = out[out >= 20e-9]
-    if len(later) < 2 or len(steady) < 10:
-        raise SimulationError(f"the free-running loop gave {len(fb)} feedback and {len(out)} output edges in 60 ns")
-    first = later[0] - PHASE_LEAD
-    dn_held = np.interp(first - 6e-9, columns["time"], columns["v(xtop.dn)"]) > corner.vdd / 2
-    frequency_free = (len(steady) - 1) / (steady[-1] - steady[0])
-    return first, dn_held, frequency_free
+    record = corner.folder / "free.txt"
+    wave = pulse_wave(corner.vdd, [RESET_EDGE], FREE_STOP)
+    run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record)})
+    columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
+    half = corner.vdd / 2
+    fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
+    out = measure.rising_edges(columns["time"], columns["v(clk_out)"], half)
+    if len(fb) < 1:
+        raise SimulationError(f"the free-running loop gave no feedback edge in {FREE_STOP:g} s")
+    steady = out[(out >= fb[0] - FREE_WINDOW) & (out < fb[0])]
+    if len(steady) < 10 or fb[0] < 2 * FREE_WINDOW:
+        raise SimulationError(f"the free-running loop gave its first feedback edge at {fb[0]:.4g} s "
+                              f"after {len(steady)} steady output edges")
+    return fb[0], out[0], (len(steady) - 1) / (steady[-1] - steady[0])
+
+
+def reference(corner, first, cycles):
+    """Reference edges from first, and a stop 6 ns after the last, before its pulse ends.
+
+    The logic's outputs reach the top only after time zero, and the PFD can come out of the operating point with dn
+    high, so a reference edge at RESET_EDGE clears it before pen rises. Then the reference waits for the loop.
+    """
+    edges = first + REF_PERIOD * np.arange(cycles + 1)
+    stop = edges[-1] + 0.3 * REF_PERIOD
+    return edges, stop, pulse_wave(corner.vdd, [RESET_EDGE] + list(edges), edges[-1] + 0.6 * REF_PERIOD)
+
+
+def read_run(corner, record, first):
+    """The waveforms of a run, with the rising edges of ref from first on, of fb and of the output."""
+    columns = measure.read_columns(record, ["time"] + RECORD)
+    half = corner.vdd / 2
+    edges = {name: measure.rising_edges(columns["time"], columns[f"v({name})"], half)
+             for name in ("ref", "fb", "clk_out")}
+    edges["ref"] = edges["ref"][edges["ref"] > first - 1e-9]
+    return columns, edges
+
+
+def level(columns, name, time, vdd):
+    return measure.logic_level(columns["time"], columns[f"v({name})"], time, vdd)
+
+
+def model_parameters(corner):
+    """Fitted model parameters at the corner, or None while the fit or the model is not there yet."""
+    try:
+        import fit
+        import sv_model  # noqa: F401
+    except ImportError as error:
+        print(f"characterise: model_error_pct pending, the model can't be run: {error}", file=sys.stderr)
+        return None
+    try:
+        return fit.characterise(corner)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"characterise: the model's characterisation failed: {error}", file=sys.stderr)
+        return None
 
 
 def loop(corner):
@@ -159,67 +269,109 @@ def loop(corner):
 
     # The free-running frequency in the loop corrects the preset, since any error left would settle only with
     # the filter zero's time constant, tens of cycles.
-    first, dn_held, frequency_free = plan_start(corner, code, vc)
+    vvp = compile_logic(corner)
+    fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc)
     figure("preset_error_ppm", (frequency_free / TARGET - 1) * 1e6)
     vc += (TARGET - frequency_free) / gain
     figure("vc_preset_v", vc)
 
-    edges = [first - 5e-9] * int(dn_held) + list(first + REF_PERIOD * np.arange(END_CYCLE + 2))
-    stop = first + REF_PERIOD * (END_CYCLE + 1)
-    start = first + PHASE_LEAD + 1e-9
-    strike = first + REF_PERIOD * STRIKE_CYCLE + 5e-9
-    strike200 = first + REF_PERIOD * STRIKE200_CYCLE + 5e-9
-    wave = pulse_wave(corner.vdd, edges, stop)
+    # At the corrected vc the ring runs at the target from its first edge, which moves the first feedback edge.
+    fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
 
-    # The struck loop and an unstruck twin run side by side. They are the same circuit up to the first strike,
-    # so the difference of their output phases is the displacement that the deposits cause.
-    records = {name: corner.folder / f"{name}.txt" for name in ("loop", "twin")}
-    run_together(corner, {
-        "loop": loop_deck(corner, code, vc, stop, wave, start, [(strike, 100e-15), (strike200, 200e-15)], sign, records["loop"]),
-        "twin": loop_deck(corner, code, vc, stop, wave, start, [], sign, records["twin"]),
-    })
+    # The settling run starts with the reference PHASE_LEAD ahead of the first feedback edge and the lock count
+    # at zero. The struck runs and their twin start in lock with the logic's lock output high.
+    settle_edges, settle_stop, settle_wave = reference(corner, fb_first - PHASE_LEAD, SETTLE_CYCLES)
+    struck_edges, struck_stop, struck_wave = reference(corner, fb_first, STRUCK_CYCLES)
+    strike = struck_edges[QUIET_CYCLES] + STRIKE_DELAY
+    names = ["settle", *DEPOSITS, "twin"]
+    records = {name: corner.folder / f"{name}.txt" for name in names}
+    decks = {"settle": loop_deck(corner, vvp, code, vc, settle_stop, settle_wave, [], sign, False, records["settle"])}
+    for name in names[1:]:
+        charge = DEPOSITS[name][1] if name in DEPOSITS else 0.0
+        decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, charge)], sign, True,
+                                records[name])
 
-    runs = {}
-    for name, record in records.items():
-        columns = measure.read_columns(record, ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vdd)"])
-        half = corner.vdd / 2
-        runs[name] = {"time": columns["time"], "current": columns["i(vdd)"],
-                      "ref": measure.rising_edges(columns["time"], columns["v(ref)"], half),
-                      "fb": measure.rising_edges(columns["time"], columns["v(fb)"], half),
-                      "out": measure.rising_edges(columns["time"], columns["v(clk_out)"], half)}
-    struck = runs["loop"]
-    ref = struck["ref"][struck["ref"] > start]
+    # The model is characterised while the transistor runs go.
+    running = start_decks(corner, decks)
+    try:
+        params = model_parameters(corner)
+    finally:
+        seconds = finish_decks(corner, running)
+    for name, value in seconds.items():
+        figure(f"cpu_{name}_s", value)
 
-    def held():
-        count, static = measure.hold_cycles(ref, struck["fb"], struck["out"], RATIO)
-        figure("hold_cycles", count)
-        figure("static_phase_ps", static * 1e12)
-        figure("power_mw", measure.mean_power(struck["time"], struck["current"], corner.vdd, ref[-21], ref[-1]) * 1e3)
+    runs = {name: read_run(corner, record, settle_edges[0] if name == "settle" else struck_edges[0])
+            for name, record in records.items()}
+    vdd = corner.vdd
+    held = {}
+    lol_rises = 0
+    for name, (columns, _) in runs.items():
+        lol_rises += len(measure.rising_edges(columns["time"], columns["v(lol)"], vdd / 2))
+        figure(f"lock_end_{name}", level(columns, "lock", columns["time"][-1], vdd))
+    figure("lol_flags", lol_rises)
+
+    def judge(name, after):
+        columns, edges = runs[name]
+        ref = edges["ref"]
+        if len(ref) < HOLD_WINDOW + 1 or ref[-(HOLD_WINDOW + 1)] < after:
+            raise measure.MeasureError(f"{name}: the cycles that judge lock begin before {after:g} s")
+        count, static = measure.hold_cycles(ref, edges["fb"], edges["clk_out"], RATIO, HOLD_WINDOW)
+        figure(f"hold_cycles_{name}", count)
+        held[name] = count
+        return ref, static
 
     def settling():
-        errors = measure.cycle_errors(ref, struck["fb"])
+        columns, edges = runs["settle"]
+        ref, static = judge("settle", settle_edges[0])
+        figure("static_phase_ps", static * 1e12)
+        figure("power_mw", measure.mean_power(columns["time"], columns["i(vdd)"], vdd, ref[-21], ref[-1]) * 1e3)
+        errors = measure.cycle_errors(ref, edges["fb"])
         figure("step_first_error_ps", errors[0] * 1e12)
-        figure("strike_residual_ps", errors[STRIKE_CYCLE - 1] * 1e12)
+        rise = measure.rising_edges(columns["time"], columns["v(lock)"], vdd / 2)
+        if len(rise) == 0:
+            raise measure.MeasureError("the logic's lock output never rose in the settling run")
+        figure("settle_lock_cycle", int(np.searchsorted(ref, rise[0])))
 
-    edges_out, phase = measure.output_phase(struck["out"], ref, RATIO, start)
-    _, phase_twin = measure.output_phase(runs["twin"]["out"], ref, RATIO, start)
-    count = min(len(phase), len(phase_twin))
-    edges_out, displacement = edges_out[:count], phase[:count] - phase_twin[:count]
+    def deposit(name, prefix):
+        columns, edges = runs[name]
+        at_strike = level(columns, "lock", strike, vdd)
+        figure(f"lock_strike_{name}", at_strike)
+        if not at_strike:
+            raise measure.MeasureError(f"{name}: the logic's lock output is low at the strike")
+        judge(name, strike + JUDGE_GAP * REF_PERIOD)
+        ref = edges["ref"]
+        start = struck_edges[0] + 1e-9
+        edges_out, phase = measure.output_phase(edges["clk_out"], ref, RATIO, start)
+        _, phase_twin = measure.output_phase(runs["twin"][1]["clk_out"], ref, RATIO, start)
+        count = min(len(phase), len(phase_twin))
+        peak, cycles = measure.deposit_response(edges_out[:count], phase[:count] - phase_twin[:count], ref, strike,
+                                                before=QUIET_CYCLES)
+        figure(f"{prefix}_peak_ps", peak * 1e12)
+        figure(f"{prefix}_recovery_cycles", cycles)
 
-    def first_strike():
-        part = edges_out < strike200
-        peak, cycles = measure.deposit_response(edges_out[part], displacement[part], ref[ref < strike200], strike)
-        figure("set_peak_ps", peak * 1e12)
-        figure("set_recovery_cycles", cycles)
+    def twin():
+        judge("twin", strike + JUDGE_GAP * REF_PERIOD)
 
-    def second_strike():
-        peak, cycles = measure.deposit_response(edges_out, displacement, ref, strike200)
-        figure("set200_peak_ps", peak * 1e12)
-        figure("set200_recovery_cycles", cycles)
+    def agreement():
+        if params is None:
+            return
+        import sv_model
+        columns, edges = runs["settle"]
+        errors = measure.cycle_errors(edges["ref"], edges["fb"])
+        model = sv_model.phase_step(corner, params, code, vc, errors[0], SETTLE_CYCLES)
+        figure("model_error_pct", measure.model_error(errors[:SETTLE_CYCLES], np.asarray(model)) * 100)
 
     # A figure that can't be measured is left out, so its row fails, and the others are still given.
-    for part in (held, settling, first_strike, second_strike):
+    parts = [("settling", settling)]
+    parts += [(name, lambda name=name: deposit(name, DEPOSITS[name][0])) for name in DEPOSITS]
+    parts += [("twin", twin), ("agreement", agreement)]
+    for label, part in parts:
         try:
             part()
-        except measure.MeasureError as error:
-            print(f"characterise: {part.__name__}: {error}", file=sys.stderr)
+        except (measure.MeasureError, SimulationError) as error:
+            print(f"characterise: {label}: {error}", file=sys.stderr)
+
+    if len(held) == len(names):
+        name, count = measure.fewest(held)
+        figure("hold_cycles", count)
+        print(f"characterise: hold_cycles from the {name} run", file=sys.stderr)

@@ -120,3 +120,36 @@ def mean_power(time, current, supply, start, stop):
         raise MeasureError("the power window holds fewer than two samples")
     energy = np.trapezoid(current[inside], time[inside])
     return -supply * energy / (time[inside][-1] - time[inside][0])
+
+
+def logic_level(time, voltage, at, supply):
+    """The logic level of a recorded node at one time, judged at half the supply."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+    return int(np.interp(at, time, voltage) > supply / 2)
+
+
+def model_error(measured, model, least=10):
+    """Largest difference between two per-cycle phase error records, as a share of the first measured error.
+
+    The first measured error is the phase step that both records answer. The records must have the same length.
+    """
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(measured) != len(model):
+        raise MeasureError(f"the measured record has {len(measured)} cycles and the model {len(model)}")
+    if len(measured) < least:
+        raise MeasureError(f"only {len(measured)} cycles to compare, fewer than {least}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a phase error record holds a value that is not finite")
+    if measured[0] == 0:
+        raise MeasureError("the measured record starts with no phase step")
+    return float(np.max(np.abs(model - measured)) / abs(measured[0]))
+
+
+def fewest(counts):
+    """The name and value of the smallest of named counts; the first such name on a tie."""
+    if not counts:
+        raise MeasureError("no counts to compare")
+    name = min(counts, key=counts.get)
+    return name, counts[name]

@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REF_PERIOD = 20e-9
 TARGET = 1.0e9
 RATIO = 20
+OSC_SETTLE = 45e-9
 
 
 class SimulationError(Exception):
@@ -62,28 +63,34 @@ def cth_nodes(ratio):
 
 
 def oscillator_deck(corner, code, vc):
-    """The ring with vtoi, its output buffer and the prescaler's load, at a fixed control voltage."""
+    """The ring with vtoi and its bias, the output buffer and the prescaler's load, at a fixed control voltage."""
     return f"""* oscillator at code {code}, vc {vc:.4f} V
 .include {corner.header}
 .include {corner.netlist}
 .options method=trap
 vdd vdd 0 {corner.vdd}
+ven en_source 0 pwl(0 0 0.5n 0 0.58n {corner.vdd})
+ren en_source en 1k
 vctl vcs 0 {vc}
 rctl vcs vc 1k
-xvtoi vc vdd ibias vbp vbn vdd 0 vtoi
+xbias en ibn ibp vdd 0 bias
+* stand-in for the lock window's diode on ibn
+xlw ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvtoi vc en ibp vbp vbn vdd 0 vtoi
 xring vbp vbn {code_nodes(code)} ring_out ring_outb vdd 0 ring
 xbuf ring_out clk_out tap vdd 0 clkbuf
 xdummyp dummy_out ring_outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummyn dummy_out ring_outb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpresc tap 0 presc_out vdd 0 presc
 cload clk_out 0 100f
-* The ring can sit at its symmetric operating point in simulation, so one stage node starts low.
+* The ring can sit at its symmetric operating point in simulation, so one stage node starts low. The bias and the
+* ring take tens of ns to start after en rises, so the period is measured from {OSC_SETTLE * 1e9:g} ns on.
 .ic v(ring_out)=0
 .control
 set num_threads=1
-tran 5p 36n 0 5p
-meas tran first when v(clk_out)={corner.vdd / 2} rise=3
-meas tran last when v(clk_out)={corner.vdd / 2} rise=13
+tran 5p {OSC_SETTLE + 25e-9:g} 0 5p
+meas tran first when v(clk_out)={corner.vdd / 2} rise=1 td={OSC_SETTLE:g}
+meas tran last when v(clk_out)={corner.vdd / 2} rise=11 td={OSC_SETTLE:g}
 let freq = 10 / (last - first)
 print freq
 .endc
@@ -96,6 +103,14 @@ def frequency(corner, code, vc):
     return printed(output, "freq")
 
 
+def frequencies(corner, points):
+    """Frequencies at several (code, vc) points, simulated side by side."""
+    names = {point: f"osc_{point[0]}_{point[1]:.3f}" for point in points}
+    run_together(corner, {name: oscillator_deck(corner, *point) for point, name in names.items()})
+    return {point: printed((corner.folder / f"{name}.log").read_text(errors="replace"), "freq")
+            for point, name in names.items()}
+
+
 def pulse_wave(vdd, edges, stop, width=10e-9, edge=50e-12):
     """Piecewise-linear points of a clock with real edges, rising at each given time."""
     points = [(0.0, 0.0)]
@@ -105,18 +120,35 @@ def pulse_wave(vdd, edges, stop, width=10e-9, edge=50e-12):
     return points
 
 
-def run_together(corner, decks):
-    """Run decks side by side, one ngspice process each, and fail if any of them fails."""
+def start_decks(corner, decks):
+    """Start decks side by side, one ngspice process each, without waiting for them."""
     running = []
     for name, text in decks.items():
         (corner.folder / f"{name}.sp").write_text(text)
         handle = open(corner.folder / f"{name}.log", "w")
         running.append((name, handle, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
                                                        stdout=handle, stderr=subprocess.STDOUT)))
+    return running
+
+
+def finish_decks(corner, running):
+    """Wait for every started deck, then fail if any of them failed. Returns the CPU seconds of each."""
+    seconds, failures = {}, []
     for name, handle, process in running:
-        process.wait()
+        # wait4 gives the child's own CPU time, which Popen.wait does not
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
         handle.close()
+        seconds[name] = usage.ru_utime + usage.ru_stime
         output = (corner.folder / f"{name}.log").read_text(errors="replace")
         trouble = re.findall(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|singular matrix).*$", output)
         if process.returncode != 0 or trouble:
-            raise SimulationError(f"{name}: ngspice returned {process.returncode}; {trouble[:2]}; see {handle.name}")
+            failures.append(f"{name}: ngspice returned {process.returncode}; {trouble[:2]}; see {handle.name}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return seconds
+
+
+def run_together(corner, decks):
+    """Run decks side by side, one ngspice process each, and fail if any of them fails."""
+    return finish_decks(corner, start_decks(corner, decks))

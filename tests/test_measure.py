@@ -198,5 +198,77 @@ class Files(unittest.TestCase):
             measure.read_columns(os.path.join(CASES, "wrdata_empty.txt"), ["time"])
 
 
+class Level(unittest.TestCase):
+    time = np.linspace(0, 10e-9, 101)
+    voltage = np.where(time >= 4e-9, 1.8, 0.0)
+
+    def test_low_then_high(self):
+        self.assertEqual(measure.logic_level(self.time, self.voltage, 3e-9, 1.8), 0)
+        self.assertEqual(measure.logic_level(self.time, self.voltage, 5e-9, 1.8), 1)
+
+    def test_inverted_node(self):
+        self.assertEqual(measure.logic_level(self.time, 1.8 - self.voltage, 5e-9, 1.8), 0)
+
+    def test_time_outside_the_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.logic_level(self.time, self.voltage, 12e-9, 1.8)
+
+
+def settling(step, tau, cycles=30):
+    return step * np.exp(-np.arange(cycles) / tau)
+
+
+class ModelError(unittest.TestCase):
+    def test_equal_records_agree(self):
+        errors = settling(2e-9, 3.0)
+        self.assertEqual(measure.model_error(errors, errors.copy()), 0.0)
+
+    # 2 ns exp(-k/3) against 2 ns exp(-k/4): the largest gap is 2 ns (e^-k/4 - e^-k/3) at k = 3 or 4,
+    # 0.4724 - 0.3679 = 0.1045 at k = 3 and 0.3679 - 0.2636 = 0.1043 at k = 4, so 10.45 %.
+    def test_slower_model_in_either_order(self):
+        fast, slow = settling(2e-9, 3.0), settling(2e-9, 4.0)
+        gap = np.max(np.exp(-np.arange(30) / 4.0) - np.exp(-np.arange(30) / 3.0))
+        self.assertAlmostEqual(measure.model_error(fast, slow), gap, delta=1e-12)
+        self.assertAlmostEqual(gap, 0.1045, delta=5e-4)
+        self.assertAlmostEqual(measure.model_error(slow, fast), gap, delta=1e-12)
+
+    def test_sign_error_is_caught(self):
+        errors = settling(2e-9, 3.0)
+        self.assertAlmostEqual(measure.model_error(errors, -errors), 2.0, delta=1e-12)
+
+    def test_share_of_a_negative_step(self):
+        errors = settling(-2e-9, 3.0)
+        model = errors + 100e-12
+        self.assertAlmostEqual(measure.model_error(errors, model), 0.05, delta=1e-12)
+
+    def test_lengths_must_match(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(settling(2e-9, 3.0, 30), settling(2e-9, 3.0, 29))
+
+    def test_short_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(settling(2e-9, 3.0, 5), settling(2e-9, 3.0, 5))
+
+    def test_nan_fails(self):
+        model = settling(2e-9, 3.0)
+        model[7] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(settling(2e-9, 3.0), model)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(np.zeros(20), np.zeros(20))
+
+
+class Fewest(unittest.TestCase):
+    def test_smallest_in_either_order(self):
+        self.assertEqual(measure.fewest({"settle": 20, "struck": 17}), ("struck", 17))
+        self.assertEqual(measure.fewest({"struck": 17, "settle": 20}), ("struck", 17))
+
+    def test_empty_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.fewest({})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,8 @@
 import os
+import pathlib
 import sys
+import tempfile
+import types
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
@@ -50,6 +53,40 @@ class Clock(unittest.TestCase):
         self.assertEqual(rising, [5e-9 + 50e-12, 25e-9 + 50e-12])
         times = [time for time, _ in points]
         self.assertEqual(times, sorted(times))
+
+
+GOOD_DECK = """* divider
+v1 in 0 1
+r1 in out 1k
+r2 out 0 1k
+.control
+op
+print v(out)
+.endc
+.end
+"""
+
+
+class Decks(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.corner = types.SimpleNamespace(folder=pathlib.Path(self.folder.name))
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_side_by_side_runs_give_their_cpu_time(self):
+        seconds = spice.finish_decks(self.corner, spice.start_decks(self.corner, {"a": GOOD_DECK, "b": GOOD_DECK}))
+        self.assertEqual(sorted(seconds), ["a", "b"])
+        self.assertTrue(all(value >= 0 for value in seconds.values()))
+        self.assertIn("v(out) = 5.000000e-01", (self.corner.folder / "b.log").read_text())
+
+    def test_a_failed_deck_fails_after_the_others_end(self):
+        bad = GOOD_DECK.replace("r2 out 0 1k", "r2 out 0 nosuchvalue")
+        with self.assertRaises(spice.SimulationError) as caught:
+            spice.run_together(self.corner, {"good": GOOD_DECK, "bad": bad})
+        self.assertIn("bad", str(caught.exception))
+        self.assertNotIn("good:", str(caught.exception))
 
 
 if __name__ == "__main__":

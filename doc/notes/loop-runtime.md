@@ -1,0 +1,54 @@
+# Loop bench: where the time goes
+
+The first loop ran its struck and unstruck runs for about 85 reference cycles each, 31 CPU minutes apiece at tt. We
+profiled a short piece of that deck (fixed control levels, 138 ns, which is 28 ns of start and about 5.5 reference
+cycles of the loop) with `rusage all` at tt, on this machine while it was busy with other simulations.
+
+| item | value |
+|---|---|
+| time points | 7281 (7100 accepted, 181 rejected), 52.6 a ns |
+| Newton iterations | 31158, 4.3 a time point |
+| device load | 137 s of the 187 s transient (73 %) |
+| matrix factor and solve | 25 s and 12 s |
+| truncation error | 4.7 s |
+| parse and subcircuit expansion | 24 s a run |
+
+The step is pinned at tmax = 20 ps (50 steps a 1 GHz cycle, trap), so the points are set by the run's length and
+almost all of the cost is evaluating some 700 kit transistors about four times a point. We tried the following on
+the same piece.
+
+| change | result |
+|---|---|
+| reference as a PULSE with the same edges in place of the PWL | same points and iterations, same edges to 0.1 fs |
+| `option sparse` in the control block | same points, same waveform |
+| `bypass=1` | device load 24 % shorter, but vc ended at 0.754 V in place of 0.918 V and 14 output edges were lost, so it is not used |
+| `reltol=2e-3` | 4 % fewer iterations, not worth the looser tolerance |
+| `abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 6 % fewer iterations, not used for the same reason |
+
+The deck already saved only the seven vectors that are measured, and we did not time that separately.
+
+The logic costs more than its own simulation. Any XSPICE event instance in the deck (d_cosim, or only an
+adc_bridge, a d_buffer and a dac_bridge) makes ngspice cut its steps at every ring edge, so a running loop takes
+69.5 points a ns in place of 50.8 (the median step falls from 20 ps to 14.5 ps), about 37 % more CPU. The cut is the
+same with the bridges' inputs grounded or the output bridges removed, and `trtol` of 14 or 28 changes nothing, so it
+is not the truncation error. `irreversible=0` on d_cosim removes the cut but the logic's outputs never arrive, so it
+is not usable either.
+
+## The split
+
+What is left is the length of each run, so each corner's loop is now four runs side by side, all started from the
+same preset and the same free-running first feedback edge.
+
+| run | start | length | figures |
+|---|---|---|---|
+| settle | reference 2 ns ahead, lock count at zero | 37 cycles | step response, the lock output's rise, hold over the final 20 cycles, static phase, power, model agreement |
+| struck | in lock, lock high | 42 cycles | 100 fC at cycle 1, hold over the final 20 cycles |
+| struck200 | in lock, lock high | 42 cycles | 200 fC at cycle 1, hold over the final 20 cycles |
+| twin | in lock, lock high | 42 cycles | the reference for both deposits' displacement, hold |
+
+The struck runs are as short as the rules allow: one quiet cycle, then the 20 cycles after the deposit that lock is
+not judged in, then the 20 that judge it. The twin carries the same strike source with zero charge, so its time
+points match the struck runs' exactly up to the strike and the displacement before it is zero.
+
+Every run also pays about 2 cycles of start (the bias and ring start after the logic's outputs arrive) and about
+25 s of parsing.
