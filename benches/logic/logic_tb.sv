@@ -542,7 +542,7 @@ module logic_tb;
       model.inject_osc(kick);
     end
     cycles(20);
-    $display("  %s: %0d lock losses seen so far", label, lock_losses);
+    $display("  %s: lol has risen %0d times in this case", label, lol_rises);
     check(lol === 1'b1, {label, ": lol set"});
     read_reg(STATUS, status);
     check(status[1] === 1'b1, {label, ": STATUS shows lol"});
