@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gorset.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench clean
+.PHONY: setup test signoff bench logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +20,10 @@ signoff: setup
 # one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# logic bench and reset test in Icarus, outside signoff
+logic: setup
+	$(PYTHON) benches/logic/run.py
 
 clean:
 	rm -rf build
