@@ -49,6 +49,8 @@ module gorset_model
   int  ratio_loaded, completed_ratio;
   real c1, c2, c_park, g_r2;
   real pump_g, pump_i, code_now;
+  real state_f, state_k, state_temperature;
+  bit  state_known;
   int  active_units;
   logic up, dn;
 
@@ -103,26 +105,51 @@ module gorset_model
     end
   endfunction
 
+  // Frequency and slope at the present vc, kept until vc, the code, en or the temperature moves, because every
+  // interval starts from it
+  function void state_oscillator();
+    if (!state_known || state_temperature != temperature) begin
+      oscillator(vc);
+      state_f = osc_f;
+      state_k = osc_k;
+      state_temperature = temperature;
+      state_known = 1;
+    end
+  endfunction
+
+  // Phase over an interval that propagate() has just solved from vc. The frequency is taken as linear in vc along
+  // the chord from vc to the interval's mean, so that a pump pulse whose dip crosses a table point does not move
+  // the phase by a step. The chord's slope is left in chord_k.
+  real chord_k;
+
+  function real interval_phase(real span);
+    real mean;
+    state_oscillator();
+    mean = area_vc / span;
+    chord_k = state_k;
+    if (mean - vc > 1e-9 || mean - vc < -1e-9) begin
+      oscillator(mean);
+      chord_k = (osc_f - state_f) / (mean - vc);
+    end
+    return state_f * span + chord_k * (area_vc - vc * span);
+  endfunction
+
   // Move the state from last_time to time t under the present inputs
   task advance(real t);
-    real span, f0, slope, park_current;
+    real span, park_current;
     while (t > last_time) begin
       span = t - last_time;
       if (span > 10e-9) span = 10e-9;
-      oscillator(vc);
-      f0 = osc_f;
-      slope = osc_k;
       park_current = c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0;
       propagate(vc, vcap, span, c2, c1, g_r2, pump_g, pump_i, park_current);
-      phase_left -= f0 * span + slope * (area_vc - vc * span);
+      phase_left -= interval_phase(span);
       if (c_park > 0.0) vpark += (vcap - vpark) * span / park_tau_s;
       vc = next_vc;
       vcap = next_vcap;
+      state_known = 0;
       last_time += span;
     end
     last_time = t;
-    oscillator(vc);
-    freq = osc_f;
 
     if (vc < -0.05 || vc > vdd + 0.05 || vcap < -0.05 || vcap > vdd + 0.05) begin
       assertion_failures++;
@@ -134,35 +161,32 @@ module gorset_model
   real span_phase, span_freq;
 
   task look_ahead(real span);
-    real f0, slope;
-    oscillator(vc);
-    f0 = osc_f;
-    slope = osc_k;
     propagate(vc, vcap, span, c2, c1, g_r2, pump_g, pump_i,
               c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0);
-    span_phase = f0 * span + slope * (area_vc - vc * span);
-    span_freq = f0 + slope * (next_vc - vc);
+    span_phase = interval_phase(span);
+    span_freq = state_f + chord_k * (next_vc - vc);
   endtask
 
   // Predict the terminal count by Newton steps on the phase and schedule it; stale alarms are ignored
   task schedule_count();
     real span, f0, correction;
     count_generation++;
-    oscillator(vc);
-    f0 = osc_f;
+    state_oscillator();
+    f0 = state_f;
     if (f0 <= 0.0) return;
     if (phase_left <= 0.0) begin
       count_alarm <= #(0.001) count_generation;
       return;
     end
     span = phase_left / f0;
+    // Newton converges quadratically from here, so a correction under 0.1 ps leaves an error far below 1 fs
     for (int k = 0; k < 6; k++) begin
       look_ahead(span);
       if (span_freq <= 0.0) break;
       correction = (span_phase - phase_left) / span_freq;
       span -= correction;
       if (span < 0.0) span = 0.0;
-      if (correction < 1e-15 && correction > -1e-15) break;
+      if (correction < 1e-13 && correction > -1e-13) break;
     end
     count_alarm <= #(span * 1e12 + 0.001) count_generation;
   endtask
@@ -172,6 +196,7 @@ module gorset_model
     pump_g = pump_conductance();
     pump_i = pump_current();
     code_now = code_value();
+    state_known = 0;
   endfunction
 
   // Filter capacitors from the slice code and the thermometer, sharing charge with units that move
@@ -216,6 +241,8 @@ module gorset_model
     dn = 0;
     fb_edges = 0;
     pen_cycles = 0;
+    state_known = 0;
+    freq = 0.0;
     assertion_failures = 0;
     count_generation = 0;
     reset_generation = 0;
@@ -253,6 +280,7 @@ module gorset_model
     vc = vc_start;
     vcap = vcap_start;
     vpark = vcap_start;
+    state_known = 0;
     phase_left = phase_cycles;
     set_filter();
     schedule_count();
@@ -262,14 +290,15 @@ module gorset_model
   task automatic inject_pump(real q);
     advance(now_s());
     vc += q / c2;
+    state_known = 0;
     schedule_count();
   endtask
 
   // Oscillator phase kick: the output edges move earlier by kick seconds
   task automatic inject_osc(real kick);
     advance(now_s());
-    oscillator(vc);
-    phase_left -= kick * osc_f;
+    state_oscillator();
+    phase_left -= kick * state_f;
     schedule_count();
   endtask
 
@@ -281,6 +310,8 @@ module gorset_model
       if ((^{p, s}) === 1'bx) ratio_loaded = 10;
       else ratio_loaded = 2 * int'(p) + int'(s);
       phase_left = ratio_loaded;
+      state_oscillator();
+      freq = state_f;
       fb <= #(div_delay_s * 1e12) 1'b1;
       fb <= #((div_delay_s + 0.5 * ratio_loaded / (freq > 0.0 ? freq : 1e9)) * 1e12) 1'b0;
       schedule_count();
@@ -298,12 +329,15 @@ module gorset_model
       up_pulse++;
       slip_alarm <= #(slip_up_s * 1e12) up_pulse;
     end
+    set_pump();
+
+    // With both pulses high the reset is only pfd_reset_s away and reschedules the count, so the prediction
+    // made before this edge is kept until then
     if (dn) begin
       reset_generation++;
       reset_alarm <= #(pfd_reset_s * 1e12) reset_generation;
-    end
-    set_pump();
-    schedule_count();
+    end else
+      schedule_count();
 
     if (en === 1'b1) begin
       if ((^{code, icp, cth, p, s, pen, hold}) === 1'bx) begin
@@ -332,12 +366,12 @@ module gorset_model
       dn_pulse++;
       slip_alarm <= #(slip_dn_s * 1e12) -dn_pulse;
     end
+    set_pump();
     if (up) begin
       reset_generation++;
       reset_alarm <= #(pfd_reset_s * 1e12) reset_generation;
-    end
-    set_pump();
-    schedule_count();
+    end else
+      schedule_count();
 
     if (pen === 1'b1 && pen_cycles > 2 && (fb_period < 0.2 * REF_PERIOD || fb_period > 5.0 * REF_PERIOD)) begin
       assertion_failures++;

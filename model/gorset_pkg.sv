@@ -425,28 +425,17 @@ package gorset_pkg;
   // Filter propagation
   //
   // vc and vcap form a two-node RC network: conductance g between them, conductance gv from vc to ground, and
-  // constant currents into each node. The solution over a time t is written with the phi functions of the two
+  // constant currents into each node. The solution over a time t is written with the exponentials of the two
   // eigenvalues, so a whole interval is one step however long it is.
-
-  function real phi1(real z);
-    if (z > -1e-4 && z < 1e-4) return 1.0 + z / 2.0 + z * z / 6.0;
-    return ($exp(z) - 1.0) / z;
-  endfunction
-
-  function real phi2(real z);
-    if (z > -1e-3 && z < 1e-3) return 0.5 + z / 6.0 + z * z / 24.0;
-    return ($exp(z) - 1.0 - z) / (z * z);
-  endfunction
 
   // Results of propagate()
   real next_vc, next_vcap, area_vc;
 
   // One interval of length t: node capacitances c_vc and c_cap, currents i_vc and i_cap
   function void propagate(real vc, real vcap, real t, real c_vc, real c_cap, real g, real gv,
-                                    real i_vc, real i_cap);
-    real a11, a12, a21, a22, b1, b2, trace, det, root, l1, l2, span;
-    real e1, e2, f1, f2, h1, h2, m0, m1, n0, n1, p0, p1;
-    real x1, x2, s1, s2;
+                          real i_vc, real i_cap);
+    real a11, a12, a21, a22, b1, b2, trace, det, root, l1, l2, span, z, e, u1, w1;
+    real m0, m1, n0, n1, p0, p1, d1, d2, f1, f2, h1, h2;
     if (t <= 0.0) begin
       next_vc = vc;
       next_vcap = vcap;
@@ -462,31 +451,47 @@ package gorset_pkg;
     trace = a11 + a22;
     det = a11 * a22 - a12 * a21;
     root = $sqrt((a11 - a22) * (a11 - a22) + 4.0 * a12 * a21);
-    l1 = trace < 0.0 ? 0.5 * (trace - root) : 0.5 * (trace + root);
-    l2 = l1 != 0.0 ? det / l1 : 0.5 * (trace - root);
+    l1 = 0.5 * (trace - root);
+    l2 = det / l1;
     span = l1 - l2;
 
-    // f(A) = (f(l1)(A - l2) - f(l2)(A - l1)) / (l1 - l2), written as f(l2) I + [f(l1) - f(l2)]/(l1 - l2) (A - l2)
-    e1 = $exp(l1 * t);
-    e2 = $exp(l2 * t);
-    f1 = t * phi1(l1 * t);
-    f2 = t * phi1(l2 * t);
-    h1 = t * t * phi2(l1 * t);
-    h2 = t * t * phi2(l2 * t);
-    m0 = e2;
-    m1 = (e1 - e2) / span;
+    // exp(l t), t phi1(l t) and t^2 phi2(l t) for each eigenvalue, from one exponential each
+    z = l1 * t;
+    e = $exp(z);
+    m1 = e;
+    if (z > -1e-3) begin
+      f1 = t * (1.0 + z / 2.0 + z * z / 6.0);
+      h1 = t * t * (0.5 + z / 6.0 + z * z / 24.0);
+    end else begin
+      f1 = (e - 1.0) / l1;
+      h1 = (e - 1.0 - z) / (l1 * l1);
+    end
+    z = l2 * t;
+    e = $exp(z);
+    m0 = e;
+    if (z > -1e-3) begin
+      f2 = t * (1.0 + z / 2.0 + z * z / 6.0);
+      h2 = t * t * (0.5 + z / 6.0 + z * z / 24.0);
+    end else begin
+      f2 = (e - 1.0) / l2;
+      h2 = (e - 1.0 - z) / (l2 * l2);
+    end
+
+    // f(A) = f(l2) I + [f(l1) - f(l2)] / (l1 - l2) (A - l2 I)
+    m1 = (m1 - m0) / span;
     n0 = f2;
     n1 = (f1 - f2) / span;
     p0 = h2;
     p1 = (h1 - h2) / span;
+    d1 = (a11 - l2) * vc + a12 * vcap;
+    d2 = (a11 - l2) * b1 + a12 * b2;
+    u1 = a21 * vc + (a22 - l2) * vcap;
+    w1 = a21 * b1 + (a22 - l2) * b2;
 
-    // x(t) = E0 x0 + E1 b, and the integral of vc is E1 x0 + E2 b (first row only)
-    x1 = m0 * vc + m1 * ((a11 - l2) * vc + a12 * vcap) + n0 * b1 + n1 * ((a11 - l2) * b1 + a12 * b2);
-    x2 = m0 * vcap + m1 * (a21 * vc + (a22 - l2) * vcap) + n0 * b2 + n1 * (a21 * b1 + (a22 - l2) * b2);
-    s1 = n0 * vc + n1 * ((a11 - l2) * vc + a12 * vcap) + p0 * b1 + p1 * ((a11 - l2) * b1 + a12 * b2);
-    next_vc = x1;
-    next_vcap = x2;
-    area_vc = s1;
+    // x(t) = E0 x0 + E1 b, and the integral of vc is E1 x0 + E2 b (first row)
+    next_vc = m0 * vc + m1 * d1 + n0 * b1 + n1 * d2;
+    next_vcap = m0 * vcap + m1 * u1 + n0 * b2 + n1 * w1;
+    area_vc = n0 * vc + n1 * d1 + p0 * b1 + p1 * d2;
   endfunction
 
   // Sampled loop
