@@ -3,6 +3,8 @@
 import concurrent.futures
 import math
 import os
+import pathlib
+import re
 
 import numpy as np
 
@@ -417,32 +419,59 @@ def larger(first, second):
 
 # Lock window
 
-SLIP_WIDTHS = tuple(2.0e-9 + 25e-12 * k for k in range(101))
-SLIP_SAMPLE = 13e-9
-SLIP_CLEAR = 15e-9
+SLIP_WIDTHS = tuple(2.4e-9 + 50e-12 * k for k in range(41))
+SLIP_LOCKED = 20
+SLIP_SAMPLE = 9.9e-9
 SLIP_OVERLAP = 0.2e-9
 
 
+def instance(corner, cell, nodes):
+    """An instance line of cell with its ports, in the netlist's order, wired to nodes by port name."""
+    text = pathlib.Path(corner.netlist).read_text()
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not found:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    ports = [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise SimulationError(f"{cell} has ports {', '.join(missing)} that the deck does not drive")
+    return f"x{cell} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
 def lockwin_deck(corner, polarity, record, widths=SLIP_WIDTHS):
-    """Pulses of growing width on up (polarity 'up') or dn, each with a reset-width pulse on the other at its end."""
+    """Pulses of growing width on up or dn, timed against ref as the PFD makes them, after locked cycles.
+
+    An up pulse from a late fb starts at ref's rising edge, and a dn pulse from an early fb ends SLIP_OVERLAP
+    after it, where the reset-width pulse on the other line ends too. clr rises 0.3 ns after ref falls, where
+    the logic has sampled slip, and falls 0.3 ns after the next rising edge.
+    """
     vdd = corner.vdd
-    cycles = len(widths) + 3
-    main, other = [f"0 {vdd}"], [f"0 {vdd}"]
-    for index in range(cycles):
-        begin = (index + 1) * REF_PERIOD + 1e-9
-        width = widths[index - 3] if index >= 3 else SLIP_OVERLAP
-        finish = begin + width
-        main.append(f"{begin:.6g} {vdd} {begin + 50e-12:.6g} 0 {finish:.6g} 0 {finish + 50e-12:.6g} {vdd}")
-        other.append(f"{finish - SLIP_OVERLAP:.6g} {vdd} {finish - SLIP_OVERLAP + 50e-12:.6g} 0 "
-                     f"{finish:.6g} 0 {finish + 50e-12:.6g} {vdd}")
-    stop = (cycles + 1) * REF_PERIOD
     pulsed, quiet = ("up", "dn") if polarity == "up" else ("dn", "up")
+    main, other = [f"0 {vdd}"], [f"0 {vdd}"]
+    for index, width in enumerate([SLIP_OVERLAP] * SLIP_LOCKED + list(widths)):
+        edge = (index + 1) * REF_PERIOD
+        if polarity == "up":
+            spans = (edge, edge + width), (edge + width - SLIP_OVERLAP, edge + width)
+        else:
+            spans = (edge + SLIP_OVERLAP - width, edge + SLIP_OVERLAP), (edge, edge + SLIP_OVERLAP)
+        for points, (begin, finish) in zip((main, other), spans):
+            points.append(f"{begin:.6g} {vdd} {begin + 50e-12:.6g} 0 {finish:.6g} 0 {finish + 50e-12:.6g} {vdd}")
+    stop = (SLIP_LOCKED + len(widths) + 1) * REF_PERIOD + SLIP_SAMPLE + 1e-9
+    ports = {"ref": "ref", "up": "up", "dn": "dn", "clr": "clr", "slip": "slip", "ibias": "ibn", "vdd": "vdd",
+             "vss": "0"}
     return deck_head(corner, f"lock window threshold on {pulsed}") + f"""
 ven en 0 {vdd}
 xbias en ibn ibp vdd 0 bias
 xvtoiload ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PFD-like pulses behind kit inverters, starting 1 ns into each reference cycle
+* ref behind two kit inverters, rising every {REF_PERIOD * 1e9:g} ns
+vrefb refb0 0 pulse(0 {vdd} {REF_PERIOD:.6g} 100p 100p {REF_PERIOD / 2 - 100e-12:.6g} {REF_PERIOD:.6g})
+xr1p refb refb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xr1n refb refb0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr2p ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xr2n ref refb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* PFD-like pulses behind kit inverters, {SLIP_LOCKED} locked cycles first for the lock window's own settling
 v{pulsed}b {pulsed}b 0 pwl({" ".join(main)})
 v{quiet}b {quiet}b 0 pwl({" ".join(other)})
 xup_p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -450,12 +479,12 @@ xup_n up upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 xdn_p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn_n dn dnb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clr from the logic, after slip is sampled
-vclrb clrb 0 pulse({vdd} 0 {REF_PERIOD + SLIP_CLEAR:.6g} 80p 80p 2n {REF_PERIOD:.6g})
+* clr from the logic
+vclrb clrb 0 pulse({vdd} 0 {1.5 * REF_PERIOD + 0.3e-9:.6g} 80p 80p {REF_PERIOD / 2 - 0.1e-9:.6g} {REF_PERIOD:.6g})
 xcp clr clrb vdd vdd {INVERTER_P}
 xcn clr clrb 0 0 {INVERTER_N}
 
-xlock up dn clr slip ibn vdd 0 lockwin
+{instance(corner, "lockwin", ports)}
 xsp slip_load slip vdd vdd {INVERTER_P}
 xsn slip_load slip 0 0 {INVERTER_N}
 
@@ -470,9 +499,10 @@ tran 5p {stop:.6g} 0 0.1n
 def pulse_threshold(time, pulse, slip, level, start, period=REF_PERIOD, sample=SLIP_SAMPLE):
     """Shortest pulse that sets slip, from the pulses after start in a record whose widths grow cycle by cycle.
 
-    Each pulse is judged by slip sampled at sample after the start of its reference cycle. Every wider pulse must
-    set slip and every narrower one must not. The latch powers up in either state, so start should follow the
-    first clear.
+    Each pulse is judged by slip sampled at sample after the start of the reference cycle in which it ends. Every
+    wider pulse must set slip and every narrower one must not. The threshold lies between the widest pulse that
+    left slip clear and the narrowest that set it, and the middle of the two is returned. The latch powers up in
+    either state, so start should follow the first clear.
     """
     rises = measure.rising_edges(time, pulse, level)
     rises = rises[rises >= start]
@@ -480,8 +510,11 @@ def pulse_threshold(time, pulse, slip, level, start, period=REF_PERIOD, sample=S
     widths, flags = [], []
     for rise in rises:
         later = falls[falls > rise]
-        moment = math.floor(rise / period) * period + sample
-        if len(later) == 0 or moment > time[-1]:
+        if len(later) == 0:
+            continue
+        # A dn pulse from an early fb starts in the cycle before, so the cycle is the one in which it ends.
+        moment = math.floor(later[0] / period) * period + sample
+        if moment > time[-1]:
             continue
         widths.append(later[0] - rise)
         flags.append(np.interp(moment, time, slip) > level)
@@ -495,7 +528,7 @@ def pulse_threshold(time, pulse, slip, level, start, period=REF_PERIOD, sample=S
         raise measure.MeasureError("a pulse wider than the threshold left slip clear")
     if first == 0:
         raise measure.MeasureError("the narrowest pulse already set slip")
-    return float(widths[first])
+    return float(widths[first - 1] + widths[first]) / 2
 
 
 # Divider

@@ -208,15 +208,27 @@ class SlipThreshold(unittest.TestCase):
     def test_threshold(self):
         widths = 2.0e-9 + 25e-12 * np.arange(60)
         time, pulse, slip = self.record(3.2e-9, widths)
-        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0), 3.2e-9, delta=5e-12)
+        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0), 3.1875e-9, delta=5e-12)
 
     def test_power_up_state_ignored(self):
         widths = np.concatenate([[0.2e-9] * 3, 2.0e-9 + 25e-12 * np.arange(60)])
         time, pulse, slip = self.record(3.2e-9, widths)
         slip[time < 35e-9] = VDD
-        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 2 * TREF), 3.2e-9, delta=5e-12)
+        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 2 * TREF), 3.1875e-9, delta=5e-12)
         with self.assertRaises(measure.MeasureError):
             fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0)
+
+    def test_pulses_ending_after_the_edge(self):
+        # dn pulses from an early fb start before the reference edge and end 0.2 ns after it
+        widths = 2.4e-9 + 25e-12 * np.arange(60)
+        ends = TREF * np.arange(1, 61) + 0.2e-9
+        time, pulse = square(ends - widths, ends, 62 * TREF, step=5e-12)
+        slip = np.zeros_like(time)
+        for end, width in zip(ends, widths):
+            if width >= 3.1e-9:
+                slip[(time >= end + 0.3e-9) & (time < end + 14e-9)] = VDD
+        self.assertAlmostEqual(fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0, sample=9.9e-9), 3.0875e-9,
+                               delta=5e-12)
 
     def test_missed_set_fails(self):
         widths = 2.0e-9 + 25e-12 * np.arange(60)
@@ -344,6 +356,8 @@ class Characterise(unittest.TestCase):
             names = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": folder,
                      "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
                      "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice")}
+            netlist = pathlib.Path(names["SIGNOFF_NETLIST"])
+            netlist.write_text(".subckt lockwin ref up dn clr slip ibias vdd vss\n.ends\n")
             saved = {name: os.environ.get(name) for name in names}
             original = fit.run_decks
             os.environ.update(names)
@@ -390,6 +404,33 @@ class Decks(unittest.TestCase):
         start = schedule[1][2]
         self.assertIn(f"vcode7 code7_source 0 pwl(0 0 {start:.6g} 0", text)
         self.assertIn("vcode0 code0_source 0 pwl(0 0)", text)
+
+
+class Instance(unittest.TestCase):
+    nodes = {"ref": "ref", "up": "up", "dn": "dn", "clr": "clr", "slip": "slip", "ibias": "ibn", "vdd": "vdd",
+             "vss": "0"}
+
+    def line(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "cells.spice"
+            path.write_text(text)
+
+            class Corner:
+                netlist = str(path)
+
+            return fit.instance(Corner(), "lockwin", self.nodes)
+
+    def test_ports_in_netlist_order(self):
+        self.assertEqual(self.line(".subckt lockwin ref up dn clr slip ibias vdd vss\n.ends\n"),
+                         "xlockwin ref up dn clr slip ibn vdd 0 lockwin")
+        self.assertEqual(self.line("* cells\n.subckt lockwin up dn\n+ clr slip ibias vdd vss\n.ends\n"),
+                         "xlockwin up dn clr slip ibn vdd 0 lockwin")
+
+    def test_unknown_port_or_cell_fails(self):
+        with self.assertRaises(SimulationError):
+            self.line(".subckt lockwin up dn clr slip ibias trim vdd vss\n.ends\n")
+        with self.assertRaises(SimulationError):
+            self.line(".subckt cmp clk inp inn q qb vdd vss\n.ends\n")
 
 
 class Schedule(unittest.TestCase):
