@@ -218,7 +218,8 @@ print set_worse_sign
 * 15%, so the ripple and the slice-4 rows above keep their own run at 10 ps.
 * Nodes behind a hold leg are read on the ammeter at the divider output. Nodes inside the filter are
 * read from the charge-conserving mean p = (vc + 39 vcap)/40 of C2 and C1 over one reference cycle,
-* less a quiet cycle, scaled by the plain filter, whose input charge is measured.
+* less a quiet cycle, scaled by the plain filter, whose input charge is measured. The peak on vc is
+* taken from its value at the deposit and includes the cycle's own swing, which the quiet cycle gives.
 tran 10p 312n 0 50p
 let ph = (v(vch) + 39*v(vcaph))/40
 let pp = (v(vcp) + 39*v(vcapp))/40
@@ -237,6 +238,11 @@ let dph_quiet = ph71 - ph51
 let cscale = 1e15*(qpp2 - qpn2)/(pp91 - pp71 - dpp_quiet - (pp111 - pp91 - dpp_quiet))
 let hard_set_pos_check_fc = cscale*(ph91 - ph71 - dph_quiet)
 let hard_set_neg_check_fc = -cscale*(ph111 - ph91 - dph_quiet)
+meas tran vquiet0 find v(vch) at=52n
+meas tran vquiet1 max v(vch) from=52n to=61n
+meas tran vquiet2 min v(vch) from=52n to=61n
+let quiet_rise_mv = 1e3*(vquiet1 - vquiet0)
+let quiet_fall_mv = 1e3*(vquiet0 - vquiet2)
 meas tran vhold_hp_pos0 find v(vch) at=112n
 meas tran vhold_hp_pos1 max v(vch) from=112n to=121n
 meas tran qhold_hp_pos integ i(vmw) from=111n to=121n
@@ -293,7 +299,7 @@ meas tran pvcap_nega find ph at=291n
 meas tran pvcap_negb find ph at=311n
 let vcap_neg_fc = -cscale*(pvcap_negb - pvcap_nega - dph_quiet)
 let vcap_neg_mv = 1e3*(vvcap_neg0 - vvcap_neg1)
-print cscale hard_set_pos_check_fc hard_set_neg_check_fc
+print cscale hard_set_pos_check_fc hard_set_neg_check_fc quiet_rise_mv quiet_fall_mv
 print hold_hp_pos_fc hold_hp_neg_fc hold_hp_pos_mv hold_hp_neg_mv
 print hold_hn_pos_fc hold_hn_neg_fc hold_hn_pos_mv hold_hn_neg_mv
 print lpf_rl3_pos_fc lpf_rl3_neg_fc lpf_rl3_pos_mv lpf_rl3_neg_mv

@@ -8,3 +8,7 @@ this becomes about 2.8 us, and we measure 2.45 us at tt, 3.56 us at ss and 1.84 
 longer wait before band search starts counting.
 We keep the path as it is and let band search wait 200 reference cycles (4 us) after hold before its first count,
 which covers the 3.6 us at ss. The cmp bench holds hold_settle_us to that wait.
+
+Since the hold divider moved to vcap (Window: hold path isolated from the filter), R2 is out of the hold path and the
+time constant is the divider's 8 kohm with C1. The cmp bench gives 2.08 us at tt and 2.92 us at ss, so the
+200-cycle wait keeps about 1 us in hand at ss.
