@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 import measure
-from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ngspice, ratio_nodes
+from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ratio_nodes, run_together
 
 # oscillator table
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
@@ -688,10 +688,13 @@ def check(name, value, low, high):
 # The whole characterisation
 
 def run_decks(corner, decks):
-    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails."""
+    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails.
+
+    Returns the CPU seconds of each deck.
+    """
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = {name: pool.submit(ngspice, corner, name, text) for name, text in decks.items()}
-        return {name: future.result() for name, future in futures.items()}
+        futures = {name: pool.submit(run_together, corner, {name: text}) for name, text in decks.items()}
+        return {name: future.result()[name] for name, future in futures.items()}
 
 
 def characterise(corner):
@@ -712,7 +715,7 @@ def characterise(corner):
         "fit_window": window_deck(corner, records["window"]),
         "fit_filter": filter_deck(corner, records["filter"]),
     })
-    run_decks(corner, decks)
+    seconds = run_decks(corner, decks)
     half = vdd / 2
     params = {"vdd": vdd, "temp": temperature}
 
@@ -828,6 +831,7 @@ def characterise(corner):
     check("ripple_v", params["ripple_v"], 1e-7, 0.05)
     check("kv_hz_per_v", params["kv_hz_per_v"], 1e8, 3e9)
 
+    figure("fit_cpu_s", sum(seconds.values()))
     for name, value in params.items():
         figure(name, value)
     figure("ref_spur_dbc", spur_dbc(params["kv_hz_per_v"], params["ripple_v"]))

@@ -361,7 +361,7 @@ class Characterise(unittest.TestCase):
             saved = {name: os.environ.get(name) for name in names}
             original = fit.run_decks
             os.environ.update(names)
-            fit.run_decks = lambda corner, decks: write(pathlib.Path(folder), decks)
+            fit.run_decks = lambda corner, decks: write(pathlib.Path(folder), decks) or {name: 0.0 for name in decks}
             try:
                 fit.characterise(spice.Corner())
             finally:
