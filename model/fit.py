@@ -787,7 +787,9 @@ def characterise(corner):
     delay, kind = divider_delay(runs)
     # The model counts rising output edges, so a delay from a falling edge gets the high time at 1.0 GHz added.
     if kind == "falling":
-        high_time = float(np.median(runs[0][2] - runs[0][1][:len(runs[0][2])]))
+        rises, falls = runs[0][1], runs[0][2]
+        falls = falls[falls > rises[0]]
+        high_time = float(np.median(falls - rises[np.searchsorted(rises, falls) - 1]))
         figure("div_delay_from_fall_s", delay)
         delay += high_time
     params["div_delay_s"] = delay
