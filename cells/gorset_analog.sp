@@ -32,7 +32,7 @@ xcmpsh ref vcap vsh vmid_high vmid_highb vdd vss cmp
 xcmpsl ref vsl vcap vmid_low vmid_lowb vdd vss cmp
 
 * lock window
-xlock up dn clr slip ibn vdd vss lockwin
+xlock ref up dn clr slip ibn vdd vss lockwin
 
 * wire loads of the nets between cells
 cw_up up vss 4f
