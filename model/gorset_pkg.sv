@@ -49,7 +49,6 @@ package gorset_pkg;
   real row_freq [0:MAX_ROWS-1];
 
   int load_errors = 0;
-  bit params_loaded = 0;
 
   // Names the model does not know are other fitted figures and are skipped
   function automatic void set_scalar(string name, real value);
@@ -233,7 +232,6 @@ package gorset_pkg;
     $fclose(fd);
     if (rows > 0) build_table();
     check_shared_vcs();
-    params_loaded = 1;
     return load_errors;
   endfunction
 
@@ -773,9 +771,13 @@ package gorset_pkg;
 
   // Deposit estimates
   //
-  // A charge q reaching vc from the pump moves vc by q/C2 at once and q/(C1 + C2) once shared, and the loop
-  // pulls it back with its pump (recovery about q/Icp plus a reference period plus the loop settling). The
-  // displacement and the settling come from the sampled closed loop driven by that charge, at the lock point.
+  // After the doctoral dissertation on single-event transients in phase-locked loops, Chapter IX (Table IX-2) and
+  // Appendix A (sections B and C). A charge q reaching vc from the pump moves vc by q/C2 at once and q/(C1 + C2)
+  // once shared, and the loop pulls it back with its pump: recovery about q/Icp plus a reference period plus the
+  // loop settling. An oscillator kick of Tc displaces the phase by Tc itself and recovers in |Tc| plus a
+  // reference period plus the settling. The dissertation's expressions assume a constant pump current through the
+  // recovery. Our pump answers in proportion to the phase error, so the displacement and the settling come from the
+  // sampled closed loop driven by the charge or the kick, at the lock point.
 
   real deposit_peak_s, deposit_settle_cycles;
 

@@ -142,8 +142,9 @@ class Model(unittest.TestCase):
     def loop(self, **parts):
         arguments = [f"+{name}={value!r}" for name, value in parts.items()]
         output = sv_model.runs(self.corner, CASES / "model_params_small.txt", "loop_case", arguments)
-        return {name: spice.printed(output, name) for name in
-                ("crossover_hz", "margin_deg", "bandwidth_hz", "crossover_cont_hz", "margin_cont_deg", "bandwidth_cont_hz")}
+        names = ("crossover_hz", "margin_deg", "bandwidth_hz", "crossover_cont_hz", "margin_cont_deg",
+                 "bandwidth_cont_hz")
+        return {name: spice.printed(output, name) for name in names}
 
     def test_loop_with_zero_and_pole(self):
         # C1 = 15 C2 puts the zero and pole a factor 16 apart, and the pump current sets crossover midway at
