@@ -1,4 +1,4 @@
-* Lock window: slip is set by an up or dn pulse longer than about 3.2 ns, timed against ref's period
+* Lock window: slip is set by an up or dn pulse longer than about 3.1 ns, timed against ref's period
 * Port list: lockwin ref up dn clr slip ibias vdd vss (ref was added ahead of up for the servo)
 .subckt lockwin ref up dn clr slip ibias vdd vss
 
@@ -97,7 +97,7 @@ xtin tripb trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xtjp trips tripb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtjn trips tripb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clear pulse, clr and not clr delayed: cd falls on 2 uA from the bias, about 1.5 ns
+* clear pulse, clr and not clr delayed: cd falls on 2 uA from the bias, about 1.5 ns at tt
 xcdp cd clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdn cd clr cdm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdi cdm nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

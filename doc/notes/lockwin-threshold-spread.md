@@ -12,5 +12,5 @@ No current taken from R can fix this, so we now refer the ramp to the reference 
 ramp current so that a 114 fF capacitor switched by ref draws it at vm, the switching point of an inverter
 tied input to output. The ramp capacitor then trips a copy of that inverter, so the time to trip is a
 capacitor ratio times Tref, and vm, R and the bias current all drop out. Over the three corners and the
-twelve crossings (-40 and 125 C, 1.71 and 1.89 V at each corner) the first cut of this servo gave
-2.89 to 3.04 ns, and we then widened the ramp capacitor to centre the range near 3.2 ns.
+twelve crossings (-40 and 125 C, 1.71 and 1.89 V at each corner) the threshold is now 3.07 to 3.26 ns
+for up and dn alike.
