@@ -2,10 +2,6 @@
 * Port list: lockwin ref up dn clr slip ibias vdd vss (ref was added ahead of up for the servo)
 .subckt lockwin ref up dn clr slip ibias vdd vss
 
-* The ramp current is servoed so that a switched capacitor Cs clocked by ref draws it at vm,
-* I = Cs*vm*fref. The ramp capacitor trips a copy of the inverter that sets vm, so the threshold
-* is a capacitor ratio times Tref and R, vm and the bias current drop out.
-
 * bias from ibias: 20 uA into the diode, 2 uA a unit
 xpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpm nt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -13,6 +9,8 @@ xnd nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xpt tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * servo amplifier: x against vm, output vg on the source gates
+* The servo holds the current at Cs*vm*fref, and the ramp trips a copy of the inverter that sets
+* vm, so the threshold is a capacitor ratio times Tref.
 * lvt pair with its well on the tail, because at ss, -40 C and 1.71 V a plain pfet pair at
 * vm + |Vgs| leaves the tail in triode
 xa1 da x tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,9 +31,8 @@ xw1p x r3 cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xw2 cs p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
 
-* start-up sink, 5 % of the servo current from the bias. Without it x has no DC path and the
-* operating point leaves the source off; with it the servo starts within a few cycles of its
-* final value. Its spread over the corners moves the threshold by about 1 %.
+* start-up sink, about 5 % of the servo current. Without it x has no DC path, and the operating
+* point leaves the servo source off and 30 cycles from its final value at ss and -40 C.
 xk x nt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ref phases: Cs meets x on the delayed ref (r4, r3) and is grounded only while both ref and
