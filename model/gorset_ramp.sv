@@ -77,7 +77,14 @@ module gorset_ramp;
     repeat (100) @(posedge ref_clk);
     write(3'd4, 8'b0000_0010);
 
-    // Temperature ramp in steps of 8 cycles (0.016 C), far finer than one code's 15 C or so
+    // A flag still standing would hide every later one from the edge count
+    @(posedge ref_clk);
+    if (lol !== 1'b0) begin
+      $display("ERROR: lol is %b after it was cleared, before the ramp", lol);
+      $finish;
+    end
+
+    // Temperature ramp, in steps of 8 cycles (0.016 C)
     ramping = 1;
     start = $realtime * 1e-12;
     while (model.temperature < HOT_C) begin
@@ -90,6 +97,7 @@ module gorset_ramp;
     $display("ramp ends on code %0d, vcap %0.4f V, lock %b", code, model.vcap, lock);
     $display("ramp_code_steps = %0d", code_steps);
     $display("ramp_peak_error_ps = %.6g", worst_error * 1e12);
+    if (lol !== 1'b0 && lol_flags == 0) $display("ERROR: lol is %b at the end of the ramp with no rising edge seen", lol);
     $display("ramp_lol_flags = %0d", lol_flags);
     $display("assertion_failures = %0d", model.assertion_failures);
     $finish;

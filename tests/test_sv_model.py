@@ -185,6 +185,10 @@ class Model(unittest.TestCase):
         self.assertLess(errors[1], errors[0])
         self.assertAlmostEqual(errors[-1], -200e-12 * (1.8 / 0.5675 - 2), delta=12e-12)
         self.assertAlmostEqual(errors[-1], errors[-10], delta=2e-12)
+    def test_control_voltage_past_the_rail_fires_an_assertion(self):
+        with self.assertRaises(spice.SimulationError):
+            sv_model.phase_step(self.corner, CASES / "model_params_small.txt", 0, 2.5, 2e-9, 5)
+
 
 if __name__ == "__main__":
     unittest.main()
