@@ -4,7 +4,7 @@
 .include ../cells/ring.sp
 
 .param mc_mm_switch=1
-.param base=127 tswitch=30n
+.param base=127 tswitch=90n
 vdd vdd 0 {vdd}
 
 * enable and control voltage at mid-window
@@ -51,17 +51,18 @@ let step_pct = 0
 let bad = 0
 
 * one short transient per carry, code base for 8 ns, then base+1 for 16 ns
+* The bias and vtoi need about 50 ns from en at the slow corners, so nothing is measured before 81 ns.
 foreach carry 0 7 15 31 63 95 127 159 191 223
   alterparam base=$carry
   reset
-  tran 10p 48n 0 10p
+  tran 10p 108n 0 10p
   meas tran vsup avg v(vdd) from=1n to=2n
   let vhalf = vsup/2
   let fbase = 0
   let fnext = 0
   foreach window 0 1
-    let tfrom = 21n + $window*12n
-    let tto = 29.8n + $window*18n
+    let tfrom = 81n + $window*12n
+    let tto = 89.8n + $window*18n
     let ta = -1
     let tb = -1
     meas tran ta when v(out)=$&vhalf rise=1 td=$&tfrom

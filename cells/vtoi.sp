@@ -11,14 +11,15 @@ XRdiv1 divtop v0 vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRdiv2 v0 vss vss sky130_fd_pr__res_high_po w=0.35 l=48
 
 * tail mirror of the bias cell's 20 uA
-* The tail drains sit only 0.1 to 0.2 V above vss, so each tail carries 10 to 18 uA across the window.
 Xtd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtoff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * difference amplifier: two pairs on one load force a = (vc + v0)/2
 * The pairs saturate 0.2 V outside the window, which is the clamp on the ring current.
-Xt1 src1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xt2 src2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tails at 3/4 of the diode: with a full copy the pairs steered 0.27 V at ss and code 255 ran 30 % over its
+* window-top frequency with vc at the rail. Their drains sit 0.1 to 0.2 V above vss, so they also run in triode.
+Xt1 src1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xt2 src2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xa1 load a src1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa2 vbp vc src1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa3 load a src2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
