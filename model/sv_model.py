@@ -139,8 +139,9 @@ def phase_errors(output):
 def phase_step(corner, params_path, code, vc_start, lead_s, cycles):
     """Phase error per reference cycle of the model started like the transistor loop.
 
-    Ratio 20 on the given code, with vc and vcap preset to vc_start and the reference lead_s ahead of the first
-    feedback edge, so the first value is lead_s.
+    Ratio 20 on the given code, with vc and vcap preset to vc_start. lead_s is where the first feedback edge would
+    fall after its reference edge with the oscillator left alone. The first up pulse speeds the oscillator a little,
+    so the first value comes out a few tens of ps under lead_s, as it does in the transistor loop.
     """
     output = runs(corner, params_path, "phase_step",
                   [f"+code={int(code)}", f"+vc={vc_start:.9g}", f"+lead={lead_s:.9g}", f"+cycles={int(cycles)}"])
