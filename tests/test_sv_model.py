@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import pathlib
 import shutil
 import sys
@@ -185,6 +186,33 @@ class Model(unittest.TestCase):
         self.assertLess(errors[1], errors[0])
         self.assertAlmostEqual(errors[-1], -200e-12 * (1.8 / 0.5675 - 2), delta=12e-12)
         self.assertAlmostEqual(errors[-1], errors[-10], delta=2e-12)
+    def worst_cases(self, params):
+        output = sv_model.runs(self.corner, CASES / params, "loop")
+        cases = {kind: (int(ratio), int(code), float(vc)) for kind, ratio, code, vc in
+                 re.findall(r"worst\s+(\w+) at ratio (\d+) code (\d+) vc (\S+)", output)}
+        return output, cases
+
+    def test_sweep_picks_the_worst_whichever_end_it_sits(self):
+        # Gain falling with the code puts the widest loop at low codes, early in the sweep, and the narrowest at
+        # high codes, late; the other table swaps them
+        falls, worst_falls = self.worst_cases("model_params_gain_falls.txt")
+        rises, worst_rises = self.worst_cases("model_params_gain_rises.txt")
+        self.assertLess(worst_falls["bandwidth"][1], 128)
+        self.assertGreater(worst_falls["crossover"][1], 128)
+        self.assertGreater(worst_rises["bandwidth"][1], 128)
+        self.assertLess(worst_rises["crossover"][1], 128)
+
+        # Both worst cases at ratio 20 (no parked units) worked again as a lone loop with the weaker pump side
+        for output, worst, kind, slopes, name, own in (
+                (falls, worst_falls, "bandwidth", (0.2e9 / 0.36, 0.05e9 / 0.36), "bandwidth_hz", "bw_max_mhz"),
+                (rises, worst_rises, "crossover", (0.05e9 / 0.36, 0.2e9 / 0.36), "crossover_hz", "bw_min_mhz")):
+            ratio, code, vc = worst[kind]
+            self.assertEqual(ratio, 20)
+            kv = slopes[0] + (slopes[1] - slopes[0]) * code / 255
+            pump = min(vc, 1.8 - vc) * ratio / 260e3
+            figures = self.loop(c2=61.5e-15 * ratio, c1=2.4e-12 * ratio, r2=173e3 / ratio, kv=kv, ratio=ratio, icp=pump)
+            self.assertAlmostEqual(spice.printed(output, own) * 1e6 / figures[name], 1, delta=2e-3)
+
     def test_control_voltage_past_the_rail_fires_an_assertion(self):
         with self.assertRaises(spice.SimulationError):
             sv_model.phase_step(self.corner, CASES / "model_params_small.txt", 0, 2.5, 2e-9, 5)
