@@ -149,15 +149,17 @@ module gorset_runs;
 
     // A 100 ps oscillator kick: the loop starts from that phase error, answered by the up side
     closed_response(0.0, 100e-12, gain_up, 200);
+    $display("osc_peak_est_ps = %.6g", deposit_peak_s * 1e12);
     $display("osc_recovery_est_cycles = %.6g", oscillator_recovery_cycles(100e-12, deposit_settle_cycles));
 
-    deposit_run(100e-15, "set");
-    deposit_run(200e-15, "set200");
+    deposit_run(100e-15, 0.0, "set");
+    deposit_run(200e-15, 0.0, "set200");
+    deposit_run(0.0, 100e-12, "osc");
   endtask
 
-  // The same deposit in the event model: a locked loop and its unstruck twin, run one after the other from the
-  // same start, give the displacement cycle by cycle
-  task automatic deposit_run(real q, string label);
+  // The same deposit or kick in the event model: a locked loop and its unstruck twin, run one after the other from
+  // the same start, give the displacement cycle by cycle
+  task automatic deposit_run(real q, real kick, string label);
     int c;
     real v, twin [0:99], struck [0:99], peak, size;
     int last_out;
@@ -167,7 +169,8 @@ module gorset_runs;
       start_locked(20, c, v, 0.0);
       repeat (150) @(posedge ref_clk);
       #5000;
-      if (pass == 1) model.inject_pump(q);
+      if (pass == 1 && q != 0.0) model.inject_pump(q);
+      if (pass == 1 && kick != 0.0) model.inject_osc(kick);
       for (int k = 0; k < 100; k++) begin
         @(posedge fb);
         #1;
