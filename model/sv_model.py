@@ -177,9 +177,9 @@ def model_figures(corner, params_path):
     def estimates():
         output = runs(corner, params_path, "estimates")
         for name in ("set_peak_est_ps", "set_recovery_est_cycles", "set200_peak_est_ps", "set200_recovery_est_cycles",
-                     "set_vc_step_est_mv", "osc_peak_est_ps", "osc_recovery_est_cycles", "set_peak_model_ps", "set_recovery_model_cycles",
-                     "set200_peak_model_ps", "set200_recovery_model_cycles", "osc_peak_model_ps",
-                     "osc_recovery_model_cycles"):
+                     "set_vc_step_est_mv", "osc_peak_est_ps", "osc_recovery_est_cycles", "set_peak_model_ps",
+                     "set_recovery_model_cycles", "set200_peak_model_ps", "set200_recovery_model_cycles",
+                     "osc_peak_model_ps", "osc_recovery_model_cycles"):
             figure(name, printed(output, name))
 
     def steps():
