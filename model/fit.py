@@ -177,6 +177,7 @@ clockwin_dn dn 0 3f
 
 .control
 set num_threads=1
+* Steps of 10 ps give the ripple within 3 % of a 5 ps run; 20 ps gives it 17 % low.
 tran 10p {end:.6g} 0 10p
 {record_lines(record, ["v(up)", "v(dn)", "v(vc)"])}.endc
 .end
@@ -419,8 +420,8 @@ def larger(first, second):
 
 # Lock window
 
-SLIP_WIDTHS = tuple(2.4e-9 + 50e-12 * k for k in range(41))
-SLIP_LOCKED = 20
+SLIP_WIDTHS = tuple(2.5e-9 + 50e-12 * k for k in range(37))
+SLIP_LOCKED = 12
 SLIP_SAMPLE = 9.9e-9
 SLIP_OVERLAP = 0.2e-9
 
