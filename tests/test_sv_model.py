@@ -2,7 +2,6 @@ import math
 import os
 import re
 import pathlib
-import shutil
 import sys
 import tempfile
 import unittest
@@ -12,7 +11,6 @@ import spice  # noqa: E402
 import sv_model  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-HAVE_ICARUS = shutil.which("iverilog") is not None and shutil.which("vvp") is not None
 
 
 class Folder:
@@ -108,7 +106,6 @@ class Output(unittest.TestCase):
                 sv_model.check_output("run", returncode, output)
 
 
-@unittest.skipUnless(HAVE_ICARUS, "Icarus Verilog is not installed")
 class Model(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
