@@ -95,6 +95,9 @@ vrt vrs 0 pwl(0 {vdd/2 - 0.05} 5u {vdd/2 - 0.05} 5.01u {vdd/2 + 0.05})
 
 .control
 set num_threads=1
+* gear, because with trap the latch rang as it regenerated and flipped decisions taken
+* 10 mV from the tap at ss and -40 C
+option method=gear
 tran 20p 16.4u 0 0.4n
 
 * taps
