@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/gorset.toml"
 
+
 class Crossing:
     def __init__(self, name, label, corner, at=(), process=None, res=None, vdd=None, temp=None):
         self.name, self.label, self.corner, self.at = name, label, corner, at
