@@ -6,5 +6,5 @@ ring made its first edge only at 64.6 ns, and its first period was 544 ps agains
 at the bottom of the window read 1.415 GHz against 1.345 GHz at code 1. That single 4.9 % step is the code_step
 miss at that crossing; every other step there is at most 1.29 %, and at the three corners the step rows are met.
 
-This is open. The fix is to start the code sweep of the vco bench later (60 ns on top of tstart costs about 2 %
+This is open. The fix is to start the code sweep of the vco bench later (60 ns more costs about 3 %
 of its run time) and to run the bench again at every corner. The bank bench already waits until 81 ns.
