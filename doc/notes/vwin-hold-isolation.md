@@ -14,7 +14,9 @@ through the leg meanwhile, plus the charge left on the node, goes on to vcap.
 
 The charge left on the node matters. With 2.85 um legs (21 fF of poly to substrate at each end) and a
 20 um pmos switch, 82 fC still got through at tt. Narrower legs (1.41 um) and a two-finger pmos on a
-shared drain bring the worst case to 61 fC at ff in a bench of the divider alone. Each node carries an
-nmos and a pmos junction so that either polarity is clamped.
+shared drain fix this. Each node carries an nmos and a pmos junction so that either polarity is clamped.
+In the pump bench the worst of the four hold deposits (two nodes, two polarities) is 54 fC at tt, 49 fC
+at ss and 60 fC at ff, against 43, 37 and 49 fC at the pump's own slice-4 switch node. The peak on vc
+stays under 4 mV, because the charge lands on C1 and not on C2.
 
 The top level must connect the cell's vc port to vcap.
