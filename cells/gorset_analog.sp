@@ -24,8 +24,9 @@ xdummyn dummy_out ring_outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xpresc tap mc presc_out vdd vss presc
 xcount presc_out p3 p2 p1 p0 s mc fb vdd vss counters
 
-* window and step comparators on vcap, each with its own input RC against the reference ripple
-xwin vh vl vmid vsh vsl hold vc vdd vss vwin
+* window and step comparators on vcap, each with its own input RC against the reference ripple;
+* the hold divider drives vcap, so nothing wide sits on vc
+xwin vh vl vmid vsh vsl hold vcap vdd vss vwin
 xcmph ref vcap vh vhigh vhighb vdd vss cmp
 xcmpl ref vl vcap vlow vlowb vdd vss cmp
 xcmpsh ref vcap vsh vmid_high vmid_highb vdd vss cmp
