@@ -48,7 +48,7 @@ module gorset_model
   real last_fb;
   int  ratio_loaded, completed_ratio;
   real c1, c2, c_park, g_r2;
-  real pump_g, pump_i, code_now;
+  real pump_g, pump_i, hold_g, code_now;
   real state_f, state_k, state_temperature;
   bit  state_known;
   int  active_units;
@@ -78,22 +78,25 @@ module gorset_model
     return (^icp) === 1'bx ? 0 : int'(icp);
   endfunction
 
-  // Conductance and current into vc from the pump and the hold path
+  // Conductance and current into vc from the pump
   function automatic real pump_conductance();
     real g = 0.0;
     if (pen === 1'b1 && slices() > 0) begin
       if (up) g += slices() / r1_up_ohm;
       if (dn) g += slices() / r1_dn_ohm;
     end
-    if (hold === 1'b1) g += 1.0 / hold_r_ohm;
     return g;
   endfunction
 
   function automatic real pump_current();
     real i = 0.0;
     if (pen === 1'b1 && slices() > 0 && up) i += vdd * slices() / r1_up_ohm;
-    if (hold === 1'b1) i += vmid_v / hold_r_ohm;
     return i;
+  endfunction
+
+  // The hold divider drives vcap, so nothing wide sits on vc
+  function automatic real hold_conductance();
+    return hold === 1'b1 ? 1.0 / hold_r_ohm : 0.0;
   endfunction
 
   // Oscillator frequency and slope at a control voltage, into osc_f and osc_k
@@ -141,7 +144,7 @@ module gorset_model
       span = t - last_time;
       if (span > 10e-9) span = 10e-9;
       park_current = c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0;
-      propagate(vc, vcap, span, c2, c1, g_r2, pump_g, pump_i, park_current);
+      propagate(vc, vcap, span, c2, c1, g_r2, pump_g, hold_g, pump_i, park_current + hold_g * vmid_v);
       phase_left -= interval_phase(span);
       if (c_park > 0.0) vpark += (vcap - vpark) * span / park_tau_s;
       vc = next_vc;
@@ -161,8 +164,8 @@ module gorset_model
   real span_phase, span_freq;
 
   task look_ahead(real span);
-    propagate(vc, vcap, span, c2, c1, g_r2, pump_g, pump_i,
-              c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0);
+    propagate(vc, vcap, span, c2, c1, g_r2, pump_g, hold_g, pump_i,
+              (c_park > 0.0 ? c_park / park_tau_s * (vpark - vcap) : 0.0) + hold_g * vmid_v);
     span_phase = interval_phase(span);
     span_freq = state_f + chord_k * (next_vc - vc);
   endtask
@@ -195,6 +198,7 @@ module gorset_model
   function void set_pump();
     pump_g = pump_conductance();
     pump_i = pump_current();
+    hold_g = hold_conductance();
     code_now = code_value();
     state_known = 0;
   endfunction

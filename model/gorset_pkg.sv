@@ -18,7 +18,7 @@ package gorset_pkg;
   real c1_unit_f = 2.4e-12;
   real c2_f_n = 61.5e-15;
   real park_tau_s = 2.4e-6;
-  real hold_r_ohm = 100e3;
+  real hold_r_ohm = 8e3;
   real vh_v = 1.08;
   real vl_v = 0.72;
   real vmid_v = 0.90;
@@ -422,15 +422,15 @@ package gorset_pkg;
 
   // Filter propagation
   //
-  // vc and vcap form a two-node RC network: conductance g between them, conductance gv from vc to ground, and
-  // constant currents into each node. The solution over a time t is written with the exponentials of the two
+  // vc and vcap form a two-node RC network: conductance g between them, conductances gv from vc and gcap from
+  // vcap to ground, and constant currents into each node. The solution over a time t is written with the exponentials of the two
   // eigenvalues, so a whole interval is one step however long it is.
 
   // Results of propagate()
   real next_vc, next_vcap, area_vc;
 
   // One interval of length t: node capacitances c_vc and c_cap, currents i_vc and i_cap
-  function void propagate(real vc, real vcap, real t, real c_vc, real c_cap, real g, real gv,
+  function void propagate(real vc, real vcap, real t, real c_vc, real c_cap, real g, real gv, real gcap,
                           real i_vc, real i_cap);
     real a11, a12, a21, a22, b1, b2, trace, det, root, l1, l2, span, z, e, u1, w1;
     real m0, m1, n0, n1, p0, p1, d1, d2, f1, f2, h1, h2;
@@ -443,7 +443,7 @@ package gorset_pkg;
     a11 = -(g + gv) / c_vc;
     a12 = g / c_vc;
     a21 = g / c_cap;
-    a22 = -g / c_cap;
+    a22 = -(g + gcap) / c_cap;
     b1 = i_vc / c_vc;
     b2 = i_cap / c_cap;
     trace = a11 + a22;

@@ -759,7 +759,8 @@ module logic_tb;
     check(status[3:2] == 2'b11, $sformatf("%s: STATUS shows cal_done and cal_fail (%s)", label, hex(status)));
     wait_lock(MASK_CYCLES + 1000, seen);
     check(seen, {label, ": locks outside the window"});
-    cycles(MASK_CYCLES + 300);
+    // Drift tracking needs at least 72 cycles a code to walk from the search's code to the end of the bank
+    cycles(MASK_CYCLES + 300 + 80 * (end_code == 8'd0 ? int'(code) : 255 - int'(code)));
     check(vc_above ? vc_high === 1'b1 : vc_low === 1'b1,
           $sformatf("%s: vcap %s the window (%0.3f V)", label, vc_above ? "above" : "below", model.vcap));
     check(code == end_code, $sformatf("%s: code saturates at %0d", label, end_code));

@@ -41,9 +41,9 @@ def oscillator_table(top_hz, span, temps, tempco):
 def write_params(path, title, lines):
     with open(path, "w") as out:
         out.write(f"# {title}\n")
-        # A hold source of 1 kOhm settles vcap from 0 V to within 5 mV of vmid in about 2.4 us at N = 20,
-        # as the window cell measures at tt. The model's own default leaves vc short of vmid at the first trial.
-        out.write("hold_r_ohm 1e3\n")
+        # The hold divider's source resistance into vcap as the window bench measures it at tt, which
+        # settles vcap from 0 V to within 5 mV of vmid in about 2.1 us at N = 20
+        out.write("hold_r_ohm 8.1e3\n")
         out.write("\n".join(lines) + "\n")
 
 
