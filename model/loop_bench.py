@@ -368,7 +368,7 @@ def loop(corner):
     for label, part in parts:
         try:
             part()
-        except (measure.MeasureError, SimulationError) as error:
+        except (measure.MeasureError, SimulationError, OSError, ValueError) as error:
             print(f"characterise: {label}: {error}", file=sys.stderr)
 
     if len(held) == len(names):

@@ -52,3 +52,20 @@ points match the struck runs' exactly up to the strike and the displacement befo
 
 Every run also pays about 2 cycles of start (the bias and ring start after the logic's outputs arrive) and about
 25 s of parsing.
+
+## Measured at tt
+
+The four runs went side by side at tt on this machine while other simulations shared it (load 8 to 17 on 8 cores),
+started by hand from the decks the bench wrote after `signoff sim` stopped the bench at its 40-minute time-out.
+
+| run | time points | CPU | wall |
+|---|---|---|---|
+| settle | 73514 | 28.5 min | 33.7 min |
+| struck | 83140 | 32.5 min | 37.7 min |
+| struck200 | not read | 32.4 min | 37.7 min |
+| twin | 83217 | 32.5 min | 37.7 min |
+
+With the logic in, a running loop takes about 93 points a ns, so each run costs about 42 CPU s a reference cycle
+here, and every run is well over the 20 CPU minutes aimed for. The split alone does not get there while the XSPICE
+step cut stays. Note also that the settling run holds only 17 of its final 20 cycles within 25 ps: the phase is still
+drifting from -124 ps to -60 ps on the filter zero's tail over cycles 17 to 37.
