@@ -62,7 +62,7 @@ started by hand from the decks the bench wrote after `signoff sim` stopped the b
 |---|---|---|---|
 | settle | 73514 | 28.5 min | 33.7 min |
 | struck | 83140 | 32.5 min | 37.7 min |
-| struck200 | not read | 32.4 min | 37.7 min |
+| struck200 | 83226 | 32.4 min | 37.7 min |
 | twin | 83217 | 32.5 min | 37.7 min |
 
 With the logic in, a running loop takes about 93 points a ns, so each run costs about 42 CPU s a reference cycle
