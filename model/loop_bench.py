@@ -5,16 +5,19 @@ import sys
 
 import numpy as np
 
+import fit
 import measure
+import sv_model
 from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, figure, finish_decks, frequencies,
                    icp_nodes, printed, pulse_wave, run_together, start_decks)
 
 # run lengths in reference cycles from the first reference edge
-SETTLE_CYCLES = 37
+SETTLE_CYCLES = 46
 QUIET_CYCLES = 1
 JUDGE_GAP = 20
 HOLD_WINDOW = 20
 STRUCK_CYCLES = QUIET_CYCLES + JUDGE_GAP + HOLD_WINDOW + 1
+TWIN_CYCLES = QUIET_CYCLES + JUDGE_GAP + 1
 PHASE_LEAD = 2e-9
 STRIKE_DELAY = 5e-9
 RESET_EDGE = 10e-12
@@ -244,13 +247,7 @@ def level(columns, name, time, vdd):
 
 
 def model_parameters(corner):
-    """Fitted model parameters at the corner, or None while the fit or the model is not there yet."""
-    try:
-        import fit
-        import sv_model  # noqa: F401
-    except ImportError as error:
-        print(f"characterise: model_error_pct pending, the model can't be run: {error}", file=sys.stderr)
-        return None
+    """Fitted model parameters at the corner, or None when the fit fails, so that only model_error_pct is lost."""
     try:
         return fit.characterise(corner)
     except (SimulationError, measure.MeasureError) as error:
@@ -282,14 +279,18 @@ def loop(corner):
     # at zero. The struck runs and their twin start in lock with the logic's lock output high.
     settle_edges, settle_stop, settle_wave = reference(corner, fb_first - PHASE_LEAD, SETTLE_CYCLES)
     struck_edges, struck_stop, struck_wave = reference(corner, fb_first, STRUCK_CYCLES)
+    _, twin_stop, twin_wave = reference(corner, fb_first, TWIN_CYCLES)
     strike = struck_edges[QUIET_CYCLES] + STRIKE_DELAY
     names = ["settle", *DEPOSITS, "twin"]
     records = {name: corner.folder / f"{name}.txt" for name in names}
     decks = {"settle": loop_deck(corner, vvp, code, vc, settle_stop, settle_wave, [], sign, False, records["settle"])}
-    for name in names[1:]:
-        charge = DEPOSITS[name][1] if name in DEPOSITS else 0.0
-        decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, charge)], sign, True,
-                                records[name])
+    # The twin is needed only as far as the deposits' recovery is judged, so it stops JUDGE_GAP cycles after
+    # the strike and holds no judged window of its own.
+    for name in DEPOSITS:
+        decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, DEPOSITS[name][1])], sign,
+                                True, records[name])
+    decks["twin"] = loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
+                              records["twin"])
 
     # The model is characterised while the transistor runs go.
     running = start_decks(corner, decks)
@@ -349,13 +350,9 @@ def loop(corner):
         figure(f"{prefix}_peak_ps", peak * 1e12)
         figure(f"{prefix}_recovery_cycles", cycles)
 
-    def twin():
-        judge("twin", strike + JUDGE_GAP * REF_PERIOD)
-
     def agreement():
         if params is None:
             return
-        import sv_model
         columns, edges = runs["settle"]
         errors = measure.cycle_errors(edges["ref"], edges["fb"])
         model = sv_model.phase_step(corner, params, code, vc, errors[0], SETTLE_CYCLES)
@@ -364,14 +361,14 @@ def loop(corner):
     # A figure that can't be measured is left out, so its row fails, and the others are still given.
     parts = [("settling", settling)]
     parts += [(name, lambda name=name: deposit(name, DEPOSITS[name][0])) for name in DEPOSITS]
-    parts += [("twin", twin), ("agreement", agreement)]
+    parts += [("agreement", agreement)]
     for label, part in parts:
         try:
             part()
         except (measure.MeasureError, SimulationError, OSError, ValueError) as error:
             print(f"characterise: {label}: {error}", file=sys.stderr)
 
-    if len(held) == len(names):
+    if len(held) == len(names) - 1:
         name, count = measure.fewest(held)
         figure("hold_cycles", count)
         print(f"characterise: hold_cycles from the {name} run", file=sys.stderr)
