@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gorset.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench logic clean
+.PHONY: setup test signoff bench logic crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,10 @@ bench: setup
 # logic bench and reset test in Icarus, outside signoff
 logic: setup
 	$(PYTHON) benches/logic/run.py
+
+# every block bench once at the crossings of the specification's ranges, outside CI (about an hour on 3 cores)
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
