@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REF_PERIOD = 20e-9
 TARGET = 1.0e9
 RATIO = 20
-OSC_SETTLE = 45e-9
+OSC_SETTLE = 70e-9
 
 
 class SimulationError(Exception):
@@ -88,7 +88,7 @@ cload clk_out 0 100f
 .ic v(ring_out)=0
 .control
 set num_threads=1
-tran 5p {OSC_SETTLE + 25e-9:g} 0 5p
+tran 5p {OSC_SETTLE + 40e-9:g} 0 5p
 meas tran first when v(clk_out)={corner.vdd / 2} rise=1 td={OSC_SETTLE:g}
 meas tran last when v(clk_out)={corner.vdd / 2} rise=11 td={OSC_SETTLE:g}
 let freq = 10 / (last - first)
