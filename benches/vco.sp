@@ -3,7 +3,7 @@
 .include ../cells/vtoi.sp
 .include ../cells/ring.sp
 
-.param tcode=9n tstart=60n vcr=0.4
+.param tcode=9n tstart=120n vcr=0.4
 vdd vdd 0 {vdd}
 
 * enable and control voltage
@@ -47,7 +47,8 @@ Cl2 buf2 0 2f
 .control
 set num_threads=1
 
-* code timing below must match tcode and tstart
+* code timing below must match tcode and tstart. The sweep starts at 120 ns because at ss and
+* -40 C the ring is only running from about 65 ns.
 let ncode = 256
 let flow = vector(256)*0
 let fhigh = vector(256)*0
@@ -57,14 +58,14 @@ let bad = 0
 foreach edge 0.4 0.6
   alterparam vcr=$edge
   reset
-  tran 10p 2.366u 0 10p
+  tran 10p 2.426u 0 10p
   meas tran vsup avg v(vdd) from=1n to=2n
   let vhalf = vsup/2
   let freq = vector(256)*0
   let k = 0
   while k < ncode
-    let tfrom = 60n + k*9n + 2n
-    let tto = 60n + (k+1)*9n - 0.2n
+    let tfrom = 120n + k*9n + 2n
+    let tto = 120n + (k+1)*9n - 0.2n
     let ta = -1
     let tb = -1
     meas tran ta when v(out)=$&vhalf cross=1 td=$&tfrom
