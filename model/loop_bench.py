@@ -22,7 +22,7 @@ PHASE_LEAD = 2e-9
 STRIKE_DELAY = 5e-9
 RESET_EDGE = 10e-12
 FREE_STOP = 80e-9
-FREE_WINDOW = 15e-9
+FREE_START = 10e-9
 STRIKE_RISE = 10e-12
 STRIKE_FALL = 100e-12
 DEPOSITS = {"struck": ("set", 100e-15), "struck200": ("set200", 200e-15)}
@@ -136,12 +136,21 @@ def compile_logic(corner):
     return target.name
 
 
-def logic_lines(corner, vvp, code, locked):
-    """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm."""
+def logic_lines(corner, vvp, code, locked, pump):
+    """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm.
+
+    The analog enable comes from the bench, high from the operating point as in a loop that has been running, so
+    the bias and the ring start in their running state; the logic's own en is recorded as a monitor. Without pump,
+    pen is held low by the bench as well, for the free-running run.
+    """
     vdd = corner.vdd
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    driven = [name for name in LOGIC_OUTPUTS if name not in MONITORS]
+    held = {"en": vdd} if pump else {"en": vdd, "pen": 0}
+    monitors = MONITORS + list(held)
+    driven = [name for name in LOGIC_OUTPUTS if name not in monitors]
+    sources = "\n".join(f"vbench_{name} bench_{name} 0 {level:.4g}\nrbench_{name} bench_{name} {name} 1k"
+                         for name, level in held.items())
     resistors = "\n".join(f"rdrive_{name} drive_{name} {name} 1k" for name in driven)
     loads = "\n".join(f"cread_{name} {name} 0 2f" for name in LOGIC_INPUTS[1:])
     return f"""* logic: preset wrapper around the RTL, clocked by ref
@@ -152,13 +161,14 @@ actl [{digital_in}] [{digital_out}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+code={code}" "+locked={int(locked)}"] delay=200p
 * Outputs rise and fall in 100 ps and drive through 1 kOhm, like a small standard cell.
 adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(f"drive_{name}" for name in driven)}] logic_out
-amonitor [{" ".join(f"d_{name}" for name in MONITORS)}] [{" ".join(MONITORS)}] logic_out
+amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if name in MONITORS else f"logic_{name}" for name in monitors)}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
 {resistors}
+{sources}
 """
 
 
-def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record):
+def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True):
     """The whole loop on transistors at N = 20 with the logic, started with vc and vcap preset.
 
     Every strike source is placed in every run, with zero charge where there is no deposit, so all the runs share
@@ -180,7 +190,7 @@ xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold c
 + icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0
 + code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0 s vdd 0 gorset_analog
 cload clk_out 0 100f
-{logic_lines(corner, vvp, code, locked)}
+{logic_lines(corner, vvp, code, locked, pump)}
 {strike_text}
 * Presets: the filter at the lock voltage, the PFD idle and one ring node low to start the ring.
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
@@ -199,25 +209,24 @@ wrdata {record} {outputs}
 
 
 def free_run(corner, vvp, code, vc):
-    """The loop with the logic and no reference after the reset edge, up to its first feedback edge.
+    """The loop with the logic, no reference after the reset edge and the pump held off, for the free frequency.
 
-    The logic drives its outputs from the start, so the bias and the ring start up as in the loop runs. With no
-    reference the PFD holds dn from the first feedback edge, so only the output edges in the FREE_WINDOW before it
-    give the free-running frequency.
+    The bias and the ring start in their running state, so every output edge from FREE_START on gives the
+    free-running frequency, and the first feedback edge sets where the loop runs' reference begins.
     """
     record = corner.folder / "free.txt"
     wave = pulse_wave(corner.vdd, [RESET_EDGE], FREE_STOP)
-    run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record)})
+    run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
+                                            pump=False)})
     columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
     half = corner.vdd / 2
     fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
     out = measure.rising_edges(columns["time"], columns["v(clk_out)"], half)
     if len(fb) < 1:
         raise SimulationError(f"the free-running loop gave no feedback edge in {FREE_STOP:g} s")
-    steady = out[(out >= fb[0] - FREE_WINDOW) & (out < fb[0])]
-    if len(steady) < 10 or fb[0] < 2 * FREE_WINDOW:
-        raise SimulationError(f"the free-running loop gave its first feedback edge at {fb[0]:.4g} s "
-                              f"after {len(steady)} steady output edges")
+    steady = out[out >= FREE_START]
+    if len(steady) < 20:
+        raise SimulationError(f"the free-running loop gave {len(steady)} output edges after {FREE_START:g} s")
     return fb[0], out[0], (len(steady) - 1) / (steady[-1] - steady[0])
 
 
