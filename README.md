@@ -10,85 +10,117 @@ strike cannot disturb a bias node, and the charge that a strike can push into th
 that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C.
 
 ```
- ref_clk ──► pfd ──up/dn──► vcp (R1 slices) ──vc──► lpf (R2 slices, C1, C2)
-              ▲                                  │
-              │ fb                               ├──► vtoi ──► ring + bank ──► clkbuf ──► clk_out (100 fF)
-              │                                  │                    │
-        counters (P, S) ◄── presc ÷2/3 ◄─────────┼────────────────────┘ tap
-              ▲                                  ├──► cmp × 2 against the vwin taps ──► logic
-              │                                  └──► lockwin (slip) ──► logic
-        logic at ref_clk: registers, band search, sequencer, lock detector, drift tracking
+ ref_clk ──► pfd ──up/dn──► vcp (R1 slices) ──vc──► lpf (R2 slices, C1, C2) ──vcap
+              ▲                 ▲                │                                  │
+              │ fb              │ pen, icp       ├──► vtoi ──► ring + bank ──► clkbuf ──► clk_out (100 fF)
+              │                 │                │     ▲ ibias       │ code
+        counters (P, S) ◄── presc ÷2/3 ◄─────────┼─────┼─────────────┘ tap
+              ▲                                  │   bias (constant gm) ──► lockwin ibias
+              │                                  │
+              │       vwin taps 0.40, 0.49, 0.50, 0.51, 0.60 VDD, hold divider on vcap
+              │                 └──► cmp × 4 on vcap ──► logic
+              │      up/dn ──► lockwin (slip, 3 ns referred to Tref) ◄── clr ──► logic
+        logic (rtl/, SystemVerilog at ref_clk): registers, band search, sequencer, lock detector, drift tracking
 ```
 
 ## Results
 
-Every figure below comes from the schematic, simulated by the project's benches with junction areas and estimated
-wire loads, at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
-low R and C). Each was printed by `signoff sim signoff/gorset.toml BENCH --corner C` for the bench named in the
-first column, and the sign-off run (`make signoff`) gave the same figures. Nothing is drawn yet, so no figure comes
-from an extracted layout. The loop figures come from the
-whole loop on transistors at N = 20 (the loop bench), preset near lock with the reference 2 ns ahead, and struck
-with 100 fC and then 200 fC at the switch node of the largest pump slice. The deposit figures are the difference
-between that run and an unstruck twin that runs beside it, so the tail of the 2 ns start does not count as
-displacement.
+Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (RUNCOMMIT, 2026-12-20),
+at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Nothing is drawn
+yet, so no figure comes from an extracted layout. Model figures come from the real-number model (model/), whose
+parameters the model bench fits at each corner from block simulations of the schematic.
 
-| Row (bench) | Limit | tt | ss | ff |
+The loop figures come from the whole loop on transistors at N = 20 with the logic running inside it through
+ngspice's d_cosim (the loop bench). Each corner runs four transients side by side. The settling run starts with
+the reference 2 ns ahead and the lock detector cleared, and runs until the logic's lock output has risen and the
+phase has settled. Two struck runs start in lock and take 100 fC or 200 fC at the switch node of the largest pump
+slice, and an unstruck twin gives the reference for their displacement. Lock is judged over the final 20 cycles of
+each run, at least 20 cycles after a deposit.
+
+| Row (bench, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency in the window, GHz (vco) | at least 1.0 | 1.877 | 1.458 | 2.415 |
-| Lowest frequency in the window, GHz (vco) | at most 0.5 | 0.328 | 0.274 | 0.392 |
-| Least overlap of adjacent codes, % (vco) | at least 10 | 18.3 | 19.7 | 17.5 |
-| Largest one-code step, % (vco) | at most 2 | 1.46 | 1.30 | 1.64 |
-| Largest one-code step with mismatch, 8 samples, % (bank) | at most 2 | 1.45 | | |
-| Cycles held in lock of the final 20 (loop) | at least 20 | 20 | 20 | 20 |
-| Phase displacement from 100 fC, ps (loop) | under 1000 | 163 | 160 | 163 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop) | at most 20 | 7 | 8 | 8 |
-| Recovery from 200 fC, cycles (loop, stretch) | at most 20 | 6 | 8 | 7 |
-| Power at 1.0 GHz, mW (loop) | at most 9 at tt | 3.32 | 2.69 | 4.14 |
-| Static phase error, ps, untrimmed (loop) | none | -29 | -9 | -38 |
-| Reference spur, bandwidth, phase margin, ratio step, temperature ramp | see `signoff/pending` | model not built | | |
-| Integrated jitter at 1.0 GHz | at most 15 ps rms | noise budget not built | | |
+| Highest frequency in the window, GHz (vco, schematic) | at least 1.0 | 1.875 | 1.454 | 2.414 |
+| Lowest frequency in the window, GHz (vco, schematic) | at most 0.5 | 0.328 | 0.273 | 0.392 |
+| Least overlap of adjacent codes, % (vco, schematic) | at least 10 | 18.2 | 19.7 | 17.4 |
+| Largest one-code step, % (vco, schematic) | at most 2 | 1.462 | 1.301 | 1.645 |
+| Largest one-code step with mismatch, 8 samples, % (bank, schematic) | at most 2 | 1.447 |  |  |
+| Reference spur, dBc (model, from the pump's ripple and the oscillator's gain) | at most -32 | -50.7 | -51.7 | -44.4 |
+| Least sampled crossover, MHz (model) | at least 1.5 | 1.962 | 1.985 | 1.892 |
+| Greatest sampled closed-loop bandwidth, MHz (model) | at most 5 | 4.202 | 4.535 | 3.854 |
+| Least phase margin, degrees (model) | at least 55 | 68.4 | 67.2 | 67.1 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.929 |
+| Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
+| Integrated jitter at 1.0 GHz, ps rms | at most 15 | noise budget not built | | |
+| Cycles held in lock of the final 20 (loop, transistors) | at least 20 | {lock} |
+| Phase displacement from 100 fC, ps (loop, transistors) | under 1000 | {deposit_displacement} |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, transistors) | at most 20 | {deposit_recovery} |
+| Recovery from 200 fC, cycles (loop, transistors, stretch) | at most 20 | {deposit_recovery_200fc} |
+| Power at 1.0 GHz, mW (loop, transistors) | at most 9 at tt | {power} |
+| Model against transistors on the 2 ns phase step, % of the step (loop) | at most 20 | {model_agreement} |
+| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | {lol_flags} |
+| Static phase error, ps, untrimmed (loop, transistors) | none | {static_phase} |
+| Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 |  |  |
+| Outputs unknown after reset (logic, Icarus) | 0 | 0 |  |  |
 
 The hardened pump is benched beside a plain current-steering pump of equal current, both with the loop filter at
-N = 20 and vc = 0.9 V (pump bench). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes into the
-switch node of the hardened pump's largest slice and into the plain pump's output.
+N = 20 and vc = 0.9 V (pump bench, schematic). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
+into the switch node of the hardened pump's largest slice and into the plain pump's output.
 
-| Pump bench figure | hardened tt | plain tt | hardened ss | plain ss | hardened ff | plain ff |
-|---|---|---|---|---|---|---|
-| Up / down current, µA | 68.4 / 70.1 | 69.1 / 69.1 | 52.7 / 59.1 | 69.3 / 68.9 | 87.6 / 82.3 | 69.1 / 69.2 |
-| Charge of the deposit reaching vc, fC (into / out of the node) | 43.0 / 41.2 | 99.3 / 99.2 | 35.8 / 36.6 | 99.1 / 99.1 | 49.3 / 44.9 | 99.4 / 99.3 |
-| Peak vc disturbance, mV | 30.7 / 29.9 | 71.6 / 71.9 | 23.0 / 23.8 | 64.3 / 64.6 | 39.5 / 36.6 | 80.5 / 80.7 |
-| vc ripple at 50 MHz in lock, mV | 0.48 | 0.81 | 0.57 | 0.81 | 1.31 | 0.68 |
+| Pump bench figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Hardened up / down current, µA | 50 to 95 / 55 to 90 | 68.4 / 70.1 | 52.7 / 59.1 | 87.6 / 82.3 |
+| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.0 / 41.2 | 35.8 / 36.5 | 49.3 / 44.9 |
+| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.2 / 99.2 | 99.1 / 99.1 | 99.4 / 99.3 |
+| Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.9 / 53.1 | 46.7 / 48.9 | 59.7 / 55.7 |
+| Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.1 | 47.0 / 45.4 | 60.4 / 51.5 |
+| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 92.5 | 62.7 | 98.8 |
+| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 93.5 | 93.4 | 94.0 |
+| Plain pump's up against down current, % | within ±5 | 0.045 | 0.646 | -0.207 |
 
-The hardened pump lets 36 to 49 fC of a 100 fC deposit through to the filter, against 99 fC for the plain pump,
-because the junctions of the small switch node clamp it. Its current follows (vdd - vc)/R1 and vc/R1, so up and
-down differ by up to 12 % where 0.9 V is not mid-supply. The loop absorbs that as a static phase error.
+The hardened pump lets about 36 to 49 fC of a 100 fC deposit through to the filter, because the junctions of the
+small switch node clamp it, where the plain pump passes all of it. The hold
+divider now drives vcap through 16 kΩ legs, so nothing wide sits on vc. The R2 and C2 legs that are switched off
+at N = 20 are not isolated in the same way, and a deposit there reaches the filter almost whole. That is listed in
+`signoff/pending`.
 
-The block rows of the design (bias, window, comparators, lock window, PFD, pumps, divider and buffer) are in
-`signoff/gorset.toml`. The loop was first closed with a behavioural oscillator and divider around the transistor
-PFD, pump and filter (loop_behavioural bench: vc settles at 0.900 V with 1.4 mV of ripple at tt), and then on
-transistors throughout.
+The lock window's threshold is referred to the reference period, so it holds at the crossings of process,
+temperature and supply as well as at the corners (rows `slip_threshold_*_crossed`, from 3.07 to 3.26 ns over the
+corners and twelve crossings in the lockwin runs). The other blocks at the crossings of the specification's ranges
+are in `doc/crossings.md`, made by `make crossings` outside CI.
+
+### Run times
+
+CPU and wall time of each bench in the same run, with every bench of the three corners sharing 8 cores:
+
+RUNTIMES
 
 ## Getting started
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which are installed on
-the design machines. Python packages are installed by the make targets. From a fresh clone:
+The project needs ngspice (with its XSPICE code models and the Icarus co-simulation shim), Icarus Verilog, Yosys,
+the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which are installed on the design machines.
+Python packages are installed by the make targets. From a fresh clone:
 
     make signoff     # the main job: every bench at every corner, judged against the specification
-    make test        # the tests of the project's own measurement code
+    make test        # the tests of the project's own measurement code, the model driver and the cells
 
 `signoff` is the project's sign-off. The last line of its run is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which is the one list of open rows and of the
 parts not yet built. `.ci/run` runs both commands and prints that list.
 
-While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`.
+While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
+bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the
+specification's ranges and writes `doc/crossings.md` (about an hour on 3 cores, outside CI).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the analog top `gorset_analog.sp` |
-| benches/ | ngspice testbenches of the blocks |
-| model/ | the loop bench (`characterise.py`) and its measurements |
+| benches/ | ngspice testbenches of the blocks, the logic bench and reset test (`benches/logic/`), and the wrapper that presets the logic for the loop run (`loop_ctrl.sv`) |
+| rtl/ | the SystemVerilog logic, top `gorset_ctrl` |
+| model/ | the real-number SystemVerilog model, the command bench (`characterise.py`) with the model's characterisation (`fit.py`), the loop bench and their measurements |
+| scripts/ | the crossings sweep |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the datasheet and design notes (`doc/notes/`) |
-| tests/ | tests of the measurement code, with their inputs in `tests/cases/` |
+| doc/ | the design review, the crossings, and design notes (`doc/notes/`) |
+| tests/ | tests of the measurement code, the model driver, the logic bench's reader and the cells, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
