@@ -25,7 +25,7 @@ that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C
 
 ## Results
 
-Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (RUNCOMMIT, 2026-12-20),
+Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (commit 4cf4558, 2026-12-20),
 at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 Circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Nothing is drawn
 yet, so no figure comes from an extracted layout. Model figures come from the real-number model (model/), whose
