@@ -26,6 +26,8 @@ FREE_START = 10e-9
 STRIKE_RISE = 10e-12
 STRIKE_FALL = 100e-12
 DEPOSITS = {"struck": ("set", 100e-15), "struck200": ("set200", 200e-15)}
+# runs whose final 20 cycles judge lock; the 200 fC run is a stretch row and stops with its recovery, as the twin
+JUDGED = ("settle", "struck")
 
 # logic outputs in the order of the wrapper's ports, and the inputs it reads
 LOGIC_INPUTS = ["ref", "fb", "slip", "vhigh", "vlow", "vmid_high", "vmid_low"]
@@ -294,10 +296,11 @@ def loop(corner):
     records = {name: corner.folder / f"{name}.txt" for name in names}
     decks = {"settle": loop_deck(corner, vvp, code, vc, settle_stop, settle_wave, [], sign, False, records["settle"])}
     # The twin is needed only as far as the deposits' recovery is judged, so it stops JUDGE_GAP cycles after
-    # the strike and holds no judged window of its own.
+    # the strike and holds no judged window of its own. The 200 fC run stops there too.
     for name in DEPOSITS:
-        decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, DEPOSITS[name][1])], sign,
-                                True, records[name])
+        stop, wave = (struck_stop, struck_wave) if name in JUDGED else (twin_stop, twin_wave)
+        decks[name] = loop_deck(corner, vvp, code, vc, stop, wave, [(strike, DEPOSITS[name][1])], sign, True,
+                                records[name])
     decks["twin"] = loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
                               records["twin"])
 
@@ -348,7 +351,8 @@ def loop(corner):
         figure(f"lock_strike_{name}", at_strike)
         if not at_strike:
             raise measure.MeasureError(f"{name}: the logic's lock output is low at the strike")
-        judge(name, strike + JUDGE_GAP * REF_PERIOD)
+        if name in JUDGED:
+            judge(name, strike + JUDGE_GAP * REF_PERIOD)
         ref = edges["ref"]
         start = struck_edges[0] + 1e-9
         edges_out, phase = measure.output_phase(edges["clk_out"], ref, RATIO, start)
@@ -377,7 +381,7 @@ def loop(corner):
         except (measure.MeasureError, SimulationError, OSError, ValueError) as error:
             print(f"characterise: {label}: {error}", file=sys.stderr)
 
-    if len(held) == len(names) - 1:
+    if set(held) == set(JUDGED):
         name, count = measure.fewest(held)
         figure("hold_cycles", count)
         print(f"characterise: hold_cycles from the {name} run", file=sys.stderr)
