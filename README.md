@@ -36,7 +36,9 @@ ngspice's d_cosim (the loop bench). Each corner runs four transients side by sid
 the reference 2 ns ahead and the lock detector cleared, and runs until the logic's lock output has risen and the
 phase has settled. Two struck runs start in lock and take 100 fC or 200 fC at the switch node of the largest pump
 slice, and an unstruck twin gives the reference for their displacement. Lock is judged over the final 20 cycles of
-each run, at least 20 cycles after a deposit.
+the settling run and of the 100 fC run, at least 20 cycles after the deposit. The 200 fC run (a stretch row) and the
+twin stop once the recovery has been judged. In the run named here the 200 fC run was still 42 cycles long and was
+judged for lock as well.
 
 | Row (bench, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
