@@ -119,9 +119,10 @@ reading; each case was then run on the shortest bench that shows it.
      - At tt the loop bench had not finished within its 40 minutes on a clean clone (the struck and the unstruck
        runs took about 31 CPU minutes each), so lock and the deposit rows had no value.
      - Each corner's loop is split into runs that go side by side: the settling run from the 2 ns phase error, and
-       the struck runs with an unstruck twin, started in lock. No run takes more than 20 minutes, and each time-out
-       is at least twice the measured time.
-     - CPU and wall time of every run, printed by the ``loop`` bench as ``cpu_*_s`` and recorded in the README.
+       the struck runs with an unstruck twin, started in lock. The aim was 20 minutes a run. With the logic in the
+       deck through d_cosim, ngspice cuts its step at every ring edge, and the runs still take about 30 to 45 CPU
+       minutes each, so this stays open in ``signoff/pending``.
+     - CPU and wall time of every run, printed by the ``loop`` bench as ``cpu_*_s``.
    * - R11
      - minor
      - The static phase goal named a figure that a run never has, so the goals check failed.
