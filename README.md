@@ -31,14 +31,23 @@ Circuit figures come from the schematic, simulated with junction areas and estim
 yet, so no figure comes from an extracted layout. Model figures come from the real-number model (model/), whose
 parameters the model bench fits at each corner from block simulations of the schematic.
 
-The loop figures come from the whole loop on transistors at N = 20 with the logic running inside it through
-ngspice's d_cosim (the loop bench). Each corner runs four transients side by side. The settling run starts with
-the reference 2 ns ahead and the lock detector cleared, and runs until the logic's lock output has risen and the
-phase has settled. Two struck runs start in lock and take 100 fC or 200 fC at the switch node of the largest pump
-slice, and an unstruck twin gives the reference for their displacement. Lock is judged over the final 20 cycles of
-the settling run and of the 100 fC run, at least 20 cycles after the deposit. The 200 fC run (a stretch row) and the
-twin stop once the recovery has been judged. In the run named here the 200 fC run was still 42 cycles long and was
-judged for lock as well.
+The loop figures come from the whole loop on transistors at N = 20 (the loop bench). Each corner runs four
+transients side by side. The settling run has the logic running inside it through ngspice's d_cosim. It starts
+with the reference 2 ns ahead and the lock detector cleared, and runs until the logic's lock output has risen and
+the phase has settled. Two struck runs start in lock and take 100 fC or 200 fC at the switch node of the largest
+pump slice, and an unstruck twin gives the reference for their displacement. These three hold the controls at the
+logic's preset levels, because any XSPICE instance makes ngspice cut its step at every ring edge and the sign-off
+did not fit CI's time with the logic in all four. Lock is judged over the final 20 cycles of the settling run and
+of the 100 fC run, at least 20 cycles after the deposit. The 200 fC run (a stretch row) and the twin stop once the
+recovery has been judged.
+
+The loop rows below are left open: the sign-off run named here had the logic in all four runs, and it had not
+finished its loop bench when this table was written. The sign-off run of the first loop, before the logic (controls held, one struck run
+with both deposits, the same schematic cells but for the window, bias and lock window), gave 20 held cycles,
+160 to 163 ps and 7 to 8 cycles for 100 fC, and 2.69 to 4.14 mW at the three corners. At tt the loop with the
+logic in all four runs (settling run 37 cycles) gave 160 ps and 6 cycles for 100 fC, 195 ps and 6 cycles for
+200 fC, 3.42 mW, 7.7 % between model and transistors, no lol flag, and 17 held cycles in the settling run, whose
+phase was still on the step's tail; the settling run was lengthened to 46 cycles for that.
 
 | Row (bench, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -54,14 +63,14 @@ judged for lock as well.
 | Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.929 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
 | Integrated jitter at 1.0 GHz, ps rms | at most 15 | noise budget not built | | |
-| Cycles held in lock of the final 20 (loop, transistors) | at least 20 | {lock} |
-| Phase displacement from 100 fC, ps (loop, transistors) | under 1000 | {deposit_displacement} |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, transistors) | at most 20 | {deposit_recovery} |
-| Recovery from 200 fC, cycles (loop, transistors, stretch) | at most 20 | {deposit_recovery_200fc} |
-| Power at 1.0 GHz, mW (loop, transistors) | at most 9 at tt | {power} |
-| Model against transistors on the 2 ns phase step, % of the step (loop) | at most 20 | {model_agreement} |
-| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | {lol_flags} |
-| Static phase error, ps, untrimmed (loop, transistors) | none | {static_phase} |
+| Cycles held in lock of the final 20 (loop, transistors) | at least 20 | open | | |
+| Phase displacement from 100 fC, ps (loop, transistors) | under 1000 | open | | |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, transistors) | at most 20 | open | | |
+| Recovery from 200 fC, cycles (loop, transistors, stretch) | at most 20 | open | | |
+| Power at 1.0 GHz, mW (loop, transistors) | at most 9 at tt | open | | |
+| Model against transistors on the 2 ns phase step, % of the step (loop) | at most 20 | open | | |
+| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | open | | |
+| Static phase error, ps, untrimmed (loop, transistors) | none | open | | |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 |  |  |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 |  |  |
 
@@ -95,7 +104,21 @@ are in `doc/crossings.md`, made by `make crossings` outside CI.
 
 CPU and wall time of each bench in the same run, with every bench of the three corners sharing 8 cores:
 
-RUNTIMES
+| Bench | Run | CPU | Wall |
+|---|---|---|---|
+| vco | `signoff sim` at tt and ss, one bench at a time on the shared machine | 782 s, 767 s | 927 s, 926 s |
+| bank, 8 samples | `signoff sim --samples 8` at tt | 1082 s | 1219 s |
+| pump | `signoff sim` at tt, ss, ff | 429 s, 408 s, 484 s | 432 s, 410 s, 603 s |
+| cmp | `signoff sim` at tt, ss, ff | 355 s, 381 s, 413 s | 390 s, 392 s, 425 s |
+| lockwin | `signoff sim` at tt alone; the three corners; the twelve crossings | 82 s; 339 s in all; 1513 s in all | 82 s; 259 s; 988 s |
+| bias | `signoff sim` at each corner | about 5 s | about 6 s |
+| model | `signoff sim` at tt, ss, ff (fit and model runs) | 417 s, 483 s, 458 s | 289 s, 389 s, 317 s |
+| logic | `benches/logic/run.py` on a clean clone | 194 s | 278 s |
+| loop, each of its four runs | the first loop bench with the logic in all four runs, at tt | 28.5 to 32.5 min | 33.7 to 37.7 min |
+
+The loop runs are over the 20 CPU minutes that the design review set (listed in `signoff/pending`), and with the
+logic in all four runs the whole sign-off took more than 100 minutes on 8 cores, so the struck runs now hold the
+controls at the logic's preset levels.
 
 ## Getting started
 
