@@ -116,9 +116,9 @@ CPU and wall time of each bench in the same run, with every bench of the three c
 | logic | `benches/logic/run.py` on a clean clone | 194 s | 278 s |
 | loop, each of its four runs | the first loop bench with the logic in all four runs, at tt | 28.5 to 32.5 min | 33.7 to 37.7 min |
 
-The loop runs are over the 20 CPU minutes that the design review set (listed in `signoff/pending`), and with the
-logic in all four runs the whole sign-off took more than 100 minutes on 8 cores, so the struck runs now hold the
-controls at the logic's preset levels.
+The loop runs are over the 20 CPU minutes that the design review set (listed in `signoff/pending`). With the logic
+in all four runs, the clean-clone sign-off named above had run for 78 minutes on 8 cores with its loop runs still
+at less than half their length, so the struck runs now hold the controls at the logic's preset levels.
 
 ## Getting started
 
