@@ -172,13 +172,16 @@ reading; each case was then run on the shortest bench that shows it.
      - The loop run struck before the logic's lock could rise, and judged lock 9 cycles after the last deposit.
      - The deposit comes once the logic's lock output is high, and lock is judged over 20 cycles that begin at
        least 20 cycles after the last deposit.
-     - ``loop`` bench at every corner, which fails when lock is low at the strike.
+     - ``loop`` bench at every corner: lock is judged at least 20 cycles after the deposit. The struck runs hold
+       the controls at the logic's preset levels for run time, so the logic's lock at the strike stays open in
+       ``signoff/pending``.
    * - R19
      - serious
      - With the logic in the loop no register sequence makes it live within a short run, so lol = 0 would hold by
        construction.
      - A bench-side wrapper loads the logic's state at time zero. The product RTL has no preset mode.
-     - ``loop`` bench figure lol_flags, held at 0 by a row of the project's own.
+     - ``loop`` bench figure lol_flags from the settling run, which has the logic inside it, held at 0 by a row of
+       the project's own.
    * - R20
      - minor
      - vtoi's Rv was res_high_po at w = 1 um, a width the kit's generator cannot draw.
