@@ -302,7 +302,7 @@ def loop(corner):
     fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
 
     # The settling run starts with the reference PHASE_LEAD ahead of the first feedback edge and the lock count
-    # at zero. The struck runs and their twin start in lock with the logic's lock output high.
+    # at zero. The struck runs and their twin start in lock.
     settle_edges, settle_stop, settle_wave = reference(corner, fb_first - PHASE_LEAD, SETTLE_CYCLES)
     struck_edges, struck_stop, struck_wave = reference(corner, fb_first, STRUCK_CYCLES)
     _, twin_stop, twin_wave = reference(corner, fb_first, TWIN_CYCLES)
@@ -362,7 +362,7 @@ def loop(corner):
         figure("settle_lock_cycle", int(np.searchsorted(ref, rise[0])))
 
     def deposit(name, prefix):
-        columns, edges = runs[name]
+        edges = runs[name][1]
         if name in JUDGED:
             judge(name, strike + JUDGE_GAP * REF_PERIOD)
         ref = edges["ref"]
