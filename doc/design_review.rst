@@ -119,10 +119,12 @@ reading; each case was then run on the shortest bench that shows it.
      - At tt the loop bench had not finished within its 40 minutes on a clean clone (the struck and the unstruck
        runs took about 31 CPU minutes each), so lock and the deposit rows had no value.
      - Each corner's loop is split into runs that go side by side: the settling run from the 2 ns phase error, and
-       the struck runs with an unstruck twin, started in lock. The aim was 20 minutes a run. With the logic in the
-       deck through d_cosim, ngspice cuts its step at every ring edge, and the runs still take about 30 to 45 CPU
-       minutes each, so this stays open in ``signoff/pending``.
-     - CPU and wall time of every run, printed by the ``loop`` bench as ``cpu_*_s``.
+       the struck runs with an unstruck twin, started in lock. ngspice lowers trtol from 7 to 1 in any deck with an
+       XSPICE instance, which cut the step at every ring edge (93 points a ns); the loop decks set ``xtrtol=7``,
+       the default of every other run, and take about 54 points a ns with the logic in all four runs. On a quiet
+       machine a point costs about 19 ms, but under the sign-off's own load about 39 ms, so the settling and 100 fC
+       runs still take 30 minutes or more there, and the 20-minute aim stays open in ``signoff/pending``.
+     - CPU and wall time of every run, printed by the ``loop`` bench as ``cpu_*_s``; doc/notes/loop-runtime.md.
    * - R11
      - minor
      - The static phase goal named a figure that a run never has, so the goals check failed.
@@ -172,16 +174,16 @@ reading; each case was then run on the shortest bench that shows it.
      - The loop run struck before the logic's lock could rise, and judged lock 9 cycles after the last deposit.
      - The deposit comes once the logic's lock output is high, and lock is judged over 20 cycles that begin at
        least 20 cycles after the last deposit.
-     - ``loop`` bench at every corner: lock is judged at least 20 cycles after the deposit. The struck runs hold
-       the controls at the logic's preset levels for run time, so the logic's lock at the strike stays open in
-       ``signoff/pending``.
+     - ``loop`` bench at every corner, with the logic in all four runs: each deposit is judged only when the
+       logic's lock output is high at the strike (figures lock_at_strike_*), and lock is judged over the final 20
+       cycles, at least 20 cycles after the deposit.
    * - R19
      - serious
      - With the logic in the loop no register sequence makes it live within a short run, so lol = 0 would hold by
        construction.
      - A bench-side wrapper loads the logic's state at time zero. The product RTL has no preset mode.
-     - ``loop`` bench figure lol_flags from the settling run, which has the logic inside it, held at 0 by a row of
-       the project's own.
+     - ``loop`` bench figure lol_flags, the flags raised in all four runs, each with the logic inside it, held at 0
+       by a row of the project's own.
    * - R20
      - minor
      - vtoi's Rv was res_high_po at w = 1 um, a width the kit's generator cannot draw.

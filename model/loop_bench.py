@@ -12,7 +12,7 @@ from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, 
                    icp_nodes, printed, pulse_wave, run_together, start_decks)
 
 # run lengths in reference cycles from the first reference edge
-SETTLE_CYCLES = 46
+SETTLE_CYCLES = 56
 QUIET_CYCLES = 1
 JUDGE_GAP = 20
 HOLD_WINDOW = 20
@@ -36,7 +36,9 @@ LOGIC_OUTPUTS = (["clr"] + [f"code{bit}" for bit in range(7, -1, -1)] + [f"icp{b
                  + ["s", "pen", "hold", "en", "lock", "lol"])
 MONITORS = ["lock", "lol"]
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(lock)", "v(lol)", "i(vdd)"]
-RECORD_FIXED = [name for name in RECORD if name not in ("v(lock)", "v(lol)")]
+# ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE instance, which cuts the
+# step at every ring edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
+TRTOL = 7
 
 
 def strike_line(name, sign, charge, time):
@@ -171,20 +173,7 @@ amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if 
 """
 
 
-def fixed_lines(corner, code):
-    """The logic's preset levels (tracking at N = 20, the code loaded, pump on, no hold, clr low) through 1 kOhm."""
-    program, swallow = RATIO >> 1, RATIO & 1
-    levels = {f"code{bit}": code >> bit & 1 for bit in range(8)}
-    levels.update({f"icp{bit}": RATIO >> bit & 1 for bit in range(5)})
-    levels.update({f"cth{unit}": int(unit < RATIO - 10) for unit in range(10)})
-    levels.update({f"p{bit}": program >> bit & 1 for bit in range(4)})
-    levels.update({"s": swallow, "pen": 1, "hold": 0, "en": 1, "clr": 0})
-    lines = [f"vlevel_high level_high 0 {corner.vdd}"]
-    lines += [f"rlevel_{name} level_{'high' if level else 'low'} {name} 1k" for name, level in sorted(levels.items())]
-    return "* controls held at the logic's preset levels\n" + "\n".join(lines).replace("level_low", "0") + "\n"
-
-
-def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True, logic=True):
+def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True):
     """The whole loop on transistors at N = 20 with the logic, started with vc and vcap preset.
 
     Every strike source is placed in every run, with zero charge where there is no deposit, so all the runs share
@@ -193,9 +182,8 @@ def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, reco
     strike_text = "\n".join(strike_line(f"istrike{index}", sign, charge, time)
                             for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
-    outputs = " ".join(RECORD if logic else RECORD_FIXED)
-    controls = logic_lines(corner, vvp, code, locked, pump) if logic else fixed_lines(corner, code)
-    return f"""* loop at N = {RATIO}, code {code}{", logic in the loop" if logic else ", controls held"}
+    outputs = " ".join(RECORD)
+    return f"""* loop at N = {RATIO}, code {code}, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/cells/gorset_analog.sp
@@ -207,12 +195,13 @@ xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold c
 + icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0
 + code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0 s vdd 0 gorset_analog
 cload clk_out 0 100f
-{controls}
+{logic_lines(corner, vvp, code, locked, pump)}
 {strike_text}
 * Presets: the filter at the lock voltage, the PFD idle and one ring node low to start the ring.
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
 .control
 set num_threads=1
+set xtrtol={TRTOL}
 save {outputs}
 tran 20p {stop:.6g} 0 20p
 rusage totiter traniter tranpoints tranaccept tranrej trantime
@@ -258,9 +247,9 @@ def reference(corner, first, cycles):
     return edges, stop, pulse_wave(corner.vdd, [RESET_EDGE] + list(edges), edges[-1] + 0.6 * REF_PERIOD)
 
 
-def read_run(corner, record, first, logic=True):
+def read_run(corner, record, first):
     """The waveforms of a run, with the rising edges of ref from first on, of fb and of the output."""
-    columns = measure.read_columns(record, ["time"] + (RECORD if logic else RECORD_FIXED))
+    columns = measure.read_columns(record, ["time"] + RECORD)
     half = corner.vdd / 2
     edges = {name: measure.rising_edges(columns["time"], columns[f"v({name})"], half)
              for name in ("ref", "fb", "clk_out")}
@@ -311,15 +300,13 @@ def loop(corner):
     records = {name: corner.folder / f"{name}.txt" for name in names}
     decks = {"settle": loop_deck(corner, vvp, code, vc, settle_stop, settle_wave, [], sign, False, records["settle"])}
     # The twin is needed only as far as the deposits' recovery is judged, so it stops JUDGE_GAP cycles after
-    # the strike and holds no judged window of its own. The 200 fC run stops there too. The struck runs and the
-    # twin start in lock with the controls held at the logic's preset levels: any XSPICE instance makes ngspice
-    # cut its step at every ring edge, and with the logic in all four runs the sign-off did not fit CI's time.
+    # the strike and holds no judged window of its own. The 200 fC run stops there too.
     for name in DEPOSITS:
         stop, wave = (struck_stop, struck_wave) if name in JUDGED else (twin_stop, twin_wave)
         decks[name] = loop_deck(corner, vvp, code, vc, stop, wave, [(strike, DEPOSITS[name][1])], sign, True,
-                                records[name], logic=False)
+                                records[name])
     decks["twin"] = loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
-                              records["twin"], logic=False)
+                              records["twin"])
 
     # The model is characterised while the transistor runs go.
     running = start_decks(corner, decks)
@@ -330,14 +317,14 @@ def loop(corner):
     for name, value in seconds.items():
         figure(f"cpu_{name}_s", value)
 
-    runs = {name: read_run(corner, record, settle_edges[0] if name == "settle" else struck_edges[0],
-                           logic=name == "settle")
+    runs = {name: read_run(corner, record, settle_edges[0] if name == "settle" else struck_edges[0])
             for name, record in records.items()}
     vdd = corner.vdd
     held = {}
-    columns = runs["settle"][0]
-    figure("lol_flags", len(measure.rising_edges(columns["time"], columns["v(lol)"], vdd / 2)))
-    figure("lock_end_settle", level(columns, "lock", columns["time"][-1], vdd))
+    # loss-of-lock flags raised by the logic in any of the runs
+    figure("lol_flags", sum(len(measure.rising_edges(columns["time"], columns["v(lol)"], vdd / 2))
+                            for columns, _ in runs.values()))
+    figure("lock_end_settle", level(runs["settle"][0], "lock", runs["settle"][0]["time"][-1], vdd))
 
     def judge(name, after):
         columns, edges = runs[name]
@@ -362,7 +349,12 @@ def loop(corner):
         figure("settle_lock_cycle", int(np.searchsorted(ref, rise[0])))
 
     def deposit(name, prefix):
-        edges = runs[name][1]
+        columns, edges = runs[name]
+        # the deposit must come while the logic's lock output is high (design review R18)
+        locked = level(columns, "lock", strike, vdd)
+        figure(f"lock_at_strike_{name}", locked)
+        if not locked:
+            raise measure.MeasureError(f"{name}: the logic's lock output was low at the strike")
         if name in JUDGED:
             judge(name, strike + JUDGE_GAP * REF_PERIOD)
         ref = edges["ref"]

@@ -30,9 +30,39 @@ The deck already saved only the seven vectors that are measured, and we did not 
 The logic costs more than its own simulation. Any XSPICE event instance in the deck (d_cosim, or only an
 adc_bridge, a d_buffer and a dac_bridge) makes ngspice cut its steps at every ring edge, so a running loop takes
 69.5 points a ns in place of 50.8 (the median step falls from 20 ps to 14.5 ps), about 37 % more CPU. The cut is the
-same with the bridges' inputs grounded or the output bridges removed, and `trtol` of 14 or 28 changes nothing, so it
-is not the truncation error. `irreversible=0` on d_cosim removes the cut but the logic's outputs never arrive, so it
-is not usable either.
+same with the bridges' inputs grounded or the output bridges removed. We first read the unchanged count under
+`trtol` of 14 or 28 as a sign that the truncation error was not the cause; that reading was wrong, see below.
+`irreversible=0` on d_cosim removes the cut but the logic's outputs never arrive, so it is not usable.
+
+### Cause and cure of the step cut
+
+ngspice lowers the truncation tolerance trtol from its default of 7 to 1 in any deck that holds an XSPICE 'A'
+instance, after the options are read, and says so in the log: "Reducing trtol to 1 for xspice 'A' devices". An
+`.options trtol` line is overwritten by it, which is why 14 and 28 changed nothing. The control-language variable
+`xtrtol` sets the value used in its place ("Override trtol to 7 for xspice 'A' devices").
+
+What we ran, on the ring, its buffer and the prescaler alone for 60 ns at tt (runs in a scratch folder):
+
+| deck | tmax | time points |
+|---|---|---|
+| no XSPICE instance | 20 ps | 3060 |
+| one idle adc_bridge, or one d_pullup alone | 20 ps | 3612 |
+| no XSPICE instance | 100 ps | 949 |
+| no XSPICE instance, trtol = 1 | 100 ps | 1968 |
+| one d_pullup | 100 ps | 1968, the same with trtol = 50 |
+| one d_pullup, `set xtrtol=7` | 100 ps | 949 |
+
+A lone d_pullup, which has no analog port at all, gives exactly the count of trtol = 1, so the whole cut is the
+lowered tolerance. The loop decks now `set xtrtol=7`, the default that the oscillator, pump and every other run of
+the project use. On 150 ns of the settling run at tt with the logic (the machine otherwise quiet):
+
+| settling run piece | time points | Newton iterations | CPU |
+|---|---|---|---|
+| trtol lowered to 1 | 13899 | 54312 | 257 s |
+| `set xtrtol=7` | 7963 | 34819 | 192 s |
+
+The feedback edges of the two runs agree within 16.5 ps over the 150 ns, the output edges within 15.7 ps, and vc
+within 1 mV. `option klu` in place of Sparse 1.3 made no difference (103.6 s against 104.3 s for 100 ns at ff).
 
 ## The split
 
@@ -41,7 +71,7 @@ same preset and the same free-running first feedback edge.
 
 | run | start | length | figures |
 |---|---|---|---|
-| settle | reference 2 ns ahead, lock count at zero | 46 cycles | step response, the lock output's rise, hold over the final 20 cycles, static phase, power, model agreement |
+| settle | reference 2 ns ahead, lock count at zero | 56 cycles | step response, the lock output's rise, hold over the final 20 cycles, static phase, power, model agreement |
 | struck | in lock, lock high | 42 cycles | 100 fC at cycle 1, hold over the final 20 cycles |
 | struck200 | in lock, lock high | 22 cycles | 200 fC at cycle 1, its recovery (a stretch row) |
 | twin | in lock, lock high | 22 cycles | the reference for both deposits' displacement |
@@ -74,3 +104,30 @@ drifting from -124 ps to -60 ps on the filter zero's tail over cycles 17 to 37.
 The settling run was then lengthened to 46 cycles, which moves its judged window past most of that tail (from the
 same record, the error moves by about 40 ps over cycles 24 to 43), and the twin and the 200 fC run were shortened
 to 22 cycles. Each loop run is still over 20 CPU minutes, which is listed in signoff/pending.
+
+## With the step cut cured, the logic in all four runs
+
+With `set xtrtol=7` the logic costs no more time points than held controls, so all four runs have it again: the
+struck runs and the twin start with the wrapper's lock output high, and each deposit is judged only where that
+output is high at the strike (figures lock_at_strike_struck and lock_at_strike_struck200). lol_flags counts the
+flags raised in all four runs.
+
+`signoff sim signoff/gorset.toml loop --corner ff` (settling run 46 cycles), with two vco benches of the crossings
+sweep sharing the machine (load about 6 on 8 cores):
+
+| run | time points | CPU |
+|---|---|---|
+| settle, 46 cycles | not read | 1961 s |
+| struck, 42 cycles | 47431 (4.7 Newton iterations a point) | 1850 s |
+| struck200, 22 cycles | 25806 | 1046 s |
+| twin, 22 cycles | 25807 | 1035 s |
+
+The whole bench took 2311 s of wall time and 6652 s of CPU, its characterisation 311 s. A running loop now takes
+about 54 points a ns, but with six simulations on the machine each point cost about 39 ms against 19 ms on the
+quiet machine (100 ns of the loop at ff alone: 5468 points in 104 s), so CPU time on this machine depends on its
+load by about a factor of 2, and the settling and 100 fC runs stay over 20 minutes when the sign-off shares it.
+
+That run held only 18 of the final 20 cycles of the settling run within 25 ps (the struck run held 20): after the
+2 ns step the phase undershoots to -245 ps at cycle 10 and returns to about -35 ps with a time constant of about 15
+cycles, so over cycles 27 to 46 it still moved from -100 ps to -46 ps. The settling run now runs 56 cycles, which
+starts the judged window about 35 ps from the final value.
