@@ -25,29 +25,21 @@ that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C
 
 ## Results
 
-Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (commit 4cf4558, 2026-12-20),
+Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (commit f462472, 2026-12-20),
 at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 Circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Nothing is drawn
 yet, so no figure comes from an extracted layout. Model figures come from the real-number model (model/), whose
-parameters the model bench fits at each corner from block simulations of the schematic.
+parameters the model bench fits at each corner from block simulations of the schematic. The run's verdict was
+SIGNOFF OPEN: every row it failed is listed in `signoff/pending` (jitter and the logic's flow, not built yet).
 
-The loop figures come from the whole loop on transistors at N = 20 (the loop bench). Each corner runs four
-transients side by side. The settling run has the logic running inside it through ngspice's d_cosim. It starts
-with the reference 2 ns ahead and the lock detector cleared, and runs until the logic's lock output has risen and
-the phase has settled. Two struck runs start in lock and take 100 fC or 200 fC at the switch node of the largest
-pump slice, and an unstruck twin gives the reference for their displacement. These three hold the controls at the
-logic's preset levels, because any XSPICE instance makes ngspice cut its step at every ring edge and the sign-off
-did not fit CI's time with the logic in all four. Lock is judged over the final 20 cycles of the settling run and
-of the 100 fC run, at least 20 cycles after the deposit. The 200 fC run (a stretch row) and the twin stop once the
-recovery has been judged.
-
-The loop rows below are left open: the sign-off run named here had the logic in all four runs, and it had not
-finished its loop bench when this table was written. The sign-off run of the first loop, before the logic (controls held, one struck run
-with both deposits, the same schematic cells but for the window, bias and lock window), gave 20 held cycles,
-160 to 163 ps and 7 to 8 cycles for 100 fC, and 2.69 to 4.14 mW at the three corners. At tt the loop with the
-logic in all four runs (settling run 37 cycles) gave 160 ps and 6 cycles for 100 fC, 195 ps and 6 cycles for
-200 fC, 3.42 mW, 7.7 % between model and transistors, no lol flag, and 17 held cycles in the settling run, whose
-phase was still on the step's tail; the settling run was lengthened to 46 cycles for that.
+The loop figures come from the whole loop on transistors at N = 20 (the loop bench), with the logic running inside
+it through ngspice's d_cosim. Each corner runs four transients side by side from the same preset. The settling run
+starts with the reference 2 ns ahead and the lock detector cleared, and runs 56 cycles: the logic's lock output rose
+at cycle 31 at every corner. Two struck runs start in lock, with the logic's lock output high, and take 100 fC or
+200 fC at the switch node of the largest pump slice one cycle in, and an unstruck twin gives the reference for their
+displacement. Lock is judged over the final 20 cycles of the settling run and of the 100 fC run, at least 20 cycles
+after the deposit; a cycle is held when its phase error lies within 25 ps of the window's mean and it counts 20
+output edges. The 200 fC run (a stretch row) and the twin stop once the recovery has been judged.
 
 | Row (bench, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -63,14 +55,14 @@ phase was still on the step's tail; the settling run was lengthened to 46 cycles
 | Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.929 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
 | Integrated jitter at 1.0 GHz, ps rms | at most 15 | noise budget not built | | |
-| Cycles held in lock of the final 20 (loop, transistors) | at least 20 | open | | |
-| Phase displacement from 100 fC, ps (loop, transistors) | under 1000 | open | | |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, transistors) | at most 20 | open | | |
-| Recovery from 200 fC, cycles (loop, transistors, stretch) | at most 20 | open | | |
-| Power at 1.0 GHz, mW (loop, transistors) | at most 9 at tt | open | | |
-| Model against transistors on the 2 ns phase step, % of the step (loop) | at most 20 | open | | |
-| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | open | | |
-| Static phase error, ps, untrimmed (loop, transistors) | none | open | | |
+| Cycles held in lock of the final 20, fewer of the settling and 100 fC runs (loop, transistors) | at least 20 | 20 | 20 | 20 |
+| Phase displacement from 100 fC, ps (loop, transistors) | under 1000 | 157.8 | 152.1 | 163.2 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, transistors) | at most 20 | 6 | 8 | 7 |
+| Recovery from 200 fC, cycles (loop, transistors, stretch; peak 190.5, 184.3, 199.5 ps) | at most 20 | 6 | 8 | 8 |
+| Power at 1.0 GHz, mW (loop, transistors) | at most 9 at tt | 3.41 | 2.80 | 4.22 |
+| Model against transistors on the 2 ns phase step, % of the step (loop) | at most 20 | 7.6 | 15.6 | 5.7 |
+| Loss-of-lock flags in the four loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
+| Static phase error, ps, untrimmed (loop, transistors, settling run) | none | -48.8 | -24.1 | -48.2 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 |  |  |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 |  |  |
 
@@ -102,23 +94,31 @@ are in `doc/crossings.md`, made by `make crossings` outside CI.
 
 ### Run times
 
-CPU and wall time of each bench in the same run, with every bench of the three corners sharing 8 cores:
+Wall time of each bench at each corner in the same clean-clone run, with every bench of the three corners sharing
+8 cores (load up to 23), read from the times of its run folder; signoff does not record a deck's CPU time. The whole
+`.ci/run` took 5466 s of wall time and 36887 s of CPU.
 
-| Bench | Run | CPU | Wall |
-|---|---|---|---|
-| vco | `signoff sim` at tt and ss, one bench at a time on the shared machine | 782 s, 767 s | 927 s, 926 s |
-| bank, 8 samples | `signoff sim --samples 8` at tt | 1082 s | 1219 s |
-| pump | `signoff sim` at tt, ss, ff | 429 s, 408 s, 484 s | 432 s, 410 s, 603 s |
-| cmp | `signoff sim` at tt, ss, ff | 355 s, 381 s, 413 s | 390 s, 392 s, 425 s |
-| lockwin | `signoff sim` at tt alone; the three corners; the twelve crossings | 82 s; 339 s in all; 1513 s in all | 82 s; 259 s; 988 s |
-| bias | `signoff sim` at each corner | about 5 s | about 6 s |
-| model | `signoff sim` at tt, ss, ff (fit and model runs) | 417 s, 483 s, 458 s | 289 s, 389 s, 317 s |
-| logic | `benches/logic/run.py` on a clean clone | 194 s | 278 s |
-| loop, each of its four runs | the first loop bench with the logic in all four runs, at tt | 28.5 to 32.5 min | 33.7 to 37.7 min |
+| Bench | Wall, tt / ss / ff | CPU (one bench at a time) |
+|---|---|---|
+| vco | 985 / 891 / 1198 s | 782 s and 767 s at tt and ss |
+| bank, 8 samples at tt | 129 to 214 s each | 1082 s for the 8 |
+| pfd | 371 / 489 / 912 s | not recorded |
+| pump | 1245 / 1088 / 1355 s | 429 / 408 / 484 s |
+| divider | 392 / 368 / 389 s | not recorded |
+| clkbuf | 7 / 8 / 8 s | not recorded |
+| bias | 18 s at each corner | about 5 s |
+| cmp | 1514 / 1424 / 1352 s | 355 / 381 / 413 s |
+| lockwin | 339 / 340 / 352 s, and 169 to 329 s at each of the twelve crossings | 339 s for the three corners |
+| model | 315 / 289 / 322 s | 417 / 483 / 458 s |
+| logic (once) | 217 s | 194 s |
+| loop | 4494 / 4330 / 4707 s | printed by the bench: characterisation 507 / 364 / 438 s; settling run 2372 / 2247 / 2630 s; 100 fC run 1940 / 1833 / 2146 s; 200 fC run 1178 / 1079 / 1320 s; twin 1188 / 1082 / 1327 s |
 
-The loop runs are over the 20 CPU minutes that the design review set (listed in `signoff/pending`). With the logic
-in all four runs, the clean-clone sign-off named above had run for 78 minutes on 8 cores with its loop runs still
-at less than half their length, so the struck runs now hold the controls at the logic's preset levels.
+The CPU times in the third column, but for the loop, come from earlier `signoff sim` runs of one bench at a time on
+the shared machine while the blocks were designed, and some predate the last changes to the cells. A loop run takes
+about 54 time points a ns (ngspice's lowered trtol for XSPICE decks is set back to 7, see doc/notes/loop-runtime.md), but a point
+costs about twice as much when the sign-off fills the machine, so the loop runs stay over the 20 CPU minutes the design
+review set and CI over its 40 minutes; both are listed in `signoff/pending`. Each bench's time-out in
+`signoff/gorset.toml` is at least twice the wall time above.
 
 ## Getting started
 

@@ -131,3 +131,18 @@ That run held only 18 of the final 20 cycles of the settling run within 25 ps (t
 2 ns step the phase undershoots to -245 ps at cycle 10 and returns to about -35 ps with a time constant of about 15
 cycles, so over cycles 27 to 46 it still moved from -100 ps to -46 ps. The settling run now runs 56 cycles, which
 starts the judged window about 35 ps from the final value.
+
+## In the sign-off
+
+The clean-clone `.ci/run` of commit f462472 ran all three corners' loops beside every other bench (load up to 23
+on 8 cores). Every loop row was met, the settling runs held 20 of 20 cycles, and the bench printed these CPU times:
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| settle, 56 cycles | 2372 s | 2247 s | 2630 s |
+| struck, 42 cycles | 1940 s | 1833 s | 2146 s |
+| struck200, 22 cycles | 1178 s | 1079 s | 1320 s |
+| twin, 22 cycles | 1188 s | 1082 s | 1327 s |
+
+The loop bench took 4494, 4330 and 4707 s of wall time, and the whole `.ci/run` 5466 s. Its time-out is now 160
+minutes, twice the longest of these.
