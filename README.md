@@ -96,7 +96,8 @@ are in `doc/crossings.md`, made by `make crossings` outside CI.
 
 Wall time of each bench at each corner in the same clean-clone run, with every bench of the three corners sharing
 8 cores (load up to 23), read from the times of its run folder; signoff does not record a deck's CPU time. The whole
-`.ci/run` took 5466 s of wall time and 36887 s of CPU.
+`.ci/run` took 5466 s of wall time and 36887 s of CPU. A second clean-clone run, of commit dbae024 (the same
+benches with longer time-outs), printed the same figures in 4953 s of wall time and 34210 s of CPU.
 
 | Bench | Wall, tt / ss / ff | CPU (one bench at a time) |
 |---|---|---|

@@ -146,3 +146,14 @@ on 8 cores). Every loop row was met, the settling runs held 20 of 20 cycles, and
 
 The loop bench took 4494, 4330 and 4707 s of wall time, and the whole `.ci/run` 5466 s. Its time-out is now 160
 minutes, twice the longest of these.
+
+## Attempts on the 20-minute aim
+
+| attempt | what changed | result |
+|---|---|---|
+| 1 | one long run a corner split into four side-by-side runs | 28.5 to 32.5 CPU minutes a run at tt (table above) |
+| 2 | the struck runs and the twin with the controls held at the logic's preset levels, no XSPICE | the landing sign-off took 6173 s and failed at ff, where those decks' operating point printed a recovered singular-matrix warning at lockwin's servo node |
+| 3 | `set xtrtol=7`, the logic back in all four runs, settling run 56 cycles | 1079 to 2630 CPU s a run and 5466 s for the whole `.ci/run` (table above) |
+
+The points a run needs are now set by its length at 50 steps a cycle, and what is left is the cost of a point when
+the sign-off fills the machine. The aim stays open in `signoff/pending`.
