@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/gorset.toml
 CORNER ?= tt
+# KLayout's Python, for the layout picture
+PYTHON_EXE ?= python3
 
-.PHONY: setup test signoff bench logic crossings clean
+.PHONY: setup test signoff bench logic crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,8 +16,16 @@ setup:
 test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+
+# the drawn ring, from its Magic script
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl > build/layout/ring.log 2>&1 || { tail -20 build/layout/ring.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/ring.log; exit 1; }
 
 # one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
 bench: setup
@@ -28,6 +38,13 @@ logic: setup
 # every block bench once at the crossings of the specification's ranges, outside CI (about an hour on 3 cores)
 crossings: setup
 	$(PYTHON) scripts/crossings.py
+
+# layout and tuning pictures of the drawn ring in doc/, outside CI; make layout writes the GDS
+plots: setup
+	@test -f build/layout/ring.gds || { echo "plots: build/layout/ring.gds is missing, run make layout first"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON_EXE) scripts/plot_layout.py
+	$(PYTHON) scripts/tuning.py
 
 clean:
 	rm -rf build
