@@ -19,32 +19,17 @@ test: setup
 signoff: setup layout
 	signoff run $(CONFIG)
 
-# the drawn ring, from its Magic script
-layout: build/layout/ring.gds
+# the drawn ring, from its Magic script, and its extracted netlist with the fingers merged
+layout: build/layout/ring.spice
 
 build/layout/ring.gds: layout/ring.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl > build/layout/ring.log 2>&1 || { tail -20 build/layout/ring.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/ring.log; exit 1; }
 
-# one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
-bench: setup
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# logic bench and reset test in Icarus, outside signoff
-logic: setup
-	$(PYTHON) benches/logic/run.py
-
-# every block bench once at the crossings of the specification's ranges, outside CI (about an hour on 3 cores)
-crossings: setup
-	$(PYTHON) scripts/crossings.py
-
-# layout and tuning pictures of the drawn ring in doc/, outside CI; make layout writes the GDS
-plots: setup
-	@test -f build/layout/ring.gds || { echo "plots: build/layout/ring.gds is missing, run make layout first"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
-	$(PYTHON_EXE) scripts/plot_layout.py
-	$(PYTHON) scripts/tuning.py
+build/layout/ring.spice: build/layout/ring.gds cells/ring.sp layout/extract.toml scripts/merge_fingers.py
+	signoff extract layout/extract.toml ring
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice $@
 
 clean:
 	rm -rf build
