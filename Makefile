@@ -5,7 +5,7 @@ CORNER ?= tt
 # KLayout's Python, for the layout picture
 PYTHON_EXE ?= python3
 
-.PHONY: setup test signoff bench logic crossings plots clean
+.PHONY: setup test signoff bench logic crossings layout plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,13 @@ build/layout/ring.gds: layout/ring.tcl
 build/layout/ring.spice: build/layout/ring.gds cells/ring.sp layout/extract.toml scripts/merge_fingers.py
 	signoff extract layout/extract.toml ring
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice $@
+
+# tuning curves of the extracted ring at the three corners and the layout picture, outside CI (about 20 minutes
+# on 3 cores)
+plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) scripts/tuning.py
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 clean:
 	rm -rf build
