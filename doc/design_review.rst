@@ -26,8 +26,9 @@ listed in ``signoff/pending`` under its number.
        schematic speed shrinks the bank further. No code-0 frequency meets 1.0 GHz at ss and 0.5 GHz at ff.
      - 8-bit bank of MOS unit capacitors, LSB 1.5 % at code 0, 4.8:1 (5.6:1 with the window), unit sized on the
        extracted node. Band search takes 8 trials over codes 0 to 255.
-     - ``vco`` bench rows range_top, range_bottom, code_overlap and code_step at every corner, on the schematic
-       now and on the extracted ring once it is drawn.
+     - ``vco`` bench rows range_top, range_bottom, code_overlap and code_step at every corner, on the ring
+       drawn in ``layout/ring.tcl`` and extracted, and ``ring_code_step`` of ``signoff/ring.toml`` on the
+       extracted ring alone.
    * - R2
      - fatal
      - Kv/f of 0.45 to 0.7 is a 1.56:1 spread, and the pump gain moves with supply. At N = 20 and ff the sampled

@@ -187,9 +187,7 @@ def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, reco
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/cells/gorset_analog.sp
-* Source stepping fails on lockwin's filter node (singular matrix at vgf) at ff, so it is skipped and the operating
-* point comes from gmin stepping or, failing that, from ngspice's transient operating point.
-.options method=trap srcsteps=0
+.options method=trap
 vdd vdd 0 {corner.vdd}
 vref ref_source 0 pwl({points})
 rref ref_source ref 200

@@ -131,6 +131,23 @@ def start_decks(corner, decks):
     return running
 
 
+def trouble_lines(output):
+    """Lines of an ngspice log that void its run.
+
+    A singular matrix while ngspice steps gmin or the sources towards the operating point is forgiven when a later
+    method reaches it (a stepping or the transient operating point completes); any other is trouble.
+    """
+    trouble, pending = [], []
+    for line in output.splitlines():
+        if re.search(r"(?i)error|timestep too small|simulation\(s\) aborted", line):
+            trouble.append(line)
+        elif re.search(r"(?i)singular matrix", line):
+            pending.append(line)
+        elif re.search(r"(?i)stepping completed|transient op finished successfully", line):
+            pending = []
+    return trouble + pending
+
+
 def finish_decks(corner, running):
     """Wait for every started deck, then fail if any of them failed. Returns the CPU seconds of each."""
     seconds, failures = {}, []
@@ -141,7 +158,7 @@ def finish_decks(corner, running):
         handle.close()
         seconds[name] = usage.ru_utime + usage.ru_stime
         output = (corner.folder / f"{name}.log").read_text(errors="replace")
-        trouble = re.findall(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|singular matrix).*$", output)
+        trouble = trouble_lines(output)
         if process.returncode != 0 or trouble:
             failures.append(f"{name}: ngspice returned {process.returncode}; {trouble[:2]}; see {handle.name}")
     if failures:

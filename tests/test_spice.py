@@ -30,6 +30,29 @@ class Controls(unittest.TestCase):
         self.assertEqual(spice.cth_nodes(20), " ".join(["vdd"] * 10))
 
 
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+class Trouble(unittest.TestCase):
+    def test_singular_matrix_recovered_by_transient_op_is_forgiven(self):
+        output = (CASES / "ngspice_op_recovered.log").read_text()
+        self.assertEqual(spice.trouble_lines(output), [])
+
+    def test_singular_matrix_with_no_operating_point_is_trouble(self):
+        output = (CASES / "ngspice_op_failed.log").read_text()
+        trouble = spice.trouble_lines(output)
+        self.assertIn("Warning: singular matrix:  check node xtop.xlock.vgf", trouble)
+        self.assertIn("Warning: Transient op failed, timestep too small", trouble)
+
+    def test_singular_matrix_after_the_operating_point_is_trouble(self):
+        output = (CASES / "ngspice_op_recovered.log").read_text() + "Warning: singular matrix:  check node vc\n"
+        self.assertEqual(spice.trouble_lines(output), ["Warning: singular matrix:  check node vc"])
+
+    def test_errors_are_never_forgiven(self):
+        output = "Error: measure  last  when(WHEN) : out of interval\nNote: True gmin stepping completed\n"
+        self.assertEqual(len(spice.trouble_lines(output)), 1)
+
+
 class Printed(unittest.TestCase):
     log = "freq = 1.000000e+09\nfirst               =  2.931989e-08\nbad = 1.2.3\n"
 
