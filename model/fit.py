@@ -58,8 +58,12 @@ def stepped_source(name, node, levels, times, edge=80e-12, resistance=1e3):
 # Oscillator
 
 def code_dwell(code):
-    """Time spent at a code: the ring runs about five times slower at code 255 than at code 0."""
-    return 4e-9 + 14e-9 * code / 255
+    """Time spent at a code: the ring runs about five times slower at code 255 than at code 0.
+
+    The second half of each dwell must hold at least two rising edges at vc = 0.30 VDD at ss, where the extracted
+    ring runs at 0.87 GHz at code 0.
+    """
+    return 6e-9 + 24e-9 * code / 255
 
 
 def oscillator_schedule(codes, shares):
