@@ -67,12 +67,14 @@ def code_dwell(code):
 
 
 def oscillator_schedule(codes, shares):
-    """Start and end of every (vc share, code) point; vc steps at code 0, then the codes run in order."""
+    """Start and end of every (vc share, code) point. vc steps first, then the codes run up at one share and down at
+    the next, so the bank never jumps from the last code to the first: the extracted ring at ss and -40 C paused for
+    10 to 25 ns after such a jump."""
     schedule = []
     time = OSC_START
-    for share in shares:
+    for index, share in enumerate(shares):
         time += VC_SETTLE
-        for code in codes:
+        for code in (codes if index % 2 == 0 else codes[::-1]):
             dwell = code_dwell(code)
             schedule.append((share, code, time, time + dwell))
             time += dwell
@@ -82,7 +84,8 @@ def oscillator_schedule(codes, shares):
 def oscillator_deck(corner, temperature, record, codes=TABLE_CODES, shares=TABLE_VC, step=OSC_STEP):
     schedule, stop = oscillator_schedule(codes, shares)
     times = [start for _, _, start, _ in schedule]
-    firsts = [(share, start) for share, code, start, _ in schedule if code == codes[0]]
+    firsts = [(share, start) for index, (share, _, start, _) in enumerate(schedule)
+              if index == 0 or schedule[index - 1][0] != share]
     vc_levels = [share * corner.vdd for share, _ in firsts]
     vc_times = [0.0] + [start - VC_SETTLE for _, start in firsts[1:]]
     bits = "".join(stepped_source(f"code{bit}", f"code{bit}",
@@ -810,7 +813,8 @@ def characterise(corner):
         grid = np.zeros((len(TABLE_CODES), len(TABLE_VC)))
         for (share, code, _, _), frequency in zip(schedule, frequencies):
             grid[TABLE_CODES.index(code), TABLE_VC.index(share)] = frequency
-            table.append((other, code, share * vdd, frequency))
+        table += [(other, code, share * vdd, grid[TABLE_CODES.index(code), TABLE_VC.index(share)])
+                  for share in TABLE_VC for code in TABLE_CODES]
         grids[other] = grid
     grid = grids[temperature]
     inside = [TABLE_VC.index(share) for share in (0.40, 0.60)]

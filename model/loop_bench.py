@@ -197,8 +197,12 @@ xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold c
 cload clk_out 0 100f
 {logic_lines(corner, vvp, code, locked, pump)}
 {strike_text}
-* Presets: the filter at the lock voltage, the PFD idle and one ring node low to start the ring.
+* Presets: the filter at the lock voltage, the PFD idle, one ring node low to start the ring, and the divider at
+* count 15 with the prescaler's flip-flops low. Left to the operating point, the divider's power-up state changed
+* with the length of the run, and the first feedback edge of the free run then missed the others' by 2 ns.
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
++ v(xtop.xcount.c3_n)=0 v(xtop.xcount.c2_n)=0 v(xtop.xcount.c1_n)=0 v(xtop.xcount.c0_n)=0
++ v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0
 .control
 set num_threads=1
 set xtrtol={TRTOL}

@@ -443,6 +443,14 @@ class Schedule(unittest.TestCase):
         self.assertTrue(all(later >= end for end, later in zip(ends, starts[1:])))
         self.assertAlmostEqual(stop, ends[-1])
 
+    def test_bank_never_jumps_across_the_table(self):
+        schedule, _ = fit.oscillator_schedule(fit.TABLE_CODES, fit.TABLE_VC)
+        codes = [code for _, code, _, _ in schedule]
+        largest = max(later - earlier for earlier, later in zip(fit.TABLE_CODES, fit.TABLE_CODES[1:]))
+        self.assertTrue(all(abs(later - earlier) <= largest for earlier, later in zip(codes, codes[1:])))
+        self.assertEqual(sorted(set((share, code) for share, code, _, _ in schedule)),
+                         sorted((share, code) for share in fit.TABLE_VC for code in fit.TABLE_CODES))
+
 
 if __name__ == "__main__":
     unittest.main()

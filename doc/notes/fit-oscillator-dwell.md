@@ -1,7 +1,13 @@
-# Characterisation: oscillator table dwell on the extracted ring
+# Characterisation: oscillator table on the extracted ring
 
 The oscillator table steps the codes in one transient and measures each point over the second half of its dwell,
 which was 4 ns at code 0 and grew to 18 ns at code 255. On the extracted ring the loop bench at ss stopped with
 "fewer than two rising edges between 521.4 ns and 525.4 ns": at vc = 0.30 VDD and code 0 the ring now runs at
 0.87 GHz, so a 2 ns half-dwell can hold a single rising edge. The dwell is now 6 ns at code 0 and 30 ns at code 255,
-which keeps about 2.6 cycles in every measured half at that corner, and the table deck runs about 1.6 times longer.
+which keeps about 2.6 cycles in every measured half at that corner.
+
+The model bench at ss then failed at the first point of the last vc share. At -40 C the extracted ring paused for
+about 10 ns after the bank jumped from code 255 back to code 0 at the start of a share, and for about 25 ns when that
+jump was moved to coincide with the vc step. The codes now run up at one share and down at the next, so the bank
+never makes that jump and only vc steps between shares. The band search waits 16 reference cycles after every code
+it writes, so a pause of this length does not reach its count.
