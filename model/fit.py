@@ -16,7 +16,7 @@ TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
 TABLE_VC = (0.30, 0.40, 0.50, 0.60, 0.70)
 TABLE_TEMPERATURES = (-40.0, 125.0)
 OSC_START = 5e-9
-VC_SETTLE = 8e-9
+VC_SETTLE = 50e-9
 OSC_STEP = 30e-12
 PARALLEL = 3
 
@@ -98,7 +98,7 @@ ven en_source 0 {corner.vdd}
 ren en_source en 1k
 xbias en ibn ibp vdd 0 bias
 xlockload ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-{stepped_source("ctl", "vc", vc_levels, vc_times, edge=1e-9)}
+{stepped_source("ctl", "vc", vc_levels, vc_times, edge=4e-9)}
 xvtoi vc en ibp vbp vbn vdd 0 vtoi
 xring vbp vbn code7 code6 code5 code4 code3 code2 code1 code0 ring_out ring_outb vdd 0 ring
 xbuf ring_out clk_out tap vdd 0 clkbuf
@@ -117,19 +117,38 @@ tran {step:g} {stop:.6g} 0 {step:g}
 """
 
 
-def point_frequencies(time, voltage, level, windows):
+def point_frequencies(time, voltage, level, windows, stalls=False):
     """Frequency over the whole cycles inside each (start, end) window, from rising edges at level.
 
-    The first half of each window is skipped, which lets the ring settle after a code or vc step.
+    The first half of each window is skipped, which lets the ring settle after a code or vc step. A window with
+    fewer than two edges fails, or gives nan when stalls are allowed.
     """
     edges = measure.rising_edges(time, voltage, level)
     result = []
     for start, end in windows:
         inside = edges[(edges >= (start + end) / 2) & (edges <= end)]
         if len(inside) < 2:
+            if stalls:
+                result.append(np.nan)
+                continue
             raise measure.MeasureError(f"fewer than two rising edges between {start:.4g} s and {end:.4g} s")
         result.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return np.array(result)
+
+
+def fill_stalls(grid, shares, window=(0.40, 0.60)):
+    """Give each point outside the window where the ring stalled the frequency at the window edge of its code.
+
+    Returns the number of points filled. A stall inside the window fails. Used only for the tables at the
+    temperatures other than the corner's, which the temperature ramp reads with vc inside the window.
+    """
+    low, high = shares.index(window[0]), shares.index(window[1])
+    if np.any(np.isnan(grid[:, low:high + 1])):
+        raise measure.MeasureError("the ring stalled at a point inside the window")
+    stalled = np.isnan(grid)
+    grid[:, :low] = np.where(stalled[:, :low], grid[:, [low]], grid[:, :low])
+    grid[:, high + 1:] = np.where(stalled[:, high + 1:], grid[:, [high]], grid[:, high + 1:])
+    return int(stalled.sum())
 
 
 # Pump, PFD and ripple
@@ -809,10 +828,15 @@ def characterise(corner):
     grids = {}
     for index, other in enumerate(temperatures):
         columns = read(folder / f"fit_osc{index}.txt", ["time", "v(clk_out)"])
-        frequencies = point_frequencies(columns["time"], columns["v(clk_out)"], half, windows)
+        # At ss and -40 C the extracted ring stops above the window (signoff/pending, ring-stall-cold), so the
+        # other temperatures' tables take the window edge's frequency where it stalled, and count those points.
+        frequencies = point_frequencies(columns["time"], columns["v(clk_out)"], half, windows, stalls=index > 0)
         grid = np.zeros((len(TABLE_CODES), len(TABLE_VC)))
         for (share, code, _, _), frequency in zip(schedule, frequencies):
             grid[TABLE_CODES.index(code), TABLE_VC.index(share)] = frequency
+        if index > 0:
+            side = "cold" if other < temperature else "hot"
+            figure(f"osc_stalled_points_{side}", fill_stalls(grid, TABLE_VC))
         table += [(other, code, share * vdd, grid[TABLE_CODES.index(code), TABLE_VC.index(share)])
                   for share in TABLE_VC for code in TABLE_CODES]
         grids[other] = grid

@@ -452,5 +452,35 @@ class Schedule(unittest.TestCase):
                          sorted((share, code) for share in fit.TABLE_VC for code in fit.TABLE_CODES))
 
 
+class Stalls(unittest.TestCase):
+    shares = (0.30, 0.40, 0.50, 0.60, 0.70)
+
+    def test_stall_above_the_window_takes_the_window_top(self):
+        grid = np.array([[1.0, 2.0, 3.0, 4.0, np.nan], [0.5, 1.0, 1.5, 2.0, 2.5]])
+        self.assertEqual(fit.fill_stalls(grid, self.shares), 1)
+        np.testing.assert_allclose(grid[0], [1.0, 2.0, 3.0, 4.0, 4.0])
+        np.testing.assert_allclose(grid[1], [0.5, 1.0, 1.5, 2.0, 2.5])
+
+    def test_stall_below_the_window_takes_the_window_bottom(self):
+        grid = np.array([[np.nan, 2.0, 3.0, 4.0, 5.0]])
+        self.assertEqual(fit.fill_stalls(grid, self.shares), 1)
+        np.testing.assert_allclose(grid[0], [2.0, 2.0, 3.0, 4.0, 5.0])
+
+    def test_stall_inside_the_window_fails(self):
+        grid = np.array([[1.0, 2.0, np.nan, 4.0, 5.0]])
+        with self.assertRaises(measure.MeasureError):
+            fit.fill_stalls(grid, self.shares)
+
+    def test_window_with_one_edge_is_nan_only_when_allowed(self):
+        time = np.linspace(0, 20e-9, 20001)
+        voltage = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
+        windows = [(0.0, 8e-9), (10e-9, 11.2e-9)]
+        result = fit.point_frequencies(time, voltage, 0.9, windows, stalls=True)
+        self.assertAlmostEqual(result[0] / 1e9, 1.0, places=6)
+        self.assertTrue(np.isnan(result[1]))
+        with self.assertRaises(measure.MeasureError):
+            fit.point_frequencies(time, voltage, 0.9, windows)
+
+
 if __name__ == "__main__":
     unittest.main()
