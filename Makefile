@@ -16,8 +16,9 @@ setup:
 test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# every configuration: the whole chip's rows, then the drawn ring alone
 signoff: setup layout
-	signoff run $(CONFIG)
+	status=0; for config in signoff/gorset.toml signoff/ring.toml; do signoff run $$config || status=1; done; exit $$status
 
 # the drawn ring, from its Magic script, and its extracted netlist with the fingers merged
 layout: build/layout/ring.spice

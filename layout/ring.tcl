@@ -81,11 +81,36 @@ proc device {name type w l nf x y {flip 0}} {
     return [dict create sd $sd dlo $dlo dhi $dhi glo $glo ghi $ghi x1 $x x2 $x2 y1 $y y2 [expr {$y + $height}]]
 }
 
+# from metal 1 at (x, y) down metal 2 to a metal 3 track at ytrack
+proc drop {x y ytrack} {
+    via1 $x $y
+    vwire metal2 $x $y $ytrack
+    via2 $x $ytrack
+}
+
 # metal 1 from a pad down or up to a rail
 proc padwire {dev k y} {
     set x [lindex [dict get $dev sd] $k]
     set mid [expr {([dict get $dev dlo] + [dict get $dev dhi])/2}]
     rect metal1 [expr {$x-0.115}] [expr {min($mid,$y)}] [expr {$x+0.115}] [expr {max($mid,$y)}]
+}
+
+# A pull-down under a pull-up with their pads in line: even pads run to the rails at ylow and yhigh, and each odd
+# pad gets a via at ynmos and ypmos. Returns the x of the odd pads.
+proc fingers {n p nf ylow yhigh ynmos ypmos} {
+    set odd {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            padwire $n $k $ylow
+            padwire $p $k $yhigh
+        } else {
+            set x [lindex [dict get $n sd] $k]
+            via1 $x $ynmos
+            via1 $x $ypmos
+            lappend odd $x
+        }
+    }
+    return $odd
 }
 
 proc label_port {name layer x1 y1 x2 y2} {
@@ -95,24 +120,15 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 
 # Bank drivers: two inverters a bit, the second scaled with the bit's weight. The pmos are
-# flipped over the nmos so both gate rows meet in one metal 1 bar. Returns the output's
-# metal 2 bar (x1 x2 y) and the input bar.
+# flipped over the nmos so both gate rows meet in one metal 1 bar. Returns the x of the output's drain pads
+# and the extent of the input bar.
 proc inverter {name x y nf wp wn l} {
     set n [device ${name}n sky130_fd_pr__nfet_01v8 $wn $l $nf $x [expr {$y+0.55}]]
     set p [device ${name}p sky130_fd_pr__pfet_01v8 $wp $l $nf [expr {$x-0.18}] [expr {$y+1.75}] 1]
     rect metal1 [dict get $n x1] [dict get $n glo] [dict get $n x2] [dict get $p ghi]
-    set out {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 0} {
-            padwire $n $k [expr {$y+0.2}]
-            padwire $p $k [expr {$y+3.6}]
-        } else {
-            set xs [lindex [dict get $n sd] $k]
-            via1 $xs [expr {$y+0.89}]
-            via1 $xs [expr {[dict get $p dlo]+0.42}]
-            vwire metal2 $xs [expr {$y+0.89}] [expr {[dict get $p dlo]+0.42}]
-            lappend out $xs
-        }
+    set out [fingers $n $p $nf [expr {$y+0.2}] [expr {$y+3.6}] [expr {$y+0.89}] [expr {[dict get $p dlo]+0.42}]]
+    foreach xs $out {
+        vwire metal2 $xs [expr {$y+0.89}] [expr {[dict get $p dlo]+0.42}]
     }
     hwire metal2 [expr {$y+1.75}] [lindex $out 0] [lindex $out end]
     return [dict create out $out gx1 [dict get $n x1] gx2 [dict get $n x2] gy [expr {$y+1.6}] \
@@ -184,17 +200,7 @@ foreach x0 $x0s stage {1 2 3} node {n1 n2 n3} previous {n3 n1 n2} {
     set up [device s${stage}_up sky130_fd_pr__pfet_01v8 3 0.3 8 [expr {$x0 + 2.22}] $yu 1]
 
     # pull-down sources to vss, drains with the switch source on the foot bar
-    set foot {}
-    for {set k 0} {$k <= 8} {incr k} {
-        if {$k % 2 == 0} {
-            padwire $dn $k [expr {$yc + 0.25}]
-            padwire $up $k [expr {$yu + 4.25}]
-        } else {
-            set x [lindex [dict get $dn sd] $k]
-            via1 $x [expr {$yc + 2.0}]
-            via1 $x [expr {$yu + 2.0}]
-        }
-    }
+    fingers $dn $up 8 [expr {$yc + 0.25}] [expr {$yu + 4.25}] [expr {$yc + 2.0}] [expr {$yu + 2.0}]
     set xs [lindex [dict get $sw sd] 0]
     via1 $xs [expr {$yc + 2.0}]
     hwire metal2 [expr {$yc + 2.0}] $xs [lindex [dict get $dn sd] 7]
@@ -209,9 +215,7 @@ foreach x0 $x0s stage {1 2 3} node {n1 n2 n3} previous {n3 n1 n2} {
 
     # switch gate from the previous stage's node track
     rect metal1 [expr {$x0 + 0.55}] [dict get $sw glo] [expr {[lindex [dict get $sw sd] 0] + 0.1}] [dict get $sw ghi]
-    via1 [expr {$x0 + 0.71}] [expr {[dict get $sw glo] + 0.115}]
-    vwire metal2 [expr {$x0 + 0.71}] [expr {[dict get $sw glo] + 0.115}] [dict get $ytrack $previous]
-    via2 [expr {$x0 + 0.71}] [dict get $ytrack $previous]
+    drop [expr {$x0 + 0.71}] [expr {[dict get $sw glo] + 0.115}] [dict get $ytrack $previous]
 
     # bias gates
     rect metal1 [expr {$x0 + 2.4}] [dict get $dn glo] [expr {$x0 + 8.16}] [dict get $dn ghi]
@@ -228,27 +232,19 @@ set x0 [lindex $x0s 0]
 set st [device start_n sky130_fd_pr__nfet_01v8 0.42 1 1 [expr {$x0 + 9.5}] [expr {$yc + 0.8}]]
 padwire $st 0 [expr {$yc + 0.25}]
 set xd [lindex [dict get $st sd] 1]
-via1 $xd [expr {([dict get $st dlo] + [dict get $st dhi])/2}]
-vwire metal2 $xd [expr {([dict get $st dlo] + [dict get $st dhi])/2}] [dict get $ytrack n1]
-via2 $xd [dict get $ytrack n1]
+drop $xd [expr {([dict get $st dlo] + [dict get $st dhi])/2}] [dict get $ytrack n1]
 set xg [expr {$x0 + 10.29}]
 rect metal1 [expr {$xg - 0.16}] [dict get $st glo] [expr {$xg + 0.16}] [expr {[dict get $st ghi] + 0.46}]
-via1 $xg [expr {[dict get $st ghi] + 0.3}]
-vwire metal2 $xg [expr {[dict get $st ghi] + 0.3}] $yvbp
-via2 $xg $yvbp
+drop $xg [expr {[dict get $st ghi] + 0.3}] $yvbp
 
 set x0 [lindex $x0s 1]
 set st [device start_p sky130_fd_pr__pfet_01v8 0.42 1 1 [expr {$x0 + 9.5}] $yu 1]
 padwire $st 0 [expr {$yu + 4.25}]
 set xd [lindex [dict get $st sd] 1]
-via1 $xd [expr {([dict get $st dlo] + [dict get $st dhi])/2}]
-vwire metal2 $xd [expr {([dict get $st dlo] + [dict get $st dhi])/2}] [dict get $ytrack n2]
-via2 $xd [dict get $ytrack n2]
+drop $xd [expr {([dict get $st dlo] + [dict get $st dhi])/2}] [dict get $ytrack n2]
 set xg [expr {$x0 + 10.47}]
 rect metal1 [expr {$xg - 0.16}] [expr {$yu - 0.45}] [expr {$xg + 0.16}] [dict get $st ghi]
-via1 $xg [expr {$yu - 0.29}]
-vwire metal2 $xg [expr {$yu - 0.29}] $yvbn
-via2 $xg $yvbn
+drop $xg [expr {$yu - 0.29}] $yvbn
 
 set dp [device dummy_p sky130_fd_pr__pfet_01v8 2 0.15 1 [expr {$x0 + 12.5}] $yu 1]
 set dn [device dummy_n sky130_fd_pr__nfet_01v8 1 0.15 1 [expr {$x0 + 12.68}] [expr {$yc + 0.8}]]
