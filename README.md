@@ -7,7 +7,8 @@ voltage-based pair described in the dissertation on single-event transients in p
 Charge Pump and Loop Filter", and Chapter V): transmission gates switch a small node to a rail, and a series
 resistor R1 keeps that struck node away from the control voltage. There is no current source in the pump, so a
 strike cannot disturb a bias node, and the charge that a strike can push into the filter is limited by the junctions
-that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C.
+that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C. The ring oscillator with its 8-bit
+bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates its extracted netlist.
 
 ```
  ref_clk ──► pfd ──up/dn──► vcp (R1 slices) ──vc──► lpf (R2 slices, C1, C2) ──vcap
@@ -25,12 +26,17 @@ that clamp the small node. Supply is 1.8 V ± 5 % and temperature -40 to 125 °C
 
 ## Results
 
-Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (commit f462472, 2026-12-20),
-at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
-Circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Nothing is drawn
-yet, so no figure comes from an extracted layout. Model figures come from the real-number model (model/), whose
-parameters the model bench fits at each corner from block simulations of the schematic. The run's verdict was
-SIGNOFF OPEN: every row it failed is listed in `signoff/pending` (jitter and the logic's flow, not built yet).
+Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (commit adfde2f,
+2026-12-21), at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
+low R and C). The ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model and loop
+benches simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The
+other circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures
+come from the real-number model (model/), whose parameters the model bench fits at each corner from block
+simulations, the extracted ring among them. The verdict of `signoff/gorset.toml` was SIGNOFF OPEN: every row it
+failed is listed in `signoff/pending` (jitter and the logic's flow, not built yet). In that run the ring's own
+configuration passed DRC, LVS and its step row but failed its planted fault, whose build went on to the extraction
+step, which refused the broken layout before LVS could; with the fault now rebuilding only the GDS,
+`signoff/ring.toml` was run again on a clean clone of the final commit (figures under "The drawn ring").
 
 The loop figures come from the whole loop on transistors at N = 20 (the loop bench), with the logic running inside
 it through ngspice's d_cosim. Each corner runs four transients side by side from the same preset. The settling run
@@ -43,26 +49,26 @@ output edges. The 200 fC run (a stretch row) and the twin stop once the recovery
 
 | Row (bench, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency in the window, GHz (vco, schematic) | at least 1.0 | 1.875 | 1.454 | 2.414 |
-| Lowest frequency in the window, GHz (vco, schematic) | at most 0.5 | 0.328 | 0.273 | 0.392 |
-| Least overlap of adjacent codes, % (vco, schematic) | at least 10 | 18.2 | 19.7 | 17.4 |
-| Largest one-code step, % (vco, schematic) | at most 2 | 1.462 | 1.301 | 1.645 |
-| Largest one-code step with mismatch, 8 samples, % (bank, schematic) | at most 2 | 1.447 |  |  |
-| Reference spur, dBc (model, from the pump's ripple and the oscillator's gain) | at most -32 | -50.7 | -51.7 | -44.4 |
-| Least sampled crossover, MHz (model) | at least 1.5 | 1.962 | 1.985 | 1.892 |
-| Greatest sampled closed-loop bandwidth, MHz (model) | at most 5 | 4.202 | 4.535 | 3.854 |
-| Least phase margin, degrees (model) | at least 55 | 68.4 | 67.2 | 67.1 |
-| Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.929 |
+| Highest frequency in the window, GHz (vco, extracted ring) | at least 1.0 | 1.401 | 1.112 | 1.752 |
+| Lowest frequency in the window, GHz (vco, extracted ring) | at most 0.5 | 0.319 | 0.260 | 0.383 |
+| Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.3 | 20.4 | 18.9 |
+| Largest one-code step, % (vco, extracted ring) | at most 2 | 1.021 | 0.994 | 1.105 |
+| Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |  |
+| Reference spur, dBc (model, from the pump's ripple and the extracted ring's gain) | at most -32 | -50.9 | -52.0 | -44.4 |
+| Least sampled crossover, MHz (model) | at least 1.5 | 1.930 | 1.904 | 1.891 |
+| Greatest sampled closed-loop bandwidth, MHz (model) | at most 5 | 4.173 | 4.478 | 3.933 |
+| Least phase margin, degrees (model) | at least 55 | 68.5 | 67.3 | 67.1 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.911 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
 | Integrated jitter at 1.0 GHz, ps rms | at most 15 | noise budget not built | | |
-| Cycles held in lock of the final 20, fewer of the settling and 100 fC runs (loop, transistors) | at least 20 | 20 | 20 | 20 |
-| Phase displacement from 100 fC, ps (loop, transistors) | under 1000 | 157.8 | 152.1 | 163.2 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, transistors) | at most 20 | 6 | 8 | 7 |
-| Recovery from 200 fC, cycles (loop, transistors, stretch; peak 190.5, 184.3, 199.5 ps) | at most 20 | 6 | 8 | 8 |
-| Power at 1.0 GHz, mW (loop, transistors) | at most 9 at tt | 3.41 | 2.80 | 4.22 |
-| Model against transistors on the 2 ns phase step, % of the step (loop) | at most 20 | 7.6 | 15.6 | 5.7 |
+| Cycles held in lock of the final 20, fewer of the settling and 100 fC runs (loop, extracted ring) | at least 20 | 20 | 20 | 20 |
+| Phase displacement from 100 fC, ps (loop, extracted ring) | under 1000 | 156.6 | 149.1 | 161.5 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, extracted ring) | at most 20 | 6 | 8 | 7 |
+| Recovery from 200 fC, cycles (loop, extracted ring, stretch; peak 190.1, 180.5, 199.8 ps) | at most 20 | 6 | 8 | 7 |
+| Power at 1.0 GHz, mW (loop, extracted ring) | at most 9 at tt | 3.52 | 2.84 | 4.41 |
+| Model against transistors on the 2 ns phase step, % of the step (loop, extracted ring) | at most 20 | 6.5 | 10.3 | 5.3 |
 | Loss-of-lock flags in the four loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed (loop, transistors, settling run) | none | -48.8 | -24.1 | -48.2 |
+| Static phase error, ps, untrimmed (loop, extracted ring, settling run) | none | -48.5 | -25.5 | -49.1 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 |  |  |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 |  |  |
 
@@ -92,61 +98,101 @@ temperature and supply as well as at the corners (rows `slip_threshold_*_crossed
 corners and twelve crossings in the lockwin runs). The other blocks at the crossings of the specification's ranges
 are in `doc/crossings.md`, made by `make crossings` outside CI.
 
+### The drawn ring
+
+![The ring with its bank, drawn in Magic](doc/ring-layout.png)
+
+The ring with its bank and drivers is drawn by `layout/ring.tcl` from the kit's device generators, 2568 µm² (90.5 ×
+28.4 µm) inside its guard ring. The three stages stand side by side, each with its 19 bank devices (bits 4 to 7 made
+of 16-unit devices) in rows below its core, so that each stage node is one short bar a row pair and one metal 2 strap.
+The bit lines run in metal 1 through all three columns from the drivers on the left, and the three node tracks in
+metal 3 are 0.88 µm apart and 44 µm long each. Magic extracts capacitance only; the netlist that every bench simulates
+has each device's fingers merged into one instance (`scripts/merge_fingers.py`), which gave the same frequency as
+Magic's netlist within 0.02 % in half the simulation time (ss, code 0, vc at 0.60 VDD). Magic's extraction puts 27.0,
+28.1 and 30.1 fF of wire on out, outb and mid, of which about 2.7 fF lies between neighbouring nodes
+(`doc/notes/ring-layout-coupling.md`).
+
+`signoff run signoff/ring.toml` judges the drawn ring alone: DRC (the kit's KLayout deck and Magic's full rules), LVS
+against `cells/ring.sp`, and its one row, the largest one-code step over all 256 codes at the mid-window bias on the
+extracted ring (bench `ring`), 1.000, 1.152 and 1.085 % at tt, ss and ff against its limit of 2 %. On a clean clone of
+commit c2b3971 its run ended in SIGNOFF PASS, in 321 s of wall time and 888 s of CPU. Its planted fault, a bit line
+that stops short of its driver's track, fails LVS.
+
+The extracted ring keeps only about half of the schematic's speed at the top of its range, and nine tenths at the
+bottom, where the bank dominates. Frequencies at the window edges, code 255 at 0.40 VDD to code 0 at 0.60 VDD, from
+`scripts/tuning.py` with the loop's bias, buffer and prescaler load (`doc/ring-tuning.png`), run on the extracted
+ring by `make plots` at commit 5d48a80 (the same drawn geometry as now) and with `--schematic` on the same
+`cells/ring.sp`:
+
+| Corner | Schematic (`cells/ring.sp`, no wire), GHz | Extracted, GHz | Extracted against schematic at the top |
+|---|---|---|---|
+| tt | 0.348 to 2.652 | 0.319 to 1.401 | 0.53 |
+| ss | 0.291 to 2.048 | 0.260 to 1.114 | 0.54 |
+| ff | 0.414 to 3.425 | 0.384 to 1.753 | 0.51 |
+
+![Tuning curves of the extracted ring](doc/ring-tuning.png)
+
 ### Run times
 
 Wall time of each bench at each corner in the same clean-clone run, with every bench of the three corners sharing
-8 cores (load up to 23), read from the times of its run folder; signoff does not record a deck's CPU time. The whole
-`.ci/run` took 5466 s of wall time and 36887 s of CPU. A second clean-clone run, of commit dbae024 (the same
-benches with longer time-outs), printed the same figures in 4953 s of wall time and 34210 s of CPU.
+8 cores (load up to 22), read from the times of its run folder; signoff does not record a deck's CPU time. The whole
+`.ci/run` took 6347 s of wall time and 39491 s of CPU (`/usr/bin/time`), of which `signoff/gorset.toml` took about
+5800 s.
 
-| Bench | Wall, tt / ss / ff | CPU (one bench at a time) |
+| Bench | Wall, tt / ss / ff | CPU |
 |---|---|---|
-| vco | 985 / 891 / 1198 s | 782 s and 767 s at tt and ss |
-| bank, 8 samples at tt | 129 to 214 s each | 1082 s for the 8 |
-| pfd | 371 / 489 / 912 s | not recorded |
-| pump | 1245 / 1088 / 1355 s | 429 / 408 / 484 s |
-| divider | 392 / 368 / 389 s | not recorded |
-| clkbuf | 7 / 8 / 8 s | not recorded |
-| bias | 18 s at each corner | about 5 s |
-| cmp | 1514 / 1424 / 1352 s | 355 / 381 / 413 s |
-| lockwin | 339 / 340 / 352 s, and 169 to 329 s at each of the twelve crossings | 339 s for the three corners |
-| model | 315 / 289 / 322 s | 417 / 483 / 458 s |
-| logic (once) | 217 s | 194 s |
-| loop | 4494 / 4330 / 4707 s | printed by the bench: characterisation 507 / 364 / 438 s; settling run 2372 / 2247 / 2630 s; 100 fC run 1940 / 1833 / 2146 s; 200 fC run 1178 / 1079 / 1320 s; twin 1188 / 1082 / 1327 s |
+| vco | 1093 / 1060 / 1244 s | not recorded |
+| bank, 8 samples at tt | 197 to 271 s each | not recorded |
+| pfd | 489 / 564 / 744 s | not recorded |
+| pump | 1096 / 1009 / 1287 s | not recorded |
+| divider | 515 / 452 / 516 s | not recorded |
+| clkbuf | 12 / 12 / 11 s | not recorded |
+| bias | 11 / 12 / 10 s | not recorded |
+| cmp | 1390 / 1382 / 1351 s | not recorded |
+| lockwin | 354 / 318 / 368 s, and 224 to 324 s at each of the twelve crossings | not recorded |
+| model | 441 / 339 / 325 s | characterisation printed by the bench: 611 / 447 / 421 s |
+| logic (once) | 157 s | not recorded |
+| loop | 4808 / 4480 / 5097 s | printed by the bench: characterisation 613 / 409 / 513 s; settling run 2682 / 2434 / 2954 s; 100 fC run 2073 / 1860 / 2332 s; 200 fC run 1099 / 993 / 1282 s; twin 1109 / 989 / 1266 s |
+| ring (`signoff/ring.toml`), every code at mid-window | 284 / 269 / 309 s (clean clone of c2b3971) | not recorded |
 
-The CPU times in the third column, but for the loop, come from earlier `signoff sim` runs of one bench at a time on
-the shared machine while the blocks were designed, and some predate the last changes to the cells. A loop run takes
-about 54 time points a ns (ngspice's lowered trtol for XSPICE decks is set back to 7, see doc/notes/loop-runtime.md), but a point
-costs about twice as much when the sign-off fills the machine, so the loop runs stay over the 20 CPU minutes the design
-review set and CI over its 40 minutes; both are listed in `signoff/pending`. Each bench's time-out in
-`signoff/gorset.toml` is at least twice the wall time above.
+A loop run takes about 54 time points a ns (ngspice's lowered trtol for XSPICE decks is set back to 7, see
+doc/notes/loop-runtime.md), but a point costs about twice as much when the sign-off fills the machine, so the loop
+runs stay over the 20 CPU minutes the design review set and CI over its 40 minutes; both are listed in
+`signoff/pending`. The extracted ring is simulated with each device's fingers merged into one instance, which halved
+its own cost (see "The drawn ring"). Each bench's time-out in `signoff/gorset.toml` is at least twice the wall time
+above.
 
 ## Getting started
 
 The project needs ngspice (with its XSPICE code models and the Icarus co-simulation shim), Icarus Verilog, Yosys,
-the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which are installed on the design machines.
+Magic, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which are installed on the design machines.
 Python packages are installed by the make targets. From a fresh clone:
 
-    make signoff     # the main job: every bench at every corner, judged against the specification
+    make signoff     # the main job: draws the ring, then every bench at every corner, judged against the specification
     make test        # the tests of the project's own measurement code, the model driver and the cells
 
 `signoff` is the project's sign-off. The last line of its run is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which is the one list of open rows and of the
-parts not yet built. `.ci/run` runs both commands and prints that list.
+parts not yet built. `.ci/run` runs the tests, draws the ring and runs `signoff run` on both configurations in
+`signoff/`, then prints that list.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
 bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the
-specification's ranges and writes `doc/crossings.md` (about an hour on 3 cores, outside CI).
+specification's ranges and writes `doc/crossings.md` (about an hour on 3 cores, outside CI). `make layout` draws the
+ring into `build/layout/ring.gds` and writes its extracted netlist with each device's fingers merged into one
+instance (`build/layout/ring.spice`, which both configurations simulate), and `make plots` redraws the tuning curves
+and the layout picture in `doc/` (about 20 minutes on 3 cores, outside CI).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the analog top `gorset_analog.sp` |
-| benches/ | ngspice testbenches of the blocks, the logic bench and reset test (`benches/logic/`), and the wrapper that presets the logic for the loop run (`loop_ctrl.sv`) |
+| layout/ | the Magic script that draws the ring with its bank (`ring.tcl`), and the configuration that extracts it alone (`extract.toml`) |
+| benches/ | ngspice testbenches of the blocks, the ring-alone bench of `signoff/ring.toml`, the logic bench and reset test (`benches/logic/`), and the wrapper that presets the logic for the loop run (`loop_ctrl.sv`) |
 | rtl/ | the SystemVerilog logic, top `gorset_ctrl` |
 | model/ | the real-number SystemVerilog model, the command bench (`characterise.py`) with the model's characterisation (`fit.py`), the loop bench and their measurements |
-| scripts/ | the crossings sweep |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the crossings, and design notes (`doc/notes/`) |
-| tests/ | tests of the measurement code, the model driver, the logic bench's reader and the cells, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| scripts/ | the crossings sweep, the merge of the extracted ring's fingers, and the generators of the tuning curves and the layout picture |
+| signoff/ | the sign-off configurations (`gorset.toml` for every row, `ring.toml` for the drawn ring alone), the locked limits and the pending list |
+| doc/ | the design review, the crossings, the pictures and design notes (`doc/notes/`) |
+| tests/ | tests of the measurement code, the model driver, the logic bench's reader, the benches, the netlist merge and the cells, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

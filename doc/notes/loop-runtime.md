@@ -157,3 +157,8 @@ minutes, twice the longest of these.
 
 The points a run needs are now set by its length at 50 steps a cycle, and what is left is the cost of a point when
 the sign-off fills the machine. The aim stays open in `signoff/pending`.
+
+With the extracted ring in every loop run (clean-clone sign-off of adfde2f), the settling runs took 2434 to 2954 CPU s
+and the 100 fC runs 1860 to 2332 s, about a quarter more than on the schematic ring, although the ring's fingers are
+merged into one instance each (scripts/merge_fingers.py). Magic's own netlist had cost twice as much in a single
+oscillator deck. The loop bench took 4480 to 5097 s of wall time a corner, and the whole .ci/run 6347 s.
