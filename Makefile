@@ -20,6 +20,18 @@ test: setup
 signoff: setup layout
 	status=0; for config in signoff/gorset.toml signoff/ring.toml; do signoff run $$config || status=1; done; exit $$status
 
+# one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
+bench: setup layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# logic bench and reset test in Icarus, outside signoff
+logic: setup
+	$(PYTHON) benches/logic/run.py
+
+# every block bench once at the crossings of the specification's ranges, outside CI (about an hour on 3 cores)
+crossings: setup
+	$(PYTHON) scripts/crossings.py
+
 # the drawn ring, from its Magic script, and its extracted netlist with the fingers merged
 layout: build/layout/ring.spice
 
