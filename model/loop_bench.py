@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -41,38 +42,42 @@ RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(lock)", "v(lol)", "i(vdd)
 TRTOL = 7
 
 
-def strike_line(name, sign, charge, time):
-    """A double-exponential current deposit into the largest pump slice's switch node, or out of it for sign -1."""
-    nodes = "0 sw4" if sign > 0 else "sw4 0"
+def strike_line(name, sign, charge, time, node="sw4"):
+    """A double-exponential current deposit into a node, the largest pump slice's switch node unless named, or out
+    of it for sign -1."""
+    nodes = f"0 {node}" if sign > 0 else f"{node} 0"
     amplitude = charge / (STRIKE_FALL - STRIKE_RISE)
     return f"{name} {nodes} exp(0 {amplitude:.6g} {time:.6g} {STRIKE_RISE:g} {time:.6g} {STRIKE_FALL:g})"
 
 
-def band_code(corner):
-    """The code whose frequency at mid-window lies nearest the target.
+def band_code(corner, known):
+    """The code whose frequency at mid-window lies nearest the target, with every frequency it simulated in known.
 
     The bank adds equal units of capacitance, so 1/f is close to a straight line in the code. Two codes give the
     line, and neighbouring codes are then tried until the target lies between a code and the next.
     """
     middle = 0.5 * corner.vdd
-    known = {}
 
-    def fetch(*codes):
-        missing = [(code, middle) for code in codes if code not in known]
+    def fetch(*points):
+        missing = [point for point in points if point not in known]
         if missing:
-            known.update({code: value for (code, _), value in frequencies(corner, missing).items()})
+            known.update(frequencies(corner, missing))
 
     def at(code):
-        fetch(code)
-        return known[code]
+        fetch((code, middle))
+        return known[(code, middle)]
 
-    fetch(0, 128)
+    fetch((0, middle), (128, middle))
     slope = (1 / at(128) - 1 / at(0)) / 128
     if slope <= 0:
         raise SimulationError(f"the bank does not slow the ring: {at(0):.4g} Hz at code 0, {at(128):.4g} Hz at code 128")
     code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
+
+    # The line's code is nearly always within one of the answer, so its neighbours and its tuning points go in
+    # one batch; the search below then mostly reads known values.
+    nearby = [(near, middle) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)]
+    fetch(*nearby, *tuning_points(corner, code))
     for _ in range(8):
-        fetch(code, code + 1)
         if at(code) < TARGET and code > 0:
             code -= 1
         elif at(code + 1) >= TARGET and code < 254:
@@ -84,11 +89,17 @@ def band_code(corner):
     return code + 1 if abs(at(code + 1) - TARGET) < abs(at(code) - TARGET) else code
 
 
-def tuning_gain(corner, code):
+def tuning_points(corner, code):
+    return [(code, 0.45 * corner.vdd), (code, 0.55 * corner.vdd)]
+
+
+def tuning_gain(corner, code, known):
     """Frequency and its slope against vc at mid-window, from points 0.05 vdd either side."""
-    low, high = 0.45 * corner.vdd, 0.55 * corner.vdd
-    found = frequencies(corner, [(code, low), (code, high)])
-    f_low, f_high = found[(code, low)], found[(code, high)]
+    (_, low), (_, high) = points = tuning_points(corner, code)
+    missing = [point for point in points if point not in known]
+    if missing:
+        known.update(frequencies(corner, missing))
+    f_low, f_high = known[(code, low)], known[(code, high)]
     if f_high <= f_low:
         raise SimulationError(f"code {code} does not speed up with vc: {f_low:.4g} Hz at {low:.3f} V, {f_high:.4g} Hz at {high:.3f} V")
     gain = (f_high - f_low) / (high - low)
@@ -275,9 +286,15 @@ def model_parameters(corner):
 
 
 def loop(corner):
-    code = band_code(corner)
-    vc, gain = tuning_gain(corner, code)
-    sign, swings = strike_polarity(corner)
+    # The model's characterisation and the strike's polarity need nothing from the preset search, so they run
+    # beside it, and the characterisation's runs are done before the loop runs start.
+    background = ThreadPoolExecutor(2)
+    fitting = background.submit(model_parameters, corner)
+    polarity = background.submit(strike_polarity, corner)
+    known = {}
+    code = band_code(corner, known)
+    vc, gain = tuning_gain(corner, code, known)
+    sign, swings = polarity.result()
     figure("code", code)
     figure("kv_mhz_per_v", gain / 1e6)
     figure("strike_sign", sign)
@@ -312,12 +329,12 @@ def loop(corner):
     decks["twin"] = loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
                               records["twin"])
 
-    # The model is characterised while the transistor runs go.
     running = start_decks(corner, decks)
     try:
-        params = model_parameters(corner)
+        params = fitting.result()
     finally:
         seconds = finish_decks(corner, running)
+        background.shutdown()
     for name, value in seconds.items():
         figure(f"cpu_{name}_s", value)
 

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REF_PERIOD = 20e-9
@@ -25,7 +26,9 @@ class Corner:
 
 
 def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    # one write a line, since the loop bench prints from two threads
+    sys.stdout.write(f"{name} = {value:.6g}\n")
+    sys.stdout.flush()
 
 
 def ngspice(corner, name, text):
