@@ -6,6 +6,7 @@ figures as 'name = value' on stdout and exits non-zero when a simulation fails.
 """
 
 import argparse
+import os
 import pathlib
 import sys
 
@@ -16,9 +17,16 @@ from spice import Corner, SimulationError  # noqa: E402
 
 def model(corner):
     import fit
+    import noise_budget
     import sv_model
     params = fit.characterise(corner)
+    # The noise budget takes about 3 CPU minutes and its rows are judged at tt alone, so it runs there only.
+    # Its ring transients run beside the model's own runs.
+    noise = os.environ.get("SIGNOFF_CORNER", "tt") == "tt"
+    transients = noise_budget.start(corner, params) if noise else None
     sv_model.model_figures(corner, params)
+    if noise:
+        noise_budget.budget(corner, params, transients)
 
 
 def loop(corner):
