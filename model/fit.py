@@ -154,26 +154,46 @@ def fill_stalls(grid, shares, window=(0.40, 0.60)):
 # Pump, PFD and ripple
 
 PUMP_SHARES = tuple(0.30 + 0.05 * k for k in range(9))
+PUMP_SLICES = 5
+SLICE_AGREEMENT = 0.01
 RIPPLE_CYCLES = (1, 3)
 
 
+# suffix and icp of each pump sweep pair: the slices of N = 20 together, then every slice alone
+PUMP_PAIRS = [("", RATIO)] + [(str(k), 1 << k) for k in range(PUMP_SLICES)]
+PUMP_COLUMNS = ["v(vforce)"] + [f"i_{side}{suffix}" for suffix, _ in PUMP_PAIRS for side in ("up", "dn")]
+
+
 def gain_deck(corner, record):
-    """Two pump copies at N = 20, up held on in one and dn in the other, with vc forced across the window."""
+    """One pump with vc forced across the window, swept with up held on and then dn, at N = 20 and for each slice
+    alone.
+
+    The sweeps share one pump instance and change its inputs between them, because every further copy of the pump
+    would add seconds of device expansion to a deck that solves in a fraction of one.
+    """
     vdd = corner.vdd
-    slices = icp_nodes(RATIO)
     start, stop = PUMP_SHARES[0] * vdd, PUMP_SHARES[-1] * vdd
     step = 0.05 * vdd
-    return deck_head(corner, f"pump gains against vc at N = {RATIO}") + f"""
+    sweeps, named = [], []
+    for suffix, icp in PUMP_PAIRS:
+        for side in ("up", "dn"):
+            levels = {"up": side == "up", "upb": side != "up", "dn": side == "dn", "dnb": side != "dn"}
+            levels.update({f"icp{bit}": bool(icp >> bit & 1) for bit in range(PUMP_SLICES)})
+            sweeps += [f"alter v{node} dc = {vdd if high else 0}" for node, high in levels.items()]
+            sweeps.append(f"dc vforce {start:.5f} {stop + step / 2:.5f} {step:.5f}")
+            named.append(f"let i_{side}{suffix} = dc{len(named) + 1}.vmeter#branch")
+    inputs = "".join(f"v{node} {node} 0 0\n" for node in ["up", "upb", "dn", "dnb"]
+                     + [f"icp{bit}" for bit in range(PUMP_SLICES)])
+    return deck_head(corner, f"pump gains against vc at N = {RATIO} and of each slice") + f"""
 vforce vforce 0 {0.5 * vdd:.5f}
-vmeter_up vforce vc_up 0
-vmeter_dn vforce vc_dn 0
-xup vdd 0 0 vdd vdd {slices} vc_up sw_up vdd 0 vcp
-xdn 0 vdd vdd 0 vdd {slices} vc_dn sw_dn vdd 0 vcp
+vmeter vforce vc 0
+{inputs}xvcp up upb dn dnb vdd icp4 icp3 icp2 icp1 icp0 vc sw4 vdd 0 vcp
 
 .control
 set num_threads=1
-dc vforce {start:.5f} {stop + step / 2:.5f} {step:.5f}
-{record_lines(record, ["v(vforce)", "i(vmeter_up)", "i(vmeter_dn)"])}.endc
+{chr(10).join(sweeps)}
+{chr(10).join(named)}
+{record_lines(record, PUMP_COLUMNS)}.endc
 .end
 """
 
@@ -219,6 +239,32 @@ def fit_resistance(drive, current):
     if weight <= 0:
         raise measure.MeasureError("the current does not follow the drive")
     return float(np.dot(drive, drive)) / weight
+
+
+def pump_resistances(vdd, sweep, ratio=RATIO):
+    """R1 up and down of each pump slice, and of the whole pump at the ratio as one unit's (times the ratio).
+
+    With vc forced the slices only meet at vc, so their conductances add: the slices that the ratio turns on must
+    give the whole pump's within SLICE_AGREEMENT, which catches a sweep taken on the wrong icp bits.
+    """
+    missing = [name for name in PUMP_COLUMNS if name not in sweep]
+    if missing:
+        raise measure.MeasureError(f"the pump sweep has no {', '.join(missing)}")
+    vc = np.asarray(sweep["v(vforce)"], float)
+    params = {}
+    for side, drive, sign in (("up", vdd - vc, -1.0), ("dn", vc, 1.0)):
+        whole = fit_resistance(drive, sign * np.asarray(sweep[f"i_{side}"], float))
+        params[f"r1_{side}_ohm"] = ratio * whole
+        conductance = 0.0
+        for k in range(PUMP_SLICES):
+            resistance = fit_resistance(drive, sign * np.asarray(sweep[f"i_{side}{k}"], float))
+            params[f"r1_{side}_slice{k}_ohm"] = resistance
+            if ratio >> k & 1:
+                conductance += 1 / resistance
+        if abs(conductance * whole - 1) > SLICE_AGREEMENT:
+            raise measure.MeasureError(f"the {side} slices of N = {ratio} give {conductance * whole:.4f} of the whole "
+                                       "pump's conductance")
+    return params
 
 
 def falling_edges(time, voltage, level):
@@ -746,11 +792,8 @@ def characterise(corner):
     half = vdd / 2
     params = {"vdd": vdd, "temp": temperature}
 
-    # pump gains at N = 20
-    sweep = read(records["gain"], ["v(vforce)", "i(vmeter_up)", "i(vmeter_dn)"])
-    vc = sweep["v(vforce)"]
-    params["r1_up_ohm"] = RATIO * fit_resistance(vdd - vc, -sweep["i(vmeter_up)"])
-    params["r1_dn_ohm"] = RATIO * fit_resistance(vc, sweep["i(vmeter_dn)"])
+    # pump gains at N = 20 and of each slice
+    params.update(pump_resistances(vdd, read(records["gain"], PUMP_COLUMNS)))
 
     # PFD overlap and ripple in lock
     locked = read(records["ripple"], ["time", "v(up)", "v(dn)", "v(vc)"])
@@ -851,6 +894,11 @@ def characterise(corner):
     # plausible ranges around the design values
     check("r1_up_ohm", params["r1_up_ohm"], 130e3, 520e3)
     check("r1_dn_ohm", params["r1_dn_ohm"], 130e3, 520e3)
+    # A slice drawn at a neighbouring weight is a design error that the loop rows judge, so each slice only has to
+    # lie within a factor of four of its weight's share of 260 kOhm.
+    for side in ("up", "dn"):
+        for k in range(PUMP_SLICES):
+            check(f"r1_{side}_slice{k}_weighted_ohm", params[f"r1_{side}_slice{k}_ohm"] * 2 ** k, 65e3, 1.04e6)
     check("pfd_reset_s", params["pfd_reset_s"], 50e-12, 500e-12)
     check("r2_ohm_n", params["r2_ohm_n"], 87e3, 350e3)
     check("c1_unit_f", params["c1_unit_f"], 1.2e-12, 4.8e-12)

@@ -82,15 +82,15 @@ module gorset_model
   function automatic real pump_conductance();
     real g = 0.0;
     if (pen === 1'b1 && slices() > 0) begin
-      if (up) g += slices() / r1_up_ohm;
-      if (dn) g += slices() / r1_dn_ohm;
+      if (up) g += pump_up_siemens(slices());
+      if (dn) g += pump_dn_siemens(slices());
     end
     return g;
   endfunction
 
   function automatic real pump_current();
     real i = 0.0;
-    if (pen === 1'b1 && slices() > 0 && up) i += vdd * slices() / r1_up_ohm;
+    if (pen === 1'b1 && slices() > 0 && up) i += vdd * pump_up_siemens(slices());
     return i;
   endfunction
 

@@ -11,8 +11,9 @@ package gorset_pkg;
   // Design values from the loop numbers, replaced by the parameter file
   real vdd = 1.8;
   real temp = 27.0;
-  real r1_up_ohm = 260e3;
-  real r1_dn_ohm = 260e3;
+  // R1 of each pump slice with its switch, up and down, slice k of weight 2^k
+  real r1_up_slice_ohm [0:4] = '{260e3, 130e3, 65e3, 32.5e3, 16.25e3};
+  real r1_dn_slice_ohm [0:4] = '{260e3, 130e3, 65e3, 32.5e3, 16.25e3};
   real pfd_reset_s = 200e-12;
   real r2_ohm_n = 173e3;
   real c1_unit_f = 2.4e-12;
@@ -54,8 +55,6 @@ package gorset_pkg;
   function automatic void set_scalar(string name, real value);
     if (name == "vdd") vdd = value;
     else if (name == "temp") temp = value;
-    else if (name == "r1_up_ohm") r1_up_ohm = value;
-    else if (name == "r1_dn_ohm") r1_dn_ohm = value;
     else if (name == "pfd_reset_s") pfd_reset_s = value;
     else if (name == "r2_ohm_n") r2_ohm_n = value;
     else if (name == "c1_unit_f") c1_unit_f = value;
@@ -73,6 +72,11 @@ package gorset_pkg;
     else if (name == "div_delay_s") div_delay_s = value;
     else if (name == "ripple_v") ripple_v = value;
     else if (name == "kv_hz_per_v") kv_hz_per_v = value;
+    else
+      for (int k = 0; k < 5; k++) begin
+        if (name == $sformatf("r1_up_slice%0d_ohm", k)) r1_up_slice_ohm[k] = value;
+        if (name == $sformatf("r1_dn_slice%0d_ohm", k)) r1_dn_slice_ohm[k] = value;
+      end
   endfunction
 
   function automatic void load_error(string what);
@@ -761,12 +765,25 @@ package gorset_pkg;
     expm(REF_PERIOD);
   endfunction
 
+  // Pump conductance of the slices that icp turns on, each through its own measured R1
+  function automatic real pump_up_siemens(int icp);
+    real g = 0.0;
+    for (int k = 0; k < 5; k++) if ((icp >> k) & 1) g += 1.0 / r1_up_slice_ohm[k];
+    return g;
+  endfunction
+
+  function automatic real pump_dn_siemens(int icp);
+    real g = 0.0;
+    for (int k = 0; k < 5; k++) if ((icp >> k) & 1) g += 1.0 / r1_dn_slice_ohm[k];
+    return g;
+  endfunction
+
   function automatic real pump_up_a(int n, real vc);
-    return (vdd - vc) * n / r1_up_ohm;
+    return (vdd - vc) * pump_up_siemens(n);
   endfunction
 
   function automatic real pump_dn_a(int n, real vc);
-    return vc * n / r1_dn_ohm;
+    return vc * pump_dn_siemens(n);
   endfunction
 
   // Deposit estimates
