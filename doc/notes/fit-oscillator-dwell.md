@@ -20,3 +20,7 @@ only the temperature ramp reads with vc inside the window, take the window edge'
 outside the window, and the number of such points is printed (osc_stalled_points_cold and _hot). The stall itself
 is listed in signoff/pending as ring-stall-cold, because the clamp on the ring current that the start-up relies on
 does not hold there.
+
+A closer look (design note "Ring: output buffer stopped at ss, -40 C and 1.71 V") showed that the ring itself kept
+running there and the output buffer stopped following its shallow swing. vtoi's pull-down bias is now stronger, and
+the stall is gone at every point that note sampled.
