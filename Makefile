@@ -5,7 +5,7 @@ CORNER ?= tt
 # KLayout's Python, for the layout picture
 PYTHON_EXE ?= python3
 
-.PHONY: setup test signoff bench logic crossings layout plots clean
+.PHONY: setup test signoff bench logic crossings strikes layout plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -28,9 +28,19 @@ bench: setup layout
 logic: setup
 	$(PYTHON) benches/logic/run.py
 
+# the logic through the OpenROAD flow to a routed block, outside signoff (about 10 minutes on one core)
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py build/flow
+
 # every block bench once at the crossings of the specification's ranges, outside CI (about an hour on 3 cores)
 crossings: setup
 	$(PYTHON) scripts/crossings.py
+
+# 100 fC deposits into every node class of the closed loop at tt and doc/strikes.md, outside CI (about three
+# hours on 3 cores); a rerun keeps the runs that finished
+strikes: setup layout
+	$(PYTHON) scripts/strikes.py build/strikes
 
 # the drawn ring, from its Magic script, and its extracted netlist with the fingers merged
 layout: build/layout/ring.spice
@@ -49,6 +59,8 @@ build/layout/ring.spice: build/layout/ring.gds cells/ring.sp layout/extract.toml
 plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) scripts/tuning.py
+	$(PYTHON) scripts/lock_plot.py
+	$(PYTHON) scripts/phase_noise.py $(firstword $(wildcard build/signoff/gorset/spec/model/tt/noise_budget.csv) $(PHASE_NOISE_CSV))
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 clean:
