@@ -113,6 +113,23 @@ def deposit_response(edges, phase, ref_edges, strike, before=10, settle=0.05):
     return peak, int(np.searchsorted(cycles_ref, last_out, side="right")) + 1
 
 
+def phase_excursion(edges, phase, ref_edges, strike, before=10):
+    """Largest and last phase displacement after a strike, even where it does not settle within the record.
+
+    The displacement is taken against the mean output phase over the before reference cycles ahead of the strike,
+    as in deposit_response. A lost or added output edge leaves the last value near one output period.
+    """
+    ahead = ref_edges[ref_edges < strike]
+    if len(ahead) < before + 1:
+        raise MeasureError(f"fewer than {before} reference cycles before the strike at {strike:g} s")
+    quiet = (edges >= ahead[-(before + 1)]) & (edges < strike)
+    after = edges >= strike
+    if not np.any(quiet) or not np.any(after):
+        raise MeasureError("no output edge before or after the strike")
+    displacement = phase[after] - float(np.mean(phase[quiet]))
+    return float(np.max(np.abs(displacement))), float(displacement[-1])
+
+
 def mean_power(time, current, supply, start, stop):
     """Average power drawn from a supply over a window, from the current into the supply's positive terminal."""
     inside = (time >= start) & (time <= stop)
