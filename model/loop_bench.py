@@ -1,5 +1,6 @@
 """The closed transistor loop at 1.0 GHz with the logic in it, as a settling run and struck runs side by side."""
 
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -286,10 +287,8 @@ def model_parameters(corner):
 
 
 def loop(corner):
-    # The model's characterisation and the strike's polarity need nothing from the preset search, so they run
-    # beside it, and the characterisation's runs are done before the loop runs start.
-    background = ThreadPoolExecutor(2)
-    fitting = background.submit(model_parameters, corner)
+    # The strike's polarity needs nothing from the preset search, so it runs beside it.
+    background = ThreadPoolExecutor(1)
     polarity = background.submit(strike_polarity, corner)
     known = {}
     code = band_code(corner, known)
@@ -329,9 +328,12 @@ def loop(corner):
     decks["twin"] = loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
                               records["twin"])
 
+    # The model is characterised while the transistor runs go. Its runs only feed model_error_pct, and the
+    # settling run sets the bench's length, so they yield to the loop runs.
     running = start_decks(corner, decks)
     try:
-        params = fitting.result()
+        os.nice(10)
+        params = model_parameters(corner)
     finally:
         seconds = finish_decks(corner, running)
         background.shutdown()
