@@ -132,6 +132,51 @@ ring by `make plots` at commit 5d48a80 (the same drawn geometry as now) and with
 
 ![Tuning curves of the extracted ring](doc/ring-tuning.png)
 
+### The logic's flow
+
+The control logic goes from its SystemVerilog through the kit's stock OpenROAD flow on sky130hd to a routed block
+(`flow/run.py`, run by the sign-off as bench `flow` and by `make flow`). The die is 181.6 µm square at 30 %
+utilisation, ref is the 20 ns clock and fb a 5 ns one, and the flow repairs the slow (ss, 100 °C, 1.60 V) and fast
+(ff, -40 °C, 1.95 V) libraries together with a 5 % derate on cells and nets. `doc/flow.md` has the constraints.
+
+| Flow figure (routed layout) | Limit | Value |
+|---|---|---|
+| Routing, antenna and unrouted-net violations | 0 | FLOW_VIOLATIONS |
+| Worst setup / hold slack at the slow corner, ns | at least 0 | FLOW_SLOW |
+| Worst setup / hold slack at the fast corner, ns | at least 0 | FLOW_FAST |
+
+### Noise and jitter
+
+The jitter row is an estimate from simulated sensitivities and device noise, not random jitter: ngspice has no
+periodic noise analysis and its devices are silent in a transient. `model/noise_budget.py` runs inside the model bench
+at tt. It takes the extracted ring's impulse sensitivity from 49 small charge kicks in one transient, `.noise` of the
+ring's devices at 16 bias points of its cycle, of vtoi and the bias, and of the pump and filter, and shapes each source
+with the loop's transfer function from the fitted model (`doc/noise.md`).
+
+![Phase noise by source](doc/phase-noise.png)
+
+### Deposits node by node
+
+Beside the pump bench's table, `make strikes` puts 100 fC into every node class of the transistor loop at tt, with
+the hardened and the plain pump where both apply, and writes `doc/strikes.md`. The binding deposit, at the pump's
+switch node, gives 156.6 ps and 6 cycles there, as in the loop bench; the plain pump's output gives 382.1 ps and 9
+cycles. Three classes miss the 1 ns and 20 cycles that the pump output is held to, and are listed in
+`signoff/pending`: vtoi's outputs vbp and vbn (3136 and 3128 ps, 21 cycles), the counter's latch node (a count
+error that leaves the output two periods away, with lock held), and the nodes whose charge lands on C1 (2 to 37 ps,
+but their tail decays with R2·C1 over about 21 cycles). Eleven deposits of the second sign were not run. Those runs
+used the cells of commit 8bef853, before vtoi's pull-down bias was widened.
+
+### Planted faults
+
+Each fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `prescaler_clock_at_rail` | the clock pfet of the prescaler's first TSPC stage moved to the supply side, so its inner nodes share charge into the stage | divide_ratio (divider bench) |
+| `pump_slice_r1_weight` | the weight-8 pump slice drawn with the weight-16 slice's R1 | bandwidth_high (model bench), since the model now fits R1 for each slice |
+| `logic_lock_count` | the lock detector counting three slips instead of four | logic_bench (logic bench) |
+| `ring_bit_line_open` (`signoff/ring.toml`) | the bank's bit lines started at the first stage column, so the drivers' vias land on lone squares of metal 1 | LVS of the drawn ring |
+
 ### Run times
 
 Wall time of each bench at each corner in the same clean-clone run, with every bench of the three corners sharing
@@ -165,7 +210,8 @@ above.
 ## Getting started
 
 The project needs ngspice (with its XSPICE code models and the Icarus co-simulation shim), Icarus Verilog, Yosys,
-Magic, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which are installed on the design machines.
+Magic, OpenROAD-flow-scripts (under /opt/orfs/flow), the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`,
+which are installed on the design machines.
 Python packages are installed by the make targets. From a fresh clone:
 
     make signoff     # the main job: draws the ring, then every bench at every corner, judged against the specification
@@ -181,7 +227,10 @@ bench and the reset test alone, and `make crossings` runs every block bench at t
 specification's ranges and writes `doc/crossings.md` (about an hour on 3 cores, outside CI). `make layout` draws the
 ring into `build/layout/ring.gds` and writes its extracted netlist with each device's fingers merged into one
 instance (`build/layout/ring.spice`, which both configurations simulate), and `make plots` redraws the tuning curves
-and the layout picture in `doc/` (about 20 minutes on 3 cores, outside CI).
+and the layout picture in `doc/` (about 20 minutes on 3 cores, outside CI), with the lock transient and the phase
+noise by source, which it reads from the tt folders of a sign-off run (`make signoff` first). `make flow` runs the
+logic's flow into `build/flow` (about 10 minutes on one core), and `make strikes` the node table of deposits (about
+three hours on 3 cores; a rerun keeps the runs that finished). What an integrator needs is in `doc/datasheet.md`.
 
 ## Layout of the project
 
@@ -191,8 +240,9 @@ and the layout picture in `doc/` (about 20 minutes on 3 cores, outside CI).
 | layout/ | the Magic script that draws the ring with its bank (`ring.tcl`), and the configuration that extracts it alone (`extract.toml`) |
 | benches/ | ngspice testbenches of the blocks, the ring-alone bench of `signoff/ring.toml`, the logic bench and reset test (`benches/logic/`), and the wrapper that presets the logic for the loop run (`loop_ctrl.sv`) |
 | rtl/ | the SystemVerilog logic, top `gorset_ctrl` |
-| model/ | the real-number SystemVerilog model, the command bench (`characterise.py`) with the model's characterisation (`fit.py`), the loop bench and their measurements |
-| scripts/ | the crossings sweep, the merge of the extracted ring's fingers, and the generators of the tuning curves and the layout picture |
+| flow/ | the logic's OpenROAD flow: its configuration, constraints, the script after the clock tree and the script that runs it and reads its reports |
+| model/ | the real-number SystemVerilog model, the command bench (`characterise.py`) with the model's characterisation (`fit.py`), the noise budget, the loop bench and their measurements |
+| scripts/ | the crossings sweep, the node table of deposits, the merge of the extracted ring's fingers, and the generators of the tuning curves, the lock transient, the phase noise and the layout picture |
 | signoff/ | the sign-off configurations (`gorset.toml` for every row, `ring.toml` for the drawn ring alone), the locked limits and the pending list |
-| doc/ | the design review, the crossings, the pictures and design notes (`doc/notes/`) |
+| doc/ | the datasheet, the design review, the crossings, the flow, the noise budget, the node table of deposits, the pictures and design notes (`doc/notes/`) |
 | tests/ | tests of the measurement code, the model driver, the logic bench's reader, the benches, the netlist merge and the cells, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
