@@ -147,7 +147,7 @@ class Loop(unittest.TestCase):
 
 class Records(unittest.TestCase):
     def test_good_record(self):
-        record = noise_budget.read_raw(CASES / "noise_good.raw")
+        record = noise_budget.read_raw(CASES / "noise_good_raw.txt")
         frequency, devices = noise_budget.device_noise(record)
         np.testing.assert_allclose(frequency, [1e3, 1e6, 1e9])
         flicker, other = devices["m.xring.x0.msky130_fd_pr__pfet_01v8"]
@@ -155,7 +155,7 @@ class Records(unittest.TestCase):
         np.testing.assert_allclose(other, [9e-22, 2.34e-23, 8.9984e-24], rtol=1e-4)
 
     def test_flicker_corner(self):
-        frequency, devices = noise_budget.device_noise(noise_budget.read_raw(CASES / "noise_good.raw"))
+        frequency, devices = noise_budget.device_noise(noise_budget.read_raw(CASES / "noise_good_raw.txt"))
         flicker, other = devices["m.xring.x0.msky130_fd_pr__pfet_01v8"]
         # 1.6e-18 / f meets the white level of 9e-24 at about 178 kHz
         corner = noise_budget.crossing(frequency, flicker, other[-1])
@@ -163,11 +163,11 @@ class Records(unittest.TestCase):
 
     def test_missing_record_fails(self):
         with self.assertRaises(measure.MeasureError):
-            noise_budget.read_raw(CASES / "noise_missing.raw")
+            noise_budget.read_raw(CASES / "noise_missing_raw.txt")
 
     def test_garbled_record_fails(self):
         with self.assertRaises(measure.MeasureError):
-            noise_budget.read_raw(CASES / "noise_garbled.raw")
+            noise_budget.read_raw(CASES / "noise_garbled_raw.txt")
 
     def test_record_without_devices_fails(self):
         with self.assertRaises(measure.MeasureError):
