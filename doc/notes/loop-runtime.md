@@ -162,3 +162,21 @@ With the extracted ring in every loop run (clean-clone sign-off of adfde2f), the
 and the 100 fC runs 1860 to 2332 s, about a quarter more than on the schematic ring, although the ring's fingers are
 merged into one instance each (scripts/merge_fingers.py). Magic's own netlist had cost twice as much in a single
 oscillator deck. The loop bench took 4480 to 5097 s of wall time a corner, and the whole .ci/run 6347 s.
+
+## The preset search and the characterisation
+
+Before its four runs start, each corner's bench finds the code, the tuning gain, the strike's polarity and the
+free-running frequency. On the sign-off's load that search took 8 to 11 minutes, in four rounds of oscillator runs.
+The code's neighbours and its tuning points now go in one round after the line through codes 0 and 128, and the
+polarity runs beside it, so the search takes two rounds and the free run.
+
+Running the model's characterisation beside the search as well, as a first try, made the search itself slower: in
+the clean-clone run of 75803e0 its oscillator runs took 5 to 8 minutes each beside the characterisation's, and the
+tt search lasted 14 minutes. The characterisation then went back beside the loop runs, first at nice 10, since it
+only feeds model_error_pct. In the clean-clone run of 8d70859 the tt search reached its free run after 7 minutes,
+and the characterisation's runs, at nice 10 on a load of about 25, took an hour but ended 5 to 10 minutes before the
+settling runs, so they stay at nice 10.
+
+| attempt | what changed | result |
+|---|---|---|
+| 4 | preset search in two rounds, the two configurations and the tests side by side in `.ci/run` | see the README's run-time table for the clean-clone run of 8d70859 |
