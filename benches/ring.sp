@@ -10,8 +10,8 @@ ven en 0 pwl(0 0 0.5n 0 0.58n {vdd})
 * vtoi's converter, pull-down bias and decoupling, from the kit's devices
 * With vc at 0.5 vdd and v0 at 0.51 vdd, vtoi forces a to (vc + v0)/2 = 0.505 vdd.
 Xcv a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRv a 0 0 sky130_fd_pr__res_high_po w=1.41 l=43.5
-Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XRv a 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.75
+Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xdc1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xdc2 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

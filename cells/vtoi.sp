@@ -28,16 +28,12 @@ Xl1 load load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 Xl2 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * converter, about 90 uA at mid-window
-* Rv is about 10.3 kohm at 1.41 um, because the kit draws no 1 um res_high_po. Its length is 43.5 um, not 42.75,
-* to take back the frequency that the wider pull-down bias below adds (1 to 3 % at code 0).
+* Rv is about 10.1 kohm at 1.41 um, because the kit draws no 1 um res_high_po
 Xcv a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRv a vss vss sky130_fd_pr__res_high_po w=1.41 l=43.5
+XRv a vss vss sky130_fd_pr__res_high_po w=1.41 l=42.75
 
-* pull-down bias, ring pull-downs run at about twice the pull-up current
-* Xcp is 6.4 um against the converter's 6 um. The drawn ring's 3 um fingers give its pull-down path only 1.77 times
-* its pull-up at vdd/2 (2.2 with single devices), so at ss, -40 C and 1.71 V its low level sat at 0.31 V and clkbuf's
-* input stopped following it for vc above 0.60 vdd. At 6.4 um the low level there is 0.26 V.
-Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* pull-down bias, ring pull-downs run at twice the pull-up current
+Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * disable

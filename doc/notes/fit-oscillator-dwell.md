@@ -22,5 +22,5 @@ is listed in signoff/pending as ring-stall-cold, because the clamp on the ring c
 does not hold there.
 
 A closer look (design note "Ring: output buffer stopped at ss, -40 C and 1.71 V") showed that the ring itself kept
-running there and the output buffer stopped following its shallow swing. vtoi's pull-down bias is now stronger, and
-the stall is gone at every point that note sampled.
+running there and the output buffer stopped following its shallow swing. A stronger pull-down bias in vtoi cured it at every
+point that note sampled, but was reverted after a loop run at ss failed with it.

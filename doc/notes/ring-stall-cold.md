@@ -69,3 +69,11 @@ where 1.16 V had failed. Neither code ran more than 24 % above its frequency at 
 | ff, -40 C, 1.71 V | 1.437 to 1.853 | 0.399 to 0.540 |
 | ff, 125 C, 1.71 V | 1.191 to 1.835 | 0.306 to 0.510 |
 | ss, 125 C, 1.89 V | 0.853 to 1.328 | 0.226 to 0.376 |
+
+## Reverted
+
+In the clean-clone sign-off of 8d70859, the first whole run with this change, the loop bench at ss chose code 0
+(code 1 before) and its unstruck twin stopped at 178.5 ns with "Timestep too small" at the bench's enable source,
+so every loop row at ss had no value. There was no time left to find out why, so vtoi is back at Xcp 6 um and Rv
+42.75 um, the sizes of every earlier sign-off, and the output buffer's stall at ss, -40 C and 1.71 V stands open in
+`signoff/pending` as ring-stall-cold.
