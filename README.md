@@ -26,17 +26,19 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-Every figure below was printed by one sign-off run, `.ci/run` on a clean clone of this project (commit adfde2f,
-2026-12-21), at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
-low R and C). The ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model and loop
-benches simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The
-other circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures
-come from the real-number model (model/), whose parameters the model bench fits at each corner from block
-simulations, the extracted ring among them. The verdict of `signoff/gorset.toml` was SIGNOFF OPEN: every row it
-failed is listed in `signoff/pending` (jitter and the logic's flow, not built yet). In that run the ring's own
-configuration passed DRC, LVS and its step row but failed its planted fault, whose build went on to the extraction
-step, which refused the broken layout before LVS could; with the fault now rebuilding only the GDS,
-`signoff/ring.toml` was run again on a clean clone of the final commit (figures under "The drawn ring").
+The circuit and model figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit adfde2f
+(2026-12-21), at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
+low R and C). The circuits are the same now. The model has since fitted R1 for each pump slice, which moved its
+figures by under 0.2 % at every corner (model bench, `signoff sim`, one corner at a time). The ring with its bank is
+drawn and extracted (capacitance only), and the vco, bank, model and loop benches simulate that extracted ring, marked
+"extracted ring" below, with every other block on its schematic. The other circuit figures come from the schematic,
+simulated with junction areas and estimated wire loads. Model figures come from the real-number model (model/), whose
+parameters the model bench fits at each corner from block simulations, the extracted ring among them. The jitter
+figure is an estimate from simulated sensitivities and device noise, from the model bench at tt (`signoff sim`,
+2026-12-21, the same circuits), not random jitter from a transient. The flow figures come from the routed layout of
+the logic in the clean-clone run of 8d70859. The last whole sign-off, of commit 8d70859 with a wider pull-down bias
+in vtoi, failed at ss, where the loop's unstruck twin stopped with a time step too small; that change is reverted and
+the whole sign-off was not run again (see `doc/notes/ring-stall-cold.md`).
 
 The loop figures come from the whole loop on transistors at N = 20 (the loop bench), with the logic running inside
 it through ngspice's d_cosim. Each corner runs four transients side by side from the same preset. The settling run
@@ -60,7 +62,7 @@ output edges. The 200 fC run (a stretch row) and the twin stop once the recovery
 | Least phase margin, degrees (model) | at least 55 | 68.5 | 67.3 | 67.1 |
 | Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.911 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
-| Integrated jitter at 1.0 GHz, ps rms | at most 15 | noise budget not built | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (model, noise budget at tt, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 8.83 | | |
 | Cycles held in lock of the final 20, fewer of the settling and 100 fC runs (loop, extracted ring) | at least 20 | 20 | 20 | 20 |
 | Phase displacement from 100 fC, ps (loop, extracted ring) | under 1000 | 156.6 | 149.1 | 161.5 |
 | Recovery from 100 fC to 5 % of peak, cycles (loop, extracted ring) | at most 20 | 6 | 8 | 7 |
@@ -71,6 +73,9 @@ output edges. The 200 fC run (a stretch row) and the twin stop once the recovery
 | Static phase error, ps, untrimmed (loop, extracted ring, settling run) | none | -48.5 | -25.5 | -49.1 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 |  |  |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 |  |  |
+| Routing, antenna and unrouted-net violations (flow, routed layout, run of 8d70859) | 0 | 0 | | |
+| Worst setup / hold slack at the slow corner (ss, 100 °C, 1.60 V), ns (flow, 5 % derate) | at least 0 | 0.309 / 0.594 | | |
+| Worst setup / hold slack at the fast corner (ff, -40 °C, 1.95 V), ns (flow, 5 % derate) | at least 0 | 2.885 / 0.146 | | |
 
 The hardened pump is benched beside a plain current-steering pump of equal current, both with the loop filter at
 N = 20 and vc = 0.9 V (pump bench, schematic). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
@@ -141,9 +146,11 @@ utilisation, ref is the 20 ns clock and fb a 5 ns one, and the flow repairs the 
 
 | Flow figure (routed layout) | Limit | Value |
 |---|---|---|
-| Routing, antenna and unrouted-net violations | 0 | FLOW_VIOLATIONS |
-| Worst setup / hold slack at the slow corner, ns | at least 0 | FLOW_SLOW |
-| Worst setup / hold slack at the fast corner, ns | at least 0 | FLOW_FAST |
+| Routing, antenna and unrouted-net violations | 0 | 0 |
+| Worst setup / hold slack at the slow corner, ns | at least 0 | 0.309 / 0.594 |
+| Worst setup / hold slack at the fast corner, ns | at least 0 | 2.885 / 0.146 |
+
+The flow bench gave these figures in the clean-clone sign-off of 8d70859, in 1133 s of wall time and 502 s of CPU.
 
 ### Noise and jitter
 
@@ -178,6 +185,13 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 | `ring_bit_line_open` (`signoff/ring.toml`) | the bank's bit lines started at the first stage column, so the drivers' vias land on lone squares of metal 1 | LVS of the drawn ring |
 
 ### Run times
+
+In the clean-clone sign-off of 8d70859 (which failed at ss, above) the benches took these walls at tt / ss / ff:
+vco 1823 / 1798 / 2005 s, pump 1156 / 1006 / 1363 s, cmp 1644 / 1544 / 1458 s, pfd 796 / 804 / 794 s, divider 467 /
+437 / 438 s, model 1062 / 701 / 748 s (the noise budget at tt, 255 s of CPU), lockwin 287 to 363 s and 204 to 283 s
+at the crossings, bank 265 to 403 s a sample, logic 371 s, flow 1133 s, and the loop at tt 5378 s (settling run 2709,
+100 fC run 2171, 200 fC run 1250, twin 1247 and characterisation 808 CPU s). The figures of the table below come
+from the earlier run of adfde2f.
 
 Wall time of each bench at each corner in the same clean-clone run, with every bench of the three corners sharing
 8 cores (load up to 22), read from the times of its run folder; signoff does not record a deck's CPU time. The whole

@@ -204,6 +204,10 @@ whole loop on transistors at N = 20 with the logic running inside it through ngs
 | Lock window threshold over the corners and twelve crossings, ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |
 | Outputs unknown after reset | logic, Icarus | 0 | 0 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | model, noise budget at tt (`signoff sim`, 2026-12-21), an estimate from simulated sensitivities and device noise | at most 15 | 8.83 | | |
+| Routing, antenna and unrouted-net violations of the logic | flow, routed layout (clean-clone run of 8d70859) | 0 | 0 | | |
+| Worst setup / hold slack, slow corner (ss, 100 °C, 1.60 V), ns | flow, 5 % derate | at least 0 | 0.309 / 0.594 | | |
+| Worst setup / hold slack, fast corner (ff, -40 °C, 1.95 V), ns | flow, 5 % derate | at least 0 | 2.885 / 0.146 | | |
 
 The run of `signoff/ring.toml` on commit c2b3971 also found no DRC error (the kit's KLayout deck and Magic's full
 rules) and an LVS match against `cells/ring.sp` on the drawn ring, and ended in SIGNOFF PASS. The rows of
@@ -229,8 +233,9 @@ switch node clamp it, where the plain pump passes all of it.
 
 ![Phase noise by source](phase-noise.png)
 
-*Phase noise at the output by source, an estimate from simulated sensitivities and device noise, not a simulated
-spectrum.*
+*Phase noise at the output by source at tt (model bench, `signoff sim`, 2026-12-21, `scripts/phase_noise.py`), an
+estimate from simulated sensitivities and device noise, not a simulated spectrum. The budget is in `doc/noise.md`,
+and the deposits into every node class of the loop are in `doc/strikes.md`.*
 
 ## What changed from the 130 nm design
 
@@ -326,7 +331,7 @@ The ring carries no hardening of its own, although the 130 nm experiments found 
 the pump was hardened (Chapter V, "Conclusion"). The off R2 and C2 legs are not isolated, as shown above.
 
 **Known limits.** At ss and -40 °C, a crossing of the specification's ranges rather than a sign-off corner, the
-extracted ring stops at code 0 for vc above 0.60 VDD. The window comparators keep a locked loop below that. The
+output buffer stops following the extracted ring at code 0 for vc above 0.60 VDD. The window comparators keep a locked loop below that. The
 constant-gm bias gives 13.4 to 30.5 µA at the crossings of process, temperature and passives, outside its own rows of
 15 to 25 µA, while the blocks that mirror it meet their rows there (`doc/crossings.md`).
 
