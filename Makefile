@@ -60,7 +60,7 @@ plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) scripts/tuning.py
 	$(PYTHON) scripts/lock_plot.py
-	$(PYTHON) scripts/phase_noise.py $(firstword $(wildcard build/signoff/gorset/spec/model/tt/noise_budget.csv) $(PHASE_NOISE_CSV))
+	$(PYTHON) scripts/phase_noise.py $(firstword $(wildcard build/signoff/gorset/spec/noise/tt/noise_budget.csv) $(PHASE_NOISE_CSV))
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 clean:

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Block characterisation at one corner, the model's figures, and the closed transistor loop at 1.0 GHz.
+"""Block characterisation at one corner, the model's figures, the noise budget and the closed loop at 1.0 GHz.
 
 Run by signoff as a command bench. It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, prints
 figures as 'name = value' on stdout and exits non-zero when a simulation fails.
 """
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -17,16 +16,20 @@ from spice import Corner, SimulationError  # noqa: E402
 
 def model(corner):
     import fit
+    import sv_model
+    sv_model.model_figures(corner, fit.characterise(corner))
+
+
+def noise(corner):
+    """The noise budget at the corner, from its own characterisation, with the ring's transients beside the
+    model's loop run that the budget checks its crossover against."""
+    import fit
     import noise_budget
     import sv_model
     params = fit.characterise(corner)
-    # The noise budget takes about 3 CPU minutes and its rows are judged at tt alone, so it runs there only.
-    # Its ring transients run beside the model's own runs.
-    noise = os.environ.get("SIGNOFF_CORNER", "tt") == "tt"
-    transients = noise_budget.start(corner, params) if noise else None
-    sv_model.model_figures(corner, params)
-    if noise:
-        noise_budget.budget(corner, params, transients)
+    transients = noise_budget.start(corner, params)
+    sv_model.runs(corner, params, "loop")
+    noise_budget.budget(corner, params, transients)
 
 
 def loop(corner):
@@ -36,11 +39,11 @@ def loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["model", "loop"])
+    parser.add_argument("bench", choices=["model", "noise", "loop"])
     arguments = parser.parse_args()
     corner = Corner()
     try:
-        {"model": model, "loop": loop}[arguments.bench](corner)
+        {"model": model, "noise": noise, "loop": loop}[arguments.bench](corner)
     except (SimulationError, measure.MeasureError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         sys.exit(1)

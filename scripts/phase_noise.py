@@ -56,7 +56,7 @@ def draw(frequency, levels, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", help="noise_budget.csv written by the model bench")
+    parser.add_argument("table", nargs="?", help="noise_budget.csv written by the noise bench")
     parser.add_argument("--out", default=str(ROOT / "doc" / "phase-noise.png"))
     arguments = parser.parse_args()
     if not arguments.table:
