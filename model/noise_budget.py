@@ -635,7 +635,9 @@ def budget(corner, params_path, transients=None):
     for key, level in levels.items():
         if key != "total":
             figure(f"jitter_{key}_ps", jitter_seconds(offsets, level) * 1e12)
-    figure("ring_ssb_1mhz_dbc", float(np.interp(0, np.log(offsets / 1e6), levels["ring"])))
+    # the ring's own level before the loop shapes it, and after
+    figure("ring_open_loop_1mhz_dbc", float(np.interp(0, np.log(offsets / 1e6), ssb(ring))))
+    figure("ring_in_loop_1mhz_dbc", float(np.interp(0, np.log(offsets / 1e6), levels["ring"])))
     figure("noise_cpu_s", sum(seconds.values()))
     jitter = jitter_seconds(offsets, levels["total"]) * 1e12
     figure("jitter_rms_ps", jitter)
