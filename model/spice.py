@@ -1,10 +1,13 @@
 """Shared pieces of the command benches: the corner, ngspice runs, printed figures and control levels."""
 
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import threading
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REF_PERIOD = 20e-9
@@ -123,14 +126,99 @@ def pulse_wave(vdd, edges, stop, width=10e-9, edge=50e-12):
     return points
 
 
-def start_decks(corner, decks):
-    """Start decks side by side, one ngspice process each, without waiting for them."""
+class Slots:
+    """Cores for a command bench's simulations beyond its first.
+
+    signoff gives a command bench one core, which its first running simulation takes. Each further simulation that
+    runs at the same time takes one of the lock files in the folder that GORSET_SLOTS names, which every command
+    bench of a sign-off shares, so the machine's load stays at the cores that CI hands out. Without GORSET_SLOTS
+    nothing is limited.
+    """
+
+    def __init__(self, folder=None, poll=0.5):
+        self.folder = pathlib.Path(folder) if folder else None
+        self.poll = poll
+        self.guard = threading.Lock()
+        self.own_free = True
+
+    def take(self):
+        """A held slot, or None for the bench's own core; waits until one is free."""
+        if self.folder is None:
+            return None
+        with self.guard:
+            if self.own_free:
+                self.own_free = False
+                return "own"
+        files = sorted(self.folder.glob("slot*"))
+        if not files:
+            raise SimulationError(f"GORSET_SLOTS names {self.folder}, which holds no slot files")
+        while True:
+            with self.guard:
+                if self.own_free:
+                    self.own_free = False
+                    return "own"
+            for path in files:
+                handle = open(path, "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    return handle
+                except BlockingIOError:
+                    handle.close()
+            time.sleep(self.poll)
+
+    def give(self, slot):
+        if slot == "own":
+            with self.guard:
+                self.own_free = True
+        elif slot is not None:
+            fcntl.flock(slot, fcntl.LOCK_UN)
+            slot.close()
+
+
+SLOTS = Slots(os.environ.get("GORSET_SLOTS"))
+
+
+class Child:
+    """One ngspice process and the slot it holds until it exits; a thread waits for it."""
+
+    def __init__(self, name, folder, slots):
+        self.name = name
+        self.log = folder / f"{name}.log"
+        self.slot = slots.take()
+        handle = open(self.log, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                            stderr=subprocess.STDOUT)
+        except OSError:
+            slots.give(self.slot)
+            raise
+        finally:
+            handle.close()
+        self.returncode = None
+        self.seconds = 0.0
+        self.waiter = threading.Thread(target=self.wait, args=(slots,), daemon=True)
+        self.waiter.start()
+
+    def wait(self, slots):
+        # wait4 gives the child's own CPU time, which Popen.wait does not
+        try:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.returncode = os.waitstatus_to_exitcode(status)
+            self.seconds = usage.ru_utime + usage.ru_stime
+        finally:
+            slots.give(self.slot)
+
+
+def start_decks(corner, decks, slots=None):
+    """Start decks side by side, one ngspice process each, without waiting for them.
+
+    A deck starts only once it has a core (Slots), so this can wait for other benches' simulations.
+    """
+    slots = slots or SLOTS
     running = []
     for name, text in decks.items():
         (corner.folder / f"{name}.sp").write_text(text)
-        handle = open(corner.folder / f"{name}.log", "w")
-        running.append((name, handle, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
-                                                       stdout=handle, stderr=subprocess.STDOUT)))
+        running.append(Child(name, corner.folder, slots))
     return running
 
 
@@ -154,16 +242,13 @@ def trouble_lines(output):
 def finish_decks(corner, running):
     """Wait for every started deck, then fail if any of them failed. Returns the CPU seconds of each."""
     seconds, failures = {}, []
-    for name, handle, process in running:
-        # wait4 gives the child's own CPU time, which Popen.wait does not
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        handle.close()
-        seconds[name] = usage.ru_utime + usage.ru_stime
-        output = (corner.folder / f"{name}.log").read_text(errors="replace")
+    for child in running:
+        child.waiter.join()
+        seconds[child.name] = child.seconds
+        output = child.log.read_text(errors="replace")
         trouble = trouble_lines(output)
-        if process.returncode != 0 or trouble:
-            failures.append(f"{name}: ngspice returned {process.returncode}; {trouble[:2]}; see {handle.name}")
+        if child.returncode != 0 or trouble:
+            failures.append(f"{child.name}: ngspice returned {child.returncode}; {trouble[:2]}; see {child.log}")
     if failures:
         raise SimulationError("; ".join(failures))
     return seconds

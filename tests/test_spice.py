@@ -2,6 +2,7 @@ import os
 import pathlib
 import sys
 import tempfile
+import time
 import types
 import unittest
 
@@ -104,6 +105,17 @@ class Decks(unittest.TestCase):
         self.assertTrue(all(value >= 0 for value in seconds.values()))
         self.assertIn("v(out) = 5.000000e-01", (self.corner.folder / "b.log").read_text())
 
+    def test_decks_queue_for_one_shared_slot(self):
+        slots_folder = self.corner.folder / "slots"
+        slots_folder.mkdir()
+        (slots_folder / "slot0").touch()
+        slots = spice.Slots(slots_folder, poll=0.01)
+        decks = {f"deck{index}": GOOD_DECK for index in range(4)}
+        seconds = spice.finish_decks(self.corner, spice.start_decks(self.corner, decks, slots))
+        self.assertEqual(sorted(seconds), sorted(decks))
+        self.assertEqual(slots.take(), "own")
+        self.assertNotIn(slots.take(), (None, "own"))
+
     def test_a_failed_deck_fails_after_the_others_end(self):
         bad = GOOD_DECK.replace("r2 out 0 1k", "r2 out 0 nosuchvalue")
         with self.assertRaises(spice.SimulationError) as caught:
@@ -114,3 +126,69 @@ class Decks(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SharedSlots(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = pathlib.Path(self.folder.name)
+
+    def waits(self, slots, seconds=0.3):
+        """True when take() is still waiting after the given time; the slot it then gets is given back."""
+        import threading
+        taken = []
+        thread = threading.Thread(target=lambda: taken.append(slots.take()), daemon=True)
+        thread.start()
+        thread.join(seconds)
+        blocked = thread.is_alive()
+        return blocked, thread, taken
+
+    def test_without_a_folder_nothing_is_limited(self):
+        slots = spice.Slots(None)
+        self.assertEqual([slots.take() for _ in range(20)], [None] * 20)
+
+    def test_the_first_simulation_runs_on_the_bench_own_core(self):
+        (self.path / "slot0").touch()
+        slots = spice.Slots(self.path, poll=0.01)
+        self.assertEqual(slots.take(), "own")
+        second = slots.take()
+        self.assertNotIn(second, (None, "own"))
+        blocked, thread, taken = self.waits(slots)
+        self.assertTrue(blocked)
+        slots.give(second)
+        thread.join(2)
+        self.assertFalse(thread.is_alive())
+        self.assertEqual(len(taken), 1)
+        self.assertNotIn(taken[0], (None, "own"))
+        slots.give(taken[0])
+
+    def test_a_freed_own_core_serves_a_waiting_simulation(self):
+        (self.path / "slot0").touch()
+        slots = spice.Slots(self.path, poll=0.01)
+        own, shared = slots.take(), slots.take()
+        blocked, thread, taken = self.waits(slots)
+        self.assertTrue(blocked)
+        slots.give(own)
+        thread.join(2)
+        self.assertEqual(taken, ["own"])
+        slots.give(shared)
+
+    def test_benches_share_the_folder(self):
+        (self.path / "slot0").touch()
+        (self.path / "slot1").touch()
+        first, second = spice.Slots(self.path, poll=0.01), spice.Slots(self.path, poll=0.01)
+        held = [first.take(), first.take(), second.take(), second.take()]
+        self.assertEqual(held.count("own"), 2)
+        for slots in (first, second):
+            blocked, thread, taken = self.waits(slots, 0.2)
+            self.assertTrue(blocked)
+        first.give(held[1])
+        second.give(held[3])
+        time.sleep(0.2)
+
+    def test_a_folder_with_no_slot_files_fails(self):
+        slots = spice.Slots(self.path)
+        self.assertEqual(slots.take(), "own")
+        with self.assertRaises(spice.SimulationError):
+            slots.take()
