@@ -158,6 +158,15 @@ PUMP_SLICES = 5
 SLICE_AGREEMENT = 0.01
 RIPPLE_CYCLES = (1, 3)
 
+# Deposits at the pump output, as the loop runs strike it: 100 fC and 200 fC into the largest slice's switch node,
+# each in a cycle of its own after the ripple window, against a quiet window in the ripple window
+DEPOSIT_CHARGES = (100e-15, 200e-15)
+DEPOSIT_CYCLES = (3, 4)
+DEPOSIT_QUIET = 2
+DEPOSIT_DELAY = 5e-9
+STRIKE_RISE = 10e-12
+STRIKE_FALL = 100e-12
+
 
 # suffix and icp of each pump sweep pair: the slices of N = 20 together, then every slice alone
 PUMP_PAIRS = [("", RATIO)] + [(str(k), 1 << k) for k in range(PUMP_SLICES)]
@@ -199,11 +208,15 @@ set num_threads=1
 
 
 def ripple_deck(corner, record):
-    """PFD, pump and filter at N = 20 with ref and fb aligned, started at mid-window."""
+    """PFD, pump and filter at N = 20 with ref and fb aligned, started at mid-window, then the deposits."""
     vdd = corner.vdd
     slices = icp_nodes(RATIO)
-    end = 2e-9 + (RIPPLE_CYCLES[1] + 0.1) * REF_PERIOD
-    return deck_head(corner, f"PFD overlap and vc ripple in lock at N = {RATIO}") + f"""
+    end = 2e-9 + (DEPOSIT_CYCLES[-1] + 1) * REF_PERIOD - 1e-9
+    strikes = "\n".join(
+        f"istrike{index} 0 sw4 exp(0 {charge / (STRIKE_FALL - STRIKE_RISE):.6g} {deposit_time(cycle):.6g} "
+        f"{STRIKE_RISE:g} {deposit_time(cycle):.6g} {STRIKE_FALL:g})"
+        for index, (cycle, charge) in enumerate(zip(DEPOSIT_CYCLES, DEPOSIT_CHARGES)))
+    return deck_head(corner, f"PFD overlap, vc ripple and pump deposits in lock at N = {RATIO}") + f"""
 * one reference behind a kit inverter, and two more inverters so that ref and fb arrive together
 vclk clk 0 pulse(0 {vdd} 2n 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD:.6g})
 xi1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -215,19 +228,56 @@ xi3n fb clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 
 * PFD, hardened pump and filter, with lockwin's input as load
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xvcp up upb dn dnb vdd {slices} vc sw4 vdd 0 vcp
+xvcp up upb dn dnb vdd {slices} vc_pump sw4 vdd 0 vcp
+vdeposit vc_pump vc 0
 xlpf vc vcap {slices} {cth_nodes(RATIO)} vdd 0 lpf
 clockwin_up up 0 3f
 clockwin_dn dn 0 3f
 .ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
 
+* double-exponential deposits into the largest slice's switch node, {DEPOSIT_DELAY * 1e9:g} ns after a reference edge
+{strikes}
+
 .control
 set num_threads=1
 * Steps of 10 ps give the ripple within 3 % of a 5 ps run; 20 ps gives it 17 % low.
 tran 10p {end:.6g} 0 10p
-{record_lines(record, ["v(up)", "v(dn)", "v(vc)"])}.endc
+{record_lines(record, ["v(up)", "v(dn)", "v(vc)", "i(vdeposit)"])}.endc
 .end
 """
+
+
+def deposit_time(cycle):
+    return 2e-9 + cycle * REF_PERIOD + DEPOSIT_DELAY
+
+
+def window_charge(time, current, start, stop):
+    """Charge carried by a current between two times, by the trapezoidal rule on the record's own points."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) != len(current) or len(time) < 2 or start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"the record does not cover {start:.4g} s to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    if len(points) < 10 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"too few finite samples between {start:.4g} s and {stop:.4g} s")
+    return float(np.trapezoid(values, points))
+
+
+def deposit_charges(time, current):
+    """Charge that reaches vc through R1 after each deposit, less what a quiet window of the same phase carries.
+
+    current is the ammeter's, flowing from the pump into the filter. Each window opens a nanosecond before its
+    strike and closes half a nanosecond before the next reference edge, so no pump pulse falls inside it.
+    """
+    span = REF_PERIOD - DEPOSIT_DELAY - 0.5e-9
+    quiet_start = deposit_time(DEPOSIT_QUIET) - 1e-9
+    quiet = window_charge(time, current, quiet_start, quiet_start + span)
+    charges = []
+    for cycle in DEPOSIT_CYCLES:
+        start = deposit_time(cycle) - 1e-9
+        charges.append(window_charge(time, current, start, start + span) - quiet)
+    return charges
 
 
 def fit_resistance(drive, current):
@@ -388,6 +438,124 @@ def fit_filter(frequency, impedance, tolerance=0.02):
         raise measure.MeasureError(f"the filter model misses the impedance by {100 * misfit:.1f} %")
     r2, c1, c2 = np.exp(guess[:3])
     return float(r2), float(c1), float(c2), float(guess[3] * scale[3])
+
+
+# Filter legs
+
+FILTER_LEGS = 5
+LEG_AGREEMENT = 0.01
+LEG_BAND = (4e6, 10e6)
+# icp of each leg sweep: every leg off, then each leg alone
+LEG_CODES = [("off", 0)] + [(f"leg{k}", 1 << k) for k in range(FILTER_LEGS)]
+LEG_COLUMNS = ["frequency"] + [f"y{part}_{name}" for name, _ in LEG_CODES for part in ("re", "im")]
+
+
+def legs_deck(corner, record):
+    """One filter with vcap held at mid-window and vc driven from a source, with every leg off and each leg alone.
+
+    With vcap held, each leg is a branch of its own from vc to ground, so the admittance at vc is that of every leg
+    off plus, for each leg on, its change from off to on. The sweeps share one filter instance and change its icp
+    inputs between them, as the pump's gain deck does. Each analysis writes its own record, because ngspice numbers
+    the plots of a deck's analyses in no order that the deck can rely on.
+    """
+    vdd = corner.vdd
+    middle = 0.5 * vdd
+    steps = []
+    for name, icp in LEG_CODES:
+        steps += [f"alter vicp{bit} dc = {vdd if icp >> bit & 1 else 0}" for bit in range(FILTER_LEGS)]
+        steps.append(f"ac dec 20 {LEG_BAND[0]:g} {LEG_BAND[1]:g}")
+        steps.append(record_lines(f"{record}.{name}", ["real(i(vleg))", "imag(i(vleg))"]).rstrip())
+    inputs = "".join(f"vicp{bit} icp{bit} 0 0\n" for bit in range(FILTER_LEGS))
+    icp = " ".join(f"icp{bit}" for bit in range(FILTER_LEGS - 1, -1, -1))
+    return deck_head(corner, "filter legs, each alone, with vcap held") + f"""
+vleg vc 0 dc {middle:.5f} ac 1
+vhold vcap 0 {middle:.5f}
+{inputs}xlpf vc vcap {icp} {cth_nodes(RATIO)} vdd 0 lpf
+
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def read_legs(record):
+    """The records of legs_deck as one admittance table with a column for each leg code.
+
+    The source's current flows out of vc, so the admittance is its negative.
+    """
+    admittance = {}
+    for name, _ in LEG_CODES:
+        columns = read(f"{record}.{name}", ["frequency", "real(i(vleg))", "imag(i(vleg))"])
+        if "frequency" in admittance and not np.array_equal(admittance["frequency"], columns["frequency"]):
+            raise measure.MeasureError(f"the {name} record has frequencies of its own")
+        admittance["frequency"] = columns["frequency"]
+        admittance[f"yre_{name}"] = -np.asarray(columns["real(i(vleg))"], float)
+        admittance[f"yim_{name}"] = -np.asarray(columns["imag(i(vleg))"], float)
+    return admittance
+
+
+def leg_values(admittance):
+    """R2 and C2 of each leg, and of the filter with every leg off, from the admittance at vc across the band.
+
+    A leg's R2 is the inverse of its mean added conductance and its C2 its mean added capacitance, each against the
+    filter with every leg off. The model sums the legs that N turns on with the values of every leg off, and so
+    gives the filter's own admittance at vc across the band at every N. In that band the off legs' parked C2
+    plates still conduct (about 4 uS at tt), and an impedance fit counts that in R2, which is why R2 is not taken
+    from a DC sweep.
+    """
+    missing = [name for name in LEG_COLUMNS if name not in admittance]
+    if missing:
+        raise measure.MeasureError(f"the leg sweeps have no {', '.join(missing)}")
+    omega = 2 * np.pi * np.asarray(admittance["frequency"], float)
+    if len(omega) < 3 or np.any(omega <= 0):
+        raise measure.MeasureError("the leg sweeps hold too few frequencies")
+
+    def mean_parts(name):
+        conductance = np.asarray(admittance[f"yre_{name}"], float)
+        susceptance = np.asarray(admittance[f"yim_{name}"], float)
+        if len(conductance) != len(omega) or len(susceptance) != len(omega):
+            raise measure.MeasureError(f"the {name} sweep does not match the frequencies")
+        return float(np.mean(conductance)), float(np.mean(susceptance / omega))
+
+    idle_conductance, idle_capacitance = mean_parts("off")
+    if not (idle_conductance > 0 and idle_capacitance > 0):
+        raise measure.MeasureError(f"the filter with every leg off shows {idle_conductance:.3g} S and "
+                                   f"{idle_capacitance:.3g} F")
+    params = {"r2_legs_off_ohm": 1 / idle_conductance, "c2_legs_off_f": idle_capacitance}
+    for k in range(FILTER_LEGS):
+        conductance, capacitance = (value - idle for value, idle in
+                                    zip(mean_parts(f"leg{k}"), (idle_conductance, idle_capacitance)))
+        if not (conductance > 0 and capacitance > 0):
+            raise measure.MeasureError(f"filter leg {k} adds {conductance:.3g} S and {capacitance:.3g} F, not a "
+                                       "resistor and a capacitor")
+        params[f"r2_leg{k}_ohm"] = 1 / conductance
+        params[f"c2_leg{k}_f"] = capacitance
+    if not all(np.isfinite(list(params.values()))):
+        raise measure.MeasureError("a filter leg value is not a number")
+    return params
+
+
+def legs_filter(params, ratio):
+    """R2 and C2 of the legs that icp = ratio turns on, as the model sums them."""
+    if not 0 < ratio < 1 << FILTER_LEGS:
+        raise measure.MeasureError(f"no filter leg is on at icp = {ratio}")
+    conductance = 1 / params["r2_legs_off_ohm"] + sum(1 / params[f"r2_leg{k}_ohm"] for k in range(FILTER_LEGS)
+                                                      if ratio >> k & 1)
+    capacitance = params["c2_legs_off_f"] + sum(params[f"c2_leg{k}_f"] for k in range(FILTER_LEGS)
+                                                if ratio >> k & 1)
+    return 1 / conductance, capacitance
+
+
+def check_legs(params, r2, c2, ratio=RATIO, agreement=LEG_AGREEMENT):
+    """The legs of the ratio must give the impedance fit's R2 and C2 at that ratio within agreement."""
+    legs_r2, legs_c2 = legs_filter(params, ratio)
+    for name, summed, whole in (("R2", legs_r2, r2), ("C2", legs_c2, c2)):
+        if not abs(summed / whole - 1) <= agreement:
+            raise measure.MeasureError(f"the legs of N = {ratio} give {name} = {summed:.4g}, "
+                                       f"{100 * (summed / whole - 1):+.2f} % from the impedance fit's {whole:.4g}")
+    return legs_r2, legs_c2
 
 
 def park_time_constant(time, vcap, bottom):
@@ -775,7 +943,7 @@ def characterise(corner):
     folder = corner.folder
     temperature = float(os.environ["SIGNOFF_TEMP"])
     temperatures = [temperature] + [other for other in TABLE_TEMPERATURES if other != temperature]
-    names = ("gain", "ripple", "filter", "window", "slip_up", "slip_dn", "divider")
+    names = ("gain", "ripple", "filter", "legs", "window", "slip_up", "slip_dn", "divider")
     records = {name: folder / f"fit_{name}.txt" for name in names}
     decks = {f"fit_osc{index}": oscillator_deck(corner, other, folder / f"fit_osc{index}.txt")
              for index, other in enumerate(temperatures)}
@@ -787,6 +955,7 @@ def characterise(corner):
         "fit_gain": gain_deck(corner, records["gain"]),
         "fit_window": window_deck(corner, records["window"]),
         "fit_filter": filter_deck(corner, records["filter"]),
+        "fit_legs": legs_deck(corner, records["legs"]),
     })
     seconds = run_decks(corner, decks)
     half = vdd / 2
@@ -795,11 +964,12 @@ def characterise(corner):
     # pump gains at N = 20 and of each slice
     params.update(pump_resistances(vdd, read(records["gain"], PUMP_COLUMNS)))
 
-    # PFD overlap and ripple in lock
-    locked = read(records["ripple"], ["time", "v(up)", "v(dn)", "v(vc)"])
+    # PFD overlap and ripple in lock, and the charge that the deposits put on vc
+    locked = read(records["ripple"], ["time", "v(up)", "v(dn)", "v(vc)", "i(vdeposit)"])
     first, last = (2e-9 + cycles * REF_PERIOD for cycles in RIPPLE_CYCLES)
     params["pfd_reset_s"] = reset_overlap(locked["time"], locked["v(up)"], locked["v(dn)"], half, first)
     params["ripple_v"] = fundamental(locked["time"], locked["v(vc)"], 1 / REF_PERIOD, first, last)
+    params["set_charge_c"], params["set200_charge_c"] = deposit_charges(locked["time"], locked["i(vdeposit)"])
 
     # filter and parked units
     ac = read(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
@@ -807,9 +977,15 @@ def characterise(corner):
     impedance = 1 / (1 / impedance - 1 / BIAS_RESISTANCE)
     r2, c1, c2, series = fit_filter(ac["frequency"], impedance)
     figure("filter_series_ohm", series)
-    params["r2_ohm_n"] = r2 * RATIO
+    figure("filter_r2_n20_ohm", r2)
+    figure("filter_c2_n20_f", c2)
     params["c1_unit_f"] = c1 / RATIO
-    params["c2_f_n"] = c2 / RATIO
+
+    # each R2 and C2 leg alone, which must add up to the fit at N = 20
+    params.update(leg_values(read_legs(records["legs"])))
+    legs_r2, legs_c2 = check_legs(params, r2, c2)
+    figure("filter_legs_r2_error_pct", 100 * (legs_r2 / r2 - 1))
+    figure("filter_legs_c2_error_pct", 100 * (legs_c2 / c2 - 1))
     units = [f"v(xpark.cb{unit})" for unit in range(10)]
     parked = read(records["filter"], ["time", "v(vcap_park)"] + units)
     taus = [park_time_constant(parked["time"], parked["v(vcap_park)"], parked[unit]) for unit in units]
@@ -900,9 +1076,16 @@ def characterise(corner):
         for k in range(PUMP_SLICES):
             check(f"r1_{side}_slice{k}_weighted_ohm", params[f"r1_{side}_slice{k}_ohm"] * 2 ** k, 65e3, 1.04e6)
     check("pfd_reset_s", params["pfd_reset_s"], 50e-12, 500e-12)
-    check("r2_ohm_n", params["r2_ohm_n"], 87e3, 350e3)
+    # As for the pump slices, a leg drawn at a neighbouring weight must reach the loop rows, so each leg only has to
+    # lie within a factor of four of its weight's share of 173 kOhm and 61.5 fF.
+    for k in range(FILTER_LEGS):
+        check(f"r2_leg{k}_weighted_ohm", params[f"r2_leg{k}_ohm"] * 2 ** k, 43e3, 692e3)
+        check(f"c2_leg{k}_per_weight_f", params[f"c2_leg{k}_f"] / 2 ** k, 15e-15, 250e-15)
+    check("c2_legs_off_f", params["c2_legs_off_f"], 0, 0.5e-12)
+    check("r2_legs_off_ohm", params["r2_legs_off_ohm"], 10e3, 1e9)
     check("c1_unit_f", params["c1_unit_f"], 1.2e-12, 4.8e-12)
-    check("c2_f_n", params["c2_f_n"], 30e-15, 125e-15)
+    check("set_charge_c", params["set_charge_c"], 1e-15, DEPOSIT_CHARGES[0])
+    check("set200_charge_c", params["set200_charge_c"], 1e-15, DEPOSIT_CHARGES[1])
     check("park_tau_s", params["park_tau_s"], 0.8e-6, 7e-6)
     check("hold_r_ohm", params["hold_r_ohm"], 10, 1e6)
     for tap, share in (("vh", 0.60), ("vl", 0.40), ("vmid", 0.50), ("vsh", 0.51), ("vsl", 0.49)):
@@ -915,6 +1098,8 @@ def characterise(corner):
     check("kv_hz_per_v", params["kv_hz_per_v"], 1e8, 3e9)
 
     figure("fit_cpu_s", sum(seconds.values()))
+    for name, value in seconds.items():
+        figure(f"cpu_{name}_s", value)
     for name, value in params.items():
         figure(name, value)
     figure("ref_spur_dbc", spur_dbc(params["kv_hz_per_v"], params["ripple_v"]))

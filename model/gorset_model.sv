@@ -4,8 +4,8 @@
 // (reference edges, pump pulse ends, terminal counts, input changes), solving the filter exactly over each interval
 // and integrating the oscillator phase along the way. The divider's terminal count is predicted from that solution
 // and rescheduled at every event, so fb edges fall at their exact times without one event per output edge.
-// The pump is the voltage pump as R1 legs to the rails, the filter carries the parked C1 units, and the
-// comparators and lock window follow their cells' timing.
+// The pump is the voltage pump as R1 legs to the rails, the filter sums the R2 and C2 legs that icp turns on and
+// carries the parked C1 units, and the comparators and lock window follow their cells' timing.
 
 `timescale 1ps/1fs
 
@@ -219,10 +219,10 @@ module gorset_model
     c1 = units * c1_unit_f;
     c_park = (20 - units) * c1_unit_f;
     if (slices() > 0) begin
-      c2 = slices() * c2_f_n;
-      g_r2 = slices() / r2_ohm_n;
+      c2 = c2_capacitance(slices());
+      g_r2 = r2_conductance(slices());
     end else begin
-      c2 = 10e-15;
+      c2 = c2_legs_off_f > 10e-15 ? c2_legs_off_f : 10e-15;
       g_r2 = 1e-9;
     end
     set_pump();

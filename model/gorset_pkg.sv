@@ -15,9 +15,12 @@ package gorset_pkg;
   real r1_up_slice_ohm [0:4] = '{260e3, 130e3, 65e3, 32.5e3, 16.25e3};
   real r1_dn_slice_ohm [0:4] = '{260e3, 130e3, 65e3, 32.5e3, 16.25e3};
   real pfd_reset_s = 200e-12;
-  real r2_ohm_n = 173e3;
+  // R2 and C2 of each filter leg, leg k of weight 2^k, and the loss and capacitance at vc with every leg off
+  real r2_leg_ohm [0:4] = '{173e3, 86.5e3, 43.25e3, 21.625e3, 10.8125e3};
+  real c2_leg_f [0:4] = '{61.5e-15, 123e-15, 246e-15, 492e-15, 984e-15};
+  real r2_legs_off_ohm = 1e15;
+  real c2_legs_off_f = 0.0;
   real c1_unit_f = 2.4e-12;
-  real c2_f_n = 61.5e-15;
   real park_tau_s = 2.4e-6;
   real hold_r_ohm = 8e3;
   real vh_v = 1.08;
@@ -31,6 +34,9 @@ package gorset_pkg;
   real div_delay_s = 0.5e-9;
   real ripple_v = 1e-3;
   real kv_hz_per_v = 550e6;
+  // Charge reaching vc through R1 from 100 fC and 200 fC at the largest slice's switch node
+  real set_charge_c = 60e-15;
+  real set200_charge_c = 80e-15;
 
   // Oscillator table, one grid of code and vc at each temperature
   int table_temps = 0;
@@ -51,14 +57,36 @@ package gorset_pkg;
 
   int load_errors = 0;
 
+  // Every scalar the model takes from a parameter file, so that none of the design values above can stand in for a
+  // fitted one
+  localparam int REQUIRED = 41;
+  string required [0:REQUIRED-1];
+  bit given [0:REQUIRED-1];
+
+  function automatic void list_required();
+    string base [0:20] = '{"vdd", "temp", "pfd_reset_s", "r2_legs_off_ohm", "c2_legs_off_f", "c1_unit_f",
+                           "park_tau_s", "hold_r_ohm", "vh_v", "vl_v", "vmid_v", "vsh_v", "vsl_v", "cmp_offset_v",
+                           "slip_up_s", "slip_dn_s", "div_delay_s", "ripple_v", "kv_hz_per_v", "set_charge_c",
+                           "set200_charge_c"};
+    for (int k = 0; k < 21; k++) required[k] = base[k];
+    for (int k = 0; k < 5; k++) begin
+      required[21 + 4 * k] = $sformatf("r1_up_slice%0d_ohm", k);
+      required[22 + 4 * k] = $sformatf("r1_dn_slice%0d_ohm", k);
+      required[23 + 4 * k] = $sformatf("r2_leg%0d_ohm", k);
+      required[24 + 4 * k] = $sformatf("c2_leg%0d_f", k);
+    end
+    for (int k = 0; k < REQUIRED; k++) given[k] = 0;
+  endfunction
+
   // Names the model does not know are other fitted figures and are skipped
   function automatic void set_scalar(string name, real value);
+    for (int k = 0; k < REQUIRED; k++) if (required[k] == name) given[k] = 1;
     if (name == "vdd") vdd = value;
     else if (name == "temp") temp = value;
     else if (name == "pfd_reset_s") pfd_reset_s = value;
-    else if (name == "r2_ohm_n") r2_ohm_n = value;
+    else if (name == "r2_legs_off_ohm") r2_legs_off_ohm = value;
+    else if (name == "c2_legs_off_f") c2_legs_off_f = value;
     else if (name == "c1_unit_f") c1_unit_f = value;
-    else if (name == "c2_f_n") c2_f_n = value;
     else if (name == "park_tau_s") park_tau_s = value;
     else if (name == "hold_r_ohm") hold_r_ohm = value;
     else if (name == "vh_v") vh_v = value;
@@ -72,10 +100,14 @@ package gorset_pkg;
     else if (name == "div_delay_s") div_delay_s = value;
     else if (name == "ripple_v") ripple_v = value;
     else if (name == "kv_hz_per_v") kv_hz_per_v = value;
+    else if (name == "set_charge_c") set_charge_c = value;
+    else if (name == "set200_charge_c") set200_charge_c = value;
     else
       for (int k = 0; k < 5; k++) begin
         if (name == $sformatf("r1_up_slice%0d_ohm", k)) r1_up_slice_ohm[k] = value;
         if (name == $sformatf("r1_dn_slice%0d_ohm", k)) r1_dn_slice_ohm[k] = value;
+        if (name == $sformatf("r2_leg%0d_ohm", k)) r2_leg_ohm[k] = value;
+        if (name == $sformatf("c2_leg%0d_f", k)) c2_leg_f[k] = value;
       end
   endfunction
 
@@ -172,15 +204,19 @@ package gorset_pkg;
     end
   endfunction
 
+  // The scan runs to the end of the text, because Icarus 13 crashed on the early return out of the loop that it
+  // had before, at the first row that was not a number
   function automatic bit is_number(string text);
-    int digits = 0;
-    if (text.len() == 0) return 0;
+    int digits, others;
+    byte ch;
+    digits = 0;
+    others = 0;
     for (int k = 0; k < text.len(); k++) begin
-      byte ch = text[k];
+      ch = text[k];
       if (ch >= "0" && ch <= "9") digits++;
-      else if (!(ch == "." || ch == "-" || ch == "+" || ch == "e" || ch == "E")) return 0;
+      else if (!(ch == "." || ch == "-" || ch == "+" || ch == "e" || ch == "E")) others++;
     end
-    return digits > 0;
+    return digits > 0 && others == 0;
   endfunction
 
   // Read NAME VALUE lines and osc TEMP CODE VC FREQ rows; returns the number of errors
@@ -194,6 +230,7 @@ package gorset_pkg;
     end
     rows = 0;
     table_temps = 0;
+    list_required();
     while (!$feof(fd)) begin
       line = "";
       if ($fgets(line, fd) == 0) break;
@@ -212,7 +249,7 @@ package gorset_pkg;
       if (count <= 0 || name == "") continue;
       if (name == "osc") begin
         if (count != 5 || !is_number(first) || !is_number(second) || !is_number(third) || !is_number(fourth)) begin
-          load_error($sformatf("bad oscillator row: %s", line));
+          load_error({"bad oscillator row: ", line});
           continue;
         end
         if (rows == MAX_ROWS) begin
@@ -223,11 +260,11 @@ package gorset_pkg;
         row_code[rows] = second.atoreal();
         row_vc[rows] = third.atoreal();
         row_freq[rows] = fourth.atoreal();
-        if (row_freq[rows] <= 0.0) load_error($sformatf("oscillator row with no frequency: %s", line));
+        if (row_freq[rows] <= 0.0) load_error({"oscillator row with no frequency: ", line});
         rows++;
       end else begin
         if (count != 2 || !is_number(first)) begin
-          load_error($sformatf("bad line: %s", line));
+          load_error({"bad line: ", line});
           continue;
         end
         set_scalar(name, first.atoreal());
@@ -236,7 +273,21 @@ package gorset_pkg;
     $fclose(fd);
     if (rows > 0) build_table();
     check_shared_vcs();
+    check_complete();
     return load_errors;
+  endfunction
+
+  // A parameter file must give every scalar and an oscillator table. The logic bench runs the model on its own
+  // tables with the design values and says so with +design_defaults.
+  function automatic void check_complete();
+    if ($test$plusargs("design_defaults")) return;
+    for (int k = 0; k < REQUIRED; k++)
+      if (!given[k]) load_error($sformatf("no parameter %s", required[k]));
+    if (rows == 0) load_error("the oscillator table is empty");
+    for (int k = 0; k < 5; k++)
+      if (!(r2_leg_ohm[k] > 0.0) || !(c2_leg_f[k] >= 0.0))
+        load_error($sformatf("filter leg %0d has R2 %0g and C2 %0g", k, r2_leg_ohm[k], c2_leg_f[k]));
+    if (!(r2_legs_off_ohm > 0.0)) load_error($sformatf("r2_legs_off_ohm is %0g", r2_legs_off_ohm));
   endfunction
 
   // Oscillator
@@ -753,12 +804,26 @@ package gorset_pkg;
     return W_NYQUIST / (2.0 * PI);
   endfunction
 
-  // The loop at ratio n, code and vc: filter from the slice code, Kv from the table
+  // Filter legs that icp turns on. The admittance at vc adds up leg by leg, with the loss and capacitance of every
+  // leg off as the base, so the off legs' loss at the loop's frequencies is carried in R2.
+  function automatic real r2_conductance(int icp);
+    real g = 1.0 / r2_legs_off_ohm;
+    for (int k = 0; k < 5; k++) if ((icp >> k) & 1) g += 1.0 / r2_leg_ohm[k];
+    return g;
+  endfunction
+
+  function automatic real c2_capacitance(int icp);
+    real c = c2_legs_off_f;
+    for (int k = 0; k < 5; k++) if ((icp >> k) & 1) c += c2_leg_f[k];
+    return c;
+  endfunction
+
+  // The loop at ratio n, code and vc: filter from the legs that the slice code turns on, Kv from the table
   function automatic void loop_at(int n, real code, real vc, real temperature);
     real c1, c2, r2, c_park, kv;
     c1 = n * c1_unit_f;
-    c2 = n * c2_f_n;
-    r2 = r2_ohm_n / n;
+    c2 = c2_capacitance(n);
+    r2 = 1.0 / r2_conductance(n);
     c_park = (20 - n) * c1_unit_f;
     kv = osc_slope(code, vc, temperature);
     loop_system(c2, c1, r2, c_park, park_tau_s, kv, n / REF_PERIOD);
@@ -788,52 +853,71 @@ package gorset_pkg;
 
   // Deposit estimates
   //
-  // After the doctoral dissertation on single-event transients in phase-locked loops, Chapter IX (Table IX-2) and
-  // Appendix A (sections B and C). A charge q reaching vc from the pump moves vc by q/C2 at once and q/(C1 + C2)
-  // once shared, and the loop pulls it back with its pump: recovery about q/Icp plus a reference period plus the
-  // loop settling. An oscillator kick of Tc displaces the phase by Tc itself and recovers in |Tc| plus a
-  // reference period plus the settling. The dissertation's expressions assume a constant pump current through the
-  // recovery. Our pump answers in proportion to the phase error, so the displacement and the settling come from the
-  // sampled closed loop driven by the charge or the kick, at the lock point.
+  // After the doctoral dissertation on single-event transients in phase-locked loops, Chapter IX and Appendix A
+  // (section B), for the charge q that reaches vc. The pump's ideal recovery time is q/Icp (Table IX-2, with tSET
+  // small against it), vc steps by q/(C1 + C2) once the charge has shared out (IX-4), which moves the output by
+  // fe = Kv q/(C1 + C2) (IX-5). The worst single period then errs by fe / (flock (flock +- fe)) in time, which is
+  // (IX-6) over 2 pi flock, and the critical time constant is beta flock / wn^2 (IX-7), with
+  // wn^2 = Icp Kv beta / (C1 + C2) for Kv in Hz/V. The dissertation takes a constant pump current through the
+  // recovery. Our pump answers in proportion to the phase error, so the peak displacement and the settling come
+  // from the sampled closed loop driven by the charge, and the settling already holds the recovery, so nothing is
+  // added to it.
 
   real deposit_peak_s, deposit_settle_cycles;
 
-  // Closed-loop response to a charge q into vc, or an fb timing advance kick, at time zero (pump current icp_a)
-  function automatic void closed_response(real q, real kick, real icp_a, int cycles);
+  // Closed-loop response to a charge q into vc and an fb timing advance kick, landing `after` seconds past a
+  // reference edge, seen at every output edge of ratio n (pump current icp_a). The pump acts at the reference
+  // edges. Recovery counts reference edges from the landing to the last output edge outside 5 % of the peak, plus
+  // one, as the loop bench counts the transistors' recovery.
+  function automatic void closed_response(real q, real kick, real icp_a, int n, real after, int cycles);
     real x [0:3];
     real y [0:3];
     real error, peak, size;
-    int last_out;
+    int offset, first_edge, last_out;
+    expm(REF_PERIOD / n);
+    offset = $rtoi(after / REF_PERIOD * n + 0.5) % n;
     peak = 0.0;
-    last_out = 0;
+    last_out = -1;
     for (int pass = 0; pass < 2; pass++) begin
       for (int i = 0; i < 4; i++) x[i] = q * sys_b[i];
       x[3] += kick;
-      for (int n = 1; n <= cycles; n++) begin
+      for (int point = 1; point <= cycles * n; point++) begin
         for (int i = 0; i < 4; i++) begin
           y[i] = 0.0;
           for (int m = 0; m < 4; m++) y[i] += step_matrix[i][m] * x[m];
         end
-        // An fb timing advance is a phase error of the opposite sign, which the pump answers
-        error = -y[3];
-        for (int i = 0; i < 4; i++) x[i] = y[i] + icp_a * error * sys_b[i];
-        size = error < 0.0 ? -error : error;
+        for (int i = 0; i < 4; i++) x[i] = y[i];
+        size = x[3] < 0.0 ? -x[3] : x[3];
         if (pass == 0 && size > peak) peak = size;
-        if (pass == 1 && size > 0.05 * peak) last_out = n;
+        if (pass == 1 && size > 0.05 * peak) last_out = point;
+        // At a reference first_edge the fb first_edge's advance is a phase error of the opposite sign, which the pump answers
+        if ((offset + point) % n == 0) begin
+          error = -x[3];
+          for (int i = 0; i < 4; i++) x[i] += icp_a * error * sys_b[i];
+        end
       end
     end
     deposit_peak_s = peak;
-    deposit_settle_cycles = last_out;
+    // reference edges up to the last output first_edge outside the band
+    first_edge = (n - offset) % n;
+    if (first_edge == 0) first_edge = n;
+    deposit_settle_cycles = last_out < first_edge ? 1 : (last_out - first_edge) / n + 2;
+    if (last_out < 0) deposit_settle_cycles = 0;
   endfunction
 
-  // Pump deposit: recovery in reference cycles, after the dissertation's q/Icp + t_SET + T_REF + t_s
-  function automatic real pump_recovery_cycles(real q, real icp_a, real settle_cycles);
-    return (q < 0.0 ? -q : q) / icp_a / REF_PERIOD + 1.0 + settle_cycles;
-  endfunction
+  // Chapter IX's figures for a charge q on vc at pump current icp_a, capacitance c, gain kv_hz_v and lock frequency
+  real ix_trec_s, ix_step_v, ix_fe_hz, ix_period_error_s, ix_tau_crit_s;
 
-  // Oscillator kick of kick_s seconds: the displacement is the kick itself, and the recovery |Tc| + T_REF + t_s
-  function automatic real oscillator_recovery_cycles(real kick_s, real settle_cycles);
-    return (kick_s < 0.0 ? -kick_s : kick_s) / REF_PERIOD + 1.0 + settle_cycles;
+  function automatic void chapter_ix(real q, real icp_a, real c, real kv_hz_v, real f_lock, int n);
+    real size, wn2;
+    size = q < 0.0 ? -q : q;
+    ix_trec_s = size / icp_a;
+    ix_step_v = size / c;
+    ix_fe_hz = kv_hz_v * ix_step_v;
+    wn2 = icp_a * kv_hz_v / (n * c);
+    // the plus sign for charge into the filter, which raises the frequency
+    ix_period_error_s = ix_fe_hz / (f_lock * (f_lock + (q >= 0.0 ? ix_fe_hz : -ix_fe_hz)));
+    ix_tau_crit_s = f_lock / (n * wn2);
   endfunction
 
 endpackage

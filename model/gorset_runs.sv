@@ -122,39 +122,65 @@ module gorset_runs;
     return best;
   endfunction
 
-  // Deposit estimates at ratio 20 on the code nearest mid-window
+  // The charge reaching vc lands this long after a reference edge, as in the loop runs
+  localparam real DEPOSIT_AFTER = 5e-9;
+
+  // Chapter IX's figures and the sampled loop's response for a charge that reaches vc, printed under a label
+  task automatic deposit_estimates(real q, real v, real kv, string label);
+    real gain;
+    // Charge into the filter raises vc, so fb runs early and the dn side answers
+    gain = q >= 0.0 ? pump_dn_a(20, v) : pump_up_a(20, v);
+    chapter_ix(q, gain, 20 * c1_unit_f + c2_capacitance(20), kv, 20 / REF_PERIOD, 20);
+    $display("%s_charge_fc = %.6g", label, q * 1e15);
+    $display("%s_trec_est_ns = %.6g", label, ix_trec_s * 1e9);
+    $display("%s_vc_step_est_mv = %.6g", label, ix_step_v * 1e3);
+    $display("%s_period_error_est_fs = %.6g", label, ix_period_error_s * 1e15);
+    $display("%s_tau_crit_est_us = %.6g", label, ix_tau_crit_s * 1e6);
+    closed_response(q, 0.0, gain, 20, DEPOSIT_AFTER, 200);
+    $display("%s_peak_est_ps = %.6g", label, deposit_peak_s * 1e12);
+    $display("%s_recovery_est_cycles = %0d", label, $rtoi(deposit_settle_cycles));
+  endtask
+
+  // Deposit estimates at ratio 20 on the code nearest mid-window, for the charges that the characterisation saw
+  // reach vc
   task automatic estimates();
     int c;
-    real v, gain_dn, gain_up, settle;
+    real v;
     c = code_near(20, vmid_v, vl_v, vh_v);
     if (c < 0) begin
       $display("ERROR: no code locks ratio 20 inside the window");
       return;
     end
     v = lock_vc(c, 20 / REF_PERIOD, temp);
-    gain_dn = pump_dn_a(20, v);
-    gain_up = pump_up_a(20, v);
     loop_at(20, c, v, temp);
     $display("estimate code %0d vc %0.4f kv %0.4g", c, v, osc_slope(c, v, temp));
+    deposit_estimates(set_charge_c, v, osc_slope(c, v, temp), "set");
+    loop_at(20, c, v, temp);
+    deposit_estimates(set200_charge_c, v, osc_slope(c, v, temp), "set200");
 
-    // Charge into the filter raises vc, so fb runs early and the dn side answers
-    closed_response(100e-15, 0.0, gain_dn, 200);
-    settle = deposit_settle_cycles;
-    $display("set_peak_est_ps = %.6g", deposit_peak_s * 1e12);
-    $display("set_recovery_est_cycles = %.6g", pump_recovery_cycles(100e-15, gain_dn, settle));
-    closed_response(200e-15, 0.0, gain_dn, 200);
-    $display("set200_peak_est_ps = %.6g", deposit_peak_s * 1e12);
-    $display("set200_recovery_est_cycles = %.6g", pump_recovery_cycles(200e-15, gain_dn, deposit_settle_cycles));
-    $display("set_vc_step_est_mv = %.6g", 100e-15 / (20 * (c1_unit_f + c2_f_n)) * 1e3);
-
-    // A 100 ps oscillator kick: the loop starts from that phase error, answered by the up side
-    closed_response(0.0, 100e-12, gain_up, 200);
+    // A 100 ps oscillator kick: the displacement is the kick itself (Table IX-2, trec = |Tc|), and the loop
+    // starts from that phase error, answered by the up side
+    loop_at(20, c, v, temp);
+    closed_response(0.0, 100e-12, pump_up_a(20, v), 20, DEPOSIT_AFTER, 200);
     $display("osc_peak_est_ps = %.6g", deposit_peak_s * 1e12);
-    $display("osc_recovery_est_cycles = %.6g", oscillator_recovery_cycles(100e-12, deposit_settle_cycles));
+    $display("osc_recovery_est_cycles = %0d", $rtoi(deposit_settle_cycles));
 
-    deposit_run(100e-15, 0.0, "set");
-    deposit_run(200e-15, 0.0, "set200");
+    deposit_run(set_charge_c, 0.0, "set");
+    deposit_run(set200_charge_c, 0.0, "set200");
     deposit_run(0.0, 100e-12, "osc");
+  endtask
+
+  // Peak output displacement of the sampled loop at ratio 20 on a code and vc, for a charge reaching vc
+  task automatic deposit_peak();
+    int c;
+    real v, q;
+    if (!$value$plusargs("code=%d", c)) $fatal(1, "deposit peak needs +code");
+    if (!$value$plusargs("vc=%f", v)) $fatal(1, "deposit peak needs +vc");
+    if (!$value$plusargs("charge=%f", q)) $fatal(1, "deposit peak needs +charge");
+    loop_at(20, c, v, temp);
+    closed_response(q, 0.0, q >= 0.0 ? pump_dn_a(20, v) : pump_up_a(20, v), 20, DEPOSIT_AFTER, 200);
+    $display("deposit_peak_s = %.9e", deposit_peak_s);
+    $display("deposit_recovery_cycles = %0d", $rtoi(deposit_settle_cycles));
   endtask
 
   // The same deposit or kick in the event model: a locked loop and its unstruck twin, run one after the other from
@@ -225,20 +251,29 @@ module gorset_runs;
       end
   endtask
 
-  // Phase step for the agreement row: ratio 20, vc and vcap preset, ref leading fb by lead
-  task automatic phase_step();
+  // Step response for the agreement rows: ratio 20, vc and vcap preset, the first fb edge lead after its
+  // reference edge. The phase error is taken at each fb edge and vc at each reference edge, 1 ps after it, where
+  // the model has just moved its state to the edge.
+  task automatic step_response();
     int c, cycles;
     real v, lead;
-    if (!$value$plusargs("code=%d", c)) $fatal(1, "phase step needs +code");
-    if (!$value$plusargs("vc=%f", v)) $fatal(1, "phase step needs +vc");
-    if (!$value$plusargs("lead=%f", lead)) $fatal(1, "phase step needs +lead");
-    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "phase step needs +cycles");
+    if (!$value$plusargs("code=%d", c)) $fatal(1, "step response needs +code");
+    if (!$value$plusargs("vc=%f", v)) $fatal(1, "step response needs +vc");
+    if (!$value$plusargs("lead=%f", lead)) $fatal(1, "step response needs +lead");
+    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "step response needs +cycles");
     start_locked(20, c, v, lead);
-    repeat (cycles) begin
-      @(posedge fb);
-      #1;
-      $display("error %.9e", model.phase_error);
-    end
+    fork
+      repeat (cycles) begin
+        @(posedge fb);
+        #1;
+        $display("error %.9e", model.phase_error);
+      end
+      repeat (cycles) begin
+        @(posedge ref_clk);
+        #1;
+        $display("vc %.9e", model.vc);
+      end
+    join
   endtask
 
   // Oscillator table lookup at one point
@@ -249,7 +284,11 @@ module gorset_runs;
     $display("freq = %.9g", osc_freq(c, v, temperature));
     $display("slope = %.9g", osc_slope(c, v, temperature));
     $display("vh_v = %.9g", vh_v);
-    $display("r2_ohm_n = %.9g", r2_ohm_n);
+    $display("r2_leg0_ohm = %.9g", r2_leg_ohm[0]);
+    for (int n = 10; n <= 20; n++) begin
+      $display("r2_n%0d_ohm = %.9g", n, 1.0 / r2_conductance(n));
+      $display("c2_n%0d_f = %.9g", n, c2_capacitance(n));
+    end
   endtask
 
   // A loop given by its parts, without parked units, for checking the sampled and continuous figures
@@ -278,7 +317,8 @@ module gorset_runs;
     if (run == "loop") sweep_loop();
     else if (run == "estimates") estimates();
     else if (run == "ratio_step") ratio_steps();
-    else if (run == "phase_step") phase_step();
+    else if (run == "step_response") step_response();
+    else if (run == "deposit_peak") deposit_peak();
     else if (run == "lookup") lookup();
     else if (run == "loop_case") loop_case();
     else $fatal(1, "unknown run %s", run);

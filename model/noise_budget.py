@@ -137,8 +137,13 @@ def crossover(frequency, gain):
 
 
 def model_loop(params, table, temperature, ratio, code, vc, icp):
-    """The model's loop at a ratio, code and vc: the filter scaled with the ratio, the idle C1 units parked."""
-    return {"r2": params["r2_ohm_n"] / ratio, "c1": ratio * params["c1_unit_f"], "c2": ratio * params["c2_f_n"],
+    """The model's loop at a ratio, code and vc: R2 and C2 from the legs that the ratio turns on, C1 from its units
+    and the idle C1 units parked."""
+    try:
+        r2, c2 = fit.legs_filter(params, ratio)
+    except KeyError as error:
+        raise SimulationError(f"the model parameters have no {error}") from None
+    return {"r2": r2, "c1": ratio * params["c1_unit_f"], "c2": c2,
             "c_park": (20 - ratio) * params["c1_unit_f"], "tau_park": params["park_tau_s"],
             "kv": table_slope(table, temperature, code, vc), "icp": icp, "ratio": ratio}
 

@@ -28,7 +28,7 @@ def compile_top(folder, top, sources):
 
 def check_output(name, returncode, output):
     """A run fails on a non-zero exit, any error or fatal line, or a model assertion."""
-    trouble = re.findall(r"(?m)^.*(ERROR|FATAL|Error|Fatal|VVP error).*$", output)
+    trouble = re.findall(r"(?m)^.*(?:ERROR|FATAL|Error|Fatal|VVP error).*$", output)
     if returncode != 0 or trouble:
         raise SimulationError(f"model run {name} failed (exit {returncode}): {trouble[:3]}")
     if printed(output, "assertion_failures") != 0:
@@ -120,35 +120,74 @@ def worst_settle(cases):
     return worst
 
 
-def phase_errors(output):
-    """fb minus ref, one value a reference cycle, from a phase-step run."""
-    errors = []
+def samples(output, key):
+    """The values of the lines 'key value' of a run, in order; a garbled line or none at all fails."""
+    values = []
     for line in output.splitlines():
-        if line.startswith("error"):
+        words = line.split()
+        if words and words[0] == key:
             try:
-                errors.append(float(line.split()[1]))
-            except (IndexError, ValueError):
-                raise SimulationError(f"garbled phase error line: {line!r}") from None
-    if not errors:
-        raise SimulationError("the phase-step run printed no phase error")
-    return errors
+                if len(words) != 2:
+                    raise ValueError
+                value = float(words[1])
+            except ValueError:
+                raise SimulationError(f"garbled {key} line: {line!r}") from None
+            if not math.isfinite(value):
+                raise SimulationError(f"the {key} line {line!r} is not a number")
+            values.append(value)
+    if not values:
+        raise SimulationError(f"the run printed no {key} line")
+    return values
+
+
+def phase_errors(output):
+    """fb minus ref, one value a reference cycle, from a step-response run."""
+    return samples(output, "error")
+
+
+def control_voltages(output):
+    """vc at each reference edge, from a step-response run."""
+    return samples(output, "vc")
 
 
 # Runs
 
-def phase_step(corner, params_path, code, vc_start, lead_s, cycles):
-    """Phase error per reference cycle of the model started like the transistor loop.
+def step_response(corner, params_path, code, vc_start, lead_s, cycles):
+    """Phase error (fb minus ref, s) and vc (V) at each reference cycle of the model started like the transistor loop.
 
-    Ratio 20 on the given code, with vc and vcap preset to vc_start. lead_s is where the first feedback edge would
-    fall after its reference edge with the oscillator left alone. The first up pulse speeds the oscillator a little,
-    so the first value comes out a few tens of ps under lead_s, as it does in the transistor loop.
+    Ratio 20 on the given code, with vc and vcap preset to vc_start, in lock. lead_s is where the first feedback
+    edge would fall after its reference edge with the oscillator left alone. The phase error is taken at each
+    feedback edge and vc at each reference rising edge, cycles of each.
     """
-    output = runs(corner, params_path, "phase_step",
+    output = runs(corner, params_path, "step_response",
                   [f"+code={int(code)}", f"+vc={vc_start:.9g}", f"+lead={lead_s:.9g}", f"+cycles={int(cycles)}"])
-    errors = phase_errors(output)
-    if len(errors) != cycles:
-        raise SimulationError(f"the phase-step run gave {len(errors)} cycles, not {cycles}")
-    return errors
+    errors, vcs = phase_errors(output), control_voltages(output)
+    if len(errors) != cycles or len(vcs) != cycles:
+        raise SimulationError(f"the step-response run gave {len(errors)} phase errors and {len(vcs)} vc samples, "
+                              f"not {cycles}")
+    return errors, vcs
+
+
+def phase_step(corner, params_path, code, vc_start, lead_s, cycles):
+    """Phase error per reference cycle of the model started like the transistor loop (see step_response)."""
+    return step_response(corner, params_path, code, vc_start, lead_s, cycles)[0]
+
+
+def deposit_peak(corner, params_path, code, vc, charge_coulomb):
+    """Peak output phase displacement in seconds after charge_coulomb lands on vc, from the model's sampled loop.
+
+    Ratio 20 on the code at vc. The charge is what reached vc through R1, so it is taken whole, and it lands 5 ns
+    after a reference edge as in the loop runs. The displacement is read at every output edge, as the loop bench
+    reads the transistors' against their unstruck twin.
+    """
+    if not (math.isfinite(charge_coulomb) and charge_coulomb != 0):
+        raise SimulationError(f"a deposit of {charge_coulomb} C gives no displacement to compare")
+    output = runs(corner, params_path, "deposit_peak",
+                  [f"+code={int(code)}", f"+vc={vc:.9g}", f"+charge={charge_coulomb:.9g}"])
+    peak = printed(output, "deposit_peak_s")
+    if not (math.isfinite(peak) and peak > 0):
+        raise SimulationError(f"the model's deposit peak is {peak}")
+    return peak
 
 
 def ramp_sources():
@@ -176,10 +215,11 @@ def model_figures(corner, params_path):
 
     def estimates():
         output = runs(corner, params_path, "estimates")
-        for name in ("set_peak_est_ps", "set_recovery_est_cycles", "set200_peak_est_ps", "set200_recovery_est_cycles",
-                     "set_vc_step_est_mv", "osc_peak_est_ps", "osc_recovery_est_cycles", "set_peak_model_ps",
-                     "set_recovery_model_cycles", "set200_peak_model_ps", "set200_recovery_model_cycles",
-                     "osc_peak_model_ps", "osc_recovery_model_cycles"):
+        names = [f"{label}_{name}" for label in ("set", "set200")
+                 for name in ("charge_fc", "trec_est_ns", "vc_step_est_mv", "period_error_est_fs", "tau_crit_est_us",
+                              "peak_est_ps", "recovery_est_cycles", "peak_model_ps", "recovery_model_cycles")]
+        names += ["osc_peak_est_ps", "osc_recovery_est_cycles", "osc_peak_model_ps", "osc_recovery_model_cycles"]
+        for name in names:
             figure(name, printed(output, name))
 
     def steps():

@@ -98,6 +98,14 @@ class Output(unittest.TestCase):
         with self.assertRaises(spice.SimulationError):
             sv_model.phase_errors("error late\n")
 
+    def test_control_voltages_apart_from_errors(self):
+        output = "vc 0.9\nerror 5e-10\nvc 0.91\nerror 3e-10\n"
+        self.assertEqual(sv_model.control_voltages(output), [0.9, 0.91])
+        self.assertEqual(sv_model.phase_errors(output), [5e-10, 3e-10])
+        for garbled in ("error 5e-10\n", "vc high\n", "vc 0.9 0.91\n", "vc nan\n"):
+            with self.assertRaises(spice.SimulationError, msg=garbled):
+                sv_model.control_voltages(garbled)
+
     def test_assertions_and_errors_fail(self):
         sv_model.check_output("run", 0, "x = 1\nassertion_failures = 0\n")
         for returncode, output in ((0, "assertion_failures = 2\n"), (0, "x = 1\n"), (1, "assertion_failures = 0\n"),
@@ -125,7 +133,20 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(frequency / 1e9, 0.915, places=6)
         self.assertAlmostEqual(slope / 1e9, 0.4, places=4)
         self.assertEqual(spice.printed(output, "vh_v"), 1.08)
-        self.assertEqual(spice.printed(output, "r2_ohm_n"), 150e3)
+        self.assertEqual(spice.printed(output, "r2_leg0_ohm"), 150e3)
+
+    def test_filter_sums_the_legs_of_each_ratio(self):
+        # Legs off their binary weights, with a loss and a capacitance of every leg off: R2 at N is the inverse of the
+        # conductances of the legs that N turns on and of the off legs' loss, and C2 their sum
+        params = CASES / "model_params_legs.txt"
+        values = dict(line.split()[:2] for line in params.read_text().splitlines() if line.startswith(("r2_", "c2_")))
+        _, _, output = self.lookup(params, 0, 0.9, 27)
+        for ratio in range(10, 21):
+            legs = [k for k in range(5) if ratio >> k & 1]
+            conductance = 1 / float(values["r2_legs_off_ohm"]) + sum(1 / float(values[f"r2_leg{k}_ohm"]) for k in legs)
+            capacitance = float(values["c2_legs_off_f"]) + sum(float(values[f"c2_leg{k}_f"]) for k in legs)
+            self.assertAlmostEqual(spice.printed(output, f"r2_n{ratio}_ohm") * conductance, 1, delta=1e-8, msg=ratio)
+            self.assertAlmostEqual(spice.printed(output, f"c2_n{ratio}_f") / capacitance, 1, delta=1e-8, msg=ratio)
 
     def test_vc_is_held_at_the_table_ends(self):
         frequency, slope, _ = self.lookup(CASES / "model_params_small.txt", 0, 1.5, 0)
@@ -133,9 +154,35 @@ class Model(unittest.TestCase):
         self.assertEqual(slope, 0.0)
 
     def test_bad_parameter_files_fail(self):
-        for name in ("model_params_garbled.txt", "model_params_hole.txt", "no_such_file.txt"):
-            with self.assertRaises(spice.SimulationError, msg=name):
+        for name, reason in (("model_params_garbled.txt", "bad oscillator row"),
+                             ("model_params_hole.txt", "no oscillator row"),
+                             ("model_params_no_table.txt", "oscillator table is empty"),
+                             ("no_such_file.txt", "cannot open")):
+            with self.assertRaisesRegex(spice.SimulationError, reason, msg=name):
                 self.lookup(CASES / name, 0, 0.6, 0)
+
+    def test_every_missing_parameter_stops_the_model(self):
+        lines = (CASES / "model_params_gain_falls.txt").read_text().splitlines()
+        names = [line.split()[0] for line in lines if line and not line.startswith(("#", "osc"))]
+        self.assertEqual(len(names), 41)
+        self.lookup(CASES / "model_params_gain_falls.txt", 0, 0.9, 27)
+        with tempfile.TemporaryDirectory() as folder:
+            for name in names:
+                path = pathlib.Path(folder) / f"without_{name}.txt"
+                path.write_text("\n".join(line for line in lines if line.split()[:1] != [name]) + "\n")
+                with self.assertRaisesRegex(spice.SimulationError, f"no parameter {name}", msg=name):
+                    self.lookup(path, 0, 0.9, 27)
+
+    def test_design_values_only_when_asked_for(self):
+        # the logic bench's own tables come with no fitted scalars
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "table_only.txt"
+            path.write_text("\n".join(line for line in (CASES / "model_params_small.txt").read_text().splitlines()
+                                      if line.startswith("osc")) + "\n")
+            with self.assertRaisesRegex(spice.SimulationError, "no parameter vdd"):
+                self.lookup(path, 0, 0.6, 0)
+            output = sv_model.runs(self.corner, path, "lookup", ["+code=0", "+vc=0.6", "+temp=0", "+design_defaults"])
+            self.assertEqual(spice.printed(output, "r2_leg0_ohm"), 173e3)
 
     def loop(self, **parts):
         arguments = [f"+{name}={value!r}" for name, value in parts.items()]
@@ -209,6 +256,83 @@ class Model(unittest.TestCase):
             pump = min(vc, 1.8 - vc) * ratio / 260e3
             figures = self.loop(c2=61.5e-15 * ratio, c1=2.4e-12 * ratio, r2=173e3 / ratio, kv=kv, ratio=ratio, icp=pump)
             self.assertAlmostEqual(spice.printed(output, own) * 1e6 / figures[name], 1, delta=2e-3)
+
+    def test_leg_three_reaches_only_the_ratios_that_use_it(self):
+        # Leg 3 drawn at half its R2 (leg 4's length) is on at N = 10 to 15 only: the narrowest loop, at N = 11, gets
+        # narrower, and the widest, at N = 20, stays as it was
+        lines = (CASES / "model_params_gain_falls.txt").read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "leg3.txt"
+            path.write_text(lines.replace("r2_leg3_ohm 21625", "r2_leg3_ohm 10812.5"))
+            drawn = sv_model.runs(self.corner, path, "loop")
+        design, worst = self.worst_cases("model_params_gain_falls.txt")
+        self.assertEqual(worst["crossover"][0], 11)
+        self.assertEqual(worst["bandwidth"][0], 20)
+        self.assertLess(spice.printed(drawn, "bw_min_mhz"), 0.8 * spice.printed(design, "bw_min_mhz"))
+        self.assertEqual(spice.printed(drawn, "bw_max_mhz"), spice.printed(design, "bw_max_mhz"))
+
+    def test_step_response_gives_phase_and_vc_each_cycle(self):
+        # The first up pulse lifts vc from its preset, and vc moves to remove the lead
+        errors, vcs = sv_model.step_response(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 40)
+        self.assertEqual((len(errors), len(vcs)), (40, 40))
+        self.assertAlmostEqual(vcs[0], 0.5675, delta=1e-4)
+        self.assertGreater(max(vcs), vcs[0] + 5e-3)
+        self.assertEqual(errors, sv_model.phase_step(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9,
+                                                     40))
+
+    def test_deposit_peak_is_linear_in_the_charge(self):
+        # Code 0 locks 1.0 GHz at vc = 0.5675 V with Kv = 0.4 GHz/V. The charge first lifts vc by q / C2, which
+        # shares into C1 with R2 C2, so the output runs ahead by about q R2 Kv / f before the pump takes it back.
+        params = CASES / "model_params_small.txt"
+        peak = sv_model.deposit_peak(self.corner, params, 0, 0.5675, 60e-15)
+        self.assertAlmostEqual(sv_model.deposit_peak(self.corner, params, 0, 0.5675, 120e-15) / peak, 2, delta=1e-6)
+        estimate = 60e-15 * (1 / (1 / 43.25e3 + 1 / 10.8125e3)) * 0.4
+        self.assertGreater(peak, 0.6 * estimate)
+        self.assertLess(peak, 1.1 * estimate)
+
+        # Below mid-window the up side is the stronger, so a charge taken out of vc is answered faster, and above it
+        # the dn side
+        self.assertLess(sv_model.deposit_peak(self.corner, params, 0, 0.5675, -60e-15), peak)
+        high = sv_model.deposit_peak(self.corner, params, 100, 0.95, 60e-15)
+        self.assertLess(high, sv_model.deposit_peak(self.corner, params, 100, 0.95, -60e-15))
+
+    def test_deposit_peak_output_missing_or_garbled_fails(self):
+        original = sv_model.runs
+        try:
+            for output in ("assertion_failures = 0\n", "deposit_peak_s = late\nassertion_failures = 0\n",
+                           "deposit_peak_s = 0\nassertion_failures = 0\n"):
+                sv_model.runs = lambda *arguments, output=output: output
+                with self.assertRaises(spice.SimulationError, msg=output):
+                    sv_model.deposit_peak(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 60e-15)
+            sv_model.runs = lambda *arguments: "error 1e-10\nvc 0.9\nerror 2e-10\n"
+            with self.assertRaises(spice.SimulationError):
+                sv_model.step_response(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 2)
+        finally:
+            sv_model.runs = original
+        with self.assertRaises(spice.SimulationError):
+            sv_model.deposit_peak(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 0.0)
+
+    def test_chapter_nine_estimates(self):
+        # Code 33 locks at vc = 0.8975 V in the small table, where Kv = 0.4 GHz/V; the dn side answers charge into
+        # the filter with vc / R1 through slices 16 and 4
+        output = sv_model.runs(self.corner, CASES / "model_params_small.txt", "estimates")
+        found = re.search(r"estimate code (\d+) vc (\S+) kv (\S+)", output)
+        vc, kv = float(found.group(2)), float(found.group(3))
+        self.assertAlmostEqual(kv / 0.4e9, 1, delta=1e-3)
+        charge, pump, capacitance = 60e-15, vc * 20 / 260e3, 20 * (2.4e-12 + 61.5e-15)
+        step = charge / capacitance
+        self.assertAlmostEqual(spice.printed(output, "set_trec_est_ns") / (charge / pump * 1e9), 1, delta=1e-4)
+        self.assertAlmostEqual(spice.printed(output, "set_vc_step_est_mv") / (step * 1e3), 1, delta=1e-4)
+        error = kv * step / (1e9 * (1e9 + kv * step))
+        self.assertAlmostEqual(spice.printed(output, "set_period_error_est_fs") / (error * 1e15), 1, delta=1e-4)
+        self.assertAlmostEqual(spice.printed(output, "set_tau_crit_est_us") / (1e9 * capacitance / (pump * kv) * 1e6),
+                               1, delta=1e-4)
+        self.assertAlmostEqual(spice.printed(output, "set200_charge_fc"), 80, delta=1e-6)
+        # the settling is the sampled loop's own, with nothing added, and the event model's twin agrees with it
+        self.assertEqual(spice.printed(output, "set_recovery_est_cycles"),
+                         spice.printed(output, "set200_recovery_est_cycles"))
+        self.assertAlmostEqual(spice.printed(output, "set_peak_model_ps") / spice.printed(output, "set_peak_est_ps"),
+                               1, delta=0.05)
 
     def test_control_voltage_past_the_rail_fires_an_assertion(self):
         with self.assertRaises(spice.SimulationError):
