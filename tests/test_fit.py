@@ -1,6 +1,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 import tempfile
 import unittest
@@ -136,6 +137,142 @@ class Filter(unittest.TestCase):
     def test_garbled_impedance_fails(self):
         with self.assertRaises(measure.MeasureError):
             fit.fit_filter([1e4, 1e5, 1e6, 1e7], [1 - 1j, np.nan, 2 - 1j, 1 - 1j])
+
+
+class FilterLegs(unittest.TestCase):
+    frequency = np.array([4e6, 5e6, 6.3e6, 8e6, 10e6])
+    # R2 and C2 of each leg, a little off the binary weights, and the loss and capacitance of every leg off
+    legs = [(192e3, 38e-15), (93e3, 98e-15), (45e3, 218e-15), (22e3, 457e-15), (11e3, 933e-15)]
+    idle = (253e3, 179e-15)
+
+    def admittance(self, legs=None, idle=None):
+        legs, idle = legs or self.legs, idle or self.idle
+        omega = 2 * np.pi * self.frequency
+        columns = {"frequency": self.frequency}
+        for name, icp in fit.LEG_CODES:
+            on = [legs[k] for k in range(fit.FILTER_LEGS) if icp >> k & 1]
+            columns[f"yre_{name}"] = (1 / idle[0] + sum(1 / r2 for r2, _ in on)) * np.ones_like(omega)
+            columns[f"yim_{name}"] = omega * (idle[1] + sum(c2 for _, c2 in on))
+        return columns
+
+    def test_known_legs_read_back(self):
+        params = fit.leg_values(self.admittance())
+        for k, (r2, c2) in enumerate(self.legs):
+            self.assertAlmostEqual(params[f"r2_leg{k}_ohm"] / r2, 1, delta=1e-9)
+            self.assertAlmostEqual(params[f"c2_leg{k}_f"] / c2, 1, delta=1e-9)
+        self.assertAlmostEqual(params["r2_legs_off_ohm"] / self.idle[0], 1, delta=1e-9)
+        self.assertAlmostEqual(params["c2_legs_off_f"] / self.idle[1], 1, delta=1e-9)
+
+    def test_legs_of_a_ratio_add_up(self):
+        params = fit.leg_values(self.admittance())
+        for ratio, legs in ((20, (2, 4)), (10, (1, 3)), (11, (0, 1, 3))):
+            r2, c2 = fit.legs_filter(params, ratio)
+            self.assertAlmostEqual(r2 * (1 / self.idle[0] + sum(1 / self.legs[k][0] for k in legs)), 1, delta=1e-9)
+            self.assertAlmostEqual(c2 / (self.idle[1] + sum(self.legs[k][1] for k in legs)), 1, delta=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            fit.legs_filter(params, 0)
+
+    def test_leg_drawn_at_the_next_weight_reads_half(self):
+        # leg 3 drawn at leg 4's length: off at N = 20, so only its own sweep shows it
+        legs = list(self.legs)
+        legs[3] = (self.legs[4][0], self.legs[3][1])
+        params = fit.leg_values(self.admittance(legs=legs))
+        self.assertAlmostEqual(params["r2_leg3_ohm"], self.legs[4][0], delta=1e-3)
+        self.assertAlmostEqual(fit.legs_filter(params, 20)[0], fit.legs_filter(fit.leg_values(self.admittance()), 20)[0])
+
+    def test_agreement_with_the_fit_at_n20(self):
+        params = fit.leg_values(self.admittance())
+        r2, c2 = fit.legs_filter(params, 20)
+        fit.check_legs(params, r2 * 1.009, c2 / 1.009)
+        for whole in ((r2 * 1.02, c2), (r2 / 1.02, c2), (r2, c2 * 1.02), (r2, c2 / 1.02)):
+            with self.assertRaises(measure.MeasureError, msg=whole):
+                fit.check_legs(params, *whole)
+
+    def test_swapped_sign_fails(self):
+        columns = self.admittance()
+        columns["yim_leg2"] = -columns["yim_leg2"]
+        with self.assertRaises(measure.MeasureError):
+            fit.leg_values(columns)
+        columns = self.admittance()
+        columns["yre_leg0"], columns["yre_off"] = columns["yre_off"], columns["yre_leg0"]
+        with self.assertRaises(measure.MeasureError):
+            fit.leg_values(columns)
+
+    def test_missing_or_short_records_fail(self):
+        columns = self.admittance()
+        del columns["yre_leg3"]
+        with self.assertRaises(measure.MeasureError):
+            fit.leg_values(columns)
+        columns = self.admittance()
+        columns["yim_leg1"] = columns["yim_leg1"][:3]
+        with self.assertRaises(measure.MeasureError):
+            fit.leg_values(columns)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                fit.read_legs(pathlib.Path(folder) / "fit_legs.txt")
+
+    def test_each_sweep_turns_on_its_own_leg(self):
+        class Corner:
+            vdd, header, netlist = VDD, "header.spice", "cells.spice"
+
+        text = fit.legs_deck(Corner(), "fit_legs.txt")
+        levels, sweeps = {}, []
+        for line in text.splitlines():
+            found = re.match(r"alter vicp(\d) dc = (\S+)$", line)
+            if found:
+                levels[int(found.group(1))] = float(found.group(2))
+            elif line.startswith("ac "):
+                sweeps.append(dict(levels))
+        records = re.findall(r"wrdata fit_legs\.txt\.(\w+) ", text)
+        self.assertEqual(records, [name for name, _ in fit.LEG_CODES])
+        for (name, icp), state in zip(fit.LEG_CODES, sweeps):
+            self.assertEqual(state, {bit: VDD if icp >> bit & 1 else 0.0 for bit in range(fit.FILTER_LEGS)}, msg=name)
+
+
+class Deposits(unittest.TestCase):
+    def record(self, charges=(43e-15, 52e-15), leak=1e-9, stop=None):
+        # pump pulses at every reference edge, a small steady leak, and each charge rising over 50 ps and decaying
+        # over 200 ps after its strike
+        stop = stop or fit.deposit_time(fit.DEPOSIT_CYCLES[-1]) + TREF - fit.DEPOSIT_DELAY
+        time = np.arange(0, stop, 2e-12)
+        current = leak + np.zeros_like(time)
+        for edge in 2e-9 + TREF * np.arange(int(stop / TREF) + 1):
+            current += 5e-15 / 0.2e-9 * ((time >= edge) & (time < edge + 0.2e-9))
+        for cycle, charge in zip(fit.DEPOSIT_CYCLES, charges):
+            after = time - fit.deposit_time(cycle)
+            shape = np.exp(-np.maximum(after, 0) / 200e-12) - np.exp(-np.maximum(after, 0) / 50e-12)
+            current += charge / 150e-12 * shape
+        return time, current
+
+    def test_known_charges(self):
+        for charges in ((43e-15, 52e-15), (52e-15, 43e-15)):
+            found = fit.deposit_charges(*self.record(charges))
+            np.testing.assert_allclose(found, charges, rtol=2e-3)
+
+    def test_leak_cancels(self):
+        found = fit.deposit_charges(*self.record(leak=20e-9))
+        np.testing.assert_allclose(found, (43e-15, 52e-15), rtol=2e-3)
+
+    def test_short_or_garbled_record_fails(self):
+        time, current = self.record(stop=fit.deposit_time(fit.DEPOSIT_CYCLES[-1]) + 2e-9)
+        with self.assertRaises(measure.MeasureError):
+            fit.deposit_charges(time, current)
+        time, current = self.record()
+        current[len(current) // 2] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            fit.deposit_charges(time, current)
+
+    def test_deck_strikes_after_the_ripple_window(self):
+        class Corner:
+            vdd, header, netlist = VDD, "header.spice", "cells.spice"
+
+        text = fit.ripple_deck(Corner(), "fit_ripple.txt")
+        strikes = re.findall(r"istrike\d 0 sw4 exp\(0 (\S+) (\S+) 1e-11 (\S+) 1e-10\)", text)
+        self.assertEqual(len(strikes), 2)
+        last_ripple = 2e-9 + fit.RIPPLE_CYCLES[1] * TREF
+        for (amplitude, start, _), charge in zip(strikes, fit.DEPOSIT_CHARGES):
+            self.assertAlmostEqual(float(amplitude) * 90e-12 / charge, 1, delta=1e-4)
+            self.assertGreater(float(start), last_ripple)
 
 
 class ParkedUnit(unittest.TestCase):

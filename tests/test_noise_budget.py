@@ -184,5 +184,24 @@ class Records(unittest.TestCase):
             noise_budget.read_params(CASES / "model_params_garbled.txt")
 
 
+class ModelLoop(unittest.TestCase):
+    def test_filter_from_the_legs_of_the_ratio(self):
+        # legs off their binary weights, with a loss and a capacitance of every leg off
+        scalars, table = noise_budget.read_params(CASES / "model_params_legs.txt")
+        for ratio, legs in ((20, (2, 4)), (10, (1, 3))):
+            loop = noise_budget.model_loop(scalars, table, 27.0, ratio, 0, 0.9, 60e-6)
+            conductance = 1 / 250e3 + sum(1 / scalars[f"r2_leg{k}_ohm"] for k in legs)
+            self.assertAlmostEqual(loop["r2"] * conductance, 1, delta=1e-9, msg=ratio)
+            self.assertAlmostEqual(loop["c2"] / (180e-15 + sum(scalars[f"c2_leg{k}_f"] for k in legs)), 1, delta=1e-9)
+            self.assertAlmostEqual(loop["c1"], ratio * 2.4e-12)
+            self.assertAlmostEqual(loop["c_park"], (20 - ratio) * 2.4e-12)
+
+    def test_missing_leg_fails(self):
+        scalars, table = noise_budget.read_params(CASES / "model_params_legs.txt")
+        del scalars["r2_leg4_ohm"]
+        with self.assertRaises(SimulationError):
+            noise_budget.model_loop(scalars, table, 27.0, 20, 0, 0.9, 60e-6)
+
+
 if __name__ == "__main__":
     unittest.main()
