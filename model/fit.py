@@ -455,8 +455,8 @@ def legs_deck(corner, record):
 
     With vcap held, each leg is a branch of its own from vc to ground, so the admittance at vc is that of every leg
     off plus, for each leg on, its change from off to on. The sweeps share one filter instance and change its icp
-    inputs between them, as the pump's gain deck does. Each analysis writes its own record, because ngspice numbers
-    the plots of a deck's analyses in no order that the deck can rely on.
+    inputs between them, as the pump's gain deck does. Each analysis writes its own record as soon as it has run,
+    so that no record depends on how ngspice numbers its plots.
     """
     vdd = corner.vdd
     middle = 0.5 * vdd
@@ -971,7 +971,7 @@ def characterise(corner):
     params["ripple_v"] = fundamental(locked["time"], locked["v(vc)"], 1 / REF_PERIOD, first, last)
     params["set_charge_c"], params["set200_charge_c"] = deposit_charges(locked["time"], locked["i(vdeposit)"])
 
-    # filter and parked units
+    # filter impedance at N = 20
     ac = read(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
     impedance = ac["real(v(vc))"] + 1j * ac["imag(v(vc))"]
     impedance = 1 / (1 / impedance - 1 / BIAS_RESISTANCE)
@@ -986,6 +986,8 @@ def characterise(corner):
     legs_r2, legs_c2 = check_legs(params, r2, c2)
     figure("filter_legs_r2_error_pct", 100 * (legs_r2 / r2 - 1))
     figure("filter_legs_c2_error_pct", 100 * (legs_c2 / c2 - 1))
+
+    # parked units at N = 10
     units = [f"v(xpark.cb{unit})" for unit in range(10)]
     parked = read(records["filter"], ["time", "v(vcap_park)"] + units)
     taus = [park_time_constant(parked["time"], parked["v(vcap_park)"], parked[unit]) for unit in units]

@@ -69,3 +69,11 @@ N = 10. The model's figures moved as follows:
 
 The least crossover stays at N = 20, code 40, and the least margin at N = 10, code 155. The greatest bandwidth moved
 from N = 10, code 155, to N = 11, code 132, where legs 0, 1 and 3 now set it.
+
+## A leg drawn at the wrong length
+
+As a check we drew leg 3's resistor at leg 4's length (9.6 µm instead of 20.16 µm) in a copy of the tt netlist, ran
+the leg deck on it and the model's sweep on the fitted parameters with those legs. Leg 3 read 11.34 kΩ instead of
+22.15 kΩ, while legs 2 and 4, and so the fit at N = 20, did not move. The least crossover fell from 1.929 MHz to
+1.339 MHz, at N = 10, code 182, and the least phase margin from 67.8° to 59.0°, so `bandwidth_low` would fail. With
+the old scaling from N = 20 the same error changed no model figure.

@@ -6,8 +6,8 @@ measures that charge. The ripple deck (PFD, pump and filter at N = 20 in lock) g
 after its ripple window, and takes 100 fC and then 200 fC into `sw4`, each 5 ns after a reference edge, with a
 10 ps rise and a 100 ps fall. An ammeter between the pump and the filter carries the current, whose integral over
 the rest of each cycle, less that of a quiet window at the same phase, is the charge on vc. At tt that gave
-43.3 fC and 52.4 fC, written as `set_charge_c` and `set200_charge_c`. The two extra cycles cost the ripple deck
-about 13 s of CPU at tt.
+43.3 fC and 52.4 fC, written as `set_charge_c` and `set200_charge_c`. The two extra cycles took the ripple deck
+from 18.4 s to 26.4 s of CPU at tt, each run alone.
 
 ## Figures of the estimates run
 
