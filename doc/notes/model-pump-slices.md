@@ -61,3 +61,7 @@ and the fault's patch) gave:
 The other model rows still pass with the fault, so it is judged on `bandwidth_high`. At ff slice 3 read 15.1 kΩ up
 and 14.3 kΩ down, or 114 kΩ times its weight, which a range as tight as the whole pump's (130 to 520 kΩ) would have
 refused.
+
+With the filter fitted leg by leg (see the note on the filter legs), the model bench at tt with the fault gave a
+greatest closed-loop bandwidth of 7.931 MHz and a least phase margin of 62.25°, at N = 10, code 155, so
+`bandwidth_high` still fails with it.
