@@ -113,7 +113,10 @@ def main():
         for suite, (title, top_hz, span, temps, tempco) in SUITES.items():
             params = os.path.join(folder, suite + ".params")
             write_params(params, title, oscillator_table(top_hz, span, temps, tempco))
-            result = run(["vvp", "-n", image, f"+suite={suite}", f"+params={params}"], folder, suite + ".log")
+            # The suites give the model their own oscillator tables and leave every other parameter at its
+            # design value, which a parameter file alone no longer allows.
+            result = run(["vvp", "-n", image, f"+suite={suite}", f"+params={params}", "+design_defaults"], folder,
+                         suite + ".log")
             for line in result.stdout.splitlines():
                 if line.startswith("FAIL"):
                     print(f"{suite}: {line}")
