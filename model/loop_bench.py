@@ -1,8 +1,9 @@
-"""The closed transistor loop at 1.0 GHz with the logic in it, as a settling run and struck runs side by side."""
+"""The loop at 1.0 GHz with the logic in it: a settling run on a behavioural oscillator and divider, and transistor
+runs started in lock."""
 
-import os
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -10,17 +11,27 @@ import numpy as np
 import fit
 import measure
 import sv_model
-from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, figure, finish_decks, frequencies,
-                   icp_nodes, printed, pulse_wave, run_together, start_decks)
+from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, figure, finish_decks,
+                   icp_nodes, oscillator_deck, printed, pulse_wave, run_together, start_decks)
+
+# ngspice processes of the bench at once, the characterisation's included
+SLOTS = 4
 
 # run lengths in reference cycles from the first reference edge
-SETTLE_CYCLES = 56
-QUIET_CYCLES = 1
-JUDGE_GAP = 20
+SETTLE_CYCLES = 100
 HOLD_WINDOW = 20
-STRUCK_CYCLES = QUIET_CYCLES + JUDGE_GAP + HOLD_WINDOW + 1
-TWIN_CYCLES = QUIET_CYCLES + JUDGE_GAP + 1
-PHASE_LEAD = 2e-9
+TWIN_CYCLES = 24
+STRIKE_CYCLES = 2
+RECOVERY_CYCLES = 21
+STRUCK_CYCLES = STRIKE_CYCLES + RECOVERY_CYCLES
+# the node table's runs (scripts/strikes.py) strike one cycle into the twin's length
+QUIET_CYCLES = 1
+FIRST_CYCLES = 10
+CORRECTION_CYCLES = 5
+POWER_CYCLES = 10
+
+SETTLE_LEAD = 2e-9
+LOCKED_LEAD = 500e-12
 STRIKE_DELAY = 5e-9
 RESET_EDGE = 10e-12
 FREE_STOP = 80e-9
@@ -28,8 +39,21 @@ FREE_START = 10e-9
 STRIKE_RISE = 10e-12
 STRIKE_FALL = 100e-12
 DEPOSITS = {"struck": ("set", 100e-15), "struck200": ("set200", 200e-15)}
-# runs whose final 20 cycles judge lock; the 200 fC run is a stretch row and stops with its recovery, as the twin
-JUDGED = ("settle", "struck")
+
+# The behavioural oscillator's table spans vc well past where a 2 ns step takes it.
+TABLE_SHARES = (0.35, 0.45, 0.50, 0.55, 0.65)
+# Its first feedback edge comes on its 20th rising edge (d_fdiv with i_count = 1), and d_osc, started at zero
+# phase with a 50 % duty cycle, rises half a period after time zero.
+OSC_FIRST_RISE = 0.5
+FB_FIRST_RISES = RATIO - 1
+BRIDGE_EDGE = 100e-12
+# Settling-run step: no 1 GHz analog ring is left, and d_osc's own events already cut the steps to under a
+# quarter of an output period, so tmax only bounds the quiet stretches of the filter.
+SETTLE_STEP = 100e-12
+LOOP_STEP = 20e-12
+
+# wall-clock limits of the loop runs, at least twice what they took on the sign-off's load
+LIMITS = {"free": 900, "settle": 1800, "twin": 2400, "struck": 2400, "struck200": 2400}
 
 # logic outputs in the order of the wrapper's ports, and the inputs it reads
 LOGIC_INPUTS = ["ref", "fb", "slip", "vhigh", "vlow", "vmid_high", "vmid_low"]
@@ -37,9 +61,12 @@ LOGIC_OUTPUTS = (["clr"] + [f"code{bit}" for bit in range(7, -1, -1)] + [f"icp{b
                  + [f"cth{bit}" for bit in range(9, -1, -1)] + [f"p{bit}" for bit in range(3, -1, -1)]
                  + ["s", "pen", "hold", "en", "lock", "lol"])
 MONITORS = ["lock", "lol"]
+# the ring's code and the counters' ratio, which the settling run has no transistors for
+OSCILLATOR_CONTROLS = [f"code{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)] + ["s"]
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(lock)", "v(lol)", "i(vdd)"]
+SETTLE_RECORD = RECORD[:-1]
 # ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE instance, which cuts the
-# step at every ring edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
+# step at every edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
 TRTOL = 7
 
 
@@ -49,6 +76,28 @@ def strike_line(name, sign, charge, time, node="sw4"):
     nodes = f"0 {node}" if sign > 0 else f"{node} 0"
     amplitude = charge / (STRIKE_FALL - STRIKE_RISE)
     return f"{name} {nodes} exp(0 {amplitude:.6g} {time:.6g} {STRIKE_RISE:g} {time:.6g} {STRIKE_FALL:g})"
+
+
+def oscillator_name(point):
+    return f"osc_{point[0]}_{point[1]:.3f}"
+
+
+def frequencies(corner, points, beside=None):
+    """Frequencies at (code, vc) points, at most SLOTS decks at a time, with any decks given beside in the first
+    batch."""
+    beside = dict(beside or {})
+    points = list(dict.fromkeys(points))
+    found = {}
+    while points or beside:
+        batch = points[:max(SLOTS - len(beside), 0)]
+        points = points[len(batch):]
+        run_together(corner, {**beside, **{oscillator_name(point): oscillator_deck(corner, *point)
+                                          for point in batch}})
+        beside = {}
+        for point in batch:
+            log = (corner.folder / f"{oscillator_name(point)}.log").read_text(errors="replace")
+            found[point] = printed(log, "freq")
+    return found
 
 
 def band_code(corner, known):
@@ -74,10 +123,10 @@ def band_code(corner, known):
         raise SimulationError(f"the bank does not slow the ring: {at(0):.4g} Hz at code 0, {at(128):.4g} Hz at code 128")
     code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
 
-    # The line's code is nearly always within one of the answer, so its neighbours and its tuning points go in
-    # one batch; the search below then mostly reads known values.
+    # The line's code is nearly always within one of the answer, so its neighbours and its table points go in
+    # one round; the search below then mostly reads known values.
     nearby = [(near, middle) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)]
-    fetch(*nearby, *tuning_points(corner, code))
+    fetch(*nearby, *table_points(corner, code))
     for _ in range(8):
         if at(code) < TARGET and code > 0:
             code -= 1
@@ -94,6 +143,10 @@ def tuning_points(corner, code):
     return [(code, 0.45 * corner.vdd), (code, 0.55 * corner.vdd)]
 
 
+def table_points(corner, code):
+    return [(code, share * corner.vdd) for share in TABLE_SHARES]
+
+
 def tuning_gain(corner, code, known):
     """Frequency and its slope against vc at mid-window, from points 0.05 vdd either side."""
     (_, low), (_, high) = points = tuning_points(corner, code)
@@ -107,13 +160,27 @@ def tuning_gain(corner, code, known):
     return low + (TARGET - f_low) / gain, gain
 
 
+def oscillator_table(corner, code, known):
+    """Control voltages and frequencies of the extracted ring at the code, rising in both."""
+    points = table_points(corner, code)
+    missing = [point for point in points if point not in known]
+    if missing:
+        known.update(frequencies(corner, missing))
+    volts = np.array([vc for _, vc in points])
+    hertz = np.array([known[point] for point in points])
+    if np.any(np.diff(hertz) <= 0):
+        raise SimulationError(f"code {code} does not speed up with vc across its table: {hertz}")
+    return volts, hertz
+
+
 def polarity_deck(corner, sign):
     return f"""* deposit polarity at the pump's switch node
 .include {corner.header}
 .include {corner.netlist}
 .options method=trap
 vdd vdd 0 {corner.vdd}
-xvcp 0 vdd 0 vdd vdd {icp_nodes(RATIO)} vc sw4 vdd 0 vcp
+xvcp 0 vdd 0 vdd vdd {icp_nodes(RATIO)} vc_pump sw4 vdd 0 vcp
+vmeter vc_pump vc 0
 xlpf vc vcap {icp_nodes(RATIO)} {cth_nodes(RATIO)} vdd 0 lpf
 {strike_line("istrike", sign, 100e-15, 2e-9)}
 .ic v(vc)={0.5 * corner.vdd} v(vcap)={0.5 * corner.vdd}
@@ -123,20 +190,37 @@ tran 2p 12n 0 2p
 meas tran quiet find v(vc) at=1.9n
 meas tran high max v(vc) from=2n to=12n
 meas tran low min v(vc) from=2n to=12n
+meas tran idle avg i(vmeter) from=1n to=1.9n
+meas tran passed integ i(vmeter) from=1.9n to=12n
 let swing = max(abs(high - quiet), abs(low - quiet))
+let charge = passed - idle * 10.1n
 print swing
+print charge
 .endc
 .end
 """
 
 
+POLARITY = {1: "polarity+1", -1: "polarity-1"}
+
+
+def polarity_decks(corner):
+    return {name: polarity_deck(corner, sign) for sign, name in POLARITY.items()}
+
+
+def read_polarity(corner):
+    """The deposit sign that moves vc most, the swing of each sign and the charge each sent into vc."""
+    logs = {sign: (corner.folder / f"{name}.log").read_text(errors="replace") for sign, name in POLARITY.items()}
+    swings = {sign: printed(log, "swing") for sign, log in logs.items()}
+    charges = {sign: printed(log, "charge") for sign, log in logs.items()}
+    return (1 if swings[1] >= swings[-1] else -1), swings, charges
+
+
 def strike_polarity(corner):
     """The sign of the deposit at the largest slice's switch node that moves vc the most, pump idle at N = 20."""
-    names = {1: "polarity+1", -1: "polarity-1"}
-    run_together(corner, {name: polarity_deck(corner, sign) for sign, name in names.items()})
-    swings = {sign: printed((corner.folder / f"{name}.log").read_text(errors="replace"), "swing")
-              for sign, name in names.items()}
-    return (1 if swings[1] >= swings[-1] else -1), swings
+    run_together(corner, polarity_decks(corner))
+    sign, swings, _ = read_polarity(corner)
+    return sign, swings
 
 
 def compile_logic(corner):
@@ -153,19 +237,19 @@ def compile_logic(corner):
     return target.name
 
 
-def logic_lines(corner, vvp, code, locked, pump):
+def logic_lines(corner, vvp, code, locked, pump, unused=()):
     """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm.
 
     The analog enable comes from the bench, high from the operating point as in a loop that has been running, so
     the bias and the ring start in their running state; the logic's own en is recorded as a monitor. Without pump,
-    pen is held low by the bench as well, for the free-running run.
+    pen is held low by the bench as well, for the free-running run. Outputs named in unused stay digital.
     """
     vdd = corner.vdd
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     held = {"en": vdd} if pump else {"en": vdd, "pen": 0}
     monitors = MONITORS + list(held)
-    driven = [name for name in LOGIC_OUTPUTS if name not in monitors]
+    driven = [name for name in LOGIC_OUTPUTS if name not in monitors and name not in unused]
     sources = "\n".join(f"vbench_{name} bench_{name} 0 {level:.4g}\nrbench_{name} bench_{name} {name} 1k"
                          for name, level in held.items())
     resistors = "\n".join(f"rdrive_{name} drive_{name} {name} 1k" for name in driven)
@@ -185,6 +269,22 @@ amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if 
 """
 
 
+def control_lines(corner, stop, step, record, outputs):
+    return f""".control
+set num_threads=1
+set xtrtol={TRTOL}
+save {" ".join(outputs)}
+tran {step:g} {stop:.6g} 0 {step:g}
+rusage totiter traniter tranpoints tranaccept tranrej trantime
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {record} {" ".join(outputs)}
+.endc
+.end
+"""
+
+
 def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True):
     """The whole loop on transistors at N = 20 with the logic, started with vc and vcap preset.
 
@@ -194,7 +294,6 @@ def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, reco
     strike_text = "\n".join(strike_line(f"istrike{index}", sign, charge, time)
                             for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
-    outputs = " ".join(RECORD)
     return f"""* loop at N = {RATIO}, code {code}, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
@@ -215,19 +314,72 @@ cload clk_out 0 100f
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
 + v(xtop.xcount.c3_n)=0 v(xtop.xcount.c2_n)=0 v(xtop.xcount.c1_n)=0 v(xtop.xcount.c0_n)=0
 + v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0
-.control
-set num_threads=1
-set xtrtol={TRTOL}
-save {outputs}
-tran 20p {stop:.6g} 0 20p
-rusage totiter traniter tranpoints tranaccept tranrej trantime
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata {record} {outputs}
-.endc
-.end
-"""
+{control_lines(corner, stop, LOOP_STEP, record, RECORD)}"""
+
+
+def settle_deck(corner, vvp, code, vc, table, delay, stop, ref_wave, record, step=SETTLE_STEP):
+    """The loop at N = 20 with d_osc and d_fdiv in place of vtoi, ring, clkbuf, prescaler and counters.
+
+    The rest is wired as in gorset_analog, on transistors, and the logic runs through d_cosim. The oscillator's
+    output is bridged to clk_out only so that the output edges of each cycle are counted.
+    """
+    vdd = corner.vdd
+    volts, hertz = table
+    points = " ".join(f"{time:.6g} {level:.4g}" for time, level in ref_wave)
+    return f"""* settling loop at N = {RATIO}, code {code}: behavioural oscillator and divider, logic in the loop
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+vdd vdd 0 {vdd}
+vref ref_source 0 pwl({points})
+rref ref_source ref 200
+
+* phase detector, hardened pump and filter
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xvcp up upb dn dnb pen icp4 icp3 icp2 icp1 icp0 vc sw4 vdd 0 vcp
+xlpf vc vcap icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0 vdd 0 lpf
+
+* bias, with vtoi's tail mirror on ibp and its input device on vc as their loads
+xbias en ibn ibp vdd 0 bias
+xtaild ibp ibp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail1 0 ibp 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtail2 0 ibp 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xvcload 0 vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* window, step comparators and lock window
+xwin vh vl vmid vsh vsl hold vcap vdd 0 vwin
+xcmph ref vcap vh vhigh vhighb vdd 0 cmp
+xcmpl ref vl vcap vlow vlowb vdd 0 cmp
+xcmpsh ref vcap vsh vmid_high vmid_highb vdd 0 cmp
+xcmpsl ref vsl vcap vmid_low vmid_lowb vdd 0 cmp
+xlock ref up dn clr slip ibn vdd 0 lockwin
+cw_up up 0 4f
+cw_dn dn 0 4f
+cw_vc vc 0 10f
+cw_fb fb 0 4f
+
+* oscillator and divide-by-20 from the extracted ring's tuning points and the free run's divider delay
+aosc %v(vc) osc_digital oscillator
+.model oscillator d_osc(cntl_array=[{" ".join(f"{value:.6g}" for value in volts)}]
++ freq_array=[{" ".join(f"{value:.9g}" for value in hertz)}] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p)
+adiv osc_digital fb_digital divider
+.model divider d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=1 rise_delay={delay:.6g}
++ fall_delay={delay:.6g})
+abridge [fb_digital osc_digital] [fb_drive clk_out] osc_bridge
+.model osc_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={BRIDGE_EDGE:g}
++ t_fall={BRIDGE_EDGE:g})
+rfb fb_drive fb 1k
+
+{logic_lines(corner, vvp, code, False, True, unused=OSCILLATOR_CONTROLS)}
+.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(up)=0 v(dn)=0
+{control_lines(corner, stop, step, record, SETTLE_RECORD)}"""
+
+
+def settle_first_feedback(table, vc, delay):
+    """Where the settling run's first feedback edge falls with vc held at its preset."""
+    frequency = float(np.interp(vc, *table))
+    return (OSC_FIRST_RISE + FB_FIRST_RISES) / frequency + delay + BRIDGE_EDGE / 2
 
 
 def free_run(corner, vvp, code, vc):
@@ -238,8 +390,8 @@ def free_run(corner, vvp, code, vc):
     """
     record = corner.folder / "free.txt"
     wave = pulse_wave(corner.vdd, [RESET_EDGE], FREE_STOP)
-    run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
-                                            pump=False)})
+    run_limited(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
+                                           pump=False)})
     columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
     half = corner.vdd / 2
     fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
@@ -250,6 +402,15 @@ def free_run(corner, vvp, code, vc):
     if len(steady) < 20:
         raise SimulationError(f"the free-running loop gave {len(steady)} output edges after {FREE_START:g} s")
     return fb[0], out[0], (len(steady) - 1) / (steady[-1] - steady[0])
+
+
+def free_divider_delay(corner):
+    """The free run's delay from an output edge to its feedback edge, within one output period."""
+    columns = measure.read_columns(corner.folder / "free.txt", ["time", "v(fb)", "v(clk_out)"])
+    half = corner.vdd / 2
+    out = measure.rising_edges(columns["time"], columns["v(clk_out)"], half)
+    fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
+    return measure.divider_delay(out[out >= FREE_START], fb[fb >= FREE_START])
 
 
 def reference(corner, first, cycles):
@@ -263,9 +424,9 @@ def reference(corner, first, cycles):
     return edges, stop, pulse_wave(corner.vdd, [RESET_EDGE] + list(edges), edges[-1] + 0.6 * REF_PERIOD)
 
 
-def read_run(corner, record, first):
+def read_run(corner, record, first, names=RECORD):
     """The waveforms of a run, with the rising edges of ref from first on, of fb and of the output."""
-    columns = measure.read_columns(record, ["time"] + RECORD)
+    columns = measure.read_columns(record, ["time"] + list(names))
     half = corner.vdd / 2
     edges = {name: measure.rising_edges(columns["time"], columns[f"v({name})"], half)
              for name in ("ref", "fb", "clk_out")}
@@ -277,8 +438,44 @@ def level(columns, name, time, vdd):
     return measure.logic_level(columns["time"], columns[f"v({name})"], time, vdd)
 
 
-def model_parameters(corner):
-    """Fitted model parameters at the corner, or None when the fit fails, so that only model_error_pct is lost."""
+def start_limited(corner, decks):
+    """Start decks side by side, each killed once it has run past its wall-clock limit, so its run fails."""
+    running = start_decks(corner, decks)
+    timers = []
+    for name, _, process in running:
+        timer = threading.Timer(LIMITS[name], process.kill)
+        timer.daemon = True
+        timer.start()
+        timers.append(timer)
+    return running, timers
+
+
+def finish_limited(corner, started):
+    """Wait for every started deck. Returns the CPU seconds of each that ran and the failure of each that did not."""
+    running, timers = started
+    seconds, failures = {}, {}
+    try:
+        for entry in running:
+            try:
+                seconds.update(finish_decks(corner, [entry]))
+            except SimulationError as error:
+                failures[entry[0]] = str(error)
+    finally:
+        for timer in timers:
+            timer.cancel()
+    return seconds, failures
+
+
+def run_limited(corner, decks):
+    seconds, failures = finish_limited(corner, start_limited(corner, decks))
+    if failures:
+        raise SimulationError("; ".join(failures.values()))
+    return seconds
+
+
+def characterised(corner):
+    """Fitted model parameters at the corner, or None when the fit fails, so that only the model's figures are
+    lost."""
     try:
         return fit.characterise(corner)
     except (SimulationError, measure.MeasureError) as error:
@@ -286,129 +483,199 @@ def model_parameters(corner):
         return None
 
 
+def model_runs(corner, params, code, vc, charge):
+    """The model's step response from the twin's start and its peak displacement for the charge that reached vc.
+
+    Each is None, with the reason on stderr, when it can't be had.
+    """
+    results = {"step": None, "deposit": None}
+    if params is None:
+        print("characterise: agreement: no fitted parameters, so the model was not run", file=sys.stderr)
+        return results
+    calls = {"step": ("step_response", lambda: sv_model.step_response(corner, params, code, vc, LOCKED_LEAD,
+                                                                      TWIN_CYCLES)),
+             "deposit": ("deposit_peak", lambda: sv_model.deposit_peak(corner, params, code, vc, charge))}
+    for key, (name, call) in calls.items():
+        if not hasattr(sv_model, name):
+            print(f"characterise: agreement: the model has no {name}, so its figure is left out", file=sys.stderr)
+            continue
+        try:
+            results[key] = call()
+        except (SimulationError, measure.MeasureError, OSError, ValueError) as error:
+            print(f"characterise: agreement: {name} failed: {error}", file=sys.stderr)
+    return results
+
+
 def loop(corner):
-    # The strike's polarity needs nothing from the preset search, so it runs beside it.
-    background = ThreadPoolExecutor(1)
-    polarity = background.submit(strike_polarity, corner)
+    vdd = corner.vdd
+    middle = 0.5 * vdd
+
+    # Preset: the deposit's polarity runs beside the search's first two codes.
     known = {}
+    known.update(frequencies(corner, [(0, middle), (128, middle)], beside=polarity_decks(corner)))
+    sign, swings, charges = read_polarity(corner)
     code = band_code(corner, known)
     vc, gain = tuning_gain(corner, code, known)
-    sign, swings = polarity.result()
+    table = oscillator_table(corner, code, known)
+    charge = charges[sign]
     figure("code", code)
     figure("kv_mhz_per_v", gain / 1e6)
     figure("strike_sign", sign)
     figure("strike_swing_mv", max(swings.values()) * 1e3)
+    figure("deposit_charge_fc", abs(charge) * 1e15)
 
-    # The free-running frequency in the loop corrects the preset, since any error left would settle only with
-    # the filter zero's time constant, tens of cycles.
+    # The free run corrects the preset, since any error left would settle only with the filter zero's time
+    # constant, tens of cycles. The characterisation's three decks run beside it.
     vvp = compile_logic(corner)
-    fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc)
+    background = ThreadPoolExecutor(1)
+    fitting = background.submit(characterised, corner)
+    try:
+        fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc)
+        delay = free_divider_delay(corner)
+    finally:
+        params = fitting.result()
+        background.shutdown()
     figure("preset_error_ppm", (frequency_free / TARGET - 1) * 1e6)
+    figure("div_delay_ps", delay * 1e12)
+
+    # The behavioural oscillator takes the ring's tuning points scaled to the free run, so that it too runs at the
+    # target at the corrected vc.
+    scale = frequency_free / float(np.interp(vc, *table))
+    table = (table[0], table[1] * scale)
+    figure("osc_table_scale", scale)
     vc += (TARGET - frequency_free) / gain
     figure("vc_preset_v", vc)
 
     # At the corrected vc the ring runs at the target from its first edge, which moves the first feedback edge.
     fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
 
-    # The settling run starts with the reference PHASE_LEAD ahead of the first feedback edge and the lock count
-    # at zero. The struck runs and their twin start in lock.
-    settle_edges, settle_stop, settle_wave = reference(corner, fb_first - PHASE_LEAD, SETTLE_CYCLES)
-    struck_edges, struck_stop, struck_wave = reference(corner, fb_first, STRUCK_CYCLES)
-    _, twin_stop, twin_wave = reference(corner, fb_first, TWIN_CYCLES)
-    strike = struck_edges[QUIET_CYCLES] + STRIKE_DELAY
-    names = ["settle", *DEPOSITS, "twin"]
+    settle_edges, settle_stop, settle_wave = reference(
+        corner, settle_first_feedback(table, vc, delay) - SETTLE_LEAD, SETTLE_CYCLES)
+    locked_edges, twin_stop, twin_wave = reference(corner, fb_first - LOCKED_LEAD, TWIN_CYCLES)
+    _, struck_stop, struck_wave = reference(corner, fb_first - LOCKED_LEAD, STRUCK_CYCLES)
+    strike = locked_edges[STRIKE_CYCLES] + STRIKE_DELAY
+    names = ["settle", "twin", *DEPOSITS]
     records = {name: corner.folder / f"{name}.txt" for name in names}
-    decks = {"settle": loop_deck(corner, vvp, code, vc, settle_stop, settle_wave, [], sign, False, records["settle"])}
-    # The twin is needed only as far as the deposits' recovery is judged, so it stops JUDGE_GAP cycles after
-    # the strike and holds no judged window of its own. The 200 fC run stops there too.
-    for name in DEPOSITS:
-        stop, wave = (struck_stop, struck_wave) if name in JUDGED else (twin_stop, twin_wave)
-        decks[name] = loop_deck(corner, vvp, code, vc, stop, wave, [(strike, DEPOSITS[name][1])], sign, True,
+    decks = {"settle": settle_deck(corner, vvp, code, vc, table, delay, settle_stop, settle_wave,
+                                   records["settle"]),
+             "twin": loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
+                               records["twin"])}
+    for name, (_, deposit) in DEPOSITS.items():
+        decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, deposit)], sign, True,
                                 records[name])
-    decks["twin"] = loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
-                              records["twin"])
 
-    # The model is characterised while the transistor runs go. Its runs only feed model_error_pct, and the
-    # settling run sets the bench's length, so they yield to the loop runs.
-    running = start_decks(corner, decks)
+    # The model runs in Icarus while the four loop runs go.
+    started = start_limited(corner, decks)
     try:
-        os.nice(10)
-        params = model_parameters(corner)
+        model = model_runs(corner, params, code, vc, charge)
     finally:
-        seconds = finish_decks(corner, running)
-        background.shutdown()
+        seconds, failures = finish_limited(corner, started)
     for name, value in seconds.items():
         figure(f"cpu_{name}_s", value)
 
-    runs = {name: read_run(corner, record, settle_edges[0] if name == "settle" else struck_edges[0])
-            for name, record in records.items()}
-    vdd = corner.vdd
-    held = {}
-    # loss-of-lock flags raised by the logic in any of the runs
-    figure("lol_flags", sum(len(measure.rising_edges(columns["time"], columns["v(lol)"], vdd / 2))
-                            for columns, _ in runs.values()))
-    figure("lock_end_settle", level(runs["settle"][0], "lock", runs["settle"][0]["time"][-1], vdd))
+    # A failed run loses only the figures that read it; the bench still fails at the end.
+    runs = {}
+    for name in names:
+        if name in failures:
+            print(f"characterise: {failures[name]}", file=sys.stderr)
+            continue
+        first, record = (settle_edges[0], SETTLE_RECORD) if name == "settle" else (locked_edges[0], RECORD)
+        try:
+            runs[name] = read_run(corner, records[name], first, record)
+        except (measure.MeasureError, OSError) as error:
+            failures[name] = f"{name}: {error}"
+            print(f"characterise: {failures[name]}", file=sys.stderr)
+    flags = {}
+    for name, (columns, _) in runs.items():
+        flags[name] = len(measure.rising_edges(columns["time"], columns["v(lol)"], vdd / 2))
+        figure(f"lol_flags_{name}", flags[name])
+    if len(flags) == len(names):
+        figure("lol_flags", sum(flags.values()))
+    measured = {}
 
-    def judge(name, after):
-        columns, edges = runs[name]
-        ref = edges["ref"]
-        if len(ref) < HOLD_WINDOW + 1 or ref[-(HOLD_WINDOW + 1)] < after:
-            raise measure.MeasureError(f"{name}: the cycles that judge lock begin before {after:g} s")
-        count, static = measure.hold_cycles(ref, edges["fb"], edges["clk_out"], RATIO, HOLD_WINDOW)
-        figure(f"hold_cycles_{name}", count)
-        held[name] = count
-        return ref, static
+    def run(name):
+        if name not in runs:
+            raise measure.MeasureError(f"the {name} run gave no record")
+        return runs[name]
 
     def settling():
-        columns, edges = runs["settle"]
-        ref, static = judge("settle", settle_edges[0])
-        figure("static_phase_ps", static * 1e12)
-        figure("power_mw", measure.mean_power(columns["time"], columns["i(vdd)"], vdd, ref[-21], ref[-1]) * 1e3)
+        columns, edges = run("settle")
+        ref = edges["ref"]
+        if len(ref) != SETTLE_CYCLES + 1:
+            raise measure.MeasureError(f"settle: {len(ref)} reference edges, not {SETTLE_CYCLES + 1}")
         errors = measure.cycle_errors(ref, edges["fb"])
         figure("step_first_error_ps", errors[0] * 1e12)
+        figure("settle_div_delay_ps", measure.divider_delay(edges["clk_out"], edges["fb"]) * 1e12)
+        low, high = float(np.min(columns["v(vc)"])), float(np.max(columns["v(vc)"]))
+        figure("settle_vc_min_v", low)
+        figure("settle_vc_max_v", high)
+        if low < table[0][0] or high > table[0][-1]:
+            raise measure.MeasureError(f"settle: vc ran from {low:.3f} to {high:.3f} V, outside the oscillator's "
+                                       f"table of {table[0][0]:.3f} to {table[0][-1]:.3f} V")
+        count, static = measure.hold_cycles(ref, edges["fb"], edges["clk_out"], RATIO, HOLD_WINDOW)
+        figure("hold_cycles", count)
+        figure("static_phase_ps", static * 1e12)
         rise = measure.rising_edges(columns["time"], columns["v(lock)"], vdd / 2)
         if len(rise) == 0:
-            raise measure.MeasureError("the logic's lock output never rose in the settling run")
+            raise measure.MeasureError("settle: the logic's lock output never rose")
         figure("settle_lock_cycle", int(np.searchsorted(ref, rise[0])))
 
+    def twin():
+        columns, edges = run("twin")
+        ref = edges["ref"]
+        if len(ref) != TWIN_CYCLES + 1:
+            raise measure.MeasureError(f"twin: {len(ref)} reference edges, not {TWIN_CYCLES + 1}")
+        figure("count_errors", measure.count_errors(ref, edges["fb"], edges["clk_out"], RATIO, FIRST_CYCLES))
+        errors = measure.cycle_errors(ref[:TWIN_CYCLES], edges["fb"])
+        vcs = measure.samples_at(columns["time"], columns["v(vc)"], ref[:TWIN_CYCLES])
+        figure("twin_first_error_ps", errors[0] * 1e12)
+        figure("correction_sign", measure.correction_sign(errors, vcs, CORRECTION_CYCLES))
+        power = measure.mean_power(columns["time"], columns["i(vdd)"], vdd, ref[-(POWER_CYCLES + 1)], ref[-1])
+        figure("power_mw", power * 1e3)
+        measured["errors"], measured["vcs"] = errors, vcs
+
     def deposit(name, prefix):
-        columns, edges = runs[name]
-        # the deposit must come while the logic's lock output is high (design review R18)
+        columns, edges = run(name)
         locked = level(columns, "lock", strike, vdd)
         figure(f"lock_at_strike_{name}", locked)
         if not locked:
             raise measure.MeasureError(f"{name}: the logic's lock output was low at the strike")
-        if name in JUDGED:
-            judge(name, strike + JUDGE_GAP * REF_PERIOD)
         ref = edges["ref"]
-        start = struck_edges[0] + 1e-9
+        start = locked_edges[0] + 1e-9
         edges_out, phase = measure.output_phase(edges["clk_out"], ref, RATIO, start)
-        _, phase_twin = measure.output_phase(runs["twin"][1]["clk_out"], ref, RATIO, start)
+        _, phase_twin = measure.output_phase(run("twin")[1]["clk_out"], ref, RATIO, start)
         count = min(len(phase), len(phase_twin))
         peak, cycles = measure.deposit_response(edges_out[:count], phase[:count] - phase_twin[:count], ref, strike,
-                                                before=QUIET_CYCLES)
+                                                before=STRIKE_CYCLES)
         figure(f"{prefix}_peak_ps", peak * 1e12)
         figure(f"{prefix}_recovery_cycles", cycles)
+        measured[prefix] = peak
 
-    def agreement():
-        if params is None:
-            return
-        columns, edges = runs["settle"]
-        errors = measure.cycle_errors(edges["ref"], edges["fb"])
-        model = sv_model.phase_step(corner, params, code, vc, errors[0], SETTLE_CYCLES)
-        figure("model_error_pct", measure.model_error(errors[:SETTLE_CYCLES], np.asarray(model)) * 100)
+    def step_agreement():
+        if model["step"] is None:
+            raise measure.MeasureError("no model step response to compare")
+        if "errors" not in measured:
+            raise measure.MeasureError("no twin record to compare")
+        phase_model, vc_model = model["step"]
+        figure("model_error_pct", measure.model_error(measured["errors"], phase_model) * 100)
+        figure("model_vc_error_pct", measure.model_vc_error(measured["vcs"], vc_model) * 100)
+
+    def deposit_agreement():
+        if model["deposit"] is None:
+            raise measure.MeasureError("no model deposit peak to compare")
+        if "set" not in measured:
+            raise measure.MeasureError("no 100 fC peak to compare")
+        figure("deposit_model_peak_ps", abs(model["deposit"]) * 1e12)
+        figure("deposit_model_error_pct", measure.share_error(abs(model["deposit"]), measured["set"]) * 100)
 
     # A figure that can't be measured is left out, so its row fails, and the others are still given.
-    parts = [("settling", settling)]
+    parts = [("settle", settling), ("twin", twin)]
     parts += [(name, lambda name=name: deposit(name, DEPOSITS[name][0])) for name in DEPOSITS]
-    parts += [("agreement", agreement)]
+    parts += [("agreement", step_agreement), ("deposit agreement", deposit_agreement)]
     for label, part in parts:
         try:
             part()
         except (measure.MeasureError, SimulationError, OSError, ValueError) as error:
             print(f"characterise: {label}: {error}", file=sys.stderr)
-
-    if set(held) == set(JUDGED):
-        name, count = measure.fewest(held)
-        figure("hold_cycles", count)
-        print(f"characterise: hold_cycles from the {name} run", file=sys.stderr)
+    if failures:
+        raise SimulationError("; ".join(failures.values()))

@@ -68,19 +68,66 @@ def output_phase(out_edges, ref_edges, ratio, start):
     return edges, edges - ideal
 
 
+def cycle_counts(ref_edges, fb_edges, out_edges):
+    """Output edges in each reference cycle, counted between the feedback edges paired with its two ends.
+
+    The feedback edge follows an output edge by the divider's delay, so bins between paired feedback edges never
+    split an output edge, as bins between reference edges can when an output edge lies on a reference edge.
+    """
+    errors = cycle_errors(ref_edges, fb_edges)
+    bounds = np.searchsorted(out_edges, ref_edges + errors)
+    return np.diff(bounds), errors
+
+
 def hold_cycles(ref_edges, fb_edges, out_edges, ratio, cycles=20, band=25e-12):
     """Of the last reference cycles, those whose phase error lies within band of its mean and that count ratio edges."""
     if len(ref_edges) < cycles + 1:
         raise MeasureError(f"the run has {len(ref_edges)} reference edges, fewer than {cycles + 1}")
-    last = ref_edges[-(cycles + 1):]
-    errors = cycle_errors(last, fb_edges)
+    counts, errors = cycle_counts(ref_edges[-(cycles + 1):], fb_edges, out_edges)
     centre = float(np.mean(errors[:-1]))
-    # Output edges are counted between paired feedback edges, which follow an output edge by the divider's delay.
-    # Bins between reference edges would split an output edge that lies on a reference edge.
-    bounds = np.searchsorted(out_edges, last + errors)
-    counts = np.diff(bounds)
     held = (np.abs(errors[:-1] - centre) <= band) & (counts == ratio)
     return int(np.sum(held)), centre
+
+
+def count_errors(ref_edges, fb_edges, out_edges, ratio, cycles=10):
+    """Of the first reference cycles, those whose output edges do not number ratio."""
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"the run has {len(ref_edges)} reference edges, fewer than {cycles + 1}")
+    if len(out_edges) < ratio:
+        raise MeasureError(f"the run has only {len(out_edges)} output edges")
+    counts, _ = cycle_counts(ref_edges[:cycles + 1], fb_edges, out_edges)
+    return int(np.sum(counts != ratio))
+
+
+def samples_at(time, values, times):
+    """A recorded waveform's values at given times, interpolated; a time outside the record fails."""
+    times = np.asarray(times, dtype=float)
+    if len(times) == 0:
+        raise MeasureError("no sample times")
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise MeasureError(f"sample times {times[0]:g} to {times[-1]:g} s reach outside the record, "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    return np.interp(times, time, values)
+
+
+def correction_sign(errors, vcs, cycles=5, least=200e-12):
+    """+1 when vc moves over the first cycles so as to remove the starting phase error, else -1.
+
+    errors are fb minus ref and vcs the control voltage at the same reference edges. A late feedback edge needs a
+    faster oscillator, so vc must rise, and the error must also be smaller after those cycles than at the start.
+    The start must be at least least away from lock, so that the sign means something.
+    """
+    errors = np.asarray(errors, dtype=float)
+    vcs = np.asarray(vcs, dtype=float)
+    if len(errors) <= cycles or len(vcs) <= cycles:
+        raise MeasureError(f"fewer than {cycles + 1} cycles to judge the correction on")
+    if not (np.all(np.isfinite(errors[:cycles + 1])) and np.all(np.isfinite(vcs[:cycles + 1]))):
+        raise MeasureError("a phase error or vc sample is not finite")
+    if abs(errors[0]) < least:
+        raise MeasureError(f"the run starts {errors[0] * 1e12:.1f} ps from lock, less than {least * 1e12:.0f} ps")
+    moved = vcs[cycles] - vcs[0]
+    removes = np.sign(moved) == np.sign(errors[0]) and abs(errors[cycles]) < abs(errors[0])
+    return 1 if removes else -1
 
 
 def deposit_response(edges, phase, ref_edges, strike, before=10, settle=0.05):
@@ -162,6 +209,50 @@ def model_error(measured, model, least=10):
     if measured[0] == 0:
         raise MeasureError("the measured record starts with no phase step")
     return float(np.max(np.abs(model - measured)) / abs(measured[0]))
+
+
+def model_vc_error(measured, model, least=10):
+    """Largest difference between two per-cycle vc records, as a share of the measured record's peak excursion.
+
+    Each record is taken from its own first sample, so a few mV between the two starts do not count against the
+    response. The records must have the same length.
+    """
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(measured) != len(model):
+        raise MeasureError(f"the measured vc record has {len(measured)} cycles and the model {len(model)}")
+    if len(measured) < least:
+        raise MeasureError(f"only {len(measured)} cycles of vc to compare, fewer than {least}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a vc record holds a value that is not finite")
+    measured = measured - measured[0]
+    model = model - model[0]
+    peak = float(np.max(np.abs(measured)))
+    if peak == 0:
+        raise MeasureError("the measured vc never leaves its start")
+    return float(np.max(np.abs(model - measured)) / peak)
+
+
+def share_error(model, measured):
+    """|model - measured| as a share of the measured value, which must be a positive number."""
+    if not (np.isfinite(model) and np.isfinite(measured)):
+        raise MeasureError(f"model {model} or measured {measured} is not finite")
+    if measured <= 0:
+        raise MeasureError(f"the measured value {measured:g} is not positive")
+    return float(abs(model - measured) / measured)
+
+
+def divider_delay(out_edges, fb_edges):
+    """Median time from each feedback edge's latest output edge to the feedback edge, modulo the output period."""
+    delays = []
+    for edge in fb_edges:
+        before = out_edges[out_edges <= edge]
+        if len(before) == 0:
+            continue
+        delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no feedback edge follows an output edge")
+    return float(np.median(delays))
 
 
 def fewest(counts):

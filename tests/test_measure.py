@@ -260,6 +260,188 @@ class ModelError(unittest.TestCase):
             measure.model_error(np.zeros(20), np.zeros(20))
 
 
+class CountErrors(unittest.TestCase):
+    def test_clean_lock_counts_right(self):
+        ref, fb, out = locked_edges(20, 30)
+        self.assertEqual(measure.count_errors(ref, fb, out, 20), 0)
+
+    def test_lost_and_added_edges_in_the_first_cycles(self):
+        ref, fb, out = locked_edges(20, 30)
+        self.assertEqual(measure.count_errors(ref, fb, np.delete(out, 3 * 20 + 7), 20), 1)
+        extra = np.sort(np.append(out, out[5 * 20 + 4] + 0.3e-9))
+        self.assertEqual(measure.count_errors(ref, fb, extra, 20), 1)
+
+    def test_a_late_miss_is_outside_the_first_ten(self):
+        ref, fb, out = locked_edges(20, 30)
+        self.assertEqual(measure.count_errors(ref, fb, np.delete(out, 12 * 20 + 7), 20), 0)
+
+    def test_wrong_ratio_misses_every_cycle(self):
+        ref, fb, out = locked_edges(20, 30)
+        self.assertEqual(measure.count_errors(ref, fb, out, 10), 10)
+
+    def test_short_run_fails(self):
+        ref, fb, out = locked_edges(20, 8)
+        with self.assertRaises(measure.MeasureError):
+            measure.count_errors(ref, fb, out, 20)
+
+
+class SamplesAt(unittest.TestCase):
+    time = np.linspace(0, 100e-9, 1001)
+    ramp = 0.9 + 1e6 * time
+
+    def test_ramp_values(self):
+        np.testing.assert_allclose(measure.samples_at(self.time, self.ramp, [20e-9, 40.5e-9]), [0.92, 0.9405])
+
+    def test_time_outside_the_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.samples_at(self.time, self.ramp, [20e-9, 120e-9])
+
+
+class CorrectionSign(unittest.TestCase):
+    falling = 500e-12 * np.exp(-np.arange(10) / 2.0)
+    rising = 0.9 + 5e-3 * (1 - np.exp(-np.arange(10) / 2.0))
+
+    def test_late_feedback_and_rising_vc(self):
+        self.assertEqual(measure.correction_sign(self.falling, self.rising), 1)
+
+    def test_late_feedback_and_falling_vc(self):
+        self.assertEqual(measure.correction_sign(self.falling, 1.8 - self.rising), -1)
+
+    def test_early_feedback_needs_falling_vc(self):
+        self.assertEqual(measure.correction_sign(-self.falling, 1.8 - self.rising), 1)
+        self.assertEqual(measure.correction_sign(-self.falling, self.rising), -1)
+
+    def test_growing_error_is_no_correction(self):
+        growing = 500e-12 * (1 + 0.1 * np.arange(10))
+        self.assertEqual(measure.correction_sign(growing, self.rising), -1)
+
+    def test_still_vc_is_no_correction(self):
+        self.assertEqual(measure.correction_sign(self.falling, np.full(10, 0.9)), -1)
+
+    def test_start_too_near_lock_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(self.falling * 0.3, self.rising)
+
+    def test_short_or_broken_records_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(self.falling[:4], self.rising[:4])
+        vcs = self.rising.copy()
+        vcs[2] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(self.falling, vcs)
+
+
+def loop_response(c1, cycles=24, lead=500e-12, icp=69e-6, r2=8.65e3, c2=1.23e-12, kv=550e6, f0=1e9):
+    """Phase error and vc at each reference edge of a sampled second-order loop started lead out of lock.
+
+    Each reference edge puts icp times the error on C2 at once, then vc and vcap share it through R2 over the
+    period, and the oscillator's period follows vc. The defaults are the loop's design numbers at N = 20.
+    """
+    tau = r2 * c1 * c2 / (c1 + c2)
+    decay = np.exp(-TREF / tau)
+    error, vc, vcap = lead, 0.0, 0.0
+    errors, vcs = [], []
+    for _ in range(cycles):
+        errors.append(error)
+        vcs.append(0.9 + vc)
+        vc += icp * error / c2
+        final = (c2 * vc + c1 * vcap) / (c1 + c2)
+        error -= kv / f0 * (final * TREF + (vc - final) * tau * (1 - decay))
+        vc = final + (vc - final) * decay
+        vcap = final + (vcap - final) * decay
+    return np.array(errors), np.array(vcs)
+
+
+class ModelVcError(unittest.TestCase):
+    def test_equal_records_agree(self):
+        _, vcs = loop_response(48e-12)
+        self.assertEqual(measure.model_vc_error(vcs, vcs.copy()), 0.0)
+
+    # excursions 0, 10, 20, 10, 0 mV against 0, 10, 15, 10, 0 mV: 5 mV over a 20 mV peak, or over 15 mV the
+    # other way round
+    def test_known_excursions_in_either_order(self):
+        measured = 0.9 + 1e-3 * np.array([0, 10, 20, 10, 0, 0, 0, 0, 0, 0])
+        model = 0.9 + 1e-3 * np.array([0, 10, 15, 10, 0, 0, 0, 0, 0, 0])
+        self.assertAlmostEqual(measure.model_vc_error(measured, model), 0.25, delta=1e-9)
+        self.assertAlmostEqual(measure.model_vc_error(model, measured), 1 / 3, delta=1e-9)
+
+    def test_each_record_from_its_own_start(self):
+        _, vcs = loop_response(48e-12)
+        self.assertAlmostEqual(measure.model_vc_error(vcs, vcs + 4e-3), 0.0, delta=1e-9)
+
+    def test_sign_error_is_caught(self):
+        _, vcs = loop_response(48e-12)
+        self.assertAlmostEqual(measure.model_vc_error(vcs, 2 * vcs[0] - vcs), 2.0, delta=1e-9)
+
+    def test_half_c1_is_caught(self):
+        _, design = loop_response(48e-12)
+        _, half = loop_response(24e-12)
+        self.assertAlmostEqual(measure.model_vc_error(design, half), 0.2774, delta=5e-4)
+        self.assertAlmostEqual(measure.model_vc_error(half, design), 0.2360, delta=5e-4)
+
+    # Listed miss: the sampled vc keeps 15 % of each C2 step at the next reference edge (R2 C2 is about half a
+    # period), and that part does not depend on C1. With C1 doubled the records differ by 15.2 % and 15.8 % of
+    # the measured peak, so the 20 % row would pass that filter.
+    @unittest.expectedFailure
+    def test_double_c1_is_caught(self):
+        _, design = loop_response(48e-12)
+        _, double = loop_response(96e-12)
+        self.assertGreater(measure.model_vc_error(design, double), 0.25)
+        self.assertGreater(measure.model_vc_error(double, design), 0.25)
+
+    def test_double_c1_gap(self):
+        _, design = loop_response(48e-12)
+        _, double = loop_response(96e-12)
+        self.assertAlmostEqual(measure.model_vc_error(design, double), 0.1516, delta=5e-4)
+        self.assertAlmostEqual(measure.model_vc_error(double, design), 0.1583, delta=5e-4)
+
+    def test_phase_record_does_not_see_double_c1(self):
+        design, _ = loop_response(48e-12)
+        double, _ = loop_response(96e-12)
+        self.assertLess(measure.model_error(design, double), 0.1)
+
+    def test_broken_records_fail(self):
+        _, vcs = loop_response(48e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.model_vc_error(vcs, vcs[:-1])
+        with self.assertRaises(measure.MeasureError):
+            measure.model_vc_error(vcs[:5], vcs[:5])
+        broken = vcs.copy()
+        broken[3] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.model_vc_error(vcs, broken)
+        with self.assertRaises(measure.MeasureError):
+            measure.model_vc_error(np.full(20, 0.9), vcs[:20])
+
+
+class ShareError(unittest.TestCase):
+    def test_known_share_in_either_order(self):
+        self.assertAlmostEqual(measure.share_error(300e-12, 250e-12), 0.2, delta=1e-12)
+        self.assertAlmostEqual(measure.share_error(250e-12, 300e-12), 1 / 6, delta=1e-12)
+
+    def test_bad_values_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.share_error(300e-12, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.share_error(300e-12, -250e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.share_error(np.nan, 250e-12)
+
+
+class DividerDelay(unittest.TestCase):
+    out = 0.5e-9 + np.arange(100) * 1e-9
+
+    def test_delay_within_a_period(self):
+        self.assertAlmostEqual(measure.divider_delay(self.out, self.out[19::20] + 0.3e-9), 0.3e-9, delta=1e-15)
+
+    def test_delay_past_a_period_comes_back_modulo(self):
+        self.assertAlmostEqual(measure.divider_delay(self.out, self.out[19::20] + 1.3e-9), 0.3e-9, delta=1e-15)
+
+    def test_no_output_edge_before_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.divider_delay(self.out, np.array([0.1e-9]))
+
+
 class Fewest(unittest.TestCase):
     def test_smallest_in_either_order(self):
         self.assertEqual(measure.fewest({"settle": 20, "struck": 17}), ("struck", 17))
