@@ -47,9 +47,9 @@ TABLE_SHARES = (0.35, 0.45, 0.50, 0.55, 0.65)
 OSC_FIRST_RISE = 0.5
 FB_FIRST_RISES = RATIO - 1
 BRIDGE_EDGE = 100e-12
-# Settling-run step: no 1 GHz analog ring is left, and d_osc's own events already cut the steps to under a
-# quarter of an output period, so tmax only bounds the quiet stretches of the filter.
-SETTLE_STEP = 100e-12
+# Settling-run step: no 1 GHz analog ring is left, and d_osc's events and the output bridge's edges already put
+# points every few hundred ps, so tmax only bounds the quiet stretches of the filter (R2 C2 is about 10 ns).
+SETTLE_STEP = 400e-12
 LOOP_STEP = 20e-12
 
 # wall-clock limits of the loop runs, at least twice what they took on the sign-off's load
@@ -413,15 +413,17 @@ def free_divider_delay(corner):
     return measure.divider_delay(out[out >= FREE_START], fb[fb >= FREE_START])
 
 
-def reference(corner, first, cycles):
+def reference(corner, first, cycles, reset=True):
     """Reference edges from first, and a stop 6 ns after the last, before its pulse ends.
 
-    The logic's outputs reach the top only after time zero, and the PFD can come out of the operating point with dn
-    high, so a reference edge at RESET_EDGE clears it before pen rises. Then the reference waits for the loop.
+    The logic's outputs reach the top only after time zero, and the PFD of the whole loop comes out of the operating
+    point with dn high, so a reference edge at RESET_EDGE clears it before pen rises. Then the reference waits for
+    the loop. The settling run's PFD starts idle, since its fb starts low, and that edge would hold up until the
+    first feedback edge, so it goes without.
     """
     edges = first + REF_PERIOD * np.arange(cycles + 1)
     stop = edges[-1] + 0.3 * REF_PERIOD
-    return edges, stop, pulse_wave(corner.vdd, [RESET_EDGE] + list(edges), edges[-1] + 0.6 * REF_PERIOD)
+    return edges, stop, pulse_wave(corner.vdd, [RESET_EDGE] * reset + list(edges), edges[-1] + 0.6 * REF_PERIOD)
 
 
 def read_run(corner, record, first, names=RECORD):
@@ -550,7 +552,7 @@ def loop(corner):
     fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
 
     settle_edges, settle_stop, settle_wave = reference(
-        corner, settle_first_feedback(table, vc, delay) - SETTLE_LEAD, SETTLE_CYCLES)
+        corner, settle_first_feedback(table, vc, delay) - SETTLE_LEAD, SETTLE_CYCLES, reset=False)
     locked_edges, twin_stop, twin_wave = reference(corner, fb_first - LOCKED_LEAD, TWIN_CYCLES)
     _, struck_stop, struck_wave = reference(corner, fb_first - LOCKED_LEAD, STRUCK_CYCLES)
     strike = locked_edges[STRIKE_CYCLES] + STRIKE_DELAY
