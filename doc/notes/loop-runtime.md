@@ -180,3 +180,9 @@ settling runs, so they stay at nice 10.
 | attempt | what changed | result |
 |---|---|---|
 | 4 | preset search in two rounds, the two configurations and the tests side by side in `.ci/run` | see the README's run-time table for the clean-clone run of 8d70859 |
+
+## Two-run form
+
+The 56-cycle settling run on transistors and the 42-cycle struck run with its own lock window are gone. The bench
+now runs the settling run on a behavioural oscillator and divider and three 23 to 24-cycle transistor runs started
+in lock, never more than four ngspice processes at once, as described in the note on the loop bench in two runs.
