@@ -52,7 +52,7 @@ BRIDGE_EDGE = 100e-12
 SETTLE_STEP = 400e-12
 LOOP_STEP = 20e-12
 
-# wall-clock limits of the loop runs, at least twice what they took on the sign-off's load
+# wall-clock limits of the loop runs, at least twice what each took at tt on a loaded machine
 LIMITS = {"free": 900, "settle": 1800, "twin": 2400, "struck": 2400, "struck200": 2400}
 
 # logic outputs in the order of the wrapper's ports, and the inputs it reads
