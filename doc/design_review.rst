@@ -215,3 +215,151 @@ reading; each case was then run on the shortest bench that shows it.
      - Band search waits 200 reference cycles after hold. vwin has a settling row, and the model takes the hold
        path's measured source resistance.
      - Row hold_settling at every corner; the model's hold_r_ohm; logic bench cold starts.
+
+Review of the built loop
+------------------------
+
+The built design was read in three parts by readers who had no part in it: the cells with the node table of
+deposits (with one block run of vtoi at tt), the model with its fit and noise budget (with small runs of the model
+against itself and against the worked example of Chapter IX of the dissertation on single-event transients in
+phase-locked loops), and the RTL with sequences run on the model at two parameter sets. A clean clone was run through
+the whole CI with an empty HOME and each process's CPU time recorded. The revised plan was then read by one more
+reader. Findings whose part is not built yet are listed in ``signoff/pending``, under the row that will judge them or
+under their number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 32 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R21
+     - serious
+     - A deposit on a PFD latch node holds up or dn until the other input's next edge, up to a reference period,
+       0.5 to 1.1 pC through the pump.
+     - Two PFDs with their own ref buffers and fb voters, each slice gate needing both, and a pair whose states
+       differ at ref's falling edge cleared.
+     - Row deposit_pfd (pfd bench with pump and filter). Not built.
+   * - R22
+     - serious
+     - 100 fC into vbp moved the output by 3136 ps over 21 cycles, because the amplifier's 2 × 15 µA tails slew vbp
+       back slowly.
+     - About 1 pF on vbp and vbn and amplifier tails near 60 µA.
+     - Row deposit_bias (vtoi bench). Not built.
+   * - R23
+     - serious
+     - 100 fC on the counter's latch node f0_s changed the count, and the output ended 2.1 ns from its twin with
+       lock held.
+     - Self-correcting TMR counters, each copy with its own clock buffer and output voters.
+     - Row deposit_counters (divider bench). Not built.
+   * - R24
+     - serious
+     - At ss, -40 °C and 1.71 V the output buffer stops following the extracted ring at code 0 above 0.62 VDD, and
+       nothing runs band search again.
+     - A watchdog in the logic, and vtoi's wider pull-down bias with the cause of the twin's time-step failure
+       found.
+     - Row output_stall_crossed (osc bench) and a logic bench case. Not built.
+   * - R25
+     - serious
+     - A deposit at an off R2 leg's switch node or an off C2 leg's bottom plate reaches the filter almost whole.
+     - R2 switches between two halves of their resistor, off C2 plates parked through about 100 kΩ.
+     - Row deposit_filter_legs (pump bench). Not built.
+   * - R26
+     - serious
+     - The model fitted R2, C1 and C2 at N = 20 alone, so legs 0, 1 and 3 were never simulated and a wrong leg
+       moved no row.
+     - The filter is fitted leg by leg, as the pump slice by slice, and the model sums the legs that N selects.
+     - ``model`` bench rows over N = 10 to 20, and the fit's check that legs 2 and 4 give the N = 20 fit.
+   * - R27
+     - serious
+     - The phase agreement passed C1 doubled or halved, C2 doubled and the pump current off by half, so it could not
+       see the filter's zero.
+     - vc is compared cycle by cycle as well, as a share of its own peak excursion.
+     - Row model_agreement_vc, and the measure's test with C1 doubled (``tests/test_measure.py``).
+   * - R28
+     - serious
+     - In the model slip was set once per PFD pulse and cleared by every clr, so with the loop 44 % slow lol never
+       rose.
+     - lockwin keeps slip set while a pulse past its threshold is still high at the clear, and the model does the
+       same.
+     - lockwin bench case and logic bench case. Not built.
+   * - R29
+     - serious
+     - No logic bench case pinned the 128-cycle mask.
+     - A case that lock rises exactly where the mask and the 32 clean cycles put it.
+     - Logic bench. Not built.
+   * - R30
+     - moderate
+     - A code write under override while tracking neither masked the detector nor dropped lock.
+     - Such a write restarts the mask and drops lock.
+     - Logic bench. Not built.
+   * - R31
+     - moderate
+     - A write of the N in use ran a full band search.
+     - It is a no-op while locked and tracking.
+     - Logic bench. Not built.
+   * - R32
+     - minor
+     - bad_ratio was not sticky.
+     - Sticky until written with 1.
+     - Logic bench. Not built.
+   * - R33
+     - serious
+     - The model's deposit expressions were only partly Chapter IX's, added the settling twice and took the whole
+       100 fC into vc.
+     - Chapter IX's expressions for the charge that reaches vc, and the model's peak displacement held to the
+       transistors'.
+     - Row deposit_model_agreement (``loop`` bench).
+   * - R34
+     - minor
+     - The noise table called a loop-shaped ring level open loop.
+     - The budget prints the ring's level before and after the loop shapes it.
+     - ``noise`` bench figures ring_open_loop_1mhz_dbc and ring_in_loop_1mhz_dbc, and ``doc/noise.md``.
+   * - R35
+     - minor
+     - Given a parameter file with a missing name, the model ran on with its design value.
+     - Any missing parameter or an empty oscillator table stops the model.
+     - ``tests/test_sv_model.py``.
+   * - R36
+     - serious
+     - The sign-off took 64 to 106 minutes on 8 cores, the loop's 142 transistor cycles a corner more than half of
+       the CPU.
+     - The specification's two runs: a settling run with behavioural oscillator and divider, and transistor runs
+       started in lock. The load is held at the core count.
+     - CI wall and CPU, and each bench's CPU, in the README.
+   * - R37
+     - minor
+     - The divider is verified at 1.5 GHz, but the extracted ring's clamped maximum at ff and code 0 is about
+       1.89 GHz.
+     - The divider rated at the clamped maximum, or band search limited to the codes it meets.
+     - Divider bench. Not built.
+   * - R38
+     - serious
+     - A 56-cycle settling run leaves several of the last 20 cycles outside ±25 ps at the lowest crossover.
+     - The behavioural settling run is cheap, so it runs 100 cycles.
+     - Rows lock_typical and lock at every corner.
+   * - R39
+     - serious
+     - With two PFDs ANDed at the gates, a lost edge in one leaves the pair a cycle apart and the loop open.
+     - A pair whose states differ at ref's falling edge is cleared.
+     - pfd bench case of a dropped fb edge. Not built.
+   * - R40
+     - serious
+     - Shared nets (one fb voter, one ref buffer, one counter clock net) defeat the redundancy.
+     - A ref buffer and an fb voter for each PFD, a clock buffer for each counter copy.
+     - Rows deposit_pfd and deposit_counters. Not built.
+   * - R41
+     - serious
+     - The plan's CPU budget did not close, and striking every counter latch in its own run would cost 15 to 30
+       CPU minutes a corner.
+     - The budget is rebuilt from measured times after each build step, and CI strikes one node per latch type
+       and copy position in one transient.
+     - CI wall and CPU in the README.
+   * - R42
+     - serious
+     - The low-power mode's power row was set at its own budget with the TMR counters undercounted.
+     - The row holds 2.0 mW of analog supply power, with 1.2 mW as stretch.
+     - Row lp_power. Not built.

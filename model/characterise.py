@@ -26,7 +26,7 @@ def noise(corner):
     import fit
     import noise_budget
     import sv_model
-    params = fit.characterise(corner)
+    params = fit.characterise(corner, every_temperature=False)
     transients = noise_budget.start(corner, params)
     sv_model.runs(corner, params, "loop")
     noise_budget.budget(corner, params, transients)

@@ -938,11 +938,14 @@ def run_decks(corner, decks):
         return {name: future.result()[name] for name, future in futures.items()}
 
 
-def characterise(corner):
+def characterise(corner, every_temperature=True):
+    """Fit the model at the corner. The oscillator table takes the other temperatures too only when asked, since
+    only the temperature ramp reads them and they are half the characterisation's CPU."""
     vdd = corner.vdd
     folder = corner.folder
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    temperatures = [temperature] + [other for other in TABLE_TEMPERATURES if other != temperature]
+    others = [other for other in TABLE_TEMPERATURES if other != temperature] if every_temperature else []
+    temperatures = [temperature] + others
     names = ("gain", "ripple", "filter", "legs", "window", "slip_up", "slip_dn", "divider")
     records = {name: folder / f"fit_{name}.txt" for name in names}
     decks = {f"fit_osc{index}": oscillator_deck(corner, other, folder / f"fit_osc{index}.txt")

@@ -3,7 +3,6 @@ runs started in lock."""
 
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -50,10 +49,7 @@ BRIDGE_EDGE = 100e-12
 # Settling-run step: no 1 GHz analog ring is left, and d_osc's events and the output bridge's edges already put
 # points every few hundred ps, so tmax only bounds the quiet stretches of the filter (R2 C2 is about 10 ns).
 SETTLE_STEP = 400e-12
-LOOP_STEP = 20e-12
-
-# wall-clock limits of the loop runs, at least twice what each took at tt on a loaded machine
-LIMITS = {"free": 900, "settle": 1800, "twin": 2400, "struck": 2400, "struck200": 2400}
+LOOP_STEP = 25e-12
 
 # logic outputs in the order of the wrapper's ports, and the inputs it reads
 LOGIC_INPUTS = ["ref", "fb", "slip", "vhigh", "vlow", "vmid_high", "vmid_low"]
@@ -390,7 +386,7 @@ def free_run(corner, vvp, code, vc):
     """
     record = corner.folder / "free.txt"
     wave = pulse_wave(corner.vdd, [RESET_EDGE], FREE_STOP)
-    run_limited(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
+    run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
                                            pump=False)})
     columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
     half = corner.vdd / 2
@@ -440,46 +436,22 @@ def level(columns, name, time, vdd):
     return measure.logic_level(columns["time"], columns[f"v({name})"], time, vdd)
 
 
-def start_limited(corner, decks):
-    """Start decks side by side, each killed once it has run past its wall-clock limit, so its run fails."""
-    running = start_decks(corner, decks)
-    timers = []
-    for name, _, process in running:
-        timer = threading.Timer(LIMITS[name], process.kill)
-        timer.daemon = True
-        timer.start()
-        timers.append(timer)
-    return running, timers
-
-
-def finish_limited(corner, started):
+def finish_each(corner, running):
     """Wait for every started deck. Returns the CPU seconds of each that ran and the failure of each that did not."""
-    running, timers = started
     seconds, failures = {}, {}
-    try:
-        for entry in running:
-            try:
-                seconds.update(finish_decks(corner, [entry]))
-            except SimulationError as error:
-                failures[entry[0]] = str(error)
-    finally:
-        for timer in timers:
-            timer.cancel()
+    for child in running:
+        try:
+            seconds.update(finish_decks(corner, [child]))
+        except SimulationError as error:
+            failures[child.name] = str(error)
     return seconds, failures
-
-
-def run_limited(corner, decks):
-    seconds, failures = finish_limited(corner, start_limited(corner, decks))
-    if failures:
-        raise SimulationError("; ".join(failures.values()))
-    return seconds
 
 
 def characterised(corner):
     """Fitted model parameters at the corner, or None when the fit fails, so that only the model's figures are
     lost."""
     try:
-        return fit.characterise(corner)
+        return fit.characterise(corner, every_temperature=False)
     except (SimulationError, measure.MeasureError) as error:
         print(f"characterise: the model's characterisation failed: {error}", file=sys.stderr)
         return None
@@ -567,11 +539,11 @@ def loop(corner):
                                 records[name])
 
     # The model runs in Icarus while the four loop runs go.
-    started = start_limited(corner, decks)
+    started = start_decks(corner, decks)
     try:
         model = model_runs(corner, params, code, vc, charge)
     finally:
-        seconds, failures = finish_limited(corner, started)
+        seconds, failures = finish_each(corner, started)
     for name, value in seconds.items():
         figure(f"cpu_{name}_s", value)
 

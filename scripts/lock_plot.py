@@ -11,10 +11,10 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 
 COLUMNS = ["time", "v(ref)", "v(fb)", "v(vc)", "v(lock)", "v(lol)"]
-TITLE = "Transistor loop at tt, extracted ring, settling run of the loop bench"
+TITLE = "Settling run of the loop bench at tt: behavioural oscillator and divider, the rest transistors"
 
-# The loop bench sends one reference edge at 10 ps to clear the PFD before pen rises, then holds the reference
-# low until the run's own first edge, so any edge in the first nanosecond is not a cycle of the run.
+# Records of the transistor runs begin with one reference edge at 10 ps that clears the PFD before pen rises, so
+# an edge in the first nanosecond is never a cycle of the run.
 RESET_WINDOW = 1e-9
 
 
