@@ -9,12 +9,13 @@ import numpy as np
 
 import fit
 import measure
+import noise_budget
 import sv_model
 from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, figure, finish_decks,
                    icp_nodes, oscillator_deck, printed, pulse_wave, run_together, start_decks)
 
 # ngspice processes of the bench at once, the characterisation's included
-SLOTS = 4
+BATCH = 4
 
 # run lengths in reference cycles from the first reference edge
 SETTLE_CYCLES = 100
@@ -79,13 +80,13 @@ def oscillator_name(point):
 
 
 def frequencies(corner, points, beside=None):
-    """Frequencies at (code, vc) points, at most SLOTS decks at a time, with any decks given beside in the first
+    """Frequencies at (code, vc) points, at most BATCH decks at a time, with any decks given beside in the first
     batch."""
     beside = dict(beside or {})
     points = list(dict.fromkeys(points))
     found = {}
     while points or beside:
-        batch = points[:max(SLOTS - len(beside), 0)]
+        batch = points[:max(BATCH - len(beside), 0)]
         points = points[len(batch):]
         run_together(corner, {**beside, **{oscillator_name(point): oscillator_deck(corner, *point)
                                           for point in batch}})
@@ -457,15 +458,33 @@ def characterised(corner):
         return None
 
 
-def model_runs(corner, params, code, vc, charge):
+def model_lock_vc(params, code):
+    """The vc at which the model's oscillator table runs the code at the target, as the model reads its table."""
+    scalars, table = noise_budget.read_params(params)
+    vcs, frequencies_at = noise_budget.column(table, scalars["temp"], code)
+    if np.any(np.diff(frequencies_at) <= 0) or not frequencies_at[0] <= TARGET <= frequencies_at[-1]:
+        raise SimulationError(f"the model's table does not reach {TARGET:g} Hz monotonically at code {code}")
+    return float(np.interp(TARGET, frequencies_at, vcs))
+
+
+def model_runs(corner, params, code, charge):
     """The model's step response from the twin's start and its peak displacement for the charge that reached vc.
 
-    Each is None, with the reason on stderr, when it can't be had.
+    The model starts from its own lock voltage at the code. Its table and the transistor ring differ by a few
+    tenths of a percent at the transistors' preset vc, and started there the model drifts several mV to its own
+    lock while it answers the step, which is no part of the step response. Each result is None, with the reason on
+    stderr, when it can't be had.
     """
     results = {"step": None, "deposit": None}
     if params is None:
         print("characterise: agreement: no fitted parameters, so the model was not run", file=sys.stderr)
         return results
+    try:
+        vc = model_lock_vc(params, code)
+    except SimulationError as error:
+        print(f"characterise: agreement: {error}", file=sys.stderr)
+        return results
+    figure("model_lock_vc_v", vc)
     calls = {"step": ("step_response", lambda: sv_model.step_response(corner, params, code, vc, LOCKED_LEAD,
                                                                       TWIN_CYCLES)),
              "deposit": ("deposit_peak", lambda: sv_model.deposit_peak(corner, params, code, vc, charge))}
@@ -541,7 +560,7 @@ def loop(corner):
     # The model runs in Icarus while the four loop runs go.
     started = start_decks(corner, decks)
     try:
-        model = model_runs(corner, params, code, vc, charge)
+        model = model_runs(corner, params, code, charge)
     finally:
         seconds, failures = finish_each(corner, started)
     for name, value in seconds.items():

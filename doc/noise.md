@@ -2,13 +2,13 @@
 
 The integrated jitter at 1.0 GHz (N = 20, 10 kHz to 25 MHz) is an estimate from simulated sensitivities and device
 noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so no figure here is the
-random jitter of a noiseless run. The noise budget (`model/noise_budget.py`) runs inside the model bench at tt, after
-the model's own figures, and prints `jitter_rms_ps` with one figure for each source. Each source's single-sideband
+random jitter of a noiseless run. The noise budget (`model/noise_budget.py`) runs in the noise bench at tt, a bench of
+its own, after a characterisation at the corner's own temperature and the model's loop sweep, and prints `jitter_rms_ps` with one figure for each source. Each source's single-sideband
 phase noise L(f) is written to `noise_budget.csv` in the bench's run folder, and `make plots` draws it (below).
 
 ## How each source is found
 
-**Ring.** One transient of the extracted ring with its bias, vtoi, output buffer and prescaler load (the model bench's
+**Ring.** One transient of the extracted ring with its bias, vtoi, output buffer and prescaler load (the preset search's
 oscillator deck) runs at the loop's code and vc = 0.5 VDD, with trap integration and 5 ps steps, which is 200 a cycle.
 The code is the one that the fitted oscillator table puts nearest 1.0 GHz at mid-window. After six quiet cycles, 1 fC
 kicks land at 15 evenly spaced phases of the cycle on each of the three stage outputs (out, outb and mid), three
@@ -38,7 +38,7 @@ noise on vc. A second `.noise` gives the noise on vc of the filter (R2 legs with
 idle pump.
 
 **PFD, divider, output buffer and reference.** These are a documented estimate, not a `.noise`. Each gate adds
-√(kT/C)/SR of timing noise, with C = 5 fF a node and SR the slew rate of up, fb and clk_out in the model bench's own
+√(kT/C)/SR of timing noise, with C = 5 fF a node and SR the slew rate of up, fb and clk_out in the characterisation's own
 ripple and divider runs. The PFD and divider count six gates each and add at the reference once a cycle; the buffer's
 two gates add at every output edge, outside the loop. Their flicker noise is left out. The reference itself is taken
 at the floor of -150 dBc/Hz at 50 MHz that the architecture's jitter budget assumes, and is not simulated.
@@ -52,13 +52,11 @@ as √(2∫L df)/(2π·1 GHz).
 
 ## Budget at tt
 
-Model bench at tt, signoff sim (`signoff sim signoff/gorset.toml model --corner tt --out build/signoff/noise`),
-2026-12-21. The ring is the extracted layout and every other block its schematic. The bench ran 9 min 7 s of wall time
-and 1031 s of CPU on a shared machine, of which the budget's simulations took 197 s. Its ring transients run beside
-the model's own runs, so the budget added about 80 s of wall time after them. It takes about 3 CPU minutes (157 s
-alone at ss, below), so the bench runs it at tt alone, where its rows are judged. Run alone on the folder of the model
-bench at ss (signoff sim, 2026-12-21, in a scratch folder), the same budget gives 11.9 ps, with vtoi at 10.6 ps and
-the ring at 5.3 ps, at code 1 and 0.999 GHz.
+Noise bench at tt, signoff sim (`signoff sim signoff/gorset.toml noise --corner tt`), 2026-12-21, with the filter fitted leg by leg. The ring is the extracted layout and every other block its schematic.
+The bench ran 290 s of wall time and 424 s of CPU, with its simulations limited to two at a time by one shared slot,
+of which the budget's own simulations took 144 s. The rows are judged at tt alone. Run earlier on the folder of the
+model bench at ss (signoff sim, 2026-12-21, in a scratch folder), the same budget gave 11.9 ps, with vtoi at 10.6 ps
+and the ring at 5.3 ps, at code 1 and 0.999 GHz.
 
 | Source | Jitter, ps rms | From |
 |---|---|---|
@@ -82,10 +80,10 @@ the ring at 5.3 ps, at code 1 and 0.999 GHz.
 | Ring frequency against vbp and vbn, through the impulse sensitivity | -3.56 and +2.24 GHz/V |
 | Flicker corner of the ring's device noise, cycle mean | 1.27 MHz |
 | 1/f³ corner of the ring's phase noise | 134 kHz |
-| Ring alone at 1 MHz, open loop | -101.0 dBc/Hz |
+| Ring alone at 1 MHz, open loop and in the loop | -93.5 and -101.0 dBc/Hz |
 | Crossover at 1.0 GHz, continuous | 2.45 MHz |
-| Budget's crossover at the model's least case, against the model's | 1.909 against 1.910 MHz |
-| CPU time of the budget's own simulations | 197 s |
+| Budget's crossover at the model's least case, against the model's | 1.908 against 1.909 MHz |
+| CPU time of the budget's own simulations | 144 s |
 
 vtoi's flicker noise dominates the budget. Referred to vc it is 0.88 µV/√Hz at 10 kHz and 0.12 µV/√Hz at 1 MHz,
 against a white floor of 89 nV/√Hz. A `.noise` of the same deck with its device summary (in a scratch folder) puts
