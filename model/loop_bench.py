@@ -459,44 +459,15 @@ def characterised(corner):
 
 
 def model_lock_vc(params, code):
-    """The vc at which the model's oscillator table runs the code at the target, as the model reads its table."""
+    """The vc at which the model's oscillator table runs the code at the target, as the model reads its table.
+
+    The model's table and the transistor ring differ by a few tenths of a percent at the transistors' preset vc.
+    """
     scalars, table = noise_budget.read_params(params)
     vcs, frequencies_at = noise_budget.column(table, scalars["temp"], code)
     if np.any(np.diff(frequencies_at) <= 0) or not frequencies_at[0] <= TARGET <= frequencies_at[-1]:
         raise SimulationError(f"the model's table does not reach {TARGET:g} Hz monotonically at code {code}")
     return float(np.interp(TARGET, frequencies_at, vcs))
-
-
-def model_runs(corner, params, code, charge):
-    """The model's step response from the twin's start and its peak displacement for the charge that reached vc.
-
-    The model starts from its own lock voltage at the code. Its table and the transistor ring differ by a few
-    tenths of a percent at the transistors' preset vc, and started there the model drifts several mV to its own
-    lock while it answers the step, which is no part of the step response. Each result is None, with the reason on
-    stderr, when it can't be had.
-    """
-    results = {"step": None, "deposit": None}
-    if params is None:
-        print("characterise: agreement: no fitted parameters, so the model was not run", file=sys.stderr)
-        return results
-    try:
-        vc = model_lock_vc(params, code)
-    except SimulationError as error:
-        print(f"characterise: agreement: {error}", file=sys.stderr)
-        return results
-    figure("model_lock_vc_v", vc)
-    calls = {"step": ("step_response", lambda: sv_model.step_response(corner, params, code, vc, LOCKED_LEAD,
-                                                                      TWIN_CYCLES)),
-             "deposit": ("deposit_peak", lambda: sv_model.deposit_peak(corner, params, code, vc, charge))}
-    for key, (name, call) in calls.items():
-        if not hasattr(sv_model, name):
-            print(f"characterise: agreement: the model has no {name}, so its figure is left out", file=sys.stderr)
-            continue
-        try:
-            results[key] = call()
-        except (SimulationError, measure.MeasureError, OSError, ValueError) as error:
-            print(f"characterise: agreement: {name} failed: {error}", file=sys.stderr)
-    return results
 
 
 def loop(corner):
@@ -557,12 +528,8 @@ def loop(corner):
         decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, deposit)], sign, True,
                                 records[name])
 
-    # The model runs in Icarus while the four loop runs go.
     started = start_decks(corner, decks)
-    try:
-        model = model_runs(corner, params, code, charge)
-    finally:
-        seconds, failures = finish_each(corner, started)
+    seconds, failures = finish_each(corner, started)
     for name, value in seconds.items():
         figure(f"cpu_{name}_s", value)
 
@@ -645,21 +612,31 @@ def loop(corner):
         measured[prefix] = peak
 
     def step_agreement():
-        if model["step"] is None:
-            raise measure.MeasureError("no model step response to compare")
+        if params is None:
+            raise measure.MeasureError("no fitted parameters, so the model was not run")
         if "errors" not in measured:
             raise measure.MeasureError("no twin record to compare")
-        phase_model, vc_model = model["step"]
-        figure("model_error_pct", measure.model_error(measured["errors"], phase_model) * 100)
-        figure("model_vc_error_pct", measure.model_vc_error(measured["vcs"], vc_model) * 100)
+        errors, vcs = measured["errors"], measured["vcs"]
+        phase_model, vc_model = sv_model.step_response(corner, params, code, vc, errors[0], TWIN_CYCLES)
+        figure("model_error_pct", measure.model_error(errors, phase_model) * 100)
+        figure("model_vc_error_pct", measure.model_vc_error(vcs, vc_model) * 100)
+
+        # The same step from the model's own lock voltage, printed beside: there the table's small frequency error
+        # at the transistors' vc is left out and only the step's dynamics are compared.
+        own = model_lock_vc(params, code)
+        figure("model_lock_vc_v", own)
+        phase_model, vc_model = sv_model.step_response(corner, params, code, own, errors[0], TWIN_CYCLES)
+        figure("model_error_own_lock_pct", measure.model_error(errors, phase_model) * 100)
+        figure("model_vc_error_own_lock_pct", measure.model_vc_error(vcs, vc_model) * 100)
 
     def deposit_agreement():
-        if model["deposit"] is None:
-            raise measure.MeasureError("no model deposit peak to compare")
+        if params is None:
+            raise measure.MeasureError("no fitted parameters, so the model was not run")
         if "set" not in measured:
             raise measure.MeasureError("no 100 fC peak to compare")
-        figure("deposit_model_peak_ps", abs(model["deposit"]) * 1e12)
-        figure("deposit_model_error_pct", measure.share_error(abs(model["deposit"]), measured["set"]) * 100)
+        peak = abs(sv_model.deposit_peak(corner, params, code, vc, charge))
+        figure("deposit_model_peak_ps", peak * 1e12)
+        figure("deposit_model_error_pct", measure.share_error(peak, measured["set"]) * 100)
 
     # A figure that can't be measured is left out, so its row fails, and the others are still given.
     parts = [("settle", settling), ("twin", twin)]

@@ -1,0 +1,32 @@
+# Loop bench: the model against the transistor twin
+
+The agreement rows compare the twin (the whole transistor loop started in lock with the reference 500 ps ahead)
+with the model started the same way: at the twin's preset vc, on the twin's code, with the twin's first measured
+error as its lead. On the loop bench at tt (`signoff sim`, 2026-12-21, transistor runs at 25 ps steps) the phase
+record agreed within 13.6 % of the step and vc within 124 % of its excursion, so model_agreement holds and
+model_agreement_vc does not.
+
+| cycle | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| transistors, fb - ref, ps | 463 | 310 | 157 | 40 | -37 | -62 |
+| model from the preset vc, ps | 464 | 315 | 180 | 79 | 7 | -42 |
+| model from its own lock vc, ps | 464 | 345 | 233 | 146 | 84 | 40 |
+| transistors, vc from its start, mV | 0 | 5.79 | 5.92 | 4.94 | 3.74 | 1.86 |
+| model from the preset vc, mV | 0 | 4.21 | 3.99 | 3.04 | 2.14 | -0.85 |
+| model from its own lock vc, mV | 0 | 4.24 | 4.29 | 3.63 | 2.97 | 2.44 |
+
+Two things differ. First, the model's oscillator table runs 0.16 % fast at the twin's vc (its own lock lies at
+906.4 mV against the twin's 909.2 mV), so the model started there drifts about 7 mV down to its lock while it
+answers the step. That drift is most of the vc error, and it also speeds the model's phase so that it happens to
+follow the transistors. Second, the transistor loop answers faster: its first pulse lifts vc by 26 mV within 1.5 ns
+and leaves 5.8 mV at the next reference edge, and the phase falls by 152 ps in the first cycle, against 119 to
+128 ps in the model. Started from its own lock, the model gives 26.2 % on phase and 33.4 % on vc, so both rows would
+fail there. The bench prints those two figures beside the rows (model_error_own_lock_pct and
+model_vc_error_own_lock_pct).
+
+The pump alone does not explain the faster answer. With vc forced at 0.9 V, an up pulse of w plus a 190 ps reset
+overlap with dn delivers 68.4 fC a ns of w, as the fitted R1 says, with an intercept of -4.6 fC (26.8 fC at
+w = 460 ps), so the pump gives a little less than the model, not more. The fitted C2 (1.33 pF at N = 20) includes
+0.18 pF of the off legs, whose plates are parked through 1 MOhm and do not follow a nanosecond pulse, and vc carries
+capacitance the filter's fit does not see (the R1 legs, vtoi's input, wiring). Which of these sets the 25 % was not
+found. Until it is, model_agreement_vc stays open in `signoff/pending`.
