@@ -28,5 +28,15 @@ The pump alone does not explain the faster answer. With vc forced at 0.9 V, an u
 overlap with dn delivers 68.4 fC a ns of w, as the fitted R1 says, with an intercept of -4.6 fC (26.8 fC at
 w = 460 ps), so the pump gives a little less than the model, not more. The fitted C2 (1.33 pF at N = 20) includes
 0.18 pF of the off legs, whose plates are parked through 1 MOhm and do not follow a nanosecond pulse, and vc carries
-capacitance the filter's fit does not see (the R1 legs, vtoi's input, wiring). Which of these sets the 25 % was not
-found. Until it is, model_agreement_vc stays open in `signoff/pending`.
+capacitance the filter's fit does not see (the R1 legs, vtoi's input, wiring). A probe run of the twin's first
+45 ns (the same deck, saving the PFD's up and dn) showed an up pulse of 672 ps and a dn pulse of 191 ps, 465 ps
+apart, and vc 26.4 mV above its start 1.5 ns into the cycle. The pump and filter alone, driven with exactly those
+widths by ideal complementary edges, rose by 23.0 mV, and at 5 and 10 ns they stayed 17 to 20 % below the loop as
+well, while vcap in the loop also rose half as much again. So about a fifth more net charge reaches the filter in
+the loop than the same pulse widths give on a bench, which points at the pulses' own edges at the pump (the PFD's
+upb and dnb against up and dn) rather than the filter. This was not followed further.
+
+If the loop's gain is that much above the model's for small steps, the bandwidth rows, which the model judges, have
+less margin than they show (the greatest sampled bandwidth is 4.1 to 4.5 MHz against 5). On the 2 ns step of the
+earlier settling run on transistors the model agreed within 5 to 10 %, where a fixed part of each pulse weighs less.
+Until the cause is found, model_agreement_vc stays open in `signoff/pending`.
