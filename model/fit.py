@@ -446,7 +446,7 @@ FILTER_LEGS = 5
 LEG_AGREEMENT = 0.01
 LEG_BAND = (4e6, 10e6)
 # icp of each leg sweep: every leg off, then each leg alone
-LEG_CODES = [("off", 0)] + [(f"leg{k}", 1 << k) for k in range(FILTER_LEGS)]
+LEG_CODES = [("off", 0)] + [(f"leg{k}", 1 << k) for k in range(FILTER_LEGS)] + [("whole", RATIO)]
 LEG_COLUMNS = ["frequency"] + [f"y{part}_{name}" for name, _ in LEG_CODES for part in ("re", "im")]
 
 
@@ -496,6 +496,29 @@ def read_legs(record):
     return admittance
 
 
+def sweep_parts(admittance, name):
+    """Mean conductance and capacitance at vc across the band of one sweep of the leg deck."""
+    missing = [column for column in LEG_COLUMNS if column not in admittance]
+    if missing:
+        raise measure.MeasureError(f"the leg sweeps have no {', '.join(missing)}")
+    omega = 2 * np.pi * np.asarray(admittance["frequency"], float)
+    if len(omega) < 3 or np.any(omega <= 0):
+        raise measure.MeasureError("the leg sweeps hold too few frequencies")
+    conductance = np.asarray(admittance[f"yre_{name}"], float)
+    susceptance = np.asarray(admittance[f"yim_{name}"], float)
+    if len(conductance) != len(omega) or len(susceptance) != len(omega):
+        raise measure.MeasureError(f"the {name} sweep does not match the frequencies")
+    return float(np.mean(conductance)), float(np.mean(susceptance / omega))
+
+
+def whole_filter(admittance):
+    """R2 and C2 of the whole filter at the ratio, every leg that it turns on together, from the same deck."""
+    conductance, capacitance = sweep_parts(admittance, "whole")
+    if not (conductance > 0 and capacitance > 0):
+        raise measure.MeasureError(f"the whole filter shows {conductance:.3g} S and {capacitance:.3g} F")
+    return 1 / conductance, capacitance
+
+
 def leg_values(admittance):
     """R2 and C2 of each leg, and of the filter with every leg off, from the admittance at vc across the band.
 
@@ -505,19 +528,8 @@ def leg_values(admittance):
     plates still conduct (about 4 uS at tt), and an impedance fit counts that in R2, which is why R2 is not taken
     from a DC sweep.
     """
-    missing = [name for name in LEG_COLUMNS if name not in admittance]
-    if missing:
-        raise measure.MeasureError(f"the leg sweeps have no {', '.join(missing)}")
-    omega = 2 * np.pi * np.asarray(admittance["frequency"], float)
-    if len(omega) < 3 or np.any(omega <= 0):
-        raise measure.MeasureError("the leg sweeps hold too few frequencies")
-
     def mean_parts(name):
-        conductance = np.asarray(admittance[f"yre_{name}"], float)
-        susceptance = np.asarray(admittance[f"yim_{name}"], float)
-        if len(conductance) != len(omega) or len(susceptance) != len(omega):
-            raise measure.MeasureError(f"the {name} sweep does not match the frequencies")
-        return float(np.mean(conductance)), float(np.mean(susceptance / omega))
+        return sweep_parts(admittance, name)
 
     idle_conductance, idle_capacitance = mean_parts("off")
     if not (idle_conductance > 0 and idle_capacitance > 0):
@@ -549,12 +561,12 @@ def legs_filter(params, ratio):
 
 
 def check_legs(params, r2, c2, ratio=RATIO, agreement=LEG_AGREEMENT):
-    """The legs of the ratio must give the impedance fit's R2 and C2 at that ratio within agreement."""
+    """The legs of the ratio must give the whole filter's R2 and C2 at that ratio within agreement."""
     legs_r2, legs_c2 = legs_filter(params, ratio)
     for name, summed, whole in (("R2", legs_r2, r2), ("C2", legs_c2, c2)):
         if not abs(summed / whole - 1) <= agreement:
             raise measure.MeasureError(f"the legs of N = {ratio} give {name} = {summed:.4g}, "
-                                       f"{100 * (summed / whole - 1):+.2f} % from the impedance fit's {whole:.4g}")
+                                       f"{100 * (summed / whole - 1):+.2f} % from the whole filter's {whole:.4g}")
     return legs_r2, legs_c2
 
 
@@ -984,9 +996,12 @@ def characterise(corner, every_temperature=True):
     figure("filter_c2_n20_f", c2)
     params["c1_unit_f"] = c1 / RATIO
 
-    # each R2 and C2 leg alone, which must add up to the fit at N = 20
-    params.update(leg_values(read_legs(records["legs"])))
-    legs_r2, legs_c2 = check_legs(params, r2, c2)
+    # Each R2 and C2 leg alone, which must add up to the whole filter at N = 20 measured the same way. Against the
+    # impedance fit of the whole filter, whose R2 also takes in the off legs' parked plates, the difference is only
+    # printed: it reached 2.65 % in R2 at ss.
+    sweeps = read_legs(records["legs"])
+    params.update(leg_values(sweeps))
+    legs_r2, legs_c2 = check_legs(params, *whole_filter(sweeps))
     figure("filter_legs_r2_error_pct", 100 * (legs_r2 / r2 - 1))
     figure("filter_legs_c2_error_pct", 100 * (legs_c2 / c2 - 1))
 

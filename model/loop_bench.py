@@ -1,6 +1,7 @@
 """The loop at 1.0 GHz with the logic in it: a settling run on a behavioural oscillator and divider, and transistor
 runs started in lock."""
 
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -39,6 +40,8 @@ FREE_START = 10e-9
 STRIKE_RISE = 10e-12
 STRIKE_FALL = 100e-12
 DEPOSITS = {"struck": ("set", 100e-15), "struck200": ("set200", 200e-15)}
+# The 200 fC run feeds a stretch row alone, so it runs at the typical corner only, to keep the sign-off's CPU down.
+STRETCH_CORNERS = {"struck200": ("tt",)}
 
 # The behavioural oscillator's table spans vc well past where a 2 ns step takes it.
 TABLE_SHARES = (0.35, 0.45, 0.50, 0.55, 0.65)
@@ -369,7 +372,9 @@ abridge [fb_digital osc_digital] [fb_drive clk_out] osc_bridge
 rfb fb_drive fb 1k
 
 {logic_lines(corner, vvp, code, False, True, unused=OSCILLATOR_CONTROLS)}
-.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(up)=0 v(dn)=0
+* The PFD's flip-flops are preset idle: left to the operating point, they came up with up or dn high at ss and ff,
+* which held the pump on until the first edge and drove vc out of the oscillator's table.
+.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(up)=0 v(dn)=0 v(xpfd.uq)=0 v(xpfd.dq)=0
 {control_lines(corner, stop, step, record, SETTLE_RECORD)}"""
 
 
@@ -518,13 +523,16 @@ def loop(corner):
     locked_edges, twin_stop, twin_wave = reference(corner, fb_first - LOCKED_LEAD, TWIN_CYCLES)
     _, struck_stop, struck_wave = reference(corner, fb_first - LOCKED_LEAD, STRUCK_CYCLES)
     strike = locked_edges[STRIKE_CYCLES] + STRIKE_DELAY
-    names = ["settle", "twin", *DEPOSITS]
+    corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
+    deposits = {name: value for name, value in DEPOSITS.items()
+                if corner_name in STRETCH_CORNERS.get(name, (corner_name,))}
+    names = ["settle", "twin", *deposits]
     records = {name: corner.folder / f"{name}.txt" for name in names}
     decks = {"settle": settle_deck(corner, vvp, code, vc, table, delay, settle_stop, settle_wave,
                                    records["settle"]),
              "twin": loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
                                records["twin"])}
-    for name, (_, deposit) in DEPOSITS.items():
+    for name, (_, deposit) in deposits.items():
         decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, deposit)], sign, True,
                                 records[name])
 
@@ -640,7 +648,7 @@ def loop(corner):
 
     # A figure that can't be measured is left out, so its row fails, and the others are still given.
     parts = [("settle", settling), ("twin", twin)]
-    parts += [(name, lambda name=name: deposit(name, DEPOSITS[name][0])) for name in DEPOSITS]
+    parts += [(name, lambda name=name: deposit(name, DEPOSITS[name][0])) for name in deposits]
     parts += [("agreement", step_agreement), ("deposit agreement", deposit_agreement)]
     for label, part in parts:
         try:

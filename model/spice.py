@@ -142,7 +142,7 @@ class Slots:
         self.own_free = True
 
     def take(self):
-        """A held slot, or None for the bench's own core; waits until one is free."""
+        """A held slot, or "own" for the bench's own core, or None when nothing is limited; waits until one is free."""
         if self.folder is None:
             return None
         with self.guard:
@@ -157,6 +157,8 @@ class Slots:
                 if self.own_free:
                     self.own_free = False
                     return "own"
+            # the folder is read again, since CI adds a slot once the drawn ring's configuration has ended
+            files = sorted(self.folder.glob("slot*"))
             for path in files:
                 handle = open(path, "a")
                 try:

@@ -188,6 +188,20 @@ class FilterLegs(unittest.TestCase):
             with self.assertRaises(measure.MeasureError, msg=whole):
                 fit.check_legs(params, *whole)
 
+    def test_whole_filter_reads_the_legs_of_the_ratio_together(self):
+        r2, c2 = fit.whole_filter(self.admittance())
+        self.assertAlmostEqual(r2 * (1 / self.idle[0] + 1 / self.legs[2][0] + 1 / self.legs[4][0]), 1, delta=1e-9)
+        self.assertAlmostEqual(c2 / (self.idle[1] + self.legs[2][1] + self.legs[4][1]), 1, delta=1e-9)
+        params = fit.leg_values(self.admittance())
+        fit.check_legs(params, r2, c2)
+
+    def test_a_leg_that_does_not_add_up_in_the_whole_fails(self):
+        columns = self.admittance()
+        columns["yre_whole"] = columns["yre_whole"] * 1.05
+        params = fit.leg_values(columns)
+        with self.assertRaises(measure.MeasureError):
+            fit.check_legs(params, *fit.whole_filter(columns))
+
     def test_swapped_sign_fails(self):
         columns = self.admittance()
         columns["yim_leg2"] = -columns["yim_leg2"]

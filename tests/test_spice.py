@@ -187,6 +187,19 @@ class SharedSlots(unittest.TestCase):
         second.give(held[3])
         time.sleep(0.2)
 
+    def test_a_slot_added_later_is_used(self):
+        (self.path / "slot0").touch()
+        slots = spice.Slots(self.path, poll=0.01)
+        held = [slots.take(), slots.take()]
+        blocked, thread, taken = self.waits(slots)
+        self.assertTrue(blocked)
+        (self.path / "slot1").touch()
+        thread.join(2)
+        self.assertEqual(len(taken), 1)
+        self.assertNotIn(taken[0], (None, "own"))
+        for slot in held[1:] + taken:
+            slots.give(slot)
+
     def test_a_folder_with_no_slot_files_fails(self):
         slots = spice.Slots(self.path)
         self.assertEqual(slots.take(), "own")

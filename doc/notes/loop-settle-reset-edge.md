@@ -8,3 +8,10 @@ that edge set up. Once pen rose, the pump drove vc up from 0.908 V for 18 ns unt
 oscillator ran fast enough to bring that edge 2 ns early.
 
 The settling run's reference now has no reset edge. Its first edge is the one 2 ns ahead of the first feedback edge.
+
+That held at tt, but in the clean-clone sign-off of b967c91 the PFD came out of the operating point with up high at
+ff and dn high at ss, so the pump ran for the 18 ns before the first edge all the same. At ff vc reached 1.31 V and
+the first error read -57 ps, at ss vc fell to 0.53 V and the first error read 4.1 ns, and both runs were refused. The
+settling run now presets the PFD's two slave latches (uq and dq) low as well as its outputs. Rerun from the same
+decks with only that change, the first error read 1968 ps at ss and 1945 ps at ff, vc stayed within 0.852 to 0.929 V
+and 0.935 to 1.067 V, every one of the final 20 cycles was held, and lock rose at cycle 32 at both corners.

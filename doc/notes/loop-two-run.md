@@ -81,3 +81,20 @@ first run's twin went over it. They are over the 10 minutes planned for them.
 | set200_peak_ps, set200_recovery_cycles | struck200 | 184.8, 7 |
 | lol_flags | all four | 0 |
 | deposit_charge_fc | polarity deck | 43.04 |
+
+## Step of the transistor runs
+
+At 20 ps the transistor runs sat at the 15 CPU minutes that no run may pass, so we compared three steps on the
+whole bench at tt (`signoff sim`, 2026-12-21), the same decks otherwise.
+
+| tmax | twin points | preset error | set_peak_ps | set_recovery | set200_peak_ps | set200_recovery | power_mw | model_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| 20 ps | 27310 | -2327 ppm | 153.3 | 6 | 184.8 | 7 | 3.517 | not run |
+| 25 ps | 22407 | -3052 ppm | 153.8 | 6 | 185.2 | 7 | 3.519 | 14.4 |
+| 30 ps | 19830 | -3893 ppm | 153.9 | 6 | 184.5 | 6 | 3.522 | 19.4 |
+
+The deposit and power figures hardly move, but the coarser step slows the ring itself (the free run's error against
+1.0 GHz grows by about 0.08 % for each 5 ps), and at 30 ps the 200 fC recovery moved by a cycle and the model's
+agreement came within a point of its limit. The transistor runs use 25 ps, which took 884 CPU s for the twin in the
+clean-clone sign-off of b967c91, under the 15 minutes. The settling run keeps its 400 ps, and the 200 fC run, which
+feeds a stretch row alone, runs at tt only.
