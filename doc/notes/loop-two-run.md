@@ -90,8 +90,11 @@ whole bench at tt (`signoff sim`, 2026-12-21), the same decks otherwise.
 | tmax | twin points | preset error | set_peak_ps | set_recovery | set200_peak_ps | set200_recovery | power_mw | model_error_pct |
 |---|---|---|---|---|---|---|---|---|
 | 20 ps | 27310 | -2327 ppm | 153.3 | 6 | 184.8 | 7 | 3.517 | not run |
-| 25 ps | 22407 | -3052 ppm | 153.8 | 6 | 185.2 | 7 | 3.519 | 14.4 |
+| 25 ps | 22407 | -3052 ppm | 153.8 | 6 | 185.2 | 7 | 3.519 | 13.6 |
 | 30 ps | 19830 | -3893 ppm | 153.9 | 6 | 184.5 | 6 | 3.522 | 19.4 |
+
+The 25 ps agreement was computed again from that run's records with the model started as the bench now starts it
+(at the twin's preset vc with the twin's first measured error); the 30 ps run made it itself.
 
 The deposit and power figures hardly move, but the coarser step slows the ring itself (the free run's error against
 1.0 GHz grows by about 0.08 % for each 5 ps), and at 30 ps the 200 fC recovery moved by a cycle and the model's
