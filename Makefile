@@ -16,9 +16,12 @@ setup:
 test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# every configuration: the whole chip's rows, then the drawn ring alone
+# every configuration: the whole chip's rows, then the drawn ring alone; the command benches' further simulations
+# share one slot, so the load stays at 8 cores
 signoff: setup layout
-	status=0; for config in signoff/gorset.toml signoff/ring.toml; do signoff run $$config || status=1; done; exit $$status
+	rm -rf build/slots && mkdir -p build/slots && touch build/slots/slot0
+	status=0; GORSET_SLOTS=$(CURDIR)/build/slots signoff run -j 7 signoff/gorset.toml || status=1; \
+	signoff run signoff/ring.toml || status=1; exit $$status
 
 # one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
 bench: setup layout

@@ -124,7 +124,8 @@ reading; each case was then run on the shortest bench that shows it.
        XSPICE instance, which cut the step at every ring edge (93 points a ns); the loop decks set ``xtrtol=7``,
        the default of every other run, and take about 54 points a ns with the logic in all four runs. On a quiet
        machine a point costs about 19 ms, but under the sign-off's own load about 39 ms, so the settling and 100 fC
-       runs still take 30 minutes or more there, and the 20-minute aim stays open in ``signoff/pending``.
+       runs still took 30 minutes or more there. The two-run loop of R36 replaced them: no loop run now passes
+       15 CPU minutes.
      - CPU and wall time of every run, printed by the ``loop`` bench as ``cpu_*_s``; doc/notes/loop-runtime.md.
    * - R11
      - minor
@@ -272,13 +273,15 @@ under their number.
      - The model fitted R2, C1 and C2 at N = 20 alone, so legs 0, 1 and 3 were never simulated and a wrong leg
        moved no row.
      - The filter is fitted leg by leg, as the pump slice by slice, and the model sums the legs that N selects.
-     - ``model`` bench rows over N = 10 to 20, and the fit's check that legs 2 and 4 give the N = 20 fit.
+     - ``model`` bench rows over N = 10 to 20, and the fit's check that legs 2 and 4 give the whole filter at
+       N = 20 within 1 %; against the impedance fit they differ by 2.65 % at ss, listed in ``signoff/pending``.
    * - R27
      - serious
      - The phase agreement passed C1 doubled or halved, C2 doubled and the pump current off by half, so it could not
        see the filter's zero.
      - vc is compared cycle by cycle as well, as a share of its own peak excursion.
-     - Row model_agreement_vc, and the measure's test with C1 doubled (``tests/test_measure.py``).
+     - Row model_agreement_vc, open (the model's pump misses part of the charge that the PFD's own edges give),
+       and the measure's test with C1 doubled in ``tests/test_measure.py``, a listed miss at 15 %.
    * - R28
      - serious
      - In the model slip was set once per PFD pulse and cleared by every clr, so with the loop 44 % slow lol never

@@ -372,9 +372,10 @@ abridge [fb_digital osc_digital] [fb_drive clk_out] osc_bridge
 rfb fb_drive fb 1k
 
 {logic_lines(corner, vvp, code, False, True, unused=OSCILLATOR_CONTROLS)}
-* The PFD's flip-flops are preset idle: left to the operating point, they came up with up or dn high at ss and ff,
-* which held the pump on until the first edge and drove vc out of the oscillator's table.
-.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(up)=0 v(dn)=0 v(xpfd.uq)=0 v(xpfd.dq)=0
+* The PFD's flip-flops are preset to their reset state, masters and slaves: fb's bridge is high in the operating
+* point, so a master left holding a one passes it to its slave at time zero and holds the pump on until the first
+* edge, which drove vc out of the oscillator's table at ss and ff.
+.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(up)=0 v(dn)=0 v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.um2)=0 v(xpfd.dm2)=0
 {control_lines(corner, stop, step, record, SETTLE_RECORD)}"""
 
 

@@ -155,8 +155,8 @@ The flow bench gave these figures in the clean-clone sign-off of 8d70859, in 113
 ### Noise and jitter
 
 The jitter row is an estimate from simulated sensitivities and device noise, not random jitter: ngspice has no
-periodic noise analysis and its devices are silent in a transient. `model/noise_budget.py` runs inside the model bench
-at tt. It takes the extracted ring's impulse sensitivity from 49 small charge kicks in one transient, `.noise` of the
+periodic noise analysis and its devices are silent in a transient. `model/noise_budget.py` runs in the noise bench
+at tt, a bench of its own, so that a planted fault on a model row does not run it again. It takes the extracted ring's impulse sensitivity from 49 small charge kicks in one transient, `.noise` of the
 ring's devices at 16 bias points of its cycle, of vtoi and the bias, and of the pump and filter, and shapes each source
 with the loop's transfer function from the fitted model (`doc/noise.md`).
 
@@ -171,7 +171,8 @@ cycles. Three classes miss the 1 ns and 20 cycles that the pump output is held t
 `signoff/pending`: vtoi's outputs vbp and vbn (3136 and 3128 ps, 21 cycles), the counter's latch node (a count
 error that leaves the output two periods away, with lock held), and the nodes whose charge lands on C1 (2 to 37 ps,
 but their tail decays with R2·C1 over about 21 cycles). Eleven deposits of the second sign were not run. Those runs
-used the cells of commit 8bef853, before vtoi's pull-down bias was widened.
+used the cells of commit 8bef853 and the loop bench's earlier struck runs (one quiet cycle, the reference on time),
+which `scripts/strikes.py` still follows.
 
 ### Planted faults
 
@@ -233,8 +234,11 @@ Python packages are installed by the make targets. From a fresh clone:
 
 `signoff` is the project's sign-off. The last line of its run is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which is the one list of open rows and of the
-parts not yet built. `.ci/run` runs the tests, draws the ring and runs `signoff run` on both configurations in
-`signoff/`, then prints that list.
+parts not yet built. `.ci/run` draws the ring, runs the tests and then `signoff run` on both configurations in
+`signoff/` side by side, and prints that list. It keeps the machine's load at its 8 cores: signoff hands out 6 cores
+to the chip's configuration and one to the drawn ring's, and a command bench (model, noise, loop) runs each
+simulation beyond its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names
+(`model/spice.py`). `make signoff` does the same with the configurations one after the other.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
 bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the

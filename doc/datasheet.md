@@ -130,15 +130,15 @@ Lock rises after 32 clean samples in a row. Slip in four consecutive samples dro
 until STATUS is written with bit 1 set. The lock detector and drift tracking are masked from a ratio write until 128
 cycles after pen rises again, so an ordinary ratio change or band search never sets lol.
 
-For example, the settling run of the loop bench starts the whole transistor loop at N = 20 with the reference 2 ns
-ahead of fb and the lock detector cleared. The phase error is inside the window from the first cycle, and lock rises
-at cycle 31 at every corner.
+For example, the settling run of the loop bench starts the loop at N = 20 with the reference 2 ns ahead of fb and the
+lock detector cleared, with the oscillator and divider behavioural and every other block on transistors. The phase
+error is inside the window from the first cycle, and lock rises at cycle {LOCK_CYCLE}.
 
 ![Lock transient](lock-transient.png)
 
-*Transistor loop at tt, extracted ring, settling run of the loop bench (clean-clone sign-off of commit adfde2f,
-`scripts/lock_plot.py`): the phase error of fb against ref at each reference edge, vc, and the logic's lock and lol
-outputs.*
+*Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
+(clean-clone sign-off of commit {COMMIT}, `scripts/lock_plot.py`): the phase error of fb against ref at each
+reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
 
@@ -233,7 +233,7 @@ switch node clamp it, where the plain pump passes all of it.
 
 ![Phase noise by source](phase-noise.png)
 
-*Phase noise at the output by source at tt (model bench, `signoff sim`, 2026-12-21, `scripts/phase_noise.py`), an
+*Phase noise at the output by source at tt (noise bench, clean-clone sign-off of commit {COMMIT}, `scripts/phase_noise.py`), an
 estimate from simulated sensitivities and device noise, not a simulated spectrum. The budget is in `doc/noise.md`,
 and the deposits into every node class of the loop are in `doc/strikes.md`.*
 

@@ -32,9 +32,14 @@ capacitance the filter's fit does not see (the R1 legs, vtoi's input, wiring). A
 45 ns (the same deck, saving the PFD's up and dn) showed an up pulse of 672 ps and a dn pulse of 191 ps, 465 ps
 apart, and vc 26.4 mV above its start 1.5 ns into the cycle. The pump and filter alone, driven with exactly those
 widths by ideal complementary edges, rose by 23.0 mV, and at 5 and 10 ns they stayed 17 to 20 % below the loop as
-well, while vcap in the loop also rose half as much again. So about a fifth more net charge reaches the filter in
-the loop than the same pulse widths give on a bench, which points at the pulses' own edges at the pump (the PFD's
-upb and dnb against up and dn) rather than the filter. This was not followed further.
+well, while vcap in the loop also rose half as much again. So more net charge reaches the filter in the loop than the
+same pulse widths give on a bench. The same pump and filter driven by the PFD itself, with ref 465 ps ahead of fb
+(one small deck at tt, 2026-12-21), gave up and dn pulses of 672 and 192 ps as in the loop, and vc rose by 25.9 mV,
+held 12.4 mV at 10 ns and 5.6 mV at 20 ns, which is the loop's answer within a few percent. So the extra 13 to 15 %
+comes with the PFD's own edges at the pump's gates (upb and dnb against up and dn), not from the filter or the rest
+of the loop. The model takes R1 from DC sweeps and the pulse widths from up and dn, and misses that part. A fit of
+the charge per cycle against the phase error, with the PFD driving the pump, would give the model the right gain;
+it was not built.
 
 If the loop's gain is that much above the model's for small steps, the bandwidth rows, which the model judges, have
 less margin than they show (the greatest sampled bandwidth is 4.1 to 4.5 MHz against 5). On the 2 ns step of the
