@@ -26,56 +26,76 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The circuit and model figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit adfde2f
-(2026-12-21), at the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
-low R and C). The circuits are the same now. The model has since fitted R1 for each pump slice, which moved its
-figures by under 0.2 % at every corner (model bench, `signoff sim`, one corner at a time). The ring with its bank is
-drawn and extracted (capacitance only), and the vco, bank, model and loop benches simulate that extracted ring, marked
-"extracted ring" below, with every other block on its schematic. The other circuit figures come from the schematic,
-simulated with junction areas and estimated wire loads. Model figures come from the real-number model (model/), whose
-parameters the model bench fits at each corner from block simulations, the extracted ring among them. The jitter
-figure is an estimate from simulated sensitivities and device noise, from the model bench at tt (`signoff sim`,
-2026-12-21, the same circuits), not random jitter from a transient. The flow figures come from the routed layout of
-the logic in the clean-clone run of 8d70859. The last whole sign-off, of commit 8d70859 with a wider pull-down bias
-in vtoi, failed at ss, where the loop's unstruck twin stopped with a time step too small; that change is reverted and
-the whole sign-off was not run again (see `doc/notes/ring-stall-cold.md`).
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit cef74d8 (2026-12-21), at
+the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The
+ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
+simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
+circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come
+from the real-number model (model/), whose parameters the model bench fits at each corner from block simulations,
+the extracted ring among them, with the pump fitted slice by slice and the filter leg by leg. The jitter figure is an
+estimate from simulated sensitivities and device noise (noise bench at tt), not random jitter from a transient. The
+flow figures come from the routed layout of the logic.
 
-The loop figures come from the whole loop on transistors at N = 20 (the loop bench), with the logic running inside
-it through ngspice's d_cosim. Each corner runs four transients side by side from the same preset. The settling run
-starts with the reference 2 ns ahead and the lock detector cleared, and runs 56 cycles: the logic's lock output rose
-at cycle 31 at every corner. Two struck runs start in lock, with the logic's lock output high, and take 100 fC or
-200 fC at the switch node of the largest pump slice one cycle in, and an unstruck twin gives the reference for their
-displacement. Lock is judged over the final 20 cycles of the settling run and of the 100 fC run, at least 20 cycles
-after the deposit; a cycle is held when its phase error lies within 25 ps of the window's mean and it counts 20
-output edges. The 200 fC run (a stretch row) and the twin stop once the recovery has been judged.
+The loop bench runs the specification's two runs at N = 20, each with the logic inside it through ngspice's
+d_cosim. The settling run has a behavioural oscillator and divider (XSPICE d_osc with the extracted ring's tuning
+at the chosen code, and d_fdiv with the divider delay measured at the corner) and every other block on transistors.
+It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles; a cycle of the final 20
+is held when its phase error lies within 25 ps of the window's mean and it counts 20 output edges, and the logic's
+lock output rose at cycle 32, 32, ? at tt, ss and ff. The transistor runs put the whole loop, extracted ring and all, through 23 or
+24 cycles started in lock with the reference 500 ps ahead: an unstruck twin, which gives the count, the correction,
+the power and the model's agreement, and a run struck with 100 fC at the switch node of the largest pump slice two
+cycles in. A 200 fC run, for the stretch row, runs at tt only. Each figure names its run.
 
-| Row (bench, source) | Limit | tt | ss | ff |
+| Row (bench, run, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Highest frequency in the window, GHz (vco, extracted ring) | at least 1.0 | 1.401 | 1.112 | 1.752 |
 | Lowest frequency in the window, GHz (vco, extracted ring) | at most 0.5 | 0.319 | 0.260 | 0.383 |
 | Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.3 | 20.4 | 18.9 |
 | Largest one-code step, % (vco, extracted ring) | at most 2 | 1.021 | 0.994 | 1.105 |
-| Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |  |
+| Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |   |
 | Reference spur, dBc (model, from the pump's ripple and the extracted ring's gain) | at most -32 | -50.9 | -52.0 | -44.4 |
-| Least sampled crossover, MHz (model) | at least 1.5 | 1.930 | 1.904 | 1.891 |
-| Greatest sampled closed-loop bandwidth, MHz (model) | at most 5 | 4.173 | 4.478 | 3.933 |
-| Least phase margin, degrees (model) | at least 55 | 68.5 | 67.3 | 67.1 |
-| Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.309 | 0.911 |
+| Least sampled crossover, MHz (model) | at least 1.5 | 1.929 | 1.951 | 1.894 |
+| Greatest sampled closed-loop bandwidth, MHz (model) | at most 5 | 4.114 | 4.540 | 3.899 |
+| Least phase margin, degrees (model) | at least 55 | 67.8 | 66.1 | 66.8 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.311 | 0.911 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (model, noise budget at tt, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 8.83 | | |
-| Cycles held in lock of the final 20, fewer of the settling and 100 fC runs (loop, extracted ring) | at least 20 | 20 | 20 | 20 |
-| Phase displacement from 100 fC, ps (loop, extracted ring) | under 1000 | 156.6 | 149.1 | 161.5 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, extracted ring) | at most 20 | 6 | 8 | 7 |
-| Recovery from 200 fC, cycles (loop, extracted ring, stretch; peak 190.1, 180.5, 199.8 ps) | at most 20 | 6 | 8 | 7 |
-| Power at 1.0 GHz, mW (loop, extracted ring) | at most 9 at tt | 3.52 | 2.84 | 4.41 |
-| Model against transistors on the 2 ns phase step, % of the step (loop, extracted ring) | at most 20 | 6.5 | 10.3 | 5.3 |
-| Loss-of-lock flags in the four loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed (loop, extracted ring, settling run) | none | -48.5 | -25.5 | -49.1 |
-| Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 |  |  |
-| Outputs unknown after reset (logic, Icarus) | 0 | 0 |  |  |
-| Routing, antenna and unrouted-net violations (flow, routed layout, run of 8d70859) | 0 | 0 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 8.83 | | |
+| Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | not measured |
+| Cycles of the first ten whose output edges do not number 20 (loop, twin, extracted ring) | 0 | 0 | 0 | 0 |
+| Sign of vc's correction of a 500 ps lead (loop, twin, extracted ring) | +1 | 1 | 1 | 1 |
+| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 153.8 | 138.3 | 160.5 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 6 | 8 | 9 |
+| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 185.2 ps) | at most 20 | 7 | not run | not run |
+| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.52 | 2.84 | 4.42 |
+| Model against the twin's phase, % of the step (loop) | at most 20 | 13.6 | 21.5 | 14.9 |
+| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 124.4 | 28.2 | 266.1 |
+| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 3.7 | 22.4 | 4.8 |
+| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 1 |
+| Static phase error, ps, untrimmed (loop, settling run) | none | -30.4 | -12.3 | not measured |
+| Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
+| Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
+| Routing, antenna and unrouted-net violations (flow, routed layout) | 0 | 0 | | |
 | Worst setup / hold slack at the slow corner (ss, 100 °C, 1.60 V), ns (flow, 5 % derate) | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack at the fast corner (ff, -40 °C, 1.95 V), ns (flow, 5 % derate) | at least 0 | 2.885 / 0.146 | | |
+
+That CI run ended in SIGNOFF FAIL. Besides the rows in `signoff/pending`, the settling run at ff started with dn
+high, because the PFD's master latch held a one from the operating point (where fb's bridge is high), so its lock
+and lol_flags rows failed there and its static phase is missing. The settling run now presets the masters to their
+reset state, and rerun from that CI run's own ss and ff decks it held all 20 final cycles with no lol flag
+(`doc/notes/loop-settle-reset-edge.md`). model_agreement missed at ss (21.5 %), as did deposit_model_agreement
+(22.4 %). Both now stand in `signoff/pending` with the cause below.
+
+The model's vc does not follow the twin's. Started at the twin's preset vc, the model's oscillator table runs
+0.16 % fast there, so it drifts about 7 mV to its own lock while it answers the step. Started from its own lock, it
+answers a 500 ps step about a quarter slower than the transistors (printed beside the rows as
+model_error_own_lock_pct and model_vc_error_own_lock_pct, 26.2 and 33.4 % at tt). With the PFD's own edges at the pump's
+gates, 13 to 15 % more charge reaches the filter than the pulse widths and the fitted R1 give, and the model misses
+that part (`doc/notes/loop-model-agreement.md`). Until the model's pump is fitted with the PFD driving it,
+model_agreement_vc stays open, and the bandwidth rows, which the model judges, have less margin than they show.
+
+The rows of the specification's lock for hardening beyond the pump (deposits at vtoi's outputs, the PFD's latches,
+the filter's legs and the counters, the logic's upsets and the output stall at the cold slow crossing) and for the
+0.5 GHz low-power mode are not built yet. Each stands in `signoff/pending` with its reason.
 
 The hardened pump is benched beside a plain current-steering pump of equal current, both with the loop filter at
 N = 20 and vc = 0.9 V (pump bench, schematic). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
@@ -94,9 +114,9 @@ into the switch node of the hardened pump's largest slice and into the plain pum
 
 The hardened pump lets about 36 to 49 fC of a 100 fC deposit through to the filter, because the junctions of the
 small switch node clamp it, where the plain pump passes all of it. The hold
-divider now drives vcap through 16 kΩ legs, so nothing wide sits on vc. The R2 and C2 legs that are switched off
-at N = 20 are not isolated in the same way, and a deposit there reaches the filter almost whole. That is listed in
-`signoff/pending`.
+divider drives vcap through 16 kΩ legs, so nothing wide sits on vc. The R2 and C2 legs that are switched off at
+N = 20 are not isolated in the same way, and a deposit there reaches the filter almost whole. That is listed in
+`signoff/pending` under the row deposit_filter_legs.
 
 The lock window's threshold is referred to the reference period, so it holds at the crossings of process,
 temperature and supply as well as at the corners (rows `slip_threshold_*_crossed`, from 3.07 to 3.26 ns over the
@@ -119,8 +139,9 @@ Magic's netlist within 0.02 % in half the simulation time (ss, code 0, vc at 0.6
 
 `signoff run signoff/ring.toml` judges the drawn ring alone: DRC (the kit's KLayout deck and Magic's full rules), LVS
 against `cells/ring.sp`, and its one row, the largest one-code step over all 256 codes at the mid-window bias on the
-extracted ring (bench `ring`), 1.000, 1.152 and 1.085 % at tt, ss and ff against its limit of 2 %. On a clean clone of
-commit c2b3971 its run ended in SIGNOFF PASS, in 321 s of wall time and 888 s of CPU. Its planted fault, a bit line
+extracted ring (bench `ring`), 1.000, 1.152 and 1.085 % at tt, ss and ff against its limit of 2 %. In the clean-clone CI run
+of cef74d8, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 561 s, the ring bench 866 s
+over the three corners). Its planted fault, a bit line
 that stops short of its driver's track, fails LVS.
 
 The extracted ring keeps only about half of the schematic's speed at the top of its range, and nine tenths at the
@@ -187,40 +208,39 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-In the clean-clone sign-off of 8d70859 (which failed at ss, above) the benches took these walls at tt / ss / ff:
-vco 1823 / 1798 / 2005 s, pump 1156 / 1006 / 1363 s, cmp 1644 / 1544 / 1458 s, pfd 796 / 804 / 794 s, divider 467 /
-437 / 438 s, model 1062 / 701 / 748 s (the noise budget at tt, 255 s of CPU), lockwin 287 to 363 s and 204 to 283 s
-at the crossings, bank 265 to 403 s a sample, logic 371 s, flow 1133 s, and the loop at tt 5378 s (settling run 2709,
-100 fC run 2171, 200 fC run 1250, twin 1247 and characterisation 808 CPU s). The figures of the table below come
-from the earlier run of adfde2f.
-
-Wall time of each bench at each corner in the same clean-clone run, with every bench of the three corners sharing
-8 cores (load up to 22), read from the times of its run folder; signoff does not record a deck's CPU time. The whole
-`.ci/run` took 6347 s of wall time and 39491 s of CPU (`/usr/bin/time`), of which `signoff/gorset.toml` took about
-5800 s.
+The clean-clone CI run of cef74d8 (`.ci/run` with an empty HOME, `/usr/bin/time`) took 4678 s of wall time and
+26163 s of CPU on 8 cores: the tests 97 s, the chip's spec check 3934 s and its planted faults 631 s, with the drawn
+ring's configuration beside them. That is over the 60 minutes that CI may take and twice the 30 aimed for, and it
+stands in `signoff/pending`. The load stayed at 7 to 8 through the spec check. Wall time of each bench at each
+corner in that run, from the times of its run folder; signoff records no CPU time for a deck, so the CPU column
+gives the bench run alone at tt on a quiet machine (`signoff sim -j 1`, 2026-12-21) or what the command benches
+print.
 
 | Bench | Wall, tt / ss / ff | CPU |
 |---|---|---|
-| vco | 1093 / 1060 / 1244 s | not recorded |
-| bank, 8 samples at tt | 197 to 271 s each | not recorded |
-| pfd | 489 / 564 / 744 s | not recorded |
-| pump | 1096 / 1009 / 1287 s | not recorded |
-| divider | 515 / 452 / 516 s | not recorded |
-| clkbuf | 12 / 12 / 11 s | not recorded |
-| bias | 11 / 12 / 10 s | not recorded |
-| cmp | 1390 / 1382 / 1351 s | not recorded |
-| lockwin | 354 / 318 / 368 s, and 224 to 324 s at each of the twelve crossings | not recorded |
-| model | 441 / 339 / 325 s | characterisation printed by the bench: 611 / 447 / 421 s |
-| logic (once) | 157 s | not recorded |
-| loop | 4808 / 4480 / 5097 s | printed by the bench: characterisation 613 / 409 / 513 s; settling run 2682 / 2434 / 2954 s; 100 fC run 2073 / 1860 / 2332 s; 200 fC run 1099 / 993 / 1282 s; twin 1109 / 989 / 1266 s |
-| ring (`signoff/ring.toml`), every code at mid-window | 284 / 269 / 309 s (clean clone of c2b3971) | not recorded |
+| vco | 802 / 796 / 853 s | 694 s at tt alone |
+| bank, 8 samples at tt | 146 to 178 s each | not recorded |
+| pfd | 234 / 237 / 248 s | 195 s at tt alone |
+| pump | 423 / 366 / 486 s | 367 s at tt alone |
+| divider | 299 / 280 / 325 s | 220 s at tt alone |
+| clkbuf | 6 / 6 / 6 s | 5 s at tt alone |
+| bias | 5 / 5 / 5 s | 6 s at tt alone |
+| cmp | 414 / 389 / 385 s | 384 s at tt alone |
+| lockwin | 114 / 121 / 118 s, and 99 to 137 s at each of the twelve crossings | about 98 s a run alone |
+| model | 497 / 463 / 464 s | characterisation 557 / 419 / 489 s |
+| noise (tt) | 361 s | characterisation 289 s, the budget's own runs 148 s |
+| logic (once) | 164 s | 181 s alone |
+| flow (once) | 536 s | not recorded |
+| loop | 2271 / 1420 / 3077 s, much of it waiting for the shared slot | characterisation 314 / 283 / 347 s; settling run 357 / 346 / 409 s; twin 899 / 828 / 973 s; 100 fC run 831 / 804 / 860 s; 200 fC run 807 s at tt |
+| ring (`signoff/ring.toml`), every code at mid-window | 866 s for the three corners on one core | not recorded |
 
-A loop run takes about 54 time points a ns (ngspice's lowered trtol for XSPICE decks is set back to 7, see
-doc/notes/loop-runtime.md), but a point costs about twice as much when the sign-off fills the machine, so the loop
-runs stay over the 20 CPU minutes the design review set and CI over its 40 minutes; both are listed in
-`signoff/pending`. The extracted ring is simulated with each device's fingers merged into one instance, which halved
-its own cost (see "The drawn ring"). Each bench's time-out in `signoff/gorset.toml` is at least twice the wall time
-above.
+The transistor runs take 21000 to 23500 time points at 25 ps steps, about 40 ms a point at the sign-off's load
+against about 33 ms on a lighter one, so the twin at ff (973 s) went over the 15 CPU minutes that one ngspice run
+may take and at tt (899 s) reached it. That too stands in `signoff/pending`. The spec check's time is set by the
+loop benches, which start only after the vco, bank, model and noise runs that come before them in the rows' order
+(15 minutes in) and then share one slot. The planted faults run after the spec check, each on 2 of the chip's 6
+cores, and the model fault characterises three corners again. Each bench's time-out in `signoff/gorset.toml` is at
+least twice the wall time above.
 
 ## Getting started
 

@@ -132,12 +132,12 @@ cycles after pen rises again, so an ordinary ratio change or band search never s
 
 For example, the settling run of the loop bench starts the loop at N = 20 with the reference 2 ns ahead of fb and the
 lock detector cleared, with the oscillator and divider behavioural and every other block on transistors. The phase
-error is inside the window from the first cycle, and lock rises at cycle {LOCK_CYCLE}.
+error is inside the window from the first cycle, and lock rises at cycle 32 at tt and ss.
 
 ![Lock transient](lock-transient.png)
 
 *Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
-(clean-clone sign-off of commit {COMMIT}, `scripts/lock_plot.py`): the phase error of fb against ref at each
+(clean-clone sign-off of commit cef74d8, `scripts/lock_plot.py`): the phase error of fb against ref at each
 reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
@@ -171,47 +171,53 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit adfde2f, at tt (1.8 V, 25 °C), ss
-(1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), except the row of `signoff/ring.toml`, which
-comes from its run on a clean clone of commit c2b3971. "Extracted ring" means that the ring with its bank was drawn,
-extracted (capacitance only) and simulated with every other block on its schematic. "Schematic" means the blocks'
-schematics with junction areas and estimated wire loads. "Model" means the real-number model, whose parameters the
-model bench fits at each corner from block simulations, the extracted ring among them. The loop rows come from the
-whole loop on transistors at N = 20 with the logic running inside it through ngspice's d_cosim.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit cef74d8, at tt (1.8 V, 25 °C),
+ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both configurations included.
+"Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
+other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
+"Model" means the real-number model, whose parameters the model bench fits at each corner from block simulations,
+the extracted ring among them. The loop rows name their run: the settling run has a behavioural oscillator and
+divider fitted at the corner and every other block on transistors, and the twin and the struck runs are the whole
+loop on transistors, each with the logic running inside it through ngspice's d_cosim.
 
-| Figure | Bench, source | Limit | tt | ss | ff |
+| Figure | Bench, run, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Highest frequency in the window, GHz | vco, extracted ring | at least 1.0 | 1.401 | 1.112 | 1.752 |
 | Lowest frequency in the window, GHz | vco, extracted ring | at most 0.5 | 0.319 | 0.260 | 0.383 |
 | Least overlap of adjacent codes, % | vco, extracted ring | at least 10 | 19.3 | 20.4 | 18.9 |
 | Largest one-code step, % | vco, extracted ring | at most 2 | 1.021 | 0.994 | 1.105 |
-| Largest one-code step with mismatch, 8 samples, % | bank, extracted ring | at most 2 | 1.039 | | |
-| Largest one-code step over all 256 codes at mid-window, % | ring (`signoff/ring.toml`, c2b3971), extracted ring | at most 2 | 1.000 | 1.152 | 1.085 |
+| Largest one-code step with mismatch, 8 samples, % | bank, extracted ring | at most 2 | 1.039 |  |   |
+| Largest one-code step over all 256 codes at mid-window, % | ring (`signoff/ring.toml`), extracted ring | at most 2 | 1.000 | 1.152 | 1.085 |
 | Reference spur, dBc | model, from the pump's ripple and the extracted ring's gain | at most -32 | -50.9 | -52.0 | -44.4 |
-| Least sampled crossover, MHz | model | at least 1.5 | 1.930 | 1.904 | 1.891 |
-| Greatest sampled closed-loop bandwidth, MHz | model | at most 5 | 4.173 | 4.478 | 3.933 |
-| Least phase margin, degrees | model | at least 55 | 68.5 | 67.3 | 67.1 |
-| Settling after a one-step ratio change, µs | model | at most 2 | 1.131 | 1.309 | 0.911 |
+| Least sampled crossover, MHz | model | at least 1.5 | 1.929 | 1.951 | 1.894 |
+| Greatest sampled closed-loop bandwidth, MHz | model | at most 5 | 4.114 | 4.540 | 3.899 |
+| Least phase margin, degrees | model | at least 55 | 67.8 | 66.1 | 66.8 |
+| Settling after a one-step ratio change, µs | model | at most 2 | 1.131 | 1.311 | 0.911 |
 | Loss-of-lock flags through the temperature ramp | model with the logic | 0 | 0 | 0 | 0 |
-| Cycles held in lock of the final 20, fewer of the settling and 100 fC runs | loop, extracted ring | at least 20 | 20 | 20 | 20 |
-| Phase displacement from 100 fC, ps | loop, extracted ring | under 1000 | 156.6 | 149.1 | 161.5 |
-| Recovery from 100 fC to 5 % of peak, cycles | loop, extracted ring | at most 20 | 6 | 8 | 7 |
-| Recovery from 200 fC, cycles (stretch; peak 190.1, 180.5, 199.8 ps) | loop, extracted ring | at most 20 | 6 | 8 | 7 |
-| Power at 1.0 GHz, mW | loop, extracted ring | at most 9 at tt | 3.52 | 2.84 | 4.41 |
-| Model against transistors on the 2 ns phase step, % of the step | loop, extracted ring | at most 20 | 6.5 | 10.3 | 5.3 |
-| Loss-of-lock flags in the four loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed | loop, extracted ring, settling run | none | -48.5 | -25.5 | -49.1 |
+| Cycles held in lock of the final 20 | loop, settling run | at least 20 | 20 | 20 | not measured |
+| Cycles of the first ten whose output edges do not number 20 | loop, twin, extracted ring | 0 | 0 | 0 | 0 |
+| Sign of vc's correction of a 500 ps lead | loop, twin, extracted ring | +1 | 1 | 1 | 1 |
+| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 153.8 | 138.3 | 160.5 |
+| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 6 | 8 | 9 |
+| Recovery from 200 fC, cycles (stretch; peak 185.2 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 7 | not run | not run |
+| Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.52 | 2.84 | 4.42 |
+| Model against the twin's phase, % of the step | loop | at most 20 | 13.6 | 21.5 | 14.9 |
+| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 124.4 | 28.2 | 266.1 |
+| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 3.7 | 22.4 | 4.8 |
+| Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 1 |
+| Static phase error, ps, untrimmed | loop, settling run | none | -30.4 | -12.3 | not measured |
 | Lock window threshold over the corners and twelve crossings, ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |
 | Outputs unknown after reset | logic, Icarus | 0 | 0 | | |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | model, noise budget at tt (`signoff sim`, 2026-12-21), an estimate from simulated sensitivities and device noise | at most 15 | 8.83 | | |
-| Routing, antenna and unrouted-net violations of the logic | flow, routed layout (clean-clone run of 8d70859) | 0 | 0 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 8.83 | | |
+| Routing, antenna and unrouted-net violations of the logic | flow, routed layout | 0 | 0 | | |
 | Worst setup / hold slack, slow corner (ss, 100 °C, 1.60 V), ns | flow, 5 % derate | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack, fast corner (ff, -40 °C, 1.95 V), ns | flow, 5 % derate | at least 0 | 2.885 / 0.146 | | |
 
-The run of `signoff/ring.toml` on commit c2b3971 also found no DRC error (the kit's KLayout deck and Magic's full
+The run of `signoff/ring.toml` in the same CI run also found no DRC error (the kit's KLayout deck and Magic's full
 rules) and an LVS match against `cells/ring.sp` on the drawn ring, and ended in SIGNOFF PASS. The rows of
-`signoff/gorset.toml` that are still open are listed in `signoff/pending`.
+`signoff/gorset.toml` that are still open, among them the agreement of the model's vc and every row of the hardening
+beyond the pump and of the low-power mode, are listed in `signoff/pending`.
 
 The hardened pump was benched beside a plain current-steering pump of equal current, both with the loop filter at N =
 20 and vc = 0.9 V (pump bench, schematic, same run). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall)
@@ -233,7 +239,7 @@ switch node clamp it, where the plain pump passes all of it.
 
 ![Phase noise by source](phase-noise.png)
 
-*Phase noise at the output by source at tt (noise bench, clean-clone sign-off of commit {COMMIT}, `scripts/phase_noise.py`), an
+*Phase noise at the output by source at tt (noise bench, clean-clone sign-off of commit cef74d8, `scripts/phase_noise.py`), an
 estimate from simulated sensitivities and device noise, not a simulated spectrum. The budget is in `doc/noise.md`,
 and the deposits into every node class of the loop are in `doc/strikes.md`.*
 
