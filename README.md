@@ -39,12 +39,13 @@ flow figures come from the routed layout of the logic.
 The loop bench runs the specification's two runs at N = 20, each with the logic inside it through ngspice's
 d_cosim. The settling run has a behavioural oscillator and divider (XSPICE d_osc with the extracted ring's tuning
 at the chosen code, and d_fdiv with the divider delay measured at the corner) and every other block on transistors.
-It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles; a cycle of the final 20
-is held when its phase error lies within 25 ps of the window's mean and it counts 20 output edges, and the logic's
-lock output rose at cycle 32, 32, ? at tt, ss and ff. The transistor runs put the whole loop, extracted ring and all, through 23 or
-24 cycles started in lock with the reference 500 ps ahead: an unstruck twin, which gives the count, the correction,
-the power and the model's agreement, and a run struck with 100 fC at the switch node of the largest pump slice two
-cycles in. A 200 fC run, for the stretch row, runs at tt only. Each figure names its run.
+It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles. A cycle of the final 20
+is held when its phase error lies within 25 ps of the window's mean and it counts 20 output edges. The logic's lock
+output rose at cycle 32 at tt and ss (the ff run of that CI run failed, see below). The transistor runs put the
+whole loop, extracted ring and all, through 23 or 24 cycles started in lock with the reference 500 ps ahead: an
+unstruck twin, which gives the count, the correction, the power and the model's agreement, and a run struck with
+100 fC at the switch node of the largest pump slice two cycles in. A 200 fC run, for the stretch row, runs at tt
+only. Each figure names its run.
 
 | Row (bench, run, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
