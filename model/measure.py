@@ -193,19 +193,25 @@ def logic_level(time, voltage, at, supply):
     return int(np.interp(at, time, voltage) > supply / 2)
 
 
+def paired_records(measured, model, least, what):
+    """Two per-cycle records of the same length, at least least cycles long and finite, as arrays."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(measured) != len(model):
+        raise MeasureError(f"the measured {what} record has {len(measured)} cycles and the model {len(model)}")
+    if len(measured) < least:
+        raise MeasureError(f"only {len(measured)} cycles of {what} to compare, fewer than {least}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError(f"a {what} record holds a value that is not finite")
+    return measured, model
+
+
 def model_error(measured, model, least=10):
     """Largest difference between two per-cycle phase error records, as a share of the first measured error.
 
     The first measured error is the phase step that both records answer. The records must have the same length.
     """
-    measured = np.asarray(measured, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if len(measured) != len(model):
-        raise MeasureError(f"the measured record has {len(measured)} cycles and the model {len(model)}")
-    if len(measured) < least:
-        raise MeasureError(f"only {len(measured)} cycles to compare, fewer than {least}")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
-        raise MeasureError("a phase error record holds a value that is not finite")
+    measured, model = paired_records(measured, model, least, "phase error")
     if measured[0] == 0:
         raise MeasureError("the measured record starts with no phase step")
     return float(np.max(np.abs(model - measured)) / abs(measured[0]))
@@ -217,14 +223,7 @@ def model_vc_error(measured, model, least=10):
     Each record is taken from its own first sample, so a few mV between the two starts do not count against the
     response. The records must have the same length.
     """
-    measured = np.asarray(measured, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if len(measured) != len(model):
-        raise MeasureError(f"the measured vc record has {len(measured)} cycles and the model {len(model)}")
-    if len(measured) < least:
-        raise MeasureError(f"only {len(measured)} cycles of vc to compare, fewer than {least}")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
-        raise MeasureError("a vc record holds a value that is not finite")
+    measured, model = paired_records(measured, model, least, "vc")
     measured = measured - measured[0]
     model = model - model[0]
     peak = float(np.max(np.abs(measured)))
