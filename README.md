@@ -84,9 +84,10 @@ high, because the PFD's master latch held a one from the operating point (where 
 and lol_flags rows failed there and its static phase is missing. The settling run now presets the masters to their
 reset state, and rerun from that CI run's own ss and ff decks it held all 20 final cycles with no lol flag
 (`doc/notes/loop-settle-reset-edge.md`). The loop bench alone at the three corners on commit c09a5f0 (`signoff sim`,
-2026-12-21, the settling runs read from their records) held all 20 final cycles at tt, ss and ff, with no lol flag,
-lock rising at cycle 32 and a static phase error of -26.9, -12.2 and -20.1 ps. The whole CI was not run again on
-that commit. model_agreement missed at ss (21.5 %), as did deposit_model_agreement
+2026-12-21, 2055 s of wall time and 9634 s of CPU on 8 cores) held all 20 final cycles of the settling run at tt,
+ss and ff, with no lol flag in any run, lock rising at cycle 32 and a static phase error of -27.0, -12.3 and
+-20.2 ps. Its transistor figures equalled the CI run's, and its twin took 852, 785 and 923 CPU s, the last again
+over 15 minutes. The whole CI was not run again on that commit. model_agreement missed at ss (21.5 %), as did deposit_model_agreement
 (22.4 %). Both now stand in `signoff/pending` with the cause below.
 
 The model's vc does not follow the twin's. Started at the twin's preset vc, the model's oscillator table runs
