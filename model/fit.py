@@ -445,7 +445,7 @@ def fit_filter(frequency, impedance, tolerance=0.02):
 FILTER_LEGS = 5
 LEG_AGREEMENT = 0.01
 LEG_BAND = (4e6, 10e6)
-# icp of each leg sweep: every leg off, then each leg alone
+# icp of each leg sweep: every leg off, each leg alone, then the legs of the ratio together
 LEG_CODES = [("off", 0)] + [(f"leg{k}", 1 << k) for k in range(FILTER_LEGS)] + [("whole", RATIO)]
 LEG_COLUMNS = ["frequency"] + [f"y{part}_{name}" for name, _ in LEG_CODES for part in ("re", "im")]
 

@@ -272,7 +272,7 @@ class Model(unittest.TestCase):
         self.assertEqual(spice.printed(drawn, "bw_max_mhz"), spice.printed(design, "bw_max_mhz"))
 
     def test_step_response_gives_phase_and_vc_each_cycle(self):
-        # The first up pulse lifts vc from its preset, and vc moves to remove the lead
+        # The first up pulse lifts vc from its preset, and vc moves to remove the phase lead
         errors, vcs = sv_model.step_response(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 40)
         self.assertEqual((len(errors), len(vcs)), (40, 40))
         self.assertAlmostEqual(vcs[0], 0.5675, delta=1e-4)
