@@ -280,6 +280,138 @@ def deposit_charges(time, current):
     return charges
 
 
+# Charge per reference cycle against the phase lead, with the PFD driving the pump. Near lock both pulses are
+# short, and the charge of a pulse of about 200 ps grows faster than its width, so the pump's gain there is about
+# twice what R1 and the pulse widths give (doc/notes/model-pump-charge.md).
+CHARGE_LEADS = (0.0, -10e-12, 10e-12, -20e-12, 20e-12, -30e-12, 30e-12, -50e-12, 50e-12, -100e-12, 100e-12,
+                -300e-12, 300e-12, -1e-9, 1e-9, 0.0)
+CHARGE_GRID = tuple(sorted(set(CHARGE_LEADS)))
+CHARGE_RATIOS = (RATIO, 10)
+CHARGE_PERIOD = 8e-9
+CHARGE_START = 4e-9
+CHARGE_BEFORE = 2e-9
+CHARGE_STEP = 5e-12
+
+
+def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
+    """Reference and feedback edge times, each cycle's pair centred on its slot, the reference ahead by the lead."""
+    slots = start + period * np.arange(len(leads))
+    leads = np.asarray(leads, float)
+    return slots - leads / 2, slots + leads / 2
+
+
+def charge_deck(corner, record, ratio):
+    """PFD, hardened pump and filter at the ratio, with ref and fb from kit inverters, one lead a cycle."""
+    vdd = corner.vdd
+    ref, fb = charge_edges()
+    stop = CHARGE_START + CHARGE_PERIOD * len(CHARGE_LEADS) - CHARGE_BEFORE + 1e-9
+
+    def wave(edges):
+        points = ["0 0"] + [f"{edge:.6g} 0 {edge + 80e-12:.6g} {vdd} {edge + 4e-9:.6g} {vdd} {edge + 4.08e-9:.6g} 0"
+                            for edge in edges]
+        return " ".join(points)
+
+    def inverters(name, node):
+        return (f"x{name}1p {node}b {node}_source vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3\n"
+                f"x{name}1n {node}b {node}_source 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+                f"x{name}2p {node} {node}b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+                f"x{name}2n {node} {node}b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+
+    slices = icp_nodes(ratio)
+    return deck_head(corner, f"charge per cycle against the phase lead at N = {ratio}") + f"""
+* ref and fb each behind two kit inverters, as the PFD sees them in the loop
+vref ref_source 0 pwl({wave(ref)})
+vfb fb_source 0 pwl({wave(fb)})
+{inverters("iref", "ref")}
+{inverters("ifb", "fb")}
+
+* PFD, hardened pump and filter, with lockwin's input as load
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xvcp up upb dn dnb vdd {slices} vc_pump sw4 vdd 0 vcp
+vmeter vc_pump vc 0
+xlpf vc vcap {slices} {cth_nodes(ratio)} vdd 0 lpf
+clockwin_up up 0 3f
+clockwin_dn dn 0 3f
+.ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
+
+.control
+set num_threads=1
+tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_STEP:g}
+{record_lines(record, ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"])}.endc
+.end
+"""
+
+
+def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, leads=CHARGE_LEADS):
+    """Charge into the filter in each cycle, and what the model's pump gives for the same edges.
+
+    The model's pump holds up from the reference edge and dn from the feedback edge until the later one plus the
+    reset overlap, through the pump's R1 to the rails, with vc as recorded.
+    """
+    time = np.asarray(time, float)
+    ref_edges = measure.rising_edges(time, np.asarray(ref, float), level)
+    fb_edges = measure.rising_edges(time, np.asarray(fb, float), level)
+    if len(ref_edges) != len(leads) or len(fb_edges) != len(leads):
+        raise measure.MeasureError(f"{len(ref_edges)} reference and {len(fb_edges)} feedback edges for "
+                                   f"{len(leads)} cycles")
+    measured = fb_edges - ref_edges
+    if np.any(np.abs(measured - np.asarray(leads)) > 5e-12 + 0.02 * np.abs(leads)):
+        raise measure.MeasureError("the edges' leads are not the ones the deck was given")
+    vc = np.asarray(vc, float)
+    charges, models = [], []
+    for ref_edge, fb_edge in zip(ref_edges, fb_edges):
+        slot = 0.5 * (ref_edge + fb_edge)
+        start, stop = slot - CHARGE_BEFORE, slot - CHARGE_BEFORE + CHARGE_PERIOD
+        charges.append(window_charge(time, current, start, stop))
+        end = max(ref_edge, fb_edge) + reset
+        up_drive = window_charge(time, vdd - vc, ref_edge, end) / r1_up
+        dn_drive = window_charge(time, vc, fb_edge, end) / r1_dn
+        models.append(up_drive - dn_drive)
+    return np.array(charges), np.array(models)
+
+
+def lock_slope(leads, charges):
+    """Slope of charge against lead where it crosses zero, between the grid points that bracket the crossing."""
+    order = np.argsort(leads)
+    leads, charges = np.asarray(leads, float)[order], np.asarray(charges, float)[order]
+    if np.any(np.diff(charges) <= 0):
+        raise measure.MeasureError("the charge per cycle does not rise with the lead")
+    if not charges[0] < 0 < charges[-1]:
+        raise measure.MeasureError("the charge per cycle does not cross zero inside the leads")
+    above = int(np.argmax(charges > 0))
+    slope = (charges[above] - charges[above - 1]) / (leads[above] - leads[above - 1])
+    crossing = leads[above - 1] - charges[above - 1] / slope
+    return slope, crossing
+
+
+def slices_resistance(params, side, ratio):
+    """R1 of the slices that the ratio turns on, in parallel, as the model adds them."""
+    return 1 / sum(1 / params[f"r1_{side}_slice{k}_ohm"] for k in range(PUMP_SLICES) if ratio >> k & 1)
+
+
+def pump_charge_params(record, ratio, params, vdd):
+    """The model's extra charge at each lead of the grid, and the pump's gain at lock as a multiple of the lesser
+    R1 current, at one ratio."""
+    columns = read(record, ["time", "v(ref)", "v(fb)", "v(vc)", "i(vmeter)"])
+    r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
+    charges, models = cycle_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["v(vc)"],
+                                    columns["i(vmeter)"], vdd / 2, r1_up, r1_dn, params["pfd_reset_s"], vdd)
+    leads = np.asarray(CHARGE_LEADS, float)
+    params = {}
+    for index, lead in enumerate(CHARGE_GRID):
+        params[f"pump_extra_n{ratio}_{index}_c"] = float(np.mean((charges - models)[leads == lead]))
+
+    # The first cycle starts the run and repeats a lead, so the slope is taken over the others.
+    slope, crossing = lock_slope(leads[1:], charges[1:])
+    vc = float(np.mean(columns["v(vc)"]))
+    lesser = min((vdd - vc) / r1_up, vc / r1_dn)
+    params[f"pump_lock_gain_n{ratio}"] = slope / lesser
+    figure(f"pump_lock_crossing_n{ratio}_ps", crossing * 1e12)
+    figure(f"pump_lock_slope_n{ratio}_fc_per_ns", slope * 1e15 / 1e9)
+    figure(f"pump_r1_current_n{ratio}_ua", lesser * 1e6)
+    return params
+
+
 def fit_resistance(drive, current):
     """R of current = drive / R by least squares through the origin."""
     drive, current = np.asarray(drive, float), np.asarray(current, float)
@@ -972,6 +1104,8 @@ def characterise(corner, every_temperature=True):
         "fit_filter": filter_deck(corner, records["filter"]),
         "fit_legs": legs_deck(corner, records["legs"]),
     })
+    decks.update({f"fit_charge{ratio}": charge_deck(corner, folder / f"fit_charge{ratio}.txt", ratio)
+                  for ratio in CHARGE_RATIOS})
     seconds = run_decks(corner, decks)
     half = vdd / 2
     params = {"vdd": vdd, "temp": temperature}
@@ -985,6 +1119,10 @@ def characterise(corner, every_temperature=True):
     params["pfd_reset_s"] = reset_overlap(locked["time"], locked["v(up)"], locked["v(dn)"], half, first)
     params["ripple_v"] = fundamental(locked["time"], locked["v(vc)"], 1 / REF_PERIOD, first, last)
     params["set_charge_c"], params["set200_charge_c"] = deposit_charges(locked["time"], locked["i(vdeposit)"])
+
+    # charge per cycle with the PFD driving the pump, against what R1 and the reset overlap give
+    for ratio in CHARGE_RATIOS:
+        params.update(pump_charge_params(folder / f"fit_charge{ratio}.txt", ratio, params, vdd))
 
     # filter impedance at N = 20
     ac = read(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
@@ -1097,13 +1235,15 @@ def characterise(corner, every_temperature=True):
             check(f"r1_{side}_slice{k}_weighted_ohm", params[f"r1_{side}_slice{k}_ohm"] * 2 ** k, 65e3, 1.04e6)
     check("pfd_reset_s", params["pfd_reset_s"], 50e-12, 500e-12)
     # As for the pump slices, a leg drawn at a neighbouring weight must reach the loop rows, so each leg only has to
-    # lie within a factor of four of its weight's share of 173 kOhm and 61.5 fF.
+    # lie within a factor of four of its weight's share of 78.5 kOhm and 43 fF.
     for k in range(FILTER_LEGS):
-        check(f"r2_leg{k}_weighted_ohm", params[f"r2_leg{k}_ohm"] * 2 ** k, 43e3, 692e3)
-        check(f"c2_leg{k}_per_weight_f", params[f"c2_leg{k}_f"] / 2 ** k, 15e-15, 250e-15)
+        check(f"r2_leg{k}_weighted_ohm", params[f"r2_leg{k}_ohm"] * 2 ** k, 19.6e3, 314e3)
+        check(f"c2_leg{k}_per_weight_f", params[f"c2_leg{k}_f"] / 2 ** k, 10.8e-15, 172e-15)
     check("c2_legs_off_f", params["c2_legs_off_f"], 0, 0.5e-12)
     check("r2_legs_off_ohm", params["r2_legs_off_ohm"], 10e3, 1e9)
-    check("c1_unit_f", params["c1_unit_f"], 1.2e-12, 4.8e-12)
+    check("c1_unit_f", params["c1_unit_f"], 1.8e-12, 7.2e-12)
+    for ratio in CHARGE_RATIOS:
+        check(f"pump_lock_gain_n{ratio}", params[f"pump_lock_gain_n{ratio}"], 0.5, 4.0)
     check("set_charge_c", params["set_charge_c"], 1e-15, DEPOSIT_CHARGES[0])
     check("set200_charge_c", params["set200_charge_c"], 1e-15, DEPOSIT_CHARGES[1])
     check("park_tau_s", params["park_tau_s"], 0.8e-6, 7e-6)

@@ -59,6 +59,7 @@ module gorset_model
   int  slip_alarm;
   int  reset_generation, reset_alarm;
   int  up_pulse, dn_pulse;
+  real up_rise, dn_rise;
 
   function real now_s();
     return $realtime * 1e-12;
@@ -330,6 +331,7 @@ module gorset_model
     last_ref = now_s();
     if (!up) begin
       up = 1;
+      up_rise = now_s();
       up_pulse++;
       slip_alarm <= #(slip_up_s * 1e12) up_pulse;
     end
@@ -367,6 +369,7 @@ module gorset_model
     if (phase_error > 0.5 * ref_period) phase_error -= ref_period;
     if (!dn) begin
       dn = 1;
+      dn_rise = now_s();
       dn_pulse++;
       slip_alarm <= #(slip_dn_s * 1e12) -dn_pulse;
     end
@@ -383,12 +386,15 @@ module gorset_model
     end
   end
 
+  // The pulses end together. The charge that the pump's switches add beyond R1 and the pulse widths, fitted
+  // against the lead, lands with them.
   always @(reset_alarm) begin
     advance(now_s());
     up = 0;
     dn = 0;
     set_pump();
-    schedule_count();
+    if (pen === 1'b1 && slices() > 0) inject_pump(pump_extra_c(dn_rise - up_rise, slices()));
+    else schedule_count();
   end
 
   // Lock window: slip rises when a pulse outlasts its threshold; up pulses are numbered positive, dn negative

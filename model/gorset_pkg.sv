@@ -16,11 +16,11 @@ package gorset_pkg;
   real r1_dn_slice_ohm [0:4] = '{260e3, 130e3, 65e3, 32.5e3, 16.25e3};
   real pfd_reset_s = 200e-12;
   // R2 and C2 of each filter leg, leg k of weight 2^k, and the loss and capacitance at vc with every leg off
-  real r2_leg_ohm [0:4] = '{173e3, 86.5e3, 43.25e3, 21.625e3, 10.8125e3};
-  real c2_leg_f [0:4] = '{61.5e-15, 123e-15, 246e-15, 492e-15, 984e-15};
+  real r2_leg_ohm [0:4] = '{78.5e3, 39.25e3, 19.62e3, 9.81e3, 4.91e3};
+  real c2_leg_f [0:4] = '{43e-15, 86e-15, 172e-15, 344e-15, 688e-15};
   real r2_legs_off_ohm = 1e15;
   real c2_legs_off_f = 0.0;
-  real c1_unit_f = 2.4e-12;
+  real c1_unit_f = 3.6e-12;
   real park_tau_s = 2.4e-6;
   real hold_r_ohm = 8e3;
   real vh_v = 1.08;
@@ -37,6 +37,15 @@ package gorset_pkg;
   // Charge reaching vc through R1 from 100 fC and 200 fC at the largest slice's switch node
   real set_charge_c = 60e-15;
   real set200_charge_c = 80e-15;
+  // Charge per cycle that the pump adds to what R1 and the pulse widths give, with the PFD driving it, at the
+  // phase leads of charge_leads (fb after ref positive) for N = 20 and N = 10, and its gain at lock over R1's
+  localparam int CHARGE_POINTS = 15;
+  real charge_leads [0:CHARGE_POINTS-1] = '{-1e-9, -300e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
+                                           10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 300e-12, 1e-9};
+  real pump_extra_n20_c [0:CHARGE_POINTS-1];
+  real pump_extra_n10_c [0:CHARGE_POINTS-1];
+  real pump_lock_gain_n20 = 1.0;
+  real pump_lock_gain_n10 = 1.0;
 
   // Oscillator table, one grid of code and vc at each temperature
   int table_temps = 0;
@@ -59,7 +68,7 @@ package gorset_pkg;
 
   // Every scalar the model takes from a parameter file, so that none of the design values above can stand in for a
   // fitted one
-  localparam int REQUIRED = 41;
+  localparam int REQUIRED = 41 + 2 * CHARGE_POINTS + 2;
   string required [0:REQUIRED-1];
   bit given [0:REQUIRED-1];
 
@@ -75,6 +84,12 @@ package gorset_pkg;
       required[23 + 4 * k] = $sformatf("r2_leg%0d_ohm", k);
       required[24 + 4 * k] = $sformatf("c2_leg%0d_f", k);
     end
+    for (int k = 0; k < CHARGE_POINTS; k++) begin
+      required[41 + 2 * k] = $sformatf("pump_extra_n20_%0d_c", k);
+      required[42 + 2 * k] = $sformatf("pump_extra_n10_%0d_c", k);
+    end
+    required[41 + 2 * CHARGE_POINTS] = "pump_lock_gain_n20";
+    required[42 + 2 * CHARGE_POINTS] = "pump_lock_gain_n10";
     for (int k = 0; k < REQUIRED; k++) given[k] = 0;
   endfunction
 
@@ -102,13 +117,20 @@ package gorset_pkg;
     else if (name == "kv_hz_per_v") kv_hz_per_v = value;
     else if (name == "set_charge_c") set_charge_c = value;
     else if (name == "set200_charge_c") set200_charge_c = value;
-    else
+    else if (name == "pump_lock_gain_n20") pump_lock_gain_n20 = value;
+    else if (name == "pump_lock_gain_n10") pump_lock_gain_n10 = value;
+    else begin
+      for (int k = 0; k < CHARGE_POINTS; k++) begin
+        if (name == $sformatf("pump_extra_n20_%0d_c", k)) pump_extra_n20_c[k] = value;
+        if (name == $sformatf("pump_extra_n10_%0d_c", k)) pump_extra_n10_c[k] = value;
+      end
       for (int k = 0; k < 5; k++) begin
         if (name == $sformatf("r1_up_slice%0d_ohm", k)) r1_up_slice_ohm[k] = value;
         if (name == $sformatf("r1_dn_slice%0d_ohm", k)) r1_dn_slice_ohm[k] = value;
         if (name == $sformatf("r2_leg%0d_ohm", k)) r2_leg_ohm[k] = value;
         if (name == $sformatf("c2_leg%0d_f", k)) c2_leg_f[k] = value;
       end
+    end
   endfunction
 
   function automatic void load_error(string what);
@@ -849,6 +871,37 @@ package gorset_pkg;
 
   function automatic real pump_dn_a(int n, real vc);
     return vc * pump_dn_siemens(n);
+  endfunction
+
+  // The pump's extra charge at a phase lead, from the fits at N = 20 and N = 10, linear in the ratio and in the
+  // lead between the fitted leads and held beyond the last
+  function automatic real pump_extra_c(real lead, int n);
+    real share, at20, at10, part;
+    int k;
+    share = n <= 10 ? 0.0 : n >= 20 ? 1.0 : (n - 10) / 10.0;
+    if (lead <= charge_leads[0]) begin
+      at20 = pump_extra_n20_c[0];
+      at10 = pump_extra_n10_c[0];
+    end else if (lead >= charge_leads[CHARGE_POINTS-1]) begin
+      at20 = pump_extra_n20_c[CHARGE_POINTS-1];
+      at10 = pump_extra_n10_c[CHARGE_POINTS-1];
+    end else begin
+      k = 0;
+      while (charge_leads[k+1] < lead) k++;
+      part = (lead - charge_leads[k]) / (charge_leads[k+1] - charge_leads[k]);
+      at20 = pump_extra_n20_c[k] + part * (pump_extra_n20_c[k+1] - pump_extra_n20_c[k]);
+      at10 = pump_extra_n10_c[k] + part * (pump_extra_n10_c[k+1] - pump_extra_n10_c[k]);
+    end
+    return at10 + share * (at20 - at10);
+  endfunction
+
+  // Small-signal pump current at lock: the lesser R1 current, since the reset overlap's static error puts small
+  // errors on the weaker side, times the gain that the pulses near lock add
+  function automatic real pump_lock_a(int n, real vc);
+    real share, lesser;
+    share = n <= 10 ? 0.0 : n >= 20 ? 1.0 : (n - 10) / 10.0;
+    lesser = pump_up_a(n, vc) < pump_dn_a(n, vc) ? pump_up_a(n, vc) : pump_dn_a(n, vc);
+    return lesser * (pump_lock_gain_n10 + share * (pump_lock_gain_n20 - pump_lock_gain_n10));
   endfunction
 
   // Deposit estimates

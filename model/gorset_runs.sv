@@ -44,9 +44,8 @@ module gorset_runs;
     model.preset(v, v, f * (REF_PERIOD + lead - div_delay_s - 1e-15));
   endtask
 
-  // Sampled-loop sweep over every ratio and every code that locks inside the window. The PFD's reset overlap
-  // leaves a static phase error that puts small errors on the weaker side of the pump, so the gain is the lesser
-  // of the up and dn currents. The continuous figures are worked at the cases that set the sampled extremes.
+  // Sampled-loop sweep over every ratio and every code that locks inside the window, with the pump's small-signal
+  // gain at lock. The continuous figures are worked at the cases that set the sampled extremes.
   int worst_n [0:2];
   int worst_code [0:2];
   real worst_gain [0:2];
@@ -67,7 +66,7 @@ module gorset_runs;
         codes_found++;
         loop_at(n, c, v, temp);
         begin
-          gain = pump_up_a(n, v) < pump_dn_a(n, v) ? pump_up_a(n, v) : pump_dn_a(n, v);
+          gain = pump_lock_a(n, v);
           crossing = crossover_hz(gain, 1);
           margin = margin_deg(crossing, gain, 1);
           band = bandwidth_hz(gain, 1);

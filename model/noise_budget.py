@@ -612,10 +612,12 @@ def budget(corner, params_path, transients=None):
     vtoi = read_raw(folder / "vtoi_noise.raw")
     figure("vtoi_kv_from_isf_mhz_per_v", float(np.median(vtoi["onoise_spectrum"] / vtoi["inoise_spectrum"])) / 1e6)
 
-    # the loop at the lock point: pump gain the mean of up and down, the measured oscillator gain
+    # the loop at the lock point: the pump's small-signal gain there, as the model's sweep takes it, and the
+    # measured oscillator gain
     kv = scalars["kv_hz_per_v"]
     loop = model_loop(scalars, table, scalars["temp"], RATIO, code, vc, 0.0)
-    loop.update(kv=kv, icp=0.5 * RATIO * ((vdd - vc) / scalars["r1_up_ohm"] + vc / scalars["r1_dn_ohm"]))
+    lesser = RATIO * min((vdd - vc) / scalars["r1_up_ohm"], vc / scalars["r1_dn_ohm"])
+    loop.update(kv=kv, icp=scalars[f"pump_lock_gain_n{RATIO}"] * lesser)
     gain, impedance = loop_gain(offsets, loop)
     figure("noise_crossover_mhz", crossover(offsets, gain) / 1e6)
 

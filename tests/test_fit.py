@@ -289,6 +289,71 @@ class Deposits(unittest.TestCase):
             self.assertGreater(float(start), last_ripple)
 
 
+class PumpCharge(unittest.TestCase):
+    """A pump whose charge per cycle is gain * lead plus a fixed part, and R1 legs that the formula reads."""
+
+    R_UP, R_DN, RESET = 13e3, 12.5e3, 190e-12
+
+    def record(self, gain=150e-6, offset=2e-15, extra=0.0, step=2e-12, swap=False):
+        ref, fb = fit.charge_edges()
+        if swap:
+            ref, fb = fb, ref
+        stop = fit.CHARGE_START + fit.CHARGE_PERIOD * len(fit.CHARGE_LEADS)
+        time, ref_wave = square(ref, ref + 4e-9, stop, step)
+        _, fb_wave = square(fb, fb + 4e-9, stop, step)
+        # the edges are 20 ps ramps, so they cross mid-supply 10 ps after the times given
+        ref, fb = ref + 10e-12, fb + 10e-12
+        current = np.zeros_like(time)
+        for first, second in zip(ref, fb):
+            charge = gain * (second - first) + offset + extra
+            start = min(first, second)
+            current += charge / 0.5e-9 * ((time >= start) & (time < start + 0.5e-9))
+        return time, ref_wave, fb_wave, np.full_like(time, 0.9), current
+
+    def charges(self, **kwargs):
+        return fit.cycle_charges(*self.record(**kwargs), VDD / 2, self.R_UP, self.R_DN, self.RESET, VDD)
+
+    def test_known_charge_and_formula(self):
+        charges, models = self.charges()
+        leads = np.asarray(fit.CHARGE_LEADS)
+        np.testing.assert_allclose(charges, 150e-6 * leads + 2e-15, atol=0.05e-15)
+        expected = (0.9 / self.R_UP * (np.maximum(leads, 0) + self.RESET)
+                    - 0.9 / self.R_DN * (np.maximum(-leads, 0) + self.RESET))
+        np.testing.assert_allclose(models, expected, atol=0.05e-15)
+
+    def test_slope_and_crossing(self):
+        leads = np.array(fit.CHARGE_LEADS[1:])
+        for gain in (150e-6, 75e-6):
+            slope, crossing = fit.lock_slope(leads, gain * (leads + 14e-12))
+            self.assertAlmostEqual(slope / gain, 1, delta=1e-9)
+            self.assertAlmostEqual(crossing, -14e-12, delta=1e-15)
+
+    def test_steeper_near_zero_is_the_slope_at_the_crossing(self):
+        leads = np.array(fit.CHARGE_LEADS[1:])
+        charges = 70e-6 * leads + 3e-15 * np.tanh(leads / 20e-12)
+        slope, _ = fit.lock_slope(leads, charges)
+        self.assertGreater(slope, 1.8 * 70e-6)
+
+    def test_swapped_edges_or_a_falling_charge_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            self.charges(swap=True)
+        leads = np.array(fit.CHARGE_LEADS[1:])
+        with self.assertRaises(measure.MeasureError):
+            fit.lock_slope(leads, -70e-6 * leads)
+        with self.assertRaises(measure.MeasureError):
+            fit.lock_slope(leads, 70e-6 * leads + 1e-12)
+
+    def test_short_or_garbled_record_fails(self):
+        time, ref, fb, vc, current = self.record()
+        cut = len(time) * 3 // 4
+        with self.assertRaises(measure.MeasureError):
+            fit.cycle_charges(time[:cut], ref[:cut], fb[:cut], vc[:cut], current[:cut], VDD / 2, self.R_UP,
+                              self.R_DN, self.RESET, VDD)
+        current[len(current) // 2] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            fit.cycle_charges(time, ref, fb, vc, current, VDD / 2, self.R_UP, self.R_DN, self.RESET, VDD)
+
+
 class ParkedUnit(unittest.TestCase):
     def run_unit(self, tau, step):
         # vcap follows a step with its own time constant; the unit is a series RC to vss.

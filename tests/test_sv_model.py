@@ -164,7 +164,7 @@ class Model(unittest.TestCase):
     def test_every_missing_parameter_stops_the_model(self):
         lines = (CASES / "model_params_gain_falls.txt").read_text().splitlines()
         names = [line.split()[0] for line in lines if line and not line.startswith(("#", "osc"))]
-        self.assertEqual(len(names), 41)
+        self.assertEqual(len(names), 73)
         self.lookup(CASES / "model_params_gain_falls.txt", 0, 0.9, 27)
         with tempfile.TemporaryDirectory() as folder:
             for name in names:
@@ -182,7 +182,7 @@ class Model(unittest.TestCase):
             with self.assertRaisesRegex(spice.SimulationError, "no parameter vdd"):
                 self.lookup(path, 0, 0.6, 0)
             output = sv_model.runs(self.corner, path, "lookup", ["+code=0", "+vc=0.6", "+temp=0", "+design_defaults"])
-            self.assertEqual(spice.printed(output, "r2_leg0_ohm"), 173e3)
+            self.assertEqual(spice.printed(output, "r2_leg0_ohm"), 78.5e3)
 
     def loop(self, **parts):
         arguments = [f"+{name}={value!r}" for name, value in parts.items()]
@@ -230,6 +230,18 @@ class Model(unittest.TestCase):
         self.assertLess(errors[1], errors[0])
         self.assertAlmostEqual(errors[-1], -200e-12 * (1.8 / 0.5675 - 2), delta=12e-12)
         self.assertAlmostEqual(errors[-1], errors[-10], delta=2e-12)
+    def test_extra_pump_charge_moves_the_lock_offset(self):
+        # A fixed extra charge q at every pulse must be cancelled by a longer dn pulse of q R / vc, where R is the
+        # whole pump's R1 at N = 20 (13 kOhm), so 2 fC moves fb 45.8 ps earlier and -2 fC as much later.
+        lines = (CASES / "model_params_small.txt").read_text()
+        for charge in (2e-15, -2e-15):
+            with tempfile.TemporaryDirectory() as folder:
+                path = pathlib.Path(folder) / "extra.txt"
+                path.write_text(re.sub(r"(?m)^(pump_extra_n\d+_\d+_c) 0$", rf"\1 {charge!r}", lines))
+                errors = sv_model.phase_step(self.corner, path, 0, 0.5675, 2e-9, 150)
+            offset = -200e-12 * (1.8 / 0.5675 - 2) - charge * 13e3 / 0.5675
+            self.assertAlmostEqual(errors[-1], offset, delta=12e-12)
+
     def worst_cases(self, params):
         output = sv_model.runs(self.corner, CASES / params, "loop")
         cases = {kind: (int(ratio), int(code), float(vc)) for kind, ratio, code, vc in

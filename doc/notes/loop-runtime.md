@@ -186,3 +186,11 @@ settling runs, so they stay at nice 10.
 The 56-cycle settling run on transistors and the 42-cycle struck run with its own lock window are gone. The bench
 now runs the settling run on a behavioural oscillator and divider and three 23 to 24-cycle transistor runs started
 in lock, never more than four ngspice processes at once, as described in the note on the loop bench in two runs.
+
+## Matrix solver
+
+The transistor runs solve about 700 devices with the logic beside them. We ran the first 60 ns of the tt twin deck
+twice on a quiet machine (2026-12-21), with the default sparse solver and with `.options klu`: both took 2638 time
+points and 12020 iterations, v(vc) agreed to nine digits at 60 ns, and the transient took 64.8 s against 55.7 s of
+CPU. Most of a point's cost is in the devices' models, so the solver gives 14 %. The transistor runs use KLU; the
+noise budget's decks keep the default solver, since KLU breaks `.noise`.

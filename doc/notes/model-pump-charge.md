@@ -1,0 +1,61 @@
+# Pump gain near lock, and the filter resized for it
+
+The model took the pump as R1 to the rails for the width of each PFD pulse. Driven by the PFD itself, the pump
+delivers more than that near lock. We swept the phase lead at N = 20 at tt, the PFD, hardened pump and filter with
+ref and fb each behind two kit inverters, one lead a cycle, and integrated the current into the filter over each
+cycle (a scratch deck, 2026-12-21, at 5 ps and again at 1 ps steps, which agreed within 0.05 fC).
+
+| lead, ps (fb after ref) | -80 | -50 | -20 | 0 | 20 | 50 | 80 |
+|---|---|---|---|---|---|---|---|
+| charge per cycle, fC | -8.0 | -4.8 | -0.9 | 2.5 | 5.8 | 9.1 | 11.7 |
+| R1 and the pulse widths, fC | -6.5 | -4.5 | -2.4 | -0.7 | 0.7 | 3.0 | 5.4 |
+
+Beyond about 100 ps the pump follows R1 with a fixed extra charge, +6.7 fC when up leads and -2.6 fC when dn leads.
+Between the two the charge changes twice as fast as R1 gives: 156 fC/ns at the crossing (-14 ps) against 68 fC/ns.
+The PFD is not the cause, since the difference of the two pulse widths follows the lead within about 10 %, and the
+switch gates swing rail to rail even for the 190 ps reset pulse. The extra charge comes from the pump's slices in the
+reset overlap, where up and dn switches fight over the slice's node. How far that node has been pulled by the
+leading switch before the fight starts sets what the fight passes to vc, so both the lone phase and the fight grow
+with the lead.
+
+This matters for every small-signal figure. The loop sits at the crossing, so its gain at lock is 2.3 times R1's
+at N = 20 and 1.9 times at N = 10. With that gain, the old filter (R2 = 173 kOhm / N, C1 = N x 2.4 pF, C2 = C1 / 39)
+gave a sampled bandwidth of up to 10.7, 12.3 and 8.6 MHz at tt, ss and ff against the 5 MHz row, and 52.2 degrees
+of margin at ss. The bandwidth rows had passed only because the model used R1's gain.
+
+## What the model does now
+
+The characterisation runs the lead sweep above at N = 20 and N = 10 (`fit_charge20`, `fit_charge10`, 15 leads from
+-1 ns to 1 ns, 8 ns cycles at 5 ps steps; 10 ps steps stop with a time step too small). It stores the charge beyond
+R1 at each lead, and the slope at the crossing as a multiple of the lesser R1 current (`pump_lock_gain_n20`,
+`pump_lock_gain_n10`). The event model adds that charge, interpolated in lead and ratio, when the pulses end. The
+sampled-loop sweep and the noise budget take the lesser R1 current times the lock gain.
+
+## The filter
+
+We kept the pump, whose currents have their own rows, and scaled the filter to the measured gain. A scan of the
+model at the three corners, with the fitted parameters of the old filter scaled, gave these worst cases.
+
+| R2, C1, C2 against the old filter | tt bandwidth, MHz | ss bandwidth, MHz | ff bandwidth, MHz | least margin, degrees |
+|---|---|---|---|---|
+| 1, 1, 1 | 3.77 to 10.7 | 4.40 to 12.3 | 3.41 to 8.62 | 52.2 (ss) |
+| 0.5, 1, 1 | 2.09 to 4.58 | 2.44 to 5.62 | 1.98 to 4.02 | 56.4 (ff) |
+| 0.45, 1, 0.7 | 1.96 to 4.21 | 2.26 to 4.99 | 1.88 to 3.79 | 53.6 (ff) |
+| 0.42, 1.5, 0.7 | 1.78 to 3.68 | 2.08 to 4.41 | 1.67 to 3.26 | 59.1 (ff) |
+
+We drew the last row first, R2 legs of 72.7 kOhm / weight with switches 2.38 times wider so that the switch keeps
+its share of the leg, C1 units of 3.6 pF (42.24 um squares) and C2 legs at 0.7 times the area. Its characterisation
+at the three corners (`signoff sim ... model`, 2026-12-21) measured the lock gain again on the new filter.
+
+| corner | lock gain, N = 20 / N = 10 | lock crossing, N = 20 / N = 10, ps | bandwidth, MHz | least margin, degrees |
+|---|---|---|---|---|
+| tt | 2.28 / 1.92 | -14.3 / -24.6 | 1.81 to 3.73 | 65.4 |
+| ss | 2.72 / 1.37 | 14.8 / 3.8 | 1.38 to 4.55 | 66.6 |
+| ff | 1.96 / 1.63 | -26.7 / -30.2 | 1.56 to 3.33 | 58.3 |
+
+At ss the crossing lies on the other side of the steep part at N = 20 than at N = 10, so the gain at lock differs by
+a factor of two between the two ratios, and the bandwidth spans a ratio of 3.3 where the rows allow 3.33. Scaling
+R2 on those parameters moves both ends together: 1.08 times gives 1.46 to 4.96 MHz at ss, 1.10 times 1.49 to
+5.07 MHz. No R2 meets both bandwidth rows at ss, so the filter is drawn at 1.08 times (78.5 kOhm / weight), where
+only the lower bandwidth misses at ss, by about 2 %. The remedy lies in the pump: a transfer that stays straight
+through the lock point, so that its gain there does not hang on which side of a 30 ps step the loop settles.
