@@ -5,7 +5,7 @@ CORNER ?= tt
 # KLayout's Python, for the layout picture
 PYTHON_EXE ?= python3
 
-.PHONY: setup test signoff bench logic crossings strikes layout plots clean
+.PHONY: setup test signoff bench logic crossings strikes layout plots clean loop-full
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,12 @@ signoff: setup layout
 # one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
 bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the settling run on the whole transistor loop in pieces at one corner, outside CI (about an hour on 2 cores)
+loop-full: setup layout
+	rm -rf build/loop-full/slots && mkdir -p build/loop-full/slots && touch build/loop-full/slots/slot0
+	GORSET_SLOTS=$${GORSET_SLOTS:-$(CURDIR)/build/loop-full/slots} signoff sim model/loop_full.toml loop_full --corner $(CORNER) --out build/loop-full/sim-$(CORNER)
+	cat build/loop-full/settle-$(CORNER).txt
 
 # logic bench and reset test in Icarus, outside signoff
 logic: setup
