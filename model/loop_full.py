@@ -140,6 +140,41 @@ def ic_lines(state):
     return "\n".join(".ic " + " ".join(entries[index:index + 6]) for index in range(0, len(entries), 6))
 
 
+def initial_solution(log):
+    """The node voltages of the operating point that an ngspice log prints before a transient."""
+    if "Initial Transient Solution" not in log:
+        raise measure.MeasureError("the log prints no initial transient solution")
+    solution = {}
+    lines = log[log.index("Initial Transient Solution"):].splitlines()
+    start = next((index + 1 for index, line in enumerate(lines) if line.split() == ["----", "-------"]), None)
+    if start is None:
+        raise measure.MeasureError("the initial transient solution has no table")
+    for line in lines[start:]:
+        parts = line.split()
+        if len(parts) != 2:
+            break
+        try:
+            solution[parts[0]] = float(parts[1])
+        except ValueError:
+            raise measure.MeasureError(f"the initial solution holds '{line.strip()}'") from None
+    if not solution:
+        raise measure.MeasureError("the initial transient solution is empty")
+    return solution
+
+
+def start_problems(log, state):
+    """Nodes of a continuation's operating point that were not started from state, or not at its value."""
+    problems = []
+    for node, volts in initial_solution(log).items():
+        if HELD.match(node) or "#" in node:
+            continue
+        if node not in state:
+            problems.append(f"{node} had no initial condition")
+        elif abs(volts - state[node]) > 1e-5 * (1 + abs(volts)):
+            problems.append(f"{node} started at {volts:.6g} V, not {state[node]:.6g} V")
+    return problems
+
+
 # Boundaries
 
 def preset_levels(code, vdd, locked=True):
@@ -425,7 +460,8 @@ def run_pieces(corner, vvp, code, vc, edges, stop, wave, boundaries, locked, lab
             _, levels, clock = restart_from
             handover = clock_train(clock, vdd)[1] + HANDOVER_MARGIN
             windows.append((start, handover))
-            problems = preset_problems(columns, levels, vdd, handover)
+            problems = start_problems((corner.folder / f"{name}.log").read_text(errors="replace"), restart_from[0])
+            problems += preset_problems(columns, levels, vdd, handover)
             if problems:
                 raise StateError(f"{name} did not start in the boundary's state: " + "; ".join(problems))
         pieces.append((start, columns))
@@ -525,7 +561,8 @@ def given_preset(text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", nargs="?", choices=["settle", "split"], default="settle")
-    parser.add_argument("--preset", type=given_preset, help="code,vc,fb_first_ns of an earlier run, to skip the search")
+    parser.add_argument("--preset", type=given_preset, default=os.environ.get("LOOP_FULL_PRESET"),
+                        help="code,vc,fb_first_ns of an earlier run, to skip the search (or $LOOP_FULL_PRESET)")
     arguments = parser.parse_args()
     corner = Corner()
     corner_name = os.environ.get("SIGNOFF_CORNER", "tt")

@@ -111,6 +111,52 @@ class InitialConditions(unittest.TestCase):
             loop_full.ic_lines({"vdd": 1.8})
 
 
+LOG = """Note: Compatibility modes selected: hs a
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xtop.vc                               0.912345
+xtop.xring.n1                      3.42565e-07
+drive_pen                                  1.8
+vdd#branch                         -0.00123
+adrive#branch_1_0                          0
+
+Reference value :  0.00000e+00
+"""
+
+
+class StartingPoint(unittest.TestCase):
+    state = {"xtop.vc": 0.912345, "xtop.xring.n1": 3.42565e-07}
+
+    def test_table_is_read(self):
+        solution = loop_full.initial_solution(LOG)
+        self.assertEqual(len(solution), 6)
+        self.assertEqual(solution["xtop.vc"], 0.912345)
+
+    def test_started_nodes_agree(self):
+        self.assertEqual(loop_full.start_problems(LOG, self.state), [])
+
+    def test_node_without_initial_condition_is_caught(self):
+        problems = loop_full.start_problems(LOG, {"xtop.vc": 0.912345})
+        self.assertEqual(problems, ["xtop.xring.n1 had no initial condition"])
+
+    def test_node_away_from_its_state_is_caught(self):
+        problems = loop_full.start_problems(LOG, {**self.state, "xtop.vc": 0.9124})
+        self.assertEqual(len(problems), 1)
+        self.assertIn("xtop.vc", problems[0])
+
+    def test_log_without_a_solution_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_full.initial_solution("Note: nothing here\n")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_full.initial_solution(LOG.replace("0.912345", "0.91x"))
+
+
 class Preset(unittest.TestCase):
     def test_levels_at_n20(self):
         levels = loop_full.preset_levels(CODE, VDD)
