@@ -12,9 +12,9 @@ import time
 import numpy as np
 
 import measure
+import spice
 from loop_bench import (HOLD_WINDOW, LOGIC_OUTPUTS, LOOP_STEP, MONITORS, SETTLE_CYCLES, SETTLE_LEAD, TRTOL,
                         band_code, compile_logic, free_run, logic_lines, reference, tuning_gain)
-import spice
 from spice import RATIO, ROOT, TARGET, Corner, SimulationError, finish_decks, start_decks
 
 # Each piece but the last ends BOUNDARY_DELAY after the reference edge of this index, about 17 cycles a piece, so
@@ -132,7 +132,11 @@ def final_state(path):
 
 
 def ic_lines(state):
-    """.ic lines that start every node that no ideal source holds at its voltage in state."""
+    """.ic lines that start every node that no ideal source holds at its voltage in state.
+
+    The kit's devices also have three body-network nodes each (#body, #dbody, #sbody), which .ic can't reach, so
+    they start from the operating point (doc/notes/loop-full.md has what that costs).
+    """
     entries = [f"v({node})={volts:.12g}" for node, volts in sorted(state.items())
                if not HELD.match(node) and "#" not in node]
     if not entries:
@@ -568,6 +572,8 @@ def main():
     corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
     output = ROOT / "build" / "loop-full" / f"{arguments.mode}-{corner_name}.txt"
     output.parent.mkdir(parents=True, exist_ok=True)
+    heading = [f"loop_full {arguments.mode} at {corner_name}, {datetime.datetime.now().isoformat(timespec='seconds')}, "
+               f"commit {commit()}, folder {corner.folder}"]
     rows, status = [], 0
     try:
         code, vc, vvp, fb_first = preset(corner, arguments.preset)
@@ -581,8 +587,6 @@ def main():
         print(f"loop_full: {error}", file=sys.stderr)
         KEPT.append(f"failed: {error}")
         status = 1
-    heading = [f"loop_full {arguments.mode} at {corner_name}, {datetime.datetime.now().isoformat(timespec='seconds')}, "
-               f"commit {commit()}, folder {corner.folder}"]
     table = [f"piece {row['piece']}: {row['start_ns']:.3f} to {row['stop_ns']:.3f} ns, "
              f"{'locked' if row['locked'] else 'idle'} preset, {row['points']} points, {row['cpu_s']:.0f} s CPU, "
              f"{row['wall_s']:.0f} s wall" for row in rows]
