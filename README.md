@@ -273,7 +273,9 @@ instance (`build/layout/ring.spice`, which both configurations simulate), and `m
 and the layout picture in `doc/` (about 20 minutes on 3 cores, outside CI), with the lock transient and the phase
 noise by source, which it reads from the tt folders of a sign-off run (`make signoff` first). `make flow` runs the
 logic's flow into `build/flow` (about 10 minutes on one core), and `make strikes` the node table of deposits (about
-three hours on 3 cores; a rerun keeps the runs that finished). What an integrator needs is in `doc/datasheet.md`.
+three hours on 3 cores; a rerun keeps the runs that finished). `make loop-full` runs the settling run with every
+block on transistors, in six pieces each started from the previous one's final state (about an hour on 2 cores,
+outside CI). What an integrator needs is in `doc/datasheet.md`.
 
 ## Layout of the project
 

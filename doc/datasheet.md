@@ -159,8 +159,11 @@ vc at 0.9 V. At N = 10 slices 8 and 2 give 26 kΩ and half that current.
 
 Because the bank changes capacitance, the oscillator gain is close to proportional to frequency, and a pump scaled
 with N alone would double the bandwidth from N = 10 to N = 20. The filter is therefore scaled from the same codes: R2
-= 173 kΩ / N in binary legs, C1 = N × 2.4 pF (10 fixed units and N - 10 thermometer units), and C2 = C1 / 39. The
-crossover, the damping and the recovery from a deposit then do not depend on the ratio. An idle C1 unit stays on vcap
+= 78.5 kΩ / N in binary legs, C1 = N × 3.6 pF (10 fixed units and N - 10 thermometer units), and C2 about C1 / 83.
+The crossover, the damping and the recovery from a deposit then depend on the ratio only through the pump's gain at
+lock. Driven by the PFD, the pump's charge per cycle rises about twice as fast as R1 gives within some 30 ps of the
+lock point, 1.4 to 2.7 times depending on the corner and the ratio, and the filter is sized for that gain
+(`doc/notes/model-pump-charge.md`). An idle C1 unit stays on vcap
 with its bottom plate held at vss through 1 MΩ, so it is already charged to vcap when it is switched in, and a ratio
 change dumps no charge.
 
@@ -252,7 +255,7 @@ that node from the VCO's control voltage. Carrying it to SKY130 and to this prod
 
 **Passives from the kit.** R1 and R2 are the kit's res_high_po at 0.35 µm, and C1 and C2 are cap_mim_m3_1. The kit
 draws res_high_po only in five widths, so every resistor has one of them, and each R1 and R2 leg is shortened by the
-resistance of its switch so that the leg keeps its weight. C1 is made of 2.4 pF units, 34.49 µm squares.
+resistance of its switch so that the leg keeps its weight. C1 is made of 3.6 pF units, 42.24 µm squares.
 
 **1.8 V supply.** The kit's core devices run at 1.8 V, against 1.2 V in the 130 nm work. A voltage-based pump's gain
 follows the supply, and its current follows the control voltage and the filter's resistance (the dissertation, Chapter
