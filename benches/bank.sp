@@ -99,5 +99,9 @@ if bad > 0
 else
   print step_pct
 end
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end

@@ -72,5 +72,9 @@ if is_end lt if_end
 end
 
 print ibp_ua ibn_ua power_uw off_na startup_fast_us startup_slow_us startup_us start_ua
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end

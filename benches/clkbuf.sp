@@ -67,6 +67,10 @@ let duty_pct = duty_fast_pct + (duty_slow_pct - duty_fast_pct)*(es gt ef)
 let duty_error_pct = abs(duty_pct - 50)
 print duty_pct duty_error_pct rise_ps fall_ps power_uw
 print duty_slow_pct duty_fast_pct tap_duty_pct
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 
 .end

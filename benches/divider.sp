@@ -175,6 +175,10 @@ meas tran icount avg i(vcount) from=$&ap to=$&bp
 let presc_power_uw = 1e6*ipresc*v(vdd)[0]
 let counters_power_uw = 1e6*icount*v(vdd)[0]
 print presc_power_uw counters_power_uw
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 
 .end

@@ -262,5 +262,9 @@ meas tran ipw avg i(vpw) from=620n to=820n
 let power_uw = ipw*vdd_v*1e6
 
 print threshold_ns threshold_dn_ns lock_sets missed_sets clr_fails error_fails clear_ns settle_ns power_uw
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end

@@ -118,5 +118,9 @@ else
   print f255_ghz
   print step_pct
 end
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end
