@@ -1,6 +1,10 @@
 Gorset window: ladder taps, window and step comparators, offset, hold settling with the filter load
 .include ../cells/cmp.sp
 .include ../cells/vwin.sp
+.options klu
+.save v(vdd) v(vh) v(vl) v(vmid) v(vsh) v(vsl) v(qh) v(qhb) v(ql) v(qlb) v(qsh) v(qshb) v(qsl) v(qslb)
++ v(win) v(xh) v(xl) v(xsh) v(xsl) v(xhi.gp) v(xhi.gn) v(xsh.gp) v(xsh.gn) v(xsl.gp) v(xsl.gn) v(xlo.gp)
++ v(xlo.gn) v(vcap0) v(vc0) v(vmid0) v(vcap1) v(vc1) v(vmid1) i(vpw) i(vps) i(vph) i(vrm)
 
 vdd vdd 0 {vdd}
 
@@ -37,9 +41,7 @@ xl7n l7 qsl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xl8p l8 qslb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xl8n l8 qslb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* decision strobes, and the expected outputs of the twelve 5 mV segments
-vst1 st1 0 pulse(0 1 13n 10p 10p 1n 20n)
-vst2 st2 0 pulse(0 1 26n 10p 10p 1n 20n)
+* strobe windows and the expected outputs of the twelve 5 mV segments
 vwin win 0 pwl(0 0 1.41u 0 1.4101u 1 1.61u 1 1.6101u 0 2.21u 0 2.2101u 1 2.41u 1 2.4101u 0
 + 3.01u 0 3.0101u 1 3.21u 1 3.2101u 0 3.81u 0 3.8101u 1 4.01u 1 4.0101u 0 4.61u 0 4.6101u 1 4.81u 1 4.8101u 0
 + 5.41u 0 5.4101u 1 5.61u 1 5.6101u 0 6.21u 0 6.2101u 1 6.41u 1 6.4101u 0 7.01u 0 7.0101u 1 7.21u 1 7.2101u 0
@@ -114,27 +116,6 @@ let vsh_pct = 100*vsh_v/vdd_v
 let vsl_pct = 100*vsl_v/vdd_v
 let half = vdd_v/2
 
-* decisions: strobes 3 ns after and 4 ns before each update, in the last ten cycles of each
-* segment, against the expected outputs; window pair and step pair counted apart
-let bh = v(qh) gt half
-let bhb = v(qhb) gt half
-let bl = v(ql) gt half
-let blb = v(qlb) gt half
-let bsh = v(qsh) gt half
-let bshb = v(qshb) gt half
-let bsl = v(qsl) gt half
-let bslb = v(qslb) gt half
-let strobe = (v(st1) + v(st2))*v(win)
-let wrong_w = strobe*(abs(bh - v(xh)) + abs(bhb - 1 + v(xh)) + abs(bl - v(xl)) + abs(blb - 1 + v(xl)))
-let wrong_s = strobe*(abs(bsh - v(xsh)) + abs(bshb - 1 + v(xsh)) + abs(bsl - v(xsl)) + abs(bslb - 1 + v(xsl)))
-meas tran wrong_w_int integ wrong_w from=0 to=10.5u
-meas tran wrong_s_int integ wrong_s from=0 to=10.5u
-meas tran strobe_int integ strobe from=0 to=10.5u
-let strobes = 240
-let checks = 8*strobes
-let cmp_errors = floor(strobes*wrong_w_int/strobe_int + 0.5)
-let step_errors = floor(strobes*wrong_s_int/strobe_int + 0.5)
-
 * offset: gate difference just before the clock edge that first flips each comparator on its ramp
 meas tran th when v(qh)=$&half rise=1 from=10.4u to=11.9u
 meas tran tsh when v(qsh)=$&half rise=1 from=11.9u to=13.4u
@@ -206,8 +187,40 @@ meas tran irh avg i(vrm) from=9.5u to=10u
 let hold_r_ohm = 0.1/(irh - irl)
 
 print vh_v vl_v vmid_v vsh_v vsl_v vh_pct vl_pct vmid_pct vsh_pct vsl_pct
-print cmp_errors step_errors checks offset_hi_mv offset_lo_mv offset_step_hi_mv offset_step_lo_mv offset_mv step_offset_mv
+print offset_hi_mv offset_lo_mv offset_step_hi_mv offset_step_lo_mv offset_mv step_offset_mv
 print power_uw step_power_uw
 print hold_settle_us hold_error_mv hold_power_uw hold_r_ohm
+
+* decisions: 1 ns strobes 3 ns after and 4 ns before each update, in the last ten cycles of
+* each segment, against the expected outputs; window pair and step pair counted apart
+* The strobes are computed on a 20 ps grid rather than driven by sources, because the sources'
+* edges cost about a third of the run's time points. This comes last, since linearize leaves
+* its own plot current.
+set threshold = $&half
+linearize v(qh) v(qhb) v(ql) v(qlb) v(qsh) v(qshb) v(qsl) v(qslb) v(win) v(xh) v(xl) v(xsh) v(xsl)
+let bh = v(qh) gt $threshold
+let bhb = v(qhb) gt $threshold
+let bl = v(ql) gt $threshold
+let blb = v(qlb) gt $threshold
+let bsh = v(qsh) gt $threshold
+let bshb = v(qshb) gt $threshold
+let bsl = v(qsl) gt $threshold
+let bslb = v(qslb) gt $threshold
+let phase = time - 20n*floor(time/20n)
+let strobe = ((phase gt 13.01n)*(phase lt 14.01n) + (phase gt 6.01n)*(phase lt 7.01n))*v(win)
+let wrong_w = strobe*(abs(bh - v(xh)) + abs(bhb - 1 + v(xh)) + abs(bl - v(xl)) + abs(blb - 1 + v(xl)))
+let wrong_s = strobe*(abs(bsh - v(xsh)) + abs(bshb - 1 + v(xsh)) + abs(bsl - v(xsl)) + abs(bslb - 1 + v(xsl)))
+meas tran wrong_w_int integ wrong_w from=0 to=10.5u
+meas tran wrong_s_int integ wrong_s from=0 to=10.5u
+meas tran strobe_int integ strobe from=0 to=10.5u
+let strobes = 240
+let checks = 8*strobes
+let cmp_errors = floor(strobes*wrong_w_int/strobe_int + 0.5)
+let step_errors = floor(strobes*wrong_s_int/strobe_int + 0.5)
+print cmp_errors step_errors checks
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end
