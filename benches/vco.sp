@@ -2,6 +2,8 @@
 .include ../cells/bias.sp
 .include ../cells/vtoi.sp
 .include ../cells/ring.sp
+.options klu
+.save v(out) v(vdd)
 
 .param tcode=9n tstart=120n vcr=0.4
 vdd vdd 0 {vdd}
@@ -55,10 +57,12 @@ let fhigh = vector(256)*0
 let bad = 0
 
 * one transient per window edge
+* A 20 ps step is 36 points a cycle at 1.4 GHz, under the usual 50, but against 10 ps it moved
+* fmax by 0.2 % and the code step by 0.001 points at tt (doc/notes/deck-cpu.md).
 foreach edge 0.4 0.6
   alterparam vcr=$edge
   reset
-  tran 10p 2.426u 0 10p
+  tran 10p 2.426u 0 20p
   meas tran vsup avg v(vdd) from=1n to=2n
   let vhalf = vsup/2
   let freq = vector(256)*0
@@ -124,5 +128,9 @@ else
   print overlap_pct
   print step_pct
 end
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end
