@@ -4,6 +4,8 @@
 .include ../cells/cpplain.sp
 .include ../cells/lpf.sp
 .include ../cells/vwin.sp
+.options klu
+.save v(vdd) v(vch) v(vcaph) v(vcp) v(vcapp) i(vhs) i(vps) i(vmh) i(vmp) i(vmw) i(vsh) i(vsp)
 
 vdd vdd 0 {vdd}
 
@@ -93,7 +95,7 @@ xbm3 ibs bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 set num_threads=1
 
 * up current against vc at N = 20
-dc vforce 0.72 1.17 0.09
+dc vforce 0.72 1.26 0.18
 let vv = v(vdd)[0]
 meas dc iu find i(vhs) at=0.9
 meas dc iu_lo find i(vhs) at=0.72
@@ -110,7 +112,7 @@ alter vsu dc = 0
 alter vsub dc = vv
 alter vsd dc = vv
 alter vsdb dc = 0
-dc vforce 0.72 1.17 0.09
+dc vforce 0.72 1.26 0.18
 let vv = v(vdd)[0]
 meas dc id find i(vhs) at=0.9
 meas dc id_lo find i(vhs) at=0.72
@@ -129,7 +131,7 @@ alter vs4 dc = 0
 alter vs3 dc = vv
 alter vs2 dc = 0
 alter vs1 dc = vv
-dc vforce 0.72 1.17 0.09
+dc vforce 0.72 1.26 0.18
 let vv = v(vdd)[0]
 meas dc id10 find i(vhs) at=0.9
 meas dc id10_lo find i(vhs) at=0.72
@@ -142,7 +144,7 @@ alter vsu dc = vv
 alter vsub dc = 0
 alter vsd dc = 0
 alter vsdb dc = vv
-dc vforce 0.72 1.17 0.09
+dc vforce 0.72 1.26 0.18
 let vv = v(vdd)[0]
 meas dc iu10 find i(vhs) at=0.9
 meas dc iu10_lo find i(vhs) at=0.72
@@ -305,5 +307,9 @@ print hold_hn_pos_fc hold_hn_neg_fc hold_hn_pos_mv hold_hn_neg_mv
 print lpf_rl3_pos_fc lpf_rl3_neg_fc lpf_rl3_pos_mv lpf_rl3_neg_mv
 print lpf_c2b3_pos_fc lpf_c2b3_neg_fc lpf_c2b3_pos_mv lpf_c2b3_neg_mv
 print vcap_pos_fc vcap_neg_fc vcap_pos_mv vcap_neg_mv
+
+* CPU of this run
+set pid = $$
+shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
 .end
