@@ -73,7 +73,7 @@ end
 
 print ibp_ua ibn_ua power_uw off_na startup_fast_us startup_slow_us startup_us start_ua
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc

@@ -68,7 +68,7 @@ let duty_error_pct = abs(duty_pct - 50)
 print duty_pct duty_error_pct rise_ps fall_ps power_uw
 print duty_slow_pct duty_fast_pct tap_duty_pct
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc

@@ -219,7 +219,7 @@ let cmp_errors = floor(strobes*wrong_w_int/strobe_int + 0.5)
 let step_errors = floor(strobes*wrong_s_int/strobe_int + 0.5)
 print cmp_errors step_errors checks
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc

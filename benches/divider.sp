@@ -176,7 +176,7 @@ let presc_power_uw = 1e6*ipresc*v(vdd)[0]
 let counters_power_uw = 1e6*icount*v(vdd)[0]
 print presc_power_uw counters_power_uw
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc

@@ -263,7 +263,7 @@ let power_uw = ipw*vdd_v*1e6
 
 print threshold_ns threshold_dn_ns lock_sets missed_sets clr_fails error_fails clear_ns settle_ns power_uw
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc

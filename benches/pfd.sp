@@ -112,7 +112,7 @@ print net_p20_ps net_m20_ps net_p50_ps net_m50_ps net_p200_ps net_m200_ps
 print err_p20_ps err_m20_ps err_p50_ps err_m50_ps err_p200_ps err_m200_ps
 print dz_err_ps dz_pass_pct
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc

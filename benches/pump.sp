@@ -95,6 +95,7 @@ xbm3 ibs bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 set num_threads=1
 
 * up current against vc at N = 20
+* The sweeps run past 1.08 V, because a measure at a sweep's last point falls outside it and fails.
 dc vforce 0.72 1.26 0.18
 let vv = v(vdd)[0]
 meas dc iu find i(vhs) at=0.9
@@ -308,7 +309,7 @@ print lpf_rl3_pos_fc lpf_rl3_neg_fc lpf_rl3_pos_mv lpf_rl3_neg_mv
 print lpf_c2b3_pos_fc lpf_c2b3_neg_fc lpf_c2b3_pos_mv lpf_c2b3_neg_mv
 print vcap_pos_fc vcap_neg_fc vcap_pos_mv vcap_neg_mv
 
-* CPU of this run
+* CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
 shell ps --no-headers -o cputimes -p $pid | xargs -r echo cpu_s "="
 .endc
