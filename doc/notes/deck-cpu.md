@@ -67,6 +67,18 @@ third of its transistors are the static copies of the current sweeps, which sit 
 Moving the sweeps into a deck of their own would take that third off every transient point, but it needs a new
 bench entry in `signoff/gorset.toml` with the current rows pointing at it.
 
+The other deck benches printed these at tt after the change, at a load of 4 to 7 (one run each, the crossed
+lockwin rows and two bank samples included).
+
+| Bench | cpu_s |
+|---|---|
+| pfd | 199 |
+| divider | 260 |
+| lockwin | 101 to 112 a run, five runs |
+| bank | 136 and 154, one a sample |
+| clkbuf, bias | 5, 4 |
+| ring (`signoff/ring.toml`) | 274 |
+
 ## Figures at tt
 
 Before is a copy of commit fc49b24 with only the `cpu_s` lines added, after is the committed deck. The three
