@@ -615,8 +615,17 @@ def loop(corner):
         edges_out, phase = measure.output_phase(edges["clk_out"], ref, RATIO, start)
         _, phase_twin = measure.output_phase(run("twin")[1]["clk_out"], ref, RATIO, start)
         count = min(len(phase), len(phase_twin))
-        peak, cycles = measure.deposit_response(edges_out[:count], phase[:count] - phase_twin[:count], ref, strike,
-                                                before=STRIKE_CYCLES)
+        displacement = phase[:count] - phase_twin[:count]
+        try:
+            peak, cycles = measure.deposit_response(edges_out[:count], displacement, ref, strike,
+                                                    before=STRIKE_CYCLES)
+        except measure.MeasureError:
+            # The peak stands without a recovery, whose row then fails; the last displacement says how far off.
+            peak, last = measure.phase_excursion(edges_out[:count], displacement, ref, strike, before=STRIKE_CYCLES)
+            figure(f"{prefix}_peak_ps", peak * 1e12)
+            figure(f"{prefix}_last_ps", last * 1e12)
+            measured[prefix] = peak
+            raise
         figure(f"{prefix}_peak_ps", peak * 1e12)
         figure(f"{prefix}_recovery_cycles", cycles)
         measured[prefix] = peak
