@@ -45,3 +45,11 @@ If the loop's gain is that much above the model's for small steps, the bandwidth
 less margin than they show (the greatest sampled bandwidth is 4.1 to 4.5 MHz against 5). On the 2 ns step of the
 earlier settling run on transistors the model agreed within 5 to 10 %, where a fixed part of each pulse weighs less.
 Until the cause is found, model_agreement_vc stays open in `signoff/pending`.
+
+## The fit with the PFD driving the pump
+
+The characterisation now sweeps the phase lead with the PFD driving the pump and filter, and the model adds the
+charge that R1 and the pulse widths miss (`doc/notes/model-pump-charge.md`). The sweep also showed that the missing
+charge is not a fixed 13 to 15 %: within about 30 ps of lock the pump's gain is 1.4 to 2.7 times R1's, so the
+filter was resized. With the old filter and the new model the twin's phase agreed within 8.8, 8.4 and 16.6 % at tt,
+ss and ff (the twin records of the loop bench runs on c09a5f0, with the model rerun on them).
