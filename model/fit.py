@@ -207,10 +207,21 @@ set num_threads=1
 """
 
 
+def pump_and_filter(ratio, meter):
+    """The PFD driving the hardened pump at the ratio, the pump reaching the filter through an ammeter."""
+    slices = icp_nodes(ratio)
+    return f"""* PFD, hardened pump and filter, with lockwin's input as load
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xvcp up upb dn dnb vdd {slices} vc_pump sw4 vdd 0 vcp
+{meter} vc_pump vc 0
+xlpf vc vcap {slices} {cth_nodes(ratio)} vdd 0 lpf
+clockwin_up up 0 3f
+clockwin_dn dn 0 3f"""
+
+
 def ripple_deck(corner, record):
     """PFD, pump and filter at N = 20 with ref and fb aligned, started at mid-window, then the deposits."""
     vdd = corner.vdd
-    slices = icp_nodes(RATIO)
     end = 2e-9 + (DEPOSIT_CYCLES[-1] + 1) * REF_PERIOD - 1e-9
     strikes = "\n".join(
         f"istrike{index} 0 sw4 exp(0 {charge / (STRIKE_FALL - STRIKE_RISE):.6g} {deposit_time(cycle):.6g} "
@@ -226,13 +237,7 @@ xi2n ref clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xi3p fb clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xi3n fb clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* PFD, hardened pump and filter, with lockwin's input as load
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xvcp up upb dn dnb vdd {slices} vc_pump sw4 vdd 0 vcp
-vdeposit vc_pump vc 0
-xlpf vc vcap {slices} {cth_nodes(RATIO)} vdd 0 lpf
-clockwin_up up 0 3f
-clockwin_dn dn 0 3f
+{pump_and_filter(RATIO, "vdeposit")}
 .ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
 
 * double-exponential deposits into the largest slice's switch node, {DEPOSIT_DELAY * 1e9:g} ns after a reference edge
@@ -317,7 +322,6 @@ def charge_deck(corner, record, ratio):
                 f"x{name}2p {node} {node}b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
                 f"x{name}2n {node} {node}b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
 
-    slices = icp_nodes(ratio)
     return deck_head(corner, f"charge per cycle against the phase lead at N = {ratio}") + f"""
 * ref and fb each behind two kit inverters, as the PFD sees them in the loop
 vref ref_source 0 pwl({wave(ref)})
@@ -325,13 +329,7 @@ vfb fb_source 0 pwl({wave(fb)})
 {inverters("iref", "ref")}
 {inverters("ifb", "fb")}
 
-* PFD, hardened pump and filter, with lockwin's input as load
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xvcp up upb dn dnb vdd {slices} vc_pump sw4 vdd 0 vcp
-vmeter vc_pump vc 0
-xlpf vc vcap {slices} {cth_nodes(ratio)} vdd 0 lpf
-clockwin_up up 0 3f
-clockwin_dn dn 0 3f
+{pump_and_filter(ratio, "vmeter")}
 .ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
 
 .control

@@ -184,7 +184,7 @@ The largest move at ff is 0.3 % of fmax (5.6 MHz against a margin of 750 MHz) an
 
 ## Runs
 
-Every run was `signoff sim signoff/gorset.toml BENCH --corner CORNER -j 1 --out /work/runs/cpu/NAME` on
+Every run was `signoff sim signoff/gorset.toml BENCH --corner CORNER -j 1` into a scratch folder for each run on
 2026-12-21, on this 8-core machine shared with other work. Before means a scratch copy of commit fc49b24 with only
 the `cpu_s` lines added. After means the committed benches: vco at 63d7b10, cmp at aa2c9c7, pump at 7d1a8ee.
 
