@@ -280,8 +280,11 @@ under their number.
      - The phase agreement passed C1 doubled or halved, C2 doubled and the pump current off by half, so it could not
        see the filter's zero.
      - vc is compared cycle by cycle as well, as a share of its own peak excursion.
-     - Row model_agreement_vc, open (the model's pump misses part of the charge that the PFD's own edges give),
-       and the measure's test with C1 doubled in ``tests/test_measure.py``, a listed miss at 15 %.
+     - Row model_agreement_vc, open (the model started at the twin's preset vc drifts to its own lock), and the
+       measure's test with C1 doubled in ``tests/test_measure.py``, a listed miss at 15 %. Chasing the phase
+       agreement showed that the pump's gain near lock is 1.4 to 2.7 times R1's, which the model now fits
+       (``fit_charge20`` and ``fit_charge10`` in the characterisation) and the filter is sized for
+       (``doc/notes/model-pump-charge.md``).
    * - R28
      - serious
      - In the model slip was set once per PFD pulse and cleared by every clr, so with the loop 44 % slow lol never
