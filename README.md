@@ -26,7 +26,7 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit cef74d8 (2026-12-21), at
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 59c8be2 (2026-12-21), at
 the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The
 ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
 simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
@@ -41,7 +41,7 @@ d_cosim. The settling run has a behavioural oscillator and divider (XSPICE d_osc
 at the chosen code, and d_fdiv with the divider delay measured at the corner) and every other block on transistors.
 It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles. A cycle of the final 20
 is held when its phase error lies within 25 ps of the window's mean and it counts 20 output edges. The logic's lock
-output rose at cycle 32 at tt and ss (the ff run of that CI run failed, see below). The transistor runs put the
+output rose at cycle 32 at every corner. The transistor runs put the
 whole loop, extracted ring and all, through 23 or 24 cycles started in lock with the reference 500 ps ahead: an
 unstruck twin, which gives the count, the correction, the power and the model's agreement, and a run struck with
 100 fC at the switch node of the largest pump slice two cycles in. A 200 fC run, for the stretch row, runs at tt
@@ -49,54 +49,61 @@ only. Each figure names its run.
 
 | Row (bench, run, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency in the window, GHz (vco, extracted ring) | at least 1.0 | 1.401 | 1.112 | 1.752 |
+| Highest frequency in the window, GHz (vco, extracted ring) | at least 1.0 | 1.398 | 1.111 | 1.746 |
 | Lowest frequency in the window, GHz (vco, extracted ring) | at most 0.5 | 0.319 | 0.260 | 0.383 |
-| Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.3 | 20.4 | 18.9 |
-| Largest one-code step, % (vco, extracted ring) | at most 2 | 1.021 | 0.994 | 1.105 |
+| Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.2 | 20.4 | 18.8 |
+| Largest one-code step, % (vco, extracted ring) | at most 2 | 1.020 | 0.991 | 1.099 |
 | Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |   |
-| Reference spur, dBc (model, from the pump's ripple and the extracted ring's gain) | at most -32 | -50.9 | -52.0 | -44.4 |
-| Least sampled crossover, MHz (model) | at least 1.5 | 1.929 | 1.951 | 1.894 |
-| Greatest sampled closed-loop bandwidth, MHz (model) | at most 5 | 4.114 | 4.540 | 3.899 |
-| Least phase margin, degrees (model) | at least 55 | 67.8 | 66.1 | 66.8 |
-| Settling after a one-step ratio change, µs (model) | at most 2 | 1.131 | 1.311 | 0.911 |
+| Reference spur, dBc (model, from the pump's ripple and the extracted ring's gain) | at most -32 | -50.1 | -50.6 | -44.4 |
+| Least sampled crossover, MHz (model, with the pump's gain at lock) | at least 1.5 | 1.929 | 1.501 | 1.645 |
+| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock) | at most 5 | 4.016 | 4.989 | 3.538 |
+| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 67.1 | 68.7 | 60.8 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.591 | 1.291 | 1.531 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 8.83 | | |
-| Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | not measured |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 7.96 | | |
+| Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 (loop, twin, extracted ring) | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead (loop, twin, extracted ring) | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 153.8 | 138.3 | 160.5 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 6 | 8 | 9 |
-| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 185.2 ps) | at most 20 | 7 | not run | not run |
+| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 98.6 | 98.5 | 92.1 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 11 | 10 | not settled (5.1 ps left after 21 cycles) |
+| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 118.2 ps) | at most 20 | 12 | not run | not run |
 | Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.52 | 2.84 | 4.42 |
-| Model against the twin's phase, % of the step (loop) | at most 20 | 13.6 | 21.5 | 14.9 |
-| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 124.4 | 28.2 | 266.1 |
-| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 3.7 | 22.4 | 4.8 |
-| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 1 |
-| Static phase error, ps, untrimmed (loop, settling run) | none | -30.4 | -12.3 | not measured |
+| Model against the twin's phase, % of the step (loop; open at ff) | at most 20 | 18.8 | 5.4 | 29.0 |
+| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 616 | 112 | 975 |
+| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 3.1 | 0.8 | 4.4 |
+| Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
+| Static phase error, ps, untrimmed (loop, settling run) | none | -28.4 | -8.5 | -21.0 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
 | Routing, antenna and unrouted-net violations (flow, routed layout) | 0 | 0 | | |
 | Worst setup / hold slack at the slow corner (ss, 100 °C, 1.60 V), ns (flow, 5 % derate) | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack at the fast corner (ff, -40 °C, 1.95 V), ns (flow, 5 % derate) | at least 0 | 2.885 / 0.146 | | |
 
-That CI run ended in SIGNOFF FAIL. Besides the rows in `signoff/pending`, the settling run at ff started with dn
-high, because the PFD's master latch held a one from the operating point (where fb's bridge is high), so its lock
-and lol_flags rows failed there and its static phase is missing. The settling run now presets the masters to their
-reset state, and rerun from that CI run's own ss and ff decks it held all 20 final cycles with no lol flag
-(`doc/notes/loop-settle-reset-edge.md`). The loop bench alone at the three corners on commit c09a5f0 (`signoff sim`,
-2026-12-21, 2055 s of wall time and 9634 s of CPU on 8 cores) held all 20 final cycles of the settling run at tt,
-ss and ff, with no lol flag in any run, lock rising at cycle 32 and a static phase error of -27.0, -12.3 and
--20.2 ps. Its transistor figures equalled the CI run's, and its twin took 852, 785 and 923 CPU s, the last again
-over 15 minutes. The whole CI was not run again on that commit. model_agreement missed at ss (21.5 %), as did deposit_model_agreement
-(22.4 %). Both now stand in `signoff/pending` with the cause below.
+That CI run ended in SIGNOFF FAIL, and one row outside `signoff/pending` failed: the recovery from 100 fC at ff.
+There the struck run ended 5.1 ps from its twin 21 cycles after the strike, against 5 % of its 92.1 ps peak
+(4.6 ps), so the recovery was not measured. The row had held before the filter was resized (9 cycles at ff).
 
-The model's vc does not follow the twin's. Started at the twin's preset vc, the model's oscillator table runs
-0.16 % fast there, so it drifts about 7 mV to its own lock while it answers the step. Started from its own lock, it
-answers a 500 ps step about a quarter slower than the transistors (printed beside the rows as
-model_error_own_lock_pct and model_vc_error_own_lock_pct, 26.2 and 33.4 % at tt). With the PFD's own edges at the pump's
-gates, 13 to 15 % more charge reaches the filter than the pulse widths and the fitted R1 give, and the model misses
-that part (`doc/notes/loop-model-agreement.md`). Until the model's pump is fitted with the PFD driving it,
-model_agreement_vc stays open, and the bandwidth rows, which the model judges, have less margin than they show.
+The model now takes the pump's charge per cycle as the PFD gives it. Driven by the PFD, the pump's charge rises 1.4
+to 2.7 times faster than R1 and the pulse widths give within about 30 ps of the lock point, because in the reset
+overlap the switch that turned on first wins the fight over the slice's node for the few tens of ps the other takes
+to turn on. The characterisation sweeps the phase lead at N = 20 and N = 10 with the PFD driving the pump
+(`fit_charge20` and `fit_charge10`), the event model adds the extra charge at the end of each pulse pair, and the
+sampled-loop sweep and the noise budget take the slope at lock. With that gain the old filter gave up to 10.7,
+12.3 and 8.6 MHz of bandwidth at tt, ss and ff. The filter is therefore resized, R2 to 78.5 kΩ / N, C1 to N × 3.6 pF
+and C2 to 0.7 times its area, and the bandwidth rows hold again, but at ss by only 0.1 % (1.501 MHz) and 0.2 %
+(4.989 MHz), since there the gain at lock differs by a factor of two between N = 10 and N = 20. No R2 gives both
+ends margin at ss, and the resized loop's 60.8 degrees at ff leave the slow tail that fails the recovery. Both call
+for a pump whose transfer stays straight through lock, which stands in `signoff/pending` as pump-lock-gain
+(`doc/notes/model-pump-charge.md`).
+
+The model's agreement with the twin improved at ss (5.4 % on phase, from 21.5) and its deposit agreement at every
+corner (3.1, 0.8 and 4.4 %). At ff the phase agreement reached 29.0 %, and vc does not agree anywhere, because the
+model started at the twin's preset vc drifts toward its own lock while it answers the step, and the resized filter's
+smaller vc excursion makes that drift the larger part. Both stay open. `make loop-full` ran the settling run with
+every block on transistors once, at tt on the cells of fc49b24 (before the filter was resized): 20 of the final 20
+cycles held, lock at cycle 32, no lol flag and a static phase error of -25.7 ps, against the behavioural settling
+run's 20, 32 and -27.0 ps on the same cells. It ran in six pieces of 435 to 640 CPU s, 4004 s of CPU in all
+(`doc/notes/loop-full.md`).
 
 The rows of the specification's lock for hardening beyond the pump (deposits at vtoi's outputs, the PFD's latches,
 the filter's legs and the counters, the logic's upsets and the output stall at the cold slow crossing) and for the
@@ -109,15 +116,15 @@ into the switch node of the hardened pump's largest slice and into the plain pum
 | Pump bench figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Hardened up / down current, µA | 50 to 95 / 55 to 90 | 68.4 / 70.1 | 52.7 / 59.1 | 87.6 / 82.3 |
-| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.0 / 41.2 | 35.8 / 36.5 | 49.3 / 44.9 |
-| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.2 / 99.2 | 99.1 / 99.1 | 99.4 / 99.3 |
+| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.2 / 41.5 | 36.0 / 36.8 | 49.6 / 45.2 |
+| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.7 / 99.7 | 99.5 / 99.6 | 99.7 / 99.8 |
 | Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.9 / 53.1 | 46.7 / 48.9 | 59.7 / 55.7 |
 | Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.1 | 47.0 / 45.4 | 60.4 / 51.5 |
-| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 92.5 | 62.7 | 98.8 |
-| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 93.5 | 93.4 | 94.0 |
+| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 98.9 | 90.3 | 98.9 |
+| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 91.5 | 92.6 | 91.7 |
 | Plain pump's up against down current, % | within ±5 | 0.045 | 0.646 | -0.207 |
 
-The hardened pump lets about 36 to 49 fC of a 100 fC deposit through to the filter, because the junctions of the
+The hardened pump lets about 36 to 50 fC of a 100 fC deposit through to the filter, because the junctions of the
 small switch node clamp it, where the plain pump passes all of it. The hold
 divider drives vcap through 16 kΩ legs, so nothing wide sits on vc. The R2 and C2 legs that are switched off at
 N = 20 are not isolated in the same way, and a deposit there reaches the filter almost whole. That is listed in
@@ -145,7 +152,7 @@ Magic's netlist within 0.02 % in half the simulation time (ss, code 0, vc at 0.6
 `signoff run signoff/ring.toml` judges the drawn ring alone: DRC (the kit's KLayout deck and Magic's full rules), LVS
 against `cells/ring.sp`, and its one row, the largest one-code step over all 256 codes at the mid-window bias on the
 extracted ring (bench `ring`), 1.000, 1.152 and 1.085 % at tt, ss and ff against its limit of 2 %. In the clean-clone CI run
-of cef74d8, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 561 s, the ring bench 866 s
+of 59c8be2, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 246 s, the ring bench 693 s
 over the three corners). Its planted fault, a bit line
 that stops short of its driver's track, fails LVS.
 
@@ -213,39 +220,37 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of cef74d8 (`.ci/run` with an empty HOME, `/usr/bin/time`) took 4678 s of wall time and
-26163 s of CPU on 8 cores: the tests 97 s, the chip's spec check 3934 s and its planted faults 631 s, with the drawn
-ring's configuration beside them. That is over the 60 minutes that CI may take and twice the 30 aimed for, and it
-stands in `signoff/pending`. The load stayed at 7 to 8 through the spec check. Wall time of each bench at each
-corner in that run, from the times of its run folder; signoff records no CPU time for a deck, so the CPU column
-gives the bench run alone at tt on a quiet machine (`signoff sim -j 1`, 2026-12-21) or what the command benches
-print.
+The clean-clone CI run of 59c8be2 (`.ci/run` with an empty HOME, `/usr/bin/time`) took 3533 s of wall time and
+21351 s of CPU on 8 cores: the tests 79 s, the chip's spec check 2733 s and its planted faults 708 s, with the drawn
+ring's configuration beside them. That is under the 60 minutes CI may take and the 6 CPU hours, but not the 30
+minutes aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`, from `ps`), and
+the command benches print the CPU of each of their simulations. Wall time is from the times of each run folder.
 
-| Bench | Wall, tt / ss / ff | CPU |
+| Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
 |---|---|---|
-| vco | 802 / 796 / 853 s | 694 s at tt alone |
-| bank, 8 samples at tt | 146 to 178 s each | not recorded |
-| pfd | 234 / 237 / 248 s | 195 s at tt alone |
-| pump | 423 / 366 / 486 s | 367 s at tt alone |
-| divider | 299 / 280 / 325 s | 220 s at tt alone |
-| clkbuf | 6 / 6 / 6 s | 5 s at tt alone |
-| bias | 5 / 5 / 5 s | 6 s at tt alone |
-| cmp | 414 / 389 / 385 s | 384 s at tt alone |
-| lockwin | 114 / 121 / 118 s, and 99 to 137 s at each of the twelve crossings | about 98 s a run alone |
-| model | 497 / 463 / 464 s | characterisation 557 / 419 / 489 s |
-| noise (tt) | 361 s | characterisation 289 s, the budget's own runs 148 s |
-| logic (once) | 164 s | 181 s alone |
-| flow (once) | 536 s | not recorded |
-| loop | 2271 / 1420 / 3077 s, much of it waiting for the shared slot | characterisation 314 / 283 / 347 s; settling run 357 / 346 / 409 s; twin 899 / 828 / 973 s; 100 fC run 831 / 804 / 860 s; 200 fC run 807 s at tt |
-| ring (`signoff/ring.toml`), every code at mid-window | 866 s for the three corners on one core | not recorded |
+| vco | 345 / 316 / 369 s | 344 / 315 / 368 s |
+| bank, 8 samples at tt | 131 to 152 s each | 130 to 151 s each |
+| pfd | 199 / 196 / 198 s | 199 / 196 / 197 s |
+| pump | 278 / 229 / 285 s | 276 / 228 / 285 s |
+| divider | 247 / 250 / 264 s | 247 / 249 / 262 s |
+| clkbuf | 5 / 5 / 5 s | 5 / 5 / 4 s |
+| bias | 4 / 4 / 4 s | 4 / 4 / 4 s |
+| cmp | 252 / 254 / 227 s | 250 / 252 / 226 s |
+| lockwin | 87 / 93 / 109 s, and 87 to 114 s at each of the twelve crossings | 87 / 92 / 109 s, and 86 to 112 s |
+| model | 466 / 452 / 594 s | characterisation 597 / 460 / 546 s, of which the charge sweeps 145 / 144 / 174 s |
+| noise (tt) | 488 s | characterisation 371 s, the budget's own runs 140 s |
+| logic (once) | 180 s | |
+| flow (once) | 468 s | 464 s |
+| loop | 1727 / 1172 / 1971 s, part of it waiting for the shared slot | characterisation 433 / 390 / 484 s; settling run 309 / 295 / 324 s; twin 573 / 544 / 614 s; 100 fC run 515 / 508 / 596 s; 200 fC run 534 s at tt |
 
-The transistor runs take 21000 to 23500 time points at 25 ps steps, about 40 ms a point at the sign-off's load
-against about 33 ms on a lighter one, so the twin at ff (973 s) went over the 15 CPU minutes that one ngspice run
-may take and at tt (899 s) reached it. That too stands in `signoff/pending`. The spec check's time is set by the
-loop benches, which start only after the vco, bank, model and noise runs that come before them in the rows' order
-(15 minutes in) and then share one slot. The planted faults run after the spec check, each on 2 of the chip's 6
-cores, and the model fault characterises three corners again. Each bench's time-out in `signoff/gorset.toml` is at
-least twice the wall time above.
+The deck benches' CPU came down with KLU, records that keep only the vectors a bench reads, and coarser steps or
+fewer points where a comparison showed the figures stay put (`doc/notes/deck-cpu.md`); the pump bench stays close
+to its 5 CPU minutes at ff. The loop's transistor runs use KLU too, which took 14 % off a time point
+(`doc/notes/loop-runtime.md`), so no ngspice run came near 15 CPU minutes. The loop benches started about 13
+minutes in, behind the vco, bank, model and noise runs that come first in the rows' order, and the last (ff) ended
+at 2733 s. The planted faults run after the spec check, each on 2 of the chip's 6 cores, and the model fault
+characterises three corners again. Each bench's time-out in `signoff/gorset.toml` is at least twice its wall time
+above.
 
 ## Getting started
 

@@ -137,7 +137,7 @@ error is inside the window from the first cycle, and lock rises at cycle 32 at t
 ![Lock transient](lock-transient.png)
 
 *Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
-(clean-clone sign-off of commit cef74d8, `scripts/lock_plot.py`): the phase error of fb against ref at each
+(clean-clone sign-off of commit 59c8be2, `scripts/lock_plot.py`): the phase error of fb against ref at each
 reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
@@ -163,9 +163,8 @@ with N alone would double the bandwidth from N = 10 to N = 20. The filter is the
 The crossover, the damping and the recovery from a deposit then depend on the ratio only through the pump's gain at
 lock. Driven by the PFD, the pump's charge per cycle rises about twice as fast as R1 gives within some 30 ps of the
 lock point, 1.4 to 2.7 times depending on the corner and the ratio, and the filter is sized for that gain
-(`doc/notes/model-pump-charge.md`). An idle C1 unit stays on vcap
-with its bottom plate held at vss through 1 MΩ, so it is already charged to vcap when it is switched in, and a ratio
-change dumps no charge.
+(`doc/notes/model-pump-charge.md`). An idle C1 unit stays on vcap with its bottom plate held at vss through 1 MΩ,
+so it is already charged to vcap when it is switched in, and a ratio change dumps no charge.
 
 ### Code override
 
@@ -174,7 +173,7 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit cef74d8, at tt (1.8 V, 25 °C),
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 59c8be2, at tt (1.8 V, 25 °C),
 ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both configurations included.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
 other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
@@ -185,34 +184,34 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 
 | Figure | Bench, run, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Highest frequency in the window, GHz | vco, extracted ring | at least 1.0 | 1.401 | 1.112 | 1.752 |
+| Highest frequency in the window, GHz | vco, extracted ring | at least 1.0 | 1.398 | 1.111 | 1.746 |
 | Lowest frequency in the window, GHz | vco, extracted ring | at most 0.5 | 0.319 | 0.260 | 0.383 |
-| Least overlap of adjacent codes, % | vco, extracted ring | at least 10 | 19.3 | 20.4 | 18.9 |
-| Largest one-code step, % | vco, extracted ring | at most 2 | 1.021 | 0.994 | 1.105 |
+| Least overlap of adjacent codes, % | vco, extracted ring | at least 10 | 19.2 | 20.4 | 18.8 |
+| Largest one-code step, % | vco, extracted ring | at most 2 | 1.020 | 0.991 | 1.099 |
 | Largest one-code step with mismatch, 8 samples, % | bank, extracted ring | at most 2 | 1.039 |  |   |
 | Largest one-code step over all 256 codes at mid-window, % | ring (`signoff/ring.toml`), extracted ring | at most 2 | 1.000 | 1.152 | 1.085 |
-| Reference spur, dBc | model, from the pump's ripple and the extracted ring's gain | at most -32 | -50.9 | -52.0 | -44.4 |
-| Least sampled crossover, MHz | model | at least 1.5 | 1.929 | 1.951 | 1.894 |
-| Greatest sampled closed-loop bandwidth, MHz | model | at most 5 | 4.114 | 4.540 | 3.899 |
-| Least phase margin, degrees | model | at least 55 | 67.8 | 66.1 | 66.8 |
-| Settling after a one-step ratio change, µs | model | at most 2 | 1.131 | 1.311 | 0.911 |
+| Reference spur, dBc | model, from the pump's ripple and the extracted ring's gain | at most -32 | -50.1 | -50.6 | -44.4 |
+| Least sampled crossover, MHz | model, with the pump's gain at lock | at least 1.5 | 1.929 | 1.501 | 1.645 |
+| Greatest sampled closed-loop bandwidth, MHz | model, with the pump's gain at lock | at most 5 | 4.016 | 4.989 | 3.538 |
+| Least phase margin, degrees | model, with the pump's gain at lock | at least 55 | 67.1 | 68.7 | 60.8 |
+| Settling after a one-step ratio change, µs | model | at most 2 | 1.591 | 1.291 | 1.531 |
 | Loss-of-lock flags through the temperature ramp | model with the logic | 0 | 0 | 0 | 0 |
-| Cycles held in lock of the final 20 | loop, settling run | at least 20 | 20 | 20 | not measured |
+| Cycles held in lock of the final 20 | loop, settling run | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 | loop, twin, extracted ring | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead | loop, twin, extracted ring | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 153.8 | 138.3 | 160.5 |
-| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 6 | 8 | 9 |
-| Recovery from 200 fC, cycles (stretch; peak 185.2 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 7 | not run | not run |
+| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 98.6 | 98.5 | 92.1 |
+| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 11 | 10 | not settled (5.1 ps left after 21 cycles) |
+| Recovery from 200 fC, cycles (stretch; peak 118.2 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 12 | not run | not run |
 | Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.52 | 2.84 | 4.42 |
-| Model against the twin's phase, % of the step | loop | at most 20 | 13.6 | 21.5 | 14.9 |
-| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 124.4 | 28.2 | 266.1 |
-| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 3.7 | 22.4 | 4.8 |
-| Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 1 |
-| Static phase error, ps, untrimmed | loop, settling run | none | -30.4 | -12.3 | not measured |
+| Model against the twin's phase, % of the step (open at ff) | loop | at most 20 | 18.8 | 5.4 | 29.0 |
+| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 616 | 112 | 975 |
+| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 3.1 | 0.8 | 4.4 |
+| Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 0 |
+| Static phase error, ps, untrimmed | loop, settling run | none | -28.4 | -8.5 | -21.0 |
 | Lock window threshold over the corners and twelve crossings, ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |
 | Outputs unknown after reset | logic, Icarus | 0 | 0 | | |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 8.83 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 7.96 | | |
 | Routing, antenna and unrouted-net violations of the logic | flow, routed layout | 0 | 0 | | |
 | Worst setup / hold slack, slow corner (ss, 100 °C, 1.60 V), ns | flow, 5 % derate | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack, fast corner (ff, -40 °C, 1.95 V), ns | flow, 5 % derate | at least 0 | 2.885 / 0.146 | | |
@@ -220,7 +219,9 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 The run of `signoff/ring.toml` in the same CI run also found no DRC error (the kit's KLayout deck and Magic's full
 rules) and an LVS match against `cells/ring.sp` on the drawn ring, and ended in SIGNOFF PASS. The rows of
 `signoff/gorset.toml` that are still open, among them the agreement of the model's vc and every row of the hardening
-beyond the pump and of the low-power mode, are listed in `signoff/pending`.
+beyond the pump and of the low-power mode, are listed in `signoff/pending`. The recovery from 100 fC at ff is not
+met in this run: the resized filter leaves a 5.1 ps tail 21 cycles after the strike, over 5 % of the 92.1 ps peak,
+and the remedy is a pump whose gain stays the same through lock (`doc/notes/model-pump-charge.md`).
 
 The hardened pump was benched beside a plain current-steering pump of equal current, both with the loop filter at N =
 20 and vc = 0.9 V (pump bench, schematic, same run). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall)
@@ -229,20 +230,20 @@ goes into the switch node of the hardened pump's largest slice and into the plai
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Hardened up / down current, µA | 50 to 95 / 55 to 90 | 68.4 / 70.1 | 52.7 / 59.1 | 87.6 / 82.3 |
-| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.0 / 41.2 | 35.8 / 36.5 | 49.3 / 44.9 |
-| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.2 / 99.2 | 99.1 / 99.1 | 99.4 / 99.3 |
+| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.2 / 41.5 | 36.0 / 36.8 | 49.6 / 45.2 |
+| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.7 / 99.7 | 99.5 / 99.6 | 99.7 / 99.8 |
 | Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.9 / 53.1 | 46.7 / 48.9 | 59.7 / 55.7 |
 | Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.1 | 47.0 / 45.4 | 60.4 / 51.5 |
-| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 92.5 | 62.7 | 98.8 |
-| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 93.5 | 93.4 | 94.0 |
+| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 98.9 | 90.3 | 98.9 |
+| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 91.5 | 92.6 | 91.7 |
 | Plain pump's up against down current, % | within ±5 | 0.045 | 0.646 | -0.207 |
 
-The hardened pump lets 36 to 49 fC of a 100 fC deposit through to the filter, because the junctions of the small
+The hardened pump lets 36 to 50 fC of a 100 fC deposit through to the filter, because the junctions of the small
 switch node clamp it, where the plain pump passes all of it.
 
 ![Phase noise by source](phase-noise.png)
 
-*Phase noise at the output by source at tt (noise bench, clean-clone sign-off of commit cef74d8, `scripts/phase_noise.py`), an
+*Phase noise at the output by source at tt (noise bench, clean-clone sign-off of commit 59c8be2, `scripts/phase_noise.py`), an
 estimate from simulated sensitivities and device noise, not a simulated spectrum. The budget is in `doc/noise.md`,
 and the deposits into every node class of the loop are in `doc/strikes.md`.*
 
@@ -283,7 +284,7 @@ pen low, holds all four gates off. Band search needs that open loop.
 to mid-supply during the search, and four clocked comparators watch vcap through their own RC filters. The hold
 divider reaches vcap through 16 kΩ legs of res_high_po, so its switch nodes are isolated as the pump's are, and
 nothing with a wide junction sits on vc. The R2 and C2 legs that are switched off at a given N are not isolated in
-that way, and a deposit there reaches the filter almost whole (62.7 to 98.8 fC of 100 fC over the corners).
+that way, and a deposit there reaches the filter almost whole (90.3 to 98.9 fC of 100 fC over the corners).
 
 **The ring, its extraction and the wider bank.** The dissertation's VCO is a current-starved ring with an input bias
 stage (Chapter II, "The Voltage-Controlled Oscillator"). Ours has three stages in nfet_01v8_lvt and pfet_01v8 with
