@@ -60,3 +60,21 @@ R2 on those parameters moves both ends together: 1.08 times gives 1.46 to 4.96 M
 (`signoff sim ... model --corner ss`, 2026-12-21) the lock gain at N = 10 came out at 1.40 rather than 1.37, and the
 bandwidth spans 1.501 to 4.989 MHz with 68.7 degrees of margin, so both rows hold at ss, by 0.1 and 0.2 %. The remedy lies in the pump: a transfer that stays straight
 through the lock point, so that its gain there does not hang on which side of a 30 ps step the loop settles.
+
+## A pump that locks away from the step
+
+The step sits where both switches of a slice turn on together, and the loop locks next to it because the overlap
+fight is balanced. A fight that favours one side moves the lock point away from the step, onto the straight part of
+the transfer. We tried this on the charge sweep alone at tt, N = 20 (scratch runs, 2026-12-21, the cells of
+c09a5f0 with the down switches of slices 2 and 4 widened, nothing else changed, the old filter).
+
+| down switches of slices 2 and 4 | charge at zero lead, fC | lock crossing, ps | gain at lock over R1's |
+|---|---|---|---|
+| as drawn | 2.5 | -14 | 2.28 |
+| twice as wide | -10.4 | +79 | 1.41 |
+| three times as wide | -14.4 | +134 | 1.11 |
+
+At three times the loop would lock with up leading by about 130 ps, where the gain is close to R1's, so the filter
+could go back to the values it was designed with. It was not built: the other slices, the pump bench's currents and
+deposits (the switch node grows), the reference spur from the wider doublet, and the other corners all need running
+first.
