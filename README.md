@@ -222,8 +222,9 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 The clean-clone CI run of 59c8be2 (`.ci/run` with an empty HOME, `/usr/bin/time`) took 3533 s of wall time and
 21351 s of CPU on 8 cores: the tests 79 s, the chip's spec check 2733 s and its planted faults 708 s, with the drawn
-ring's configuration beside them. That is under the 60 minutes CI may take and the 6 CPU hours, but not the 30
-minutes aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`, from `ps`), and
+ring's configuration beside them. A second clean-clone run, of 475f8a0 (the same circuits, benches and model, with
+documents and notes after), printed the same figures in 3295 s of wall time and 21457 s of CPU. That is under the
+60 minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`, from `ps`), and
 the command benches print the CPU of each of their simulations. Wall time is from the times of each run folder.
 
 | Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
