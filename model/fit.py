@@ -285,9 +285,9 @@ def deposit_charges(time, current):
     return charges
 
 
-# Charge per reference cycle against the phase lead, with the PFD driving the pump. Near lock both pulses are
-# short, and the charge of a pulse of about 200 ps grows faster than its width, so the pump's gain there is about
-# twice what R1 and the pulse widths give (doc/notes/model-pump-charge.md).
+# Charge per reference cycle against the phase lead, with the PFD driving the pump. Near lock the switch that turns
+# on first wins the reset overlap's fight over the slice's node while the other is still turning on, so the pump's
+# gain there is about twice what R1 and the pulse widths give (doc/notes/model-pump-charge.md).
 CHARGE_LEADS = (0.0, -10e-12, 10e-12, -20e-12, 20e-12, -30e-12, 30e-12, -50e-12, 50e-12, -100e-12, 100e-12,
                 -300e-12, 300e-12, -1e-9, 1e-9, 0.0)
 CHARGE_GRID = tuple(sorted(set(CHARGE_LEADS)))
@@ -395,19 +395,19 @@ def pump_charge_params(record, ratio, params, vdd):
     charges, models = cycle_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["v(vc)"],
                                     columns["i(vmeter)"], vdd / 2, r1_up, r1_dn, params["pfd_reset_s"], vdd)
     leads = np.asarray(CHARGE_LEADS, float)
-    params = {}
+    found = {}
     for index, lead in enumerate(CHARGE_GRID):
-        params[f"pump_extra_n{ratio}_{index}_c"] = float(np.mean((charges - models)[leads == lead]))
+        found[f"pump_extra_n{ratio}_{index}_c"] = float(np.mean((charges - models)[leads == lead]))
 
     # The first cycle starts the run and repeats a lead, so the slope is taken over the others.
     slope, crossing = lock_slope(leads[1:], charges[1:])
     vc = float(np.mean(columns["v(vc)"]))
     lesser = min((vdd - vc) / r1_up, vc / r1_dn)
-    params[f"pump_lock_gain_n{ratio}"] = slope / lesser
+    found[f"pump_lock_gain_n{ratio}"] = slope / lesser
     figure(f"pump_lock_crossing_n{ratio}_ps", crossing * 1e12)
     figure(f"pump_lock_slope_n{ratio}_fc_per_ns", slope * 1e15 / 1e9)
     figure(f"pump_r1_current_n{ratio}_ua", lesser * 1e6)
-    return params
+    return found
 
 
 def fit_resistance(drive, current):
