@@ -7,6 +7,13 @@
 * Every switch gate is driven by one gate from the PFD outputs (a NAND from up or dn, a NOR from upb or
 * dnb), so the four gates of a slice move together. A slice that is off holds all four gates off.
 
+* In the reset overlap both switches of a slice fight over its node. With the two matched, the fight's outcome
+* turned on which switch came on first, and the charge per cycle rose about twice as fast as R1 gives within
+* 100 ps of zero lead, where the loop locked. The down nmos is three times as wide, so the down side wins the
+* fight whatever the order. The loop then locks with up leading by 60 to 300 ps, where only the up pulse's width
+* changes with the phase, and the gain at lock is 1.1 to 1.6 times R1's in place of 1.4 to 2.7 times
+* (doc/notes/model-pump-charge.md).
+
 * slice 0, weight 1
 * enable, minimum size
 xe0p1 enb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,10 +40,10 @@ xd0p1 dgb0 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xd0p2 dgb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd0n1 dgb0 dn da0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd0n2 da0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switches at minimum width, the down channel lengthened to match the up pmos
+* switches, the up pmos at minimum width and the down nmos three times as wide, both lengthened as before
 xs0p1 sw0 ugb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs0n1 sw0 ug0 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs0n2 sw0 dg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0n2 sw0 dg0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs0p2 sw0 dgb0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * R1, 260 kOhm with the switch
 xr0 sw0 vc vss sky130_fd_pr__res_high_po w=0.35 l=253.7
@@ -67,10 +74,10 @@ xd1p1 dgb1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xd1p2 dgb1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1n1 dgb1 dn da1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1n2 da1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switches at minimum width, the down channel lengthened to match the up pmos
+* switches, the up pmos at minimum width and the down nmos three times as wide, both lengthened as before
 xs1p1 sw1 ugb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs1n1 sw1 ug1 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs1n2 sw1 dg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1n2 sw1 dg1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1p2 sw1 dgb1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * R1, 130 kOhm with the switch
 xr1 sw1 vc vss sky130_fd_pr__res_high_po w=0.35 l=122.9
@@ -101,10 +108,10 @@ xd2p1 dgb2 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xd2p2 dgb2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2n1 dgb2 dn da2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2n2 da2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switches, up pmos at 0.84 um and the down channel lengthened to match it
+* switches, up pmos at 0.84 um and the lengthened down nmos three times the width that matched it
 xs2p1 sw2 ugb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs2n1 sw2 ug2 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2n2 sw2 dg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n2 sw2 dg2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs2p2 sw2 dgb2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * R1, 65 kOhm with the switch
 xr2 sw2 vc vss sky130_fd_pr__res_high_po w=0.35 l=60.8
@@ -135,10 +142,10 @@ xd3p1 dgb3 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xd3p2 dgb3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3n1 dgb3 dn da3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3n2 da3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switches, up pmos at 1.68 um and a down nmos that matches it in the overlap fight
+* switches, up pmos at 1.68 um and a down nmos three times the width that matched it
 xs3p1 sw3 ugb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xs3n1 sw3 ug3 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3n2 sw3 dg3 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xs3n2 sw3 dg3 vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xs3p2 sw3 dgb3 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * R1, 32.5 kOhm with the switch
 xr3 sw3 vc vss sky130_fd_pr__res_high_po w=0.35 l=29.9
@@ -169,10 +176,10 @@ xd4p1 dgb4 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xd4p2 dgb4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd4n1 dgb4 dn da4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd4n2 da4 en4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switches, up pmos at 3.36 um (about 1.1 kOhm) and a down nmos that matches it in the overlap fight
+* switches, up pmos at 3.36 um (about 1.1 kOhm) and a down nmos three times the width that matched it
 xs4p1 sw4 ugb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xs4n1 sw4 ug4 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs4n2 sw4 dg4 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xs4n2 sw4 dg4 vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 xs4p2 sw4 dgb4 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * R1, 16.25 kOhm with the switch
 xr4 sw4 vc vss sky130_fd_pr__res_high_po w=0.35 l=14.53

@@ -219,8 +219,8 @@ clockwin_up up 0 3f
 clockwin_dn dn 0 3f"""
 
 
-def ripple_deck(corner, record):
-    """PFD, pump and filter at N = 20 with ref and fb aligned, started at mid-window, then the deposits."""
+def ripple_deck(corner, record, lead=0.0):
+    """PFD, pump and filter at N = 20 with fb lead after ref, started at mid-window, then the deposits."""
     vdd = corner.vdd
     end = 2e-9 + (DEPOSIT_CYCLES[-1] + 1) * REF_PERIOD - 1e-9
     strikes = "\n".join(
@@ -228,14 +228,17 @@ def ripple_deck(corner, record):
         f"{STRIKE_RISE:g} {deposit_time(cycle):.6g} {STRIKE_FALL:g})"
         for index, (cycle, charge) in enumerate(zip(DEPOSIT_CYCLES, DEPOSIT_CHARGES)))
     return deck_head(corner, f"PFD overlap, vc ripple and pump deposits in lock at N = {RATIO}") + f"""
-* one reference behind a kit inverter, and two more inverters so that ref and fb arrive together
-vclk clk 0 pulse(0 {vdd} 2n 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD:.6g})
+* ref and fb each behind two kit inverters, fb at the pump's lock lead after ref
+vclk clk 0 pulse(0 {vdd} {2e-9:.6g} 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD:.6g})
+vclkf clkf 0 pulse(0 {vdd} {2e-9 + lead:.6g} 80p 80p {REF_PERIOD / 2 - 80e-12:.6g} {REF_PERIOD:.6g})
 xi1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xi1n clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xi2p ref clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xi2n ref clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi3p fb clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xi3n fb clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi4p clkfb clkf vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xi4n clkfb clkf 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi3p fb clkfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi3n fb clkfb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 {pump_and_filter(RATIO, "vdeposit")}
 .ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
@@ -296,6 +299,7 @@ CHARGE_PERIOD = 8e-9
 CHARGE_START = 4e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_STEP = 5e-12
+CHARGE_COLUMNS = ["time", "v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
 
 
 def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
@@ -340,12 +344,8 @@ tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_STEP:g}
 """
 
 
-def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, leads=CHARGE_LEADS):
-    """Charge into the filter in each cycle, and what the model's pump gives for the same edges.
-
-    The model's pump holds up from the reference edge and dn from the feedback edge until the later one plus the
-    reset overlap, through the pump's R1 to the rails, with vc as recorded.
-    """
+def sweep_charges(time, ref, fb, current, level, leads=CHARGE_LEADS):
+    """Edges of each cycle and the charge into the filter in each."""
     time = np.asarray(time, float)
     ref_edges = measure.rising_edges(time, np.asarray(ref, float), level)
     fb_edges = measure.rising_edges(time, np.asarray(fb, float), level)
@@ -355,17 +355,28 @@ def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, l
     measured = fb_edges - ref_edges
     if np.any(np.abs(measured - np.asarray(leads)) > 5e-12 + 0.02 * np.abs(leads)):
         raise measure.MeasureError("the edges' leads are not the ones the deck was given")
-    vc = np.asarray(vc, float)
-    charges, models = [], []
+    charges = []
     for ref_edge, fb_edge in zip(ref_edges, fb_edges):
-        slot = 0.5 * (ref_edge + fb_edge)
-        start, stop = slot - CHARGE_BEFORE, slot - CHARGE_BEFORE + CHARGE_PERIOD
-        charges.append(window_charge(time, current, start, stop))
+        start = 0.5 * (ref_edge + fb_edge) - CHARGE_BEFORE
+        charges.append(window_charge(time, current, start, start + CHARGE_PERIOD))
+    return ref_edges, fb_edges, np.array(charges)
+
+
+def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, leads=CHARGE_LEADS):
+    """Charge into the filter in each cycle, and what the model's pump gives for the same edges.
+
+    The model's pump holds up from the reference edge and dn from the feedback edge until the later one plus the
+    reset overlap, through the pump's R1 to the rails, with vc as recorded.
+    """
+    ref_edges, fb_edges, charges = sweep_charges(time, ref, fb, current, level, leads)
+    time, vc = np.asarray(time, float), np.asarray(vc, float)
+    models = []
+    for ref_edge, fb_edge in zip(ref_edges, fb_edges):
         end = max(ref_edge, fb_edge) + reset
         up_drive = window_charge(time, vdd - vc, ref_edge, end) / r1_up
         dn_drive = window_charge(time, vc, fb_edge, end) / r1_dn
         models.append(up_drive - dn_drive)
-    return np.array(charges), np.array(models)
+    return charges, np.array(models)
 
 
 def lock_slope(leads, charges):
@@ -382,6 +393,12 @@ def lock_slope(leads, charges):
     return slope, crossing
 
 
+def lock_lead(time, ref, fb, vc, current, vdd):
+    """Lead at which the charge per cycle of a charge sweep crosses zero, where the loop locks."""
+    charges = sweep_charges(time, ref, fb, current, vdd / 2)[2]
+    return lock_slope(np.asarray(CHARGE_LEADS[1:], float), charges[1:])[1]
+
+
 def slices_resistance(params, side, ratio):
     """R1 of the slices that the ratio turns on, in parallel, as the model adds them."""
     return 1 / sum(1 / params[f"r1_{side}_slice{k}_ohm"] for k in range(PUMP_SLICES) if ratio >> k & 1)
@@ -390,7 +407,7 @@ def slices_resistance(params, side, ratio):
 def pump_charge_params(record, ratio, params, vdd):
     """The model's extra charge at each lead of the grid, and the pump's gain at lock as a multiple of the lesser
     R1 current, at one ratio."""
-    columns = read(record, ["time", "v(ref)", "v(fb)", "v(vc)", "i(vmeter)"])
+    columns = read(record, CHARGE_COLUMNS)
     r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
     charges, models = cycle_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["v(vc)"],
                                     columns["i(vmeter)"], vdd / 2, r1_up, r1_dn, params["pfd_reset_s"], vdd)
@@ -1096,7 +1113,6 @@ def characterise(corner, every_temperature=True):
         "fit_slip_up": lockwin_deck(corner, "up", records["slip_up"]),
         "fit_slip_dn": lockwin_deck(corner, "dn", records["slip_dn"]),
         "fit_divider": divider_deck(corner, records["divider"]),
-        "fit_ripple": ripple_deck(corner, records["ripple"]),
         "fit_gain": gain_deck(corner, records["gain"]),
         "fit_window": window_deck(corner, records["window"]),
         "fit_filter": filter_deck(corner, records["filter"]),
@@ -1105,6 +1121,12 @@ def characterise(corner, every_temperature=True):
     decks.update({f"fit_charge{ratio}": charge_deck(corner, folder / f"fit_charge{ratio}.txt", ratio)
                   for ratio in CHARGE_RATIOS})
     seconds = run_decks(corner, decks)
+
+    # The ripple and the deposits are taken at the lead where the pump locks, which the charge sweep gives.
+    sweep = read(folder / f"fit_charge{RATIO}.txt", CHARGE_COLUMNS)
+    lead = lock_lead(*(sweep[name] for name in CHARGE_COLUMNS), vdd)
+    figure("ripple_lead_ps", lead * 1e12)
+    seconds.update(run_decks(corner, {"fit_ripple": ripple_deck(corner, records["ripple"], lead)}))
     half = vdd / 2
     params = {"vdd": vdd, "temp": temperature}
 

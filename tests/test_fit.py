@@ -288,6 +288,18 @@ class Deposits(unittest.TestCase):
             self.assertAlmostEqual(float(amplitude) * 90e-12 / charge, 1, delta=1e-4)
             self.assertGreater(float(start), last_ripple)
 
+    def test_deck_delays_fb_by_the_lead(self):
+        class Corner:
+            vdd, header, netlist = VDD, "header.spice", "cells.spice"
+
+        for lead in (0.0, 150e-12):
+            text = fit.ripple_deck(Corner(), "fit_ripple.txt", lead)
+            ref = re.search(r"(?m)^vclk clk 0 pulse\(0 \S+ (\S+) ", text)
+            fb = re.search(r"(?m)^vclkf clkf 0 pulse\(0 \S+ (\S+) ", text)
+            self.assertAlmostEqual(float(fb.group(1)) - float(ref.group(1)), lead, delta=1e-15)
+            self.assertRegex(text, r"(?m)^xi3p fb clkfb ")
+            self.assertRegex(text, r"(?m)^xi2p ref clkb ")
+
 
 class PumpCharge(unittest.TestCase):
     """A pump whose charge per cycle is gain * lead plus a fixed part, and R1 legs that the formula reads."""
@@ -333,6 +345,15 @@ class PumpCharge(unittest.TestCase):
         charges = 70e-6 * leads + 3e-15 * np.tanh(leads / 20e-12)
         slope, _ = fit.lock_slope(leads, charges)
         self.assertGreater(slope, 1.8 * 70e-6)
+
+    def test_lock_lead(self):
+        # a down side that wins the overlap by 10 fC locks with up leading by 10 fC over the gain
+        lead = fit.lock_lead(*self.record(gain=75e-6, offset=-10e-15), VDD)
+        self.assertAlmostEqual(lead, 10e-15 / 75e-6, delta=2e-12)
+        lead = fit.lock_lead(*self.record(gain=150e-6, offset=2e-15), VDD)
+        self.assertAlmostEqual(lead, -2e-15 / 150e-6, delta=1e-12)
+        with self.assertRaises(measure.MeasureError):
+            fit.lock_lead(*self.record(swap=True), VDD)
 
     def test_swapped_edges_or_a_falling_charge_fail(self):
         with self.assertRaises(measure.MeasureError):
