@@ -154,16 +154,21 @@ code_limit is set.
 Pump current follows N, which the RATIO register sets. The pump has five binary slices (weights 1, 2, 4, 8 and 16),
 each with its own switch node and its own R1 of 260 kΩ divided by its weight, and the slice code icp equals N. The
 slices in use therefore give R1 = 260 kΩ / N, and the pump current, min(vc, VDD - vc) / R1, grows with N. At N = 20
-(icp = 10100) slices 16 and 4 are on, R1 is 13 kΩ, and the pump bench measured 68.4 µA up and 70.1 µA down at tt with
+(icp = 10100) slices 16 and 4 are on, R1 is 13 kΩ, and the pump bench measured 68.4 µA up and 72.1 µA down at tt (run of 1c8caaf) with
 vc at 0.9 V. At N = 10 slices 8 and 2 give 26 kΩ and half that current.
 
 Because the bank changes capacitance, the oscillator gain is close to proportional to frequency, and a pump scaled
 with N alone would double the bandwidth from N = 10 to N = 20. The filter is therefore scaled from the same codes: R2
-= 78.5 kΩ / N in binary legs, C1 = N × 3.6 pF (10 fixed units and N - 10 thermometer units), and C2 about C1 / 83.
+= 137.4 kΩ / N in binary legs, C1 = N × 3.6 pF (10 fixed units and N - 10 thermometer units), and C2 about C1 / 83.
 The crossover, the damping and the recovery from a deposit then depend on the ratio only through the pump's gain at
-lock. Driven by the PFD, the pump's charge per cycle rises about twice as fast as R1 gives within some 30 ps of the
-lock point, 1.4 to 2.7 times depending on the corner and the ratio, and the filter is sized for that gain
-(`doc/notes/model-pump-charge.md`). An idle C1 unit stays on vcap with its bottom plate held at vss through 1 MΩ,
+lock.
+
+In the PFD's reset overlap both switches of a slice are on and fight over its node. Within about 100 ps of zero lead
+the outcome of that fight depends on which switch came on first, and the charge per cycle rises 1.5 to 2.7 times as
+fast as R1 gives. Each slice's down nmos is therefore three times the width that would match the up pmos, so the
+down side wins the overlap whatever the order. The loop locks with up leading by 138, 279 and 58 ps at tt, ss and ff
+(N = 20), mostly outside that region, and the gain at lock is 1.08, 1.09 and 1.54 times R1's (model bench runs of
+1c8caaf). The static phase error is this lead and binds nothing (`doc/notes/model-pump-charge.md`). An idle C1 unit stays on vcap with its bottom plate held at vss through 1 MΩ,
 so it is already charged to vcap when it is switched in, and a ratio change dumps no charge.
 
 ### Code override

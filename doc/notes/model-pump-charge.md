@@ -63,18 +63,49 @@ through the lock point, so that its gain there does not hang on which side of a 
 
 ## A pump that locks away from the step
 
-The step sits where both switches of a slice turn on together, and the loop locks next to it because the overlap
-fight is balanced. A fight that favours one side moves the lock point away from the step, onto the straight part of
-the transfer. We tried this on the charge sweep alone at tt, N = 20 (scratch runs, 2026-12-21, the cells of
-c09a5f0 with the down switches of slices 2 and 4 widened, nothing else changed, the old filter).
+The step sits where both switches of a slice turn on together, and the loop locked next to it because the overlap
+fight was balanced. A fight that one side always wins moves the lock point away from the step, onto the straight
+part of the transfer. We widened the down nmos switch of every slice, nothing else changed, and ran the charge
+sweep of the characterisation at the three corners (scratch runs, 2026-12-22, the cells of 6107e90 with the
+widened switches, the filter of 317c930).
 
-| down switches of slices 2 and 4 | charge at zero lead, fC | lock crossing, ps | gain at lock over R1's |
+| down switches | corner | lock crossing, N = 20 / N = 10, ps | gain at lock over R1's, N = 20 / N = 10 |
 |---|---|---|---|
-| as drawn | 2.5 | -14 | 2.28 |
-| twice as wide | -10.4 | +79 | 1.41 |
-| three times as wide | -14.4 | +134 | 1.11 |
+| as drawn before | tt | -14 / -25 | 2.28 / 1.92 |
+| as drawn before | ss | 15 / 4 | 2.72 / 1.40 |
+| as drawn before | ff | -27 / -30 | 1.96 / 1.63 |
+| twice as wide | tt | 81 / not run | 1.41 / not run |
+| twice as wide | ss | 191 / not run | 1.13 / not run |
+| twice as wide | ff | 30 / not run | 1.84 / not run |
+| three times as wide | tt | 138 / 140 | 1.09 / 1.07 |
+| three times as wide | ss | 278 / 300 | 1.12 / 1.20 |
+| three times as wide | ff | 59 / 60 | 1.56 / 1.42 |
+| four times as wide | ss | 310 / 372 | 0.96 / 0.96 |
+| four times as wide | ff | 66 / 73 | 1.72 / 1.57 |
 
-At three times the loop would lock with up leading by about 130 ps, where the gain is close to R1's, so the filter
-could go back to the values it was designed with. It was not built: the other slices, the pump bench's currents and
-deposits (the switch node grows), the reference spur from the wider doublet, and the other corners all need running
-first.
+The steep part is not only the 30 ps around zero. Within about 100 ps of zero lead the charge per cycle rises 1.5
+to 1.9 times as fast as R1 gives at every width, because the node has not reached the rail when the second switch
+comes on, and beyond it the slope is R1's within 12 %. At ff the fight is short and the down side's win saturates,
+so wider switches move the lock point only from 59 to 66 ps there while ss moves out to 310 ps. We drew three times
+as wide. The gain at lock then spans 1.07 to 1.56 times R1's, against 1.37 to 2.72 before.
+
+The fight's charge and the up pulse that answers it nearly cancel within each cycle, so the reference spur fell.
+With fb delayed by the lock lead in the ripple deck (scratch runs, same cells), the spur was -56.2, -52.6 and
+-72.2 dBc at tt, ss and ff, against -50.1, -50.6 and -44.4 dBc with the matched switches and aligned edges. The
+characterisation now runs its ripple deck after the charge sweep, at the lead where the sweep crosses zero
+(`ripple_lead_ps`).
+
+With the new gains the resized filter gave only 1.10 MHz of crossover at tt, so R2 went back up. The model's scan
+on the fitted parameters of 317c930 with the new pump's charge tables (R2, C1 and C2 scaled against the filter of
+317c930) gave these worst cases.
+
+| R2, C1, C2 | tt bandwidth, MHz | ss bandwidth, MHz | ff bandwidth, MHz | least margin, degrees |
+|---|---|---|---|---|
+| 1, 1, 1 | 1.10 to 2.10 | not run | not run | 59.7 (tt) |
+| 1.8, 1, 1 | 1.77 to 3.46 | 1.85 to 4.39 | 2.34 to 4.81 | 70.5 (ff) |
+| 2.0, 1, 1 | 1.96 to 3.92 | 2.04 to 5.06 | 2.58 to 5.49 | 69.4 (ss) |
+| 2.0, 0.667, 1.43 | 1.94 to 4.13 | 2.01 to 5.19 | 2.56 to 5.70 | 63.8 (ss) |
+| 2.2, 0.667, 1.43 | 2.12 to 4.62 | 2.19 to 5.74 | 2.78 to 6.44 | 61.6 (ss) |
+
+The R2 legs are drawn at 1.75 times (137.4 kOhm / weight), with C1 and C2 kept, which puts both bandwidth rows
+about 10 % inside their limits at the corners that bind them.
