@@ -1,4 +1,4 @@
-* Hardened and plain pump side by side at N = 20
+* Hardened and plain pump side by side at N = 20, in lock and struck (their currents are in pump_dc.sp)
 .include ../cells/pfd.sp
 .include ../cells/vcp.sp
 .include ../cells/cpplain.sp
@@ -77,92 +77,12 @@ ic3n 0 xlpfh.c2b3 exp(0 -1.1111m 252n 10p 252n 100p)
 icvp 0 vcaph exp(0 1.1111m 272n 10p 272n 100p)
 icvn 0 vcaph exp(0 -1.1111m 292n 10p 292n 100p)
 
-* static copies for the pump current, with vc forced and the inputs set from the control block
-vforce vcf 0 0.9
-vsu su 0 {vdd}
-vsub sub 0 0
-vsd sd 0 0
-vsdb sdb 0 {vdd}
-vs4 s4 0 {vdd}
-vs3 s3 0 0
-vs2 s2 0 {vdd}
-vs1 s1 0 0
-vs0 s0 0 0
-xhs su sub sd sdb vdd s4 s3 s2 s1 s0 hs shs vdd 0 vcp
-vhs vcf hs 0
-xps su sub sd sdb s4 s3 s2 s1 s0 ibs ps vdd 0 cpplain
-vps vcf ps 0
-xbm3 ibs bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 .ic v(vch)=0.9 v(vcaph)=0.9 v(vcp)=0.9 v(vcapp)=0.9
 
 .control
 set num_threads=1
 
-* up current against vc at N = 20
-* The sweeps run past 1.08 V, because a measure at a sweep's last point falls outside it and fails.
-dc vforce 0.72 1.26 0.18
-let vv = v(vdd)[0]
-meas dc iu find i(vhs) at=0.9
-meas dc iu_lo find i(vhs) at=0.72
-meas dc iu_hi find i(vhs) at=1.08
-meas dc ipu find i(vps) at=0.9
-let hard_up_ua = -1e6*iu
-let hard_up_lo_ua = -1e6*iu_lo
-let hard_up_hi_ua = -1e6*iu_hi
-let plain_up_ua = -1e6*ipu
-print hard_up_ua hard_up_lo_ua hard_up_hi_ua plain_up_ua
-
-* down at N = 20
-alter vsu dc = 0
-alter vsub dc = vv
-alter vsd dc = vv
-alter vsdb dc = 0
-dc vforce 0.72 1.26 0.18
-let vv = v(vdd)[0]
-meas dc id find i(vhs) at=0.9
-meas dc id_lo find i(vhs) at=0.72
-meas dc id_hi find i(vhs) at=1.08
-meas dc ipd find i(vps) at=0.9
-let hard_dn_ua = 1e6*id
-let hard_dn_lo_ua = 1e6*id_lo
-let hard_dn_hi_ua = 1e6*id_hi
-let plain_dn_ua = 1e6*ipd
-let hard_mismatch_pct = 200*(dc1.hard_up_ua - hard_dn_ua)/(dc1.hard_up_ua + hard_dn_ua)
-let plain_mismatch_pct = 200*(dc1.plain_up_ua - plain_dn_ua)/(dc1.plain_up_ua + plain_dn_ua)
-print hard_dn_ua hard_dn_lo_ua hard_dn_hi_ua plain_dn_ua hard_mismatch_pct plain_mismatch_pct
-
-* down and up at N = 10
-alter vs4 dc = 0
-alter vs3 dc = vv
-alter vs2 dc = 0
-alter vs1 dc = vv
-dc vforce 0.72 1.26 0.18
-let vv = v(vdd)[0]
-meas dc id10 find i(vhs) at=0.9
-meas dc id10_lo find i(vhs) at=0.72
-meas dc id10_hi find i(vhs) at=1.08
-let hard_dn_n10_ua = 1e6*id10
-let hard_dn_n10_lo_ua = 1e6*id10_lo
-let hard_dn_n10_hi_ua = 1e6*id10_hi
-print hard_dn_n10_ua hard_dn_n10_lo_ua hard_dn_n10_hi_ua
-alter vsu dc = vv
-alter vsub dc = 0
-alter vsd dc = 0
-alter vsdb dc = vv
-dc vforce 0.72 1.26 0.18
-let vv = v(vdd)[0]
-meas dc iu10 find i(vhs) at=0.9
-meas dc iu10_lo find i(vhs) at=0.72
-meas dc iu10_hi find i(vhs) at=1.08
-let hard_up_n10_ua = -1e6*iu10
-let hard_up_n10_lo_ua = -1e6*iu10_lo
-let hard_up_n10_hi_ua = -1e6*iu10_hi
-print hard_up_n10_ua hard_up_n10_lo_ua hard_up_n10_hi_ua
-
-* locked cycles with both copies idle, then the two deposits
-alter vsu dc = 0
-alter vsub dc = vv
+* locked cycles, then the two deposits
 tran 10p 101n 0 10p
 meas tran qh0 integ i(vmh) from=40n to=60n
 meas tran qp0 integ i(vmp) from=40n to=60n
