@@ -9,7 +9,8 @@ import re
 import numpy as np
 
 import measure
-from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ratio_nodes, run_together
+import spice
+from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ratio_nodes
 
 # oscillator table
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
@@ -1071,13 +1072,33 @@ def check(name, value, low, high):
 # The whole characterisation
 
 def run_decks(corner, decks):
-    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails.
+    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails. With GORSET_CACHE set, a
+    deck that another bench has run with the same inputs is copied from the cache.
 
-    Returns the CPU seconds of each deck.
+    Prints the CPU that this bench's own ngspice spent, and returns the CPU seconds of each deck (0 when reused).
     """
+    cache = spice.DeckCache.from_environment()
+    outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = {name: pool.submit(run_together, corner, {name: text}) for name, text in decks.items()}
-        return {name: future.result()[name] for name, future in futures.items()}
+        # A deck that another bench is running goes to the back of the queue, and only waits for that bench once
+        # the decks ahead of it have started.
+        queued = {pool.submit(spice.run_deck, corner, name, text, cache, wait=False): name
+                  for name, text in decks.items()}
+        while queued:
+            done, _ = concurrent.futures.wait(queued, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                name = queued.pop(future)
+                outcome = future.result()
+                if outcome == spice.BUSY:
+                    queued[pool.submit(spice.run_deck, corner, name, decks[name], cache)] = name
+                else:
+                    outcomes[name] = outcome
+    seconds = {name: outcomes[name][0] for name in decks}
+    figure("fit_cpu_s", sum(seconds.values()))
+    figure("fit_reused_decks", sum(reused for _, reused in outcomes.values()))
+    for name, value in seconds.items():
+        figure(f"cpu_{name}_s", value)
+    return seconds
 
 
 def characterise(corner, every_temperature=True):
@@ -1104,7 +1125,7 @@ def characterise(corner, every_temperature=True):
     })
     decks.update({f"fit_charge{ratio}": charge_deck(corner, folder / f"fit_charge{ratio}.txt", ratio)
                   for ratio in CHARGE_RATIOS})
-    seconds = run_decks(corner, decks)
+    run_decks(corner, decks)
     half = vdd / 2
     params = {"vdd": vdd, "temp": temperature}
 
@@ -1255,9 +1276,6 @@ def characterise(corner, every_temperature=True):
     check("ripple_v", params["ripple_v"], 1e-7, 0.05)
     check("kv_hz_per_v", params["kv_hz_per_v"], 1e8, 3e9)
 
-    figure("fit_cpu_s", sum(seconds.values()))
-    for name, value in seconds.items():
-        figure(f"cpu_{name}_s", value)
     for name, value in params.items():
         figure(name, value)
     figure("ref_spur_dbc", spur_dbc(params["kv_hz_per_v"], params["ripple_v"]))

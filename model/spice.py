@@ -1,11 +1,16 @@
 """Shared pieces of the command benches: the corner, ngspice runs, printed figures and control levels."""
 
 import fcntl
+import functools
+import hashlib
+import json
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 
@@ -14,6 +19,7 @@ REF_PERIOD = 20e-9
 TARGET = 1.0e9
 RATIO = 20
 OSC_SETTLE = 70e-9
+NGSPICE = ("ngspice", "-b")
 
 
 class SimulationError(Exception):
@@ -189,7 +195,7 @@ class Child:
         self.slot = slots.take()
         handle = open(self.log, "w")
         try:
-            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+            self.process = subprocess.Popen([*NGSPICE, f"{name}.sp"], cwd=folder, stdout=handle,
                                             stderr=subprocess.STDOUT)
         except OSError:
             slots.give(self.slot)
@@ -206,6 +212,7 @@ class Child:
         try:
             _, status, usage = os.wait4(self.process.pid, 0)
             self.returncode = os.waitstatus_to_exitcode(status)
+            self.process.returncode = self.returncode
             self.seconds = usage.ru_utime + usage.ru_stime
         finally:
             slots.give(self.slot)
@@ -256,6 +263,259 @@ def finish_decks(corner, running):
     return seconds
 
 
-def run_together(corner, decks):
+def run_together(corner, decks, slots=None):
     """Run decks side by side, one ngspice process each, and fail if any of them fails."""
-    return finish_decks(corner, start_decks(corner, decks))
+    return finish_decks(corner, start_decks(corner, decks, slots))
+
+
+# Deck cache
+
+FOLDER_TOKEN = "${SIGNOFF_DIR}"
+CACHE_FORMAT = "1"
+BUSY = "busy"
+INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(?:[ \t]+(\S+))?")
+WRITERS = {"wrdata", "write", "wrs2p", "hardcopy", "gnuplot", "snsave", "mdump", "mrdump"}
+# commands whose reads or writes the cache cannot follow
+UNFOLLOWED = {"shell", "cd", "source", "load", "codemodel", "pre_osdi", "osdi", "sysinfo"}
+# control lines in which > compares rather than redirects
+COMPARING = {"let", "if", "elseif", "while", "dowhile", "until", "repeat", "meas", "measure", "alter", "alterparam",
+             "set", "compose", "define"}
+
+
+def tokened(text, folder):
+    """The text with the run folder's path written as FOLDER_TOKEN, so benches in other folders share keys."""
+    paths = sorted({str(folder), str(pathlib.Path(folder).resolve())}, key=len, reverse=True)
+    for path in paths:
+        text = text.replace(path, FOLDER_TOKEN)
+    return text
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.SubprocessError) as error:
+        raise SimulationError(f"ngspice -v failed: {error}") from None
+    found = re.search(r"ngspice-\S+.*", output)
+    if not found:
+        raise SimulationError("ngspice -v printed no version line")
+    return f"{shutil.which('ngspice')}\n{output}"
+
+
+def uncommented(data):
+    # An included file has no title line, so a comment line anywhere in it (signoff names the bench in the
+    # netlist's first line) cannot change a result.
+    return b"\n".join(line for line in data.splitlines() if not line.lstrip().startswith(b"*"))
+
+
+def included_files(folder, text):
+    """(label, content) of every file that a deck in the folder reads through .include and .lib.
+
+    A file in the run folder is labelled by its path from there and keyed by its content, a file in the PDK by its
+    path, size and time, and any other file by its path and content. Files outside the PDK are followed into their
+    own includes.
+    """
+    folder = pathlib.Path(folder).resolve()
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    found, seen = [], set()
+
+    def walk(text, base):
+        for match in INCLUDE.finditer(text):
+            word = match.group(1).strip("\"'")
+            section = match.group(2) or ""
+            candidates = [pathlib.Path(word)] if os.path.isabs(word) else [base / word, folder / word]
+            path = next((candidate.resolve() for candidate in candidates if candidate.is_file()), None)
+            if path is None:
+                found.append((f"missing {word} {section}", b""))
+                continue
+            if path.is_relative_to(folder):
+                label = f"folder {path.relative_to(folder)} {section}"
+            else:
+                label = f"file {path} {section}"
+            if path.is_relative_to(pdk):
+                status = path.stat()
+                found.append((label, f"{status.st_size} {status.st_mtime_ns}".encode()))
+                continue
+            if path in seen:
+                found.append((label, b"again"))
+                continue
+            seen.add(path)
+            data = path.read_bytes()
+            found.append((label, uncommented(data) if path.is_relative_to(folder) else data))
+            walk(data.decode(errors="replace"), path.parent)
+
+    walk(text, folder)
+    return found
+
+
+def deck_key(folder, name, text):
+    """A hash of all that can change a deck's results: its text, what it includes, and ngspice's version."""
+    digest = hashlib.sha256()
+
+    def add(part):
+        data = part if isinstance(part, bytes) else part.encode()
+        digest.update(len(data).to_bytes(8, "little"))
+        digest.update(data)
+
+    for part in ("gorset deck", CACHE_FORMAT, ngspice_version(), name, tokened(text, folder)):
+        add(part)
+    for label, content in included_files(folder, text):
+        add(label)
+        add(content)
+    return digest.hexdigest()
+
+
+def written_files(folder, name, text):
+    """Paths that the deck's control section writes. Each must lie in the run folder and be named after the deck
+    (name.*), or the deck cannot be cached and this fails."""
+    folder = pathlib.Path(folder).resolve()
+    targets, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        command = words[0].lower()
+        if command in (".control", ".endc"):
+            inside = command == ".control"
+            continue
+        if not inside:
+            continue
+        if command in UNFOLLOWED:
+            raise SimulationError(f"{name}: the deck cache cannot follow '{command}' in a deck")
+        if command in WRITERS:
+            targets.append(words[1] if len(words) > 1 else "")
+        redirect = re.search(r">>?\s*(\S+)", line)
+        if redirect and command not in COMPARING:
+            targets.append(redirect.group(1))
+    paths = []
+    for target in targets:
+        path = pathlib.Path(target.strip("\"'"))
+        path = (path if path.is_absolute() else folder / path).resolve()
+        if not target or path.parent != folder or not path.name.startswith(f"{name}."):
+            raise SimulationError(f"{name} writes '{target}', which the deck cache cannot file: a cached deck may "
+                                  f"write only files named {name}.* in its run folder")
+        paths.append(path)
+    return paths
+
+
+def deck_outputs(folder, name):
+    """The deck's log and every file in the run folder named after it, the deck itself aside."""
+    return sorted(path for path in pathlib.Path(folder).iterdir()
+                  if path.name.startswith(f"{name}.") and path.name != f"{name}.sp" and path.is_file())
+
+
+class DeckCache:
+    """Results of decks, shared by the command benches of a sign-off and filed under deck_key.
+
+    An entry is a folder of a deck's outputs and a manifest of their hashes, built under a temporary name and
+    renamed into place, so a reader finds a whole entry or none. An entry that does not match its manifest is a
+    miss. The bench that runs a key holds the key's lock file (flock, which a crashed process gives up) until the
+    entry is stored; another bench that wants the key waits on the lock and holds no core meanwhile.
+    """
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        self.entries = self.folder / "entries"
+        self.locks = self.folder / "locks"
+        self.entries.mkdir(parents=True, exist_ok=True)
+        self.locks.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_environment(cls):
+        folder = os.environ.get("GORSET_CACHE")
+        return cls(folder) if folder else None
+
+    def lock(self, key, wait=True):
+        """The key's held lock file, or None when another process or thread holds it and wait is False."""
+        handle = open(self.locks / f"{key}.lock", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            handle.close()
+            return None
+        return handle
+
+    @staticmethod
+    def unlock(handle):
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+    def load(self, key, folder, name):
+        """Copy a stored entry's outputs into the run folder. False when the entry is missing or damaged."""
+        entry = self.entries / key
+        try:
+            manifest = json.loads((entry / "manifest.json").read_text())
+            files = manifest["files"]
+            if manifest["deck"] != name or f"{name}.log" not in files:
+                return False
+            contents = {}
+            for filename, digest in files.items():
+                if "/" in filename or not filename.startswith(f"{name}."):
+                    return False
+                data = (entry / filename).read_bytes()
+                if hashlib.sha256(data).hexdigest() != digest:
+                    return False
+                contents[filename] = data
+        except (OSError, ValueError, KeyError, TypeError, AttributeError):
+            return False
+        folder = pathlib.Path(folder)
+        for filename, data in contents.items():
+            if filename == f"{name}.log":
+                data = data.replace(FOLDER_TOKEN.encode(), str(folder).encode())
+            partial = folder / f".{filename}.partial"
+            partial.write_bytes(data)
+            os.replace(partial, folder / filename)
+        return True
+
+    def store(self, key, folder, name):
+        """File the outputs of a deck that has just run cleanly. The caller holds the key's lock."""
+        partial = pathlib.Path(tempfile.mkdtemp(prefix=".partial-", dir=self.entries))
+        try:
+            files = {}
+            for path in deck_outputs(folder, name):
+                data = path.read_bytes()
+                if path.name == f"{name}.log":
+                    data = tokened(data.decode(errors="surrogateescape"), folder).encode(errors="surrogateescape")
+                (partial / path.name).write_bytes(data)
+                files[path.name] = hashlib.sha256(data).hexdigest()
+            (partial / "manifest.json").write_text(json.dumps({"deck": name, "files": files}, indent=1))
+            entry = self.entries / key
+            # a damaged entry is moved aside first, since a rename cannot replace a folder that holds files
+            if entry.exists():
+                stale = pathlib.Path(tempfile.mkdtemp(prefix=".stale-", dir=self.entries))
+                os.rename(entry, stale / key)
+                shutil.rmtree(stale, ignore_errors=True)
+            os.rename(partial, entry)
+        except BaseException:
+            shutil.rmtree(partial, ignore_errors=True)
+            raise
+
+
+def run_deck(corner, name, text, cache=None, slots=None, wait=True):
+    """Run one deck, or take its outputs from the cache. Returns (CPU seconds, reused), or BUSY when another bench
+    holds the deck's key and wait is False.
+
+    A deck that fails is never stored, so a bench that waited on it then runs it itself.
+    """
+    if cache is None:
+        return run_together(corner, {name: text}, slots)[name], False
+    folder = corner.folder
+    written = written_files(folder, name, text)
+    key = deck_key(folder, name, text)
+    (folder / f"{name}.sp").write_text(text)
+    if cache.load(key, folder, name):
+        return 0.0, True
+    handle = cache.lock(key, wait)
+    if handle is None:
+        return BUSY
+    try:
+        if cache.load(key, folder, name):
+            return 0.0, True
+        for path in deck_outputs(folder, name):
+            path.unlink()
+        seconds = run_together(corner, {name: text}, slots)[name]
+        if all(path.exists() for path in written):
+            cache.store(key, folder, name)
+        return seconds, False
+    finally:
+        cache.unlock(handle)
