@@ -349,7 +349,8 @@ def included_files(folder, text):
 
 
 def deck_key(folder, name, text):
-    """A hash of all that can change a deck's results: its text, what it includes, and ngspice's version."""
+    """A hash of all that can change a deck's results: its text, what it includes, ngspice's version and its
+    start-up files."""
     digest = hashlib.sha256()
 
     def add(part):
@@ -359,6 +360,10 @@ def deck_key(folder, name, text):
 
     for part in ("gorset deck", CACHE_FORMAT, ngspice_version(), name, tokened(text, folder)):
         add(part)
+    # signoff sets options such as ngbehavior in a .spiceinit of its own
+    for start in (os.environ.get("SPICE_USERINIT_DIR"), os.environ.get("HOME"), folder):
+        path = pathlib.Path(start or folder) / ".spiceinit"
+        add(path.read_bytes() if path.is_file() else b"none")
     for label, content in included_files(folder, text):
         add(label)
         add(content)

@@ -243,6 +243,14 @@ class Keys(unittest.TestCase):
         other = "/opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice"
         self.assertNotEqual(self.key("model", "r1 a b 1k\n"), self.key("noise", "r1 a b 1k\n", pdk=other))
 
+    def test_the_start_up_file_is_in_the_key(self):
+        (self.root / "spice").mkdir()
+        (self.root / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+        with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": str(self.root / "spice")}):
+            first = self.key("model", "r1 a b 1k\n")
+            (self.root / "spice" / ".spiceinit").write_text("set ngbehavior=ps\n")
+            self.assertNotEqual(first, self.key("model", "r1 a b 1k\n"))
+
     def test_nested_includes_are_followed(self):
         deck = "* deck\n.include {folder}/cells.spice\n"
         (self.root / "model").mkdir()
