@@ -199,3 +199,73 @@ the `cpu_s` lines added. After means the committed benches: vco at 63d7b10, cmp 
 
 In the last row `/usr/bin/time` around signoff gave 301.0, 254.6 and 390.3 s of user and system time against the
 decks' own 298, 252 and 386 s, the difference being signoff's own Python.
+
+## Characterisation decks shared between command benches
+
+The model's characterisation (`fit.characterise`) runs 11 decks at the corner's temperature, and the model bench
+two more oscillator tables at -40 and 125 C. The model, noise and loop benches each run it in their own folder, so
+without sharing the same 11 decks ran three times at tt and twice at ss and ff. When `GORSET_CACHE` names a folder,
+`fit.run_decks` runs each deck through `spice.run_deck`, which files the deck's outputs there under a hash of
+everything that can change them. `.ci/run` points it at a fresh `build/ci/cache` after the tests. Without the
+variable every deck runs as before.
+
+The key is a SHA-256 over these parts:
+
+| Part | How it enters |
+|---|---|
+| deck text | the run folder's path replaced by `${SIGNOFF_DIR}` |
+| files included from the run folder (header, netlist, and anything they include) | content, with comment lines dropped |
+| files included from the PDK | path, size and modification time |
+| any other included file | path and content |
+| ngspice | path of the binary and the whole `ngspice -v` text |
+| start-up files | `.spiceinit` from `$SPICE_USERINIT_DIR`, `$HOME` and the run folder |
+
+Comment lines are dropped from the included files because signoff writes the bench's name into the netlist's
+first line (`* The cells of bench model`), and an included file has no title line. A planted fault changes a cell,
+so its netlist and key differ and its decks run again.
+
+A deck's outputs are its log and every file in the run folder whose name starts with the deck's name and a dot
+(`fit_legs.txt.leg0`, `fit_filter.txt.ac`). Before a deck runs, its control section is read for `wrdata`, `write`
+and similar commands and for `>` redirections, and a target outside that rule fails the bench, as does a command
+whose files the cache cannot follow (`shell`, `cd`, `source`). A test builds every characterisation deck and checks
+that all of them pass.
+
+An entry is a folder of those files and a manifest of their SHA-256 hashes. It is written under a temporary name
+and renamed into place, and an entry whose files do not match the manifest counts as a miss and is replaced. The
+stored log has the folder's path as the token, which is put back on the way out. A run that fails (non-zero exit or
+`trouble_lines`) is never stored.
+
+Two benches that want the same key at once run it once. The bench that runs it holds an `flock` on
+`locks/KEY.lock` until the entry is stored, and the other waits on that lock before it asks `Slots` for a core, so
+waiting costs no core. A deck whose key is busy first goes to the back of the bench's own queue, so the bench runs
+its other decks meanwhile. A crashed holder releases its lock with its process, and a failed run leaves no entry,
+so the waiter then runs the deck itself.
+
+Each bench still prints what it spent itself: `cpu_fit_NAME_s` is 0 for a reused deck, `fit_cpu_s` sums only the
+decks that the bench ran, and `fit_reused_decks` counts the reused ones. Which bench runs a shared deck depends on
+timing, so these figures move between runs while their sum over the benches stays the same.
+
+### Measured at tt
+
+The model and noise benches ran side by side with `signoff sim -j 2 ... model noise --corner tt` at commit
+9757821, once without `GORSET_CACHE` and once with an empty cache, with one shared slot, so at most three ngspice
+processes ran at once. The machine carried other work at a load of 4 to 6. CPU is user plus system time of
+`signoff sim` and all its children.
+
+| Run | Wall | CPU | model `fit_cpu_s` | noise `fit_cpu_s` | reused decks (model, noise) |
+|---|---|---|---|---|---|
+| without the cache | 722 s | 1511 s | 727 | 480 | 0, 0 |
+| with the cache | 439 s | 1065 s | 527 | 249 | 9, 2 |
+
+The cache saved 446 CPU seconds (30 %) and 283 s of wall time. In the second run the model bench ran the three
+oscillator tables and the N = 10 charge deck, the noise bench ran the other eight, and each reused the rest. Every
+figure other than the CPU figures was identical in the two runs (133 of the model bench and 122 of the noise bench,
+`noise_cpu_s` aside), and so were both benches' `model.params`.
+
+### Expected saving in CI
+
+Each shared deck runs once a corner in place of three times at tt and twice at ss and ff. From the per-deck CPU of
+the clean-clone CI run of 59c8be2, the repeats were the noise bench's 371 s and the loop bench's 433 s at tt, and
+the loop bench's 390 s at ss and 484 s at ff, so a whole sign-off should save about 1680 CPU seconds. A planted
+fault that changes a cell (the pump slice's R1, for example) changes the netlist that every deck includes, so its
+benches run every deck again.
