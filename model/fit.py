@@ -34,6 +34,13 @@ def deck_head(corner, title, temperature=None):
     return "\n".join(lines) + "\n"
 
 
+def kept(*vectors):
+    """A .save line for the vectors that the deck records. ngspice otherwise keeps every node and source current at
+    every time point, which cost the transient decks about 5 % of their CPU. A recorded vector that the line leaves
+    out makes wrdata fail, which voids the run."""
+    return f".save {' '.join(vectors)}\n"
+
+
 def record_lines(record, vectors):
     names = " ".join(vectors)
     return f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata {record} {names}\n"
@@ -110,7 +117,7 @@ cload clk_out 0 100f
 {bits}
 * The ring can rest at its symmetric point in simulation, so one stage node starts low.
 .ic v(ring_out)=0
-.control
+{kept("v(clk_out)")}.control
 set num_threads=1
 tran {step:g} {stop:.6g} 0 {step:g}
 {record_lines(record, ["v(clk_out)"])}.endc
@@ -220,6 +227,9 @@ clockwin_up up 0 3f
 clockwin_dn dn 0 3f"""
 
 
+RIPPLE_COLUMNS = ["v(up)", "v(dn)", "v(vc)", "i(vdeposit)"]
+
+
 def ripple_deck(corner, record):
     """PFD, pump and filter at N = 20 with ref and fb aligned, started at mid-window, then the deposits."""
     vdd = corner.vdd
@@ -244,11 +254,11 @@ xi3n fb clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 * double-exponential deposits into the largest slice's switch node, {DEPOSIT_DELAY * 1e9:g} ns after a reference edge
 {strikes}
 
-.control
+{kept(*RIPPLE_COLUMNS)}.control
 set num_threads=1
 * Steps of 10 ps give the ripple within 3 % of a 5 ps run; 20 ps gives it 17 % low.
 tran 10p {end:.6g} 0 10p
-{record_lines(record, ["v(up)", "v(dn)", "v(vc)", "i(vdeposit)"])}.endc
+{record_lines(record, RIPPLE_COLUMNS)}.endc
 .end
 """
 
@@ -297,6 +307,7 @@ CHARGE_PERIOD = 8e-9
 CHARGE_START = 4e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_STEP = 5e-12
+CHARGE_COLUMNS = ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
 
 
 def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
@@ -333,10 +344,10 @@ vfb fb_source 0 pwl({wave(fb)})
 {pump_and_filter(ratio, "vmeter")}
 .ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
 
-.control
+{kept(*CHARGE_COLUMNS)}.control
 set num_threads=1
 tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_STEP:g}
-{record_lines(record, ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"])}.endc
+{record_lines(record, CHARGE_COLUMNS)}.endc
 .end
 """
 
@@ -729,6 +740,8 @@ CMP_START = 2
 # The comparator's input RC lags the ramp by about 1 mV, so decisions are judged on its gate nodes.
 GATES = ["v(xhigh.gp)", "v(xhigh.gn)", "v(xlow.gp)", "v(xlow.gn)"]
 TAPS = ["v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"]
+HOLD_COLUMNS = ["v(vforce)", "i(vmeter)"] + TAPS
+DECISION_COLUMNS = ["v(ref)", "v(qhigh)", "v(qlow)"] + GATES
 
 
 def window_deck(corner, record):
@@ -761,11 +774,11 @@ xl1n l1 qhigh 0 0 {INVERTER_N}
 xl2p l2 qlow vdd vdd {INVERTER_P}
 xl2n l2 qlow 0 0 {INVERTER_N}
 
-.control
+{kept(*HOLD_COLUMNS, *DECISION_COLUMNS)}.control
 set num_threads=1
 dc vforce {(0.5 - HOLD_SPAN) * vdd:.5f} {(0.5 + HOLD_SPAN) * vdd:.5f} {HOLD_SPAN * vdd / 2:.5f}
-{record_lines(str(record) + ".dc", ["v(vforce)", "i(vmeter)"] + TAPS)}tran 20p {stop:.6g} 0 0.2n
-{record_lines(record, ["v(ref)", "v(qhigh)", "v(qlow)"] + GATES)}.endc
+{record_lines(str(record) + ".dc", HOLD_COLUMNS)}tran 20p {stop:.6g} 0 0.2n
+{record_lines(record, DECISION_COLUMNS)}.endc
 .end
 """
 
@@ -872,7 +885,7 @@ xcn clr clrb 0 0 {INVERTER_N}
 xsp slip_load slip vdd vdd {INVERTER_P}
 xsn slip_load slip 0 0 {INVERTER_N}
 
-.control
+{kept(f"v({pulsed})", "v(slip)")}.control
 set num_threads=1
 tran 5p {stop:.6g} 0 0.1n
 {record_lines(record, [f"v({pulsed})", "v(slip)"])}.endc
@@ -958,7 +971,7 @@ xfp fb_load fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xfn fb_load fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cfb fb 0 4f
 
-.control
+{kept("v(clk_out)", "v(fb)")}.control
 set num_threads=1
 tran 25p {stop:.6g} 0 25p
 {record_lines(record, ["v(clk_out)", "v(fb)"])}.endc
