@@ -269,3 +269,27 @@ the clean-clone CI run of 59c8be2, the repeats were the noise bench's 371 s and 
 the loop bench's 390 s at ss and 484 s at ff, so a whole sign-off should save about 1680 CPU seconds. A planted
 fault that changes a cell (the pump slice's R1, for example) changes the netlist that every deck includes, so its
 benches run every deck again.
+
+### Recorded vectors only
+
+The transient decks of the characterisation now carry a `.save` line with exactly the vectors that their `wrdata`
+lines write (`fit.kept`), as the deck benches above do. The filter, gain and leg decks take about a second each
+and are left as they were. Each changed deck ran beside its unchanged copy at tt, from the decks and header of the
+run without the cache above, with signoff's `.spiceinit`, at a load of 6 to 7. Every record came out byte for byte
+the same.
+
+| Deck | CPU before | CPU after |
+|---|---|---|
+| `fit_osc0` | 151.1 s | 142.7 s |
+| `fit_charge20` | 80.9 s | 76.0 s |
+| `fit_ripple` | 48.8 s | 45.6 s |
+| `fit_divider` | 35.8 s | 33.9 s |
+| `fit_slip_up` | 25.8 s | 24.9 s |
+| `fit_window` | 11.1 s | 10.5 s |
+
+The model and noise benches then ran again at commit 545b7d3 with an empty cache, as above, at a load of about 7.
+They took 403 s of wall time and 915 s of CPU, with `fit_cpu_s` at 346 and 298 s (9 and 2 decks reused). Every
+figure other than the CPU figures and both `model.params` files were identical to the run without the cache. The
+characterisation's CPU fell by 17 % against the cached run before the change, more than the 3 to 7 % of the pairs
+above, so part of that fall comes from the different load. We expect the `.save` lines to take about 5 % off the
+1600 to 1800 CPU seconds that the characterisation still costs a sign-off with the cache.
