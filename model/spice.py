@@ -276,7 +276,7 @@ BUSY = "busy"
 INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(?:[ \t]+(\S+))?")
 WRITERS = {"wrdata", "write", "wrs2p", "hardcopy", "gnuplot", "snsave", "mdump", "mrdump"}
 # commands whose reads or writes the cache cannot follow
-UNFOLLOWED = {"shell", "cd", "source", "load", "codemodel", "pre_osdi", "osdi", "sysinfo"}
+UNFOLLOWED = {"shell", "cd", "source", "load", "codemodel", "pre_osdi", "osdi"}
 # control lines in which > compares rather than redirects
 COMPARING = {"let", "if", "elseif", "while", "dowhile", "until", "repeat", "meas", "measure", "alter", "alterparam",
              "set", "compose", "define"}
