@@ -124,10 +124,6 @@ class Decks(unittest.TestCase):
         self.assertNotIn("good:", str(caught.exception))
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class SharedSlots(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -205,3 +201,7 @@ class SharedSlots(unittest.TestCase):
         self.assertEqual(slots.take(), "own")
         with self.assertRaises(spice.SimulationError):
             slots.take()
+
+
+if __name__ == "__main__":
+    unittest.main()
