@@ -9,7 +9,8 @@ import re
 import numpy as np
 
 import measure
-from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ratio_nodes, run_together
+import spice
+from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure, icp_nodes, ratio_nodes
 
 # oscillator table
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
@@ -31,6 +32,13 @@ def deck_head(corner, title, temperature=None):
         lines.append(f".temp {temperature:g}")
     lines += [".options method=trap", f"vdd vdd 0 {corner.vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def kept(*vectors):
+    """A .save line for the vectors that the deck records. ngspice otherwise keeps every node and source current at
+    every time point, which cost the transient decks about 5 % of their CPU. A recorded vector that the line leaves
+    out makes wrdata fail, which voids the run."""
+    return f".save {' '.join(vectors)}\n"
 
 
 def record_lines(record, vectors):
@@ -109,7 +117,7 @@ cload clk_out 0 100f
 {bits}
 * The ring can rest at its symmetric point in simulation, so one stage node starts low.
 .ic v(ring_out)=0
-.control
+{kept("v(clk_out)")}.control
 set num_threads=1
 tran {step:g} {stop:.6g} 0 {step:g}
 {record_lines(record, ["v(clk_out)"])}.endc
@@ -219,6 +227,9 @@ clockwin_up up 0 3f
 clockwin_dn dn 0 3f"""
 
 
+RIPPLE_COLUMNS = ["v(up)", "v(dn)", "v(vc)", "i(vdeposit)"]
+
+
 def ripple_deck(corner, record, lead=0.0):
     """PFD, pump and filter at N = 20 with fb lead after ref, started at mid-window, then the deposits."""
     vdd = corner.vdd
@@ -246,11 +257,11 @@ xi3n fb clkfb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * double-exponential deposits into the largest slice's switch node, {DEPOSIT_DELAY * 1e9:g} ns after a reference edge
 {strikes}
 
-.control
+{kept(*RIPPLE_COLUMNS)}.control
 set num_threads=1
 * Steps of 10 ps give the ripple within 3 % of a 5 ps run; 20 ps gives it 17 % low.
 tran 10p {end:.6g} 0 10p
-{record_lines(record, ["v(up)", "v(dn)", "v(vc)", "i(vdeposit)"])}.endc
+{record_lines(record, RIPPLE_COLUMNS)}.endc
 .end
 """
 
@@ -299,7 +310,7 @@ CHARGE_PERIOD = 8e-9
 CHARGE_START = 4e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_STEP = 5e-12
-CHARGE_COLUMNS = ["time", "v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
+CHARGE_COLUMNS = ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
 
 
 def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
@@ -336,10 +347,10 @@ vfb fb_source 0 pwl({wave(fb)})
 {pump_and_filter(ratio, "vmeter")}
 .ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
 
-.control
+{kept(*CHARGE_COLUMNS)}.control
 set num_threads=1
 tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_STEP:g}
-{record_lines(record, ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"])}.endc
+{record_lines(record, CHARGE_COLUMNS)}.endc
 .end
 """
 
@@ -407,7 +418,7 @@ def slices_resistance(params, side, ratio):
 def pump_charge_params(record, ratio, params, vdd):
     """The model's extra charge at each lead of the grid, and the pump's gain at lock as a multiple of the lesser
     R1 current, at one ratio."""
-    columns = read(record, CHARGE_COLUMNS)
+    columns = read(record, ["time"] + CHARGE_COLUMNS)
     r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
     charges, models = cycle_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["v(vc)"],
                                     columns["i(vmeter)"], vdd / 2, r1_up, r1_dn, params["pfd_reset_s"], vdd)
@@ -745,6 +756,8 @@ CMP_START = 2
 # The comparator's input RC lags the ramp by about 1 mV, so decisions are judged on its gate nodes.
 GATES = ["v(xhigh.gp)", "v(xhigh.gn)", "v(xlow.gp)", "v(xlow.gn)"]
 TAPS = ["v(vh)", "v(vl)", "v(vmid)", "v(vsh)", "v(vsl)"]
+HOLD_COLUMNS = ["v(vforce)", "i(vmeter)"] + TAPS
+DECISION_COLUMNS = ["v(ref)", "v(qhigh)", "v(qlow)"] + GATES
 
 
 def window_deck(corner, record):
@@ -777,11 +790,11 @@ xl1n l1 qhigh 0 0 {INVERTER_N}
 xl2p l2 qlow vdd vdd {INVERTER_P}
 xl2n l2 qlow 0 0 {INVERTER_N}
 
-.control
+{kept(*HOLD_COLUMNS, *DECISION_COLUMNS)}.control
 set num_threads=1
 dc vforce {(0.5 - HOLD_SPAN) * vdd:.5f} {(0.5 + HOLD_SPAN) * vdd:.5f} {HOLD_SPAN * vdd / 2:.5f}
-{record_lines(str(record) + ".dc", ["v(vforce)", "i(vmeter)"] + TAPS)}tran 20p {stop:.6g} 0 0.2n
-{record_lines(record, ["v(ref)", "v(qhigh)", "v(qlow)"] + GATES)}.endc
+{record_lines(str(record) + ".dc", HOLD_COLUMNS)}tran 20p {stop:.6g} 0 0.2n
+{record_lines(record, DECISION_COLUMNS)}.endc
 .end
 """
 
@@ -888,7 +901,7 @@ xcn clr clrb 0 0 {INVERTER_N}
 xsp slip_load slip vdd vdd {INVERTER_P}
 xsn slip_load slip 0 0 {INVERTER_N}
 
-.control
+{kept(f"v({pulsed})", "v(slip)")}.control
 set num_threads=1
 tran 5p {stop:.6g} 0 0.1n
 {record_lines(record, [f"v({pulsed})", "v(slip)"])}.endc
@@ -974,7 +987,7 @@ xfp fb_load fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xfn fb_load fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cfb fb 0 4f
 
-.control
+{kept("v(clk_out)", "v(fb)")}.control
 set num_threads=1
 tran 25p {stop:.6g} 0 25p
 {record_lines(record, ["v(clk_out)", "v(fb)"])}.endc
@@ -1087,14 +1100,41 @@ def check(name, value, low, high):
 
 # The whole characterisation
 
-def run_decks(corner, decks):
-    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails.
+def run_decks(corner, decks, then=None):
+    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails. With GORSET_CACHE set, a
+    deck that another bench has run with the same inputs is copied from the cache. then, if given, is called once
+    the decks have run and returns further decks, which run the same way.
 
-    Returns the CPU seconds of each deck.
+    Prints the CPU that this bench's own ngspice spent, and returns the CPU seconds of each deck (0 when reused).
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = {name: pool.submit(run_together, corner, {name: text}) for name, text in decks.items()}
-        return {name: future.result()[name] for name, future in futures.items()}
+    cache = spice.DeckCache.from_environment()
+    outcomes = {}
+    rounds = [decks]
+    while rounds:
+        batch = rounds.pop(0)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            # A deck that another bench is running goes to the back of the queue, and only waits for that bench
+            # once the decks ahead of it have started.
+            queued = {pool.submit(spice.run_deck, corner, name, text, cache, wait=False): name
+                      for name, text in batch.items()}
+            while queued:
+                done, _ = concurrent.futures.wait(queued, return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in done:
+                    name = queued.pop(future)
+                    outcome = future.result()
+                    if outcome == spice.BUSY:
+                        queued[pool.submit(spice.run_deck, corner, name, batch[name], cache)] = name
+                    else:
+                        outcomes[name] = outcome
+        if then is not None:
+            rounds.append(then())
+            then = None
+    seconds = {name: outcome[0] for name, outcome in outcomes.items()}
+    figure("fit_cpu_s", sum(seconds.values()))
+    figure("fit_reused_decks", sum(reused for _, reused in outcomes.values()))
+    for name, value in seconds.items():
+        figure(f"cpu_{name}_s", value)
+    return seconds
 
 
 def characterise(corner, every_temperature=True):
@@ -1120,13 +1160,14 @@ def characterise(corner, every_temperature=True):
     })
     decks.update({f"fit_charge{ratio}": charge_deck(corner, folder / f"fit_charge{ratio}.txt", ratio)
                   for ratio in CHARGE_RATIOS})
-    seconds = run_decks(corner, decks)
-
     # The ripple and the deposits are taken at the lead where the pump locks, which the charge sweep gives.
-    sweep = read(folder / f"fit_charge{RATIO}.txt", CHARGE_COLUMNS)
-    lead = lock_lead(*(sweep[name] for name in CHARGE_COLUMNS), vdd)
-    figure("ripple_lead_ps", lead * 1e12)
-    seconds.update(run_decks(corner, {"fit_ripple": ripple_deck(corner, records["ripple"], lead)}))
+    def ripple():
+        sweep = read(folder / f"fit_charge{RATIO}.txt", ["time"] + CHARGE_COLUMNS)
+        lead = lock_lead(*(sweep[name] for name in ["time"] + CHARGE_COLUMNS), vdd)
+        figure("ripple_lead_ps", lead * 1e12)
+        return {"fit_ripple": ripple_deck(corner, records["ripple"], lead)}
+
+    run_decks(corner, decks, then=ripple)
     half = vdd / 2
     params = {"vdd": vdd, "temp": temperature}
 
@@ -1277,9 +1318,6 @@ def characterise(corner, every_temperature=True):
     check("ripple_v", params["ripple_v"], 1e-7, 0.05)
     check("kv_hz_per_v", params["kv_hz_per_v"], 1e8, 3e9)
 
-    figure("fit_cpu_s", sum(seconds.values()))
-    for name, value in seconds.items():
-        figure(f"cpu_{name}_s", value)
     for name, value in params.items():
         figure(name, value)
     figure("ref_spur_dbc", spur_dbc(params["kv_hz_per_v"], params["ripple_v"]))

@@ -598,7 +598,14 @@ class Characterise(unittest.TestCase):
             saved = {name: os.environ.get(name) for name in names}
             original = fit.run_decks
             os.environ.update(names)
-            fit.run_decks = lambda corner, decks: write(pathlib.Path(folder), decks) or {name: 0.0 for name in decks}
+
+            def run_decks(corner, decks, then=None):
+                write(pathlib.Path(folder), decks)
+                if then is not None:
+                    write(pathlib.Path(folder), then())
+                return {name: 0.0 for name in decks}
+
+            fit.run_decks = run_decks
             try:
                 fit.characterise(spice.Corner())
             finally:
