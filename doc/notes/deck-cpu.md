@@ -299,6 +299,6 @@ above, so part of that fall comes from the different load. We expect the `.save`
 The pump bench carried a static copy of the hardened and the plain pump for its current sweeps, a third of its
 transistors, idle through both transients. The sweeps now run in `benches/pump_dc.sp` (bench `pump_dc`), and the
 rows pump_up_current, pump_down_current and plain_pump_match read it. Run at the three corners on the cells of
-6455eb6 (signoff sim, load 6 to 9), the pump bench took 159, 154 and 162 CPU s against 268 to 298 s before, and
+6455eb6 (signoff sim, load 6 to 9), the pump bench took 162, 154 and 159 CPU s at tt, ss and ff against 298, 268 and 292 s before, and
 pump_dc took 1 to 2 s. The current figures are the same to the last printed digit as those of the whole bench
 before the split at every corner.
