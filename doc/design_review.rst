@@ -282,9 +282,10 @@ under their number.
      - vc is compared cycle by cycle as well, as a share of its own peak excursion.
      - Row model_agreement_vc, open (the model started at the twin's preset vc drifts to its own lock), and the
        measure's test with C1 doubled in ``tests/test_measure.py``, a listed miss at 15 %. Chasing the phase
-       agreement showed that the pump's gain near lock is 1.4 to 2.7 times R1's, which the model now fits
-       (``fit_charge20`` and ``fit_charge10`` in the characterisation) and the filter is sized for
-       (``doc/notes/model-pump-charge.md``).
+       agreement showed that the pump's gain near lock was 1.4 to 2.7 times R1's, which the model now fits
+       (``fit_charge20`` and ``fit_charge10`` in the characterisation). The pump's down switches were then
+       widened so that the loop locks off that steep part, at 1.1 to 1.5 times R1's gain, and R2 was sized for it
+       (``doc/notes/model-pump-charge.md``); row model_agreement is met at every corner.
    * - R28
      - serious
      - In the model slip was set once per PFD pulse and cleared by every clr, so with the loop 44 % slow lol never

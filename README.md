@@ -26,8 +26,11 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 59c8be2 (2026-12-21), at
-the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The
+The pump, the filter and the benches that hold them (pump, pump_dc, model, noise and loop) were run at every corner
+on the cells of 1c8caaf to 6455eb6 (`signoff sim`, 2026-12-22), and their figures below come from those runs. The
+other figures were printed by the sign-off run `.ci/run` on a clean clone of commit 59c8be2 (2026-12-21), whose
+blocks those commits did not change. The sign-off corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C)
+and ff (1.89 V, -40 °C, low R and C). The
 ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
 simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
 circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come
@@ -54,77 +57,68 @@ only. Each figure names its run.
 | Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.2 | 20.4 | 18.8 |
 | Largest one-code step, % (vco, extracted ring) | at most 2 | 1.020 | 0.991 | 1.099 |
 | Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |   |
-| Reference spur, dBc (model, from the pump's ripple and the extracted ring's gain) | at most -32 | -50.1 | -50.6 | -44.4 |
-| Least sampled crossover, MHz (model, with the pump's gain at lock) | at least 1.5 | 1.929 | 1.501 | 1.645 |
-| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock) | at most 5 | 4.016 | 4.989 | 3.538 |
-| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 67.1 | 68.7 | 60.8 |
-| Settling after a one-step ratio change, µs (model) | at most 2 | 1.591 | 1.291 | 1.531 |
+| Reference spur, dBc (model, from the pump's ripple at the lock lead and the extracted ring's gain) | at most -32 | -55.0 | -51.6 | -65.0 |
+| Least sampled crossover, MHz (model, with the pump's gain at lock) | at least 1.5 | 1.702 | 1.647 | 2.215 |
+| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock) | at most 5 | 3.261 | 3.119 | 4.661 |
+| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 72.3 | 73.1 | 70.5 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.371 | 1.612 | 1.111 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 7.96 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 9.34 | | |
 | Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 (loop, twin, extracted ring) | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead (loop, twin, extracted ring) | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 98.6 | 98.5 | 92.1 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 11 | 10 | not settled (5.1 ps left after 21 cycles) |
-| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 118.2 ps) | at most 20 | 12 | not run | not run |
-| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.52 | 2.84 | 4.42 |
-| Model against the twin's phase, % of the step (loop; open at ff) | at most 20 | 18.8 | 5.4 | 29.0 |
-| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 616 | 112 | 975 |
-| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 3.1 | 0.8 | 4.4 |
+| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 157.7 | 154.9 | 156.9 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 9 | 13 | 6 |
+| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 191.1 ps) | at most 20 | 9 | not run | not run |
+| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.53 | 2.85 | 4.42 |
+| Model against the twin's phase, % of the step (loop) | at most 20 | 8.6 | 7.8 | 16.6 |
+| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 98 | 60 | 220 |
+| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.8 | 0.5 | 6.2 |
 | Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed (loop, settling run) | none | -28.4 | -8.5 | -21.0 |
+| Static phase error, ps, untrimmed, up leading (loop, settling run) | none | 114.6 | 325.0 | 80.5 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
 | Routing, antenna and unrouted-net violations (flow, routed layout) | 0 | 0 | | |
 | Worst setup / hold slack at the slow corner (ss, 100 °C, 1.60 V), ns (flow, 5 % derate) | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack at the fast corner (ff, -40 °C, 1.95 V), ns (flow, 5 % derate) | at least 0 | 2.885 / 0.146 | | |
 
-That CI run ended in SIGNOFF FAIL, and one row outside `signoff/pending` failed: the recovery from 100 fC at ff.
-There the struck run ended 5.1 ps from its twin 21 cycles after the strike, against 5 % of its 92.1 ps peak
-(4.6 ps), so the recovery was not measured. The row had held before the filter was resized (9 cycles at ff).
+In the PFD's reset overlap both switches of a pump slice fight over its node. Within about 100 ps of zero lead the
+switch that came on first wins, and the pump's charge per cycle rose 1.4 to 2.7 times as fast as R1 and the pulse
+widths give, right where a balanced loop locks. Each slice's down nmos is now three times the width that matched the
+up pmos, so the down side wins the overlap whatever the order, and the loop locks with up leading (the static phase
+error above), where only the up pulse's width changes with the phase. The gain at lock is then 1.08, 1.09 and 1.54
+times R1's at tt, ss and ff (N = 20), and R2 is 137.4 kΩ / N. The characterisation sweeps the phase lead at N = 20
+and N = 10 with the PFD driving the pump (`fit_charge20` and `fit_charge10`), the event model adds the extra charge
+at the end of each pulse pair, the sampled-loop sweep and the noise budget take the slope at lock, and the ripple
+for the spur is taken with fb at the lock lead (`doc/notes/model-pump-charge.md`). The fight's charge and the up
+pulse that answers it nearly cancel within the cycle, so the spur fell by 1 to 21 dB.
 
-The model now takes the pump's charge per cycle as the PFD gives it. Driven by the PFD, the pump's charge rises 1.4
-to 2.7 times faster than R1 and the pulse widths give within about 30 ps of the lock point, because in the reset
-overlap the switch that turned on first wins the fight over the slice's node for the few tens of ps the other takes
-to turn on. The characterisation sweeps the phase lead at N = 20 and N = 10 with the PFD driving the pump
-(`fit_charge20` and `fit_charge10`), the event model adds the extra charge at the end of each pulse pair, and the
-sampled-loop sweep and the noise budget take the slope at lock. With that gain the old filter gave up to 10.7,
-12.3 and 8.6 MHz of bandwidth at tt, ss and ff. The filter is therefore resized, R2 to 78.5 kΩ / N, C1 to N × 3.6 pF
-and C2 to 0.7 times its area, and the bandwidth rows hold again, but at ss by only 0.1 % (1.501 MHz) and 0.2 %
-(4.989 MHz), since there the gain at lock differs by a factor of two between N = 10 and N = 20. No R2 gives both
-ends margin at ss, and the resized loop's 60.8 degrees at ff leave the slow tail that fails the recovery. Both call
-for a pump whose transfer stays straight through lock, which stands in `signoff/pending` as pump-lock-gain
-(`doc/notes/model-pump-charge.md`).
-
-The model's agreement with the twin improved at ss (5.4 % on phase, from 21.5) and its deposit agreement at every
-corner (3.1, 0.8 and 4.4 %). At ff the phase agreement reached 29.0 %, and vc does not agree anywhere, because the
-model started at the twin's preset vc drifts toward its own lock while it answers the step, and the resized filter's
-smaller vc excursion makes that drift the larger part. Both stay open. `make loop-full` ran the settling run with
-every block on transistors once, at tt on the cells of fc49b24 (before the filter was resized): 20 of the final 20
-cycles held, lock at cycle 32, no lol flag and a static phase error of -25.7 ps, against the behavioural settling
-run's 20, 32 and -27.0 ps on the same cells. It ran in six pieces of 435 to 640 CPU s, 4004 s of CPU in all
-(`doc/notes/loop-full.md`).
+The model agrees with the twin's phase within 8.6, 7.8 and 16.6 % of the step, and its peak displacement for the
+100 fC deposit within 1.8, 0.5 and 6.2 %. vc does not agree (98, 60 and 220 % of its excursion), because the model
+started at the twin's preset vc drifts toward its own lock while it answers the step, and that row stays open.
+LOOPFULL
 
 The rows of the specification's lock for hardening beyond the pump (deposits at vtoi's outputs, the PFD's latches,
 the filter's legs and the counters, the logic's upsets and the output stall at the cold slow crossing) and for the
 0.5 GHz low-power mode are not built yet. Each stands in `signoff/pending` with its reason.
 
 The hardened pump is benched beside a plain current-steering pump of equal current, both with the loop filter at
-N = 20 and vc = 0.9 V (pump bench, schematic). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
+N = 20 and vc = 0.9 V (pump bench, schematic), and the currents of both are swept with vc forced in a bench of their
+own (pump_dc). The hardened pump's fb comes 140 ps after ref, its lock lead at tt. A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
 into the switch node of the hardened pump's largest slice and into the plain pump's output.
 
 | Pump bench figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Hardened up / down current, µA | 50 to 95 / 55 to 90 | 68.4 / 70.1 | 52.7 / 59.1 | 87.6 / 82.3 |
-| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.2 / 41.5 | 36.0 / 36.8 | 49.6 / 45.2 |
-| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.7 / 99.7 | 99.5 / 99.6 | 99.7 / 99.8 |
-| Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.9 / 53.1 | 46.7 / 48.9 | 59.7 / 55.7 |
-| Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.1 | 47.0 / 45.4 | 60.4 / 51.5 |
-| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 98.9 | 90.3 | 98.9 |
-| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 91.5 | 92.6 | 91.7 |
-| Plain pump's up against down current, % | within ±5 | 0.045 | 0.646 | -0.207 |
+| Hardened up / down current, µA (pump_dc) | 50 to 95 / 55 to 90 | 68.4 / 72.1 | 52.7 / 61.6 | 87.6 / 84.2 |
+| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 45.1 / 43.2 | 37.8 / 39.1 | 51.4 / 46.1 |
+| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.4 / 99.4 | 99.2 / 99.2 | 99.5 / 99.6 |
+| Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.8 / 53.0 | 46.7 / 48.9 | 59.8 / 55.7 |
+| Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.0 | 47.1 / 45.4 | 60.5 / 51.5 |
+| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 97.7 | 83.9 | 98.3 |
+| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 92.9 | 93.9 | 91.5 |
+| Plain pump's up against down current, % (pump_dc) | within ±5 | 0.045 | 0.646 | -0.207 |
 
-The hardened pump lets about 36 to 50 fC of a 100 fC deposit through to the filter, because the junctions of the
+The hardened pump lets about 38 to 51 fC of a 100 fC deposit through to the filter, because the junctions of the
 small switch node clamp it, where the plain pump passes all of it. The hold
 divider drives vcap through 16 kΩ legs, so nothing wide sits on vc. The R2 and C2 legs that are switched off at
 N = 20 are not isolated in the same way, and a deposit there reaches the filter almost whole. That is listed in

@@ -132,12 +132,14 @@ cycles after pen rises again, so an ordinary ratio change or band search never s
 
 For example, the settling run of the loop bench starts the loop at N = 20 with the reference 2 ns ahead of fb and the
 lock detector cleared, with the oscillator and divider behavioural and every other block on transistors. The phase
-error is inside the window from the first cycle, and lock rises at cycle 32 at tt and ss.
+error is inside the window from the first cycle, and lock rises at cycle 32 at every corner. The error comes to
+within 50 ps of zero in about 12 cycles and then moves out to the pump's lock lead (115 ps at tt) over the next
+1.5 µs, as the down side's win of the reset overlap is balanced by a longer up pulse.
 
 ![Lock transient](lock-transient.png)
 
 *Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
-(clean-clone sign-off of commit 59c8be2, `scripts/lock_plot.py`): the phase error of fb against ref at each
+(loop bench run of 1c8caaf, `signoff sim`, 2026-12-22, `scripts/lock_plot.py`): the phase error of fb against ref at each
 reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
@@ -178,8 +180,11 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 59c8be2, at tt (1.8 V, 25 °C),
-ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both configurations included.
+The pump, the filter and the benches that hold them (pump, pump_dc, model, noise and loop) were run at every corner
+on the cells of 1c8caaf to 6455eb6 (`signoff sim`, 2026-12-22), and their figures below come from those runs. The
+other figures come from the sign-off run `.ci/run` on a clean clone of commit 59c8be2, whose blocks those commits did
+not change. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and
+C), and the rows of both configurations are included.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
 other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench fits at each corner from block simulations,
@@ -195,28 +200,28 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 | Largest one-code step, % | vco, extracted ring | at most 2 | 1.020 | 0.991 | 1.099 |
 | Largest one-code step with mismatch, 8 samples, % | bank, extracted ring | at most 2 | 1.039 |  |   |
 | Largest one-code step over all 256 codes at mid-window, % | ring (`signoff/ring.toml`), extracted ring | at most 2 | 1.000 | 1.152 | 1.085 |
-| Reference spur, dBc | model, from the pump's ripple and the extracted ring's gain | at most -32 | -50.1 | -50.6 | -44.4 |
-| Least sampled crossover, MHz | model, with the pump's gain at lock | at least 1.5 | 1.929 | 1.501 | 1.645 |
-| Greatest sampled closed-loop bandwidth, MHz | model, with the pump's gain at lock | at most 5 | 4.016 | 4.989 | 3.538 |
-| Least phase margin, degrees | model, with the pump's gain at lock | at least 55 | 67.1 | 68.7 | 60.8 |
-| Settling after a one-step ratio change, µs | model | at most 2 | 1.591 | 1.291 | 1.531 |
+| Reference spur, dBc | model, from the pump's ripple at the lock lead and the extracted ring's gain | at most -32 | -55.0 | -51.6 | -65.0 |
+| Least sampled crossover, MHz | model, with the pump's gain at lock | at least 1.5 | 1.702 | 1.647 | 2.215 |
+| Greatest sampled closed-loop bandwidth, MHz | model, with the pump's gain at lock | at most 5 | 3.261 | 3.119 | 4.661 |
+| Least phase margin, degrees | model, with the pump's gain at lock | at least 55 | 72.3 | 73.1 | 70.5 |
+| Settling after a one-step ratio change, µs | model | at most 2 | 1.371 | 1.612 | 1.111 |
 | Loss-of-lock flags through the temperature ramp | model with the logic | 0 | 0 | 0 | 0 |
 | Cycles held in lock of the final 20 | loop, settling run | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 | loop, twin, extracted ring | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead | loop, twin, extracted ring | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 98.6 | 98.5 | 92.1 |
-| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 11 | 10 | not settled (5.1 ps left after 21 cycles) |
-| Recovery from 200 fC, cycles (stretch; peak 118.2 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 12 | not run | not run |
-| Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.52 | 2.84 | 4.42 |
-| Model against the twin's phase, % of the step (open at ff) | loop | at most 20 | 18.8 | 5.4 | 29.0 |
-| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 616 | 112 | 975 |
-| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 3.1 | 0.8 | 4.4 |
+| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 157.7 | 154.9 | 156.9 |
+| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 9 | 13 | 6 |
+| Recovery from 200 fC, cycles (stretch; peak 191.1 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 9 | not run | not run |
+| Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.53 | 2.85 | 4.42 |
+| Model against the twin's phase, % of the step | loop | at most 20 | 8.6 | 7.8 | 16.6 |
+| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 98 | 60 | 220 |
+| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 1.8 | 0.5 | 6.2 |
 | Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed | loop, settling run | none | -28.4 | -8.5 | -21.0 |
+| Static phase error, ps, untrimmed, up leading | loop, settling run | none | 114.6 | 325.0 | 80.5 |
 | Lock window threshold over the corners and twelve crossings, ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |
 | Outputs unknown after reset | logic, Icarus | 0 | 0 | | |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 7.96 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 9.34 | | |
 | Routing, antenna and unrouted-net violations of the logic | flow, routed layout | 0 | 0 | | |
 | Worst setup / hold slack, slow corner (ss, 100 °C, 1.60 V), ns | flow, 5 % derate | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack, fast corner (ff, -40 °C, 1.95 V), ns | flow, 5 % derate | at least 0 | 2.885 / 0.146 | | |
@@ -224,31 +229,30 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 The run of `signoff/ring.toml` in the same CI run also found no DRC error (the kit's KLayout deck and Magic's full
 rules) and an LVS match against `cells/ring.sp` on the drawn ring, and ended in SIGNOFF PASS. The rows of
 `signoff/gorset.toml` that are still open, among them the agreement of the model's vc and every row of the hardening
-beyond the pump and of the low-power mode, are listed in `signoff/pending`. The recovery from 100 fC at ff is not
-met in this run: the resized filter leaves a 5.1 ps tail 21 cycles after the strike, over 5 % of the 92.1 ps peak,
-and the remedy is a pump whose gain stays the same through lock (`doc/notes/model-pump-charge.md`).
+beyond the pump and of the low-power mode, are listed in `signoff/pending`.
 
 The hardened pump was benched beside a plain current-steering pump of equal current, both with the loop filter at N =
-20 and vc = 0.9 V (pump bench, schematic, same run). A 100 fC double-exponential deposit (10 ps rise, 100 ps fall)
-goes into the switch node of the hardened pump's largest slice and into the plain pump's output.
+20 and vc = 0.9 V (pump bench, schematic), with the hardened pump's fb 140 ps after ref, its lock lead at tt, and the
+currents of both swept with vc forced in the pump_dc bench. A 100 fC double-exponential deposit (10 ps rise, 100 ps
+fall) goes into the switch node of the hardened pump's largest slice and into the plain pump's output.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Hardened up / down current, µA | 50 to 95 / 55 to 90 | 68.4 / 70.1 | 52.7 / 59.1 | 87.6 / 82.3 |
-| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 43.2 / 41.5 | 36.0 / 36.8 | 49.6 / 45.2 |
-| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.7 / 99.7 | 99.5 / 99.6 | 99.7 / 99.8 |
-| Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.9 / 53.1 | 46.7 / 48.9 | 59.7 / 55.7 |
-| Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.1 | 47.0 / 45.4 | 60.4 / 51.5 |
-| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 98.9 | 90.3 | 98.9 |
-| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 91.5 | 92.6 | 91.7 |
-| Plain pump's up against down current, % | within ±5 | 0.045 | 0.646 | -0.207 |
+| Hardened up / down current, µA (pump_dc) | 50 to 95 / 55 to 90 | 68.4 / 72.1 | 52.7 / 61.6 | 87.6 / 84.2 |
+| Charge reaching vc from the slice's switch node, fC (into / out of the node) | at most 80 | 45.1 / 43.2 | 37.8 / 39.1 | 51.4 / 46.1 |
+| Plain pump: charge reaching vc from its output node, fC (into / out of) | printed | 99.4 / 99.4 | 99.2 / 99.2 | 99.5 / 99.6 |
+| Charge reaching vcap from the hold divider's pmos node, fC (into / out of) | at most 80 | 53.8 / 53.0 | 46.7 / 48.9 | 59.8 / 55.7 |
+| Charge reaching vcap from the hold divider's nmos node, fC (into / out of) | at most 80 | 54.4 / 49.0 | 47.1 / 45.4 | 60.5 / 51.5 |
+| Charge reaching the filter from an off R2 leg's switch node, fC (stretch) | printed | 97.7 | 83.9 | 98.3 |
+| Charge reaching the filter from an off C2 leg's bottom plate, fC (stretch) | printed | 92.9 | 93.9 | 91.5 |
+| Plain pump's up against down current, % (pump_dc) | within ±5 | 0.045 | 0.646 | -0.207 |
 
-The hardened pump lets 36 to 50 fC of a 100 fC deposit through to the filter, because the junctions of the small
+The hardened pump lets 38 to 51 fC of a 100 fC deposit through to the filter, because the junctions of the small
 switch node clamp it, where the plain pump passes all of it.
 
 ![Phase noise by source](phase-noise.png)
 
-*Phase noise at the output by source at tt (noise bench, clean-clone sign-off of commit 59c8be2, `scripts/phase_noise.py`), an
+*Phase noise at the output by source at tt (noise bench run of 1c8caaf, `signoff sim`, 2026-12-22, `scripts/phase_noise.py`), an
 estimate from simulated sensitivities and device noise, not a simulated spectrum. The budget is in `doc/noise.md`,
 and the deposits into every node class of the loop are in `doc/strikes.md`.*
 

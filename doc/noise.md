@@ -52,21 +52,23 @@ as √(2∫L df)/(2π·1 GHz).
 
 ## Budget at tt
 
-Noise bench at tt in the clean-clone CI run of 59c8be2 (2026-12-21), with the pump's small-signal gain at lock
-(2.28 times R1's at N = 20, `doc/notes/model-pump-charge.md`) and the resized filter. The ring is the extracted
-layout and every other block its schematic. The bench ran 488 s of wall time. An earlier run of the budget on the
-folder of the model bench at ss, before the filter was resized, gave 11.9 ps with vtoi at 10.6 ps.
+Noise bench at tt, run alone on the cells of 1c8caaf (`signoff sim`, 2026-12-22), with the pump whose down side wins
+the reset overlap, its small-signal gain at lock (1.08 times R1's at N = 20, `doc/notes/model-pump-charge.md`) and
+R2 at 137.4 kOhm / N. The ring is the extracted layout and every other block its schematic. The budget before the
+pump change (clean-clone CI run of 59c8be2, gain 2.28 times R1's and R2 at 78.5 kOhm / N) gave 7.96 ps with vtoi at
+7.07 ps. The lower gain and the crossover it brings (1.70 MHz at the least case, against 1.93) leave more of vtoi's
+flicker in the loop's band.
 
 | Source | Jitter, ps rms | From |
 |---|---|---|
-| vtoi and bias | 7.07 | `.noise` of bias and vtoi referred to vc, times the measured gain of 536 MHz/V |
-| Ring devices | 3.61 | impulse sensitivity from 49 kicks, `.noise` of the ring at 16 bias points |
-| Filter | 0.53 | `.noise` of vc behind the idle pump, N = 20 |
-| Reference | 0.31 | assumed floor of -150 dBc/Hz |
-| Pump | 0.04 | `.noise` of the pump in the reset overlap, gated by its 1 % share |
-| PFD and divider | 0.06 | estimate from kT/C and the simulated slew rates |
+| vtoi and bias | 8.35 | `.noise` of bias and vtoi referred to vc, times the measured gain of 536 MHz/V |
+| Ring devices | 4.11 | impulse sensitivity from 49 kicks, `.noise` of the ring at 16 bias points |
+| Filter | 0.77 | `.noise` of vc behind the idle pump, N = 20 |
+| Reference | 0.28 | assumed floor of -150 dBc/Hz |
+| Pump | 0.01 | `.noise` of the pump in the reset overlap, gated by its 1 % share |
+| PFD and divider | 0.05 | estimate from kT/C and the simulated slew rates |
 | Output buffer | 0.01 | estimate from kT/C and the simulated slew rate |
-| Total | 7.96 | against 15 (stretch 12) |
+| Total | 9.34 | against 15 (stretch 12) |
 
 ![Phase noise by source at tt](phase-noise.png)
 
@@ -79,10 +81,10 @@ folder of the model bench at ss, before the filter was resized, gave 11.9 ps wit
 | Ring frequency against vbp and vbn, through the impulse sensitivity | -3.56 and +2.24 GHz/V |
 | Flicker corner of the ring's device noise, cycle mean | 1.27 MHz |
 | 1/f³ corner of the ring's phase noise | 134 kHz |
-| Ring alone at 1 MHz, open loop and in the loop | -93.5 and -101.8 dBc/Hz |
-| Crossover at 1.0 GHz, continuous | 2.64 MHz |
-| Budget's crossover at the model's least case, against the model's | 1.892 against 1.891 MHz |
-| CPU time of the budget's own simulations | 140 s |
+| Ring alone at 1 MHz, open loop and in the loop | -93.5 and -100.0 dBc/Hz |
+| Crossover at 1.0 GHz, continuous | 2.14 MHz |
+| Budget's crossover at the model's least case, against the model's (continuous) | 1.683 against 1.683 MHz |
+| CPU time of the budget's own simulations | 183 s |
 
 vtoi's flicker noise dominates the budget. Referred to vc it is 0.88 µV/√Hz at 10 kHz and 0.12 µV/√Hz at 1 MHz,
 against a white floor of 89 nV/√Hz. A `.noise` of the same deck with its device summary (in a scratch folder) puts
