@@ -271,7 +271,7 @@ def run_together(corner, decks, slots=None):
 # Deck cache
 
 FOLDER_TOKEN = "${SIGNOFF_DIR}"
-CACHE_FORMAT = "1"
+CACHE_FORMAT = "2"
 BUSY = "busy"
 INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(?:[ \t]+(\S+))?")
 WRITERS = {"wrdata", "write", "wrs2p", "hardcopy", "gnuplot", "snsave", "mdump", "mrdump"}
@@ -306,6 +306,61 @@ def uncommented(data):
     # An included file has no title line, so a comment line anywhere in it (signoff names the bench in the
     # netlist's first line) cannot change a result.
     return b"\n".join(line for line in data.splitlines() if not line.lstrip().startswith(b"*"))
+
+
+def logical_lines(text):
+    """Lines of a netlist with continuations joined, comments dropped and case folded, as ngspice reads them."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_model(line):
+    """The subcircuit that an instance line (x...) calls: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word and not word.endswith(":")]
+    return words[-1] if line.startswith("x") and words else None
+
+
+def split_subcircuits(lines):
+    """The lines outside any .subckt, and each subcircuit's lines by name; None when definitions nest or are left
+    open, which the caller then keys whole."""
+    top, blocks, current = [], {}, None
+    for line in lines:
+        if line.startswith(".subckt"):
+            words = line.split()
+            if current is not None or len(words) < 2:
+                return None
+            current = words[1]
+            blocks[current] = [line]
+        elif line.startswith(".ends"):
+            if current is None:
+                return None
+            blocks[current].append(line)
+            current = None
+        elif current is not None:
+            blocks[current].append(line)
+        else:
+            top.append(line)
+    return None if current is not None else (top, blocks)
+
+
+def used_subcircuits(roots, blocks):
+    """Names of the subcircuits in blocks that the root lines reach, through the instances inside them too."""
+    used, pending = set(), [name for name in map(instance_model, roots) if name]
+    while pending:
+        name = pending.pop()
+        if name in used or name not in blocks:
+            continue
+        used.add(name)
+        pending += [model for model in map(instance_model, blocks[name][1:]) if model]
+    return used
 
 
 def included_files(folder, text):
@@ -363,11 +418,46 @@ def deck_key(folder, name, text):
     # signoff sets options such as ngbehavior in a .spiceinit of its own
     for start in (os.environ.get("SPICE_USERINIT_DIR"), os.environ.get("HOME"), folder):
         path = pathlib.Path(start or folder) / ".spiceinit"
-        add(path.read_bytes() if path.is_file() else b"none")
-    for label, content in included_files(folder, text):
+        # the project's own path (a search path for includes) differs in a planted fault's copy
+        add(path.read_bytes().replace(str(ROOT).encode(), b"${ROOT}") if path.is_file() else b"none")
+    for label, content in relevant_parts(text, included_files(folder, text)):
         add(label)
         add(content)
     return digest.hexdigest()
+
+
+def relevant_parts(text, files):
+    """The included files as keyed: a file of the run folder keeps its lines outside subcircuits and only the
+    subcircuits that the deck reaches, so a change in a cell that the deck never calls (a planted fault in the pump,
+    for an oscillator deck) leaves its key alone. Files that cannot be split are keyed whole."""
+    parsed = {}
+    for label, content in files:
+        if label.startswith("folder "):
+            parsed[label] = split_subcircuits(logical_lines(content.decode(errors="replace")))
+    if any(value is None for value in parsed.values()):
+        return files
+    roots = [line for line in logical_lines(tokened_free(text)) if not line.startswith(".")]
+    blocks = {}
+    for top, found in parsed.values():
+        roots += top
+        for name, lines in found.items():
+            if name in blocks:
+                return files
+            blocks[name] = lines
+    used = used_subcircuits(roots, blocks)
+    kept = []
+    for label, content in files:
+        if label in parsed:
+            top, found = parsed[label]
+            lines = top + [line for name in sorted(found) if name in used for line in found[name]]
+            content = "\n".join(lines).encode()
+        kept.append((label, content))
+    return kept
+
+
+def tokened_free(text):
+    """The deck's netlist part, without its control section."""
+    return re.sub(r"(?ims)^[ \t]*\.control\b.*?^[ \t]*\.endc\b", "", text)
 
 
 def written_files(folder, name, text):

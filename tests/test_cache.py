@@ -277,6 +277,40 @@ class Keys(unittest.TestCase):
         (self.root / "model" / "extra.spice").write_text("r1 a b 2k\n")
         self.assertNotEqual(first, self.key("model", ".include extra.spice\n", deck))
 
+    CELLS = (".subckt top a b\nxr a m ring\n+ \nxi m b inv\n.ends\n.subckt ring a b\nr1 a b {ring}\n.ends\n"
+             ".subckt inv a b\nr1 a b 1k\n.ends\n.subckt vcp a b\nr1 a b {vcp}\n.ends\n")
+
+    def cells_key(self, bench, deck_line, ring="1k", vcp="1k"):
+        deck = "* deck\n.include {folder}/cells.spice\n" + deck_line + "\n.control\nxnot a b vcp\n.endc\n"
+        return self.key(bench, self.CELLS.format(ring=ring, vcp=vcp), deck)
+
+    def test_a_cell_the_deck_never_calls_leaves_the_key(self):
+        for deck_line in ("xring a b ring", "xtop a b top", "xtop a b\n+ top w=1", "XTOP a b TOP"):
+            first = self.cells_key("model", deck_line)
+            self.assertEqual(first, self.cells_key("fault", deck_line, vcp="2k"), deck_line)
+            self.assertNotEqual(first, self.cells_key("fault", deck_line, ring="2k"), deck_line)
+
+    def test_a_cell_the_deck_calls_changes_the_key(self):
+        self.assertNotEqual(self.cells_key("model", "xp a b vcp"), self.cells_key("fault", "xp a b vcp", vcp="2k"))
+
+    def test_a_netlist_that_cannot_be_split_is_keyed_whole(self):
+        deck = "* deck\n.include {folder}/cells.spice\nxring a b ring\n"
+        for netlist in (".subckt ring a b\n.subckt vcp a b\nr1 a b {}\n.ends\n.ends\n",
+                        ".subckt ring a b\nr1 a b 1k\n.ends\n.subckt vcp a b\nr1 a b {}\n"):
+            self.assertNotEqual(self.key("model", netlist.format("1k"), deck),
+                                self.key("fault", netlist.format("2k"), deck))
+
+    def test_the_project_path_in_the_start_up_file_is_not_in_the_key(self):
+        keys = []
+        for root in ("/work/project", "/tmp/copy/faults/pump"):
+            spice_folder = self.root / "spice" / root.replace("/", "_")
+            spice_folder.mkdir(parents=True)
+            (spice_folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+            with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": str(spice_folder)}), \
+                    mock.patch.object(spice, "ROOT", pathlib.Path(root)):
+                keys.append(self.key("model", "r1 a b 1k\n"))
+        self.assertEqual(keys[0], keys[1])
+
 
 if __name__ == "__main__":
     unittest.main()
