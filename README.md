@@ -263,7 +263,10 @@ parts not yet built. `.ci/run` draws the ring, runs the tests and then `signoff 
 `signoff/` side by side, and prints that list. It keeps the machine's load at its 8 cores: signoff hands out 6 cores
 to the chip's configuration and one to the drawn ring's, and a command bench (model, noise, loop) runs each
 simulation beyond its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names
-(`model/spice.py`). `make signoff` does the same with the configurations one after the other.
+(`model/spice.py`). The model, noise and loop benches at a corner run the same characterisation decks, so they
+share one run of each through a cache in the folder that `GORSET_CACHE` names, keyed by the deck, the cells it calls
+and ngspice's version; a planted fault's copy reuses the decks whose cells it does not change. `make signoff` does
+the same with the configurations one after the other.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
 bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the

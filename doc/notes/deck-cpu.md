@@ -214,15 +214,20 @@ The key is a SHA-256 over these parts:
 | Part | How it enters |
 |---|---|
 | deck text | the run folder's path replaced by `${SIGNOFF_DIR}` |
-| files included from the run folder (header, netlist, and anything they include) | content, with comment lines dropped |
+| files included from the run folder (header, netlist, and anything they include) | their lines outside subcircuits, and only the subcircuits that the deck calls, directly or through other subcircuits, with comment lines dropped |
 | files included from the PDK | path, size and modification time |
 | any other included file | path and content |
 | ngspice | path of the binary and the whole `ngspice -v` text |
-| start-up files | `.spiceinit` from `$SPICE_USERINIT_DIR`, `$HOME` and the run folder |
+| start-up files | `.spiceinit` from `$SPICE_USERINIT_DIR`, `$HOME` and the run folder, with the project's path as a token |
 
 Comment lines are dropped from the included files because signoff writes the bench's name into the netlist's
 first line (`* The cells of bench model`), and an included file has no title line. A planted fault changes a cell,
-so its netlist and key differ and its decks run again.
+so the decks that call it get new keys and run again, while the decks that never reach it keep theirs: for the
+pump slice's R1 fault, the charge, ripple and gain decks run again at each corner and the oscillator, slip, divider,
+window, filter and leg decks are reused (checked on the decks of the model bench at tt with the patch applied to the
+netlist). signoff's `.spiceinit` names the project's path as a search path, which differs in a fault's copy, so
+that path is written as a token. A netlist whose subcircuits cannot be told apart (a definition left open or one
+inside another) is keyed whole.
 
 A deck's outputs are its log and every file in the run folder whose name starts with the deck's name and a dot
 (`fit_legs.txt.leg0`, `fit_filter.txt.ac`). Before a deck runs, its control section is read for `wrdata`, `write`
@@ -266,9 +271,9 @@ figure other than the CPU figures was identical in the two runs (133 of the mode
 
 Each shared deck runs once a corner in place of three times at tt and twice at ss and ff. From the per-deck CPU of
 the clean-clone CI run of 59c8be2, the repeats were the noise bench's 371 s and the loop bench's 433 s at tt, and
-the loop bench's 390 s at ss and 484 s at ff, so a whole sign-off should save about 1680 CPU seconds. A planted
-fault that changes a cell (the pump slice's R1, for example) changes the netlist that every deck includes, so its
-benches run every deck again.
+the loop bench's 390 s at ss and 484 s at ff, so a whole sign-off should save about 1680 CPU seconds. The pump
+slice's planted fault reruns the model bench at three corners, and since its copy reuses the decks that do not call
+the pump, about 1150 CPU seconds more come off its characterisation.
 
 ### Recorded vectors only
 
