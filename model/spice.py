@@ -436,7 +436,7 @@ def relevant_parts(text, files):
             parsed[label] = split_subcircuits(logical_lines(content.decode(errors="replace")))
     if any(value is None for value in parsed.values()):
         return files
-    roots = [line for line in logical_lines(tokened_free(text)) if not line.startswith(".")]
+    roots = [line for line in logical_lines(netlist_part(text)) if not line.startswith(".")]
     blocks = {}
     for top, found in parsed.values():
         roots += top
@@ -455,7 +455,7 @@ def relevant_parts(text, files):
     return kept
 
 
-def tokened_free(text):
+def netlist_part(text):
     """The deck's netlist part, without its control section."""
     return re.sub(r"(?ims)^[ \t]*\.control\b.*?^[ \t]*\.endc\b", "", text)
 
