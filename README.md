@@ -96,7 +96,10 @@ pulse that answers it nearly cancel within the cycle, so the spur fell by 1 to 2
 The model agrees with the twin's phase within 8.6, 7.8 and 16.6 % of the step, and its peak displacement for the
 100 fC deposit within 1.8, 0.5 and 6.2 %. vc does not agree (98, 60 and 220 % of its excursion), because the model
 started at the twin's preset vc drifts toward its own lock while it answers the step, and that row stays open.
-LOOPFULL
+`make loop-full` ran the settling run with every block on transistors once, at tt on the cells of 1c8caaf: 20 of the
+final 20 cycles held, lock at cycle 32, no lol flag and a static phase error of 107.1 ps, against the behavioural
+settling run's 20, 32 and 114.6 ps on the same cells. It ran in six pieces of 446 to 510 CPU s, 2946 s of CPU in
+ngspice and 58 minutes of wall time (`doc/notes/loop-full.md`).
 
 The rows of the specification's lock for hardening beyond the pump (deposits at vtoi's outputs, the PFD's latches,
 the filter's legs and the counters, the logic's upsets and the output stall at the cold slow crossing) and for the

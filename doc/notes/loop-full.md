@@ -117,3 +117,33 @@ The phase error undershoots to -178 ps at cycle 8 and then creeps back on the fi
 cycle 32 to -25 ps at cycle 100. It still moved by about 2.5 ps over the judged window, and the static phase agrees
 with the behavioural run within 1.3 ps. None of the boundaries shows in the cycle errors beyond the 1 to 3 ps that
 the errors scatter by from cycle to cycle anyway.
+
+## Measured at tt with the unbalanced pump
+
+`make loop-full CORNER=tt` on 2026-12-22, on the cells of 1c8caaf, whose pump's down side wins the reset overlap
+and whose R2 is 137.4 kOhm / N, on the shared machine at a load of 2 to 8 on 8 cores. The preset was code 28 and vc
+0.909221 V, with the first feedback edge at 28.096 ns. The run took 58 minutes of wall time.
+
+| Piece | Reference cycles | Time points | CPU | Wall |
+|---|---|---|---|---|
+| 1 | start to 16 | 15322 | 496 s | 498 s |
+| 2 | 16 to 33 | 15355 | 483 s | 484 s |
+| 3 | 33 to 50 | 14792 | 510 s | 511 s |
+| 4 | 50 to 67 | 14704 | 510 s | 513 s |
+| 5 | 67 to 84 | 14693 | 501 s | 503 s |
+| 6 | 84 to 100 | 13903 | 446 s | 448 s |
+
+The pieces took 2946 CPU s in ngspice, and the longest 510 s, 57 % of the 15 minutes that one run may take.
+Against the loop bench's settling run on the behavioural oscillator and divider at tt (loop bench run of 1c8caaf):
+
+| Figure | Whole transistor loop | Loop bench, settling run |
+|---|---|---|
+| hold_cycles (of the final 20) | 20 | 20 |
+| static_phase_ps | 107.12 | 114.56 |
+| settle_lock_cycle | 32 | 32 |
+| lol_flags | 0 | 0 |
+
+Every cycle counted 20 output edges, the lock output never fell once it had risen, the first error was 1968.6 ps,
+vc stayed within 0.900 to 1.017 V, and the divider's delay read 369.3 ps. The static phase is the lead at which the
+pump's down side's win of the overlap is balanced, and the two runs place it 7.4 ps apart.
+
