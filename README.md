@@ -26,11 +26,10 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The pump, the filter and the benches that hold them (pump, pump_dc, model, noise and loop) were run at every corner
-on the cells of 1c8caaf to 6455eb6 (`signoff sim`, 2026-12-22), and their figures below come from those runs. The
-other figures were printed by the sign-off run `.ci/run` on a clean clone of commit 59c8be2 (2026-12-21), whose
-blocks those commits did not change. The sign-off corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C)
-and ff (1.89 V, -40 °C, low R and C). The
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 728f4d0 (2026-12-22), at
+the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The
+pump, pump_dc, model, noise and loop benches run alone with `signoff sim` on the same cells printed the same figures.
+The
 ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
 simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
 circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come
@@ -149,7 +148,7 @@ Magic's netlist within 0.02 % in half the simulation time (ss, code 0, vc at 0.6
 `signoff run signoff/ring.toml` judges the drawn ring alone: DRC (the kit's KLayout deck and Magic's full rules), LVS
 against `cells/ring.sp`, and its one row, the largest one-code step over all 256 codes at the mid-window bias on the
 extracted ring (bench `ring`), 1.000, 1.152 and 1.085 % at tt, ss and ff against its limit of 2 %. In the clean-clone CI run
-of 59c8be2, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 246 s, the ring bench 693 s
+of 728f4d0, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 12 s, the ring bench 761 s
 over the three corners). Its planted fault, a bit line
 that stops short of its driver's track, fails LVS.
 
@@ -217,38 +216,39 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of 59c8be2 (`.ci/run` with an empty HOME, `/usr/bin/time`) took 3533 s of wall time and
-21351 s of CPU on 8 cores: the tests 79 s, the chip's spec check 2733 s and its planted faults 708 s, with the drawn
-ring's configuration beside them. A second clean-clone run, of 475f8a0 (the same circuits, benches and model, with
-documents and notes after), printed the same figures in 3295 s of wall time and 21457 s of CPU. That is under the
-60 minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`, from `ps`), and
-the command benches print the CPU of each of their simulations. Wall time is from the times of each run folder.
+The clean-clone CI run of 728f4d0 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-22) took 3152 s of wall
+time and 17848 s of CPU on 8 cores, with the load at 8: the tests 76 s, the chip's spec check 2505 s and its planted
+faults 557 s, with the drawn ring's configuration beside them. The runs of 59c8be2 and 475f8a0 before it took 3533
+and 3295 s and about 21400 s of CPU. The drop comes from the deck cache that the model, noise and loop benches share
+(the loop bench reused all 11 of its characterisation decks at every corner, and the pump fault's copy reused the
+decks that never call the pump) and from the pump bench's current sweeps moving to pump_dc. That is under the 60
+minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every
+deck bench prints its own CPU (`cpu_s`, from `ps`), and the command benches print the CPU of each of their
+simulations (0 for a deck taken from the cache). Wall time is from the times of each run folder.
 
 | Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
 |---|---|---|
-| vco | 345 / 316 / 369 s | 344 / 315 / 368 s |
-| bank, 8 samples at tt | 131 to 152 s each | 130 to 151 s each |
-| pfd | 199 / 196 / 198 s | 199 / 196 / 197 s |
-| pump | 278 / 229 / 285 s | 276 / 228 / 285 s |
-| divider | 247 / 250 / 264 s | 247 / 249 / 262 s |
-| clkbuf | 5 / 5 / 5 s | 5 / 5 / 4 s |
-| bias | 4 / 4 / 4 s | 4 / 4 / 4 s |
-| cmp | 252 / 254 / 227 s | 250 / 252 / 226 s |
-| lockwin | 87 / 93 / 109 s, and 87 to 114 s at each of the twelve crossings | 87 / 92 / 109 s, and 86 to 112 s |
-| model | 466 / 452 / 594 s | characterisation 597 / 460 / 546 s, of which the charge sweeps 145 / 144 / 174 s |
-| noise (tt) | 488 s | characterisation 371 s, the budget's own runs 140 s |
-| logic (once) | 180 s | |
-| flow (once) | 468 s | 464 s |
-| loop | 1727 / 1172 / 1971 s, part of it waiting for the shared slot | characterisation 433 / 390 / 484 s; settling run 309 / 295 / 324 s; twin 573 / 544 / 614 s; 100 fC run 515 / 508 / 596 s; 200 fC run 534 s at tt |
+| vco | 393 / 388 / 425 s | 385 / 377 / 414 s |
+| bank, 8 samples at tt | 150 to 168 s each | 150 to 159 s each |
+| pfd | 185 / 198 / 207 s | 184 / 197 / 206 s |
+| pump | 126 / 130 / 130 s | 125 / 130 / 130 s |
+| pump_dc | 3 / 2 / 3 s | 2 / 2 / 2 s |
+| divider | 235 / 222 / 260 s | 234 / 221 / 258 s |
+| clkbuf | 4 / 5 / 4 s | 3 / 4 / 4 s |
+| bias | 4 / 4 / 3 s | 4 / 3 / 3 s |
+| cmp | 215 / 207 / 233 s | 213 / 207 / 232 s |
+| lockwin | 86 / 89 / 111 s, and 87 to 126 s at each of the twelve crossings | 85 / 88 / 110 s, and 86 to 120 s |
+| model | 376 / 454 / 591 s | characterisation 449 / 451 / 517 s (6, 0 and 0 decks reused) |
+| noise (tt) | 320 s | characterisation 130 s (5 decks reused), the budget's own runs 155 s |
+| logic (once) | 160 s | |
+| flow (once) | 452 s | |
+| loop | 1451 / 960 / 1802 s, part of it waiting for the shared slot | characterisation 0 s (11 decks reused); settling run 297 / 279 / 324 s; twin 517 / 518 / 578 s; 100 fC run 483 / 483 / 573 s; 200 fC run 484 s at tt |
 
-The deck benches' CPU came down with KLU, records that keep only the vectors a bench reads, and coarser steps or
-fewer points where a comparison showed the figures stay put (`doc/notes/deck-cpu.md`); the pump bench stays close
-to its 5 CPU minutes at ff. The loop's transistor runs use KLU too, which took 14 % off a time point
-(`doc/notes/loop-runtime.md`), so no ngspice run came near 15 CPU minutes. The loop benches started about 13
-minutes in, behind the vco, bank, model and noise runs that come first in the rows' order, and the last (ff) ended
-at 2733 s. The planted faults run after the spec check, each on 2 of the chip's 6 cores, and the model fault
-characterises three corners again. Each bench's time-out in `signoff/gorset.toml` is at least twice its wall time
-above.
+No ngspice run came near 15 CPU minutes. The loop benches started 8 to 12 minutes in, behind the vco, bank and
+model runs that come first in the rows' order, and the ff loop bench ran alone for its last 375 s, the end of the
+spec check. The planted faults run after it, each on 2 of the chip's 6 cores, and the prescaler fault's three
+divider runs (555 s) set their length. Each bench's time-out in `signoff/gorset.toml` is at least twice its wall
+time above.
 
 ## Getting started
 

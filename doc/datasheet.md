@@ -180,11 +180,9 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-The pump, the filter and the benches that hold them (pump, pump_dc, model, noise and loop) were run at every corner
-on the cells of 1c8caaf to 6455eb6 (`signoff sim`, 2026-12-22), and their figures below come from those runs. The
-other figures come from the sign-off run `.ci/run` on a clean clone of commit 59c8be2, whose blocks those commits did
-not change. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and
-C), and the rows of both configurations are included.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 728f4d0 (2026-12-22), at tt
+(1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both
+configurations included.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
 other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench fits at each corner from block simulations,
