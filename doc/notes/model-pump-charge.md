@@ -109,3 +109,19 @@ on the fitted parameters of 317c930 with the new pump's charge tables (R2, C1 an
 
 The R2 legs are drawn at 1.75 times (137.4 kOhm / weight), with C1 and C2 kept, which puts both bandwidth rows
 about 10 % inside their limits at the corners that bind them.
+
+## Measured on the drawn pump and filter
+
+The clean-clone CI run of 728f4d0 characterised the drawn cells at the three corners. The lock crossing at N = 20
+came out at 137.7, 279.0 and 57.7 ps at tt, ss and ff, with the gain at lock 1.08, 1.09 and 1.54 times R1's
+(1.06, 0.93 and 1.40 at N = 10). The model bench gave 1.647 to 4.661 MHz over every ratio, code and window position
+and at least 70.5 degrees of margin, and the spur was -55.0, -51.6 and -65.0 dBc. On transistors the 100 fC
+deposit recovered in 9, 13 and 6 cycles (the ff run had not settled within 21 cycles with the matched switches),
+and the model followed the twin's phase within 8.6, 7.8 and 16.6 % of the step. The settling run's static phase
+error, the lead at which the loop holds, was 114.6, 325.0 and 80.5 ps. The jitter estimate at tt rose from 7.96 to
+9.34 ps, mostly from vtoi's flicker noise, because the lower gain at lock leaves a lower crossover.
+
+At ff the lock point still lies inside the 100 ps where the fight's outcome moves with the lead, and the gain there
+is 1.54 times R1's rather than about 1.1. Wider switches did not move it further (the table above), so a shorter
+reset overlap at ff, or a fight settled by a timing offset rather than a strength ratio, would be the next step if
+the spread of the gain at lock has to shrink again.
