@@ -404,7 +404,7 @@ def lock_slope(leads, charges):
     return slope, crossing
 
 
-def lock_lead(time, ref, fb, vc, current, vdd):
+def lock_lead(time, ref, fb, current, vdd):
     """Lead at which the charge per cycle of a charge sweep crosses zero, where the loop locks."""
     charges = sweep_charges(time, ref, fb, current, vdd / 2)[2]
     return lock_slope(np.asarray(CHARGE_LEADS[1:], float), charges[1:])[1]
@@ -1109,9 +1109,8 @@ def run_decks(corner, decks, then=None):
     """
     cache = spice.DeckCache.from_environment()
     outcomes = {}
-    rounds = [decks]
-    while rounds:
-        batch = rounds.pop(0)
+
+    def run_batch(batch):
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             # A deck that another bench is running goes to the back of the queue, and only waits for that bench
             # once the decks ahead of it have started.
@@ -1126,9 +1125,10 @@ def run_decks(corner, decks, then=None):
                         queued[pool.submit(spice.run_deck, corner, name, batch[name], cache)] = name
                     else:
                         outcomes[name] = outcome
-        if then is not None:
-            rounds.append(then())
-            then = None
+
+    run_batch(decks)
+    if then is not None:
+        run_batch(then())
     seconds = {name: outcome[0] for name, outcome in outcomes.items()}
     figure("fit_cpu_s", sum(seconds.values()))
     figure("fit_reused_decks", sum(reused for _, reused in outcomes.values()))
@@ -1163,7 +1163,7 @@ def characterise(corner, every_temperature=True):
     # The ripple and the deposits are taken at the lead where the pump locks, which the charge sweep gives.
     def ripple():
         sweep = read(folder / f"fit_charge{RATIO}.txt", ["time"] + CHARGE_COLUMNS)
-        lead = lock_lead(*(sweep[name] for name in ["time"] + CHARGE_COLUMNS), vdd)
+        lead = lock_lead(sweep["time"], sweep["v(ref)"], sweep["v(fb)"], sweep["i(vmeter)"], vdd)
         figure("ripple_lead_ps", lead * 1e12)
         return {"fit_ripple": ripple_deck(corner, records["ripple"], lead)}
 

@@ -348,12 +348,14 @@ class PumpCharge(unittest.TestCase):
 
     def test_lock_lead(self):
         # a down side that wins the overlap by 10 fC locks with up leading by 10 fC over the gain
-        lead = fit.lock_lead(*self.record(gain=75e-6, offset=-10e-15), VDD)
-        self.assertAlmostEqual(lead, 10e-15 / 75e-6, delta=2e-12)
-        lead = fit.lock_lead(*self.record(gain=150e-6, offset=2e-15), VDD)
-        self.assertAlmostEqual(lead, -2e-15 / 150e-6, delta=1e-12)
+        def lead_of(**kwargs):
+            time, ref, fb, _, current = self.record(**kwargs)
+            return fit.lock_lead(time, ref, fb, current, VDD)
+
+        self.assertAlmostEqual(lead_of(gain=75e-6, offset=-10e-15), 10e-15 / 75e-6, delta=2e-12)
+        self.assertAlmostEqual(lead_of(gain=150e-6, offset=2e-15), -2e-15 / 150e-6, delta=1e-12)
         with self.assertRaises(measure.MeasureError):
-            fit.lock_lead(*self.record(swap=True), VDD)
+            lead_of(swap=True)
 
     def test_swapped_edges_or_a_falling_charge_fail(self):
         with self.assertRaises(measure.MeasureError):
