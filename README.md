@@ -222,7 +222,9 @@ faults 557 s, with the drawn ring's configuration beside them. The runs of 59c8b
 and 3295 s and about 21400 s of CPU. The drop comes from the deck cache that the model, noise and loop benches share
 (the loop bench reused all 11 of its characterisation decks at every corner, and the pump fault's copy reused the
 decks that never call the pump) and from the pump bench's current sweeps moving to pump_dc. That is under the 60
-minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every
+minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. A
+second clean-clone run, of 5deb67d (the same circuits and benches, with the characterisation's deck runner
+tidied), printed the same figures in 3305 s of wall time and 20160 s of CPU. Every
 deck bench prints its own CPU (`cpu_s`, from `ps`), and the command benches print the CPU of each of their
 simulations (0 for a deck taken from the cache). Wall time is from the times of each run folder.
 
