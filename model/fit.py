@@ -314,7 +314,7 @@ CHARGE_COLUMNS = ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
 
 
 def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
-    """Reference and feedback edge times, each cycle's pair centred on its slot, the reference ahead by the lead."""
+    """Reference and feedback edge times, each cycle's pair centred on its slot, the reference ahead by the phase lead."""
     slots = start + period * np.arange(len(leads))
     leads = np.asarray(leads, float)
     return slots - leads / 2, slots + leads / 2
@@ -395,7 +395,7 @@ def lock_slope(leads, charges):
     order = np.argsort(leads)
     leads, charges = np.asarray(leads, float)[order], np.asarray(charges, float)[order]
     if np.any(np.diff(charges) <= 0):
-        raise measure.MeasureError("the charge per cycle does not rise with the lead")
+        raise measure.MeasureError("the charge per cycle does not rise with the phase lead")
     if not charges[0] < 0 < charges[-1]:
         raise measure.MeasureError("the charge per cycle does not cross zero inside the leads")
     above = int(np.argmax(charges > 0))
@@ -1160,7 +1160,7 @@ def characterise(corner, every_temperature=True):
     })
     decks.update({f"fit_charge{ratio}": charge_deck(corner, folder / f"fit_charge{ratio}.txt", ratio)
                   for ratio in CHARGE_RATIOS})
-    # The ripple and the deposits are taken at the lead where the pump locks, which the charge sweep gives.
+    # The ripple and the deposits are taken at the phase lead where the pump locks, which the charge sweep gives.
     def ripple():
         sweep = read(folder / f"fit_charge{RATIO}.txt", ["time"] + CHARGE_COLUMNS)
         lead = lock_lead(sweep["time"], sweep["v(ref)"], sweep["v(fb)"], sweep["i(vmeter)"], vdd)

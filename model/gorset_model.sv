@@ -387,7 +387,7 @@ module gorset_model
   end
 
   // The pulses end together. The charge that the pump's switches add beyond R1 and the pulse widths, fitted
-  // against the lead, lands with them.
+  // against the phase lead, lands with them.
   always @(reset_alarm) begin
     advance(now_s());
     up = 0;

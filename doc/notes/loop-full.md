@@ -144,6 +144,6 @@ Against the loop bench's settling run on the behavioural oscillator and divider 
 | lol_flags | 0 | 0 |
 
 Every cycle counted 20 output edges, the lock output never fell once it had risen, the first error was 1968.6 ps,
-vc stayed within 0.900 to 1.017 V, and the divider's delay read 369.3 ps. The static phase is the lead at which the
+vc stayed within 0.900 to 1.017 V, and the divider's delay read 369.3 ps. The static phase is the phase lead at which the
 pump's down side's win of the overlap is balanced, and the two runs place it 7.4 ps apart.
 

@@ -12,11 +12,11 @@ cycle (a scratch deck, 2026-12-21, at 5 ps and again at 1 ps steps, which agreed
 
 Beyond about 100 ps the pump follows R1 with a fixed extra charge, +6.7 fC when up leads and -2.6 fC when dn leads.
 Between the two the charge changes twice as fast as R1 gives: 156 fC/ns at the crossing (-14 ps) against 68 fC/ns.
-The PFD is not the cause, since the difference of the two pulse widths follows the lead within about 10 %, and the
+The PFD is not the cause, since the difference of the two pulse widths follows the phase lead within about 10 %, and the
 switch gates swing rail to rail even for the 190 ps reset pulse. The extra charge comes from the pump's slices in the
 reset overlap, where up and dn switches fight over the slice's node. How far that node has been pulled by the
 leading switch before the fight starts sets what the fight passes to vc, so both the lone phase and the fight grow
-with the lead.
+with the phase lead.
 
 This matters for every small-signal figure. The loop sits at the crossing, so its gain at lock is 2.3 times R1's
 at N = 20 and 1.9 times at N = 10. With that gain, the old filter (R2 = 173 kOhm / N, C1 = N x 2.4 pF, C2 = C1 / 39)
@@ -25,7 +25,7 @@ of margin at ss. The bandwidth rows had passed only because the model used R1's 
 
 ## What the model does now
 
-The characterisation runs the lead sweep above at N = 20 and N = 10 (`fit_charge20`, `fit_charge10`, 15 leads from
+The characterisation runs the phase-lead sweep above at N = 20 and N = 10 (`fit_charge20`, `fit_charge10`, 15 leads from
 -1 ns to 1 ns, 8 ns cycles at 5 ps steps; 10 ps steps stop with a time step too small). It stores the charge beyond
 R1 at each lead, and the slope at the crossing as a multiple of the lesser R1 current (`pump_lock_gain_n20`,
 `pump_lock_gain_n10`). The event model adds that charge, interpolated in lead and ratio, when the pulses end. The
@@ -92,7 +92,7 @@ as wide. The gain at lock then spans 1.07 to 1.56 times R1's, against 1.37 to 2.
 The fight's charge and the up pulse that answers it nearly cancel within each cycle, so the reference spur fell.
 With fb delayed by the lock lead in the ripple deck (scratch runs, same cells), the spur was -56.2, -52.6 and
 -72.2 dBc at tt, ss and ff, against -50.1, -50.6 and -44.4 dBc with the matched switches and aligned edges. The
-characterisation now runs its ripple deck after the charge sweep, at the lead where the sweep crosses zero
+characterisation now runs its ripple deck after the charge sweep, at the phase lead where the sweep crosses zero
 (`ripple_lead_ps`).
 
 With the new gains the resized filter gave only 1.10 MHz of crossover at tt, so R2 went back up. The model's scan
@@ -118,10 +118,10 @@ came out at 137.7, 279.0 and 57.7 ps at tt, ss and ff, with the gain at lock 1.0
 and at least 70.5 degrees of margin, and the spur was -55.0, -51.6 and -65.0 dBc. On transistors the 100 fC
 deposit recovered in 9, 13 and 6 cycles (the ff run had not settled within 21 cycles with the matched switches),
 and the model followed the twin's phase within 8.6, 7.8 and 16.6 % of the step. The settling run's static phase
-error, the lead at which the loop holds, was 114.6, 325.0 and 80.5 ps. The jitter estimate at tt rose from 7.96 to
+error, the phase lead at which the loop holds, was 114.6, 325.0 and 80.5 ps. The jitter estimate at tt rose from 7.96 to
 9.34 ps, mostly from vtoi's flicker noise, because the lower gain at lock leaves a lower crossover.
 
-At ff the lock point still lies inside the 100 ps where the fight's outcome moves with the lead, and the gain there
+At ff the lock point still lies inside the 100 ps where the fight's outcome moves with the phase lead, and the gain there
 is 1.54 times R1's rather than about 1.1. Wider switches did not move it further (the table above), so a shorter
 reset overlap at ff, or a fight settled by a timing offset rather than a strength ratio, would be the next step if
 the spread of the gain at lock has to shrink again.
