@@ -901,10 +901,10 @@ xcn clr clrb 0 0 {INVERTER_N}
 xsp slip_load slip vdd vdd {INVERTER_P}
 xsn slip_load slip 0 0 {INVERTER_N}
 
-{kept(f"v({pulsed})", "v(slip)")}.control
+{kept(f"v({pulsed})", "v(slip)", "v(xlockwin.rst)")}.control
 set num_threads=1
 tran 5p {stop:.6g} 0 0.1n
-{record_lines(record, [f"v({pulsed})", "v(slip)"])}.endc
+{record_lines(record, [f"v({pulsed})", "v(slip)", "v(xlockwin.rst)"])}.endc
 .end
 """
 
@@ -942,6 +942,30 @@ def pulse_threshold(time, pulse, slip, level, start, period=REF_PERIOD, sample=S
     if first == 0:
         raise measure.MeasureError("the narrowest pulse already set slip")
     return float(widths[first - 1] + widths[first]) / 2
+
+
+def ramp_hold(time, pulse, reset, level, start):
+    """Mean delay from the end of each pulse after start to the rise of the lock window's ramp reset.
+
+    Every pulse must be followed by a reset before the next pulse starts, or the ramp would carry over and the
+    delay means nothing.
+    """
+    rises = measure.rising_edges(time, pulse, level)
+    falls = falling_edges(time, pulse, level)
+    resets = measure.rising_edges(time, reset, level)
+    falls = falls[falls >= start]
+    delays = []
+    for fall in falls:
+        following = resets[resets > fall]
+        if len(following) == 0:
+            continue
+        next_rise = rises[rises > fall]
+        if len(next_rise) and next_rise[0] < following[0]:
+            raise measure.MeasureError(f"the pulse after {fall:.4g} s started before the ramp was reset")
+        delays.append(following[0] - fall)
+    if len(delays) < 3:
+        raise measure.MeasureError(f"only {len(delays)} pulses were followed by a ramp reset")
+    return float(np.mean(delays))
 
 
 # Divider
@@ -1233,9 +1257,12 @@ def characterise(corner, every_temperature=True):
 
     # lock window thresholds
     for polarity in ("up", "dn"):
-        slip = read(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)"])
+        slip = read(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)", "v(xlockwin.rst)"])
         params[f"slip_{polarity}_s"] = pulse_threshold(slip["time"], slip[f"v({polarity})"], slip["v(slip)"], half,
                                                        2 * REF_PERIOD)
+        if polarity == "up":
+            params["slip_hold_s"] = ramp_hold(slip["time"], slip["v(up)"], slip["v(xlockwin.rst)"], half,
+                                              2 * REF_PERIOD)
 
     # divider delay from the two output periods
     divided = read(records["divider"], ["time", "v(clk_out)", "v(fb)"])
@@ -1314,6 +1341,7 @@ def characterise(corner, every_temperature=True):
     check("cmp_offset_v", params["cmp_offset_v"], -CMP_SPAN, CMP_SPAN)
     check("slip_up_s", params["slip_up_s"], 1e-9, 8e-9)
     check("slip_dn_s", params["slip_dn_s"], 1e-9, 8e-9)
+    check("slip_hold_s", params["slip_hold_s"], 0.5e-9, 8e-9)
     check("div_delay_s", params["div_delay_s"], 0, 5e-9)
     check("ripple_v", params["ripple_v"], 1e-7, 0.05)
     check("kv_hz_per_v", params["kv_hz_per_v"], 1e8, 3e9)

@@ -37,6 +37,7 @@ module gorset_model
   real fb_period;
   real cycle_freq;
   real temperature;
+  real detune = 1.0;
   int  fb_edges;
   int  pen_cycles;
   int  assertion_failures;
@@ -56,10 +57,13 @@ module gorset_model
 
   // Scheduling
   int  count_generation, count_alarm;
-  int  slip_alarm;
   int  reset_generation, reset_alarm;
-  int  up_pulse, dn_pulse;
   real up_rise, dn_rise;
+
+  // Lock window ramp: busy time since its last reset, which comes slip_hold_s after a pulse ends
+  real ramp_s, busy_rise;
+  bit  tripped;
+  int  ramp_generation, trip_alarm, ramp_reset_alarm;
 
   function real now_s();
     return $realtime * 1e-12;
@@ -102,8 +106,11 @@ module gorset_model
 
   // Oscillator frequency and slope at a control voltage, into osc_f and osc_k
   function void oscillator(real v);
-    if (en === 1'b1) osc_eval(code_now, v, temperature);
-    else begin
+    if (en === 1'b1) begin
+      osc_eval(code_now, v, temperature);
+      osc_f *= detune;
+      osc_k *= detune;
+    end else begin
       osc_f = 0.0;
       osc_k = 0.0;
     end
@@ -251,8 +258,9 @@ module gorset_model
     assertion_failures = 0;
     count_generation = 0;
     reset_generation = 0;
-    up_pulse = 0;
-    dn_pulse = 0;
+    ramp_generation = 0;
+    ramp_s = 0.0;
+    tripped = 0;
     if ($value$plusargs("params=%s", path)) begin
       if (load_params(path) != 0) $fatal(1, "parameter file %s has %0d errors", path, load_errors);
     end
@@ -281,6 +289,9 @@ module gorset_model
     up = 0;
     dn = 0;
     slip = 0;
+    ramp_generation++;
+    ramp_s = 0.0;
+    tripped = 0;
     last_fb = -1.0;
     vc = vc_start;
     vcap = vcap_start;
@@ -295,6 +306,14 @@ module gorset_model
   task automatic inject_pump(real q);
     advance(now_s());
     vc += q / c2;
+    state_known = 0;
+    schedule_count();
+  endtask
+
+  // Oscillator at a share of its table, for benches of a gross frequency error
+  task automatic set_detune(real share);
+    advance(now_s());
+    detune = share;
     state_known = 0;
     schedule_count();
   endtask
@@ -330,10 +349,9 @@ module gorset_model
     pen_cycles = pen === 1'b1 ? pen_cycles + 1 : 0;
     last_ref = now_s();
     if (!up) begin
+      if (!dn) ramp_start(slip_up_s);
       up = 1;
       up_rise = now_s();
-      up_pulse++;
-      slip_alarm <= #(slip_up_s * 1e12) up_pulse;
     end
     set_pump();
 
@@ -368,10 +386,9 @@ module gorset_model
     phase_error = now_s() - last_ref;
     if (phase_error > 0.5 * ref_period) phase_error -= ref_period;
     if (!dn) begin
+      if (!up) ramp_start(slip_dn_s);
       dn = 1;
       dn_rise = now_s();
-      dn_pulse++;
-      slip_alarm <= #(slip_dn_s * 1e12) -dn_pulse;
     end
     set_pump();
     if (up) begin
@@ -392,18 +409,42 @@ module gorset_model
     advance(now_s());
     up = 0;
     dn = 0;
+    ramp_stop();
     set_pump();
     if (pen === 1'b1 && slices() > 0) inject_pump(pump_extra_c(dn_rise - up_rise, slices()));
     else schedule_count();
   end
 
-  // Lock window: slip rises when a pulse outlasts its threshold; up pulses are numbered positive, dn negative
-  always @(slip_alarm) begin
-    if ((slip_alarm > 0 && up && slip_alarm == up_pulse) || (slip_alarm < 0 && dn && -slip_alarm == dn_pulse))
+  // Lock window. The ramp runs while up or dn is high and keeps its level through a gap shorter than the hold, so
+  // pulses that follow each other closely add up. The latch is set-dominant, so a clear that comes while the ramp
+  // is past its trip point leaves slip set, and a pulse that spans the sample and the clear is seen again.
+  task automatic ramp_start(real threshold);
+    ramp_generation++;
+    busy_rise = now_s();
+    if (!tripped) trip_alarm <= #((threshold - ramp_s) * 1e12) ramp_generation;
+  endtask
+
+  task automatic ramp_stop();
+    ramp_s += now_s() - busy_rise;
+    ramp_generation++;
+    ramp_reset_alarm <= #(slip_hold_s * 1e12) ramp_generation;
+  endtask
+
+  always @(trip_alarm) begin
+    if (trip_alarm == ramp_generation && (up || dn)) begin
+      tripped = 1;
       slip = 1;
+    end
   end
 
-  always @(posedge clr) slip = 0;
+  always @(ramp_reset_alarm) begin
+    if (ramp_reset_alarm == ramp_generation && !up && !dn) begin
+      ramp_s = 0.0;
+      tripped = 0;
+    end
+  end
+
+  always @(posedge clr) slip = tripped;
 
   // Window comparators, on vcap, valid about 1 ns after ref falls
   always @(negedge ref_clk) begin

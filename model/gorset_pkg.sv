@@ -31,6 +31,7 @@ package gorset_pkg;
   real cmp_offset_v = 0.0;
   real slip_up_s = 3.2e-9;
   real slip_dn_s = 3.2e-9;
+  real slip_hold_s = 3.0e-9;
   real div_delay_s = 0.5e-9;
   real ripple_v = 1e-3;
   real kv_hz_per_v = 550e6;
@@ -68,7 +69,7 @@ package gorset_pkg;
 
   // Every scalar the model takes from a parameter file, so that none of the design values above can stand in for a
   // fitted one
-  localparam int REQUIRED = 41 + 2 * CHARGE_POINTS + 2;
+  localparam int REQUIRED = 41 + 2 * CHARGE_POINTS + 3;
   string required [0:REQUIRED-1];
   bit given [0:REQUIRED-1];
 
@@ -90,6 +91,7 @@ package gorset_pkg;
     end
     required[41 + 2 * CHARGE_POINTS] = "pump_lock_gain_n20";
     required[42 + 2 * CHARGE_POINTS] = "pump_lock_gain_n10";
+    required[43 + 2 * CHARGE_POINTS] = "slip_hold_s";
     for (int k = 0; k < REQUIRED; k++) given[k] = 0;
   endfunction
 
@@ -112,6 +114,7 @@ package gorset_pkg;
     else if (name == "cmp_offset_v") cmp_offset_v = value;
     else if (name == "slip_up_s") slip_up_s = value;
     else if (name == "slip_dn_s") slip_dn_s = value;
+    else if (name == "slip_hold_s") slip_hold_s = value;
     else if (name == "div_delay_s") div_delay_s = value;
     else if (name == "ripple_v") ripple_v = value;
     else if (name == "kv_hz_per_v") kv_hz_per_v = value;

@@ -484,6 +484,34 @@ class SlipThreshold(unittest.TestCase):
             fit.pulse_threshold(time, pulse, slip, VDD / 2, 0.0)
 
 
+class RampHold(unittest.TestCase):
+    def record(self, hold, count=8):
+        starts = TREF * np.arange(1, count + 1) + 1e-9
+        widths = 2.0e-9 + 0.5e-9 * np.arange(count)
+        time, pulse = pulses(starts, widths, (count + 1) * TREF, step=5e-12)
+        _, reset = square(starts + widths + hold, starts + TREF - 2e-9, (count + 1) * TREF, step=5e-12)
+        return time, pulse, reset
+
+    def test_hold(self):
+        time, pulse, reset = self.record(3.0e-9)
+        self.assertAlmostEqual(fit.ramp_hold(time, pulse, reset, VDD / 2, 0.0), 3.0e-9, delta=20e-12)
+
+    def test_longer_hold(self):
+        time, pulse, reset = self.record(6.0e-9)
+        self.assertAlmostEqual(fit.ramp_hold(time, pulse, reset, VDD / 2, 0.0), 6.0e-9, delta=20e-12)
+
+    def test_reset_after_the_next_pulse_fails(self):
+        time, pulse, reset = self.record(3.0e-9)
+        shifted = np.interp(time - 19e-9, time, reset, left=0.0)
+        with self.assertRaises(measure.MeasureError):
+            fit.ramp_hold(time, pulse, shifted, VDD / 2, 0.0)
+
+    def test_no_reset_fails(self):
+        time, pulse, _ = self.record(3.0e-9)
+        with self.assertRaises(measure.MeasureError):
+            fit.ramp_hold(time, pulse, np.zeros_like(time), VDD / 2, 0.0)
+
+
 class DividerDelay(unittest.TestCase):
     def runs(self, delay, ratio=20, shift=0.0, falling=False):
         result = []

@@ -164,7 +164,7 @@ class Model(unittest.TestCase):
     def test_every_missing_parameter_stops_the_model(self):
         lines = (CASES / "model_params_gain_falls.txt").read_text().splitlines()
         names = [line.split()[0] for line in lines if line and not line.startswith(("#", "osc"))]
-        self.assertEqual(len(names), 73)
+        self.assertEqual(len(names), 74)
         self.lookup(CASES / "model_params_gain_falls.txt", 0, 0.9, 27)
         with tempfile.TemporaryDirectory() as folder:
             for name in names:

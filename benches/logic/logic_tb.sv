@@ -557,6 +557,34 @@ module logic_tb;
     check(status[1:0] == 2'b01, {label, ": STATUS shows lock without lol"});
   endtask
 
+  // The oscillator jumps to a share of its frequency after a sample. From the first sample that sees slip, lol must
+  // be set within four samples, so slip must be seen in every one of them although PFD pulses now span the sample
+  // and the clear. The first sample may come before the phase error has grown past the window.
+  task automatic lose_frequency(input string label, input real share);
+    bit seen;
+    int first;
+    check(lock === 1'b1 && lol === 1'b0, {label, ": locked before the frequency error"});
+    @(negedge clk);
+    model.set_detune(share);
+    first = 0;
+    for (int k = 1; k <= 2 && first == 0; k++) begin
+      @(negedge clk);
+      if (slip === 1'b1) first = k;
+    end
+    check(first != 0, {label, ": slip seen in one of the first two samples"});
+    repeat (3) @(negedge clk);
+    @(posedge clk);
+    #1;
+    check(lol === 1'b1, $sformatf("%s: lol set within four samples of the first slip (sample %0d, %0.2f of the target)",
+                                  label, first, frequency_error(20) + 1.0));
+    model.set_detune(1.0);
+    wait_lock(400, seen);
+    check(seen, {label, ": lock returns at the right frequency"});
+    clear_lol();
+    cycles(2);
+    check(lol === 1'b0, {label, ": lol cleared by writing 1"});
+  endtask
+
   // Main suite, on a bank that covers 0.5 to 1.0 GHz
   task automatic main_suite();
     logic [7:0] regs_first [0:7];
@@ -569,7 +597,7 @@ module logic_tb;
     int         up_before;
     int         ratio_14_write;
 
-    cases_expected = 9;
+    cases_expected = 10;
 
     for (int ratio = 10; ratio <= 20; ratio += 5) begin
       begin_case($sformatf("cold start N=%0d", ratio));
@@ -692,6 +720,16 @@ module logic_tb;
     lose_lock("early feedback", 4e-9);
     check(saw_early_slip, "early feedback tripped slip on dn pulses");
     check(lol_rises == 2, $sformatf("lol rose once for each loss of lock (%0d)", lol_rises));
+    end_case();
+
+    // A loop running 40 % off frequency, both ways
+    begin_case("frequency loss");
+    cycles(200);
+    lol_rises = 0;
+    lose_frequency("40 % slow", 0.6);
+    cycles(200);
+    lose_frequency("40 % fast", 1.4);
+    check(lol_rises == 2, $sformatf("lol rose once for each frequency loss (%0d)", lol_rises));
     end_case();
 
     // Drift tracking through -40 to 125 C at 100 C per ms, from a cold start at -40 C
