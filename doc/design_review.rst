@@ -291,8 +291,12 @@ under their number.
      - In the model slip was set once per PFD pulse and cleared by every clr, so with the loop 44 % slow lol never
        rose.
      - lockwin keeps slip set while a pulse past its threshold is still high at the clear, and the model does the
-       same.
-     - lockwin bench case and logic bench case. Not built.
+       same. The transistor lock window already did so (its latch is set-dominant and its ramp holds for about
+       2.5 ns after a pulse), so only the model changed: it carries the ramp with its fitted hold and leaves slip at
+       the trip state at the clear (``doc/notes/model-slip-clear.md``).
+     - Row slip_span (``lockwin`` bench, up and dn pulses spanning the sample and the clear, every corner), and
+       the logic bench's case of a loop 40 % slow and 40 % fast, which must set lol within four samples of the
+       first slip.
    * - R29
      - serious
      - No logic bench case pinned the 128-cycle mask.

@@ -131,6 +131,14 @@ temperature and supply as well as at the corners (rows `slip_threshold_*_crossed
 corners and twelve crossings in the lockwin runs). The other blocks at the crossings of the specification's ranges
 are in `doc/crossings.md`, made by `make crossings` outside CI.
 
+When the loop is far off frequency, a PFD pulse can start before the logic samples slip and still be high after the
+clear. The lock window's latch is set-dominant and its ramp holds for about 2.5 ns after each pulse, so slip stays set
+through such a clear, and a loop running 40 % off frequency sets slip in every sample. The lockwin bench feeds it up
+and dn pulses that span the sample and the clear (row `slip_span`, no sample lost at any corner or crossing in the
+lockwin runs). The model keeps slip the same way, with the ramp's hold fitted at each corner, and the logic bench
+runs the loop 40 % slow and 40 % fast from lock, where lol must rise within four samples of the first slip
+(`doc/notes/model-slip-clear.md`).
+
 ### The drawn ring
 
 ![The ring with its bank, drawn in Magic](doc/ring-layout.png)

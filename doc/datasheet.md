@@ -124,7 +124,9 @@ one code, because every write that arrives inside the mask of an earlier change 
 The lock window sets slip when an up or dn pulse is longer than 3 ns of phase error plus the PFD's reset width. Its
 threshold is a capacitor ratio times the reference period, so it does not move with process, supply or temperature
 (3.07 to 3.26 ns over the corners and crossings). The logic samples slip on each falling edge of the reference and
-then raises clr, and the lock window clears slip with a pulse that it times itself.
+then raises clr, and the lock window clears slip with a pulse that it times itself. A pulse that is still past the
+threshold at the clear keeps slip set, so a loop running far off frequency sets slip in every sample and lol after
+four.
 
 Lock rises after 32 clean samples in a row. Slip in four consecutive samples drops lock and sets lol, which stays set
 until STATUS is written with bit 1 set. The lock detector and drift tracking are masked from a ratio write until 128
