@@ -18,6 +18,10 @@ xrjn ref refb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * starting at the ref edge, 2.4 to 4.4 ns wide in 25 ps steps. Cycles 121-201: the same for dn from
 * an early fb, ending 0.2 ns after the ref edge. Cycles 202-213: three cycles each of 5 ns late,
 * 5 ns early, 2 ns late and 2 ns early. Then two locked cycles.
+* From 4340 ns, pulses that span the sample and the clear, each case followed by locked cycles:
+* a 16 ns up, a dn from 6 ns into the cycle to 0.2 ns after the next ref edge, six cycles of a
+* loop 40 % slow (fb every 33.3 ns, 4 ns behind ref at 4480 ns) and six of one 40 % fast (fb every
+* 14.3 ns, on ref at 4640 ns).
 vupb upb 0 pwl(0 {vdd}
 + 20.000n {vdd} 20.050n 0 20.200n 0 20.250n {vdd} 40.000n {vdd} 40.050n 0 40.200n 0 40.250n {vdd} 60.000n {vdd} 60.050n 0 60.200n 0 60.250n {vdd}
 + 80.000n {vdd} 80.050n 0 80.200n 0 80.250n {vdd} 100.000n {vdd} 100.050n 0 100.200n 0 100.250n {vdd} 120.000n {vdd} 120.050n 0 120.200n 0 120.250n {vdd}
@@ -90,7 +94,14 @@ vupb upb 0 pwl(0 {vdd}
 + 4100.000n {vdd} 4100.050n 0 4105.200n 0 4105.250n {vdd} 4120.000n {vdd} 4120.050n 0 4120.200n 0 4120.250n {vdd} 4140.000n {vdd} 4140.050n 0 4140.200n 0 4140.250n {vdd}
 + 4160.000n {vdd} 4160.050n 0 4160.200n 0 4160.250n {vdd} 4180.000n {vdd} 4180.050n 0 4182.200n 0 4182.250n {vdd} 4200.000n {vdd} 4200.050n 0 4202.200n 0 4202.250n {vdd}
 + 4220.000n {vdd} 4220.050n 0 4222.200n 0 4222.250n {vdd} 4240.000n {vdd} 4240.050n 0 4240.200n 0 4240.250n {vdd} 4260.000n {vdd} 4260.050n 0 4260.200n 0 4260.250n {vdd}
-+ 4280.000n {vdd} 4280.050n 0 4280.200n 0 4280.250n {vdd} 4300.000n {vdd} 4300.050n 0 4300.200n 0 4300.250n {vdd} 4320.000n {vdd} 4320.050n 0 4320.200n 0 4320.250n {vdd})
++ 4280.000n {vdd} 4280.050n 0 4280.200n 0 4280.250n {vdd} 4300.000n {vdd} 4300.050n 0 4300.200n 0 4300.250n {vdd} 4320.000n {vdd} 4320.050n 0 4320.200n 0 4320.250n {vdd}
++ 4340.000n {vdd} 4340.050n 0 4356.000n 0 4356.050n {vdd} 4360.000n {vdd} 4360.050n 0 4360.200n 0 4360.250n {vdd} 4380.000n {vdd} 4380.050n 0 4380.200n 0 4380.250n {vdd}
++ 4400.000n {vdd} 4400.050n 0 4400.200n 0 4400.250n {vdd} 4420.000n {vdd} 4420.050n 0 4420.200n 0 4420.250n {vdd} 4440.000n {vdd} 4440.050n 0 4440.200n 0 4440.250n {vdd}
++ 4460.000n {vdd} 4460.050n 0 4460.200n 0 4460.250n {vdd} 4480.000n {vdd} 4480.050n 0 4484.200n 0 4484.250n {vdd} 4500.000n {vdd} 4500.050n 0 4517.533n 0 4517.583n {vdd}
++ 4520.000n {vdd} 4520.050n 0 4550.867n 0 4550.917n {vdd} 4560.000n {vdd} 4560.050n 0 4584.200n 0 4584.250n {vdd} 4600.000n {vdd} 4600.050n 0 4600.200n 0 4600.250n {vdd}
++ 4620.000n {vdd} 4620.050n 0 4620.200n 0 4620.250n {vdd} 4640.000n {vdd} 4640.050n 0 4640.200n 0 4640.250n {vdd} 4660.000n {vdd} 4660.050n 0 4660.200n 0 4660.250n {vdd}
++ 4680.000n {vdd} 4680.050n 0 4680.200n 0 4680.250n {vdd} 4700.000n {vdd} 4700.050n 0 4700.200n 0 4700.250n {vdd} 4720.000n {vdd} 4720.050n 0 4720.200n 0 4720.250n {vdd}
++ 4740.000n {vdd} 4740.050n 0 4740.200n 0 4740.250n {vdd} 4760.000n {vdd} 4760.050n 0 4760.200n 0 4760.250n {vdd})
 vdnb dnb 0 pwl(0 {vdd}
 + 20.000n {vdd} 20.050n 0 20.200n 0 20.250n {vdd} 40.000n {vdd} 40.050n 0 40.200n 0 40.250n {vdd} 60.000n {vdd} 60.050n 0 60.200n 0 60.250n {vdd}
 + 80.000n {vdd} 80.050n 0 80.200n 0 80.250n {vdd} 100.000n {vdd} 100.050n 0 100.200n 0 100.250n {vdd} 120.000n {vdd} 120.050n 0 120.200n 0 120.250n {vdd}
@@ -163,7 +174,14 @@ vdnb dnb 0 pwl(0 {vdd}
 + 4105.000n {vdd} 4105.050n 0 4105.200n 0 4105.250n {vdd} 4115.000n {vdd} 4115.050n 0 4120.200n 0 4120.250n {vdd} 4135.000n {vdd} 4135.050n 0 4140.200n 0 4140.250n {vdd}
 + 4155.000n {vdd} 4155.050n 0 4160.200n 0 4160.250n {vdd} 4182.000n {vdd} 4182.050n 0 4182.200n 0 4182.250n {vdd} 4202.000n {vdd} 4202.050n 0 4202.200n 0 4202.250n {vdd}
 + 4222.000n {vdd} 4222.050n 0 4222.200n 0 4222.250n {vdd} 4238.000n {vdd} 4238.050n 0 4240.200n 0 4240.250n {vdd} 4258.000n {vdd} 4258.050n 0 4260.200n 0 4260.250n {vdd}
-+ 4278.000n {vdd} 4278.050n 0 4280.200n 0 4280.250n {vdd} 4300.000n {vdd} 4300.050n 0 4300.200n 0 4300.250n {vdd} 4320.000n {vdd} 4320.050n 0 4320.200n 0 4320.250n {vdd})
++ 4278.000n {vdd} 4278.050n 0 4280.200n 0 4280.250n {vdd} 4300.000n {vdd} 4300.050n 0 4300.200n 0 4300.250n {vdd} 4320.000n {vdd} 4320.050n 0 4320.200n 0 4320.250n {vdd}
++ 4355.800n {vdd} 4355.850n 0 4356.000n 0 4356.050n {vdd} 4360.000n {vdd} 4360.050n 0 4360.200n 0 4360.250n {vdd} 4380.000n {vdd} 4380.050n 0 4380.200n 0 4380.250n {vdd}
++ 4400.000n {vdd} 4400.050n 0 4400.200n 0 4400.250n {vdd} 4406.000n {vdd} 4406.050n 0 4420.200n 0 4420.250n {vdd} 4440.000n {vdd} 4440.050n 0 4440.200n 0 4440.250n {vdd}
++ 4460.000n {vdd} 4460.050n 0 4460.200n 0 4460.250n {vdd} 4484.000n {vdd} 4484.050n 0 4484.200n 0 4484.250n {vdd} 4517.333n {vdd} 4517.383n 0 4517.533n 0 4517.583n {vdd}
++ 4550.667n {vdd} 4550.717n 0 4550.867n 0 4550.917n {vdd} 4584.000n {vdd} 4584.050n 0 4584.200n 0 4584.250n {vdd} 4600.000n {vdd} 4600.050n 0 4600.200n 0 4600.250n {vdd}
++ 4620.000n {vdd} 4620.050n 0 4620.200n 0 4620.250n {vdd} 4640.000n {vdd} 4640.050n 0 4640.200n 0 4640.250n {vdd} 4654.286n {vdd} 4654.336n 0 4660.200n 0 4660.250n {vdd}
++ 4668.571n {vdd} 4668.621n 0 4680.200n 0 4680.250n {vdd} 4682.857n {vdd} 4682.907n 0 4700.200n 0 4700.250n {vdd} 4711.429n {vdd} 4711.479n 0 4720.200n 0 4720.250n {vdd}
++ 4725.714n {vdd} 4725.764n 0 4740.200n 0 4740.250n {vdd} 4760.000n {vdd} 4760.050n 0 4760.200n 0 4760.250n {vdd})
 xuip up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuin up upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdip dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -188,16 +206,30 @@ xsin sl slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 vsh sth 0 pulse(0 1 29.9n 10p 10p 0.5n 20n)
 vsc stc 0 pulse(0 1 34.5n 10p 10p 0.5n 20n)
 vsg stg 0 pulse(0 1 22.0n 10p 10p 0.5n 20n)
-vwl wl 0 pwl(0 0 60n 0 60.01n 1 820n 1 820.01n 0 4300n 0 4300.01n 1)
+vwl wl 0 pwl(0 0 60n 0 60.01n 1 820n 1 820.01n 0 4300n 0 4300.01n 1 4340n 1 4340.01n 0)
 vwu wu 0 pwl(0 0 820n 0 820.01n 1 2440n 1 2440.01n 0)
 vwd wd 0 pwl(0 0 2440n 0 2440.01n 1 4060n 1 4060.01n 0)
 vw5 w5 0 pwl(0 0 4060n 0 4060.01n 1 4180n 1 4180.01n 0)
 vw2 w2 0 pwl(0 0 4180n 0 4180.01n 1 4300n 1 4300.01n 0)
-vwa wa 0 pwl(0 0 60n 0 60.01n 1)
+vwa wa 0 pwl(0 0 60n 0 60.01n 1 4340n 1 4340.01n 0)
+
+* span cases: cycles whose sample (wsh, wsl) or clear strobe (wch, wcl) must read slip high or low.
+* Left out are the dn's own sample (3.9 ns into the pulse, too near the threshold's upper limit) and
+* the clear strobes at 4554.5 and 4714.5 ns, where a pulse ends inside the clear or is only one
+* threshold old.
+vwsh wsh 0 pwl(0 0 4340n 0 4340.01n 1 4380n 1 4380.01n 0 4420n 0 4420.01n 1 4440n 1 4440.01n 0
++ 4480n 0 4480.01n 1 4600n 1 4600.01n 0 4660n 0 4660.01n 1 4760n 1 4760.01n 0)
+vwsl wsl 0 pwl(0 0 4380n 0 4380.01n 1 4400n 1 4400.01n 0 4440n 0 4440.01n 1 4480n 1 4480.01n 0
++ 4600n 0 4600.01n 1 4660n 1 4660.01n 0 4760n 0 4760.01n 1)
+vwch wch 0 pwl(0 0 4340n 0 4340.01n 1 4360n 1 4360.01n 0 4400n 0 4400.01n 1 4420n 1 4420.01n 0
++ 4500n 0 4500.01n 1 4540n 1 4540.01n 0 4560n 0 4560.01n 1 4580n 1 4580.01n 0
++ 4660n 0 4660.01n 1 4700n 1 4700.01n 0 4720n 0 4720.01n 1 4740n 1 4740.01n 0)
+vwcl wcl 0 pwl(0 0 4360n 0 4360.01n 1 4400n 1 4400.01n 0 4420n 0 4420.01n 1 4500n 1 4500.01n 0
++ 4580n 0 4580.01n 1 4660n 1 4660.01n 0 4740n 0 4740.01n 1)
 
 .control
 set num_threads=1
-tran 5p 4340n 0 0.1n
+tran 5p 4780n 0 0.1n
 
 meas tran vdd_v avg v(vdd) from=60n to=820n
 let half = vdd_v/2
@@ -244,6 +276,15 @@ let missed_sets = abs(up_sets - (81 - ku)) + abs(dn_sets - (81 - kd))
 * 5 ns errors of either sign set slip in each of their six cycles, 2 ns errors in none
 let error_fails = abs(e5_sets - 6) + e2_sets
 
+* span cases: strobes that read slip at the wrong level. ngspice integrates a window that runs
+* past the end of the run without an error, so a strobe of the 41 that the run does not reach counts
+* as a miss too.
+let n_span = (1 - held)*(v(wsh)*v(sth) + v(wch)*v(stc)) + held*(v(wsl)*v(sth) + v(wcl)*v(stc))
+let n_seen = (v(wsh) + v(wsl))*v(sth) + (v(wch) + v(wcl))*v(stc)
+meas tran i_span integ n_span from=4340n to=4780n
+meas tran i_seen integ n_seen from=4340n to=4780n
+let span_misses = floor(i_span/cycle + 0.5) + abs(floor(i_seen/cycle + 0.5) - 41)
+
 * clear pulse width, at the first clr after settling
 meas tran tcs when v(xlw.clrp)=$&half fall=1 from=790n
 meas tran tce when v(xlw.clrp)=$&half rise=1 from=790n
@@ -261,7 +302,7 @@ let settle_ns = tsettle*1e9
 meas tran ipw avg i(vpw) from=620n to=820n
 let power_uw = ipw*vdd_v*1e6
 
-print threshold_ns threshold_dn_ns lock_sets missed_sets clr_fails error_fails clear_ns settle_ns power_uw
+print threshold_ns threshold_dn_ns lock_sets missed_sets clr_fails error_fails clear_ns settle_ns power_uw span_misses
 
 * CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$
