@@ -407,9 +407,9 @@ module gorset_model
   // against the phase lead, lands with them.
   always @(reset_alarm) begin
     advance(now_s());
+    if (up || dn) ramp_stop();
     up = 0;
     dn = 0;
-    ramp_stop();
     set_pump();
     if (pen === 1'b1 && slices() > 0) inject_pump(pump_extra_c(dn_rise - up_rise, slices()));
     else schedule_count();
@@ -421,7 +421,7 @@ module gorset_model
   task automatic ramp_start(real threshold);
     ramp_generation++;
     busy_rise = now_s();
-    if (!tripped) trip_alarm <= #((threshold - ramp_s) * 1e12) ramp_generation;
+    if (!tripped) trip_alarm <= #((threshold > ramp_s ? threshold - ramp_s : 0.0) * 1e12) ramp_generation;
   endtask
 
   task automatic ramp_stop();
