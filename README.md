@@ -26,7 +26,7 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 728f4d0 (2026-12-22), at
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 72216e1 (2026-12-22), at
 the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The
 pump, pump_dc, model, noise and loop benches run alone with `signoff sim` on the same cells printed the same figures.
 The
@@ -156,7 +156,7 @@ Magic's netlist within 0.02 % in half the simulation time (ss, code 0, vc at 0.6
 `signoff run signoff/ring.toml` judges the drawn ring alone: DRC (the kit's KLayout deck and Magic's full rules), LVS
 against `cells/ring.sp`, and its one row, the largest one-code step over all 256 codes at the mid-window bias on the
 extracted ring (bench `ring`), 1.000, 1.152 and 1.085 % at tt, ss and ff against its limit of 2 %. In the clean-clone CI run
-of 728f4d0, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 12 s, the ring bench 761 s
+of 72216e1, on one core beside the chip's configuration, it ended in SIGNOFF PASS (DRC 14 s, the ring bench 802 s
 over the three corners). Its planted fault, a bit line
 that stops short of its driver's track, fails LVS.
 
@@ -224,40 +224,40 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of 728f4d0 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-22) took 3152 s of wall
-time and 17848 s of CPU on 8 cores, with the load at 8: the tests 76 s, the chip's spec check 2505 s and its planted
-faults 557 s, with the drawn ring's configuration beside them. The runs of 59c8be2 and 475f8a0 before it took 3533
-and 3295 s and about 21400 s of CPU. The drop comes from the deck cache that the model, noise and loop benches share
-(the loop bench reused all 11 of its characterisation decks at every corner, and the pump fault's copy reused the
-decks that never call the pump) and from the pump bench's current sweeps moving to pump_dc. That is under the 60
-minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. A
-second clean-clone run, of 5deb67d (the same circuits and benches, with the characterisation's deck runner
-tidied), printed the same figures in 3305 s of wall time and 20160 s of CPU. Every
+The clean-clone CI run of 72216e1 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-22) took 3128 s of wall
+time and 21025 s of CPU on 8 cores, with the load at 8: the tests 72 s, the chip's spec check 2625 s and its planted
+faults 421 s, with the drawn ring's configuration beside them. The runs of 728f4d0 and 5deb67d before it took 3152
+and 3305 s of wall time and 17848 and 20160 s of CPU. The model, noise and loop benches share their characterisation
+decks through a cache (the loop bench reused all 11 of its decks at every corner), which the benches' rule of sharing
+no results does not allow, and which is still to be removed with its CPU paid for elsewhere. That is under the 60
+minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every
 deck bench prints its own CPU (`cpu_s`, from `ps`), and the command benches print the CPU of each of their
-simulations (0 for a deck taken from the cache). Wall time is from the times of each run folder.
+simulations (0 for a deck taken from the cache). Wall time is from the times of each run folder. The commit after
+72216e1 that guards the model's lock-window ramp (c0d3e97) was run through the SystemVerilog model's tests, the logic
+bench and the model bench at tt, which printed the same figures.
 
 | Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
 |---|---|---|
-| vco | 393 / 388 / 425 s | 385 / 377 / 414 s |
-| bank, 8 samples at tt | 150 to 168 s each | 150 to 159 s each |
-| pfd | 185 / 198 / 207 s | 184 / 197 / 206 s |
-| pump | 126 / 130 / 130 s | 125 / 130 / 130 s |
-| pump_dc | 3 / 2 / 3 s | 2 / 2 / 2 s |
-| divider | 235 / 222 / 260 s | 234 / 221 / 258 s |
-| clkbuf | 4 / 5 / 4 s | 3 / 4 / 4 s |
-| bias | 4 / 4 / 3 s | 4 / 3 / 3 s |
-| cmp | 215 / 207 / 233 s | 213 / 207 / 232 s |
-| lockwin | 86 / 89 / 111 s, and 87 to 126 s at each of the twelve crossings | 85 / 88 / 110 s, and 86 to 120 s |
-| model | 376 / 454 / 591 s | characterisation 449 / 451 / 517 s (6, 0 and 0 decks reused) |
-| noise (tt) | 320 s | characterisation 130 s (5 decks reused), the budget's own runs 155 s |
-| logic (once) | 160 s | |
-| flow (once) | 452 s | |
-| loop | 1451 / 960 / 1802 s, part of it waiting for the shared slot | characterisation 0 s (11 decks reused); settling run 297 / 279 / 324 s; twin 517 / 518 / 578 s; 100 fC run 483 / 483 / 573 s; 200 fC run 484 s at tt |
+| vco | 388 / 385 / 430 s | 386 / 384 / 428 s |
+| bank, 8 samples at tt | 153 to 173 s each | 153 to 172 s each |
+| pfd | 278 / 269 / 273 s | 276 / 268 / 272 s |
+| pump | 184 / 193 / 207 s | 182 / 192 / 206 s |
+| pump_dc | 3 / 2 / 4 s | 2 / 2 / 4 s |
+| divider | 345 / 319 / 394 s | 343 / 317 / 392 s |
+| clkbuf | 4 / 4 / 4 s | 3 / 4 / 3 s |
+| bias | 7 / 6 / 6 s | 6 / 6 / 6 s |
+| cmp | 376 / 380 / 430 s | 374 / 378 / 428 s |
+| lockwin | 165 / 106 / 128 s, and 88 to 116 s at each of the twelve crossings | 163 / 105 / 128 s, and 88 to 115 s |
+| model | 467 / 670 / 612 s | characterisation 498 / 567 / 686 s (8, 0 and 0 decks reused) |
+| noise (tt) | 437 s | characterisation 264 s (3 decks reused), the budget's own runs 169 s |
+| logic (once) | 187 s | |
+| flow (once) | 522 s | 518 s |
+| loop | 2093 / 1135 / 1600 s, part of it waiting for the shared slot | characterisation 0 s (11 decks reused); settling run 346 / 405 / 401 s; twin 585 / 549 / 805 s; 100 fC run 642 / 508 / 709 s; 200 fC run 553 s at tt |
 
-No ngspice run came near 15 CPU minutes. The loop benches started 8 to 12 minutes in, behind the vco, bank and
-model runs that come first in the rows' order, and the ff loop bench ran alone for its last 375 s, the end of the
-spec check. The planted faults run after it, each on 2 of the chip's 6 cores, and the prescaler fault's three
-divider runs (555 s) set their length. Each bench's time-out in `signoff/gorset.toml` is at least twice its wall
+No ngspice run came near 15 CPU minutes. The loop benches started 9 to 15 minutes in, behind the vco, bank and
+model runs that come first in the rows' order, and the tt loop bench ended the spec check at 2652 s. The planted
+faults run after it, each on 2 of the chip's 6 cores, and the prescaler fault's three divider runs (208 to 222 s each)
+set their length. Each bench's time-out in `signoff/gorset.toml` is at least twice its wall
 time above.
 
 ## Getting started

@@ -182,7 +182,7 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 728f4d0 (2026-12-22), at tt
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 72216e1 (2026-12-22), at tt
 (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both
 configurations included.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
