@@ -234,7 +234,9 @@ minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which
 deck bench prints its own CPU (`cpu_s`, from `ps`), and the command benches print the CPU of each of their
 simulations (0 for a deck taken from the cache). Wall time is from the times of each run folder. The commit after
 72216e1 that guards the model's lock-window ramp (c0d3e97) was run through the SystemVerilog model's tests, the logic
-bench and the model bench at tt, which printed the same figures.
+bench and the model bench at tt, which printed the same figures. A second clean-clone run, of 2b4538e (that commit
+and the README's figures), printed every figure the same in 2604 s of wall time and 16606 s of CPU, the spec check
+2014 s and the faults 518 s.
 
 | Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
 |---|---|---|
