@@ -870,6 +870,8 @@ def lockwin_deck(corner, polarity, record, widths=SLIP_WIDTHS):
         for points, (begin, finish) in zip((main, other), spans):
             points.append(f"{begin:.6g} {vdd} {begin + 50e-12:.6g} 0 {finish:.6g} 0 {finish + 50e-12:.6g} {vdd}")
     stop = (SLIP_LOCKED + len(widths) + 1) * REF_PERIOD + SLIP_SAMPLE + 1e-9
+    # the ramp's hold is read from the up deck alone
+    vectors = [f"v({pulsed})", "v(slip)"] + (["v(xlockwin.rst)"] if polarity == "up" else [])
     ports = {"ref": "ref", "up": "up", "dn": "dn", "clr": "clr", "slip": "slip", "ibias": "ibn", "vdd": "vdd",
              "vss": "0"}
     return deck_head(corner, f"lock window threshold on {pulsed}") + f"""
@@ -901,10 +903,10 @@ xcn clr clrb 0 0 {INVERTER_N}
 xsp slip_load slip vdd vdd {INVERTER_P}
 xsn slip_load slip 0 0 {INVERTER_N}
 
-{kept(f"v({pulsed})", "v(slip)", "v(xlockwin.rst)")}.control
+{kept(*vectors)}.control
 set num_threads=1
 tran 5p {stop:.6g} 0 0.1n
-{record_lines(record, [f"v({pulsed})", "v(slip)", "v(xlockwin.rst)"])}.endc
+{record_lines(record, vectors)}.endc
 .end
 """
 
@@ -1257,10 +1259,11 @@ def characterise(corner, every_temperature=True):
 
     # lock window thresholds
     for polarity in ("up", "dn"):
-        slip = read(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)", "v(xlockwin.rst)"])
+        reset = ["v(xlockwin.rst)"] if polarity == "up" else []
+        slip = read(records[f"slip_{polarity}"], ["time", f"v({polarity})", "v(slip)"] + reset)
         params[f"slip_{polarity}_s"] = pulse_threshold(slip["time"], slip[f"v({polarity})"], slip["v(slip)"], half,
                                                        2 * REF_PERIOD)
-        if polarity == "up":
+        if reset:
             params["slip_hold_s"] = ramp_hold(slip["time"], slip["v(up)"], slip["v(xlockwin.rst)"], half,
                                               2 * REF_PERIOD)
 
