@@ -299,18 +299,26 @@ def deposit_charges(time, current):
     return charges
 
 
-# Charge per reference cycle against the phase lead, with the PFD driving the pump. Near lock the switch that turns
-# on first wins the reset overlap's fight over the slice's node while the other is still turning on, so the pump's
-# gain there is about twice what R1 and the pulse widths give (doc/notes/model-pump-charge.md).
+# Charge per reference cycle against the phase lead, with the PFD driving the pump, at three points of the control
+# window and two ratios. Within about 100 ps of zero lead both switches of a slice fight over its node, so the
+# charge is steep there (doc/notes/model-pump-charge.md); the loop must lock away from it, where the grid is dense
+# so that the slope at the lock lead is read over about 30 ps either side of it.
 CHARGE_LEADS = (0.0, -10e-12, 10e-12, -20e-12, 20e-12, -30e-12, 30e-12, -50e-12, 50e-12, -100e-12, 100e-12,
                 -300e-12, 300e-12, -1e-9, 1e-9, 0.0)
 CHARGE_GRID = tuple(sorted(set(CHARGE_LEADS)))
 CHARGE_RATIOS = (RATIO, 10)
+CHARGE_SHARES = (0.40, 0.50, 0.60)
 CHARGE_PERIOD = 8e-9
 CHARGE_START = 4e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_STEP = 5e-12
 CHARGE_COLUMNS = ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
+# half the span over which the slope at the lock lead is fitted
+LOCK_SPAN = 30e-12
+
+
+def charge_name(ratio, share):
+    return f"n{ratio}_v{round(100 * share)}"
 
 
 def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
@@ -320,14 +328,16 @@ def charge_edges(leads=CHARGE_LEADS, period=CHARGE_PERIOD, start=CHARGE_START):
     return slots - leads / 2, slots + leads / 2
 
 
-def charge_deck(corner, record, ratio):
-    """PFD, hardened pump and filter at the ratio, with ref and fb from kit inverters, one lead a cycle."""
+def charge_deck(corner, record, ratio, share=0.5, leads=CHARGE_LEADS, period=CHARGE_PERIOD):
+    """PFD, hardened pump and filter at the ratio with vc preset at share of the supply, ref and fb from kit
+    inverters, one lead a cycle."""
     vdd = corner.vdd
-    ref, fb = charge_edges()
-    stop = CHARGE_START + CHARGE_PERIOD * len(CHARGE_LEADS) - CHARGE_BEFORE + 1e-9
+    ref, fb = charge_edges(leads, period)
+    stop = CHARGE_START + period * len(leads) - CHARGE_BEFORE + 1e-9
+    high = period / 2
 
     def wave(edges):
-        points = ["0 0"] + [f"{edge:.6g} 0 {edge + 80e-12:.6g} {vdd} {edge + 4e-9:.6g} {vdd} {edge + 4.08e-9:.6g} 0"
+        points = ["0 0"] + [f"{edge:.6g} 0 {edge + 80e-12:.6g} {vdd} {edge + high:.6g} {vdd} {edge + high + 80e-12:.6g} 0"
                             for edge in edges]
         return " ".join(points)
 
@@ -337,7 +347,7 @@ def charge_deck(corner, record, ratio):
                 f"x{name}2p {node} {node}b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
                 f"x{name}2n {node} {node}b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
 
-    return deck_head(corner, f"charge per cycle against the phase lead at N = {ratio}") + f"""
+    return deck_head(corner, f"charge per cycle against the phase lead at N = {ratio}, vc {share:g} vdd") + f"""
 * ref and fb each behind two kit inverters, as the PFD sees them in the loop
 vref ref_source 0 pwl({wave(ref)})
 vfb fb_source 0 pwl({wave(fb)})
@@ -345,7 +355,7 @@ vfb fb_source 0 pwl({wave(fb)})
 {inverters("ifb", "fb")}
 
 {pump_and_filter(ratio, "vmeter")}
-.ic v(vc)={0.5 * vdd:.5f} v(vcap)={0.5 * vdd:.5f}
+.ic v(vc)={share * vdd:.5f} v(vcap)={share * vdd:.5f}
 
 {kept(*CHARGE_COLUMNS)}.control
 set num_threads=1
@@ -355,7 +365,7 @@ tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_STEP:g}
 """
 
 
-def sweep_charges(time, ref, fb, current, level, leads=CHARGE_LEADS):
+def sweep_charges(time, ref, fb, current, level, leads=CHARGE_LEADS, period=CHARGE_PERIOD):
     """Edges of each cycle and the charge into the filter in each."""
     time = np.asarray(time, float)
     ref_edges = measure.rising_edges(time, np.asarray(ref, float), level)
@@ -369,17 +379,18 @@ def sweep_charges(time, ref, fb, current, level, leads=CHARGE_LEADS):
     charges = []
     for ref_edge, fb_edge in zip(ref_edges, fb_edges):
         start = 0.5 * (ref_edge + fb_edge) - CHARGE_BEFORE
-        charges.append(window_charge(time, current, start, start + CHARGE_PERIOD))
+        charges.append(window_charge(time, current, start, start + period))
     return ref_edges, fb_edges, np.array(charges)
 
 
-def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, leads=CHARGE_LEADS):
+def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, leads=CHARGE_LEADS,
+                  period=CHARGE_PERIOD):
     """Charge into the filter in each cycle, and what the model's pump gives for the same edges.
 
     The model's pump holds up from the reference edge and dn from the feedback edge until the later one plus the
     reset overlap, through the pump's R1 to the rails, with vc as recorded.
     """
-    ref_edges, fb_edges, charges = sweep_charges(time, ref, fb, current, level, leads)
+    ref_edges, fb_edges, charges = sweep_charges(time, ref, fb, current, level, leads, period)
     time, vc = np.asarray(time, float), np.asarray(vc, float)
     models = []
     for ref_edge, fb_edge in zip(ref_edges, fb_edges):
@@ -404,10 +415,36 @@ def lock_slope(leads, charges):
     return slope, crossing
 
 
-def lock_lead(time, ref, fb, current, vdd):
+def local_slope(leads, charges, span=LOCK_SPAN):
+    """The lead where the charge per cycle crosses zero, where the loop locks, and the slope there.
+
+    The crossing is interpolated between the grid points that bracket it. The slope is that of a straight line
+    fitted to the points within span of the crossing, or to the three points nearest it where fewer lie within, so
+    that it is the local slope and not a chord to a distant grid point.
+    """
+    order = np.argsort(leads)
+    leads, charges = np.asarray(leads, float)[order], np.asarray(charges, float)[order]
+    if len(leads) < 3 or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("too few or unreadable charges to find the lock lead")
+    if np.any(np.diff(charges) <= 0):
+        raise measure.MeasureError("the charge per cycle does not rise with the phase lead")
+    if not charges[0] < 0 < charges[-1]:
+        raise measure.MeasureError("the charge per cycle does not cross zero inside the leads")
+    above = int(np.argmax(charges > 0))
+    chord = (charges[above] - charges[above - 1]) / (leads[above] - leads[above - 1])
+    crossing = leads[above - 1] - charges[above - 1] / chord
+    distance = np.abs(leads - crossing)
+    near = np.nonzero(distance <= span * (1 + 1e-9))[0]
+    if len(near) < 3:
+        near = np.argsort(distance)[:3]
+    slope = float(np.polyfit(leads[near], charges[near], 1)[0])
+    return slope, float(crossing)
+
+
+def lock_lead(time, ref, fb, current, vdd, leads=CHARGE_LEADS, period=CHARGE_PERIOD):
     """Lead at which the charge per cycle of a charge sweep crosses zero, where the loop locks."""
-    charges = sweep_charges(time, ref, fb, current, vdd / 2)[2]
-    return lock_slope(np.asarray(CHARGE_LEADS[1:], float), charges[1:])[1]
+    charges = sweep_charges(time, ref, fb, current, vdd / 2, leads, period)[2]
+    return lock_slope(np.asarray(leads[1:], float), charges[1:])[1]
 
 
 def slices_resistance(params, side, ratio):

@@ -136,6 +136,19 @@ def crossover(frequency, gain):
     return float(frequency[k - 1] * math.exp(-math.log(magnitude[k - 1]) / slope))
 
 
+def pump_lock_current(scalars, ratio, vc):
+    """The model's small-signal pump current at lock, as the model's pump_lock_a takes it: the lesser of the up and
+    down currents of the slices that the ratio turns on, times the gain at lock fitted at N = 10 and N = 20,
+    linear in the ratio between them."""
+    vdd = scalars["vdd"]
+    slices = [k for k in range(5) if ratio >> k & 1]
+    up = (vdd - vc) * sum(1 / scalars[f"r1_up_slice{k}_ohm"] for k in slices)
+    dn = vc * sum(1 / scalars[f"r1_dn_slice{k}_ohm"] for k in slices)
+    share = min(max((ratio - 10) / 10, 0.0), 1.0)
+    gain = scalars["pump_lock_gain_n10"] + share * (scalars["pump_lock_gain_n20"] - scalars["pump_lock_gain_n10"])
+    return min(up, dn) * gain
+
+
 def model_loop(params, table, temperature, ratio, code, vc, icp):
     """The model's loop at a ratio, code and vc: R2 and C2 from the legs that the ratio turns on, C1 from its units
     and the idle C1 units parked."""
