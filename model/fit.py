@@ -303,12 +303,14 @@ def deposit_charges(time, current):
 # window and two ratios. Within about 100 ps of zero lead both switches of a slice fight over its node, so the
 # charge is steep there (doc/notes/model-pump-charge.md); the loop must lock away from it, where the grid is dense
 # so that the slope at the lock lead is read over about 30 ps either side of it.
-CHARGE_LEADS = (0.0, -10e-12, 10e-12, -20e-12, 20e-12, -30e-12, 30e-12, -50e-12, 50e-12, -100e-12, 100e-12,
-                -300e-12, 300e-12, -1e-9, 1e-9, 0.0)
-CHARGE_GRID = tuple(sorted(set(CHARGE_LEADS)))
+CHARGE_GRID = (-1e-9, -700e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12, -260e-12, -230e-12, -200e-12,
+               -170e-12, -140e-12, -110e-12, -80e-12, -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12, 400e-12, 1e-9)
+# The first cycle starts the run at zero lead and is not read; the others go outward from zero, so that vc stays
+# near its preset.
+CHARGE_LEADS = (0.0,) + tuple(sorted(CHARGE_GRID, key=lambda lead: (abs(lead), lead)))
 CHARGE_RATIOS = (RATIO, 10)
 CHARGE_SHARES = (0.40, 0.50, 0.60)
-CHARGE_PERIOD = 8e-9
+CHARGE_PERIOD = 6e-9
 CHARGE_START = 4e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_STEP = 5e-12
@@ -401,20 +403,6 @@ def cycle_charges(time, ref, fb, vc, current, level, r1_up, r1_dn, reset, vdd, l
     return charges, np.array(models)
 
 
-def lock_slope(leads, charges):
-    """Slope of charge against lead where it crosses zero, between the grid points that bracket the crossing."""
-    order = np.argsort(leads)
-    leads, charges = np.asarray(leads, float)[order], np.asarray(charges, float)[order]
-    if np.any(np.diff(charges) <= 0):
-        raise measure.MeasureError("the charge per cycle does not rise with the phase lead")
-    if not charges[0] < 0 < charges[-1]:
-        raise measure.MeasureError("the charge per cycle does not cross zero inside the leads")
-    above = int(np.argmax(charges > 0))
-    slope = (charges[above] - charges[above - 1]) / (leads[above] - leads[above - 1])
-    crossing = leads[above - 1] - charges[above - 1] / slope
-    return slope, crossing
-
-
 def local_slope(leads, charges, span=LOCK_SPAN):
     """The lead where the charge per cycle crosses zero, where the loop locks, and the slope there.
 
@@ -444,7 +432,7 @@ def local_slope(leads, charges, span=LOCK_SPAN):
 def lock_lead(time, ref, fb, current, vdd, leads=CHARGE_LEADS, period=CHARGE_PERIOD):
     """Lead at which the charge per cycle of a charge sweep crosses zero, where the loop locks."""
     charges = sweep_charges(time, ref, fb, current, vdd / 2, leads, period)[2]
-    return lock_slope(np.asarray(leads[1:], float), charges[1:])[1]
+    return local_slope(np.asarray(leads[1:], float), charges[1:])[1]
 
 
 def slices_resistance(params, side, ratio):
@@ -452,27 +440,68 @@ def slices_resistance(params, side, ratio):
     return 1 / sum(1 / params[f"r1_{side}_slice{k}_ohm"] for k in range(PUMP_SLICES) if ratio >> k & 1)
 
 
-def pump_charge_params(record, ratio, params, vdd):
-    """The model's extra charge at each lead of the grid, and the pump's gain at lock as a multiple of the lesser
-    R1 current, at one ratio."""
+def pump_charge_params(record, ratio, share, params, vdd):
+    """The model's extra charge at each lead of the grid at one ratio and vc, and the figures of the lock point.
+
+    The extra charge is what the pump gives beyond R1 and the pulse widths. The model adds it to its own pulses and
+    takes the small-signal gain at lock from the same table (gorset_pkg's pump_lock_a), so the figures printed here
+    are the table's lock lead and its local slope.
+    """
     columns = read(record, ["time"] + CHARGE_COLUMNS)
     r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
     charges, models = cycle_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["v(vc)"],
                                     columns["i(vmeter)"], vdd / 2, r1_up, r1_dn, params["pfd_reset_s"], vdd)
     leads = np.asarray(CHARGE_LEADS, float)
+    name = charge_name(ratio, share)
     found = {}
     for index, lead in enumerate(CHARGE_GRID):
-        found[f"pump_extra_n{ratio}_{index}_c"] = float(np.mean((charges - models)[leads == lead]))
+        found[f"pump_extra_{name}_{index}_c"] = float(np.mean((charges - models)[leads == lead]))
 
     # The first cycle starts the run and repeats a lead, so the slope is taken over the others.
-    slope, crossing = lock_slope(leads[1:], charges[1:])
+    slope, crossing = local_slope(leads[1:], charges[1:])
     vc = float(np.mean(columns["v(vc)"]))
-    lesser = min((vdd - vc) / r1_up, vc / r1_dn)
-    found[f"pump_lock_gain_n{ratio}"] = slope / lesser
-    figure(f"pump_lock_crossing_n{ratio}_ps", crossing * 1e12)
-    figure(f"pump_lock_slope_n{ratio}_fc_per_ns", slope * 1e15 / 1e9)
-    figure(f"pump_r1_current_n{ratio}_ua", lesser * 1e6)
+    figure(f"pump_vc_{name}_v", vc)
+    figure(f"pump_lock_lead_{name}_ps", crossing * 1e12)
+    figure(f"pump_lock_slope_{name}_fc_per_ns", slope * 1e15 / 1e9)
+    figure(f"pump_lock_over_dn_{name}", slope / (vc / r1_dn))
+    figure(f"pump_lock_over_up_{name}", slope / ((vdd - vc) / r1_up))
     return found
+
+
+def model_charge(params, ratio, vc, lead, vdd):
+    """Charge per cycle at a lead as the model takes it with vc held: R1 for the pulse widths and the fitted extra
+    charge, linear in the lead between the grid's leads and held beyond, linear in vc between the three sweeps and
+    held beyond, and linear in the ratio between 10 and 20 (gorset_pkg's pump_cycle_c)."""
+    r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
+    reset = params["pfd_reset_s"]
+    weight = min(max((ratio - 10) / 10, 0.0), 1.0)
+
+    def extra(table_ratio):
+        at_shares = [np.interp(lead, CHARGE_GRID, [params[f"pump_extra_{charge_name(table_ratio, share)}_{index}_c"]
+                                                   for index in range(len(CHARGE_GRID))])
+                     for share in CHARGE_SHARES]
+        return float(np.interp(vc / vdd, CHARGE_SHARES, at_shares))
+
+    return ((vdd - vc) / r1_up * (max(lead, 0.0) + reset) - vc / r1_dn * (max(-lead, 0.0) + reset)
+            + extra(10) + weight * (extra(RATIO) - extra(10)))
+
+
+def model_lock(params, ratio, vc, vdd):
+    """Lead where the model's charge per cycle crosses zero, and its slope over LOCK_SPAN either side, the
+    small-signal pump current that the model's sampled loop takes (gorset_pkg's pump_lock_a)."""
+    low, high = CHARGE_GRID[0], CHARGE_GRID[-1]
+    if not model_charge(params, ratio, vc, low, vdd) < 0 < model_charge(params, ratio, vc, high, vdd):
+        raise measure.MeasureError(f"the model's charge per cycle does not cross zero at N = {ratio}, vc {vc:.4g} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if model_charge(params, ratio, vc, middle, vdd) < 0:
+            low = middle
+        else:
+            high = middle
+    lead = 0.5 * (low + high)
+    slope = (model_charge(params, ratio, vc, lead + LOCK_SPAN, vdd)
+             - model_charge(params, ratio, vc, lead - LOCK_SPAN, vdd)) / (2 * LOCK_SPAN)
+    return lead, slope
 
 
 def fit_resistance(drive, current):
@@ -1221,11 +1250,12 @@ def characterise(corner, every_temperature=True):
         "fit_filter": filter_deck(corner, records["filter"]),
         "fit_legs": legs_deck(corner, records["legs"]),
     })
-    decks.update({f"fit_charge{ratio}": charge_deck(corner, folder / f"fit_charge{ratio}.txt", ratio)
-                  for ratio in CHARGE_RATIOS})
+    charges = {(ratio, share): folder / f"fit_charge_{charge_name(ratio, share)}.txt"
+               for ratio in CHARGE_RATIOS for share in CHARGE_SHARES}
+    decks.update({path.stem: charge_deck(corner, path, ratio, share) for (ratio, share), path in charges.items()})
     # The ripple and the deposits are taken at the phase lead where the pump locks, which the charge sweep gives.
     def ripple():
-        sweep = read(folder / f"fit_charge{RATIO}.txt", ["time"] + CHARGE_COLUMNS)
+        sweep = read(charges[(RATIO, 0.5)], ["time"] + CHARGE_COLUMNS)
         lead = lock_lead(sweep["time"], sweep["v(ref)"], sweep["v(fb)"], sweep["i(vmeter)"], vdd)
         figure("ripple_lead_ps", lead * 1e12)
         return {"fit_ripple": ripple_deck(corner, records["ripple"], lead)}
@@ -1245,8 +1275,12 @@ def characterise(corner, every_temperature=True):
     params["set_charge_c"], params["set200_charge_c"] = deposit_charges(locked["time"], locked["i(vdeposit)"])
 
     # charge per cycle with the PFD driving the pump, against what R1 and the reset overlap give
-    for ratio in CHARGE_RATIOS:
-        params.update(pump_charge_params(folder / f"fit_charge{ratio}.txt", ratio, params, vdd))
+    for (ratio, share), path in charges.items():
+        params.update(pump_charge_params(path, ratio, share, params, vdd))
+    for ratio, share in charges:
+        lead, slope = model_lock(params, ratio, share * vdd, vdd)
+        figure(f"pump_model_lead_{charge_name(ratio, share)}_ps", lead * 1e12)
+        figure(f"pump_model_slope_{charge_name(ratio, share)}_fc_per_ns", slope * 1e6)
 
     # filter impedance at N = 20
     ac = read(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
@@ -1370,8 +1404,6 @@ def characterise(corner, every_temperature=True):
     check("c2_legs_off_f", params["c2_legs_off_f"], 0, 0.5e-12)
     check("r2_legs_off_ohm", params["r2_legs_off_ohm"], 10e3, 1e9)
     check("c1_unit_f", params["c1_unit_f"], 1.8e-12, 7.2e-12)
-    for ratio in CHARGE_RATIOS:
-        check(f"pump_lock_gain_n{ratio}", params[f"pump_lock_gain_n{ratio}"], 0.5, 4.0)
     check("set_charge_c", params["set_charge_c"], 1e-15, DEPOSIT_CHARGES[0])
     check("set200_charge_c", params["set200_charge_c"], 1e-15, DEPOSIT_CHARGES[1])
     check("park_tau_s", params["park_tau_s"], 0.8e-6, 7e-6)

@@ -411,7 +411,7 @@ module gorset_model
     up = 0;
     dn = 0;
     set_pump();
-    if (pen === 1'b1 && slices() > 0) inject_pump(pump_extra_c(dn_rise - up_rise, slices()));
+    if (pen === 1'b1 && slices() > 0) inject_pump(pump_extra_c(dn_rise - up_rise, slices(), vc));
     else schedule_count();
   end
 

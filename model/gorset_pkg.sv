@@ -39,14 +39,17 @@ package gorset_pkg;
   real set_charge_c = 60e-15;
   real set200_charge_c = 80e-15;
   // Charge per cycle that the pump adds to what R1 and the pulse widths give, with the PFD driving it, at the
-  // phase leads of charge_leads (fb after ref positive) for N = 20 and N = 10, and its gain at lock over R1's
-  localparam int CHARGE_POINTS = 15;
-  real charge_leads [0:CHARGE_POINTS-1] = '{-1e-9, -300e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
-                                           10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 300e-12, 1e-9};
-  real pump_extra_n20_c [0:CHARGE_POINTS-1];
-  real pump_extra_n10_c [0:CHARGE_POINTS-1];
-  real pump_lock_gain_n20 = 1.0;
-  real pump_lock_gain_n10 = 1.0;
+  // phase leads of charge_leads (fb after ref positive), for N = 20 and N = 10 at vc of charge_shares of vdd. The
+  // event model adds it to its pulses and the sampled loop takes its gain at lock from the same table.
+  localparam int CHARGE_POINTS = 22;
+  localparam int CHARGE_VCS = 3;
+  localparam real LOCK_SPAN = 30e-12;
+  real charge_leads [0:CHARGE_POINTS-1] = '{-1e-9, -700e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12,
+                                           -260e-12, -230e-12, -200e-12, -170e-12, -140e-12, -110e-12, -80e-12,
+                                           -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12, 400e-12, 1e-9};
+  real charge_shares [0:CHARGE_VCS-1] = '{0.40, 0.50, 0.60};
+  real pump_extra_n20_c [0:CHARGE_VCS-1][0:CHARGE_POINTS-1];
+  real pump_extra_n10_c [0:CHARGE_VCS-1][0:CHARGE_POINTS-1];
 
   // Oscillator table, one grid of code and vc at each temperature
   int table_temps = 0;
@@ -69,9 +72,13 @@ package gorset_pkg;
 
   // Every scalar the model takes from a parameter file, so that none of the design values above can stand in for a
   // fitted one
-  localparam int REQUIRED = 41 + 2 * CHARGE_POINTS + 3;
+  localparam int REQUIRED = 41 + 2 * CHARGE_VCS * CHARGE_POINTS + 1;
   string required [0:REQUIRED-1];
   bit given [0:REQUIRED-1];
+
+  function automatic string extra_name(int n, int share, int k);
+    return $sformatf("pump_extra_n%0d_v%0d_%0d_c", n, $rtoi(100.0 * charge_shares[share] + 0.5), k);
+  endfunction
 
   function automatic void list_required();
     string base [0:20] = '{"vdd", "temp", "pfd_reset_s", "r2_legs_off_ohm", "c2_legs_off_f", "c1_unit_f",
@@ -85,13 +92,12 @@ package gorset_pkg;
       required[23 + 4 * k] = $sformatf("r2_leg%0d_ohm", k);
       required[24 + 4 * k] = $sformatf("c2_leg%0d_f", k);
     end
-    for (int k = 0; k < CHARGE_POINTS; k++) begin
-      required[41 + 2 * k] = $sformatf("pump_extra_n20_%0d_c", k);
-      required[42 + 2 * k] = $sformatf("pump_extra_n10_%0d_c", k);
-    end
-    required[41 + 2 * CHARGE_POINTS] = "pump_lock_gain_n20";
-    required[42 + 2 * CHARGE_POINTS] = "pump_lock_gain_n10";
-    required[43 + 2 * CHARGE_POINTS] = "slip_hold_s";
+    for (int j = 0; j < CHARGE_VCS; j++)
+      for (int k = 0; k < CHARGE_POINTS; k++) begin
+        required[41 + 2 * (j * CHARGE_POINTS + k)] = extra_name(20, j, k);
+        required[42 + 2 * (j * CHARGE_POINTS + k)] = extra_name(10, j, k);
+      end
+    required[41 + 2 * CHARGE_VCS * CHARGE_POINTS] = "slip_hold_s";
     for (int k = 0; k < REQUIRED; k++) given[k] = 0;
   endfunction
 
@@ -120,13 +126,13 @@ package gorset_pkg;
     else if (name == "kv_hz_per_v") kv_hz_per_v = value;
     else if (name == "set_charge_c") set_charge_c = value;
     else if (name == "set200_charge_c") set200_charge_c = value;
-    else if (name == "pump_lock_gain_n20") pump_lock_gain_n20 = value;
-    else if (name == "pump_lock_gain_n10") pump_lock_gain_n10 = value;
-    else begin
-      for (int k = 0; k < CHARGE_POINTS; k++) begin
-        if (name == $sformatf("pump_extra_n20_%0d_c", k)) pump_extra_n20_c[k] = value;
-        if (name == $sformatf("pump_extra_n10_%0d_c", k)) pump_extra_n10_c[k] = value;
-      end
+    else if (name.substr(0, 9) == "pump_extra") begin
+      for (int j = 0; j < CHARGE_VCS; j++)
+        for (int k = 0; k < CHARGE_POINTS; k++) begin
+          if (name == extra_name(20, j, k)) pump_extra_n20_c[j][k] = value;
+          if (name == extra_name(10, j, k)) pump_extra_n10_c[j][k] = value;
+        end
+    end else begin
       for (int k = 0; k < 5; k++) begin
         if (name == $sformatf("r1_up_slice%0d_ohm", k)) r1_up_slice_ohm[k] = value;
         if (name == $sformatf("r1_dn_slice%0d_ohm", k)) r1_dn_slice_ohm[k] = value;
@@ -876,35 +882,76 @@ package gorset_pkg;
     return vc * pump_dn_siemens(n);
   endfunction
 
-  // The pump's extra charge at a phase lead, from the fits at N = 20 and N = 10, linear in the ratio and in the
-  // lead between the fitted leads and held beyond the last
-  function automatic real pump_extra_c(real lead, int n);
-    real share, at20, at10, part;
+  // One row of an extra-charge table at a lead, linear between the fitted leads and held beyond the last
+  function automatic real extra_at(int n, int share, real lead);
+    real part;
     int k;
-    share = n <= 10 ? 0.0 : n >= 20 ? 1.0 : (n - 10) / 10.0;
-    if (lead <= charge_leads[0]) begin
-      at20 = pump_extra_n20_c[0];
-      at10 = pump_extra_n10_c[0];
-    end else if (lead >= charge_leads[CHARGE_POINTS-1]) begin
-      at20 = pump_extra_n20_c[CHARGE_POINTS-1];
-      at10 = pump_extra_n10_c[CHARGE_POINTS-1];
-    end else begin
-      k = 0;
-      while (charge_leads[k+1] < lead) k++;
-      part = (lead - charge_leads[k]) / (charge_leads[k+1] - charge_leads[k]);
-      at20 = pump_extra_n20_c[k] + part * (pump_extra_n20_c[k+1] - pump_extra_n20_c[k]);
-      at10 = pump_extra_n10_c[k] + part * (pump_extra_n10_c[k+1] - pump_extra_n10_c[k]);
-    end
-    return at10 + share * (at20 - at10);
+    if (lead <= charge_leads[0]) return n == 20 ? pump_extra_n20_c[share][0] : pump_extra_n10_c[share][0];
+    if (lead >= charge_leads[CHARGE_POINTS-1])
+      return n == 20 ? pump_extra_n20_c[share][CHARGE_POINTS-1] : pump_extra_n10_c[share][CHARGE_POINTS-1];
+    k = 0;
+    while (charge_leads[k+1] < lead) k++;
+    part = (lead - charge_leads[k]) / (charge_leads[k+1] - charge_leads[k]);
+    if (n == 20) return pump_extra_n20_c[share][k] + part * (pump_extra_n20_c[share][k+1] - pump_extra_n20_c[share][k]);
+    return pump_extra_n10_c[share][k] + part * (pump_extra_n10_c[share][k+1] - pump_extra_n10_c[share][k]);
   endfunction
 
-  // Small-signal pump current at lock: the lesser R1 current, since the reset overlap's static error puts small
-  // errors on the weaker side, times the gain that the pulses near lock add
+  // The pump's extra charge at a lead and vc: linear in vc between the sweeps and held beyond them, and linear in
+  // the ratio between N = 10 and N = 20
+  function automatic real pump_extra_c(real lead, int n, real vc);
+    real weight, share, part, at20, at10;
+    int j;
+    weight = n <= 10 ? 0.0 : n >= 20 ? 1.0 : (n - 10) / 10.0;
+    share = vc / vdd;
+    if (share <= charge_shares[0]) begin
+      at20 = extra_at(20, 0, lead);
+      at10 = extra_at(10, 0, lead);
+    end else if (share >= charge_shares[CHARGE_VCS-1]) begin
+      at20 = extra_at(20, CHARGE_VCS-1, lead);
+      at10 = extra_at(10, CHARGE_VCS-1, lead);
+    end else begin
+      j = 0;
+      while (charge_shares[j+1] < share) j++;
+      part = (share - charge_shares[j]) / (charge_shares[j+1] - charge_shares[j]);
+      at20 = extra_at(20, j, lead) + part * (extra_at(20, j+1, lead) - extra_at(20, j, lead));
+      at10 = extra_at(10, j, lead) + part * (extra_at(10, j+1, lead) - extra_at(10, j, lead));
+    end
+    return at10 + weight * (at20 - at10);
+  endfunction
+
+  // Charge per cycle at a lead with vc held: R1 for the pulse widths, both pulses lasting the reset overlap past
+  // the later edge, and the extra charge
+  function automatic real pump_cycle_c(real lead, int n, real vc);
+    real up_width, dn_width;
+    up_width = (lead > 0.0 ? lead : 0.0) + pfd_reset_s;
+    dn_width = (lead < 0.0 ? -lead : 0.0) + pfd_reset_s;
+    return pump_up_a(n, vc) * up_width - pump_dn_a(n, vc) * dn_width + pump_extra_c(lead, n, vc);
+  endfunction
+
+  // Lead at which the charge per cycle crosses zero, where the loop holds; -1 s if it does not cross
+  function automatic real pump_lock_lead_s(int n, real vc);
+    real low, high, middle;
+    low = charge_leads[0];
+    high = charge_leads[CHARGE_POINTS-1];
+    if (!(pump_cycle_c(low, n, vc) < 0.0 && pump_cycle_c(high, n, vc) > 0.0)) return -1.0;
+    for (int i = 0; i < 60; i++) begin
+      middle = 0.5 * (low + high);
+      if (pump_cycle_c(middle, n, vc) < 0.0) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // Small-signal pump current at lock: the slope of the same charge per cycle over LOCK_SPAN either side of the
+  // lock lead, so that the sampled loop and the event model read one table
   function automatic real pump_lock_a(int n, real vc);
-    real share, lesser;
-    share = n <= 10 ? 0.0 : n >= 20 ? 1.0 : (n - 10) / 10.0;
-    lesser = pump_up_a(n, vc) < pump_dn_a(n, vc) ? pump_up_a(n, vc) : pump_dn_a(n, vc);
-    return lesser * (pump_lock_gain_n10 + share * (pump_lock_gain_n20 - pump_lock_gain_n10));
+    real lead;
+    lead = pump_lock_lead_s(n, vc);
+    if (lead == -1.0) begin
+      $display("ERROR: the pump's charge per cycle does not cross zero at ratio %0d vc %0.4f", n, vc);
+      return 0.0;
+    end
+    return (pump_cycle_c(lead + LOCK_SPAN, n, vc) - pump_cycle_c(lead - LOCK_SPAN, n, vc)) / (2.0 * LOCK_SPAN);
   endfunction
 
   // Deposit estimates

@@ -137,16 +137,8 @@ def crossover(frequency, gain):
 
 
 def pump_lock_current(scalars, ratio, vc):
-    """The model's small-signal pump current at lock, as the model's pump_lock_a takes it: the lesser of the up and
-    down currents of the slices that the ratio turns on, times the gain at lock fitted at N = 10 and N = 20,
-    linear in the ratio between them."""
-    vdd = scalars["vdd"]
-    slices = [k for k in range(5) if ratio >> k & 1]
-    up = (vdd - vc) * sum(1 / scalars[f"r1_up_slice{k}_ohm"] for k in slices)
-    dn = vc * sum(1 / scalars[f"r1_dn_slice{k}_ohm"] for k in slices)
-    share = min(max((ratio - 10) / 10, 0.0), 1.0)
-    gain = scalars["pump_lock_gain_n10"] + share * (scalars["pump_lock_gain_n20"] - scalars["pump_lock_gain_n10"])
-    return min(up, dn) * gain
+    """The model's small-signal pump current at lock, the slope of its charge table at the lock lead."""
+    return fit.model_lock(scalars, ratio, vc, scalars["vdd"])[1]
 
 
 def model_loop(params, table, temperature, ratio, code, vc, icp):
@@ -629,8 +621,7 @@ def budget(corner, params_path, transients=None):
     # measured oscillator gain
     kv = scalars["kv_hz_per_v"]
     loop = model_loop(scalars, table, scalars["temp"], RATIO, code, vc, 0.0)
-    lesser = RATIO * min((vdd - vc) / scalars["r1_up_ohm"], vc / scalars["r1_dn_ohm"])
-    loop.update(kv=kv, icp=scalars[f"pump_lock_gain_n{RATIO}"] * lesser)
+    loop.update(kv=kv, icp=pump_lock_current(scalars, RATIO, vc))
     gain, impedance = loop_gain(offsets, loop)
     figure("noise_crossover_mhz", crossover(offsets, gain) / 1e6)
 

@@ -328,7 +328,8 @@ class PumpCharge(unittest.TestCase):
     def test_known_charge_and_formula(self):
         charges, models = self.charges()
         leads = np.asarray(fit.CHARGE_LEADS)
-        np.testing.assert_allclose(charges, 150e-6 * leads + 2e-15, atol=0.05e-15)
+        # the record's 0.5 ns pulses are sampled every 2 ps, so each charge is good to one sample in 250
+        np.testing.assert_allclose(charges, 150e-6 * leads + 2e-15, rtol=5e-3, atol=0.05e-15)
         expected = (0.9 / self.R_UP * (np.maximum(leads, 0) + self.RESET)
                     - 0.9 / self.R_DN * (np.maximum(-leads, 0) + self.RESET))
         np.testing.assert_allclose(models, expected, atol=0.05e-15)
@@ -336,15 +337,32 @@ class PumpCharge(unittest.TestCase):
     def test_slope_and_crossing(self):
         leads = np.array(fit.CHARGE_LEADS[1:])
         for gain in (150e-6, 75e-6):
-            slope, crossing = fit.lock_slope(leads, gain * (leads + 14e-12))
+            slope, crossing = fit.local_slope(leads, gain * (leads + 140e-12))
             self.assertAlmostEqual(slope / gain, 1, delta=1e-9)
-            self.assertAlmostEqual(crossing, -14e-12, delta=1e-15)
+            self.assertAlmostEqual(crossing, -140e-12, delta=1e-15)
 
-    def test_steeper_near_zero_is_the_slope_at_the_crossing(self):
-        leads = np.array(fit.CHARGE_LEADS[1:])
-        charges = 70e-6 * leads + 3e-15 * np.tanh(leads / 20e-12)
-        slope, _ = fit.lock_slope(leads, charges)
-        self.assertGreater(slope, 1.8 * 70e-6)
+    def test_slope_beside_a_kink_is_the_crossing_side(self):
+        # The slope halves below -215 ps, between grid points, and the charge crosses zero at -150 ps
+        leads = np.array(fit.CHARGE_GRID)
+        kink = -215e-12
+        charges = np.where(leads >= kink, 70e-6 * (leads + 150e-12),
+                           70e-6 * (kink + 150e-12) + 35e-6 * (leads - kink))
+        slope, crossing = fit.local_slope(leads, charges)
+        self.assertAlmostEqual(slope / 70e-6, 1, delta=1e-9)
+        self.assertAlmostEqual(crossing, -150e-12, delta=1e-15)
+        # the same curve read at two sparse points either side gives the mixed chord, not the local slope
+        sparse = np.array([-1e-9, -300e-12, -100e-12, 0.0, 1e-9])
+        sparse_charges = np.interp(sparse, leads, charges)
+        chord, _ = fit.local_slope(sparse, sparse_charges)
+        self.assertLess(chord / 70e-6, 0.9)
+
+    def test_steeper_near_the_crossing_is_the_local_slope(self):
+        leads = np.array(fit.CHARGE_GRID)
+        shifted = leads + 150e-12
+        charges = 70e-6 * shifted + 3e-15 * np.tanh(shifted / 40e-12)
+        slope, crossing = fit.local_slope(leads, charges)
+        self.assertAlmostEqual(crossing, -150e-12, delta=1e-12)
+        self.assertGreater(slope, 1.5 * 70e-6)
 
     def test_lock_lead(self):
         # a down side that wins the overlap by 10 fC locks with up leading by 10 fC over the gain
@@ -354,6 +372,7 @@ class PumpCharge(unittest.TestCase):
 
         self.assertAlmostEqual(lead_of(gain=75e-6, offset=-10e-15), 10e-15 / 75e-6, delta=2e-12)
         self.assertAlmostEqual(lead_of(gain=150e-6, offset=2e-15), -2e-15 / 150e-6, delta=1e-12)
+        self.assertAlmostEqual(lead_of(gain=75e-6, offset=12e-15), -12e-15 / 75e-6, delta=2e-12)
         with self.assertRaises(measure.MeasureError):
             lead_of(swap=True)
 
@@ -362,9 +381,11 @@ class PumpCharge(unittest.TestCase):
             self.charges(swap=True)
         leads = np.array(fit.CHARGE_LEADS[1:])
         with self.assertRaises(measure.MeasureError):
-            fit.lock_slope(leads, -70e-6 * leads)
+            fit.local_slope(leads, -70e-6 * leads)
         with self.assertRaises(measure.MeasureError):
-            fit.lock_slope(leads, 70e-6 * leads + 1e-12)
+            fit.local_slope(leads, 70e-6 * leads + 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            fit.local_slope(leads, np.where(leads > 0, np.nan, 70e-6 * leads))
 
     def test_short_or_garbled_record_fails(self):
         time, ref, fb, vc, current = self.record()
@@ -375,6 +396,72 @@ class PumpCharge(unittest.TestCase):
         current[len(current) // 2] = np.nan
         with self.assertRaises(measure.MeasureError):
             fit.cycle_charges(time, ref, fb, vc, current, VDD / 2, self.R_UP, self.R_DN, self.RESET, VDD)
+
+
+class ModelLock(unittest.TestCase):
+    """The model's charge per cycle from R1 and the extra-charge tables, and its lock lead and slope."""
+
+    RESET = 200e-12
+
+    def params(self, extra=lambda ratio, share, lead: 0.0):
+        values = {"pfd_reset_s": self.RESET}
+        for k in range(5):
+            values[f"r1_up_slice{k}_ohm"] = 260e3 / 2 ** k
+            values[f"r1_dn_slice{k}_ohm"] = 260e3 / 2 ** k
+        for ratio in fit.CHARGE_RATIOS:
+            for share in fit.CHARGE_SHARES:
+                for index, lead in enumerate(fit.CHARGE_GRID):
+                    values[f"pump_extra_{fit.charge_name(ratio, share)}_{index}_c"] = extra(ratio, share, lead)
+        return values
+
+    def test_r1_alone_locks_where_dn_cancels_the_overlap(self):
+        # at 0.4 VDD up drives 1.5 times dn, so dn must run half the overlap longer, and carries the phase
+        lead, slope = fit.model_lock(self.params(), 20, 0.72, VDD)
+        self.assertAlmostEqual(lead, -0.5 * self.RESET, delta=1e-15)
+        self.assertAlmostEqual(slope / (0.72 * 20 / 260e3), 1, delta=1e-6)
+        # at 0.6 VDD dn drives 1.5 times up, so up leads and carries it
+        lead, slope = fit.model_lock(self.params(), 10, 1.08, VDD)
+        self.assertAlmostEqual(lead, 0.5 * self.RESET, delta=1e-15)
+        self.assertAlmostEqual(slope / (0.72 * 10 / 260e3), 1, delta=1e-6)
+
+    def test_extra_slope_adds_to_the_gain_and_follows_vc(self):
+        # an extra charge rising with the lead as much as dn's current doubles the gain at 0.4 VDD only
+        def extra(ratio, share, lead):
+            return 0.72 * ratio / 260e3 * lead if share == 0.40 else 0.0
+
+        params = self.params(extra)
+        _, slope = fit.model_lock(params, 20, 0.72, VDD)
+        self.assertAlmostEqual(slope / (0.72 * 20 / 260e3), 2, delta=1e-6)
+        _, slope = fit.model_lock(params, 20, 0.90 * VDD / 1.8 * 1.0, VDD)
+        self.assertLess(slope / (0.9 * 20 / 260e3), 1.0001)
+        # halfway to 0.5 VDD half the extra is left, and between the ratios the tables mix linearly
+        middle = 0.45 * VDD
+        charge = fit.model_charge(params, 20, middle, -100e-12, VDD)
+        plain = fit.model_charge(self.params(), 20, middle, -100e-12, VDD)
+        self.assertAlmostEqual((charge - plain) / (0.5 * 0.72 * 20 / 260e3 * -100e-12), 1, delta=1e-9)
+        charge = fit.model_charge(params, 15, 0.72, -100e-12, VDD)
+        plain = fit.model_charge(self.params(), 15, 0.72, -100e-12, VDD)
+        expected = 0.5 * (0.72 * 10 / 260e3 + 0.72 * 20 / 260e3) * -100e-12
+        self.assertAlmostEqual((charge - plain) / expected, 1, delta=1e-9)
+
+    def test_no_crossing_or_missing_table_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.model_lock(self.params(lambda ratio, share, lead: 1e-12), 20, 0.9, VDD)
+        params = self.params()
+        del params[f"pump_extra_{fit.charge_name(10, 0.5)}_3_c"]
+        with self.assertRaises(KeyError):
+            fit.model_lock(params, 20, 0.9, VDD)
+
+    def test_grid_is_the_models(self):
+        text = (pathlib.Path(fit.__file__).parent / "gorset_pkg.sv").read_text()
+        points = int(re.search(r"CHARGE_POINTS = (\d+);", text).group(1))
+        leads = re.search(r"charge_leads \[0:CHARGE_POINTS-1\] = '\{([^}]*)\}", text).group(1)
+        shares = re.search(r"charge_shares \[0:CHARGE_VCS-1\] = '\{([^}]*)\}", text).group(1)
+        span = float(re.search(r"LOCK_SPAN = (\S+);", text).group(1))
+        self.assertEqual(points, len(fit.CHARGE_GRID))
+        np.testing.assert_allclose([float(value) for value in leads.split(",")], fit.CHARGE_GRID, rtol=0, atol=1e-18)
+        np.testing.assert_allclose([float(value) for value in shares.split(",")], fit.CHARGE_SHARES)
+        self.assertEqual(span, fit.LOCK_SPAN)
 
 
 class ParkedUnit(unittest.TestCase):

@@ -7,6 +7,8 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fit  # noqa: E402
+import noise_budget  # noqa: E402
 import spice  # noqa: E402
 import sv_model  # noqa: E402
 
@@ -164,10 +166,15 @@ class Model(unittest.TestCase):
     def test_every_missing_parameter_stops_the_model(self):
         lines = (CASES / "model_params_gain_falls.txt").read_text().splitlines()
         names = [line.split()[0] for line in lines if line and not line.startswith(("#", "osc"))]
-        self.assertEqual(len(names), 74)
+        self.assertEqual(len(names), 41 + 2 * 3 * 22 + 1)
+        # Of the six pump tables, the two ends and a middle lead of each are dropped in turn, which keeps the test's
+        # run count near that of the scalars.
+        tables = [name for name in names if name.startswith("pump_extra_")]
+        kept = [name for name in tables if re.search(r"_(0|11|21)_c$", name)]
+        self.assertEqual(len(kept), 18)
         self.lookup(CASES / "model_params_gain_falls.txt", 0, 0.9, 27)
         with tempfile.TemporaryDirectory() as folder:
-            for name in names:
+            for name in [name for name in names if name not in tables] + kept:
                 path = pathlib.Path(folder) / f"without_{name}.txt"
                 path.write_text("\n".join(line for line in lines if line.split()[:1] != [name]) + "\n")
                 with self.assertRaisesRegex(spice.SimulationError, f"no parameter {name}", msg=name):
@@ -237,7 +244,7 @@ class Model(unittest.TestCase):
         for charge in (2e-15, -2e-15):
             with tempfile.TemporaryDirectory() as folder:
                 path = pathlib.Path(folder) / "extra.txt"
-                path.write_text(re.sub(r"(?m)^(pump_extra_n\d+_\d+_c) 0$", rf"\1 {charge!r}", lines))
+                path.write_text(re.sub(r"(?m)^(pump_extra_n\d+_v\d+_\d+_c) 0$", rf"\1 {charge!r}", lines))
                 errors = sv_model.phase_step(self.corner, path, 0, 0.5675, 2e-9, 150)
             offset = -200e-12 * (1.8 / 0.5675 - 2) - charge * 13e3 / 0.5675
             self.assertAlmostEqual(errors[-1], offset, delta=12e-12)
@@ -258,16 +265,42 @@ class Model(unittest.TestCase):
         self.assertGreater(worst_rises["bandwidth"][1], 128)
         self.assertLess(worst_rises["crossover"][1], 128)
 
-        # Both worst cases at ratio 20 (no parked units) worked again as a lone loop with the weaker pump side
-        for output, worst, kind, slopes, name, own in (
-                (falls, worst_falls, "bandwidth", (0.2e9 / 0.36, 0.05e9 / 0.36), "bandwidth_hz", "bw_max_mhz"),
-                (rises, worst_rises, "crossover", (0.05e9 / 0.36, 0.2e9 / 0.36), "crossover_hz", "bw_min_mhz")):
+        # Both worst cases at ratio 20 (no parked units) worked again as a lone loop, with the pump current that
+        # the Python side of the model reads from the same table: the weaker side's R1 current, or a mix of both
+        # where the lock lead lies within 30 ps of zero
+        for output, worst, kind, slopes, name, own, params in (
+                (falls, worst_falls, "bandwidth", (0.2e9 / 0.36, 0.05e9 / 0.36), "bandwidth_hz", "bw_max_mhz",
+                 "model_params_gain_falls.txt"),
+                (rises, worst_rises, "crossover", (0.05e9 / 0.36, 0.2e9 / 0.36), "crossover_hz", "bw_min_mhz",
+                 "model_params_gain_rises.txt")):
             ratio, code, vc = worst[kind]
             self.assertEqual(ratio, 20)
             kv = slopes[0] + (slopes[1] - slopes[0]) * code / 255
-            pump = min(vc, 1.8 - vc) * ratio / 260e3
+            scalars, _ = noise_budget.read_params(CASES / params)
+            pump = noise_budget.pump_lock_current(scalars, ratio, vc)
+            lead, _ = fit.model_lock(scalars, ratio, vc, 1.8)
+            if abs(lead) > fit.LOCK_SPAN:
+                self.assertAlmostEqual(pump / (min(vc, 1.8 - vc) * ratio / 260e3), 1, delta=1e-6)
             figures = self.loop(c2=61.5e-15 * ratio, c1=2.4e-12 * ratio, r2=173e3 / ratio, kv=kv, ratio=ratio, icp=pump)
             self.assertAlmostEqual(spice.printed(output, own) * 1e6 / figures[name], 1, delta=2e-3)
+
+    def test_gain_rising_at_the_window_bottom_moves_the_widest_loop(self):
+        # Extra charge rising with the lead by half the down current at 0.40 VDD, in both ratios' tables, makes the
+        # gain at lock 1.5 times R1's there and fades to nothing at 0.50 VDD
+        lines = (CASES / "model_params_gain_falls.txt").read_text()
+        leads = dict(enumerate(fit.CHARGE_GRID))
+
+        def steeper(found):
+            ratio, index = int(found.group(1)), int(found.group(2))
+            return f"{found.group(0).split()[0]} {0.5 * 0.72 * ratio / 260e3 * leads[index]!r}"
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "bottom.txt"
+            path.write_text(re.sub(r"(?m)^pump_extra_n(\d+)_v40_(\d+)_c 0$", steeper, lines))
+            steep = sv_model.runs(self.corner, path, "loop")
+        plain, _ = self.worst_cases("model_params_gain_falls.txt")
+        self.assertGreater(spice.printed(steep, "bw_max_mhz"), 1.1 * spice.printed(plain, "bw_max_mhz"))
+        self.assertEqual(spice.printed(steep, "bw_min_mhz"), spice.printed(plain, "bw_min_mhz"))
 
     def test_leg_three_reaches_only_the_ratios_that_use_it(self):
         # Leg 3 drawn at half its R2 (leg 4's length) is on at N = 10 to 15 only: the narrowest loop, at N = 11, gets
