@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import fit  # noqa: E402
 import measure  # noqa: E402
+import noise_budget  # noqa: E402
 import spice  # noqa: E402
 import sv_model  # noqa: E402
 
@@ -125,11 +126,17 @@ class ModelPump(unittest.TestCase):
         output = sv_model.runs(self.corner, params, "loop")
         cases = re.findall(r"worst\s+\w+ at ratio (\d+) code \d+ vc (\S+) pump (\S+) A", output)
         self.assertEqual(len(cases), 3)
+        scalars, _ = noise_budget.read_params(params)
         for ratio, vc, pump in cases:
             ratio, vc = int(ratio), float(vc)
             up = sum(1 / float(values[f"r1_up_slice{k}_ohm"]) for k in range(5) if ratio >> k & 1)
             down = sum(1 / float(values[f"r1_dn_slice{k}_ohm"]) for k in range(5) if ratio >> k & 1)
-            self.assertAlmostEqual(float(pump) / min((VDD - vc) * up, vc * down), 1, delta=5e-3, msg=ratio)
+            # with no extra charge the slope at lock is the weaker side's, unless the lock lead lies within the
+            # slope's span of zero, where both sides mix
+            lead, slope = fit.model_lock(scalars, ratio, vc, VDD)
+            self.assertAlmostEqual(float(pump) / slope, 1, delta=5e-3, msg=ratio)
+            if abs(lead) > fit.LOCK_SPAN:
+                self.assertAlmostEqual(slope / min((VDD - vc) * up, vc * down), 1, delta=1e-6, msg=ratio)
 
     def test_event_model_takes_only_the_slices_that_are_on(self):
         # Code 0 locks 1.0 GHz at vc = 0.5675 V in the small table. With the down slices of N = 20 (16 and 4) at
