@@ -314,6 +314,9 @@ CHARGE_PERIOD = 6e-9
 CHARGE_START = 4e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_STEP = 5e-12
+# A 10 ps limit on the step moved every cycle's charge by the same 0.08 to 0.1 fC against 5 ps at tt, which shifts the
+# lock lead by about 1 ps and leaves the slope as it was, in half the CPU
+CHARGE_MAX_STEP = 10e-12
 CHARGE_COLUMNS = ["v(ref)", "v(fb)", "v(vc)", "i(vmeter)"]
 # half the span over which the slope at the lock lead is fitted
 LOCK_SPAN = 30e-12
@@ -361,7 +364,7 @@ vfb fb_source 0 pwl({wave(fb)})
 
 {kept(*CHARGE_COLUMNS)}.control
 set num_threads=1
-tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_STEP:g}
+tran {CHARGE_STEP:g} {stop:.6g} 0 {CHARGE_MAX_STEP:g}
 {record_lines(record, CHARGE_COLUMNS)}.endc
 .end
 """
