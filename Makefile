@@ -17,11 +17,10 @@ test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # every configuration: the whole chip's rows, then the drawn ring alone; the command benches' further simulations
-# share one slot, so the load stays at 8 cores, and their characterisation decks share one cache
+# share one slot, so the load stays at 8 cores
 signoff: setup layout
-	rm -rf build/slots build/cache && mkdir -p build/slots build/cache && touch build/slots/slot0
-	status=0; GORSET_SLOTS=$(CURDIR)/build/slots GORSET_CACHE=$(CURDIR)/build/cache \
-	  signoff run -j 7 signoff/gorset.toml || status=1; \
+	rm -rf build/slots && mkdir -p build/slots && touch build/slots/slot0
+	status=0; GORSET_SLOTS=$(CURDIR)/build/slots signoff run -j 7 signoff/gorset.toml || status=1; \
 	signoff run signoff/ring.toml || status=1; exit $$status
 
 # one bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss

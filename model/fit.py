@@ -1164,37 +1164,22 @@ def check(name, value, low, high):
 # The whole characterisation
 
 def run_decks(corner, decks, then=None):
-    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails. With GORSET_CACHE set, a
-    deck that another bench has run with the same inputs is copied from the cache. then, if given, is called once
-    the decks have run and returns further decks, which run the same way.
+    """Run decks at most PARALLEL at a time, longest first as given, and fail if any fails. then, if given, is
+    called once the decks have run and returns further decks, which run the same way.
 
-    Prints the CPU that this bench's own ngspice spent, and returns the CPU seconds of each deck (0 when reused).
+    Prints the CPU that the decks spent, and returns the CPU seconds of each.
     """
-    cache = spice.DeckCache.from_environment()
-    outcomes = {}
+    seconds = {}
 
     def run_batch(batch):
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            # A deck that another bench is running goes to the back of the queue, and only waits for that bench
-            # once the decks ahead of it have started.
-            queued = {pool.submit(spice.run_deck, corner, name, text, cache, wait=False): name
-                      for name, text in batch.items()}
-            while queued:
-                done, _ = concurrent.futures.wait(queued, return_when=concurrent.futures.FIRST_COMPLETED)
-                for future in done:
-                    name = queued.pop(future)
-                    outcome = future.result()
-                    if outcome == spice.BUSY:
-                        queued[pool.submit(spice.run_deck, corner, name, batch[name], cache)] = name
-                    else:
-                        outcomes[name] = outcome
+            futures = {name: pool.submit(spice.run_together, corner, {name: text}) for name, text in batch.items()}
+            seconds.update({name: future.result()[name] for name, future in futures.items()})
 
     run_batch(decks)
     if then is not None:
         run_batch(then())
-    seconds = {name: outcome[0] for name, outcome in outcomes.items()}
     figure("fit_cpu_s", sum(seconds.values()))
-    figure("fit_reused_decks", sum(reused for _, reused in outcomes.values()))
     for name, value in seconds.items():
         figure(f"cpu_{name}_s", value)
     return seconds
