@@ -38,6 +38,20 @@ CROSSINGS = [
              process="ss", res="low", vdd=1.71, temp=125),
 ]
 
+# The lock window's other crossings of temperature and supply at each corner. CI runs its crossed rows only at ss,
+# -40 C, 1.71 V and ff, 125 C, 1.71 V (slow_cold and fast_hot_low above), and ss at 125 C, 1.71 V and ff at -40 C,
+# 1.89 V are the sign-off corners themselves.
+LOCKWIN_CROSSINGS = [
+    Crossing("tt_cold_low", "tt, -40 C, 1.71 V, typical R and C", "tt", at=("temp=-40", "vdd=1.71")),
+    Crossing("tt_cold_high", "tt, -40 C, 1.89 V, typical R and C", "tt", at=("temp=-40", "vdd=1.89")),
+    Crossing("tt_hot_low", "tt, 125 C, 1.71 V, typical R and C", "tt", at=("temp=125", "vdd=1.71")),
+    Crossing("tt_hot_high", "tt, 125 C, 1.89 V, typical R and C", "tt", at=("temp=125", "vdd=1.89")),
+    Crossing("ss_cold_high", "ss, -40 C, 1.89 V, high R and C", "ss", at=("temp=-40", "vdd=1.89")),
+    Crossing("ss_hot_high", "ss, 125 C, 1.89 V, high R and C", "ss", at=("temp=125", "vdd=1.89")),
+    Crossing("ff_cold_low", "ff, -40 C, 1.71 V, low R and C", "ff", at=("temp=-40", "vdd=1.71")),
+    Crossing("ff_hot_high", "ff, 125 C, 1.89 V, low R and C", "ff", at=("temp=125", "vdd=1.89")),
+]
+
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<value>-?[0-9.]+(?:e[-+]?\d+)?)"
                  r"(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
 
@@ -224,8 +238,13 @@ def main():
             sys.exit(f"crossings: no block bench named {', '.join(sorted(unknown))}")
         names = [name for name in names if name in options.bench]
     crossings = [crossing for crossing in CROSSINGS if not options.crossing or crossing.name in options.crossing]
-    if not names or not crossings:
+    extra = [crossing for crossing in LOCKWIN_CROSSINGS
+             if "lockwin" in names and (not options.crossing or crossing.name in options.crossing)]
+    jobs = [(crossing, bench) for bench in names for crossing in crossings]
+    jobs += [(crossing, "lockwin") for crossing in extra]
+    if not jobs:
         sys.exit("crossings: nothing to run")
+    crossings += extra
 
     folder = os.path.join(ROOT, "build", "crossings")
     os.makedirs(folder, exist_ok=True)
@@ -235,7 +254,6 @@ def main():
     command = "python3 scripts/crossings.py" + "".join(f" {word}" for word in sys.argv[1:])
     path = os.path.join(ROOT, options.out)
 
-    jobs = [(crossing, bench) for bench in names for crossing in crossings]
     kept = {}
     if options.resume or options.no_run:
         for crossing, bench in jobs:

@@ -127,9 +127,11 @@ N = 20 are not isolated in the same way, and a deposit there reaches the filter 
 `signoff/pending` under the row deposit_filter_legs.
 
 The lock window's threshold is referred to the reference period, so it holds at the crossings of process,
-temperature and supply as well as at the corners (rows `slip_threshold_*_crossed`, from 3.07 to 3.26 ns over the
-corners and twelve crossings in the lockwin runs). The other blocks at the crossings of the specification's ranges
-are in `doc/crossings.md`, made by `make crossings` outside CI.
+temperature and supply as well as at the corners (3.07 to 3.26 ns over the corners and twelve crossings in the
+lockwin runs). CI runs the crossed rows (`slip_*_crossed` and `slip_*_crossed_hot`) at ss with -40 °C and at ff with
+125 °C, both at 1.71 V, the two crossings where the threshold left its limit while the bias current still set it.
+The lock window's other crossings, and the other blocks at the crossings of the specification's ranges, run in
+`make crossings` outside CI, which writes `doc/crossings.md`.
 
 When the loop is far off frequency, a PFD pulse can start before the logic samples slip and still be high after the
 clear. The lock window's latch is set-dominant and its ramp holds for about 2.5 ns after each pulse, so slip stays set
@@ -227,16 +229,15 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 The clean-clone CI run of 72216e1 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-22) took 3128 s of wall
 time and 21025 s of CPU on 8 cores, with the load at 8: the tests 72 s, the chip's spec check 2625 s and its planted
 faults 421 s, with the drawn ring's configuration beside them. The runs of 728f4d0 and 5deb67d before it took 3152
-and 3305 s of wall time and 17848 and 20160 s of CPU. The model, noise and loop benches share their characterisation
-decks through a cache (the loop bench reused all 11 of its decks at every corner), which the benches' rule of sharing
-no results does not allow, and which is still to be removed with its CPU paid for elsewhere. That is under the 60
-minutes CI may take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every
-deck bench prints its own CPU (`cpu_s`, from `ps`), and the command benches print the CPU of each of their
-simulations (0 for a deck taken from the cache). Wall time is from the times of each run folder. The commit after
-72216e1 that guards the model's lock-window ramp (c0d3e97) was run through the SystemVerilog model's tests, the logic
-bench and the model bench at tt, which printed the same figures. A second clean-clone run, of 2b4538e (that commit
-and the README's figures), printed every figure the same in 2604 s of wall time and 16606 s of CPU, the spec check
-2014 s and the faults 518 s.
+and 3305 s of wall time and 17848 and 20160 s of CPU. That is under the 60 minutes CI may take and the 6 CPU hours,
+but not the 30 minutes aimed for, which stays in `signoff/pending`. In these runs the model, noise and loop benches
+still took the records of characterisation decks that another bench had run (the decks counted as reused below).
+Each bench now runs its own decks, since benches share no results. Every deck bench prints its own CPU (`cpu_s`,
+from `ps`), and the command benches print the CPU of each of their simulations. Wall time is from the times of each
+run folder. The commit after 72216e1 that guards the model's lock-window ramp (c0d3e97) was run through the
+SystemVerilog model's tests, the logic bench and the model bench at tt, which printed the same figures. A second
+clean-clone run, of 2b4538e (that commit and the README's figures), printed every figure the same in 2604 s of wall
+time and 16606 s of CPU, the spec check 2014 s and the faults 518 s.
 
 | Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
 |---|---|---|
@@ -278,10 +279,7 @@ parts not yet built. `.ci/run` draws the ring, runs the tests and then `signoff 
 `signoff/` side by side, and prints that list. It keeps the machine's load at its 8 cores: signoff hands out 6 cores
 to the chip's configuration and one to the drawn ring's, and a command bench (model, noise, loop) runs each
 simulation beyond its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names
-(`model/spice.py`). The model, noise and loop benches at a corner run the same characterisation decks, so they
-share one run of each through a cache in the folder that `GORSET_CACHE` names, keyed by the deck, the cells it calls
-and ngspice's version; a planted fault's copy reuses the decks whose cells it does not change. `make signoff` does
-the same with the configurations one after the other.
+(`model/spice.py`). `make signoff` does the same with the configurations one after the other.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
 bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the
