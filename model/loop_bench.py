@@ -496,7 +496,7 @@ def loop(corner):
     figure("deposit_charge_fc", abs(charge) * 1e15)
 
     # The free run corrects the preset, since any error left would settle only with the filter zero's time
-    # constant, tens of cycles. The characterisation's three decks run beside it.
+    # constant, tens of cycles. The model's characterisation runs its own decks beside it, three at a time.
     vvp = compile_logic(corner)
     background = ThreadPoolExecutor(1)
     fitting = background.submit(characterised, corner)

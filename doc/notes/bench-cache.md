@@ -34,7 +34,8 @@ deposit charges), so none can go. The noise bench runs the model's sweep over ev
 the whole oscillator table. The loop bench only runs the model at its own code, and the model interpolates
 between the two table codes either side of it: a table cut to codes 16 and 32 gave the same step response, deposit
 peak and oscillator gain as the whole table at tt (code 28, records of the same run). A characterisation that
-takes the loop's code would save about 80 s of the oscillator deck's 115 s at each corner.
+takes the loop's code could cut the oscillator deck from about 1225 ns of simulated time to about 330 ns, roughly
+80 of its 115 s of CPU at tt. That is estimated from the deck's schedule and was not run.
 
 To pay for the rest, the lockwin bench's crossed rows run in CI only at the two crossings where the threshold left
 its limit while the bias current still set it (ss at -40 C, and ff at 125 C and 1.71 V), instead of at all twelve
