@@ -11,9 +11,10 @@
 * The down switches are steered off while up is high, so the two switches of a slice never fight over its
 * node in the PFD's reset overlap. With fb leading, dn alone runs from the fb edge to the ref edge and up
 * alone for the reset overlap, and the loop locks with fb leading by the overlap times (vdd - vc)/vc, about
-* 130 to 430 ps across the window and corners. Only the dn pulse then moves with the phase, so the gain at
+* 130 to 520 ps across the window and corners. Only the dn pulse then moves with the phase, so the gain at
 * lock is the down current vc/R1. A dn pulse shorter than about 100 ps is swallowed by the gates, which leaves
-* a flat step near zero lead, well away from lock (doc/notes/model-pump-charge.md).
+* a flat step near zero lead, well away from lock (Pump gain near lock, and the filter resized for it, section
+* Steering the down switches off under up).
 
 * steering, dn passed on only while up is low
 * The upb input pulls dn_driveb up on its own at 3.36 um, so the down switches let go as the up switches

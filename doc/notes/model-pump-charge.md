@@ -125,3 +125,102 @@ At ff the lock point still lies inside the 100 ps where the fight's outcome move
 is 1.54 times R1's rather than about 1.1. Wider switches did not move it further (the table above), so a shorter
 reset overlap at ff, or a fight settled by a timing offset rather than a strength ratio, would be the next step if
 the spread of the gain at lock has to shrink again.
+
+## Steering the down switches off under up
+
+With the down side winning the fight, the loop locked with up leading and only the up pulse moved with the
+phase. The gain at lock was then the up current (vdd - vc)/R1, largest at the bottom of the control window,
+where the oscillator's Kv/f is largest too, and there the lock lead also slid back towards the steep part. We
+swept the charge per cycle of the landed pump at 0.40, 0.50 and 0.60 vdd for N = 20 and 10 at the three corners
+(scratch charge decks written by the fit's charge deck at 5 ps steps, leads every 20 ps from -200 to +340 ps and
+a few further out, the cells of 2ce3a1b, schematic). The lock lead was 27 to 106 ps at ff and 78 to 217 ps at tt,
+and the gain at lock ran from 0.92 to 1.93 times the up current, highest at the ff bottom of the window where
+the lock lead was 27 to 31 ps. At ss and 0.60 vdd the lock lead (413 and 450 ps) lay past the dense leads, so
+those two slopes are chords. Gain times Kv/f = 1/(vc + 0.51 vdd) spread 2.07 to 2.78:1 across the window.
+
+The down switches are now steered off while up is high. A stage ahead of the slices passes dn on only while up
+is low (dn_drive is a NOR of dnb and up, dn_driveb a NAND of dn and upb), and passes up through the same two
+gates with their second input held at its passing level, so the rising edges of up and dn see the same gates.
+Gate loads on dn and dnb match what up and upb see from the dn gates. The two switches of a slice are never on
+together, so there is no fight. With fb leading, dn runs alone from the fb edge to the ref edge and up runs
+alone for the PFD's reset overlap, so the loop locks where
+
+    lead x vc / R1 = overlap x (vdd - vc) / R1
+
+and only the dn pulse moves with the phase. The gain at lock is vc/R1, which falls where Kv/f rises. With the
+overlap from the pfd bench, the lock leads measured below are 1.15 to 1.35 times what this relation gives (for
+example 235 ps against 194 ps at tt, N = 20, 0.5 vdd). We did not draw the release skew. Steering takes its offset from the reset overlap that the PFD
+already has, so no new delay chain adds its own corner spread.
+
+The down gates were resized for the three-times switch, as the review had noted they were not: series pull-ups
+of 1.26 to 3.36 um and pull-downs of 0.84 and 1.26 um at 0.15 um length, where they had been 0.42 um at 0.25 um.
+Measured from up or dn crossing half the supply to slice 4's switch gate crossing it (scratch timing decks,
+N = 20, 0.5 vdd, the cells of 34be76f, schematic), the up and down switches turn on after these delays.
+
+| corner | up, ps | dn, ps | down gate lets go before the up gate turns on, ps |
+|---|---|---|---|
+| tt | 106 | 111 | 5 |
+| ss | 132 | 144 | 19 |
+| ff | 81 | 85 | 0 |
+
+A first cut kept the old down gates. Its down switch let go about 50 ps after the up switch came on, and that
+short fight made the gain at lock 1.16 to 1.33 times vc/R1 (0.5 vdd, N = 20, three corners).
+
+The sweep of the drawn pump used the same decks with leads every 20 ps from -500 to +60 ps and a few further
+out, and with leads every 20 ps down to -680 ps for ss, N = 10, 0.40 vdd, whose lock lead is -520 ps (the cells
+of 34be76f, schematic). The lead is fb edge minus ref edge, so fb leads where it is negative. The slope is
+fitted over 30 ps either side of the lock lead, and the down current is vc/R1 of the slices that N turns on,
+with R1 from the fit's pump gain deck at the same corner.
+
+| corner | N | vc / vdd | lock lead, ps | gain at lock, fC/ns | vc/R1, uA | gain over vc/R1 |
+|---|---|---|---|---|---|---|
+| tt | 20 | 0.40 | -349 | 54.6 | 58.5 | 0.93 |
+| tt | 20 | 0.50 | -235 | 69.8 | 72.3 | 0.97 |
+| tt | 20 | 0.60 | -160 | 87.0 | 86.2 | 1.01 |
+| tt | 10 | 0.40 | -410 | 27.3 | 29.5 | 0.93 |
+| tt | 10 | 0.50 | -274 | 34.8 | 36.4 | 0.96 |
+| tt | 10 | 0.60 | -183 | 43.1 | 43.3 | 0.99 |
+| ss | 20 | 0.40 | -457 | 45.0 | 47.8 | 0.94 |
+| ss | 20 | 0.50 | -311 | 56.1 | 59.0 | 0.95 |
+| ss | 20 | 0.60 | -215 | 70.2 | 70.2 | 1.00 |
+| ss | 10 | 0.40 | -520 | 21.9 | 23.7 | 0.92 |
+| ss | 10 | 0.50 | -346 | 28.1 | 29.6 | 0.95 |
+| ss | 10 | 0.60 | -232 | 34.7 | 35.2 | 0.99 |
+| ff | 20 | 0.40 | -278 | 67.3 | 71.7 | 0.94 |
+| ff | 20 | 0.50 | -187 | 86.6 | 88.6 | 0.98 |
+| ff | 20 | 0.60 | -127 | 108.6 | 105.5 | 1.03 |
+| ff | 10 | 0.40 | -328 | 33.6 | 36.1 | 0.93 |
+| ff | 10 | 0.50 | -220 | 43.0 | 44.6 | 0.96 |
+| ff | 10 | 0.60 | -148 | 53.1 | 53.1 | 1.00 |
+
+The gain at lock is 0.92 to 1.03 times vc/R1, and gain times Kv/f spreads 1.28 to 1.32:1 across the window
+against the 1.23:1 of vc/R1 alone. The lock lead spans 127 to 520 ps, wider than a fixed 150 ps skew would give,
+because the reset overlap itself runs from 162 ps at ff to 233 ps at ss. The static phase error binds nothing,
+and 520 ps is far inside the lock detector's 3 ns.
+
+A dn pulse shorter than about 80 ps at ff and 100 ps at tt does not get through the gates. The charge per cycle
+jumps by 6 to 8 fC there and is nearly flat (0.1 to 0.4 fC per 20 ps) up to about +20 ps, beyond which the up
+pulse carries the phase at (vdd - vc)/R1. The closest lock lead (ff, N = 20, 0.60 vdd, -127 ps) lies about 45 ps
+outside the jump. The characterisation's grid of leads (10 to 50 ps apart near zero, then 100, 300 and 1000 ps)
+puts its chord between -300 and -100 ps across part of that jump, so the gain at lock must come from leads
+dense around the lock lead.
+
+The benches that hold the pump, run on the cells of 34be76f (`signoff sim signoff/gorset.toml BENCH --corner
+CORNER`, schematic), keep every row they met before. The filter-leg and PFD-latch deposit rows were already
+open and are still not printed by these benches.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| pump_up_current, uA | 68.39 | 52.69 | 87.65 | 50 to 95 |
+| pump_down_current, uA | 72.13 | 61.56 | 84.15 | 55 to 90 |
+| plain_pump_match, % | 0.04 | 0.65 | -0.21 | -5 to 5 |
+| pump_deposit_in, fC | 45.18 | 37.92 | 51.39 | at most 80 |
+| pump_deposit_out, fC | 43.20 | 38.98 | 46.16 | at most 80 |
+| hold deposits, fC | 49.1 to 54.3 | 45.5 to 49.0 | 51.6 to 60.3 | at most 80 |
+| pump_power, uW | 44.82 | 42.37 | 48.28 | at most 250 (tt) |
+| pfd_reset, ps | 194.44 | 232.54 | 161.73 | 150 to 250 |
+| pfd_dead_zone, % | 99.85 | 106.2 | 97.8 | at least 50 |
+| pfd_gain, ps | 16 | 22.2 | 13.7 | at most 30 |
+
+The switches and R1 are unchanged, so the pump's currents are exactly those of the landed pump. The model's
+lock gain, R2 and C1 were fitted to the up-led lock and must be refitted for this pump.
