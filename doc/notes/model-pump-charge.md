@@ -148,8 +148,8 @@ alone for the PFD's reset overlap, so the loop locks where
     lead x vc / R1 = overlap x (vdd - vc) / R1
 
 and only the dn pulse moves with the phase. The gain at lock is vc/R1, which falls where Kv/f rises. With the
-overlap from the pfd bench, the lock leads measured below are 1.15 to 1.35 times what this relation gives (for
-example 235 ps against 194 ps at tt, N = 20, 0.5 vdd). We did not draw the release skew. Steering takes its offset from the reset overlap that the PFD
+overlap from the pfd bench, the lock leads measured below are 1.15 to 1.39 times what this relation gives at
+N = 20 and 1.35 to 1.50 times at N = 10 (for example 235 ps against 194 ps at tt, N = 20, 0.5 vdd). We did not draw the release skew. Steering takes its offset from the reset overlap that the PFD
 already has, so no new delay chain adds its own corner spread.
 
 The down gates were resized for the three-times switch, as the review had noted they were not: series pull-ups
