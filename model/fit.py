@@ -303,8 +303,9 @@ def deposit_charges(time, current):
 # window and two ratios. Within about 100 ps of zero lead both switches of a slice fight over its node, so the
 # charge is steep there (doc/notes/model-pump-charge.md); the loop must lock away from it, where the grid is dense
 # so that the slope at the lock lead is read over about 30 ps either side of it.
-CHARGE_GRID = (-1e-9, -700e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12, -260e-12, -230e-12, -200e-12,
-               -170e-12, -140e-12, -110e-12, -80e-12, -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12, 400e-12, 1e-9)
+CHARGE_GRID = (-1e-9, -700e-12, -600e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12, -260e-12, -230e-12,
+               -200e-12, -170e-12, -140e-12, -110e-12, -80e-12, -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12,
+               400e-12, 1e-9)
 # The first cycle starts the run at zero lead and is not read; the others go outward from zero, so that vc stays
 # near its preset.
 CHARGE_LEADS = (0.0,) + tuple(sorted(CHARGE_GRID, key=lambda lead: (abs(lead), lead)))

@@ -41,10 +41,10 @@ package gorset_pkg;
   // Charge per cycle that the pump adds to what R1 and the pulse widths give, with the PFD driving it, at the
   // phase leads of charge_leads (fb after ref positive), for N = 20 and N = 10 at vc of charge_shares of vdd. The
   // event model adds it to its pulses and the sampled loop takes its gain at lock from the same table.
-  localparam int CHARGE_POINTS = 22;
+  localparam int CHARGE_POINTS = 23;
   localparam int CHARGE_VCS = 3;
   localparam real LOCK_SPAN = 30e-12;
-  real charge_leads [0:CHARGE_POINTS-1] = '{-1e-9, -700e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12,
+  real charge_leads [0:CHARGE_POINTS-1] = '{-1e-9, -700e-12, -600e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12,
                                            -260e-12, -230e-12, -200e-12, -170e-12, -140e-12, -110e-12, -80e-12,
                                            -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12, 400e-12, 1e-9};
   real charge_shares [0:CHARGE_VCS-1] = '{0.40, 0.50, 0.60};

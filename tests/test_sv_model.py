@@ -166,11 +166,11 @@ class Model(unittest.TestCase):
     def test_every_missing_parameter_stops_the_model(self):
         lines = (CASES / "model_params_gain_falls.txt").read_text().splitlines()
         names = [line.split()[0] for line in lines if line and not line.startswith(("#", "osc"))]
-        self.assertEqual(len(names), 41 + 2 * 3 * 22 + 1)
+        self.assertEqual(len(names), 41 + 2 * 3 * 23 + 1)
         # Of the six pump tables, the two ends and a middle lead of each are dropped in turn, which keeps the test's
         # run count near that of the scalars.
         tables = [name for name in names if name.startswith("pump_extra_")]
-        kept = [name for name in tables if re.search(r"_(0|11|21)_c$", name)]
+        kept = [name for name in tables if re.search(r"_(0|11|22)_c$", name)]
         self.assertEqual(len(kept), 18)
         self.lookup(CASES / "model_params_gain_falls.txt", 0, 0.9, 27)
         with tempfile.TemporaryDirectory() as folder:
