@@ -306,9 +306,10 @@ def deposit_charges(time, current):
 CHARGE_GRID = (-1e-9, -700e-12, -600e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12, -260e-12, -230e-12,
                -200e-12, -170e-12, -140e-12, -110e-12, -80e-12, -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12,
                400e-12, 1e-9)
-# The first cycle starts the run at zero lead and is not read; the others go outward from zero, so that vc stays
-# near its preset.
-CHARGE_LEADS = (0.0,) + tuple(sorted(CHARGE_GRID, key=lambda lead: (abs(lead), lead)))
+# The leads rise cycle by cycle, because each cycle still feels the filter's answer to the one before it, and in an
+# order that jumps between signs that answer gave the extra charge steps of 0.5 fC between neighbouring leads. The
+# first cycle repeats the first lead to start the run and is not read.
+CHARGE_LEADS = (CHARGE_GRID[0],) + CHARGE_GRID
 CHARGE_RATIOS = (RATIO, 10)
 CHARGE_SHARES = (0.40, 0.50, 0.60)
 CHARGE_PERIOD = 6e-9
