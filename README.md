@@ -106,7 +106,7 @@ the filter's legs and the counters, the logic's upsets and the output stall at t
 
 The hardened pump is benched beside a plain current-steering pump of equal current, both with the loop filter at
 N = 20 and vc = 0.9 V (pump bench, schematic), and the currents of both are swept with vc forced in a bench of their
-own (pump_dc). The hardened pump's fb comes 140 ps after ref, its lock lead at tt. A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
+own (pump_dc). The hardened pump's fb comes 235 ps before ref, its lock lead at tt. A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
 into the switch node of the hardened pump's largest slice and into the plain pump's output.
 
 | Pump bench figure | Limit | tt | ss | ff |
