@@ -34,6 +34,12 @@ loop-full: setup layout
 	GORSET_SLOTS=$${GORSET_SLOTS:-$(CURDIR)/build/loop-full/slots} signoff sim model/loop_full.toml loop_full --corner $(CORNER) --out build/loop-full/sim-$(CORNER)
 	cat build/loop-full/settle-$(CORNER).txt
 
+# small phase steps on the transistor loop at the bottom, middle and top of the window at every corner, and
+# doc/loop-edges.md, outside CI (about 90 minutes on 4 cores); a rerun keeps the runs that finished
+.PHONY: loop-edges
+loop-edges: setup layout
+	$(PYTHON) scripts/loop_edges.py build/loop-edges --jobs 4
+
 # logic bench and reset test in Icarus, outside signoff
 logic: setup
 	$(PYTHON) benches/logic/run.py

@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+"""Small phase steps on the transistor loop at the bottom, middle and top of the control window, and
+doc/loop-edges.md."""
+import argparse
+import datetime
+import fcntl
+import json
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import loop_bench  # noqa: E402
+import measure  # noqa: E402
+import noise_budget  # noqa: E402
+import small_step  # noqa: E402
+import spice  # noqa: E402
+from spice import RATIO, TARGET, SimulationError  # noqa: E402
+
+CONFIG = "signoff/gorset.toml"
+CELLS = ["pfd", "vcp", "lpf", "vtoi", "ring", "clkbuf", "presc", "counters", "bias", "cmp", "vwin", "lockwin"]
+CORNERS = ("tt", "ss", "ff")
+POSITIONS = {"bottom": 0.42, "middle": 0.50, "top": 0.58}
+
+# tuning points either side of the position, in shares of vdd
+TUNING_SPAN = 0.04
+# A code's lock vc this far from the position, in shares of vdd, means no code of the bank puts the loop there;
+# neighbouring codes lock a few mV apart.
+REACH = 0.015
+# Every edge of the charge deck falls on its 5 ps step. At leads 25 ps apart the ff deck stopped at a reference
+# edge half a step off the grid (timestep too small).
+CHARGE_LEADS = tuple(float(lead) for lead in np.arange(-600, 421, 30) * 1e-12)
+CHARGE_PERIOD = 6e-9
+# the charge's points within this of its zero crossing go to the local slope
+CROSSING_SPAN = 150e-12
+STEP_HALF = 30e-12
+TWIN_CYCLES = 16
+TWINS = {"twin_low": -STEP_HALF, "twin_high": STEP_HALF}
+
+
+# Runs and their times
+
+class Ledger:
+    """CPU and wall time of every ngspice run, one JSON line each in runs.jsonl of the run folder."""
+
+    def __init__(self):
+        self.path = None
+        self.guard = threading.Lock()
+
+    def add(self, folder, child):
+        if self.path is None:
+            return
+        line = json.dumps({"run": str(pathlib.Path(folder).relative_to(self.path.parent) / child.name),
+                           "cpu": round(child.seconds, 2), "wall": round(child.ended - child.started, 2),
+                           "returncode": child.returncode, "ended": round(child.ended, 1)})
+        with self.guard, open(self.path, "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            handle.write(line + "\n")
+
+    def read(self):
+        if self.path is None or not self.path.exists():
+            return []
+        return [json.loads(line) for line in self.path.read_text().splitlines() if line.strip()]
+
+
+LEDGER = Ledger()
+
+
+class TimedChild(spice.Child):
+    def __init__(self, name, folder, slots):
+        self.ended = None
+        super().__init__(name, folder, slots)
+        self.started = time.time()
+
+    def wait(self, slots):
+        try:
+            super().wait(slots)
+        finally:
+            self.ended = time.time()
+
+
+plain_finish = spice.finish_decks
+
+
+def timed_finish(corner, running):
+    for child in running:
+        child.waiter.join()
+        LEDGER.add(corner.folder, child)
+    return plain_finish(corner, running)
+
+
+def take_slots(folder, jobs):
+    """Every ngspice run of this script, and of its characterisations, takes a slot file, so that no more than
+    jobs run at once. The bench's own core of spice.Slots is not used, since each process would add one."""
+    named = os.environ.get("GORSET_SLOTS")
+    slots = pathlib.Path(named) if named else folder / "slots"
+    if not named:
+        slots.mkdir(parents=True, exist_ok=True)
+        for index in range(jobs):
+            (slots / f"slot{index}").touch()
+        os.environ["GORSET_SLOTS"] = str(slots)
+    use_slots(folder)
+
+
+def use_slots(folder):
+    spice.SLOTS = spice.Slots(os.environ["GORSET_SLOTS"])
+    spice.SLOTS.own_free = False
+    spice.Child = TimedChild
+    spice.finish_decks = timed_finish
+    LEDGER.path = folder / "runs.jsonl"
+
+
+# Corners
+
+class Corner:
+    def __init__(self, folder, parent=None):
+        parent = pathlib.Path(parent or folder)
+        described = json.loads((parent / "corner.json").read_text())
+        self.name = described["corner"]
+        self.vdd = described["vdd"]
+        self.temp = described["temp"]
+        self.header = str(parent / "header.spice")
+        self.netlist = str(parent / "cells.spice")
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def source():
+    """The commit whose cells the runs simulate, marked when the working tree differs from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "cells", "layout"], cwd=ROOT, capture_output=True,
+                             text=True)
+    if commit.returncode != 0:
+        return "cells outside a git checkout"
+    return f"the cells of commit {commit.stdout.strip()}" + (", with changes" if changed.stdout.strip() else "")
+
+
+def take_corner(folder):
+    """Run inside signoff: keep the corner's header and netlist for the runs outside it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_bytes(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_bytes())
+    (folder / "cells.spice").write_bytes(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
+    described = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                 "temp": float(os.environ["SIGNOFF_TEMP"]), "source": source()}
+    (folder / "corner.json").write_text(json.dumps(described) + "\n")
+
+
+def fetch_corner(folder, name):
+    """The corner's header and netlist, from a one-line command bench in a scratch configuration."""
+    if (folder / "corner.json").exists():
+        return
+    folder.mkdir(parents=True, exist_ok=True)
+    scratch = folder / "edges.toml"
+    scratch.write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "edges_corner"\n'
+                       f'command = "python3 scripts/loop_edges.py --take-corner {folder}"\n'
+                       f'cell = {json.dumps(CELLS)}\n')
+    command = ["signoff", "sim", str(scratch), "edges_corner", "--corner", name, "--samples", "0",
+               "--out", str(folder / "signoff"), "-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "signoff.log").write_text(result.stdout + result.stderr)
+    if not (folder / "corner.json").exists():
+        raise SimulationError(f"signoff gave no {name} corner (exit {result.returncode}), see {folder / 'signoff.log'}")
+
+
+def characterise_here(folder):
+    """Run in a process of its own with the corner's environment: the model's parameters at the corner."""
+    folder = pathlib.Path(folder)
+    use_slots(folder.parent.parent)
+    corner = spice.Corner()
+    fit.characterise(corner, every_temperature=False)
+
+
+def characterised(corner):
+    """model.params of the corner, fitted by fit.characterise in a child process, since it reads its temperature
+    from the environment and the corners run side by side."""
+    folder = corner.folder / "model"
+    params = folder / "model.params"
+    folder.mkdir(parents=True, exist_ok=True)
+    # a second run of the script on the same folder waits for the first one's fit
+    with open(folder / "characterise.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return characterise_once(corner, folder, params)
+
+
+def characterise_once(corner, folder, params):
+    if params.exists():
+        return params
+    environment = dict(os.environ, SIGNOFF_VDD=str(corner.vdd), SIGNOFF_HEADER=corner.header,
+                       SIGNOFF_NETLIST=corner.netlist, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=f"{corner.temp:g}",
+                       SIGNOFF_CORNER=corner.name)
+    environment.pop("GORSET_CACHE", None)
+    started = time.time()
+    with open(folder / "characterise.log", "w") as log:
+        result = subprocess.run([sys.executable, __file__, "--characterise", str(folder)], cwd=ROOT, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    print(f"loop_edges: {corner.name} characterisation exit {result.returncode}, {time.time() - started:.0f} s wall",
+          flush=True)
+    if result.returncode != 0 or not params.exists():
+        raise SimulationError(f"the {corner.name} characterisation failed, see {folder / 'characterise.log'}")
+    return params
+
+
+# Code and lock vc at a position
+
+def position_code(corner, share, known):
+    """The code whose ring runs nearest the target at share of vdd, from 1/f nearly linear in the code."""
+    vc = share * corner.vdd
+
+    def fetch(*points):
+        missing = [point for point in points if point not in known]
+        if missing:
+            known.update(loop_bench.frequencies(corner, missing))
+
+    def at(code):
+        fetch((code, vc))
+        return known[(code, vc)]
+
+    fetch((0, vc), (128, vc))
+    slope = (1 / at(128) - 1 / at(0)) / 128
+    if slope <= 0:
+        raise SimulationError(f"the bank does not slow the ring at {vc:.3f} V")
+    code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
+    fetch(*[(near, vc) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)], *tuning_points(corner, share,
+                                                                                                    code))
+    for _ in range(8):
+        if at(code) < TARGET and code > 0:
+            code -= 1
+        elif at(code + 1) >= TARGET and code < 254:
+            code += 1
+        else:
+            break
+    else:
+        raise SimulationError(f"no pair of neighbouring codes brackets {TARGET:g} Hz near code {code} at {vc:.3f} V")
+    return code + 1 if abs(at(code + 1) - TARGET) < abs(at(code) - TARGET) else code
+
+
+def tuning_points(corner, share, code):
+    return [(code, (share + offset) * corner.vdd) for offset in (-TUNING_SPAN, 0.0, TUNING_SPAN)]
+
+
+def lock_point(volts, hertz, target=TARGET):
+    """vc at which a quadratic through three tuning points reaches the target, and its slope there in Hz/V."""
+    volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
+    if len(volts) != 3 or np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise SimulationError(f"the ring does not speed up with vc across its tuning points: {hertz}")
+    curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
+    roots = [root.real for root in (curve - target).roots() if abs(root.imag) < 1e-12]
+    slope = curve.deriv()
+    roots = [root for root in roots if slope(root) > 0 and volts[0] - 0.1 <= root <= volts[-1] + 0.1]
+    if len(roots) != 1:
+        raise SimulationError(f"the tuning points give no single rising crossing of {target:g} Hz")
+    return float(roots[0]), float(slope(roots[0]))
+
+
+def lock_crossing(leads, charges, span=CROSSING_SPAN):
+    """Lock lead and the charge's slope there, fit.local_slope on the points within span of the one crossing."""
+    leads, charges = np.asarray(leads, float), np.asarray(charges, float)
+    if len(leads) != len(charges) or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("the charge sweep is garbled")
+    order = np.argsort(leads)
+    leads, charges = leads[order], charges[order]
+    signs = np.sign(charges)
+    rises = np.nonzero((signs[:-1] < 0) & (signs[1:] > 0))[0]
+    falls = np.nonzero((signs[:-1] > 0) & (signs[1:] < 0))[0]
+    if len(rises) != 1 or len(falls) or np.any(charges == 0):
+        raise measure.MeasureError(f"the charge per cycle crosses zero {len(rises)} times rising and {len(falls)} "
+                                   "times falling across the leads")
+    middle = 0.5 * (leads[rises[0]] + leads[rises[0] + 1])
+    near = np.abs(leads - middle) <= span
+    return fit.local_slope(leads[near], charges[near])
+
+
+def step_difference(low, high):
+    """Cycle by cycle, the low-lead twin's errors minus the high-lead twin's."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if len(low) != len(high):
+        raise measure.MeasureError(f"the twins' records hold {len(low)} and {len(high)} cycles")
+    return low - high
+
+
+# One position
+
+def saved(path, make):
+    if path.exists():
+        return json.loads(path.read_text())
+    found = make()
+    path.write_text(json.dumps(found, indent=1) + "\n")
+    return found
+
+
+def preset(corner, share):
+    """Code, lock vc, ring gain, and the free run's correction, as loop_bench presets its twin."""
+    known = {}
+    code = position_code(corner, share, known)
+    points = tuning_points(corner, share, code)
+    volts = [vc for _, vc in points]
+    hertz = [known[point] for point in points]
+    found = {"code": code, "tuning_v": volts, "tuning_hz": hertz, "position_hz": known[(code, share * corner.vdd)]}
+    vc, gain = lock_point(volts, hertz)
+    found.update(vc_ring=vc, kv_ring=gain)
+    if abs(vc / corner.vdd - share) > REACH:
+        found["reached"] = False
+        return found
+    found["reached"] = True
+
+    vvp = loop_bench.compile_logic(corner)
+    fb_first, ring_start, frequency_free = loop_bench.free_run(corner, vvp, code, vc)
+    curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
+    scale = frequency_free / float(curve(vc))
+    vc += (TARGET - frequency_free) / gain
+    fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
+    found.update(vvp=vvp, frequency_free=frequency_free, scale=scale, vc=vc, kv=gain * scale, fb_first=fb_first)
+    return found
+
+
+def lock_lead(corner, found):
+    record = corner.folder / "charge.txt"
+    deck = fit.charge_deck(corner, record, RATIO, share=found["vc"] / corner.vdd, leads=CHARGE_LEADS,
+                           period=CHARGE_PERIOD)
+    spice.run_together(corner, {"charge": deck})
+    columns = fit.read(record, ["time"] + fit.CHARGE_COLUMNS)
+    _, _, charges = fit.sweep_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["i(vmeter)"],
+                                      corner.vdd / 2, CHARGE_LEADS, CHARGE_PERIOD)
+    slope, lead = lock_crossing(CHARGE_LEADS, charges)
+    return {"lead": lead, "charge_slope": slope, "charges": [float(charge) for charge in charges]}
+
+
+def twin_reference(corner, found, lead):
+    return loop_bench.reference(corner, found["fb_first"] - lead, TWIN_CYCLES)
+
+
+def twins(corner, found, lead):
+    """Both twins side by side; each one's outcome in NAME.json, kept for a rerun."""
+    decks, pending = {}, []
+    for name, offset in TWINS.items():
+        if (corner.folder / f"{name}.json").exists():
+            continue
+        _, stop, wave = twin_reference(corner, found, lead + offset)
+        decks[name] = loop_bench.loop_deck(corner, found["vvp"], found["code"], found["vc"], stop, wave, [], 1, True,
+                                           corner.folder / f"{name}.txt")
+        pending.append(name)
+    if not decks:
+        return
+    running = spice.start_decks(corner, decks)
+    for child in running:
+        outcome = {"name": child.name}
+        try:
+            outcome["cpu"] = spice.finish_decks(corner, [child])[child.name]
+        except SimulationError as error:
+            outcome["error"] = str(error)[:300]
+            outcome["cpu"] = child.seconds
+        outcome["wall"] = child.ended - child.started
+        (corner.folder / f"{child.name}.json").write_text(json.dumps(outcome) + "\n")
+
+
+def twin_errors(corner, found, lead, name):
+    outcome = json.loads((corner.folder / f"{name}.json").read_text())
+    if "error" in outcome:
+        raise SimulationError(f"{name}: {outcome['error']}")
+    edges, _, _ = twin_reference(corner, found, lead + TWINS[name])
+    columns, measured = loop_bench.read_run(corner, corner.folder / f"{name}.txt", edges[0])
+    ref = measured["ref"]
+    if len(ref) != TWIN_CYCLES + 1:
+        raise measure.MeasureError(f"{name}: {len(ref)} reference edges, not {TWIN_CYCLES + 1}")
+    errors = measure.cycle_errors(ref[:TWIN_CYCLES], measured["fb"])
+    flags = len(measure.rising_edges(columns["time"], columns["v(lol)"], corner.vdd / 2))
+    return errors, flags
+
+
+def position_figures(corner, found, locked, params):
+    """The step record, the fitted current and the model's figures at one position."""
+    low, flags_low = twin_errors(corner, found, locked["lead"], "twin_low")
+    high, flags_high = twin_errors(corner, found, locked["lead"], "twin_high")
+    record = step_difference(low, high)
+    scalars, table = noise_budget.read_params(params)
+    model_current = noise_budget.pump_lock_current(scalars, RATIO, found["vc"])
+    model = noise_budget.model_loop(scalars, table, scalars["temp"], RATIO, found["code"], found["vc"], model_current)
+    ring = dict(model, kv=found["kv"])
+    current, misfit = small_step.fit_current(record, ring)
+    return {"record": [float(value) for value in record], "low": [float(value) for value in low],
+            "high": [float(value) for value in high], "lol_flags": flags_low + flags_high,
+            "current": current, "misfit": misfit, "model_current": model_current, "kv_model": model["kv"],
+            "bandwidth": small_step.closed_bandwidth(ring, current),
+            "model_bandwidth": small_step.closed_bandwidth(model, model_current)}
+
+
+def position(corner, share, params_future):
+    """Every run at one position, each kept for a rerun, then its figures; failures go in the result."""
+    result = {"share": share}
+    try:
+        found = saved(corner.folder / "preset.json", lambda: preset(corner, share))
+        result.update(found)
+        if not found["reached"]:
+            return result
+        locked = saved(corner.folder / "lock.json", lambda: lock_lead(corner, found))
+        result.update(locked)
+        twins(corner, found, locked["lead"])
+        params = params_future.result()
+        result.update(position_figures(corner, found, locked, params))
+    except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+        result["error"] = str(error)[:400]
+    return result
+
+
+# The document
+
+def fmt(value, digits=1, scale=1.0):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        return "n/a"
+    return f"{value * scale:.{digits}f}"
+
+
+def write_document(path, results, run):
+    lines = [
+        "# Small-signal loop gain at the edges of the control window",
+        "",
+        f"Generated by `{run['command']}` from the runs in `{run['folder']}`, made on {run['date']} on "
+        f"{run['source']}. Do not edit by hand.",
+        "",
+        "The model judges the bandwidth rows with the pump's small-signal current at lock. We measure that current "
+        "on the transistor loop at the bottom, middle and top of the control window (lock vc near 0.42, 0.50 and "
+        f"0.58 of vdd) at N = {RATIO}, 1.0 GHz out. Every loop run holds the extracted ring, every other block on "
+        "its schematic, and the logic through d_cosim.",
+        "",
+        "At each position the code is the one whose extracted ring, in the oscillator deck, runs nearest 1.0 GHz at "
+        f"that vc. Three tuning points {TUNING_SPAN:g} vdd apart give the lock vc and the ring's gain Kv there, and "
+        "a free run of the loop corrects both, as the loop bench presets its twin. A charge deck at the lock vc "
+        f"(PFD, pump and filter, leads from {CHARGE_LEADS[0] * 1e12:.0f} to {CHARGE_LEADS[-1] * 1e12:.0f} ps every "
+        f"{(CHARGE_LEADS[1] - CHARGE_LEADS[0]) * 1e12:.0f} ps) gives the lead at which the charge per cycle "
+        "crosses zero. The lead is fb minus ref, so a positive lead has ref ahead.",
+        "",
+        f"Two twins then start in lock with ref ahead of the first fb edge by the lock lead minus and plus "
+        f"{STEP_HALF * 1e12:.0f} ps, and run {TWIN_CYCLES} reference cycles. Their difference of fb minus ref, "
+        f"cycle by cycle, is a {2 * STEP_HALF * 1e12:.0f} ps step answered by the loop's small-signal gain, with "
+        "the start-up disturbance the twins share taken out. The sampled loop (R2 beside C2 in series with C1, the "
+        "model's filter values at the corner, the ring's Kv, the pump acting at each reference edge with a charge "
+        "of the current times the error) is fitted to that record with the pump current as its one free "
+        "parameter. The model's current is its own pump_lock_a at the same vc, and the two must agree within 10 %.",
+        "",
+        "| Corner | Position | Code | vc, V (share) | Kv ring / model, MHz/V | Lock lead, ps | Charge slope, fC/ns "
+        "| Fitted current, uA | Model current, uA | Ratio | Gain ratio | Bandwidth fit / model, MHz | Misfit |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    notes = []
+    for (corner, name), result in results.items():
+        head = f"| {corner} | {name} |"
+        if not result.get("reached", True):
+            lines.append(f"{head} {result['code']} | {fmt(result['vc_ring'], 3)} ({fmt(result['vc_ring'] / run['vdd'][corner], 3)}) "
+                         "| not reached | | | | | | | | |")
+            notes.append(f"At {corner}, {name}: the nearest code, {result['code']}, locks at "
+                         f"{result['vc_ring']:.3f} V ({result['vc_ring'] / run['vdd'][corner]:.3f} vdd), so no code "
+                         f"puts the lock vc at {result['share']:.2f} vdd.")
+            continue
+        if "current" not in result:
+            code = result.get("code", "")
+            lines.append(f"{head} {code} | failed | | | | | | | | | |")
+            notes.append(f"At {corner}, {name}: {result.get('error', 'no result')}")
+            continue
+        vc = result["vc"]
+        ratio = result["current"] / result["model_current"]
+        gain_ratio = ratio * result["kv"] / result["kv_model"]
+        lines.append(
+            f"{head} {result['code']} | {vc:.4f} ({vc / run['vdd'][corner]:.3f}) | {fmt(result['kv'], 0, 1e-6)} / "
+            f"{fmt(result['kv_model'], 0, 1e-6)} | {fmt(result['lead'], 1, 1e12)} | "
+            f"{fmt(result['charge_slope'], 1, 1e6)} | {fmt(result['current'], 1, 1e6)} | "
+            f"{fmt(result['model_current'], 1, 1e6)} | {ratio:.3f} | {gain_ratio:.3f} | "
+            f"{fmt(result['bandwidth'], 2, 1e-6)} / {fmt(result['model_bandwidth'], 2, 1e-6)} | "
+            f"{100 * result['misfit']:.1f} % |")
+    lines += ["",
+              "The gain ratio is the fitted current times the ring's Kv over the model's current times its table's "
+              "Kv. The bandwidth is the continuous closed loop's -3 dB frequency, and the misfit is the rms "
+              "difference of the fitted sampled loop and the record over the cycles after the step, as a share of "
+              "the step."]
+    if notes:
+        lines += [""] + [f"- {note}" for note in notes]
+
+    lines += ["", "## Step records", "",
+              "fb minus ref of the low-lead twin less that of the high-lead twin at each reference edge, in ps.", ""]
+    measured = [(key, result) for key, result in results.items() if "record" in result]
+    if measured:
+        lines.append("| Cycle | " + " | ".join(f"{corner} {name}" for (corner, name), _ in measured) + " |")
+        lines.append("|---" * (len(measured) + 1) + "|")
+        for cycle in range(TWIN_CYCLES):
+            lines.append(f"| {cycle} | " + " | ".join(f"{result['record'][cycle] * 1e12:.1f}"
+                                                      for _, result in measured) + " |")
+        flagged = [f"{corner} {name}" for (corner, name), result in measured if result["lol_flags"]]
+        lines += ["", "The logic raised loss of lock in " + ", ".join(flagged) + "." if flagged else
+                  "The logic raised no loss of lock in any twin."]
+
+    lines += ["", "## Run times", "",
+              "CPU and wall time of every ngspice run, each single-threaded, at most "
+              f"{run['jobs']} at once. The wall time holds the wait for other runs' CPU.", "",
+              "| Run | CPU, s | Wall, s |", "|---|---|---|"]
+    for entry in run["times"]:
+        lines.append(f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} |")
+    lines.append(f"| all | {sum(entry['cpu'] for entry in run['times']):.0f} | {run['wall']:.0f} |")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def print_table(results):
+    for (corner, name), result in results.items():
+        if "current" in result:
+            print(f"loop_edges: {corner} {name}: code {result['code']}, vc {result['vc']:.4f} V, Kv "
+                  f"{result['kv'] / 1e6:.0f} MHz/V, lock lead {result['lead'] * 1e12:.1f} ps, fitted "
+                  f"{result['current'] * 1e6:.2f} uA, model {result['model_current'] * 1e6:.2f} uA, ratio "
+                  f"{result['current'] / result['model_current']:.3f}, bandwidth {fmt(result['bandwidth'], 2, 1e-6)} "
+                  f"/ {fmt(result['model_bandwidth'], 2, 1e-6)} MHz, misfit {100 * result['misfit']:.1f} %")
+            print("loop_edges:   record, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["record"]))
+        elif not result.get("reached", True):
+            print(f"loop_edges: {corner} {name}: not reached, code {result['code']} locks at {result['vc_ring']:.4f} V")
+        else:
+            print(f"loop_edges: {corner} {name}: failed: {result.get('error', 'no result')}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", nargs="?", help="run folder, kept between runs")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--positions", nargs="+", default=list(POSITIONS), choices=list(POSITIONS))
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "loop-edges.md"))
+    parser.add_argument("--take-corner", help=argparse.SUPPRESS)
+    parser.add_argument("--characterise", help=argparse.SUPPRESS)
+    options = parser.parse_args()
+    if options.take_corner:
+        take_corner(options.take_corner)
+        return 0
+    if options.characterise:
+        characterise_here(options.characterise)
+        return 0
+    if not options.folder:
+        parser.error("a run folder is needed")
+
+    started = time.time()
+    folder = pathlib.Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    take_slots(folder, options.jobs)
+    corners = {}
+    for name in options.corners:
+        fetch_corner(folder / name, name)
+        corners[name] = Corner(folder / name)
+
+    # The characterisations wait behind the positions' first runs for slots; only the fits read them.
+    positions = [(name, place) for place in options.positions for name in options.corners]
+    with ThreadPoolExecutor(max_workers=len(positions) + len(corners)) as pool:
+        params = {name: pool.submit(characterised, corner) for name, corner in corners.items()}
+        futures = {(name, place): pool.submit(position, Corner(corners[name].folder / place, corners[name].folder),
+                                              POSITIONS[place], params[name])
+                   for name, place in positions}
+        results = {key: futures[key].result() for key in sorted(futures, key=lambda key: (
+            options.corners.index(key[0]), options.positions.index(key[1])))}
+
+    for name, future in params.items():
+        try:
+            future.result()
+        except SimulationError as error:
+            print(f"loop_edges: {name}: {error}", file=sys.stderr)
+    described = json.loads((folder / options.corners[0] / "corner.json").read_text())
+    run = {"command": "python3 scripts/loop_edges.py " + " ".join(sys.argv[1:]), "folder": options.folder,
+           "date": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}", "source": described["source"],
+           "vdd": {name: corner.vdd for name, corner in corners.items()}, "jobs": options.jobs,
+           "times": LEDGER.read(), "wall": time.time() - started}
+    (folder / "results.json").write_text(json.dumps({f"{key[0]} {key[1]}": value for key, value in results.items()},
+                                                    indent=1) + "\n")
+    write_document(options.out, results, run)
+    print_table(results)
+    print(f"loop_edges: written to {options.out}")
+    failed = [key for key, result in results.items() if result.get("reached", True) and "current" not in result]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+import math
+import os
+import pathlib
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import loop_edges  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import measure  # noqa: E402
+import small_step  # noqa: E402
+from spice import REF_PERIOD, SimulationError  # noqa: E402
+
+# a loop of the size of the N = 20 filter
+LOOP = {"r2": 4e3, "c1": 80e-12, "c2": 0.9e-12, "c_park": 0.0, "tau_park": 2e-6, "kv": 600e6, "ratio": 20}
+CURRENT = 120e-6
+STEP = -60e-12
+CYCLES = 16
+
+
+class SampledLoop(unittest.TestCase):
+    def test_one_capacitor_integrates(self):
+        # With R2 near zero the filter is one capacitor: vc holds each cycle's charge, and fb gains kv vc T / f_out
+        # of advance every cycle after.
+        loop = dict(LOOP, r2=1e-3)
+        errors = small_step.step_record(CURRENT, loop, STEP, 8)
+        per_volt = loop["kv"] * REF_PERIOD ** 2 / loop["ratio"]
+        vc, advance, expected = 0.0, 0.0, []
+        for _ in range(8):
+            expected.append(STEP - advance)
+            vc += CURRENT * expected[-1] / (loop["c1"] + loop["c2"])
+            advance += per_volt * vc
+        np.testing.assert_allclose(errors, expected, rtol=1e-4)
+
+    def test_late_feedback_raises_vc(self):
+        step, b = small_step.loop_matrices(LOOP)
+        state = step @ (CURRENT * 60e-12 * b)
+        self.assertGreater(state[0], 0)
+        self.assertGreater(state[3], 0)
+
+    def test_parked_units_slow_the_decay(self):
+        plain = small_step.step_record(CURRENT, dict(LOOP, ratio=10, c1=40e-12), STEP, CYCLES)
+        parked = small_step.step_record(CURRENT, dict(LOOP, ratio=10, c1=40e-12, c_park=40e-12, tau_park=20e-9),
+                                        STEP, CYCLES)
+        self.assertGreater(abs(parked[-1]), abs(plain[-1]))
+
+    def test_exponential_of_a_rotation(self):
+        angle = 3.0
+        rotation = small_step.exponential(np.array([[0.0, -angle], [angle, 0.0]]))
+        np.testing.assert_allclose(rotation, [[math.cos(angle), -math.sin(angle)], [math.sin(angle), math.cos(angle)]],
+                                   atol=1e-10)
+
+
+class FitCurrent(unittest.TestCase):
+    def record(self, current, loop=LOOP, cycles=CYCLES):
+        return small_step.step_record(current, loop, STEP, cycles)
+
+    def test_known_current(self):
+        current, misfit = small_step.fit_current(self.record(CURRENT), LOOP)
+        self.assertAlmostEqual(current / CURRENT, 1, delta=0.01)
+        self.assertLess(misfit, 1e-3)
+
+    def test_twice_the_current(self):
+        once, _ = small_step.fit_current(self.record(CURRENT), LOOP)
+        twice, _ = small_step.fit_current(self.record(2 * CURRENT), LOOP)
+        self.assertAlmostEqual(twice / once, 2, delta=0.02)
+
+    def test_either_sign_of_step(self):
+        current, _ = small_step.fit_current(-self.record(CURRENT), LOOP)
+        self.assertAlmostEqual(current / CURRENT, 1, delta=0.01)
+
+    def test_kv_trades_with_current(self):
+        current, _ = small_step.fit_current(self.record(CURRENT), dict(LOOP, kv=2 * LOOP["kv"]))
+        self.assertAlmostEqual(current / CURRENT, 0.5, delta=0.01)
+
+    def test_measurement_noise(self):
+        noise = np.random.default_rng(1).normal(0, 0.5e-12, CYCLES)
+        noise[0] = 0
+        current, _ = small_step.fit_current(self.record(CURRENT) + noise, LOOP)
+        self.assertAlmostEqual(current / CURRENT, 1, delta=0.05)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            small_step.fit_current(self.record(CURRENT, cycles=small_step.LEAST_CYCLES - 1), LOOP)
+
+    def test_garbled_record_fails(self):
+        record = self.record(CURRENT)
+        record[5] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            small_step.fit_current(record, LOOP)
+        with self.assertRaises(measure.MeasureError):
+            small_step.fit_current(np.zeros(CYCLES), LOOP)
+
+    def test_growing_record_fails(self):
+        record = STEP * 1.2 ** np.arange(CYCLES)
+        with self.assertRaises(measure.MeasureError):
+            small_step.fit_current(record, LOOP)
+
+    def test_scrambled_record_fails(self):
+        record = self.record(CURRENT)
+        record[1:] = np.random.default_rng(2).permutation(record[1:]) * -1
+        with self.assertRaises(measure.MeasureError):
+            small_step.fit_current(record, LOOP)
+
+    def test_bandwidth_rises_with_current(self):
+        low = small_step.closed_bandwidth(LOOP, CURRENT)
+        high = small_step.closed_bandwidth(LOOP, 2 * CURRENT)
+        self.assertGreater(low, 1e5)
+        self.assertGreater(high, 1.3 * low)
+
+
+class LockCrossing(unittest.TestCase):
+    leads = np.array(loop_edges.CHARGE_LEADS)
+
+    def test_crossing_and_slope(self):
+        # steeper below 100 ps than above, so a chord to a distant lead would read the wrong slope
+        charges = np.where(self.leads < 100e-12, 2e-4 * (self.leads - 100e-12), 1e-4 * (self.leads - 100e-12))
+        charges = charges + 1e-4 * 12.5e-12
+        slope, lead = loop_edges.lock_crossing(self.leads, charges)
+        self.assertAlmostEqual(lead * 1e12, 100 - 12.5 / 2, delta=0.5)
+        self.assertAlmostEqual(slope / 2e-4, 1, delta=0.35)
+
+    def test_negative_lock_lead(self):
+        charges = 1.5e-4 * (self.leads + 210e-12)
+        slope, lead = loop_edges.lock_crossing(self.leads, charges)
+        self.assertAlmostEqual(lead * 1e12, -210, delta=0.1)
+        self.assertAlmostEqual(slope / 1.5e-4, 1, delta=1e-6)
+
+    def test_order_of_leads(self):
+        charges = 1.5e-4 * (self.leads - 40e-12)
+        order = np.random.default_rng(3).permutation(len(self.leads))
+        _, lead = loop_edges.lock_crossing(self.leads[order], charges[order])
+        self.assertAlmostEqual(lead * 1e12, 40, delta=0.1)
+
+    def test_two_crossings_fail(self):
+        charges = (self.leads + 300e-12) * (self.leads - 200e-12)
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.lock_crossing(self.leads, charges)
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.lock_crossing(self.leads, 1e-4 * (self.leads + 700e-12))
+
+    def test_garbled_sweep_fails(self):
+        charges = 1.5e-4 * (self.leads - 40e-12)
+        charges[3] = np.inf
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.lock_crossing(self.leads, charges)
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.lock_crossing(self.leads, charges[:-1])
+
+
+class LockPoint(unittest.TestCase):
+    def test_quadratic_ring(self):
+        volts = [0.684, 0.756, 0.828]
+        hertz = [0.9e9 + 1.2e9 * (v - 0.684) + 2e9 * (v - 0.684) ** 2 for v in volts]
+        vc, gain = loop_edges.lock_point(volts, hertz)
+        self.assertAlmostEqual(0.9e9 + 1.2e9 * (vc - 0.684) + 2e9 * (vc - 0.684) ** 2, 1e9, delta=1e3)
+        self.assertAlmostEqual(gain, 1.2e9 + 4e9 * (vc - 0.684), delta=1e3)
+
+    def test_ring_that_slows_fails(self):
+        with self.assertRaises(SimulationError):
+            loop_edges.lock_point([0.7, 0.75, 0.8], [1.05e9, 1.0e9, 0.95e9])
+
+
+class Difference(unittest.TestCase):
+    def test_low_less_high(self):
+        low, high = np.array([70e-12, 50e-12, 45e-12]), np.array([130e-12, 80e-12, 50e-12])
+        np.testing.assert_allclose(loop_edges.step_difference(low, high), [-60e-12, -30e-12, -5e-12])
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.step_difference(np.zeros(16), np.zeros(15))
+
+
+if __name__ == "__main__":
+    unittest.main()
