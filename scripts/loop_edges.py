@@ -44,7 +44,6 @@ CHARGE_PERIOD = 6e-9
 CROSSING_SPAN = 150e-12
 STEP_HALF = 30e-12
 TWIN_CYCLES = 16
-TWINS = {"twin_low": -STEP_HALF, "twin_high": STEP_HALF}
 
 
 # Runs and their times
@@ -142,6 +141,15 @@ def source():
     if commit.returncode != 0:
         return "cells outside a git checkout"
     return f"the cells of commit {commit.stdout.strip()}" + (", with changes" if changed.stdout.strip() else "")
+
+
+def script_commit():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "scripts/loop_edges.py", "model/small_step.py"],
+                             cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        return "an unrecorded commit"
+    return commit.stdout.strip() + (", with changes" if changed.stdout.strip() else "")
 
 
 def take_corner(folder):
@@ -269,10 +277,10 @@ def lock_crossing(leads, charges, span=CROSSING_SPAN):
         raise measure.MeasureError("the charge sweep is garbled")
     order = np.argsort(leads)
     leads, charges = leads[order], charges[order]
-    signs = np.sign(charges)
-    rises = np.nonzero((signs[:-1] < 0) & (signs[1:] > 0))[0]
-    falls = np.nonzero((signs[:-1] > 0) & (signs[1:] < 0))[0]
-    if len(rises) != 1 or len(falls) or np.any(charges == 0):
+    below = charges < 0
+    rises = np.nonzero(below[:-1] & ~below[1:])[0]
+    falls = np.nonzero(~below[:-1] & below[1:])[0]
+    if len(rises) != 1 or len(falls):
         raise measure.MeasureError(f"the charge per cycle crosses zero {len(rises)} times rising and {len(falls)} "
                                    "times falling across the leads")
     middle = 0.5 * (leads[rises[0]] + leads[rises[0] + 1])
@@ -306,7 +314,14 @@ def preset(corner, share):
     volts = [vc for _, vc in points]
     hertz = [known[point] for point in points]
     found = {"code": code, "tuning_v": volts, "tuning_hz": hertz, "position_hz": known[(code, share * corner.vdd)]}
-    vc, gain = lock_point(volts, hertz)
+    try:
+        vc, gain = lock_point(volts, hertz)
+    except SimulationError:
+        # the end of the bank runs too slow or too fast across the tuning points
+        if code not in (0, 254):
+            raise
+        found.update(vc_ring=None, kv_ring=None, reached=False)
+        return found
     found.update(vc_ring=vc, kv_ring=gain)
     if abs(vc / corner.vdd - share) > REACH:
         found["reached"] = False
@@ -335,25 +350,28 @@ def lock_lead(corner, found):
     return {"lead": lead, "charge_slope": slope, "charges": [float(charge) for charge in charges]}
 
 
-def twin_reference(corner, found, lead):
-    return loop_bench.reference(corner, found["fb_first"] - lead, TWIN_CYCLES)
+def pair_leads(pair, lead):
+    return {f"{pair}_low": lead - STEP_HALF, f"{pair}_high": lead + STEP_HALF}
 
 
-def twins(corner, found, lead):
-    """Both twins side by side; each one's outcome in NAME.json, kept for a rerun."""
-    decks, pending = {}, []
-    for name, offset in TWINS.items():
+def twin_reference(corner, fb_first, lead):
+    return loop_bench.reference(corner, fb_first - lead, TWIN_CYCLES)
+
+
+def twins(corner, found, fb_first, lead, pair):
+    """A pair of twins side by side; each one's outcome in NAME.json, kept for a rerun."""
+    decks = {}
+    for name, twin_lead in pair_leads(pair, lead).items():
         if (corner.folder / f"{name}.json").exists():
             continue
-        _, stop, wave = twin_reference(corner, found, lead + offset)
+        _, stop, wave = twin_reference(corner, fb_first, twin_lead)
         decks[name] = loop_bench.loop_deck(corner, found["vvp"], found["code"], found["vc"], stop, wave, [], 1, True,
                                            corner.folder / f"{name}.txt")
-        pending.append(name)
     if not decks:
         return
     running = spice.start_decks(corner, decks)
     for child in running:
-        outcome = {"name": child.name}
+        outcome = {"name": child.name, "fb_first": fb_first}
         try:
             outcome["cpu"] = spice.finish_decks(corner, [child])[child.name]
         except SimulationError as error:
@@ -363,11 +381,11 @@ def twins(corner, found, lead):
         (corner.folder / f"{child.name}.json").write_text(json.dumps(outcome) + "\n")
 
 
-def twin_errors(corner, found, lead, name):
+def twin_errors(corner, fb_first, lead, name):
     outcome = json.loads((corner.folder / f"{name}.json").read_text())
     if "error" in outcome:
         raise SimulationError(f"{name}: {outcome['error']}")
-    edges, _, _ = twin_reference(corner, found, lead + TWINS[name])
+    edges, _, _ = twin_reference(corner, fb_first, lead)
     columns, measured = loop_bench.read_run(corner, corner.folder / f"{name}.txt", edges[0])
     ref = measured["ref"]
     if len(ref) != TWIN_CYCLES + 1:
@@ -377,26 +395,44 @@ def twin_errors(corner, found, lead, name):
     return errors, flags
 
 
-def position_figures(corner, found, locked, params):
-    """The step record, the fitted current and the model's figures at one position."""
-    low, flags_low = twin_errors(corner, found, locked["lead"], "twin_low")
-    high, flags_high = twin_errors(corner, found, locked["lead"], "twin_high")
+def pair_errors(corner, fb_first, lead, pair):
+    (low_name, low_lead), (high_name, high_lead) = pair_leads(pair, lead).items()
+    low, low_flags = twin_errors(corner, fb_first, low_lead, low_name)
+    high, high_flags = twin_errors(corner, fb_first, high_lead, high_name)
+    return low, high, low_flags + high_flags
+
+
+def start_offset(low, high, lead):
+    """How much later than asked the twins' first fb edges came, from their first errors."""
+    return 0.5 * (low[0] - (lead - STEP_HALF) + high[0] - (lead + STEP_HALF))
+
+
+def pair_figures(low, high, flags, ring):
     record = step_difference(low, high)
-    scalars, table = noise_budget.read_params(params)
-    model_current = noise_budget.pump_lock_current(scalars, RATIO, found["vc"])
-    model = noise_budget.model_loop(scalars, table, scalars["temp"], RATIO, found["code"], found["vc"], model_current)
-    ring = dict(model, kv=found["kv"])
     current, misfit = small_step.fit_current(record, ring)
+    # the loop's own lead once settled, over the last four cycles of both twins
+    held = float(np.mean(np.concatenate([low[-4:], high[-4:]])))
     return {"record": [float(value) for value in record], "low": [float(value) for value in low],
-            "high": [float(value) for value in high], "lol_flags": flags_low + flags_high,
-            "current": current, "misfit": misfit, "model_current": model_current, "kv_model": model["kv"],
-            "bandwidth": small_step.closed_bandwidth(ring, current),
-            "model_bandwidth": small_step.closed_bandwidth(model, model_current)}
+            "high": [float(value) for value in high], "lol_flags": flags, "held": held, "current": current,
+            "misfit": misfit, "bandwidth": small_step.closed_bandwidth(ring, current)}
+
+
+def model_figures(found, params):
+    scalars, table = noise_budget.read_params(params)
+    current = noise_budget.pump_lock_current(scalars, RATIO, found["vc"])
+    model = noise_budget.model_loop(scalars, table, scalars["temp"], RATIO, found["code"], found["vc"], current)
+    return model, {"model_current": current, "kv_model": float(model["kv"]),
+                   "model_bandwidth": small_step.closed_bandwidth(model, current)}
 
 
 def position(corner, share, params_future):
-    """Every run at one position, each kept for a rerun, then its figures; failures go in the result."""
-    result = {"share": share}
+    """Every run at one position, each kept for a rerun, then its figures; failures go in the result.
+
+    The first pair starts from the free run's first fb edge. The loop's start moves that edge by tens of ps, so a
+    second, centred pair starts from the first pair's own first fb edge and puts both twins' first errors at the
+    lock lead less and plus the half step.
+    """
+    result = {"share": share, "vdd": corner.vdd, "pairs": {}}
     try:
         found = saved(corner.folder / "preset.json", lambda: preset(corner, share))
         result.update(found)
@@ -404,9 +440,17 @@ def position(corner, share, params_future):
             return result
         locked = saved(corner.folder / "lock.json", lambda: lock_lead(corner, found))
         result.update(locked)
-        twins(corner, found, locked["lead"])
-        params = params_future.result()
-        result.update(position_figures(corner, found, locked, params))
+        lead = locked["lead"]
+        twins(corner, found, found["fb_first"], lead, "twin")
+        low, high, flags = pair_errors(corner, found["fb_first"], lead, "twin")
+        result["start_offset"] = start_offset(low, high, lead)
+        centred_first = found["fb_first"] + result["start_offset"]
+        twins(corner, found, centred_first, lead, "centred")
+        model, figures = model_figures(found, params_future.result())
+        result.update(figures)
+        ring = dict(model, kv=found["kv"])
+        result["pairs"]["twin"] = pair_figures(low, high, flags, ring)
+        result["pairs"]["centred"] = pair_figures(*pair_errors(corner, centred_first, lead, "centred"), ring)
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
         result["error"] = str(error)[:400]
     return result
@@ -420,12 +464,32 @@ def fmt(value, digits=1, scale=1.0):
     return f"{value * scale:.{digits}f}"
 
 
+def unreached(result, vdd):
+    """Why no code puts the lock vc at the position."""
+    share, code = result["share"], result["code"]
+    megahertz = result["position_hz"] / 1e6
+    if result["vc_ring"] is None:
+        return (f"code {code}, the end of the bank, runs at {megahertz:.0f} MHz at {share:.2f} vdd and does not reach "
+                f"1.0 GHz within {TUNING_SPAN:g} vdd of it, so no code puts the lock vc there.")
+    return (f"the nearest code, {code}, runs at {megahertz:.0f} MHz at {share:.2f} vdd and locks at "
+            f"{result['vc_ring']:.3f} V ({result['vc_ring'] / vdd:.3f} vdd), so no code puts the lock vc there.")
+
+
+PAIR_TITLES = {"twin": "first pair", "centred": "centred pair"}
+
+
+def ratios(result, pair):
+    figures = result["pairs"][pair]
+    ratio = figures["current"] / result["model_current"]
+    return ratio, ratio * result["kv"] / result["kv_model"]
+
+
 def write_document(path, results, run):
     lines = [
         "# Small-signal loop gain at the edges of the control window",
         "",
-        f"Generated by `{run['command']}` from the runs in `{run['folder']}`, made on {run['date']} on "
-        f"{run['source']}. Do not edit by hand.",
+        f"Generated by `{run['command']}` (scripts/loop_edges.py of commit {run['script']}) from the runs in "
+        f"`{run['folder']}`, made on {run['date']} on {run['source']}. Do not edit by hand.",
         "",
         "The model judges the bandwidth rows with the pump's small-signal current at lock. We measure that current "
         "on the transistor loop at the bottom, middle and top of the control window (lock vc near 0.42, 0.50 and "
@@ -436,90 +500,129 @@ def write_document(path, results, run):
         f"that vc. Three tuning points {TUNING_SPAN:g} vdd apart give the lock vc and the ring's gain Kv there, and "
         "a free run of the loop corrects both, as the loop bench presets its twin. A charge deck at the lock vc "
         f"(PFD, pump and filter, leads from {CHARGE_LEADS[0] * 1e12:.0f} to {CHARGE_LEADS[-1] * 1e12:.0f} ps every "
-        f"{(CHARGE_LEADS[1] - CHARGE_LEADS[0]) * 1e12:.0f} ps) gives the lead at which the charge per cycle "
-        "crosses zero. The lead is fb minus ref, so a positive lead has ref ahead.",
+        f"{(CHARGE_LEADS[1] - CHARGE_LEADS[0]) * 1e12:.0f} ps) gives the lock lead, where the charge per cycle "
+        "crosses zero. A lead is fb minus ref, so a positive lead has ref ahead.",
         "",
-        f"Two twins then start in lock with ref ahead of the first fb edge by the lock lead minus and plus "
+        f"Two twins then start in lock, ref ahead of the first fb edge by the lock lead less and plus "
         f"{STEP_HALF * 1e12:.0f} ps, and run {TWIN_CYCLES} reference cycles. Their difference of fb minus ref, "
-        f"cycle by cycle, is a {2 * STEP_HALF * 1e12:.0f} ps step answered by the loop's small-signal gain, with "
-        "the start-up disturbance the twins share taken out. The sampled loop (R2 beside C2 in series with C1, the "
-        "model's filter values at the corner, the ring's Kv, the pump acting at each reference edge with a charge "
-        "of the current times the error) is fitted to that record with the pump current as its one free "
-        "parameter. The model's current is its own pump_lock_a at the same vc, and the two must agree within 10 %.",
+        f"cycle by cycle, is a {2 * STEP_HALF * 1e12:.0f} ps step answered by the loop's small-signal gain, and the "
+        "start-up disturbance that the twins share drops out of it. The sampled loop (R2 beside C2 in series with "
+        "C1 at the model's filter values for the corner, the ring's Kv, and the pump acting at each reference edge "
+        "with a charge of the current times the error) is fitted to that record with the pump current as its one "
+        "free parameter. The model's current is its own pump_lock_a at the same vc, and the two must agree within "
+        "10 %.",
         "",
-        "| Corner | Position | Code | vc, V (share) | Kv ring / model, MHz/V | Lock lead, ps | Charge slope, fC/ns "
-        "| Fitted current, uA | Model current, uA | Ratio | Gain ratio | Bandwidth fit / model, MHz | Misfit |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "The first pair takes its first fb edge from the free run. The start of the loop moves that edge by tens "
+        "of ps in both twins (the start offset below, positive for a later edge), so the first pair's twins start "
+        "that far from the leads asked. The centred pair starts from the first fb edge that the first pair "
+        "measured, so its twins' first errors lie at the lock lead less and plus the half step.",
+        "",
+        "The model's figures (its current, its table's Kv, the filter values and its bandwidth) come from the "
+        "model's parameters, fitted from block simulations at the corner by the model's characterisation. "
+        "Everything else comes from the transistor runs.",
+        "",
+        "| Corner | Position | Code | vc, V (share) | Kv ring / model, MHz/V | Lock lead, ps | Start offset, ps "
+        "| Held lead, ps | Charge slope, fC/ns | Model current, uA | Fitted current, uA (first / centred) "
+        "| Ratio (first / centred) | Gain ratio, centred | Bandwidth centred / model, MHz | Misfit (first / centred) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     notes = []
     for (corner, name), result in results.items():
         head = f"| {corner} | {name} |"
+        pairs = result.get("pairs", {})
         if not result.get("reached", True):
-            lines.append(f"{head} {result['code']} | {fmt(result['vc_ring'], 3)} ({fmt(result['vc_ring'] / run['vdd'][corner], 3)}) "
-                         "| not reached | | | | | | | | |")
-            notes.append(f"At {corner}, {name}: the nearest code, {result['code']}, locks at "
-                         f"{result['vc_ring']:.3f} V ({result['vc_ring'] / run['vdd'][corner]:.3f} vdd), so no code "
-                         f"puts the lock vc at {result['share']:.2f} vdd.")
+            lines.append(f"{head} {result['code']} | not reached |" + " |" * 12)
+            notes.append(f"At {corner}, {name}: {unreached(result, run['vdd'][corner])}")
             continue
-        if "current" not in result:
-            code = result.get("code", "")
-            lines.append(f"{head} {code} | failed | | | | | | | | | |")
-            notes.append(f"At {corner}, {name}: {result.get('error', 'no result')}")
+        if "error" in result:
+            notes.append(f"At {corner}, {name}: {result['error']}")
+        if "model_current" not in result or not pairs:
+            lines.append(f"{head} {result.get('code', '')} | failed |" + " |" * 12)
             continue
+
+        def both(key, digits, scale=1.0):
+            return " / ".join(fmt(pairs[pair][key], digits, scale) if pair in pairs else "failed"
+                              for pair in PAIR_TITLES)
+
+        ratio_text = " / ".join(f"{ratios(result, pair)[0]:.3f}" if pair in pairs else "failed"
+                                for pair in PAIR_TITLES)
+        centred = pairs.get("centred") or pairs["twin"]
         vc = result["vc"]
-        ratio = result["current"] / result["model_current"]
-        gain_ratio = ratio * result["kv"] / result["kv_model"]
         lines.append(
-            f"{head} {result['code']} | {vc:.4f} ({vc / run['vdd'][corner]:.3f}) | {fmt(result['kv'], 0, 1e-6)} / "
+            f"{head} {result['code']} | {vc:.4f} ({vc / result['vdd']:.3f}) | {fmt(result['kv'], 0, 1e-6)} / "
             f"{fmt(result['kv_model'], 0, 1e-6)} | {fmt(result['lead'], 1, 1e12)} | "
-            f"{fmt(result['charge_slope'], 1, 1e6)} | {fmt(result['current'], 1, 1e6)} | "
-            f"{fmt(result['model_current'], 1, 1e6)} | {ratio:.3f} | {gain_ratio:.3f} | "
-            f"{fmt(result['bandwidth'], 2, 1e-6)} / {fmt(result['model_bandwidth'], 2, 1e-6)} | "
-            f"{100 * result['misfit']:.1f} % |")
+            f"{fmt(result['start_offset'], 1, 1e12)} | {fmt(centred['held'], 1, 1e12)} | "
+            f"{fmt(result['charge_slope'], 1, 1e6)} | {fmt(result['model_current'], 1, 1e6)} | "
+            f"{both('current', 1, 1e6)} | {ratio_text} | "
+            f"{ratios(result, 'centred')[1] if 'centred' in pairs else math.nan:.3f} | "
+            f"{fmt(centred['bandwidth'], 2, 1e-6)} / {fmt(result['model_bandwidth'], 2, 1e-6)} | "
+            f"{both('misfit', 1, 100)} % |")
     lines += ["",
-              "The gain ratio is the fitted current times the ring's Kv over the model's current times its table's "
-              "Kv. The bandwidth is the continuous closed loop's -3 dB frequency, and the misfit is the rms "
-              "difference of the fitted sampled loop and the record over the cycles after the step, as a share of "
-              "the step."]
+              "The held lead is the loop's own lead over the last four cycles of the centred pair's twins. The gain "
+              "ratio is the fitted current times the ring's Kv over the model's current times its table's Kv. The "
+              "bandwidth is the continuous closed loop's -3 dB frequency, and the misfit is the rms difference of "
+              "the fitted sampled loop and the record over the cycles after the step, as a share of the step."]
     if notes:
         lines += [""] + [f"- {note}" for note in notes]
 
-    lines += ["", "## Step records", "",
-              "fb minus ref of the low-lead twin less that of the high-lead twin at each reference edge, in ps.", ""]
-    measured = [(key, result) for key, result in results.items() if "record" in result]
-    if measured:
+    for pair, title in PAIR_TITLES.items():
+        measured = [(key, result["pairs"][pair]) for key, result in results.items() if pair in result.get("pairs", {})]
+        if not measured:
+            continue
+        lines += ["", f"## Step records, {title}", "",
+                  "fb minus ref of the low-lead twin less that of the high-lead twin at each reference edge, in ps.",
+                  ""]
         lines.append("| Cycle | " + " | ".join(f"{corner} {name}" for (corner, name), _ in measured) + " |")
         lines.append("|---" * (len(measured) + 1) + "|")
         for cycle in range(TWIN_CYCLES):
-            lines.append(f"| {cycle} | " + " | ".join(f"{result['record'][cycle] * 1e12:.1f}"
-                                                      for _, result in measured) + " |")
-        flagged = [f"{corner} {name}" for (corner, name), result in measured if result["lol_flags"]]
+            lines.append(f"| {cycle} | " + " | ".join(f"{figures['record'][cycle] * 1e12:.1f}"
+                                                      for _, figures in measured) + " |")
+        lines += ["", "The twins' own first and last errors, in ps:", "",
+                  "| Position | Low twin, first / last | High twin, first / last |", "|---|---|---|"]
+        for (corner, name), figures in measured:
+            lines.append(f"| {corner} {name} | {figures['low'][0] * 1e12:.1f} / {figures['low'][-1] * 1e12:.1f} | "
+                         f"{figures['high'][0] * 1e12:.1f} / {figures['high'][-1] * 1e12:.1f} |")
+        flagged = [f"{corner} {name}" for (corner, name), figures in measured if figures["lol_flags"]]
         lines += ["", "The logic raised loss of lock in " + ", ".join(flagged) + "." if flagged else
-                  "The logic raised no loss of lock in any twin."]
+                  "The logic raised no loss of lock in these twins."]
 
     lines += ["", "## Run times", "",
               "CPU and wall time of every ngspice run, each single-threaded, at most "
-              f"{run['jobs']} at once. The wall time holds the wait for other runs' CPU.", "",
+              f"{run['jobs']} at once, on a machine that other simulations shared.", "",
               "| Run | CPU, s | Wall, s |", "|---|---|---|"]
     for entry in run["times"]:
         lines.append(f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} |")
-    lines.append(f"| all | {sum(entry['cpu'] for entry in run['times']):.0f} | {run['wall']:.0f} |")
+    lines.append(f"| all | {sum(entry['cpu'] for entry in run['times']):.0f} | {run['span']:.0f} (first start to "
+                 "last end) |")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_span(times):
+    ended = [entry for entry in times if "ended" in entry]
+    if not ended:
+        return math.nan
+    return max(entry["ended"] for entry in ended) - min(entry["ended"] - entry["wall"] for entry in ended)
 
 
 def print_table(results):
     for (corner, name), result in results.items():
-        if "current" in result:
-            print(f"loop_edges: {corner} {name}: code {result['code']}, vc {result['vc']:.4f} V, Kv "
-                  f"{result['kv'] / 1e6:.0f} MHz/V, lock lead {result['lead'] * 1e12:.1f} ps, fitted "
-                  f"{result['current'] * 1e6:.2f} uA, model {result['model_current'] * 1e6:.2f} uA, ratio "
-                  f"{result['current'] / result['model_current']:.3f}, bandwidth {fmt(result['bandwidth'], 2, 1e-6)} "
-                  f"/ {fmt(result['model_bandwidth'], 2, 1e-6)} MHz, misfit {100 * result['misfit']:.1f} %")
-            print("loop_edges:   record, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["record"]))
-        elif not result.get("reached", True):
-            print(f"loop_edges: {corner} {name}: not reached, code {result['code']} locks at {result['vc_ring']:.4f} V")
-        else:
-            print(f"loop_edges: {corner} {name}: failed: {result.get('error', 'no result')}")
+        if not result.get("reached", True):
+            print(f"loop_edges: {corner} {name}: not reached: {unreached(result, result['vdd'])}")
+            continue
+        if "error" in result:
+            print(f"loop_edges: {corner} {name}: failed: {result['error']}")
+        if "model_current" not in result:
+            continue
+        print(f"loop_edges: {corner} {name}: code {result['code']}, vc {result['vc']:.4f} V, Kv "
+              f"{result['kv'] / 1e6:.0f} MHz/V (model {result['kv_model'] / 1e6:.0f}), lock lead "
+              f"{result['lead'] * 1e12:.1f} ps, start offset {result['start_offset'] * 1e12:.1f} ps, model "
+              f"{result['model_current'] * 1e6:.2f} uA, bandwidth {fmt(result['model_bandwidth'], 2, 1e-6)} MHz")
+        for pair, figures in result["pairs"].items():
+            ratio, gain = ratios(result, pair)
+            print(f"loop_edges:   {PAIR_TITLES[pair]}: fitted {figures['current'] * 1e6:.2f} uA, ratio {ratio:.3f}, "
+                  f"gain ratio {gain:.3f}, bandwidth {fmt(figures['bandwidth'], 2, 1e-6)} MHz, held lead "
+                  f"{figures['held'] * 1e12:.1f} ps, misfit {100 * figures['misfit']:.1f} %")
+            print("loop_edges:   record, ps: " + " ".join(f"{value * 1e12:.1f}" for value in figures["record"]))
 
 
 def main():
@@ -541,7 +644,6 @@ def main():
     if not options.folder:
         parser.error("a run folder is needed")
 
-    started = time.time()
     folder = pathlib.Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     take_slots(folder, options.jobs)
@@ -569,13 +671,14 @@ def main():
     run = {"command": "python3 scripts/loop_edges.py " + " ".join(sys.argv[1:]), "folder": options.folder,
            "date": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}", "source": described["source"],
            "vdd": {name: corner.vdd for name, corner in corners.items()}, "jobs": options.jobs,
-           "times": LEDGER.read(), "wall": time.time() - started}
+           "times": LEDGER.read(), "script": script_commit()}
+    run["span"] = run_span(run["times"])
     (folder / "results.json").write_text(json.dumps({f"{key[0]} {key[1]}": value for key, value in results.items()},
                                                     indent=1) + "\n")
     write_document(options.out, results, run)
     print_table(results)
     print(f"loop_edges: written to {options.out}")
-    failed = [key for key, result in results.items() if result.get("reached", True) and "current" not in result]
+    failed = [key for key, result in results.items() if result.get("reached", True) and len(result["pairs"]) < 2]
     return 1 if failed else 0
 
 

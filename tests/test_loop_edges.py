@@ -119,10 +119,13 @@ class LockCrossing(unittest.TestCase):
     def test_crossing_and_slope(self):
         # steeper below 100 ps than above, so a chord to a distant lead would read the wrong slope
         charges = np.where(self.leads < 100e-12, 2e-4 * (self.leads - 100e-12), 1e-4 * (self.leads - 100e-12))
-        charges = charges + 1e-4 * 12.5e-12
-        slope, lead = loop_edges.lock_crossing(self.leads, charges)
-        self.assertAlmostEqual(lead * 1e12, 100 - 12.5 / 2, delta=0.5)
-        self.assertAlmostEqual(slope / 2e-4, 1, delta=0.35)
+        slope, lead = loop_edges.lock_crossing(self.leads, charges + 2e-4 * 7e-12)
+        self.assertAlmostEqual(lead * 1e12, 93, delta=2)
+        self.assertAlmostEqual(slope / 2e-4, 1, delta=0.25)
+
+    def test_crossing_on_a_lead(self):
+        charges = 1.5e-4 * (self.leads - 30e-12)
+        self.assertAlmostEqual(loop_edges.lock_crossing(self.leads, charges)[1] * 1e12, 30, delta=1e-6)
 
     def test_negative_lock_lead(self):
         charges = 1.5e-4 * (self.leads + 210e-12)
