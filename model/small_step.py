@@ -5,7 +5,6 @@ import math
 import numpy as np
 
 import measure
-import noise_budget
 from spice import REF_PERIOD
 
 # the fitted current is searched over this range in A, first on a log grid and then by golden section
@@ -114,17 +113,26 @@ def fit_current(record, loop, limit=MISFIT_LIMIT):
     return current, share
 
 
-def closed_bandwidth(loop, current, span=(1e3, 0.5 / REF_PERIOD), points=4000):
-    """Closed-loop -3 dB frequency of the continuous loop at the current, or nan when it stays above up to half the
-    reference frequency."""
-    sweep = np.geomspace(*span, points)
-    gain = noise_budget.loop_gain(sweep, {**loop, "icp": current})[0]
-    closed = np.abs(gain / (1 + gain))
+def sampled_bandwidth(loop, current, points=4000, period=REF_PERIOD):
+    """Closed-loop -3 dB frequency of the sampled loop at the current, or nan when it stays above up to half the
+    reference frequency.
+
+    The open loop is L(z) = current c (zI - F)^-1 F b, with c reading the fb advance, the timing that a unit
+    charge at one reference edge gives at the later ones.
+    """
+    step, b = loop_matrices(loop, period)
+    sweep = np.geomspace(1e3, 0.5 / period * (1 - 1e-6), points)
+    closed = []
+    for frequency in sweep:
+        z = np.exp(2j * np.pi * frequency * period)
+        gain = current * np.linalg.solve(z * np.eye(4) - step, step @ b)[3]
+        closed.append(abs(gain / (1 + gain)))
+    closed = np.array(closed)
     below = np.nonzero(closed < math.sqrt(0.5))[0]
     if len(below) == 0:
         return math.nan
     if below[0] == 0:
-        raise measure.MeasureError("the closed loop is below -3 dB at the start of the sweep")
+        raise measure.MeasureError("the sampled closed loop is below -3 dB at the start of the sweep")
     k = below[0]
     level = math.log(math.sqrt(0.5))
     fraction = (level - math.log(closed[k - 1])) / (math.log(closed[k]) - math.log(closed[k - 1]))

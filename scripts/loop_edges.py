@@ -414,7 +414,7 @@ def pair_figures(low, high, flags, ring):
     held = float(np.mean(np.concatenate([low[-4:], high[-4:]])))
     return {"record": [float(value) for value in record], "low": [float(value) for value in low],
             "high": [float(value) for value in high], "lol_flags": flags, "held": held, "current": current,
-            "misfit": misfit, "bandwidth": small_step.closed_bandwidth(ring, current)}
+            "misfit": misfit, "bandwidth": small_step.sampled_bandwidth(ring, current)}
 
 
 def model_figures(found, params):
@@ -422,7 +422,7 @@ def model_figures(found, params):
     current = noise_budget.pump_lock_current(scalars, RATIO, found["vc"])
     model = noise_budget.model_loop(scalars, table, scalars["temp"], RATIO, found["code"], found["vc"], current)
     return model, {"model_current": current, "kv_model": float(model["kv"]),
-                   "model_bandwidth": small_step.closed_bandwidth(model, current)}
+                   "model_bandwidth": small_step.sampled_bandwidth(model, current)}
 
 
 def position(corner, share, params_future):
@@ -560,7 +560,7 @@ def write_document(path, results, run):
     lines += ["",
               "The held lead is the loop's own lead over the last four cycles of the centred pair's twins. The gain "
               "ratio is the fitted current times the ring's Kv over the model's current times its table's Kv. The "
-              "bandwidth is the continuous closed loop's -3 dB frequency, and the misfit is the rms difference of "
+              "bandwidth is the sampled closed loop's -3 dB frequency, and the misfit is the rms difference of "
               "the fitted sampled loop and the record over the cycles after the step, as a share of the step."]
     if notes:
         lines += [""] + [f"- {note}" for note in notes]

@@ -12,6 +12,7 @@ import loop_edges  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import measure  # noqa: E402
+import noise_budget  # noqa: E402
 import small_step  # noqa: E402
 from spice import REF_PERIOD, SimulationError  # noqa: E402
 
@@ -107,10 +108,18 @@ class FitCurrent(unittest.TestCase):
             small_step.fit_current(record, LOOP)
 
     def test_bandwidth_rises_with_current(self):
-        low = small_step.closed_bandwidth(LOOP, CURRENT)
-        high = small_step.closed_bandwidth(LOOP, 2 * CURRENT)
+        low = small_step.sampled_bandwidth(LOOP, CURRENT)
+        high = small_step.sampled_bandwidth(LOOP, 2 * CURRENT)
         self.assertGreater(low, 1e5)
         self.assertGreater(high, 1.3 * low)
+
+    def test_slow_loop_bandwidth_is_continuous(self):
+        # far below the reference the sampled loop's -3 dB frequency is the continuous loop's
+        current = 10e-6
+        sweep = np.geomspace(1e3, 25e6, 20000)
+        gain = noise_budget.loop_gain(sweep, dict(LOOP, icp=current))[0]
+        continuous = sweep[np.argmax(np.abs(gain / (1 + gain)) < math.sqrt(0.5))]
+        self.assertAlmostEqual(small_step.sampled_bandwidth(LOOP, current) / continuous, 1, delta=0.05)
 
 
 class LockCrossing(unittest.TestCase):
