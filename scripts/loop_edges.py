@@ -589,11 +589,14 @@ def write_document(path, results, run):
     lines += ["", "## Run times", "",
               "CPU and wall time of every ngspice run, each single-threaded, at most "
               f"{run['jobs']} at once, on a machine that other simulations shared.", "",
-              "| Run | CPU, s | Wall, s |", "|---|---|---|"]
-    for entry in run["times"]:
-        lines.append(f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} |")
+              "| Run | CPU, s | Wall, s | ngspice |", "|---|---|---|---|"]
+    for entry in sorted(run["times"], key=lambda entry: entry["run"]):
+        status = "ran" if entry["returncode"] == 0 else f"failed ({entry['returncode']})"
+        lines.append(f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} | {status} |")
     lines.append(f"| all | {sum(entry['cpu'] for entry in run['times']):.0f} | {run['span']:.0f} (first start to "
-                 "last end) |")
+                 "last end) | |")
+    if any(entry["returncode"] != 0 for entry in run["times"]):
+        lines += ["", "A run marked failed stopped early. It was run again, and only the run that finished is read."]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
