@@ -476,12 +476,19 @@ def unreached(result, vdd):
 
 
 PAIR_TITLES = {"twin": "first pair", "centred": "centred pair"}
+AGREEMENT = 0.10
 
 
 def ratios(result, pair):
     figures = result["pairs"][pair]
     ratio = figures["current"] / result["model_current"]
     return ratio, ratio * result["kv"] / result["kv_model"]
+
+
+def agrees(result):
+    """Whether the model's current lies within AGREEMENT of the fitted one of both pairs."""
+    return len(result.get("pairs", {})) == len(PAIR_TITLES) and all(
+        abs(ratios(result, pair)[0] - 1) <= AGREEMENT for pair in PAIR_TITLES)
 
 
 def write_document(path, results, run):
@@ -523,21 +530,22 @@ def write_document(path, results, run):
         "",
         "| Corner | Position | Code | vc, V (share) | Kv ring / model, MHz/V | Lock lead, ps | Start offset, ps "
         "| Held lead, ps | Charge slope, fC/ns | Model current, uA | Fitted current, uA (first / centred) "
-        "| Ratio (first / centred) | Gain ratio, centred | Bandwidth centred / model, MHz | Misfit (first / centred) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Ratio (first / centred) | Gain ratio, centred | Bandwidth centred / model, MHz | Misfit (first / centred) "
+        "| Within 10 % |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     notes = []
     for (corner, name), result in results.items():
         head = f"| {corner} | {name} |"
         pairs = result.get("pairs", {})
         if not result.get("reached", True):
-            lines.append(f"{head} {result['code']} | not reached |" + " |" * 12)
+            lines.append(f"{head} {result['code']} | not reached |" + " |" * 13)
             notes.append(f"At {corner}, {name}: {unreached(result, run['vdd'][corner])}")
             continue
         if "error" in result:
             notes.append(f"At {corner}, {name}: {result['error']}")
         if "model_current" not in result or not pairs:
-            lines.append(f"{head} {result.get('code', '')} | failed |" + " |" * 12)
+            lines.append(f"{head} {result.get('code', '')} | failed |" + " |" * 12 + " no |")
             continue
 
         def both(key, digits, scale=1.0):
@@ -556,7 +564,12 @@ def write_document(path, results, run):
             f"{both('current', 1, 1e6)} | {ratio_text} | "
             f"{ratios(result, 'centred')[1] if 'centred' in pairs else math.nan:.3f} | "
             f"{fmt(centred['bandwidth'], 2, 1e-6)} / {fmt(result['model_bandwidth'], 2, 1e-6)} | "
-            f"{both('misfit', 1, 100)} % |")
+            f"{both('misfit', 1, 100)} % | {'yes' if agrees(result) else 'no'} |")
+    reached = [key for key, result in results.items() if result.get("reached", True)]
+    missed = [f"{corner} {name}" for corner, name in reached if not agrees(results[(corner, name)])]
+    lines += ["", (f"The model's current misses the fitted one by more than {AGREEMENT * 100:.0f} % in one pair or both at "
+                   + ", ".join(missed) + ".") if missed else
+              f"The model's current lies within {AGREEMENT * 100:.0f} % of the fitted one at every position reached."]
     lines += ["",
               "The held lead is the loop's own lead over the last four cycles of the centred pair's twins. The gain "
               "ratio is the fitted current times the ring's Kv over the model's current times its table's Kv. The "
@@ -681,8 +694,12 @@ def main():
     write_document(options.out, results, run)
     print_table(results)
     print(f"loop_edges: written to {options.out}")
-    failed = [key for key, result in results.items() if result.get("reached", True) and len(result["pairs"]) < 2]
-    return 1 if failed else 0
+    missed = [f"{corner} {name}" for (corner, name), result in results.items()
+              if result.get("reached", True) and not agrees(result)]
+    if missed:
+        print(f"loop_edges: the model's current misses the fitted one by more than {AGREEMENT * 100:.0f} %, or a pair "
+              f"failed, at {', '.join(missed)}")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
