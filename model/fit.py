@@ -448,9 +448,9 @@ def slices_resistance(params, side, ratio):
 def pump_charge_params(record, ratio, share, params, vdd):
     """The model's extra charge at each lead of the grid at one ratio and vc, and the figures of the lock point.
 
-    The extra charge is what the pump gives beyond R1 and the pulse widths. The model adds it to its own pulses and
-    takes the small-signal gain at lock from the same table (gorset_pkg's pump_lock_a), so the figures printed here
-    are the table's lock lead and its local slope.
+    The extra charge is what the pump gives beyond R1 and the pulse widths, with vc as the deck recorded it, and
+    the event model adds it to its own pulses. The gain at lock is the sweep's local slope at its lock lead over the
+    down current vc/R1 of the deck's vc, which the sampled loop takes (gorset_pkg's pump_lock_a).
     """
     columns = read(record, ["time"] + CHARGE_COLUMNS)
     r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
@@ -468,45 +468,22 @@ def pump_charge_params(record, ratio, share, params, vdd):
     figure(f"pump_vc_{name}_v", vc)
     figure(f"pump_lock_lead_{name}_ps", crossing * 1e12)
     figure(f"pump_lock_slope_{name}_fc_per_ns", slope * 1e15 / 1e9)
-    figure(f"pump_lock_over_dn_{name}", slope / (vc / r1_dn))
     figure(f"pump_lock_over_up_{name}", slope / ((vdd - vc) / r1_up))
+    found[f"pump_lock_gain_{name}"] = slope / (vc / r1_dn)
     return found
 
 
-def model_charge(params, ratio, vc, lead, vdd):
-    """Charge per cycle at a lead as the model takes it with vc held: R1 for the pulse widths and the fitted extra
-    charge, linear in the lead between the grid's leads and held beyond, linear in vc between the three sweeps and
-    held beyond, and linear in the ratio between 10 and 20 (gorset_pkg's pump_cycle_c)."""
-    r1_up, r1_dn = slices_resistance(params, "up", ratio), slices_resistance(params, "dn", ratio)
-    reset = params["pfd_reset_s"]
+def lock_current(params, ratio, vc, vdd):
+    """The model's small-signal pump current at lock (gorset_pkg's pump_lock_a): the down current of the slices that
+    the ratio turns on, times the gain at lock, linear in vc between the sweeps and held beyond them, and linear in
+    the ratio between 10 and 20."""
     weight = min(max((ratio - 10) / 10, 0.0), 1.0)
 
-    def extra(table_ratio):
-        at_shares = [np.interp(lead, CHARGE_GRID, [params[f"pump_extra_{charge_name(table_ratio, share)}_{index}_c"]
-                                                   for index in range(len(CHARGE_GRID))])
-                     for share in CHARGE_SHARES]
-        return float(np.interp(vc / vdd, CHARGE_SHARES, at_shares))
+    def gain(table_ratio):
+        gains = [params[f"pump_lock_gain_{charge_name(table_ratio, share)}"] for share in CHARGE_SHARES]
+        return float(np.interp(vc / vdd, CHARGE_SHARES, gains))
 
-    return ((vdd - vc) / r1_up * (max(lead, 0.0) + reset) - vc / r1_dn * (max(-lead, 0.0) + reset)
-            + extra(10) + weight * (extra(RATIO) - extra(10)))
-
-
-def model_lock(params, ratio, vc, vdd):
-    """Lead where the model's charge per cycle crosses zero, and its slope over LOCK_SPAN either side, the
-    small-signal pump current that the model's sampled loop takes (gorset_pkg's pump_lock_a)."""
-    low, high = CHARGE_GRID[0], CHARGE_GRID[-1]
-    if not model_charge(params, ratio, vc, low, vdd) < 0 < model_charge(params, ratio, vc, high, vdd):
-        raise measure.MeasureError(f"the model's charge per cycle does not cross zero at N = {ratio}, vc {vc:.4g} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if model_charge(params, ratio, vc, middle, vdd) < 0:
-            low = middle
-        else:
-            high = middle
-    lead = 0.5 * (low + high)
-    slope = (model_charge(params, ratio, vc, lead + LOCK_SPAN, vdd)
-             - model_charge(params, ratio, vc, lead - LOCK_SPAN, vdd)) / (2 * LOCK_SPAN)
-    return lead, slope
+    return vc / slices_resistance(params, "dn", ratio) * (gain(10) + weight * (gain(RATIO) - gain(10)))
 
 
 def fit_resistance(drive, current):
@@ -1267,10 +1244,6 @@ def characterise(corner, every_temperature=True):
     # charge per cycle with the PFD driving the pump, against what R1 and the reset overlap give
     for (ratio, share), path in charges.items():
         params.update(pump_charge_params(path, ratio, share, params, vdd))
-    for ratio, share in charges:
-        lead, slope = model_lock(params, ratio, share * vdd, vdd)
-        figure(f"pump_model_lead_{charge_name(ratio, share)}_ps", lead * 1e12)
-        figure(f"pump_model_slope_{charge_name(ratio, share)}_fc_per_ns", slope * 1e6)
 
     # filter impedance at N = 20
     ac = read(str(records["filter"]) + ".ac", ["frequency", "real(v(vc))", "imag(v(vc))"])
@@ -1394,6 +1367,9 @@ def characterise(corner, every_temperature=True):
     check("c2_legs_off_f", params["c2_legs_off_f"], 0, 0.5e-12)
     check("r2_legs_off_ohm", params["r2_legs_off_ohm"], 10e3, 1e9)
     check("c1_unit_f", params["c1_unit_f"], 1.8e-12, 7.2e-12)
+    for ratio, share in charges:
+        check(f"pump_lock_gain_{charge_name(ratio, share)}", params[f"pump_lock_gain_{charge_name(ratio, share)}"],
+              0.5, 4.0)
     check("set_charge_c", params["set_charge_c"], 1e-15, DEPOSIT_CHARGES[0])
     check("set200_charge_c", params["set200_charge_c"], 1e-15, DEPOSIT_CHARGES[1])
     check("park_tau_s", params["park_tau_s"], 0.8e-6, 7e-6)

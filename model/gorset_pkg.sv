@@ -39,17 +39,18 @@ package gorset_pkg;
   real set_charge_c = 60e-15;
   real set200_charge_c = 80e-15;
   // Charge per cycle that the pump adds to what R1 and the pulse widths give, with the PFD driving it, at the
-  // phase leads of charge_leads (fb after ref positive), for N = 20 and N = 10 at vc of charge_shares of vdd. The
-  // event model adds it to its pulses and the sampled loop takes its gain at lock from the same table.
+  // phase leads of charge_leads (fb after ref positive), for N = 20 and N = 10 at vc of charge_shares of vdd, and
+  // the slope of the same sweeps at their lock leads over the down current vc/R1
   localparam int CHARGE_POINTS = 23;
   localparam int CHARGE_VCS = 3;
-  localparam real LOCK_SPAN = 30e-12;
   real charge_leads [0:CHARGE_POINTS-1] = '{-1e-9, -700e-12, -600e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12,
                                            -260e-12, -230e-12, -200e-12, -170e-12, -140e-12, -110e-12, -80e-12,
                                            -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12, 400e-12, 1e-9};
   real charge_shares [0:CHARGE_VCS-1] = '{0.40, 0.50, 0.60};
   real pump_extra_n20_c [0:CHARGE_VCS-1][0:CHARGE_POINTS-1];
   real pump_extra_n10_c [0:CHARGE_VCS-1][0:CHARGE_POINTS-1];
+  real pump_lock_gain_n20 [0:CHARGE_VCS-1] = '{1.0, 1.0, 1.0};
+  real pump_lock_gain_n10 [0:CHARGE_VCS-1] = '{1.0, 1.0, 1.0};
 
   // Oscillator table, one grid of code and vc at each temperature
   int table_temps = 0;
@@ -72,12 +73,16 @@ package gorset_pkg;
 
   // Every scalar the model takes from a parameter file, so that none of the design values above can stand in for a
   // fitted one
-  localparam int REQUIRED = 41 + 2 * CHARGE_VCS * CHARGE_POINTS + 1;
+  localparam int REQUIRED = 41 + 2 * CHARGE_VCS * CHARGE_POINTS + 2 * CHARGE_VCS + 1;
   string required [0:REQUIRED-1];
   bit given [0:REQUIRED-1];
 
   function automatic string extra_name(int n, int share, int k);
     return $sformatf("pump_extra_n%0d_v%0d_%0d_c", n, $rtoi(100.0 * charge_shares[share] + 0.5), k);
+  endfunction
+
+  function automatic string gain_name(int n, int share);
+    return $sformatf("pump_lock_gain_n%0d_v%0d", n, $rtoi(100.0 * charge_shares[share] + 0.5));
   endfunction
 
   function automatic void list_required();
@@ -97,7 +102,11 @@ package gorset_pkg;
         required[41 + 2 * (j * CHARGE_POINTS + k)] = extra_name(20, j, k);
         required[42 + 2 * (j * CHARGE_POINTS + k)] = extra_name(10, j, k);
       end
-    required[41 + 2 * CHARGE_VCS * CHARGE_POINTS] = "slip_hold_s";
+    for (int j = 0; j < CHARGE_VCS; j++) begin
+      required[41 + 2 * CHARGE_VCS * CHARGE_POINTS + 2 * j] = gain_name(20, j);
+      required[42 + 2 * CHARGE_VCS * CHARGE_POINTS + 2 * j] = gain_name(10, j);
+    end
+    required[41 + 2 * CHARGE_VCS * CHARGE_POINTS + 2 * CHARGE_VCS] = "slip_hold_s";
     for (int k = 0; k < REQUIRED; k++) given[k] = 0;
   endfunction
 
@@ -126,7 +135,12 @@ package gorset_pkg;
     else if (name == "kv_hz_per_v") kv_hz_per_v = value;
     else if (name == "set_charge_c") set_charge_c = value;
     else if (name == "set200_charge_c") set200_charge_c = value;
-    else if (name.substr(0, 9) == "pump_extra") begin
+    else if (name.substr(0, 13) == "pump_lock_gain") begin
+      for (int j = 0; j < CHARGE_VCS; j++) begin
+        if (name == gain_name(20, j)) pump_lock_gain_n20[j] = value;
+        if (name == gain_name(10, j)) pump_lock_gain_n10[j] = value;
+      end
+    end else if (name.substr(0, 9) == "pump_extra") begin
       for (int j = 0; j < CHARGE_VCS; j++)
         for (int k = 0; k < CHARGE_POINTS; k++) begin
           if (name == extra_name(20, j, k)) pump_extra_n20_c[j][k] = value;
@@ -919,39 +933,26 @@ package gorset_pkg;
     return at10 + weight * (at20 - at10);
   endfunction
 
-  // Charge per cycle at a lead with vc held: R1 for the pulse widths, both pulses lasting the reset overlap past
-  // the later edge, and the extra charge
-  function automatic real pump_cycle_c(real lead, int n, real vc);
-    real up_width, dn_width;
-    up_width = (lead > 0.0 ? lead : 0.0) + pfd_reset_s;
-    dn_width = (lead < 0.0 ? -lead : 0.0) + pfd_reset_s;
-    return pump_up_a(n, vc) * up_width - pump_dn_a(n, vc) * dn_width + pump_extra_c(lead, n, vc);
+  // Small-signal pump current at lock: the down current of the slices that are on, since dn carries the phase at
+  // lock, times the gain at lock, linear in vc between the sweeps and held beyond them, and linear in the ratio
+  function automatic real gain_at(int n, real vc);
+    real share, part;
+    int j;
+    share = vc / vdd;
+    if (share <= charge_shares[0]) return n == 20 ? pump_lock_gain_n20[0] : pump_lock_gain_n10[0];
+    if (share >= charge_shares[CHARGE_VCS-1])
+      return n == 20 ? pump_lock_gain_n20[CHARGE_VCS-1] : pump_lock_gain_n10[CHARGE_VCS-1];
+    j = 0;
+    while (charge_shares[j+1] < share) j++;
+    part = (share - charge_shares[j]) / (charge_shares[j+1] - charge_shares[j]);
+    if (n == 20) return pump_lock_gain_n20[j] + part * (pump_lock_gain_n20[j+1] - pump_lock_gain_n20[j]);
+    return pump_lock_gain_n10[j] + part * (pump_lock_gain_n10[j+1] - pump_lock_gain_n10[j]);
   endfunction
 
-  // Lead at which the charge per cycle crosses zero, where the loop holds; -1 s if it does not cross
-  function automatic real pump_lock_lead_s(int n, real vc);
-    real low, high, middle;
-    low = charge_leads[0];
-    high = charge_leads[CHARGE_POINTS-1];
-    if (!(pump_cycle_c(low, n, vc) < 0.0 && pump_cycle_c(high, n, vc) > 0.0)) return -1.0;
-    for (int i = 0; i < 60; i++) begin
-      middle = 0.5 * (low + high);
-      if (pump_cycle_c(middle, n, vc) < 0.0) low = middle;
-      else high = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
-
-  // Small-signal pump current at lock: the slope of the same charge per cycle over LOCK_SPAN either side of the
-  // lock lead, so that the sampled loop and the event model read one table
   function automatic real pump_lock_a(int n, real vc);
-    real lead;
-    lead = pump_lock_lead_s(n, vc);
-    if (lead == -1.0) begin
-      $display("ERROR: the pump's charge per cycle does not cross zero at ratio %0d vc %0.4f", n, vc);
-      return 0.0;
-    end
-    return (pump_cycle_c(lead + LOCK_SPAN, n, vc) - pump_cycle_c(lead - LOCK_SPAN, n, vc)) / (2.0 * LOCK_SPAN);
+    real weight;
+    weight = n <= 10 ? 0.0 : n >= 20 ? 1.0 : (n - 10) / 10.0;
+    return pump_dn_a(n, vc) * (gain_at(10, vc) + weight * (gain_at(20, vc) - gain_at(10, vc)));
   endfunction
 
   // Deposit estimates

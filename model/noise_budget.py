@@ -137,8 +137,8 @@ def crossover(frequency, gain):
 
 
 def pump_lock_current(scalars, ratio, vc):
-    """The model's small-signal pump current at lock, the slope of its charge table at the lock lead."""
-    return fit.model_lock(scalars, ratio, vc, scalars["vdd"])[1]
+    """The model's small-signal pump current at lock, as its sampled loop takes it."""
+    return fit.lock_current(scalars, ratio, vc, scalars["vdd"])
 
 
 def model_loop(params, table, temperature, ratio, code, vc, icp):

@@ -398,70 +398,50 @@ class PumpCharge(unittest.TestCase):
             fit.cycle_charges(time, ref, fb, vc, current, VDD / 2, self.R_UP, self.R_DN, self.RESET, VDD)
 
 
-class ModelLock(unittest.TestCase):
-    """The model's charge per cycle from R1 and the extra-charge tables, and its lock lead and slope."""
+class LockCurrent(unittest.TestCase):
+    """The model's small-signal pump current from the six fitted gains at lock."""
 
-    RESET = 200e-12
-
-    def params(self, extra=lambda ratio, share, lead: 0.0):
-        values = {"pfd_reset_s": self.RESET}
+    def params(self, gain=lambda ratio, share: 1.0):
+        values = {}
         for k in range(5):
-            values[f"r1_up_slice{k}_ohm"] = 260e3 / 2 ** k
+            values[f"r1_up_slice{k}_ohm"] = 130e3 / 2 ** k
             values[f"r1_dn_slice{k}_ohm"] = 260e3 / 2 ** k
         for ratio in fit.CHARGE_RATIOS:
             for share in fit.CHARGE_SHARES:
-                for index, lead in enumerate(fit.CHARGE_GRID):
-                    values[f"pump_extra_{fit.charge_name(ratio, share)}_{index}_c"] = extra(ratio, share, lead)
+                values[f"pump_lock_gain_{fit.charge_name(ratio, share)}"] = gain(ratio, share)
         return values
 
-    def test_r1_alone_locks_where_dn_cancels_the_overlap(self):
-        # at 0.4 VDD up drives 1.5 times dn, so dn must run half the overlap longer, and carries the phase
-        lead, slope = fit.model_lock(self.params(), 20, 0.72, VDD)
-        self.assertAlmostEqual(lead, -0.5 * self.RESET, delta=1e-15)
-        self.assertAlmostEqual(slope / (0.72 * 20 / 260e3), 1, delta=1e-6)
-        # at 0.6 VDD dn drives 1.5 times up, so up leads and carries it
-        lead, slope = fit.model_lock(self.params(), 10, 1.08, VDD)
-        self.assertAlmostEqual(lead, 0.5 * self.RESET, delta=1e-15)
-        self.assertAlmostEqual(slope / (0.72 * 10 / 260e3), 1, delta=1e-6)
+    def test_down_current_of_the_ratio_times_the_gain(self):
+        # the up side is twice as strong and must not count
+        self.assertAlmostEqual(fit.lock_current(self.params(), 20, 0.72, VDD) / (0.72 * 20 / 260e3), 1, delta=1e-12)
+        self.assertAlmostEqual(fit.lock_current(self.params(), 13, 0.9, VDD) / (0.9 * 13 / 260e3), 1, delta=1e-12)
+        doubled = self.params(lambda ratio, share: 2.0)
+        self.assertAlmostEqual(fit.lock_current(doubled, 10, 1.08, VDD) / (1.08 * 10 / 260e3), 2, delta=1e-12)
 
-    def test_extra_slope_adds_to_the_gain_and_follows_vc(self):
-        # an extra charge rising with the lead as much as dn's current doubles the gain at 0.4 VDD only
-        def extra(ratio, share, lead):
-            return 0.72 * ratio / 260e3 * lead if share == 0.40 else 0.0
+    def test_gain_is_linear_in_vc_and_ratio_and_held_beyond(self):
+        params = self.params(lambda ratio, share: {0.40: 1.5, 0.50: 1.0, 0.60: 0.8}[share] * (1.2 if ratio == 10 else 1))
+        gain = lambda ratio, vc: fit.lock_current(params, ratio, vc, VDD) / (vc * ratio / 260e3)
+        self.assertAlmostEqual(gain(20, 0.45 * VDD), 1.25, delta=1e-12)
+        self.assertAlmostEqual(gain(20, 0.55 * VDD), 0.9, delta=1e-12)
+        self.assertAlmostEqual(gain(20, 0.30 * VDD), 1.5, delta=1e-12)
+        self.assertAlmostEqual(gain(20, 0.70 * VDD), 0.8, delta=1e-12)
+        self.assertAlmostEqual(gain(10, 0.40 * VDD), 1.8, delta=1e-12)
+        self.assertAlmostEqual(gain(15, 0.40 * VDD), 1.65, delta=1e-12)
 
-        params = self.params(extra)
-        _, slope = fit.model_lock(params, 20, 0.72, VDD)
-        self.assertAlmostEqual(slope / (0.72 * 20 / 260e3), 2, delta=1e-6)
-        _, slope = fit.model_lock(params, 20, 0.90 * VDD / 1.8 * 1.0, VDD)
-        self.assertLess(slope / (0.9 * 20 / 260e3), 1.0001)
-        # halfway to 0.5 VDD half the extra is left, and between the ratios the tables mix linearly
-        middle = 0.45 * VDD
-        charge = fit.model_charge(params, 20, middle, -100e-12, VDD)
-        plain = fit.model_charge(self.params(), 20, middle, -100e-12, VDD)
-        self.assertAlmostEqual((charge - plain) / (0.5 * 0.72 * 20 / 260e3 * -100e-12), 1, delta=1e-9)
-        charge = fit.model_charge(params, 15, 0.72, -100e-12, VDD)
-        plain = fit.model_charge(self.params(), 15, 0.72, -100e-12, VDD)
-        expected = 0.5 * (0.72 * 10 / 260e3 + 0.72 * 20 / 260e3) * -100e-12
-        self.assertAlmostEqual((charge - plain) / expected, 1, delta=1e-9)
-
-    def test_no_crossing_or_missing_table_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            fit.model_lock(self.params(lambda ratio, share, lead: 1e-12), 20, 0.9, VDD)
+    def test_missing_gain_fails(self):
         params = self.params()
-        del params[f"pump_extra_{fit.charge_name(10, 0.5)}_3_c"]
+        del params[f"pump_lock_gain_{fit.charge_name(10, 0.6)}"]
         with self.assertRaises(KeyError):
-            fit.model_lock(params, 20, 0.9, VDD)
+            fit.lock_current(params, 20, 0.9, VDD)
 
     def test_grid_is_the_models(self):
         text = (pathlib.Path(fit.__file__).parent / "gorset_pkg.sv").read_text()
         points = int(re.search(r"CHARGE_POINTS = (\d+);", text).group(1))
         leads = re.search(r"charge_leads \[0:CHARGE_POINTS-1\] = '\{([^}]*)\}", text).group(1)
         shares = re.search(r"charge_shares \[0:CHARGE_VCS-1\] = '\{([^}]*)\}", text).group(1)
-        span = float(re.search(r"LOCK_SPAN = (\S+);", text).group(1))
         self.assertEqual(points, len(fit.CHARGE_GRID))
         np.testing.assert_allclose([float(value) for value in leads.split(",")], fit.CHARGE_GRID, rtol=0, atol=1e-18)
         np.testing.assert_allclose([float(value) for value in shares.split(",")], fit.CHARGE_SHARES)
-        self.assertEqual(span, fit.LOCK_SPAN)
 
 
 class ParkedUnit(unittest.TestCase):

@@ -120,7 +120,7 @@ class ModelPump(unittest.TestCase):
         cls.folder.cleanup()
 
     def test_sweep_takes_the_slices_of_each_ratio(self):
-        # The printed pump of each worst case is the weaker side of the slices that its ratio turns on
+        # The printed pump of each worst case is the down current of the slices that its ratio turns on
         params = CASES / "model_params_slices.txt"
         values = dict(line.split()[:2] for line in params.read_text().splitlines() if line.startswith("r1_"))
         output = sv_model.runs(self.corner, params, "loop")
@@ -131,12 +131,10 @@ class ModelPump(unittest.TestCase):
             ratio, vc = int(ratio), float(vc)
             up = sum(1 / float(values[f"r1_up_slice{k}_ohm"]) for k in range(5) if ratio >> k & 1)
             down = sum(1 / float(values[f"r1_dn_slice{k}_ohm"]) for k in range(5) if ratio >> k & 1)
-            # with no extra charge the slope at lock is the weaker side's, unless the lock lead lies within the
-            # slope's span of zero, where both sides mix
-            lead, slope = fit.model_lock(scalars, ratio, vc, VDD)
-            self.assertAlmostEqual(float(pump) / slope, 1, delta=5e-3, msg=ratio)
-            if abs(lead) > fit.LOCK_SPAN:
-                self.assertAlmostEqual(slope / min((VDD - vc) * up, vc * down), 1, delta=1e-6, msg=ratio)
+            # dn carries the phase at lock, and every gain at lock in this file is 1
+            self.assertAlmostEqual(float(pump) / (vc * down), 1, delta=5e-3, msg=ratio)
+            self.assertAlmostEqual(float(pump) / noise_budget.pump_lock_current(scalars, ratio, vc), 1, delta=5e-3)
+            self.assertNotAlmostEqual(float(pump) / ((VDD - vc) * up), 1, delta=0.05, msg=ratio)
 
     def test_event_model_takes_only_the_slices_that_are_on(self):
         # Code 0 locks 1.0 GHz at vc = 0.5675 V in the small table. With the down slices of N = 20 (16 and 4) at

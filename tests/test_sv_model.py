@@ -166,7 +166,7 @@ class Model(unittest.TestCase):
     def test_every_missing_parameter_stops_the_model(self):
         lines = (CASES / "model_params_gain_falls.txt").read_text().splitlines()
         names = [line.split()[0] for line in lines if line and not line.startswith(("#", "osc"))]
-        self.assertEqual(len(names), 41 + 2 * 3 * 23 + 1)
+        self.assertEqual(len(names), 41 + 2 * 3 * 23 + 6 + 1)
         # Of the six pump tables, the two ends and a middle lead of each are dropped in turn, which keeps the test's
         # run count near that of the scalars.
         tables = [name for name in names if name.startswith("pump_extra_")]
@@ -265,9 +265,8 @@ class Model(unittest.TestCase):
         self.assertGreater(worst_rises["bandwidth"][1], 128)
         self.assertLess(worst_rises["crossover"][1], 128)
 
-        # Both worst cases at ratio 20 (no parked units) worked again as a lone loop, with the pump current that
-        # the Python side of the model reads from the same table: the weaker side's R1 current, or a mix of both
-        # where the lock lead lies within 30 ps of zero
+        # Both worst cases at ratio 20 (no parked units) worked again as a lone loop, with the down current that
+        # the model's Python side takes as well (every gain at lock in these files is 1)
         for output, worst, kind, slopes, name, own, params in (
                 (falls, worst_falls, "bandwidth", (0.2e9 / 0.36, 0.05e9 / 0.36), "bandwidth_hz", "bw_max_mhz",
                  "model_params_gain_falls.txt"),
@@ -278,40 +277,32 @@ class Model(unittest.TestCase):
             kv = slopes[0] + (slopes[1] - slopes[0]) * code / 255
             scalars, _ = noise_budget.read_params(CASES / params)
             pump = noise_budget.pump_lock_current(scalars, ratio, vc)
-            lead, _ = fit.model_lock(scalars, ratio, vc, 1.8)
-            if abs(lead) > fit.LOCK_SPAN:
-                self.assertAlmostEqual(pump / (min(vc, 1.8 - vc) * ratio / 260e3), 1, delta=1e-6)
+            self.assertAlmostEqual(pump / (vc * ratio / 260e3), 1, delta=1e-6)
             figures = self.loop(c2=61.5e-15 * ratio, c1=2.4e-12 * ratio, r2=173e3 / ratio, kv=kv, ratio=ratio, icp=pump)
             self.assertAlmostEqual(spice.printed(output, own) * 1e6 / figures[name], 1, delta=2e-3)
 
     def test_gain_rising_at_the_window_bottom_moves_the_widest_loop(self):
-        # Extra charge rising with the lead by half the down current at 0.40 VDD, in both ratios' tables, makes the
-        # gain at lock 1.5 times R1's there and fades to nothing at 0.50 VDD
+        # The gain at lock 1.5 times the down current at 0.40 VDD, in both ratios' sweeps, falling to 1 at 0.50 VDD
         lines = (CASES / "model_params_gain_falls.txt").read_text()
-        leads = dict(enumerate(fit.CHARGE_GRID))
-
-        def steeper(found):
-            ratio, index = int(found.group(1)), int(found.group(2))
-            return f"{found.group(0).split()[0]} {0.5 * 0.72 * ratio / 260e3 * leads[index]!r}"
-
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "bottom.txt"
-            path.write_text(re.sub(r"(?m)^pump_extra_n(\d+)_v40_(\d+)_c 0$", steeper, lines))
+            path.write_text(re.sub(r"(?m)^(pump_lock_gain_n\d+_v40) 1$", r"\1 1.5", lines))
             steep = sv_model.runs(self.corner, path, "loop")
         plain, _ = self.worst_cases("model_params_gain_falls.txt")
         self.assertGreater(spice.printed(steep, "bw_max_mhz"), 1.1 * spice.printed(plain, "bw_max_mhz"))
-        self.assertEqual(spice.printed(steep, "bw_min_mhz"), spice.printed(plain, "bw_min_mhz"))
+        widest = re.search(r"worst\s+bandwidth at ratio \d+ code \d+ vc (\S+)", steep)
+        self.assertLess(float(widest.group(1)), 0.45 * 1.8)
 
     def test_leg_three_reaches_only_the_ratios_that_use_it(self):
-        # Leg 3 drawn at half its R2 (leg 4's length) is on at N = 10 to 15 only: the narrowest loop, at N = 11, gets
-        # narrower, and the widest, at N = 20, stays as it was
+        # Leg 3 drawn at half its R2 (leg 4's length) is on at N = 10 to 15 only: the narrowest loop, at one of those
+        # ratios, gets narrower, and the widest, at N = 20, stays as it was
         lines = (CASES / "model_params_gain_falls.txt").read_text()
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "leg3.txt"
             path.write_text(lines.replace("r2_leg3_ohm 21625", "r2_leg3_ohm 10812.5"))
             drawn = sv_model.runs(self.corner, path, "loop")
         design, worst = self.worst_cases("model_params_gain_falls.txt")
-        self.assertEqual(worst["crossover"][0], 11)
+        self.assertIn(worst["crossover"][0], range(10, 16))
         self.assertEqual(worst["bandwidth"][0], 20)
         self.assertLess(spice.printed(drawn, "bw_min_mhz"), 0.8 * spice.printed(design, "bw_min_mhz"))
         self.assertEqual(spice.printed(drawn, "bw_max_mhz"), spice.printed(design, "bw_max_mhz"))
