@@ -16,8 +16,9 @@ xi1n clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 xi2p refh clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xi2n refh clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * The hardened pump steers dn off while up is high, so its loop locks with fb leading, by 235 ps at tt and
-* N = 20 with vc at 0.9 V, and its fb comes that much earlier from a clock of its own.
-vclkh clkh 0 pulse(0 {vdd} 1.765n 80p 80p 9.92n 20n)
+* N = 20 with vc at 0.9 V, and its fb comes that much earlier from a clock of its own. The edge is kept on the
+* 10 ps step (230 ps), since an edge between steps stopped the run with a time step too small.
+vclkh clkh 0 pulse(0 {vdd} 1.77n 80p 80p 9.92n 20n)
 xi6p clkhb clkh vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xi6n clkhb clkh 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xi3p fbh clkhb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -374,3 +374,61 @@ under their number.
      - The low-power mode's power row was set at its own budget with the TMR counters undercounted.
      - The row holds 2.0 mW of analog supply power, with 1.2 mW as stretch.
      - Row lp_power. Not built.
+
+Review of the two-run sign-off and the unbalanced pump
+------------------------------------------------------
+
+The landed design was read by one reader who had no part in it, with two small charge-sweep decks at the bottom of
+the control window, the whole CI on a clean clone with an empty HOME, and loop runs made outside the project. R46
+and R48 are listed in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 32 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R43
+     - serious
+     - With the down side winning the PFD's reset overlap, the loop locked with up leading and only the up pulse
+       moved with the phase, so the gain at lock was the up current (VDD - vc)/R1, largest at the bottom of the
+       window where Kv/f is largest too, and there the lock lead slid to about 30 ps, into the overlap's steep part.
+       The model took the gain at mid-window. Small-step twins on the transistor loop gave 1.59 to 1.73 times the
+       model's current at the window's bottom (tt and ff) and 0.80 to 0.84 times at the top at ss.
+     - The down switches are steered off while up is high, so the two switches of a slice never fight. The loop
+       locks with fb leading by 127 to 520 ps, dn carries the phase at lock and the gain there is 0.88 to 1.00 times
+       vc/R1, whose product with Kv/f spreads about 1.3:1 across the window. The filter, rescanned with the model's
+       new gains, stays as drawn.
+     - ``make loop-edges`` before and after the change (``doc/loop-edges-before.md``, ``doc/loop-edges.md``); the
+       ``model`` rows bandwidth_low, bandwidth_high and phase_margin with the gain from the three-vc sweeps;
+       doc/notes/model-pump-charge.md.
+   * - R44
+     - moderate
+     - The event model added the overlap's extra charge from a table fitted at 0.5 VDD and used it at every vc, and
+       the sampled loop took a third quantity, so the model's two halves differed 1.8 to 1.9 times at the bottom of
+       the window.
+     - The charge per cycle is swept with the PFD driving the pump at 0.40, 0.50 and 0.60 VDD for N = 10 and 20,
+       six decks a corner. The event model adds each sweep's extra charge, interpolated in vc and the ratio, and the
+       sampled loop takes the same sweeps' gain at their lock leads, interpolated the same way.
+     - ``tests/test_sv_model.py``: a gain at lock raised 1.5 times at 0.40 VDD moves bandwidth_high by more than
+       10 % and puts the widest loop at the window's bottom; ``tests/test_fit.py`` LockCurrent.
+   * - R45
+     - moderate
+     - The gain at lock was a chord between sparse leads (none between 100 and 300 ps), read up to 46 ps from where
+       the loop holds.
+     - The leads are 30 to 50 ps apart from -500 to -20 ps, where the steered pump locks, and the slope is a line
+       fitted over 30 ps either side of the zero crossing (the three nearest leads where fewer lie within).
+     - ``tests/test_fit.py``: a curve whose slope halves between grid points beside the crossing gives the slope on
+       the crossing's side, and the same curve read at sparse leads does not; a curve steep near its crossing gives
+       the steep slope.
+   * - R47
+     - serious
+     - The model, noise and loop benches shared their characterisation decks through a cache, and a planted fault's
+       copy reused decks from the unpatched run.
+     - The cache is removed, and every bench runs the block simulations it reads. The CPU is paid for by running the
+       crossed lock-window rows at the two crossings where the threshold once left its limit (the rest in
+       ``make crossings``) and by a 10 ps step limit in the charge decks.
+     - CI wall and CPU from a clean clone in the README; doc/notes/bench-cache.md.

@@ -81,16 +81,22 @@ only. Each figure names its run.
 | Worst setup / hold slack at the slow corner (ss, 100 °C, 1.60 V), ns (flow, 5 % derate) | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack at the fast corner (ff, -40 °C, 1.95 V), ns (flow, 5 % derate) | at least 0 | 2.885 / 0.146 | | |
 
-In the PFD's reset overlap both switches of a pump slice fight over its node. Within about 100 ps of zero lead the
-switch that came on first wins, and the pump's charge per cycle rose 1.4 to 2.7 times as fast as R1 and the pulse
-widths give, right where a balanced loop locks. Each slice's down nmos is now three times the width that matched the
-up pmos, so the down side wins the overlap whatever the order, and the loop locks with up leading (the static phase
-error above), where only the up pulse's width changes with the phase. The gain at lock is then 1.08, 1.09 and 1.54
-times R1's at tt, ss and ff (N = 20), and R2 is 137.4 kΩ / N. The characterisation sweeps the phase lead at N = 20
-and N = 10 with the PFD driving the pump (`fit_charge20` and `fit_charge10`), the event model adds the extra charge
-at the end of each pulse pair, the sampled-loop sweep and the noise budget take the slope at lock, and the ripple
-for the spur is taken with fb at the lock lead (`doc/notes/model-pump-charge.md`). The fight's charge and the up
-pulse that answers it nearly cancel within the cycle, so the spur fell by 1 to 21 dB.
+In the PFD's reset overlap both switches of a pump slice used to fight over its node, and the pump's charge per
+cycle rose up to twice as fast as R1 gives within about 100 ps of zero lead. The pump now steers each slice's down
+switch off while up is high, so the two never fight. The loop locks with fb leading by 127 to 520 ps over the window,
+the ratios and the corners (the static phase error below, negative with fb ahead), the dn pulse carries the phase,
+and the gain at lock is 0.88 to 1.00 times the down current vc/R1. That current falls where the oscillator's Kv/f
+rises, so their product spreads about 1.3:1 across the control window (`doc/notes/model-pump-charge.md`). The
+characterisation sweeps the phase lead with the PFD driving the pump at 0.40, 0.50 and 0.60 VDD for N = 10 and 20
+(six decks a corner, `fit_charge_n20_v40` and so on). The event model adds each sweep's charge beyond R1 at the end
+of each pulse pair, and the sampled-loop sweep and the noise budget take each sweep's slope at its lock lead, fitted
+over 30 ps either side, both interpolated in vc and the ratio. The ripple for the spur is taken with fb at the lock
+lead.
+
+`make loop-edges` measures the transistor loop's small-signal gain at the bottom, middle and top of the window at
+tt, ss and ff: two twins whose reference leads differ by 60 ps near the lock lead, differenced cycle by cycle and
+fitted by the sampled loop with the pump current as its one free parameter. On the landed pump it gave 1.59 to 1.73
+times the model's current at the window's bottom and 0.80 times at the top at ss (`doc/loop-edges-before.md`).
 
 The model agrees with the twin's phase within 8.6, 7.8 and 16.6 % of the step, and its peak displacement for the
 100 fC deposit within 1.8, 0.5 and 6.2 %. vc does not agree (98, 60 and 220 % of its excursion), because the model
@@ -106,7 +112,7 @@ the filter's legs and the counters, the logic's upsets and the output stall at t
 
 The hardened pump is benched beside a plain current-steering pump of equal current, both with the loop filter at
 N = 20 and vc = 0.9 V (pump bench, schematic), and the currents of both are swept with vc forced in a bench of their
-own (pump_dc). The hardened pump's fb comes 235 ps before ref, its lock lead at tt. A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
+own (pump_dc). The hardened pump's fb comes 230 ps before ref, about its lock lead at tt. A 100 fC double-exponential deposit (10 ps rise, 100 ps fall) goes
 into the switch node of the hardened pump's largest slice and into the plain pump's output.
 
 | Pump bench figure | Limit | tt | ss | ff |
