@@ -3,8 +3,9 @@
 
 * R2 falls as 1/N while C1 and C2 grow as N, so R2*C1 and R2*C2 are the same at every ratio. C2 follows
 * N too, so the R2*C2 pole stays at the same multiple of the crossover at N = 10 as at N = 20.
-* R2 and C1 are sized for the pump's gain at lock, 1.1 to 1.6 times what R1 gives, and the switches of the R2
-* legs were sized for legs 0.57 times as long (doc/notes/model-pump-charge.md).
+* R2 and C1 are sized for the pump's gain at lock, the down current vc/R1 times 0.88 to 1.00, so that the
+* model's least crossover and greatest bandwidth sit about equally inside their rows at the three corners
+* (doc/notes/model-pump-charge.md). The switches of the R2 legs were sized for legs 0.52 times as long.
 
 * icp complements, minimum size (static)
 xi0p icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -18,22 +19,23 @@ xi3n icpb3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xi4p icpb4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi4n icpb4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* R2 legs, 137.4 kOhm / weight with the switch
+* R2 legs, 151.1 kOhm / weight with the switch; each resistor is 0.1 x 137.4 kOhm / weight longer than
+* the legs it replaced, at about 0.91 kOhm/um
 * Both ends of a leg sit anywhere from 0.6 to 1.2 V, where a gate is weakest, so the switch is a wide
 * lvt gate (under 5% of the leg at ss) and the resistor is shortened by its typical resistance.
-xr0 vc rl0 vss sky130_fd_pr__res_high_po w=0.35 l=135.28
+xr0 vc rl0 vss sky130_fd_pr__res_high_po w=0.35 l=150.36
 xs0n rl0 icp0 vcap vss sky130_fd_pr__nfet_01v8_lvt w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 xs0p rl0 icpb0 vcap vdd sky130_fd_pr__pfet_01v8 w=4.76 l=0.15 ad=1.38 as=1.38 pd=10.1 ps=10.1
-xr1 vc rl1 vss sky130_fd_pr__res_high_po w=0.35 l=67.16
+xr1 vc rl1 vss sky130_fd_pr__res_high_po w=0.35 l=74.70
 xs1n rl1 icp1 vcap vss sky130_fd_pr__nfet_01v8_lvt w=2.38 l=0.15 ad=0.6902 as=0.6902 pd=5.34 ps=5.34
 xs1p rl1 icpb1 vcap vdd sky130_fd_pr__pfet_01v8 w=9.52 l=0.15 ad=2.761 as=2.761 pd=19.62 ps=19.62
-xr2 vc rl2 vss sky130_fd_pr__res_high_po w=0.35 l=33.11
+xr2 vc rl2 vss sky130_fd_pr__res_high_po w=0.35 l=36.88
 xs2n rl2 icp2 vcap vss sky130_fd_pr__nfet_01v8_lvt w=4.76 l=0.15 ad=1.38 as=1.38 pd=10.1 ps=10.1
 xs2p rl2 icpb2 vcap vdd sky130_fd_pr__pfet_01v8 w=19.04 l=0.15 ad=5.522 as=5.522 pd=38.66 ps=38.66
-xr3 vc rl3 vss sky130_fd_pr__res_high_po w=0.35 l=16.08
+xr3 vc rl3 vss sky130_fd_pr__res_high_po w=0.35 l=17.97
 xs3n rl3 icp3 vcap vss sky130_fd_pr__nfet_01v8_lvt w=9.52 l=0.15 ad=2.761 as=2.761 pd=19.62 ps=19.62
 xs3p rl3 icpb3 vcap vdd sky130_fd_pr__pfet_01v8 w=38.08 l=0.15 ad=11.04 as=11.04 pd=76.74 ps=76.74
-xr4 vc rl4 vss sky130_fd_pr__res_high_po w=0.35 l=7.56
+xr4 vc rl4 vss sky130_fd_pr__res_high_po w=0.35 l=8.50
 xs4n rl4 icp4 vcap vss sky130_fd_pr__nfet_01v8_lvt w=19.04 l=0.15 ad=5.522 as=5.522 pd=38.66 ps=38.66
 xs4p rl4 icpb4 vcap vdd sky130_fd_pr__pfet_01v8 w=76.16 l=0.15 ad=22.09 as=22.09 pd=152.9 ps=152.9
 

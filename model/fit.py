@@ -1360,9 +1360,9 @@ def characterise(corner, every_temperature=True):
             check(f"r1_{side}_slice{k}_weighted_ohm", params[f"r1_{side}_slice{k}_ohm"] * 2 ** k, 65e3, 1.04e6)
     check("pfd_reset_s", params["pfd_reset_s"], 50e-12, 500e-12)
     # As for the pump slices, a leg drawn at a neighbouring weight must reach the loop rows, so each leg only has to
-    # lie within a factor of four of its weight's share of 78.5 kOhm and 43 fF.
+    # lie within a factor of four of its weight's share of 151.1 kOhm and 43 fF.
     for k in range(FILTER_LEGS):
-        check(f"r2_leg{k}_weighted_ohm", params[f"r2_leg{k}_ohm"] * 2 ** k, 19.6e3, 314e3)
+        check(f"r2_leg{k}_weighted_ohm", params[f"r2_leg{k}_ohm"] * 2 ** k, 37.8e3, 604e3)
         check(f"c2_leg{k}_per_weight_f", params[f"c2_leg{k}_f"] / 2 ** k, 10.8e-15, 172e-15)
     check("c2_legs_off_f", params["c2_legs_off_f"], 0, 0.5e-12)
     check("r2_legs_off_ohm", params["r2_legs_off_ohm"], 10e3, 1e9)
