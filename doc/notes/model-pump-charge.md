@@ -224,3 +224,45 @@ open and are still not printed by these benches.
 
 The switches and R1 are unchanged, so the pump's currents are exactly those of the landed pump. The model's
 lock gain, R2 and C1 were fitted to the up-led lock and must be refitted for this pump.
+
+## One sweep at three vc for both halves of the model
+
+The characterisation now runs the charge sweep at 0.40, 0.50 and 0.60 vdd for N = 20 and 10, six decks a corner
+(`fit_charge_n20_v40` and so on), on a fixed grid of 23 leads from -1 ns to +1 ns that is 30 to 50 ps apart from
+-500 to -20 ps, where the steered pump locks, and 100 ps apart to -700 ps. Each deck runs its leads in rising order
+(doc/notes/fit-charge-order.md) with a 10 ps step limit. The event model adds each sweep's charge beyond R1 and
+the pulse widths at the end of each pulse pair, linear in the lead, in vc between the three sweeps and in the
+ratio between 10 and 20. The sampled loop and the noise budget take the down current vc/R1 of the slices times the
+gain at lock, which is each sweep's slope fitted over 30 ps either side of its zero crossing divided by the down
+current at the deck's vc, interpolated the same way.
+
+A first version took the sampled loop's gain as the slope of the event model's table at a fixed vc. That slope came
+out 4 to 11 % above the sweep's own (for example 72.4 against 69.0 fC/ns at tt, N = 20, 0.50 vdd, model bench,
+`signoff sim ... model`, the cells of 83cca18), because the table holds the charge beyond R1 with vc as the deck
+recorded it, and vc sags by some tens of mV during each pulse while the table's R1 part at a fixed vc does not. The
+event model integrates R1 with its own vc, which sags as the deck's does, so its charge follows the sweep, and the
+sampled loop now takes the sweep's slope directly.
+
+Model bench on the steered pump and the filter as it was (R2 = 137.4 kOhm / N), `signoff sim signoff/gorset.toml
+model`, the cells of 83cca18 with the model of 4b9b7ad, then the loop sweep of the model of 35052d7 rerun on the
+same fitted parameters:
+
+| corner | gain at lock over vc/R1, N = 20, at 0.40 / 0.50 / 0.60 vdd | least crossover, MHz | greatest bandwidth, MHz | least margin, degrees |
+|---|---|---|---|---|
+| tt | 0.92 / 0.96 / 0.99 | 1.640 | 3.614 | 72.1 |
+| ss | 0.89 / 0.94 / 0.98 | 1.556 | 3.871 | 72.0 |
+| ff | 0.93 / 0.97 / 0.98 | 1.759 | 3.450 | 70.0 |
+
+Every row was met, but the least crossover at ss lay only 4 % above its row and the greatest bandwidth 23 % below
+its own. A scan of R2 on the same parameters (the model's loop sweep with the fitted legs scaled) gave these worst
+cases.
+
+| R2 against 137.4 kOhm / N | tt, MHz | ss, MHz | ff, MHz | least margin, degrees |
+|---|---|---|---|---|
+| 1.00 | 1.640 to 3.614 | 1.556 to 3.871 | 1.759 to 3.450 | 70.0 |
+| 1.15 | 1.860 to 4.228 | 1.768 to 4.601 | 1.988 to 3.959 | 70.3 |
+| 1.20 | 1.934 to 4.449 | 1.838 to 4.857 | 2.065 to 4.143 | 69.7 |
+
+Scaling C1 by 0.8 or 1.25 at R2 x 1.15 moved the bandwidths by under 2 % and the margin by about 1.5 degrees. R2 is
+now drawn 1.1 times as long (151.1 kOhm / N), which by the scan puts both ends about 13 % inside their rows, and C1
+and C2 are kept.
