@@ -238,13 +238,13 @@ current at the deck's vc, interpolated the same way.
 
 A first version took the sampled loop's gain as the slope of the event model's table at a fixed vc. That slope came
 out 4 to 11 % above the sweep's own (for example 72.4 against 69.0 fC/ns at tt, N = 20, 0.50 vdd, model bench,
-`signoff sim ... model`, the cells of 83cca18), because the table holds the charge beyond R1 with vc as the deck
+`signoff sim ... model`, commit 6e9e6db), because the table holds the charge beyond R1 with vc as the deck
 recorded it, and vc sags by some tens of mV during each pulse while the table's R1 part at a fixed vc does not. The
 event model integrates R1 with its own vc, which sags as the deck's does, so its charge follows the sweep, and the
 sampled loop now takes the sweep's slope directly.
 
 Model bench on the steered pump and the filter as it was (R2 = 137.4 kOhm / N), `signoff sim signoff/gorset.toml
-model`, the cells of 83cca18 with the model of 4b9b7ad, then the loop sweep of the model of 35052d7 rerun on the
+model`, the cells of 83cca18 with the model of 6e9e6db, then the loop sweep of the model of 35052d7 rerun on the
 same fitted parameters:
 
 | corner | gain at lock over vc/R1, N = 20, at 0.40 / 0.50 / 0.60 vdd | least crossover, MHz | greatest bandwidth, MHz | least margin, degrees |
