@@ -10,6 +10,6 @@ different vc than its neighbours. Across 60 ps those steps are a quarter of the 
 at the bottom of the window came out at 18.3 fC/ns against the sweep's 27.7 fC/ns, which pulled the least
 crossover down to 1.23 MHz.
 
-The leads now rise cycle by cycle from -1 ns, so the previous cycle's answer changes smoothly along the grid. Rerun as
-a scratch deck written by the fit's charge deck on the same cells, the extra charge stays within 0.1 fC of its neighbours from -700 to -140 ps, and the sweep's
-slope at that lock lead is 26.6 fC/ns.
+The leads now rise cycle by cycle from -1 ns, so the previous cycle's answer changes smoothly along the grid. Rerun
+as a scratch deck written by the fit's charge deck on the same cells, the extra charge stays within 0.1 fC of its
+neighbours from -700 to -140 ps, and the sweep's slope at that lock lead is 26.6 fC/ns.
