@@ -135,8 +135,8 @@ cycles after pen rises again, so an ordinary ratio change or band search never s
 For example, the settling run of the loop bench starts the loop at N = 20 with the reference 2 ns ahead of fb and the
 lock detector cleared, with the oscillator and divider behavioural and every other block on transistors. The phase
 error is inside the window from the first cycle, and lock rises at cycle 32 at every corner. The error comes to
-within 50 ps of zero in about 12 cycles and then moves out to the pump's lock lead (115 ps at tt) over the next
-1.5 µs, as the down side's win of the reset overlap is balanced by a longer up pulse.
+within 50 ps of zero in about 12 cycles and then moves out to the pump's lock lead, with fb ahead, over the next
+microseconds, as up's lone run through the reset overlap is balanced by a longer dn pulse.
 
 ![Lock transient](lock-transient.png)
 
@@ -157,22 +157,24 @@ code_limit is set.
 
 Pump current follows N, which the RATIO register sets. The pump has five binary slices (weights 1, 2, 4, 8 and 16),
 each with its own switch node and its own R1 of 260 kΩ divided by its weight, and the slice code icp equals N. The
-slices in use therefore give R1 = 260 kΩ / N, and the pump current, min(vc, VDD - vc) / R1, grows with N. At N = 20
+slices in use therefore give R1 = 260 kΩ / N, and the pump's gain at lock, about vc / R1, grows with N. At N = 20
 (icp = 10100) slices 16 and 4 are on, R1 is 13 kΩ, and the pump bench measured 68.4 µA up and 72.1 µA down at tt (run of 1c8caaf) with
 vc at 0.9 V. At N = 10 slices 8 and 2 give 26 kΩ and half that current.
 
 Because the bank changes capacitance, the oscillator gain is close to proportional to frequency, and a pump scaled
 with N alone would double the bandwidth from N = 10 to N = 20. The filter is therefore scaled from the same codes: R2
-= 137.4 kΩ / N in binary legs, C1 = N × 3.6 pF (10 fixed units and N - 10 thermometer units), and C2 about C1 / 83.
+= 151.1 kΩ / N in binary legs, C1 = N × 3.6 pF (10 fixed units and N - 10 thermometer units), and C2 about C1 / 83.
 The crossover, the damping and the recovery from a deposit then depend on the ratio only through the pump's gain at
 lock.
 
-In the PFD's reset overlap both switches of a slice are on and fight over its node. Within about 100 ps of zero lead
-the outcome of that fight depends on which switch came on first, and the charge per cycle rises 1.5 to 2.7 times as
-fast as R1 gives. Each slice's down nmos is therefore three times the width that would match the up pmos, so the
-down side wins the overlap whatever the order. The loop locks with up leading by 138, 279 and 58 ps at tt, ss and ff
-(N = 20), mostly outside that region, and the gain at lock is 1.08, 1.09 and 1.54 times R1's (model bench runs of
-1c8caaf). The static phase error is this lead and binds nothing (`doc/notes/model-pump-charge.md`). An idle C1 unit stays on vcap with its bottom plate held at vss through 1 MΩ,
+The PFD's up and dn overlap for its reset time at the end of every pulse pair. If both switches of a slice were on
+then, they would fight over its node, and within about 100 ps of zero lead the charge per cycle would rise up to
+twice as fast as R1 gives. The pump therefore steers each slice's down switch off while up is high, so up runs
+alone for the overlap and dn runs alone from the fb edge to the ref edge. The loop locks with fb leading by the lead
+at which dn's charge cancels up's, lead × vc = overlap × (VDD - vc), measured at 127 to 520 ps over the window, both
+ratios and the three corners, and only the dn pulse moves with the phase. The gain at lock is 0.88 to 1.00 times
+vc / R1, which falls where the oscillator's Kv/f rises (`doc/notes/model-pump-charge.md`). The static phase error is
+this lead and binds nothing. An idle C1 unit stays on vcap with its bottom plate held at vss through 1 MΩ,
 so it is already charged to vcap when it is switched in, and a ratio change dumps no charge.
 
 ### Code override
@@ -232,7 +234,7 @@ rules) and an LVS match against `cells/ring.sp` on the drawn ring, and ended in 
 beyond the pump and of the low-power mode, are listed in `signoff/pending`.
 
 The hardened pump was benched beside a plain current-steering pump of equal current, both with the loop filter at N =
-20 and vc = 0.9 V (pump bench, schematic), with the hardened pump's fb 140 ps after ref, its lock lead at tt, and the
+20 and vc = 0.9 V (pump bench, schematic), with the hardened pump's fb 230 ps before ref, about its lock lead at tt, and the
 currents of both swept with vc forced in the pump_dc bench. A 100 fC double-exponential deposit (10 ps rise, 100 ps
 fall) goes into the switch node of the hardened pump's largest slice and into the plain pump's output.
 
