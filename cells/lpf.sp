@@ -3,7 +3,7 @@
 
 * R2 falls as 1/N while C1 and C2 grow as N, so R2*C1 and R2*C2 are the same at every ratio. C2 follows
 * N too, so the R2*C2 pole stays at the same multiple of the crossover at N = 10 as at N = 20.
-* R2 and C1 are sized for the pump's gain at lock, the down current vc/R1 times 0.88 to 1.00, so that the
+* R2 and C1 are sized for the pump's gain at lock, the down current vc/R1 times 0.88 to 0.99, so that the
 * model's least crossover and greatest bandwidth sit about equally inside their rows at the three corners
 * (doc/notes/model-pump-charge.md). The switches of the R2 legs were sized for legs 0.52 times as long.
 

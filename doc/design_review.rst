@@ -399,7 +399,7 @@ and R48 are listed in ``signoff/pending`` until they are built.
        The model took the gain at mid-window. Small-step twins on the transistor loop gave 1.59 to 1.73 times the
        model's current at the window's bottom (tt and ff) and 0.80 to 0.84 times at the top at ss.
      - The down switches are steered off while up is high, so the two switches of a slice never fight. The loop
-       locks with fb leading by 127 to 520 ps, dn carries the phase at lock and the gain there is 0.88 to 1.00 times
+       locks with fb leading by 127 to 520 ps, dn carries the phase at lock and the gain there is 0.88 to 0.99 times
        vc/R1, whose product with Kv/f spreads about 1.3:1 across the window. The filter, rescanned with the model's
        new gains, stays as drawn.
      - ``make loop-edges`` before and after the change (``doc/loop-edges-before.md``, ``doc/loop-edges.md``); the

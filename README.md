@@ -85,7 +85,7 @@ In the PFD's reset overlap both switches of a pump slice used to fight over its 
 cycle rose up to twice as fast as R1 gives within about 100 ps of zero lead. The pump now steers each slice's down
 switch off while up is high, so the two never fight. The loop locks with fb leading by 127 to 520 ps over the window,
 the ratios and the corners (the static phase error below, negative with fb ahead), the dn pulse carries the phase,
-and the gain at lock is 0.88 to 1.00 times the down current vc/R1. That current falls where the oscillator's Kv/f
+and the gain at lock is 0.88 to 0.99 times the down current vc/R1. That current falls where the oscillator's Kv/f
 rises, so their product spreads about 1.3:1 across the control window (`doc/notes/model-pump-charge.md`). The
 characterisation sweeps the phase lead with the PFD driving the pump at 0.40, 0.50 and 0.60 VDD for N = 10 and 20
 (six decks a corner, `fit_charge_n20_v40` and so on). The event model adds each sweep's charge beyond R1 at the end

@@ -172,7 +172,7 @@ then, they would fight over its node, and within about 100 ps of zero lead the c
 twice as fast as R1 gives. The pump therefore steers each slice's down switch off while up is high, so up runs
 alone for the overlap and dn runs alone from the fb edge to the ref edge. The loop locks with fb leading by the lead
 at which dn's charge cancels up's, lead × vc = overlap × (VDD - vc), measured at 127 to 520 ps over the window, both
-ratios and the three corners, and only the dn pulse moves with the phase. The gain at lock is 0.88 to 1.00 times
+ratios and the three corners, and only the dn pulse moves with the phase. The gain at lock is 0.88 to 0.99 times
 vc / R1, which falls where the oscillator's Kv/f rises (`doc/notes/model-pump-charge.md`). The static phase error is
 this lead and binds nothing. An idle C1 unit stays on vcap with its bottom plate held at vss through 1 MΩ,
 so it is already charged to vcap when it is switched in, and a ratio change dumps no charge.

@@ -266,3 +266,15 @@ cases.
 Scaling C1 by 0.8 or 1.25 at R2 x 1.15 moved the bandwidths by under 2 % and the margin by about 1.5 degrees. R2 is
 now drawn 1.1 times as long (151.1 kOhm / N), which by the scan puts both ends about 13 % inside their rows, and C1
 and C2 are kept.
+
+On the drawn filter, the model bench (`signoff sim signoff/gorset.toml model`, commit e3f88d6, one run a corner)
+gave these figures.
+
+| corner | gain at lock over vc/R1, N = 20 / N = 10, at 0.40 / 0.50 / 0.60 vdd | least crossover, MHz | greatest bandwidth, MHz | least margin, degrees | ratio step, us |
+|---|---|---|---|---|---|
+| tt | 0.91 / 0.95 / 0.99 and 0.90 / 0.95 / 0.99 | 1.788 | 4.044 | 71.8 | 1.550 |
+| ss | 0.88 / 0.93 / 0.98 and 0.88 / 0.92 / 0.98 | 1.692 | 4.365 | 70.9 | 1.930 |
+| ff | 0.93 / 0.96 / 0.98 and 0.92 / 0.95 / 0.99 | 1.916 | 3.811 | 71.3 | 1.169 |
+
+The ratio step at ss lies 3.5 % inside its row, against 1.81 us before R2 was lengthened (worst step 18 to 19 in
+place of 17 to 18).
