@@ -276,5 +276,5 @@ gave these figures.
 | ss | 0.88 / 0.93 / 0.98 and 0.88 / 0.92 / 0.98 | 1.692 | 4.365 | 70.9 | 1.930 |
 | ff | 0.93 / 0.96 / 0.98 and 0.92 / 0.95 / 0.99 | 1.916 | 3.811 | 71.3 | 1.169 |
 
-The ratio step at ss lies 3.5 % inside its row, against 1.81 us before R2 was lengthened (worst step 18 to 19 in
+The ratio step at ss lies 3.5 % inside its row, against 1.81 us in the run of 6e9e6db on the earlier filter (worst step 18 to 19 in
 place of 17 to 18).
