@@ -100,13 +100,17 @@ def frequencies(corner, points, beside=None):
     return found
 
 
-def band_code(corner, known):
-    """The code whose frequency at mid-window lies nearest the target, with every frequency it simulated in known.
+def band_code(corner, known, vc=None, beside=None):
+    """The code whose frequency at vc (mid-window unless given) lies nearest the target, with every frequency it
+    simulated in known.
 
     The bank adds equal units of capacitance, so 1/f is close to a straight line in the code. Two codes give the
-    line, and neighbouring codes are then tried until the target lies between a code and the next.
+    line, and neighbouring codes are then tried until the target lies between a code and the next. beside(code)
+    names further points to simulate in the same round as the line's code and its neighbours, the table points of
+    that code unless given.
     """
-    middle = 0.5 * corner.vdd
+    vc = 0.5 * corner.vdd if vc is None else vc
+    beside = beside or (lambda code: table_points(corner, code))
 
     def fetch(*points):
         missing = [point for point in points if point not in known]
@@ -114,19 +118,20 @@ def band_code(corner, known):
             known.update(frequencies(corner, missing))
 
     def at(code):
-        fetch((code, middle))
-        return known[(code, middle)]
+        fetch((code, vc))
+        return known[(code, vc)]
 
-    fetch((0, middle), (128, middle))
+    fetch((0, vc), (128, vc))
     slope = (1 / at(128) - 1 / at(0)) / 128
     if slope <= 0:
-        raise SimulationError(f"the bank does not slow the ring: {at(0):.4g} Hz at code 0, {at(128):.4g} Hz at code 128")
+        raise SimulationError(f"the bank does not slow the ring at {vc:.3f} V: {at(0):.4g} Hz at code 0, "
+                              f"{at(128):.4g} Hz at code 128")
     code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
 
-    # The line's code is nearly always within one of the answer, so its neighbours and its table points go in
+    # The line's code is nearly always within one of the answer, so its neighbours and the points beside go in
     # one round; the search below then mostly reads known values.
-    nearby = [(near, middle) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)]
-    fetch(*nearby, *table_points(corner, code))
+    nearby = [(near, vc) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)]
+    fetch(*nearby, *beside(code))
     for _ in range(8):
         if at(code) < TARGET and code > 0:
             code -= 1
@@ -135,7 +140,7 @@ def band_code(corner, known):
         else:
             break
     else:
-        raise SimulationError(f"no pair of neighbouring codes brackets {TARGET:g} Hz near code {code}")
+        raise SimulationError(f"no pair of neighbouring codes brackets {TARGET:g} Hz near code {code} at {vc:.3f} V")
     return code + 1 if abs(at(code + 1) - TARGET) < abs(at(code) - TARGET) else code
 
 
