@@ -278,3 +278,19 @@ gave these figures.
 
 The ratio step at ss lies 3.5 % inside its row, against 1.81 us in the run of 6e9e6db on the earlier filter (worst step 18 to 19 in
 place of 17 to 18).
+
+## The corrected model on the landed pump
+
+The corrected model (three-vc sweeps, local slope) was run once on the landed pump and filter (the cells of
+2ce3a1b with the model of commit 350f0d1, `signoff sim signoff/gorset.toml model` at tt and ff). Its greatest
+bandwidth was 8.19 MHz at tt and 13.49 MHz at ff, against the 5 MHz row, where the landed model had printed 3.26 and
+4.66 MHz. At the window's bottom it stands beside the small-step twins of `make loop-edges` on the same cells
+(doc/loop-edges-before.md) as follows.
+
+| position | model's current, uA | twins' current, uA (first / centred pair) | model's bandwidth, MHz | twins' bandwidth, MHz (centred) |
+|---|---|---|---|---|
+| tt bottom, code 18, 0.424 vdd | 125.0 | 113.7 / 105.3 | 5.67 | 4.04 |
+| ff bottom, code 45, 0.422 vdd | 209.5 | 198.9 / 195.8 | 10.32 | 7.80 |
+
+The corrected model takes the steep slope that the landed pump has beside its lock lead there, 7 to 19 % above the
+twins' fit, where the landed model had taken 0.58 to 0.63 times it.
