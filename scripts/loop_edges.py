@@ -38,7 +38,7 @@ TUNING_SPAN = 0.04
 REACH = 0.015
 # Every edge of the charge deck falls on its 5 ps step. At leads 25 ps apart the ff deck stopped at a reference
 # edge half a step off the grid (timestep too small).
-CHARGE_LEADS = tuple(float(lead) for lead in np.arange(-600, 421, 30) * 1e-12)
+CHARGE_LEADS = tuple(float(lead) for lead in np.arange(-700, 111, 30) * 1e-12)
 CHARGE_PERIOD = 6e-9
 # the charge's points within this of its zero crossing go to the local slope
 CROSSING_SPAN = 150e-12
@@ -133,23 +133,33 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else ""
+
+
 def source():
-    """The commit whose cells the runs simulate, marked when the working tree differs from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "cells", "layout"], cwd=ROOT, capture_output=True,
-                             text=True)
-    if commit.returncode != 0:
+    """The commit that last changed the cells or the layout, and the one that last changed the pump's devices,
+    marked when the working tree differs from them."""
+    cells = git("log", "-1", "--format=%h", "--", "cells", "layout")
+    if not cells:
         return "cells outside a git checkout"
-    return f"the cells of commit {commit.stdout.strip()}" + (", with changes" if changed.stdout.strip() else "")
+    # A commit that only rewrote the pump's comments is passed over.
+    pump = git("log", "-1", "-G^[^*]", "--format=%h %s", "--", "cells/vcp.sp")
+    text = f"the cells of commit {cells}"
+    if pump:
+        commit, subject = pump.split(" ", 1)
+        text += f", with the pump of commit {commit} ({subject.split(',')[0]})"
+    changed = git("status", "--porcelain", "cells", "layout")
+    return text + (", with changes" if changed else "")
 
 
 def script_commit():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "scripts/loop_edges.py", "model/small_step.py"],
-                             cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
+    commit = git("rev-parse", "--short", "HEAD")
+    if not commit:
         return "an unrecorded commit"
-    return commit.stdout.strip() + (", with changes" if changed.stdout.strip() else "")
+    changed = git("status", "--porcelain", "scripts/loop_edges.py", "model/small_step.py", "model/noise_budget.py")
+    return commit + (", with changes" if changed else "")
 
 
 def take_corner(folder):
@@ -340,12 +350,14 @@ def preset(corner, share):
 
 def lock_lead(corner, found):
     record = corner.folder / "charge.txt"
-    deck = fit.charge_deck(corner, record, RATIO, share=found["vc"] / corner.vdd, leads=CHARGE_LEADS,
-                           period=CHARGE_PERIOD)
+    # The first cycle repeats the first lead and is not read, because it starts from the preset filter.
+    leads = (CHARGE_LEADS[0],) + CHARGE_LEADS
+    deck = fit.charge_deck(corner, record, RATIO, share=found["vc"] / corner.vdd, leads=leads, period=CHARGE_PERIOD)
     spice.run_together(corner, {"charge": deck})
     columns = fit.read(record, ["time"] + fit.CHARGE_COLUMNS)
     _, _, charges = fit.sweep_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["i(vmeter)"],
-                                      corner.vdd / 2, CHARGE_LEADS, CHARGE_PERIOD)
+                                      corner.vdd / 2, leads, CHARGE_PERIOD)
+    charges = charges[1:]
     slope, lead = lock_crossing(CHARGE_LEADS, charges)
     return {"lead": lead, "charge_slope": slope, "charges": [float(charge) for charge in charges]}
 
@@ -507,11 +519,12 @@ def write_document(path, results, run):
         f"that vc. Three tuning points {TUNING_SPAN:g} vdd apart give the lock vc and the ring's gain Kv there, and "
         "a free run of the loop corrects both, as the loop bench presets its twin. A charge deck at the lock vc "
         f"(PFD, pump and filter, leads from {CHARGE_LEADS[0] * 1e12:.0f} to {CHARGE_LEADS[-1] * 1e12:.0f} ps every "
-        f"{(CHARGE_LEADS[1] - CHARGE_LEADS[0]) * 1e12:.0f} ps) gives the lock lead, where the charge per cycle "
-        "crosses zero. A lead is fb minus ref, so a positive lead has ref ahead.",
+        f"{(CHARGE_LEADS[1] - CHARGE_LEADS[0]) * 1e12:.0f} ps, after a first cycle that is not read) gives the lock "
+        "lead, where the charge per cycle crosses zero. A lead is fb minus ref, so a negative lead has fb ahead.",
         "",
-        f"Two twins then start in lock, ref ahead of the first fb edge by the lock lead less and plus "
-        f"{STEP_HALF * 1e12:.0f} ps, and run {TWIN_CYCLES} reference cycles. Their difference of fb minus ref, "
+        "Two twins then start in lock, each with its first reference edge placed so that fb minus ref is the lock "
+        f"lead less or plus {STEP_HALF * 1e12:.0f} ps, and run {TWIN_CYCLES} reference cycles. The low twin is "
+        "the one whose fb is further ahead. Their difference of fb minus ref, "
         f"cycle by cycle, is a {2 * STEP_HALF * 1e12:.0f} ps step answered by the loop's small-signal gain, and the "
         "start-up disturbance that the twins share drops out of it. The sampled loop (R2 beside C2 in series with "
         "C1 at the model's filter values for the corner, the ring's Kv, and the pump acting at each reference edge "

@@ -125,16 +125,23 @@ class FitCurrent(unittest.TestCase):
 class LockCrossing(unittest.TestCase):
     leads = np.array(loop_edges.CHARGE_LEADS)
 
+    def test_leads_bracket_the_lock(self):
+        # The steered pump locks with fb 127 to 520 ps ahead. Every edge must fall on the deck's 5 ps step.
+        self.assertLessEqual(self.leads[0], -520e-12 - loop_edges.CROSSING_SPAN)
+        self.assertGreaterEqual(self.leads[-1], -127e-12 + loop_edges.CROSSING_SPAN)
+        tenths = self.leads / 10e-12
+        np.testing.assert_allclose(tenths, np.round(tenths), atol=1e-6)
+
     def test_crossing_and_slope(self):
-        # steeper below 100 ps than above, so a chord to a distant lead would read the wrong slope
-        charges = np.where(self.leads < 100e-12, 2e-4 * (self.leads - 100e-12), 1e-4 * (self.leads - 100e-12))
+        # steeper below -300 ps than above, so a chord to a distant lead would read the wrong slope
+        charges = np.where(self.leads < -300e-12, 2e-4 * (self.leads + 300e-12), 1e-4 * (self.leads + 300e-12))
         slope, lead = loop_edges.lock_crossing(self.leads, charges + 2e-4 * 7e-12)
-        self.assertAlmostEqual(lead * 1e12, 93, delta=2)
+        self.assertAlmostEqual(lead * 1e12, -307, delta=2)
         self.assertAlmostEqual(slope / 2e-4, 1, delta=0.25)
 
     def test_crossing_on_a_lead(self):
-        charges = 1.5e-4 * (self.leads - 30e-12)
-        self.assertAlmostEqual(loop_edges.lock_crossing(self.leads, charges)[1] * 1e12, 30, delta=1e-6)
+        charges = 1.5e-4 * (self.leads + 130e-12)
+        self.assertAlmostEqual(loop_edges.lock_crossing(self.leads, charges)[1] * 1e12, -130, delta=1e-6)
 
     def test_negative_lock_lead(self):
         charges = 1.5e-4 * (self.leads + 210e-12)
@@ -143,19 +150,23 @@ class LockCrossing(unittest.TestCase):
         self.assertAlmostEqual(slope / 1.5e-4, 1, delta=1e-6)
 
     def test_order_of_leads(self):
-        charges = 1.5e-4 * (self.leads - 40e-12)
+        charges = 1.5e-4 * (self.leads + 455e-12)
         order = np.random.default_rng(3).permutation(len(self.leads))
         _, lead = loop_edges.lock_crossing(self.leads[order], charges[order])
-        self.assertAlmostEqual(lead * 1e12, 40, delta=0.1)
+        self.assertAlmostEqual(lead * 1e12, -455, delta=0.1)
 
     def test_two_crossings_fail(self):
-        charges = (self.leads + 300e-12) * (self.leads - 200e-12)
+        charges = (self.leads + 500e-12) * (self.leads + 100e-12)
         with self.assertRaises(measure.MeasureError):
             loop_edges.lock_crossing(self.leads, charges)
 
+    def test_falling_charge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.lock_crossing(self.leads, -1.5e-4 * (self.leads + 300e-12))
+
     def test_no_crossing_fails(self):
         with self.assertRaises(measure.MeasureError):
-            loop_edges.lock_crossing(self.leads, 1e-4 * (self.leads + 700e-12))
+            loop_edges.lock_crossing(self.leads, 1e-4 * (self.leads + 750e-12))
 
     def test_garbled_sweep_fails(self):
         charges = 1.5e-4 * (self.leads - 40e-12)
@@ -177,6 +188,26 @@ class LockPoint(unittest.TestCase):
     def test_ring_that_slows_fails(self):
         with self.assertRaises(SimulationError):
             loop_edges.lock_point([0.7, 0.75, 0.8], [1.05e9, 1.0e9, 0.95e9])
+
+
+class Pairs(unittest.TestCase):
+    def test_leads_either_side_of_a_negative_lock(self):
+        self.assertEqual(loop_edges.pair_leads("centred", -300e-12),
+                         {"centred_low": -330e-12, "centred_high": -270e-12})
+
+    def test_start_offset_with_fb_ahead(self):
+        # both twins' first fb edges 12 ps later than asked
+        lead = -400e-12
+        low, high = np.array([-418e-12, -400e-12]), np.array([-358e-12, -390e-12])
+        self.assertAlmostEqual(loop_edges.start_offset(low, high, lead) * 1e12, 12, delta=1e-6)
+        self.assertAlmostEqual(loop_edges.start_offset(low - 20e-12, high - 20e-12, lead) * 1e12, -8, delta=1e-6)
+
+    def test_reference_follows_fb_by_the_lead(self):
+        corner = type("Corner", (), {"vdd": 1.8})()
+        fb_first = 1.2e-6
+        edges, _, _ = loop_edges.twin_reference(corner, fb_first, -330e-12)
+        self.assertAlmostEqual((fb_first - edges[0]) * 1e12, -330, delta=1e-3)
+        self.assertEqual(len(edges), loop_edges.TWIN_CYCLES + 1)
 
 
 class Difference(unittest.TestCase):
