@@ -210,6 +210,31 @@ class Pairs(unittest.TestCase):
         self.assertEqual(len(edges), loop_edges.TWIN_CYCLES + 1)
 
 
+def position(first, centred, model=100e-6):
+    pairs = {name: {"current": current} for name, current in (("twin", first), ("centred", centred)) if current}
+    return {"pairs": pairs, "model_current": model, "kv": 500e6, "kv_model": 500e6}
+
+
+class Verdict(unittest.TestCase):
+    def test_outside_in_either_pair(self):
+        results = {("tt", "bottom"): position(105e-6, 95e-6), ("tt", "middle"): position(112e-6, 100e-6),
+                   ("tt", "top"): position(100e-6, 89e-6), ("ss", "bottom"): {"reached": False, "code": 0}}
+        text = loop_edges.verdict(results)
+        self.assertTrue(text.endswith("at tt middle, tt top."), text)
+        self.assertNotIn("bottom", text)
+
+    def test_every_position_within(self):
+        results = {("ff", "top"): position(109e-6, 91e-6), ("ff", "middle"): position(91e-6, 109e-6)}
+        self.assertIn("within 10 % of both fitted ones at every position", loop_edges.verdict(results))
+
+    def test_missing_pair_fails(self):
+        results = {("ff", "top"): position(100e-6, None), ("ff", "middle"): position(100e-6, 100e-6),
+                   ("ss", "top"): dict(position(100e-6, 100e-6), pairs={})}
+        text = loop_edges.verdict(results)
+        self.assertIn("both pairs at ff top, ss top, so those positions fail", text)
+        self.assertFalse(loop_edges.agrees(results[("ff", "top")]))
+
+
 class Difference(unittest.TestCase):
     def test_low_less_high(self):
         low, high = np.array([70e-12, 50e-12, 45e-12]), np.array([130e-12, 80e-12, 50e-12])
