@@ -513,7 +513,8 @@ def write_document(path, results, run):
         "",
     ]
     if run["head_cells"] != run["source"]:
-        lines += [f"The script's commit holds {run['head_cells']}, which these runs did not simulate.", ""]
+        lines += [f"The script's commit holds {run['head_cells']}. These runs, and the model's characterisation "
+                  "read here, simulate the cells named above.", ""]
     lines += [
         "The model judges the bandwidth rows with the pump's small-signal current at lock. We measure that current "
         "on the transistor loop at the bottom, middle and top of the control window (lock vc near 0.42, 0.50 and "
