@@ -34,7 +34,7 @@ loop-full: setup layout
 	cat build/loop-full/settle-$(CORNER).txt
 
 # small phase steps on the transistor loop at the bottom, middle and top of the window at every corner, and
-# doc/loop-edges.md, outside CI (about 75 minutes and 4 CPU hours on 4 cores); a rerun keeps the runs that finished
+# doc/loop-edges.md, outside CI (about 75 minutes and 4.4 CPU hours on 4 cores); a rerun keeps the runs that finished
 .PHONY: loop-edges
 loop-edges: setup layout
 	$(PYTHON) scripts/loop_edges.py build/loop-edges --jobs 4

@@ -540,8 +540,8 @@ def write_document(path, results, run):
         "characterisation's charge sweeps give at 0.40, 0.50 and 0.60 vdd, interpolated in vc. The two currents "
         "must agree within 10 %.",
         "",
-        "The first pair takes its first fb edge from the free run. The start of the loop moves that edge by tens "
-        "of ps in both twins (the start offset below, positive for a later edge), so the first pair's twins start "
+        "The first pair takes its first fb edge from the free run. The start of the loop moves that edge in both "
+        "twins (the start offset below, positive for a later edge), so the first pair's twins start "
         "that far from the leads asked. The centred pair starts from the first fb edge that the first pair "
         "measured, so its twins' first errors lie at the lock lead less and plus the half step.",
         "",
