@@ -125,16 +125,23 @@ class FitCurrent(unittest.TestCase):
 class LockCrossing(unittest.TestCase):
     leads = np.array(loop_edges.CHARGE_LEADS)
 
+    def test_leads_bracket_the_lock(self):
+        # The steered pump locks with fb 127 to 520 ps ahead. Every edge must fall on the deck's 5 ps step.
+        self.assertLessEqual(self.leads[0], -520e-12 - loop_edges.CROSSING_SPAN)
+        self.assertGreaterEqual(self.leads[-1], -127e-12 + loop_edges.CROSSING_SPAN)
+        tenths = self.leads / 10e-12
+        np.testing.assert_allclose(tenths, np.round(tenths), atol=1e-6)
+
     def test_crossing_and_slope(self):
-        # steeper below 100 ps than above, so a chord to a distant lead would read the wrong slope
-        charges = np.where(self.leads < 100e-12, 2e-4 * (self.leads - 100e-12), 1e-4 * (self.leads - 100e-12))
+        # steeper below -300 ps than above, so a chord to a distant lead would read the wrong slope
+        charges = np.where(self.leads < -300e-12, 2e-4 * (self.leads + 300e-12), 1e-4 * (self.leads + 300e-12))
         slope, lead = loop_edges.lock_crossing(self.leads, charges + 2e-4 * 7e-12)
-        self.assertAlmostEqual(lead * 1e12, 93, delta=2)
+        self.assertAlmostEqual(lead * 1e12, -307, delta=2)
         self.assertAlmostEqual(slope / 2e-4, 1, delta=0.25)
 
     def test_crossing_on_a_lead(self):
-        charges = 1.5e-4 * (self.leads - 30e-12)
-        self.assertAlmostEqual(loop_edges.lock_crossing(self.leads, charges)[1] * 1e12, 30, delta=1e-6)
+        charges = 1.5e-4 * (self.leads + 130e-12)
+        self.assertAlmostEqual(loop_edges.lock_crossing(self.leads, charges)[1] * 1e12, -130, delta=1e-6)
 
     def test_negative_lock_lead(self):
         charges = 1.5e-4 * (self.leads + 210e-12)
@@ -143,19 +150,23 @@ class LockCrossing(unittest.TestCase):
         self.assertAlmostEqual(slope / 1.5e-4, 1, delta=1e-6)
 
     def test_order_of_leads(self):
-        charges = 1.5e-4 * (self.leads - 40e-12)
+        charges = 1.5e-4 * (self.leads + 455e-12)
         order = np.random.default_rng(3).permutation(len(self.leads))
         _, lead = loop_edges.lock_crossing(self.leads[order], charges[order])
-        self.assertAlmostEqual(lead * 1e12, 40, delta=0.1)
+        self.assertAlmostEqual(lead * 1e12, -455, delta=0.1)
 
     def test_two_crossings_fail(self):
-        charges = (self.leads + 300e-12) * (self.leads - 200e-12)
+        charges = (self.leads + 500e-12) * (self.leads + 100e-12)
         with self.assertRaises(measure.MeasureError):
             loop_edges.lock_crossing(self.leads, charges)
 
+    def test_falling_charge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.lock_crossing(self.leads, -1.5e-4 * (self.leads + 300e-12))
+
     def test_no_crossing_fails(self):
         with self.assertRaises(measure.MeasureError):
-            loop_edges.lock_crossing(self.leads, 1e-4 * (self.leads + 700e-12))
+            loop_edges.lock_crossing(self.leads, 1e-4 * (self.leads + 750e-12))
 
     def test_garbled_sweep_fails(self):
         charges = 1.5e-4 * (self.leads - 40e-12)
@@ -177,6 +188,51 @@ class LockPoint(unittest.TestCase):
     def test_ring_that_slows_fails(self):
         with self.assertRaises(SimulationError):
             loop_edges.lock_point([0.7, 0.75, 0.8], [1.05e9, 1.0e9, 0.95e9])
+
+
+class Pairs(unittest.TestCase):
+    def test_leads_either_side_of_a_negative_lock(self):
+        self.assertEqual(loop_edges.pair_leads("centred", -300e-12),
+                         {"centred_low": -330e-12, "centred_high": -270e-12})
+
+    def test_start_offset_with_fb_ahead(self):
+        # both twins' first fb edges 12 ps later than asked
+        lead = -400e-12
+        low, high = np.array([-418e-12, -400e-12]), np.array([-358e-12, -390e-12])
+        self.assertAlmostEqual(loop_edges.start_offset(low, high, lead) * 1e12, 12, delta=1e-6)
+        self.assertAlmostEqual(loop_edges.start_offset(low - 20e-12, high - 20e-12, lead) * 1e12, -8, delta=1e-6)
+
+    def test_reference_follows_fb_by_the_lead(self):
+        corner = type("Corner", (), {"vdd": 1.8})()
+        fb_first = 1.2e-6
+        edges, _, _ = loop_edges.twin_reference(corner, fb_first, -330e-12)
+        self.assertAlmostEqual((fb_first - edges[0]) * 1e12, -330, delta=1e-3)
+        self.assertEqual(len(edges), loop_edges.TWIN_CYCLES + 1)
+
+
+def position(first, centred, model=100e-6):
+    pairs = {name: {"current": current} for name, current in (("twin", first), ("centred", centred)) if current}
+    return {"pairs": pairs, "model_current": model, "kv": 500e6, "kv_model": 500e6}
+
+
+class Verdict(unittest.TestCase):
+    def test_outside_in_either_pair(self):
+        results = {("tt", "bottom"): position(105e-6, 95e-6), ("tt", "middle"): position(112e-6, 100e-6),
+                   ("tt", "top"): position(100e-6, 89e-6), ("ss", "bottom"): {"reached": False, "code": 0}}
+        text = loop_edges.verdict(results)
+        self.assertTrue(text.endswith("at tt middle, tt top."), text)
+        self.assertNotIn("bottom", text)
+
+    def test_every_position_within(self):
+        results = {("ff", "top"): position(109e-6, 91e-6), ("ff", "middle"): position(91e-6, 109e-6)}
+        self.assertIn("within 10 % of both fitted ones at every position", loop_edges.verdict(results))
+
+    def test_missing_pair_fails(self):
+        results = {("ff", "top"): position(100e-6, None), ("ff", "middle"): position(100e-6, 100e-6),
+                   ("ss", "top"): dict(position(100e-6, 100e-6), pairs={})}
+        text = loop_edges.verdict(results)
+        self.assertIn("both pairs at ff top, ss top, so those positions fail", text)
+        self.assertFalse(loop_edges.agrees(results[("ff", "top")]))
 
 
 class Difference(unittest.TestCase):
