@@ -1,6 +1,7 @@
 """Shared pieces of the command benches: the corner, ngspice runs, printed figures and control levels."""
 
 import fcntl
+import json
 import os
 import pathlib
 import re
@@ -262,3 +263,23 @@ def run_together(corner, decks, slots=None):
     """Run decks side by side, one ngspice process each, and fail if any of them fails."""
     return finish_decks(corner, start_decks(corner, decks, slots))
 
+
+def scratch_corner(folder, corner, script, config, cells):
+    """A corner's header and netlist for runs outside signoff, from a one-line command bench in a scratch
+    configuration that runs script with --take-corner folder inside signoff."""
+    folder = pathlib.Path(folder)
+    if (folder / "corner.json").exists():
+        return
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = f"{pathlib.Path(script).stem}_corner"
+    scratch = folder / f"{pathlib.Path(script).stem}.toml"
+    scratch.write_text(f'include = "{config}"\n\n[[bench]]\nname = "{bench}"\n'
+                       f'command = "python3 {script} --take-corner {folder}"\n'
+                       f'cell = {json.dumps(cells)}\n')
+    command = ["signoff", "sim", str(scratch), bench, "--corner", corner, "--samples", "0",
+               "--out", str(folder / "signoff"), "-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "signoff.log").write_text(result.stdout + result.stderr)
+    if not (folder / "corner.json").exists():
+        raise SimulationError(f"signoff gave no {corner} corner (exit {result.returncode}), see "
+                              f"{folder / 'signoff.log'}")

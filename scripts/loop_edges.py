@@ -176,19 +176,7 @@ def take_corner(folder):
 
 def fetch_corner(folder, name):
     """The corner's header and netlist, from a one-line command bench in a scratch configuration."""
-    if (folder / "corner.json").exists():
-        return
-    folder.mkdir(parents=True, exist_ok=True)
-    scratch = folder / "edges.toml"
-    scratch.write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "edges_corner"\n'
-                       f'command = "python3 scripts/loop_edges.py --take-corner {folder}"\n'
-                       f'cell = {json.dumps(CELLS)}\n')
-    command = ["signoff", "sim", str(scratch), "edges_corner", "--corner", name, "--samples", "0",
-               "--out", str(folder / "signoff"), "-j", "1"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder / "signoff.log").write_text(result.stdout + result.stderr)
-    if not (folder / "corner.json").exists():
-        raise SimulationError(f"signoff gave no {name} corner (exit {result.returncode}), see {folder / 'signoff.log'}")
+    spice.scratch_corner(folder, name, "scripts/loop_edges.py", CONFIG, CELLS)
 
 
 def characterise_here(folder):
@@ -233,34 +221,8 @@ def characterise_once(corner, folder, params):
 
 def position_code(corner, share, known):
     """The code whose ring runs nearest the target at share of vdd, from 1/f nearly linear in the code."""
-    vc = share * corner.vdd
-
-    def fetch(*points):
-        missing = [point for point in points if point not in known]
-        if missing:
-            known.update(loop_bench.frequencies(corner, missing))
-
-    def at(code):
-        fetch((code, vc))
-        return known[(code, vc)]
-
-    fetch((0, vc), (128, vc))
-    slope = (1 / at(128) - 1 / at(0)) / 128
-    if slope <= 0:
-        raise SimulationError(f"the bank does not slow the ring at {vc:.3f} V")
-    code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
-    fetch(*[(near, vc) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)], *tuning_points(corner, share,
-                                                                                                    code))
-    for _ in range(8):
-        if at(code) < TARGET and code > 0:
-            code -= 1
-        elif at(code + 1) >= TARGET and code < 254:
-            code += 1
-        else:
-            break
-    else:
-        raise SimulationError(f"no pair of neighbouring codes brackets {TARGET:g} Hz near code {code} at {vc:.3f} V")
-    return code + 1 if abs(at(code + 1) - TARGET) < abs(at(code) - TARGET) else code
+    return loop_bench.band_code(corner, known, share * corner.vdd,
+                                lambda code: tuning_points(corner, share, code))
 
 
 def tuning_points(corner, share, code):

@@ -117,19 +117,10 @@ def source():
 
 def fetch_corner(folder):
     """The corner's header and netlist from a one-line command bench in a scratch configuration."""
-    if (folder / "corner.json").exists():
-        return
-    folder.mkdir(parents=True, exist_ok=True)
-    scratch = folder / "strikes.toml"
-    scratch.write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "strikes_corner"\n'
-                       f'command = "python3 scripts/strikes.py --take-corner {folder}"\n'
-                       f'cell = {json.dumps(CELLS)}\n')
-    command = ["signoff", "sim", str(scratch), "strikes_corner", "--corner", CORNER, "--samples", "0",
-               "--out", str(folder / "signoff"), "-j", "1"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder / "signoff.log").write_text(result.stdout + result.stderr)
-    if not (folder / "corner.json").exists():
-        sys.exit(f"strikes: signoff gave no corner (exit {result.returncode}), see {folder / 'signoff.log'}")
+    try:
+        spice.scratch_corner(folder, CORNER, "scripts/strikes.py", CONFIG, CELLS)
+    except spice.SimulationError as error:
+        sys.exit(f"strikes: {error}")
 
 
 def children_cpu():
