@@ -96,7 +96,14 @@ lead.
 `make loop-edges` measures the transistor loop's small-signal gain at the bottom, middle and top of the window at
 tt, ss and ff: two twins whose reference leads differ by 60 ps near the lock lead, differenced cycle by cycle and
 fitted by the sampled loop with the pump current as its one free parameter. On the landed pump it gave 1.59 to 1.73
-times the model's current at the window's bottom and 0.80 times at the top at ss (`doc/loop-edges-before.md`).
+times the model's current at the window's bottom and 0.80 times at the top at ss (`doc/loop-edges-before.md`). On
+the steered pump (`doc/loop-edges.md`, the cells of 34be76f with R2 at 137.4 kΩ / N) the twins' current lay within
+10 % of the model's in both pairs at the bottom at tt and ff and at mid-window at ss and ff, and 1.10 to 1.17 times
+the model's in one pair or both at mid-window and the top at tt, and at the top at ss and ff. The two pairs of one
+position differ by up to 25 % themselves. The twins' sampled bandwidths at N = 20 are 2.07 to 3.66 MHz. The miss
+stays in `signoff/pending` (review-R43). Run once more on the landed pump, the corrected model gave 125 and 209 µA
+at the window's bottom at tt and ff against the twins' 105 to 114 and 196 to 199 µA, and a greatest bandwidth of
+8.19 and 13.49 MHz there (`doc/notes/model-pump-charge.md`).
 
 The model agrees with the twin's phase within 8.6, 7.8 and 16.6 % of the step, and its peak displacement for the
 100 fC deposit within 1.8, 0.5 and 6.2 %. vc does not agree (98, 60 and 220 % of its excursion), because the model
