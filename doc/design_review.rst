@@ -400,11 +400,13 @@ and R48 are listed in ``signoff/pending`` until they are built.
        model's current at the window's bottom (tt and ff) and 0.80 to 0.84 times at the top at ss.
      - The down switches are steered off while up is high, so the two switches of a slice never fight. The loop
        locks with fb leading by 127 to 520 ps, dn carries the phase at lock and the gain there is 0.88 to 0.99 times
-       vc/R1, whose product with Kv/f spreads about 1.3:1 across the window. The filter, rescanned with the model's
-       new gains, stays as drawn.
+       vc/R1, whose product with Kv/f spreads about 1.3:1 across the window. R2 is drawn 1.1 times as long
+       (151.1 kOhm / N), which a scan of the model with the new gains put about 13 % inside both bandwidth rows.
      - ``make loop-edges`` before and after the change (``doc/loop-edges-before.md``, ``doc/loop-edges.md``); the
        ``model`` rows bandwidth_low, bandwidth_high and phase_margin with the gain from the three-vc sweeps;
-       doc/notes/model-pump-charge.md.
+       doc/notes/model-pump-charge.md. After the change the model's current lay within 10 % of both twin pairs at
+       4 of 8 positions and up to 1.17 times below the twins' at the other four, which stays in
+       ``signoff/pending``.
    * - R44
      - moderate
      - The event model added the overlap's extra charge from a table fitted at 0.5 VDD and used it at every vc, and
