@@ -26,10 +26,10 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 72216e1 (2026-12-22), at
-the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The
-pump, pump_dc, model, noise and loop benches run alone with `signoff sim` on the same cells printed the same figures.
-The
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 5586214 (2026-12-23), at
+the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). That
+run failed: the model's agreement with the twin's phase came out at 23.5 % of the step at ff, against the 20 % it
+had met before (16.6 %), so the sign-off ended SIGNOFF FAIL (see below). The
 ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
 simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
 circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come
@@ -56,25 +56,25 @@ only. Each figure names its run.
 | Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.2 | 20.4 | 18.8 |
 | Largest one-code step, % (vco, extracted ring) | at most 2 | 1.020 | 0.991 | 1.099 |
 | Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |   |
-| Reference spur, dBc (model, from the pump's ripple at the lock lead and the extracted ring's gain) | at most -32 | -55.0 | -51.6 | -65.0 |
-| Least sampled crossover, MHz (model, with the pump's gain at lock) | at least 1.5 | 1.702 | 1.647 | 2.215 |
-| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock) | at most 5 | 3.261 | 3.119 | 4.661 |
-| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 72.3 | 73.1 | 70.5 |
-| Settling after a one-step ratio change, µs (model) | at most 2 | 1.371 | 1.612 | 1.111 |
+| Reference spur, dBc (model, from the pump's ripple at the lock lead and the extracted ring's gain) | at most -32 | -52.4 | -50.2 | -56.7 |
+| Least sampled crossover, MHz (model, with the pump's gain at lock) | at least 1.5 | 1.788 | 1.692 | 1.916 |
+| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock) | at most 5 | 4.044 | 4.365 | 3.811 |
+| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 71.8 | 70.9 | 71.3 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.550 | 1.930 | 1.169 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 9.34 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 9.29 | | |
 | Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 (loop, twin, extracted ring) | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead (loop, twin, extracted ring) | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 157.7 | 154.9 | 156.9 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 9 | 13 | 6 |
-| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 191.1 ps) | at most 20 | 9 | not run | not run |
+| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 168.0 | 158.5 | 164.6 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 9 | 9 | 10 |
+| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 203.2 ps) | at most 20 | 10 | not run | not run |
 | Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.53 | 2.85 | 4.42 |
-| Model against the twin's phase, % of the step (loop) | at most 20 | 8.6 | 7.8 | 16.6 |
-| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 98 | 60 | 220 |
-| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.8 | 0.5 | 6.2 |
+| Model against the twin's phase, % of the step (loop) | at most 20 | 16.6 | 10.0 | 23.5 (missed) |
+| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 821 | 453 | 1351 |
+| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.3 | 3.0 | 3.2 |
 | Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, up leading (loop, settling run) | none | 114.6 | 325.0 | 80.5 |
+| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -253.8 | -385.3 | -223.5 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
 | Routing, antenna and unrouted-net violations (flow, routed layout) | 0 | 0 | | |
@@ -105,9 +105,12 @@ stays in `signoff/pending` (review-R43). Run once more on the landed pump, the c
 at the window's bottom at tt and ff against the twins' 105 to 114 and 196 to 199 µA, and a greatest bandwidth of
 8.19 and 13.49 MHz there (`doc/notes/model-pump-charge.md`).
 
-The model agrees with the twin's phase within 8.6, 7.8 and 16.6 % of the step, and its peak displacement for the
-100 fC deposit within 1.8, 0.5 and 6.2 %. vc does not agree (98, 60 and 220 % of its excursion), because the model
-started at the twin's preset vc drifts toward its own lock while it answers the step, and that row stays open.
+The model follows the twin's phase within 16.6 and 10.0 % of the step at tt and ss but misses by 23.5 % at ff, a
+row met before (16.6 % on the landed pump), and its peak displacement for the 100 fC deposit agrees within 1.3, 3.0
+and 3.2 %. The model starts at the twin's preset vc, 4.1 mV from its own lock at ff, and drifts toward that lock
+while it answers the step (review R46). Started at its own lock, the same measure gave 9.7, 11.8 and 10.3 %. vc does
+not agree (821, 453 and 1351 % of its excursion) for the same reason, and that row stays open. The like-for-like
+comparison of R46 is the repair for both.
 `make loop-full` ran the settling run with every block on transistors once, at tt on the cells of 1c8caaf: 20 of the
 final 20 cycles held, lock at cycle 32, no lol flag and a static phase error of 107.1 ps, against the behavioural
 settling run's 20, 32 and 114.6 ps on the same cells. It ran in six pieces of 446 to 510 CPU s, 2946 s of CPU in
@@ -239,42 +242,34 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of 72216e1 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-22) took 3128 s of wall
-time and 21025 s of CPU on 8 cores, with the load at 8: the tests 72 s, the chip's spec check 2625 s and its planted
-faults 421 s, with the drawn ring's configuration beside them. The runs of 728f4d0 and 5deb67d before it took 3152
-and 3305 s of wall time and 17848 and 20160 s of CPU. That is under the 60 minutes CI may take and the 6 CPU hours,
-but not the 30 minutes aimed for, which stays in `signoff/pending`. In these runs the model, noise and loop benches
-still took the records of characterisation decks that another bench had run (the decks counted as reused below).
-Each bench now runs its own decks, since benches share no results. Every deck bench prints its own CPU (`cpu_s`,
-from `ps`), and the command benches print the CPU of each of their simulations. Wall time is from the times of each
-run folder. The commit after 72216e1 that guards the model's lock-window ramp (c0d3e97) was run through the
-SystemVerilog model's tests, the logic bench and the model bench at tt, which printed the same figures. A second
-clean-clone run, of 2b4538e (that commit and the README's figures), printed every figure the same in 2604 s of wall
-time and 16606 s of CPU, the spec check 2014 s and the faults 518 s.
+The clean-clone CI run of 5586214 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 3278 s of wall
+time and 19786 s of CPU on 8 cores, with the load at 8: the tests 94 s, the chip's spec check 2521 s and its planted
+faults 654 s, with the drawn ring's configuration beside them. It is the first run in which the model, noise and
+loop benches and the planted faults each run their own characterisation, since benches share no results (the earlier
+runs of 72216e1 and 2b4538e, which still shared decks through a cache, took 3128 and 2604 s of wall time and 21025
+and 16606 s of CPU). The pump-slice fault now runs the whole model bench at the three corners on its 2 cores, and
+that sets the faults' length. That is under the 60 minutes CI may take and the 6 CPU hours, but not the 30 minutes
+aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`, from `ps`), and the
+command benches print the CPU of each of their simulations. The bench times below are CPU, from that run.
 
-| Bench | Wall, tt / ss / ff | CPU, tt / ss / ff |
-|---|---|---|
-| vco | 388 / 385 / 430 s | 386 / 384 / 428 s |
-| bank, 8 samples at tt | 153 to 173 s each | 153 to 172 s each |
-| pfd | 278 / 269 / 273 s | 276 / 268 / 272 s |
-| pump | 184 / 193 / 207 s | 182 / 192 / 206 s |
-| pump_dc | 3 / 2 / 4 s | 2 / 2 / 4 s |
-| divider | 345 / 319 / 394 s | 343 / 317 / 392 s |
-| clkbuf | 4 / 4 / 4 s | 3 / 4 / 3 s |
-| bias | 7 / 6 / 6 s | 6 / 6 / 6 s |
-| cmp | 376 / 380 / 430 s | 374 / 378 / 428 s |
-| lockwin | 165 / 106 / 128 s, and 88 to 116 s at each of the twelve crossings | 163 / 105 / 128 s, and 88 to 115 s |
-| model | 467 / 670 / 612 s | characterisation 498 / 567 / 686 s (8, 0 and 0 decks reused) |
-| noise (tt) | 437 s | characterisation 264 s (3 decks reused), the budget's own runs 169 s |
-| logic (once) | 187 s | |
-| flow (once) | 522 s | 518 s |
-| loop | 2093 / 1135 / 1600 s, part of it waiting for the shared slot | characterisation 0 s (11 decks reused); settling run 346 / 405 / 401 s; twin 585 / 549 / 805 s; 100 fC run 642 / 508 / 709 s; 200 fC run 553 s at tt |
+| Bench | CPU, tt / ss / ff |
+|---|---|
+| vco | 279 / 250 / 296 s |
+| pfd | 235 / 214 / 191 s |
+| pump | 146 / 140 / 141 s |
+| pump_dc | 2 / 1 / 4 s |
+| divider | 225 / 242 / 338 s |
+| clkbuf, bias | 3 s each |
+| cmp | 288 / 236 / 230 s |
+| lockwin | 105 / 80 / 86 s |
+| model | characterisation 774 / 617 / 733 s, six charge decks of 54 to 87 s each among them |
+| noise (tt) | characterisation 561 s |
+| loop | characterisation 644 / 650 / 728 s; settling run 323 / 289 / 297 s; twin 482 / 467 / 516 s; 100 fC run 448 / 465 / 461 s; 200 fC run 499 s at tt |
 
-No ngspice run came near 15 CPU minutes. The loop benches started 9 to 15 minutes in, behind the vco, bank and
-model runs that come first in the rows' order, and the tt loop bench ended the spec check at 2652 s. The planted
-faults run after it, each on 2 of the chip's 6 cores, and the prescaler fault's three divider runs (208 to 222 s each)
-set their length. Each bench's time-out in `signoff/gorset.toml` is at least twice its wall
-time above.
+No ngspice run came near 15 CPU minutes. The planted faults run after the spec check, each on 2 of the chip's 6
+cores, and the pump-slice fault's three model benches set their length. Each bench's time-out in
+`signoff/gorset.toml` was set at least twice its wall time in the run of 72216e1, and every bench ended inside it
+here.
 
 ## Getting started
 
