@@ -184,9 +184,10 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 72216e1 (2026-12-22), at tt
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 5586214 (2026-12-23), at tt
 (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both
-configurations included.
+configurations included, except the lock window's twelve crossings, which come from `make crossings`. The model's
+agreement with the twin's phase missed its row at ff in that run, so the chip's sign-off ended SIGNOFF FAIL.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
 other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench fits at each corner from block simulations,
@@ -202,28 +203,28 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 | Largest one-code step, % | vco, extracted ring | at most 2 | 1.020 | 0.991 | 1.099 |
 | Largest one-code step with mismatch, 8 samples, % | bank, extracted ring | at most 2 | 1.039 |  |   |
 | Largest one-code step over all 256 codes at mid-window, % | ring (`signoff/ring.toml`), extracted ring | at most 2 | 1.000 | 1.152 | 1.085 |
-| Reference spur, dBc | model, from the pump's ripple at the lock lead and the extracted ring's gain | at most -32 | -55.0 | -51.6 | -65.0 |
-| Least sampled crossover, MHz | model, with the pump's gain at lock | at least 1.5 | 1.702 | 1.647 | 2.215 |
-| Greatest sampled closed-loop bandwidth, MHz | model, with the pump's gain at lock | at most 5 | 3.261 | 3.119 | 4.661 |
-| Least phase margin, degrees | model, with the pump's gain at lock | at least 55 | 72.3 | 73.1 | 70.5 |
-| Settling after a one-step ratio change, µs | model | at most 2 | 1.371 | 1.612 | 1.111 |
+| Reference spur, dBc | model, from the pump's ripple at the lock lead and the extracted ring's gain | at most -32 | -52.4 | -50.2 | -56.7 |
+| Least sampled crossover, MHz | model, with the pump's gain at lock | at least 1.5 | 1.788 | 1.692 | 1.916 |
+| Greatest sampled closed-loop bandwidth, MHz | model, with the pump's gain at lock | at most 5 | 4.044 | 4.365 | 3.811 |
+| Least phase margin, degrees | model, with the pump's gain at lock | at least 55 | 71.8 | 70.9 | 71.3 |
+| Settling after a one-step ratio change, µs | model | at most 2 | 1.550 | 1.930 | 1.169 |
 | Loss-of-lock flags through the temperature ramp | model with the logic | 0 | 0 | 0 | 0 |
 | Cycles held in lock of the final 20 | loop, settling run | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 | loop, twin, extracted ring | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead | loop, twin, extracted ring | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 157.7 | 154.9 | 156.9 |
-| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 9 | 13 | 6 |
-| Recovery from 200 fC, cycles (stretch; peak 191.1 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 9 | not run | not run |
+| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 168.0 | 158.5 | 164.6 |
+| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 9 | 9 | 10 |
+| Recovery from 200 fC, cycles (stretch; peak 203.2 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 10 | not run | not run |
 | Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.53 | 2.85 | 4.42 |
-| Model against the twin's phase, % of the step | loop | at most 20 | 8.6 | 7.8 | 16.6 |
-| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 98 | 60 | 220 |
-| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 1.8 | 0.5 | 6.2 |
+| Model against the twin's phase, % of the step | loop | at most 20 | 16.6 | 10.0 | 23.5 (missed) |
+| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 821 | 453 | 1351 |
+| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 1.3 | 3.0 | 3.2 |
 | Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, up leading | loop, settling run | none | 114.6 | 325.0 | 80.5 |
-| Lock window threshold over the corners and twelve crossings, ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
+| Static phase error, ps, untrimmed, negative with fb ahead | loop, settling run | none | -253.8 | -385.3 | -223.5 |
+| Lock window threshold over the corners and twelve crossings (two of them in CI), ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |
 | Outputs unknown after reset | logic, Icarus | 0 | 0 | | |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 9.34 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms | noise, an estimate from simulated sensitivities and device noise | at most 15 | 9.29 | | |
 | Routing, antenna and unrouted-net violations of the logic | flow, routed layout | 0 | 0 | | |
 | Worst setup / hold slack, slow corner (ss, 100 °C, 1.60 V), ns | flow, 5 % derate | at least 0 | 0.309 / 0.594 | | |
 | Worst setup / hold slack, fast corner (ff, -40 °C, 1.95 V), ns | flow, 5 % derate | at least 0 | 2.885 / 0.146 | | |
