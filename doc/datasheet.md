@@ -134,14 +134,14 @@ cycles after pen rises again, so an ordinary ratio change or band search never s
 
 For example, the settling run of the loop bench starts the loop at N = 20 with the reference 2 ns ahead of fb and the
 lock detector cleared, with the oscillator and divider behavioural and every other block on transistors. The phase
-error is inside the window from the first cycle, and lock rises at cycle 32 at every corner. The error comes to
-within 50 ps of zero in about 12 cycles and then moves out to the pump's lock lead, with fb ahead, over the next
-microseconds, as up's lone run through the reset overlap is balanced by a longer dn pulse.
+error is inside the window from the first cycle, and lock rises at cycle 32 at every corner. The error passes zero in about
+six cycles, overshoots to about -420 ps and then settles over the next microsecond or so to the pump's lock lead,
+fb 250 ps ahead at tt, where dn's longer pulse balances up's lone run through the reset overlap.
 
 ![Lock transient](lock-transient.png)
 
 *Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
-(loop bench run of 1c8caaf, `signoff sim`, 2026-12-22, `scripts/lock_plot.py`): the phase error of fb against ref at each
+(loop bench of the clean-clone CI run of 5586214, 2026-12-23, `scripts/lock_plot.py`): the phase error of fb against ref at each
 reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
