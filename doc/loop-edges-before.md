@@ -1,6 +1,6 @@
 # Small-signal loop gain at the edges of the control window
 
-Generated, before the pump steered its down switches, by `python3 scripts/loop_edges.py /work/runs/edges/run` (scripts/loop_edges.py of commit b93f7fc) from the runs in `/work/runs/edges/run`, made on 2026-12-23 on the cells of commit 2ce3a1b. Do not edit by hand.
+Generated, before the pump steered its down switches, by `python3 scripts/loop_edges.py FOLDER` (scripts/loop_edges.py of commit b93f7fc) from the runs in a run folder outside the project (FOLDER), made on 2026-12-23 on the cells of commit 2ce3a1b. Do not edit by hand.
 
 The model judges the bandwidth rows with the pump's small-signal current at lock. We measure that current on the transistor loop at the bottom, middle and top of the control window (lock vc near 0.42, 0.50 and 0.58 of vdd) at N = 20, 1.0 GHz out. Every loop run holds the extracted ring, every other block on its schematic, and the logic through d_cosim.
 
