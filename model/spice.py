@@ -283,3 +283,18 @@ def scratch_corner(folder, corner, script, config, cells):
     if not (folder / "corner.json").exists():
         raise SimulationError(f"signoff gave no {corner} corner (exit {result.returncode}), see "
                               f"{folder / 'signoff.log'}")
+
+
+def shown_folder(run):
+    """The run folder as the document names it: a path inside the project, or a placeholder for one outside."""
+    folder = pathlib.Path(run["folder"]).resolve()
+    if folder.is_relative_to(ROOT):
+        return f"`{folder.relative_to(ROOT)}`"
+    return "a run folder outside the project (FOLDER)"
+
+
+def shown_command(run):
+    folder = pathlib.Path(run["folder"]).resolve()
+    if folder.is_relative_to(ROOT):
+        return run["command"]
+    return run["command"].replace(str(run["folder"]), "FOLDER")
