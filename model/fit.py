@@ -300,8 +300,8 @@ def deposit_charges(time, current):
 
 
 # Charge per reference cycle against the phase lead, with the PFD driving the pump, at three points of the control
-# window and two ratios. Within about 100 ps of zero lead both switches of a slice fight over its node, so the
-# charge is steep there (doc/notes/model-pump-charge.md); the loop must lock away from it, where the grid is dense
+# window and two ratios. Within about 100 ps of zero lead the charge steps where a short dn pulse fails to reach
+# the switches (doc/notes/model-pump-charge.md); the loop locks away from it with fb ahead, where the grid is dense
 # so that the slope at the lock lead is read over about 30 ps either side of it.
 CHARGE_GRID = (-1e-9, -700e-12, -600e-12, -500e-12, -450e-12, -400e-12, -350e-12, -300e-12, -260e-12, -230e-12,
                -200e-12, -170e-12, -140e-12, -110e-12, -80e-12, -50e-12, -20e-12, 0.0, 40e-12, 100e-12, 200e-12,

@@ -136,11 +136,6 @@ def crossover(frequency, gain):
     return float(frequency[k - 1] * math.exp(-math.log(magnitude[k - 1]) / slope))
 
 
-def pump_lock_current(scalars, ratio, vc):
-    """The model's small-signal pump current at lock, as its sampled loop takes it."""
-    return fit.lock_current(scalars, ratio, vc, scalars["vdd"])
-
-
 def model_loop(params, table, temperature, ratio, code, vc, icp):
     """The model's loop at a ratio, code and vc: R2 and C2 from the legs that the ratio turns on, C1 from its units
     and the idle C1 units parked."""
@@ -621,7 +616,7 @@ def budget(corner, params_path, transients=None):
     # measured oscillator gain
     kv = scalars["kv_hz_per_v"]
     loop = model_loop(scalars, table, scalars["temp"], RATIO, code, vc, 0.0)
-    loop.update(kv=kv, icp=pump_lock_current(scalars, RATIO, vc))
+    loop.update(kv=kv, icp=fit.lock_current(scalars, RATIO, vc, vdd))
     gain, impedance = loop_gain(offsets, loop)
     figure("noise_crossover_mhz", crossover(offsets, gain) / 1e6)
 

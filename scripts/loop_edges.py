@@ -393,7 +393,7 @@ def pair_figures(low, high, flags, ring):
 
 def model_figures(found, params):
     scalars, table = noise_budget.read_params(params)
-    current = noise_budget.pump_lock_current(scalars, RATIO, found["vc"])
+    current = fit.lock_current(scalars, RATIO, found["vc"], scalars["vdd"])
     model = noise_budget.model_loop(scalars, table, scalars["temp"], RATIO, found["code"], found["vc"], current)
     return model, {"model_current": current, "kv_model": float(model["kv"]),
                    "model_bandwidth": small_step.sampled_bandwidth(model, current)}

@@ -133,7 +133,7 @@ class ModelPump(unittest.TestCase):
             down = sum(1 / float(values[f"r1_dn_slice{k}_ohm"]) for k in range(5) if ratio >> k & 1)
             # dn carries the phase at lock, and every gain at lock in this file is 1
             self.assertAlmostEqual(float(pump) / (vc * down), 1, delta=5e-3, msg=ratio)
-            self.assertAlmostEqual(float(pump) / noise_budget.pump_lock_current(scalars, ratio, vc), 1, delta=5e-3)
+            self.assertAlmostEqual(float(pump) / fit.lock_current(scalars, ratio, vc, VDD), 1, delta=5e-3)
             self.assertNotAlmostEqual(float(pump) / ((VDD - vc) * up), 1, delta=0.05, msg=ratio)
 
     def test_event_model_takes_only_the_slices_that_are_on(self):

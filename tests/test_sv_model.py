@@ -276,7 +276,7 @@ class Model(unittest.TestCase):
             self.assertEqual(ratio, 20)
             kv = slopes[0] + (slopes[1] - slopes[0]) * code / 255
             scalars, _ = noise_budget.read_params(CASES / params)
-            pump = noise_budget.pump_lock_current(scalars, ratio, vc)
+            pump = fit.lock_current(scalars, ratio, vc, 1.8)
             self.assertAlmostEqual(pump / (vc * ratio / 260e3), 1, delta=1e-6)
             figures = self.loop(c2=61.5e-15 * ratio, c1=2.4e-12 * ratio, r2=173e3 / ratio, kv=kv, ratio=ratio, icp=pump)
             self.assertAlmostEqual(spice.printed(output, own) * 1e6 / figures[name], 1, delta=2e-3)
