@@ -63,7 +63,7 @@ LOGIC_OUTPUTS = (["clr"] + [f"code{bit}" for bit in range(7, -1, -1)] + [f"icp{b
 MONITORS = ["lock", "lol"]
 # the ring's code and the counters' ratio, which the settling run has no transistors for
 OSCILLATOR_CONTROLS = [f"code{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)] + ["s"]
-RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(lock)", "v(lol)", "i(vdd)"]
+RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(vcap)", "v(lock)", "v(lol)", "i(vdd)"]
 SETTLE_RECORD = RECORD[:-1]
 # ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE instance, which cuts the
 # step at every edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
