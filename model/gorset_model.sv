@@ -168,6 +168,25 @@ module gorset_model
     end
   endtask
 
+  // vcap at time t under the present inputs, read without moving the state
+  function real vcap_at(real t);
+    real v, v_cap, v_park, span, left;
+    v = vc;
+    v_cap = vcap;
+    v_park = vpark;
+    left = t - last_time;
+    while (left > 0.0) begin
+      span = left > 10e-9 ? 10e-9 : left;
+      propagate(v, v_cap, span, c2, c1, g_r2, pump_g, hold_g, pump_i,
+                (c_park > 0.0 ? c_park / park_tau_s * (v_park - v_cap) : 0.0) + hold_g * vmid_v);
+      if (c_park > 0.0) v_park += (v_cap - v_park) * span / park_tau_s;
+      v = next_vc;
+      v_cap = next_vcap;
+      left -= span;
+    end
+    vcap_at = v_cap;
+  endfunction
+
   // Phase the oscillator runs through in a time span from now, and its frequency at the end
   real span_phase, span_freq;
 

@@ -251,8 +251,10 @@ module gorset_runs;
   endtask
 
   // Step response for the agreement rows: ratio 20, vc and vcap preset, the first fb edge lead after its
-  // reference edge. The phase error is taken at each fb edge and vc at each reference edge, 1 ps after it, where
-  // the model has just moved its state to the edge.
+  // reference edge. The phase error is taken at each fb edge, and vcap late in each reference cycle, where the
+  // charge that the cycle's pulse put on C2 has mostly moved to C1.
+  localparam real VCAP_SAMPLE = 0.9 * REF_PERIOD;
+
   task automatic step_response();
     int c, cycles;
     real v, lead;
@@ -269,8 +271,8 @@ module gorset_runs;
       end
       repeat (cycles) begin
         @(posedge ref_clk);
-        #1;
-        $display("vc %.9e", model.vc);
+        #(VCAP_SAMPLE * 1e12);
+        $display("vcap %.9e", model.vcap_at($realtime * 1e-12));
       end
     join
   endtask

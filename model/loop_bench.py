@@ -30,6 +30,8 @@ QUIET_CYCLES = 1
 FIRST_CYCLES = 10
 CORRECTION_CYCLES = 5
 POWER_CYCLES = 10
+# vcap is read this share of a reference period after each reference edge, as the model's step response reads it
+VCAP_SAMPLE = 0.9
 
 SETTLE_LEAD = 2e-9
 LOCKED_LEAD = 500e-12
@@ -607,7 +609,8 @@ def loop(corner):
         figure("correction_sign", measure.correction_sign(errors, vcs, CORRECTION_CYCLES))
         power = measure.mean_power(columns["time"], columns["i(vdd)"], vdd, ref[-(POWER_CYCLES + 1)], ref[-1])
         figure("power_mw", power * 1e3)
-        measured["errors"], measured["vcs"] = errors, vcs
+        vcaps = measure.samples_at(columns["time"], columns["v(vcap)"], ref[:TWIN_CYCLES] + VCAP_SAMPLE * REF_PERIOD)
+        measured["errors"], measured["vcaps"] = errors, vcaps
 
     def deposit(name, prefix):
         columns, edges = run(name)
@@ -640,18 +643,27 @@ def loop(corner):
             raise measure.MeasureError("no fitted parameters, so the model was not run")
         if "errors" not in measured:
             raise measure.MeasureError("no twin record to compare")
-        errors, vcs = measured["errors"], measured["vcs"]
-        phase_model, vc_model = sv_model.step_response(corner, params, code, vc, errors[0], TWIN_CYCLES)
-        figure("model_error_pct", measure.model_error(errors, phase_model) * 100)
-        figure("model_vc_error_pct", measure.model_vc_error(vcs, vc_model) * 100)
 
-        # The same step from the model's own lock voltage, printed beside: there the table's small frequency error
-        # at the transistors' vc is left out and only the step's dynamics are compared.
+        # The model starts at its own lock voltage with the twin's first error, so that the table's small frequency
+        # error at the transistors' vc is left out. The phase records are taken from their own last cycles, which
+        # stand for the two static leads, and vcap from the voltage each side was started at, its lock. The model
+        # runs as long as the settling run, whose last cycles give the static leads.
+        errors, vcaps = measured["errors"], measured["vcaps"]
         own = model_lock_vc(params, code)
         figure("model_lock_vc_v", own)
-        phase_model, vc_model = sv_model.step_response(corner, params, code, own, errors[0], TWIN_CYCLES)
-        figure("model_error_own_lock_pct", measure.model_error(errors, phase_model) * 100)
-        figure("model_vc_error_own_lock_pct", measure.model_vc_error(vcs, vc_model) * 100)
+        phase_model, vcap_model = sv_model.step_response(corner, params, code, own, errors[0], SETTLE_CYCLES)
+        phase_model, vcap_model = np.array(phase_model), np.array(vcap_model)
+        figure("model_step_ps", (phase_model[0] - phase_model[TWIN_CYCLES - 1]) * 1e12)
+        figure("twin_step_ps", (errors[0] - errors[-1]) * 1e12)
+        figure("model_error_pct", measure.model_error(errors, phase_model[:TWIN_CYCLES]) * 100)
+        figure("model_vc_error_pct", measure.model_vc_error(errors, vcaps - vc, phase_model[:TWIN_CYCLES],
+                                                            vcap_model[:TWIN_CYCLES] - own) * 100)
+
+        columns, edges = run("settle")
+        _, static = measure.hold_cycles(edges["ref"], edges["fb"], edges["clk_out"], RATIO, HOLD_WINDOW)
+        model_static = float(np.mean(phase_model[-HOLD_WINDOW:]))
+        figure("model_static_lead_ps", model_static * 1e12)
+        figure("model_static_lead_error_ps", (model_static - static) * 1e12)
 
     def deposit_agreement():
         if params is None:

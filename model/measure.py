@@ -206,29 +206,53 @@ def paired_records(measured, model, least, what):
     return measured, model
 
 
-def model_error(measured, model, least=10):
-    """Largest difference between two per-cycle phase error records, as a share of the first measured error.
+def step_shares(errors):
+    """A phase-step record taken from its own final value, as a share of its own step."""
+    step = errors[0] - errors[-1]
+    if step == 0:
+        raise MeasureError("the phase record ends where it starts, so it holds no step")
+    return (errors - errors[-1]) / step, step
 
-    The first measured error is the phase step that both records answer. The records must have the same length.
+
+def paired_steps(measured, model):
+    """Both records' shares and steps; a model that settles the other way from the same start fails."""
+    measured_shares, measured_step = step_shares(measured)
+    model_shares, model_step = step_shares(model)
+    if np.sign(model_step) != np.sign(measured_step):
+        raise MeasureError(f"the model's step of {model_step:.4g} s runs the other way from the measured "
+                           f"{measured_step:.4g} s")
+    return measured_shares, measured_step, model_shares, model_step
+
+
+def model_error(measured, model, least=10):
+    """Largest difference between two phase-step records, each from its own final value as a share of its own step.
+
+    Each record runs from its first error toward its own equilibrium, and its last cycle stands for that
+    equilibrium in both, so neither a different static lead nor a step a few ps larger counts as dynamics. The
+    records must have the same length.
     """
     measured, model = paired_records(measured, model, least, "phase error")
-    if measured[0] == 0:
-        raise MeasureError("the measured record starts with no phase step")
-    return float(np.max(np.abs(model - measured)) / abs(measured[0]))
+    measured_shares, _, model_shares, _ = paired_steps(measured, model)
+    return float(np.max(np.abs(model_shares - measured_shares)))
 
 
-def model_vc_error(measured, model, least=10):
-    """Largest difference between two per-cycle vc records, as a share of the measured record's peak excursion.
+def model_vc_error(measured_errors, measured_excursions, model_errors, model_excursions, least=10):
+    """Largest difference between two vcap records, as a share of the measured record's peak excursion.
 
-    Each record is taken from its own first sample, so a few mV between the two starts do not count against the
-    response. The records must have the same length.
+    Each record holds vcap's excursion from its own locked value, sampled late in each reference cycle, where what
+    a pulse put on C2 has mostly moved to C1. Each is divided by its own phase step, which the phase records give,
+    so a step a few ps larger on one side does not count.
     """
-    measured, model = paired_records(measured, model, least, "vc")
-    measured = measured - measured[0]
-    model = model - model[0]
+    measured_errors, model_errors = paired_records(measured_errors, model_errors, least, "phase error")
+    measured, model = paired_records(measured_excursions, model_excursions, least, "vcap")
+    if len(measured) != len(measured_errors):
+        raise MeasureError(f"{len(measured)} vcap samples for {len(measured_errors)} phase errors")
+    _, measured_step, _, model_step = paired_steps(measured_errors, model_errors)
+    measured = measured / measured_step
+    model = model / model_step
     peak = float(np.max(np.abs(measured)))
     if peak == 0:
-        raise MeasureError("the measured vc never leaves its start")
+        raise MeasureError("the measured vcap never leaves its locked value")
     return float(np.max(np.abs(model - measured)) / peak)
 
 

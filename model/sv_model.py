@@ -145,27 +145,27 @@ def phase_errors(output):
     return samples(output, "error")
 
 
-def control_voltages(output):
-    """vc at each reference edge, from a step-response run."""
-    return samples(output, "vc")
+def capacitor_voltages(output):
+    """vcap late in each reference cycle, from a step-response run."""
+    return samples(output, "vcap")
 
 
 # Runs
 
 def step_response(corner, params_path, code, vc_start, lead_s, cycles):
-    """Phase error (fb minus ref, s) and vc (V) at each reference cycle of the model started like the transistor loop.
+    """Phase error (fb minus ref, s) and vcap (V) at each reference cycle of the model started in lock on vc_start.
 
-    Ratio 20 on the given code, with vc and vcap preset to vc_start, in lock. lead_s is where the first feedback
-    edge would fall after its reference edge with the oscillator left alone. The phase error is taken at each
-    feedback edge and vc at each reference rising edge, cycles of each.
+    Ratio 20 on the given code, with vc and vcap preset to vc_start. lead_s is where the first feedback edge would
+    fall after its reference edge with the oscillator left alone. The phase error is taken at each feedback edge
+    and vcap 0.9 of a reference period after each reference edge, cycles of each.
     """
     output = runs(corner, params_path, "step_response",
                   [f"+code={int(code)}", f"+vc={vc_start:.9g}", f"+lead={lead_s:.9g}", f"+cycles={int(cycles)}"])
-    errors, vcs = phase_errors(output), control_voltages(output)
-    if len(errors) != cycles or len(vcs) != cycles:
-        raise SimulationError(f"the step-response run gave {len(errors)} phase errors and {len(vcs)} vc samples, "
-                              f"not {cycles}")
-    return errors, vcs
+    errors, vcaps = phase_errors(output), capacitor_voltages(output)
+    if len(errors) != cycles or len(vcaps) != cycles:
+        raise SimulationError(f"the step-response run gave {len(errors)} phase errors and {len(vcaps)} vcap "
+                              f"samples, not {cycles}")
+    return errors, vcaps
 
 
 def phase_step(corner, params_path, code, vc_start, lead_s, cycles):

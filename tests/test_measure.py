@@ -223,23 +223,33 @@ class ModelError(unittest.TestCase):
         errors = settling(2e-9, 3.0)
         self.assertEqual(measure.model_error(errors, errors.copy()), 0.0)
 
-    # 2 ns exp(-k/3) against 2 ns exp(-k/4): the largest gap is 2 ns (e^-k/4 - e^-k/3) at k = 3 or 4,
-    # 0.4724 - 0.3679 = 0.1045 at k = 3 and 0.3679 - 0.2636 = 0.1043 at k = 4, so 10.45 %.
+    # 2 ns exp(-k/3) against 2 ns exp(-k/4), each from its last cycle: the largest gap is near
+    # e^-3/4 - e^-1 = 0.1045 at k = 3
     def test_slower_model_in_either_order(self):
         fast, slow = settling(2e-9, 3.0), settling(2e-9, 4.0)
-        gap = np.max(np.exp(-np.arange(30) / 4.0) - np.exp(-np.arange(30) / 3.0))
-        self.assertAlmostEqual(measure.model_error(fast, slow), gap, delta=1e-12)
-        self.assertAlmostEqual(gap, 0.1045, delta=5e-4)
-        self.assertAlmostEqual(measure.model_error(slow, fast), gap, delta=1e-12)
+        self.assertAlmostEqual(measure.model_error(fast, slow), 0.1045, delta=5e-4)
+        self.assertAlmostEqual(measure.model_error(slow, fast), 0.1045, delta=5e-4)
 
-    def test_sign_error_is_caught(self):
+    def test_twice_the_time_constant_is_caught(self):
+        self.assertGreater(measure.model_error(settling(2e-9, 3.0), settling(2e-9, 6.0)), 0.2)
+
+    def test_negative_step(self):
+        fast, slow = settling(-2e-9, 3.0), settling(-2e-9, 4.0)
+        self.assertAlmostEqual(measure.model_error(fast, slow), 0.1045, delta=5e-4)
+
+    # the same dynamics from the same first error towards static leads 40 ps apart
+    def test_static_lead_does_not_count(self):
+        shape = np.exp(-np.arange(30) / 3.0)
+        twin = -300e-12 + (500e-12 + 300e-12) * shape
+        model = -260e-12 + (500e-12 + 260e-12) * shape
+        self.assertAlmostEqual(measure.model_error(twin, model), 0.0, delta=1e-9)
+
+    def test_step_the_other_way_fails(self):
         errors = settling(2e-9, 3.0)
-        self.assertAlmostEqual(measure.model_error(errors, -errors), 2.0, delta=1e-12)
-
-    def test_share_of_a_negative_step(self):
-        errors = settling(-2e-9, 3.0)
-        model = errors + 100e-12
-        self.assertAlmostEqual(measure.model_error(errors, model), 0.05, delta=1e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(errors, 2e-9 + 2e-9 * (1 - np.exp(-np.arange(30) / 3.0)))
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(errors, -errors)
 
     def test_lengths_must_match(self):
         with self.assertRaises(measure.MeasureError):
@@ -258,6 +268,8 @@ class ModelError(unittest.TestCase):
     def test_no_step_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.model_error(np.zeros(20), np.zeros(20))
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error(np.full(20, 3e-10), settling(2e-9, 3.0, 20))
 
 
 class CountErrors(unittest.TestCase):
@@ -331,87 +343,94 @@ class CorrectionSign(unittest.TestCase):
             measure.correction_sign(self.falling, vcs)
 
 
-def loop_response(c1, cycles=24, lead=500e-12, icp=69e-6, r2=8.65e3, c2=1.23e-12, kv=550e6, f0=1e9):
-    """Phase error and vc at each reference edge of a sampled second-order loop started lead out of lock.
+def loop_response(c1, cycles=24, lead=500e-12, icp=69e-6, r2=8.65e3, c2=1.23e-12, kv=550e6, f0=1e9, offset=0.0):
+    """Phase error at each reference edge, and vcap's excursion from lock 0.9 of a period later, of a sampled
+    second-order loop started lead out of lock with vc and vcap offset from their lock voltage.
 
     Each reference edge puts icp times the error on C2 at once, then vc and vcap share it through R2 over the
     period, and the oscillator's period follows vc. The defaults are the loop's design numbers at N = 20.
     """
     tau = r2 * c1 * c2 / (c1 + c2)
-    decay = np.exp(-TREF / tau)
-    error, vc, vcap = lead, 0.0, 0.0
-    errors, vcs = [], []
+    decay, late = np.exp(-TREF / tau), np.exp(-0.9 * TREF / tau)
+    error, vc, vcap = lead, offset, offset
+    errors, vcaps = [], []
     for _ in range(cycles):
         errors.append(error)
-        vcs.append(0.9 + vc)
         vc += icp * error / c2
         final = (c2 * vc + c1 * vcap) / (c1 + c2)
+        vcaps.append(final + (vcap - final) * late)
         error -= kv / f0 * (final * TREF + (vc - final) * tau * (1 - decay))
         vc = final + (vc - final) * decay
         vcap = final + (vcap - final) * decay
-    return np.array(errors), np.array(vcs)
+    return np.array(errors), np.array(vcaps)
 
 
 class ModelVcError(unittest.TestCase):
     def test_equal_records_agree(self):
-        _, vcs = loop_response(48e-12)
-        self.assertEqual(measure.model_vc_error(vcs, vcs.copy()), 0.0)
+        errors, vcaps = loop_response(48e-12)
+        self.assertEqual(measure.model_vc_error(errors, vcaps, errors, vcaps.copy()), 0.0)
 
-    # excursions 0, 10, 20, 10, 0 mV against 0, 10, 15, 10, 0 mV: 5 mV over a 20 mV peak, or over 15 mV the
-    # other way round
+    # excursions 0, 10, 20, 10, 0 mV against 0, 10, 15, 10, 0 mV for the same step: 5 mV over a 20 mV peak, or
+    # over 15 mV the other way round
     def test_known_excursions_in_either_order(self):
-        measured = 0.9 + 1e-3 * np.array([0, 10, 20, 10, 0, 0, 0, 0, 0, 0])
-        model = 0.9 + 1e-3 * np.array([0, 10, 15, 10, 0, 0, 0, 0, 0, 0])
-        self.assertAlmostEqual(measure.model_vc_error(measured, model), 0.25, delta=1e-9)
-        self.assertAlmostEqual(measure.model_vc_error(model, measured), 1 / 3, delta=1e-9)
+        errors = settling(2e-9, 3.0, 10)
+        measured = 1e-3 * np.array([0, 10, 20, 10, 0, 0, 0, 0, 0, 0])
+        model = 1e-3 * np.array([0, 10, 15, 10, 0, 0, 0, 0, 0, 0])
+        self.assertAlmostEqual(measure.model_vc_error(errors, measured, errors, model), 0.25, delta=1e-9)
+        self.assertAlmostEqual(measure.model_vc_error(errors, model, errors, measured), 1 / 3, delta=1e-9)
 
-    def test_each_record_from_its_own_start(self):
-        _, vcs = loop_response(48e-12)
-        self.assertAlmostEqual(measure.model_vc_error(vcs, vcs + 4e-3), 0.0, delta=1e-9)
+    # a step 10 % larger moves vcap 10 % further, which is not counted
+    def test_larger_step_does_not_count(self):
+        errors, vcaps = loop_response(48e-12)
+        larger_errors, larger_vcaps = loop_response(48e-12, lead=550e-12)
+        self.assertAlmostEqual(measure.model_vc_error(errors, vcaps, larger_errors, larger_vcaps), 0.0, delta=1e-3)
 
     def test_sign_error_is_caught(self):
-        _, vcs = loop_response(48e-12)
-        self.assertAlmostEqual(measure.model_vc_error(vcs, 2 * vcs[0] - vcs), 2.0, delta=1e-9)
+        errors, vcaps = loop_response(48e-12)
+        self.assertAlmostEqual(measure.model_vc_error(errors, vcaps, errors, -vcaps), 2.0, delta=1e-9)
 
     def test_half_c1_is_caught(self):
-        _, design = loop_response(48e-12)
-        _, half = loop_response(24e-12)
-        self.assertAlmostEqual(measure.model_vc_error(design, half), 0.2774, delta=5e-4)
-        self.assertAlmostEqual(measure.model_vc_error(half, design), 0.2360, delta=5e-4)
+        errors, design = loop_response(48e-12)
+        half_errors, half = loop_response(24e-12)
+        self.assertGreater(measure.model_vc_error(errors, design, half_errors, half), 0.2)
+        self.assertGreater(measure.model_vc_error(half_errors, half, errors, design), 0.2)
 
-    # Listed miss: the sampled vc keeps 15 % of each C2 step at the next reference edge (R2 C2 is about half a
-    # period), and that part does not depend on C1. With C1 doubled the records differ by 15.2 % and 15.8 % of
-    # the measured peak, so the 20 % row would pass that filter.
-    @unittest.expectedFailure
+    # Once listed as a miss, when vc was read at the reference edge: 15 % of each C2 step was still on vc there,
+    # whatever C1, and a doubled C1 gave 15.2 and 15.8 %. Read late in the cycle, vcap carries C1 alone.
     def test_double_c1_is_caught(self):
-        _, design = loop_response(48e-12)
-        _, double = loop_response(96e-12)
-        self.assertGreater(measure.model_vc_error(design, double), 0.25)
-        self.assertGreater(measure.model_vc_error(double, design), 0.25)
-
-    def test_double_c1_gap(self):
-        _, design = loop_response(48e-12)
-        _, double = loop_response(96e-12)
-        self.assertAlmostEqual(measure.model_vc_error(design, double), 0.1516, delta=5e-4)
-        self.assertAlmostEqual(measure.model_vc_error(double, design), 0.1583, delta=5e-4)
+        errors, design = loop_response(48e-12)
+        double_errors, double = loop_response(96e-12)
+        self.assertGreater(measure.model_vc_error(errors, design, double_errors, double), 0.25)
+        self.assertGreater(measure.model_vc_error(double_errors, double, errors, design), 0.25)
 
     def test_phase_record_does_not_see_double_c1(self):
         design, _ = loop_response(48e-12)
         double, _ = loop_response(96e-12)
         self.assertLess(measure.model_error(design, double), 0.1)
 
+    # A model started 3 mV off its lock runs 1.65 MHz fast or slow at first, a ramp of 33 ps a cycle that the
+    # loop then takes out. Compared with the design loop it must come out worse than the same model from its lock.
+    def test_model_off_its_lock_is_not_flattered(self):
+        errors, vcaps = loop_response(48e-12)
+        for offset in (3e-3, -3e-3):
+            off_errors, off_vcaps = loop_response(48e-12, offset=offset)
+            self.assertGreater(measure.model_error(errors, off_errors), 0.05, msg=offset)
+            self.assertGreater(measure.model_vc_error(errors, vcaps, off_errors, off_vcaps), 0.2, msg=offset)
+
     def test_broken_records_fail(self):
-        _, vcs = loop_response(48e-12)
+        errors, vcaps = loop_response(48e-12)
         with self.assertRaises(measure.MeasureError):
-            measure.model_vc_error(vcs, vcs[:-1])
+            measure.model_vc_error(errors, vcaps, errors, vcaps[:-1])
         with self.assertRaises(measure.MeasureError):
-            measure.model_vc_error(vcs[:5], vcs[:5])
-        broken = vcs.copy()
+            measure.model_vc_error(errors[:5], vcaps[:5], errors[:5], vcaps[:5])
+        broken = vcaps.copy()
         broken[3] = np.nan
         with self.assertRaises(measure.MeasureError):
-            measure.model_vc_error(vcs, broken)
+            measure.model_vc_error(errors, vcaps, errors, broken)
         with self.assertRaises(measure.MeasureError):
-            measure.model_vc_error(np.full(20, 0.9), vcs[:20])
+            measure.model_vc_error(errors, np.zeros(24), errors, vcaps)
+        with self.assertRaises(measure.MeasureError):
+            measure.model_vc_error(errors[:20], vcaps, errors[:20], vcaps[:20])
 
 
 class ShareError(unittest.TestCase):

@@ -100,13 +100,13 @@ class Output(unittest.TestCase):
         with self.assertRaises(spice.SimulationError):
             sv_model.phase_errors("error late\n")
 
-    def test_control_voltages_apart_from_errors(self):
-        output = "vc 0.9\nerror 5e-10\nvc 0.91\nerror 3e-10\n"
-        self.assertEqual(sv_model.control_voltages(output), [0.9, 0.91])
+    def test_capacitor_voltages_apart_from_errors(self):
+        output = "vcap 0.9\nerror 5e-10\nvcap 0.91\nerror 3e-10\nvc 0.5\n"
+        self.assertEqual(sv_model.capacitor_voltages(output), [0.9, 0.91])
         self.assertEqual(sv_model.phase_errors(output), [5e-10, 3e-10])
-        for garbled in ("error 5e-10\n", "vc high\n", "vc 0.9 0.91\n", "vc nan\n"):
+        for garbled in ("error 5e-10\n", "vcap high\n", "vcap 0.9 0.91\n", "vcap nan\n"):
             with self.assertRaises(spice.SimulationError, msg=garbled):
-                sv_model.control_voltages(garbled)
+                sv_model.capacitor_voltages(garbled)
 
     def test_assertions_and_errors_fail(self):
         sv_model.check_output("run", 0, "x = 1\nassertion_failures = 0\n")
@@ -307,12 +307,14 @@ class Model(unittest.TestCase):
         self.assertLess(spice.printed(drawn, "bw_min_mhz"), 0.8 * spice.printed(design, "bw_min_mhz"))
         self.assertEqual(spice.printed(drawn, "bw_max_mhz"), spice.printed(design, "bw_max_mhz"))
 
-    def test_step_response_gives_phase_and_vc_each_cycle(self):
-        # The first up pulse lifts vc from its preset, and vc moves to remove the phase lead
-        errors, vcs = sv_model.step_response(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 40)
-        self.assertEqual((len(errors), len(vcs)), (40, 40))
-        self.assertAlmostEqual(vcs[0], 0.5675, delta=1e-4)
-        self.assertGreater(max(vcs), vcs[0] + 5e-3)
+    def test_step_response_gives_phase_and_vcap_each_cycle(self):
+        # The first up pulse lifts vcap from its preset within the first cycle, and vcap goes on rising to remove
+        # the phase lead
+        errors, vcaps = sv_model.step_response(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 40)
+        self.assertEqual((len(errors), len(vcaps)), (40, 40))
+        self.assertGreater(vcaps[0], 0.5675 + 1e-4)
+        self.assertLess(vcaps[0], 0.5675 + 20e-3)
+        self.assertGreater(max(vcaps), vcaps[0] + 5e-3)
         self.assertEqual(errors, sv_model.phase_step(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9,
                                                      40))
 
@@ -340,7 +342,7 @@ class Model(unittest.TestCase):
                 sv_model.runs = lambda *arguments, output=output: output
                 with self.assertRaises(spice.SimulationError, msg=output):
                     sv_model.deposit_peak(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 60e-15)
-            sv_model.runs = lambda *arguments: "error 1e-10\nvc 0.9\nerror 2e-10\n"
+            sv_model.runs = lambda *arguments: "error 1e-10\nvcap 0.9\nerror 2e-10\n"
             with self.assertRaises(spice.SimulationError):
                 sv_model.step_response(self.corner, CASES / "model_params_small.txt", 0, 0.5675, 2e-9, 2)
         finally:
