@@ -488,6 +488,11 @@ def loop(corner):
     vdd = corner.vdd
     middle = 0.5 * vdd
 
+    # The model's characterisation needs no code, so it runs from the start beside the preset search and the free
+    # run, on whatever cores the bench is given.
+    background = ThreadPoolExecutor(1)
+    fitting = background.submit(characterised, corner)
+
     # Preset: the deposit's polarity runs beside the search's first two codes.
     known = {}
     known.update(frequencies(corner, [(0, middle), (128, middle)], beside=polarity_decks(corner)))
@@ -503,10 +508,8 @@ def loop(corner):
     figure("deposit_charge_fc", abs(charge) * 1e15)
 
     # The free run corrects the preset, since any error left would settle only with the filter zero's time
-    # constant, tens of cycles. The model's characterisation runs its own decks beside it, three at a time.
+    # constant, tens of cycles.
     vvp = compile_logic(corner)
-    background = ThreadPoolExecutor(1)
-    fitting = background.submit(characterised, corner)
     try:
         fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc)
         delay = free_divider_delay(corner)

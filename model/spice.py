@@ -159,7 +159,7 @@ class Slots:
                 if self.own_free:
                     self.own_free = False
                     return "own"
-            # the folder is read again, since CI adds a slot once the drawn ring's configuration has ended
+            # the folder is read again, so a slot added later is found
             files = sorted(self.folder.glob("slot*"))
             for path in files:
                 handle = open(path, "a")

@@ -24,6 +24,7 @@ import measure  # noqa: E402
 import noise_budget  # noqa: E402
 import small_step  # noqa: E402
 import spice  # noqa: E402
+import sv_model  # noqa: E402
 from spice import RATIO, TARGET, SimulationError  # noqa: E402
 
 CONFIG = "signoff/gorset.toml"
@@ -356,24 +357,50 @@ def twins(corner, found, fb_first, lead, pair):
 
 
 def twin_errors(corner, fb_first, lead, name):
+    """fb minus ref at each reference edge, vcap late in each cycle (None in a record made before vcap was kept),
+    and the loss-of-lock flags."""
     outcome = json.loads((corner.folder / f"{name}.json").read_text())
     if "error" in outcome:
         raise SimulationError(f"{name}: {outcome['error']}")
     edges, _, _ = twin_reference(corner, fb_first, lead)
-    columns, measured = loop_bench.read_run(corner, corner.folder / f"{name}.txt", edges[0])
+    path = corner.folder / f"{name}.txt"
+    with open(path) as handle:
+        kept = handle.readline().split()
+    names = [name for name in loop_bench.RECORD if name in kept or name != "v(vcap)"]
+    columns, measured = loop_bench.read_run(corner, path, edges[0], names)
     ref = measured["ref"]
     if len(ref) != TWIN_CYCLES + 1:
         raise measure.MeasureError(f"{name}: {len(ref)} reference edges, not {TWIN_CYCLES + 1}")
     errors = measure.cycle_errors(ref[:TWIN_CYCLES], measured["fb"])
+    vcaps = None
+    if "v(vcap)" in columns:
+        vcaps = measure.samples_at(columns["time"], columns["v(vcap)"],
+                                   ref[:TWIN_CYCLES] + loop_bench.VCAP_SAMPLE * spice.REF_PERIOD)
     flags = len(measure.rising_edges(columns["time"], columns["v(lol)"], corner.vdd / 2))
-    return errors, flags
+    return errors, vcaps, flags
 
 
 def pair_errors(corner, fb_first, lead, pair):
     (low_name, low_lead), (high_name, high_lead) = pair_leads(pair, lead).items()
-    low, low_flags = twin_errors(corner, fb_first, low_lead, low_name)
-    high, high_flags = twin_errors(corner, fb_first, high_lead, high_name)
-    return low, high, low_flags + high_flags
+    low, low_vcaps, low_flags = twin_errors(corner, fb_first, low_lead, low_name)
+    high, high_vcaps, high_flags = twin_errors(corner, fb_first, high_lead, high_name)
+    vcaps = None if low_vcaps is None or high_vcaps is None else (low_vcaps, high_vcaps)
+    return low, high, low_flags + high_flags, vcaps
+
+
+def pair_agreement(corner, found, params, low, high, vcaps):
+    """The model's like-for-like agreement with a pair: the model runs the two twins' first errors from its own lock
+    voltage, and the two differences, each a clean step, are compared as the loop bench compares its twin."""
+    own = loop_bench.model_lock_vc(params, found["code"])
+    model_low, model_low_vcaps = sv_model.step_response(corner, params, found["code"], own, low[0], TWIN_CYCLES)
+    model_high, model_high_vcaps = sv_model.step_response(corner, params, found["code"], own, high[0], TWIN_CYCLES)
+    record, model = step_difference(low, high), step_difference(model_low, model_high)
+    figures = {"model_lock_vc": own, "model_record": [float(value) for value in model],
+               "model_phase_error": measure.model_error(record, model), "model_vc_error": None}
+    if vcaps is not None:
+        figures["model_vc_error"] = measure.model_vc_error(
+            record, step_difference(*vcaps), model, step_difference(model_low_vcaps, model_high_vcaps))
+    return figures
 
 
 def start_offset(low, high, lead):
@@ -416,15 +443,24 @@ def position(corner, share, params_future):
         result.update(locked)
         lead = locked["lead"]
         twins(corner, found, found["fb_first"], lead, "twin")
-        low, high, flags = pair_errors(corner, found["fb_first"], lead, "twin")
+        low, high, flags, vcaps = pair_errors(corner, found["fb_first"], lead, "twin")
         result["start_offset"] = start_offset(low, high, lead)
         centred_first = found["fb_first"] + result["start_offset"]
         twins(corner, found, centred_first, lead, "centred")
-        model, figures = model_figures(found, params_future.result())
+        params = params_future.result()
+        model, figures = model_figures(found, params)
         result.update(figures)
         ring = dict(model, kv=found["kv"])
-        result["pairs"]["twin"] = pair_figures(low, high, flags, ring)
-        result["pairs"]["centred"] = pair_figures(*pair_errors(corner, centred_first, lead, "centred"), ring)
+        recorded = {"twin": (low, high, flags, vcaps),
+                    "centred": pair_errors(corner, centred_first, lead, "centred")}
+        # the model's image is built afresh, since the run folder is kept between runs of the script
+        (corner.folder / "gorset_runs.vvp").unlink(missing_ok=True)
+        for pair, (low, high, flags, vcaps) in recorded.items():
+            result["pairs"][pair] = pair_figures(low, high, flags, ring)
+            try:
+                result["pairs"][pair].update(pair_agreement(corner, found, params, low, high, vcaps))
+            except (SimulationError, measure.MeasureError) as error:
+                result["pairs"][pair]["agreement_error"] = str(error)[:300]
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
         result["error"] = str(error)[:400]
     return result
@@ -555,6 +591,8 @@ def write_document(path, results, run):
     if notes:
         lines += [""] + [f"- {note}" for note in notes]
 
+    lines += agreement_lines(results)
+
     for pair, title in PAIR_TITLES.items():
         measured = [(key, result["pairs"][pair]) for key, result in results.items() if pair in result.get("pairs", {})]
         if not measured:
@@ -587,8 +625,65 @@ def write_document(path, results, run):
                  "last end) | |")
     if any(entry["returncode"] != 0 for entry in run["times"]):
         lines += ["", "A run marked failed stopped early. It was run again, and only the run that finished is read."]
+    outside = [f"{corner} {name}" for (corner, name), result in results.items()
+               if result.get("pairs") and not agreement_holds(result)]
     lines += ["", "## Outcome", "", verdict(results)]
+    lines += ["", (f"The model's like-for-like agreement misses {MODEL_AGREEMENT * 100:.0f} %, or could not be "
+                   f"measured, at {', '.join(outside)}.") if outside else
+              f"The model's like-for-like agreement lies within {MODEL_AGREEMENT * 100:.0f} % at every position "
+              "measured."]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+MODEL_AGREEMENT = 0.20
+
+
+def agreement_text(figures, key, scale=100):
+    if "agreement_error" in figures:
+        return "failed"
+    value = figures.get(key)
+    return "not recorded" if value is None else f"{value * scale:.1f}"
+
+
+def agreement_holds(result):
+    pairs = result.get("pairs", {})
+    return len(pairs) == len(PAIR_TITLES) and all(
+        "agreement_error" not in figures and figures["model_phase_error"] <= MODEL_AGREEMENT
+        and (figures["model_vc_error"] is None or figures["model_vc_error"] <= MODEL_AGREEMENT)
+        for figures in pairs.values())
+
+
+def agreement_lines(results):
+    """The model's step answer against each pair's, measured as the loop bench's agreement rows measure it."""
+    lines = ["", "## The model against the twins, like for like", "",
+             "For each pair the model runs the two twins' first errors from its own lock voltage at the position's "
+             "code, and the difference of its two records is compared with the twins' difference. Both differences "
+             "are clean steps that settle to zero, so the start-up that the twins share, the static lead and the "
+             "few mV between the model's lock and the transistors' drop out. The phase figure is the largest gap "
+             "of the two records, each from its last cycle as a share of its own step, and the vcap figure the "
+             "largest gap of vcap read 0.9 of a period after each reference edge, per unit step, as a share of the "
+             "twins' peak. These are the measures of the loop bench's rows model_agreement and model_agreement_vc "
+             f"(at most {MODEL_AGREEMENT * 100:.0f} %). Twins recorded before vcap was kept give no vcap figure.",
+             "",
+             "| Corner | Position | Model lock vc, V | Phase, % of step (first / centred) "
+             "| vcap, % of peak (first / centred) | Within 20 % |",
+             "|---|---|---|---|---|---|"]
+    for (corner, name), result in results.items():
+        pairs = result.get("pairs", {})
+        if not result.get("reached", True) or not pairs:
+            continue
+        own = next((figures["model_lock_vc"] for figures in pairs.values() if "model_lock_vc" in figures), None)
+        phase = " / ".join(agreement_text(pairs[pair], "model_phase_error") if pair in pairs else "failed"
+                           for pair in PAIR_TITLES)
+        vcap = " / ".join(agreement_text(pairs[pair], "model_vc_error") if pair in pairs else "failed"
+                          for pair in PAIR_TITLES)
+        lines.append(f"| {corner} | {name} | {fmt(own, 4)} | {phase} | {vcap} | "
+                     f"{'yes' if agreement_holds(result) else 'no'} |")
+    failures = [f"{corner} {name} ({figures['agreement_error']})" for (corner, name), result in results.items()
+                for figures in result.get("pairs", {}).values() if "agreement_error" in figures]
+    if failures:
+        lines += ["", "The model's runs failed at " + "; ".join(failures) + "."]
+    return lines
 
 
 def verdict(results):
@@ -636,6 +731,8 @@ def print_table(results):
                   f"gain ratio {gain:.3f}, bandwidth {fmt(figures['bandwidth'], 2, 1e-6)} MHz, held lead "
                   f"{figures['held'] * 1e12:.1f} ps, misfit {100 * figures['misfit']:.1f} %")
             print("loop_edges:   record, ps: " + " ".join(f"{value * 1e12:.1f}" for value in figures["record"]))
+            print(f"loop_edges:   model like for like: phase {agreement_text(figures, 'model_phase_error')} % of "
+                  f"the step, vcap {agreement_text(figures, 'model_vc_error')} % of the peak")
 
 
 def main():

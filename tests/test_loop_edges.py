@@ -245,5 +245,77 @@ class Difference(unittest.TestCase):
             loop_edges.step_difference(np.zeros(16), np.zeros(15))
 
 
+def twin_record(lead, static=-300e-12, startup=0.0, tau=3.0):
+    """A twin's fb minus ref settling from lead to the static lead, with a start-up bump shared by every twin."""
+    cycles = np.arange(CYCLES)
+    return static + (lead - static) * np.exp(-cycles / tau) + startup * cycles * np.exp(-cycles / 2.0)
+
+
+def twin_vcaps(lead, static=-300e-12, tau=3.0, scale=20.0):
+    """vcap's excursion answering the same step: volts a second of step, rising then decaying."""
+    cycles = np.arange(CYCLES)
+    return 0.9 + scale * (lead - static) * (cycles + 1) * np.exp(-(cycles + 1) / tau)
+
+
+class PairAgreement(unittest.TestCase):
+    def setUp(self):
+        self.original = loop_edges.sv_model.step_response, loop_edges.loop_bench.model_lock_vc
+        self.calls = []
+
+        def model(corner, params, code, vc, lead, cycles, tau=3.0):
+            self.calls.append((vc, lead, cycles))
+            return list(twin_record(lead, static=-280e-12, tau=tau)), list(twin_vcaps(lead, static=-280e-12, tau=tau))
+
+        self.model = model
+        loop_edges.sv_model.step_response = model
+        loop_edges.loop_bench.model_lock_vc = lambda params, code: 0.905
+
+    def tearDown(self):
+        loop_edges.sv_model.step_response, loop_edges.loop_bench.model_lock_vc = self.original
+
+    def agreement(self, startup=0.0, vcaps=True):
+        low, high = twin_record(-330e-12, startup=startup), twin_record(-270e-12, startup=startup)
+        recorded = (twin_vcaps(-330e-12), twin_vcaps(-270e-12)) if vcaps else None
+        return loop_edges.pair_agreement(None, {"code": 40}, "params", low, high, recorded)
+
+    def test_shared_start_up_and_static_lead_drop_out(self):
+        figures = self.agreement(startup=20e-12)
+        self.assertLess(figures["model_phase_error"], 1e-9)
+        self.assertLess(figures["model_vc_error"], 1e-6)
+        # the model starts at its own lock with each twin's first error
+        self.assertEqual([(vc, cycles) for vc, _, cycles in self.calls], [(0.905, CYCLES)] * 2)
+        self.assertAlmostEqual(self.calls[0][1] - self.calls[1][1], -60e-12, delta=1e-15)
+
+    def test_slower_model_is_caught(self):
+        loop_edges.sv_model.step_response = lambda *arguments: self.model(*arguments, tau=6.0)
+        figures = self.agreement()
+        self.assertGreater(figures["model_phase_error"], 0.2)
+        self.assertGreater(figures["model_vc_error"], 0.2)
+
+    def test_record_without_vcap_gives_no_vc_figure(self):
+        figures = self.agreement(vcaps=False)
+        self.assertIsNone(figures["model_vc_error"])
+        self.assertLess(figures["model_phase_error"], 1e-9)
+
+
+class AgreementHolds(unittest.TestCase):
+    def result(self, first, centred):
+        return {"pairs": {"twin": {"model_phase_error": first[0], "model_vc_error": first[1]},
+                          "centred": {"model_phase_error": centred[0], "model_vc_error": centred[1]}}}
+
+    def test_either_pair_and_either_figure(self):
+        self.assertTrue(loop_edges.agreement_holds(self.result((0.05, 0.19), (0.19, None))))
+        self.assertFalse(loop_edges.agreement_holds(self.result((0.21, 0.05), (0.05, 0.05))))
+        self.assertFalse(loop_edges.agreement_holds(self.result((0.05, 0.05), (0.05, 0.21))))
+
+    def test_failed_or_missing_pair_does_not_hold(self):
+        failed = self.result((0.05, 0.05), (0.05, 0.05))
+        failed["pairs"]["centred"]["agreement_error"] = "the model's run failed"
+        self.assertFalse(loop_edges.agreement_holds(failed))
+        missing = self.result((0.05, 0.05), (0.05, 0.05))
+        del missing["pairs"]["centred"]
+        self.assertFalse(loop_edges.agreement_holds(missing))
+
+
 if __name__ == "__main__":
     unittest.main()
