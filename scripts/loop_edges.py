@@ -758,8 +758,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     take_slots(folder, options.jobs)
     corners = {}
+    # A kept run folder stays on the cells it was started on, so its corner is fetched only once.
     for name in options.corners:
-        fetch_corner(folder / name, name)
+        if not (folder / name / "corner.json").exists():
+            fetch_corner(folder / name, name)
         corners[name] = Corner(folder / name)
 
     # The characterisations wait behind the positions' first runs for slots; only the fits read them.
