@@ -283,11 +283,12 @@ Python packages are installed by the make targets. From a fresh clone:
 
 `signoff` is the project's sign-off. The last line of its run is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which is the one list of open rows and of the
-parts not yet built. `.ci/run` draws the ring, runs the tests and then `signoff run` on both configurations in
-`signoff/` side by side, and prints that list. It keeps the machine's load at its 8 cores: signoff hands out 6 cores
-to the chip's configuration and one to the drawn ring's, and a command bench (model, noise, loop) runs each
-simulation beyond its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names
-(`model/spice.py`). `make signoff` does the same with the configurations one after the other.
+parts not yet built. `.ci/run` draws the ring, then runs `signoff run` on the chip's configuration with 7 cores
+and, on the eighth, the tests and then every other configuration in `signoff/` (the drawn ring's), and prints that
+list. It keeps the machine's load at its 8 cores: a command bench (model, noise, loop) runs each simulation beyond
+its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names (`model/spice.py`), and the
+tests and the ring hold that slot's lock until they end. `make signoff` runs the configurations one after the
+other.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
 bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the
