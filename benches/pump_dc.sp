@@ -1,4 +1,4 @@
-* Hardened and plain pump currents against vc at N = 20 and N = 10
+* Hardened and plain pump currents against vc at N = 20, 15 and 10
 .include ../cells/vcp.sp
 .include ../cells/cpplain.sp
 .options klu
@@ -90,6 +90,42 @@ let hard_up_n10_ua = -1e6*iu10
 let hard_up_n10_lo_ua = -1e6*iu10_lo
 let hard_up_n10_hi_ua = -1e6*iu10_hi
 print hard_up_n10_ua hard_up_n10_lo_ua hard_up_n10_hi_ua
+
+* up and down at N = 15, where every slice but the largest is on
+alter vs2 dc = vv
+alter vs0 dc = vv
+dc vforce 0.72 1.26 0.18
+let vv = v(vdd)[0]
+meas dc iu15 find i(vhs) at=0.9
+let hard_up_n15_ua = -1e6*iu15
+print hard_up_n15_ua
+alter vsu dc = 0
+alter vsub dc = vv
+alter vsd dc = vv
+alter vsdb dc = 0
+dc vforce 0.72 1.26 0.18
+let vv = v(vdd)[0]
+meas dc id15 find i(vhs) at=0.9
+let hard_dn_n15_ua = 1e6*id15
+print hard_dn_n15_ua
+
+* The pump current must follow N, so that the loop's gain stays the same at every ratio. N = 10, 15 and 20
+* between them switch every slice, and the largest departure from N/20 of the N = 20 current is printed.
+let track_up10 = abs(100*(20*dc4.hard_up_n10_ua/(10*dc1.hard_up_ua) - 1))
+let track_dn10 = abs(100*(20*dc3.hard_dn_n10_ua/(10*dc2.hard_dn_ua) - 1))
+let track_up15 = abs(100*(20*dc5.hard_up_n15_ua/(15*dc1.hard_up_ua) - 1))
+let track_dn15 = abs(100*(20*hard_dn_n15_ua/(15*dc2.hard_dn_ua) - 1))
+let tracking_pct = track_up10
+if track_dn10 > tracking_pct
+  let tracking_pct = track_dn10
+end
+if track_up15 > tracking_pct
+  let tracking_pct = track_up15
+end
+if track_dn15 > tracking_pct
+  let tracking_pct = track_dn15
+end
+print track_up10 track_dn10 track_up15 track_dn15 tracking_pct
 
 * CPU of this run, read by ps from ngspice's own process id ($$ in a control block)
 set pid = $$

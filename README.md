@@ -236,7 +236,7 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `prescaler_clock_at_rail` | the clock pfet of the prescaler's first TSPC stage moved to the supply side, so its inner nodes share charge into the stage | divide_ratio (divider bench) |
-| `pump_slice_r1_weight` | the weight-8 pump slice drawn with the weight-16 slice's R1 | bandwidth_high (model bench), since the model now fits R1 for each slice |
+| `pump_slice_r1_weight` | the weight-8 pump slice drawn with the weight-16 slice's R1 | pump_ratio_tracking (pump_dc bench, 76.9 % at ss against 5 %); the model's bandwidth_high sees it too, since the model fits R1 for each slice |
 | `logic_lock_count` | the lock detector counting three slips instead of four | logic_bench (logic bench) |
 | `ring_bit_line_open` (`signoff/ring.toml`) | the bank's bit lines started at the first stage column, so the drivers' vias land on lone squares of metal 1 | LVS of the drawn ring |
 
