@@ -379,8 +379,7 @@ Review of the two-run sign-off and the unbalanced pump
 ------------------------------------------------------
 
 The landed design was read by one reader who had no part in it, with two small charge-sweep decks at the bottom of
-the control window, the whole CI on a clean clone with an empty HOME, and loop runs made outside the project. R46
-and R48 are listed in ``signoff/pending`` until they are built.
+the control window, the whole CI on a clean clone with an empty HOME, and loop runs made outside the project.
 
 .. list-table::
    :header-rows: 1
@@ -426,6 +425,25 @@ and R48 are listed in ``signoff/pending`` until they are built.
      - ``tests/test_fit.py``: a curve whose slope halves between grid points beside the crossing gives the slope on
        the crossing's side, and the same curve read at sparse leads does not; a curve steep near its crossing gives
        the steep slope.
+   * - R46
+     - serious
+     - The agreement rows compared the model started at the twin's preset vc, a few mV from its own lock, so it ran
+       0.02 to 0.22 % fast and added a phase ramp to the step, and the share was taken of the first error, which
+       holds the static lead too. The twin did not start in equilibrium either: vc rose by 19 to 24 mV within the
+       first nanosecond and came back over about 10 ns.
+     - The model starts at its own lock voltage with the twin's first error. Each phase record is taken from its
+       own last cycle as a share of its own step, and vcap, read 0.9 of a period after each reference edge, as its
+       excursion from the voltage its side started at per unit of its step. The static-lead difference against the
+       settling run is printed as ``model_static_lead_error_ps``. Every transistor run starts in lock: the PFD's
+       flip-flops are preset to reset with no reference edge at time zero, the logic's high lines are held at
+       their preset from the operating point and handed to the logic at 1 ns, the comparators' inputs on vcap are
+       preset to their locked offsets from a run of the window and comparators beside the free run, and the filter
+       starts higher by the charge those inputs draw before the first edge (doc/notes/loop-twin-start.md).
+     - ``tests/test_measure.py``: C1 halved and doubled each exceed 20 % on the vcap measure, a model started
+       3 mV above or below its lock exceeds 5 % on phase, a different static lead and a larger step do not count,
+       and a step the other way fails; the test that once listed a doubled C1 as a miss passes.
+       ``make zero-step`` (``doc/zero-step.md``); rows model_agreement and model_agreement_vc; the like-for-like
+       table of ``make loop-edges``.
    * - R47
      - serious
      - The model, noise and loop benches shared their characterisation decks through a cache, and a planted fault's
@@ -434,3 +452,14 @@ and R48 are listed in ``signoff/pending`` until they are built.
        crossed lock-window rows at the two crossings where the threshold once left its limit (the rest in
        ``make crossings``) and by a 10 ps step limit in the charge decks.
      - CI wall and CPU from a clean clone in the README; doc/notes/bench-cache.md.
+   * - R48
+     - serious
+     - The settling run's phase jumped by up to 4 ps from one reference cycle to the next in lock, 7.2 ps peak to
+       peak over the final 20 cycles at tt, and held only 19 of 20 cycles in a run at N = 10.
+     - The jumps came from where the 400 ps time points fell around the feedback edge and the pump pulse, not from
+       d_osc's phase, which a trapezoidal integration of the recorded vc matched within 0.1 ps a cycle. The run
+       takes 200 ps steps, and the loop bench prints the spread of its final 20 cycles (``settle_spread_ps``).
+       The settling deck takes the ratio, with the logic preset to it, for the low-power mode's N = 10.
+     - ``tests/test_settle_spread.py``, ``tests/test_settle_deck.py``; ``settle_spread_ps`` at every corner;
+       doc/notes/loop-settle-step.md. At ss the phase still approaches lock over the final 20 cycles, and a
+       slip near lock at N = 10 is not cured by the step; both stay in ``signoff/pending``.
