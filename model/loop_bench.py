@@ -45,10 +45,9 @@ STRETCH_CORNERS = {"struck200": ("tt",)}
 
 # The behavioural oscillator's table spans vc well past where a 2 ns step takes it.
 TABLE_SHARES = (0.35, 0.45, 0.50, 0.55, 0.65)
-# Its first feedback edge comes on its 20th rising edge (d_fdiv with i_count = 1), and d_osc, started at zero
+# Its first feedback edge comes on its Nth rising edge (d_fdiv with i_count = 1), and d_osc, started at zero
 # phase with a 50 % duty cycle, rises half a period after time zero.
 OSC_FIRST_RISE = 0.5
-FB_FIRST_RISES = RATIO - 1
 BRIDGE_EDGE = 100e-12
 # Settling-run step: no 1 GHz analog ring is left, and d_osc's events and the output bridge's edges already put
 # points every few hundred ps, so tmax only bounds the quiet stretches of the filter (R2 C2 is about 10 ns).
@@ -323,16 +322,28 @@ cload clk_out 0 100f
 {control_lines(corner, stop, LOOP_STEP, record, RECORD)}"""
 
 
-def settle_deck(corner, vvp, code, vc, table, delay, stop, ref_wave, record, step=SETTLE_STEP):
-    """The loop at N = 20 with d_osc and d_fdiv in place of vtoi, ring, clkbuf, prescaler and counters.
+def settle_logic(corner, vvp, code, ratio):
+    """The logic's lines for the settling run, preset to the ratio, so that icp and cth follow it."""
+    lines = logic_lines(corner, vvp, code, False, True, unused=OSCILLATOR_CONTROLS)
+    plusargs = f'"+code={code}" "+locked=0"]'
+    if lines.count(plusargs) != 1:
+        raise SimulationError(f"the logic's lines hold no single {plusargs} to add the ratio to")
+    return lines.replace(plusargs, f'"+code={code}" "+locked=0" "+ratio={ratio}"]')
 
-    The rest is wired as in gorset_analog, on transistors, and the logic runs through d_cosim. The oscillator's
-    output is bridged to clk_out only so that the output edges of each cycle are counted.
+
+def settle_deck(corner, vvp, code, vc, table, delay, stop, ref_wave, record, ratio=RATIO, step=SETTLE_STEP):
+    """The loop at N = ratio with d_osc and d_fdiv in place of vtoi, ring, clkbuf, prescaler and counters.
+
+    The rest is wired as in gorset_analog, on transistors, and the logic runs through d_cosim, preset to the
+    ratio. code and table are the ring's at that ratio's output frequency. The oscillator's output is bridged to
+    clk_out only so that the output edges of each cycle are counted.
     """
+    if not 10 <= ratio <= 20:
+        raise SimulationError(f"the settling run takes N = 10 to 20, not {ratio}")
     vdd = corner.vdd
     volts, hertz = table
     points = " ".join(f"{time:.6g} {level:.4g}" for time, level in ref_wave)
-    return f"""* settling loop at N = {RATIO}, code {code}: behavioural oscillator and divider, logic in the loop
+    return f"""* settling loop at N = {ratio}, code {code}: behavioural oscillator and divider, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
 .options method=trap
@@ -370,14 +381,14 @@ aosc %v(vc) osc_digital oscillator
 + freq_array=[{" ".join(f"{value:.9g}" for value in hertz)}] duty_cycle=0.5 init_phase=0
 + rise_delay=1p fall_delay=1p)
 adiv osc_digital fb_digital divider
-.model divider d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=1 rise_delay={delay:.6g}
+.model divider d_fdiv(div_factor={ratio} high_cycles={ratio // 2} i_count=1 rise_delay={delay:.6g}
 + fall_delay={delay:.6g})
 abridge [fb_digital osc_digital] [fb_drive clk_out] osc_bridge
 .model osc_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={BRIDGE_EDGE:g}
 + t_fall={BRIDGE_EDGE:g})
 rfb fb_drive fb 1k
 
-{logic_lines(corner, vvp, code, False, True, unused=OSCILLATOR_CONTROLS)}
+{settle_logic(corner, vvp, code, ratio)}
 * The PFD's flip-flops are preset to their reset state, masters and slaves: fb's bridge is high in the operating
 * point, so a master left holding a one passes it to its slave at time zero and holds the pump on until the first
 * edge, which drove vc out of the oscillator's table at ss and ff.
@@ -385,10 +396,10 @@ rfb fb_drive fb 1k
 {control_lines(corner, stop, step, record, SETTLE_RECORD)}"""
 
 
-def settle_first_feedback(table, vc, delay):
+def settle_first_feedback(table, vc, delay, ratio=RATIO):
     """Where the settling run's first feedback edge falls with vc held at its preset."""
     frequency = float(np.interp(vc, *table))
-    return (OSC_FIRST_RISE + FB_FIRST_RISES) / frequency + delay + BRIDGE_EDGE / 2
+    return (OSC_FIRST_RISE + ratio - 1) / frequency + delay + BRIDGE_EDGE / 2
 
 
 def free_run(corner, vvp, code, vc):
@@ -590,6 +601,7 @@ def loop(corner):
         count, static = measure.hold_cycles(ref, edges["fb"], edges["clk_out"], RATIO, HOLD_WINDOW)
         figure("hold_cycles", count)
         figure("static_phase_ps", static * 1e12)
+        figure("settle_spread_ps", measure.phase_spread(ref, edges["fb"], HOLD_WINDOW) * 1e12)
         rise = measure.rising_edges(columns["time"], columns["v(lock)"], vdd / 2)
         if len(rise) == 0:
             raise measure.MeasureError("settle: the logic's lock output never rose")

@@ -260,3 +260,25 @@ def fewest(counts):
         raise MeasureError("no counts to compare")
     name = min(counts, key=counts.get)
     return name, counts[name]
+
+
+def phase_spread(ref_edges, fb_edges, cycles=20):
+    """Peak-to-peak phase error, fb minus ref, over the last cycles reference cycles, the window of hold_cycles.
+
+    Each reference edge of the window must have its own feedback edge within half a period, so a lost feedback
+    edge fails rather than pairing with a neighbour.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"the run has {len(ref_edges)} reference edges, fewer than {cycles + 1}")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasureError("an edge time is not finite")
+    window = ref_edges[-(cycles + 1):]
+    period = float(np.median(np.diff(window)))
+    if period <= 0:
+        raise MeasureError("the reference edges do not rise in time")
+    errors = cycle_errors(window, fb_edges)[:-1]
+    if np.any(np.abs(errors) >= period / 2):
+        raise MeasureError(f"a reference cycle of the last {cycles} has no feedback edge within half a period")
+    return float(np.max(errors) - np.min(errors))
