@@ -49,9 +49,10 @@ TABLE_SHARES = (0.35, 0.45, 0.50, 0.55, 0.65)
 # phase with a 50 % duty cycle, rises half a period after time zero.
 OSC_FIRST_RISE = 0.5
 BRIDGE_EDGE = 100e-12
-# Settling-run step: no 1 GHz analog ring is left, and d_osc's events and the output bridge's edges already put
-# points every few hundred ps, so tmax only bounds the quiet stretches of the filter (R2 C2 is about 10 ns).
-SETTLE_STEP = 400e-12
+# Settling-run step. At 400 ps the time points around the feedback edge and the pump pulse fell differently in each
+# cycle, and the phase in lock jumped by up to 4 ps from one cycle to the next; at 200 ps it moves by 1 ps at most
+# at tt, for about 14 % more iterations (the note on the settling run's wobble).
+SETTLE_STEP = 200e-12
 LOOP_STEP = 25e-12
 
 # logic outputs in the order of the wrapper's ports, and the inputs it reads

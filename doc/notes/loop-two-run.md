@@ -31,7 +31,9 @@ well, so that hold_cycles counts its edges between feedback edges.
 
 Without a 1 GHz analog ring the step is not held at 20 ps. d_osc places an event at three quarters of every half
 period and at every transition, and the output bridge adds two breakpoints an edge, so the steps stay under about
-0.4 ns whatever tmax is, and tmax only bounds the filter's quiet stretches. The bench uses tmax = 400 ps.
+0.4 ns whatever tmax is, and tmax only bounds the filter's quiet stretches. The bench used tmax = 400 ps, and now
+uses 200 ps, since the phase in lock jumped by a few ps between cycles at 400 ps (see the note on the settling
+run's wobble).
 
 ## Measured at tt
 

@@ -1,0 +1,74 @@
+# Loop bench: the settling run's wobble
+
+The settling run puts the transistor PFD, pump, filter, comparators and lock window in a loop with XSPICE d_osc (the
+extracted ring's frequency against vc at the code) and d_fdiv, and reads hold, static phase and the lock output's
+rise from its final cycles. With a maximum step of 400 ps its phase error in lock (fb minus ref) jumped by up to 4 ps
+from one reference cycle to the next, 7.2 ps peak to peak over the final 20 cycles at tt in the clean-clone CI run
+of 5586214. The run now takes 200 ps steps, and the bench prints the peak-to-peak phase error of the final 20
+cycles as settle_spread_ps.
+
+## What we ran
+
+Every run below is the settling deck alone, at N = 20 from the CI run's own deck and model inputs of 5586214 with
+only the step (or the one setting named) changed, or at N = 10 at tt from the same deck builder with the ring's
+table at code 154 (500 MHz at 0.899 V, from oscillator decks of the extracted ring). All are behavioural oscillator
+and divider with the rest on transistors, run as `ngspice -b settle.sp` in a run folder outside the project
+(FOLDER), two at a time on a machine shared with other simulations. The CPU per iteration moved with that load by up to 1.6 times, so the Newton
+iterations compare the cost better than the CPU.
+
+| corner, N | maximum step | time points | iterations | CPU | spread | largest step between cycles | static phase |
+|---|---|---|---|---|---|---|---|
+| tt, 20 | 400 ps | 25484 | 90501 | 275 s | 8.3 ps | 3.9 ps | -252.9 ps |
+| tt, 20 | 200 ps | 31309 | 102751 | 252 s | 1.8 ps | 1.0 ps | -256.2 ps |
+| tt, 20 | 100 ps | 37113 | 118343 | 280 s | 2.1 ps | 1.0 ps | -254.9 ps |
+| tt, 20 | 400 ps, trtol 1 | 36838 | 127701 | 306 s | 9.7 ps | 1.1 ps | -260.8 ps |
+| tt, 20 | 400 ps, 20 ps bridge edges | 26502 | 95815 | 241 s | 18.1 ps | 6.1 ps | -243.9 ps |
+| tt, 10 | 400 ps | 19976 | 74969 | 197 s | 12.0 ps | 4.0 ps | -281.1 ps |
+| tt, 10 | 200 ps | 22238 | 81811 | 174 s | 1.6 ps | 0.1 ps | -284.6 ps |
+| tt, 10 | 100 ps | 30951 | 102924 | 261 s | 8.8 ps | 2.8 ps | -274.9 ps |
+| tt, 10 | 50 ps | 49393 | 149433 | 490 s | 2.2 ps | 0.2 ps | -271.2 ps |
+| ss, 20 | 400 ps | 25245 | 88825 | 240 s | 8.4 ps | 4.4 ps | -385.7 ps |
+| ss, 20 | 200 ps | 30256 | 99763 | 222 s | 24.8 ps | 4.5 ps | -368.4 ps |
+| ss, 20 | 100 ps | 37165 | 118741 | 441 s | 24.5 ps | 4.3 ps | -370.8 ps |
+| ss, 20 | 50 ps | 55923 | 166593 | 486 s | 20.3 ps | 2.0 ps | -360.2 ps |
+| ff, 20 | 200 ps | 29888 | 115342 | 252 s | 2.4 ps | 2.4 ps | -216.2 ps |
+| ff, 20 | 100 ps | 38178 | 135815 | 280 s | 4.8 ps | 1.9 ps | -219.5 ps |
+
+The CI run's own records at 400 ps (98780 iterations at ff) gave spreads of 7.2, 5.2 and 3.4 ps at tt, ss and ff.
+The 400 ps tt and ss rows are reruns of the CI decks, which gave 8.3 against 7.2 ps and 8.4 against 5.2 ps
+although the decks are the same, so a single run says little about a spread of a few ps at that step.
+
+## Cause
+
+The wobble comes from the step, not from the loop. Both a smaller maximum step and a tighter truncation tolerance
+(trtol 1 in place of 7) take the jumps between cycles from about 4 ps down to about 1 ps, while the loop, its
+inputs and its start are unchanged.
+
+It is not the oscillator's own phase integration. d_osc advances its phase at each time point with the frequency
+of that point over the whole step and places its next edge from there. Integrating the recorded vc of the 400 ps
+tt run that way and with the trapezoidal rule differs by 0.1 ps a reference cycle, and by less than 0.1 ps from
+one cycle to the next. Nor is it the edges of the bridge into the PFD: 20 ps edges in place of 100 ps made the jumps
+larger. What moves between cycles is where the time points fall around the feedback edge and the pump pulse, and
+with them the charge that the transistor PFD and pump put on vc. In one jump of the 100 ps run at N = 10, vc after
+the pump pulse came out 0.33 mV lower than in the cycle before, with both pulse widths within 1.5 ps of it, which
+moved fb by 2.9 ps. The 400 ps step also made the phase stick: at ss the CI run's tail lay flat at -385 ps, but
+with 200 ps or smaller steps it keeps moving, to -361 ps at 200 ps and -351 ps at 50 ps by cycle 100.
+
+## Fix
+
+The settling run's maximum step is now 200 ps. That costs about 14 % more iterations at tt (12 % at ss and 17 % at
+ff, 9 % at N = 10), which puts the run at about 370 s of CPU on the CI run's load against the twin's 480 s. A step
+of 100 ps was no better, and 50 ps was smoother still at the cost of 88 to 99 % more iterations. Tightening trtol
+to 1 costs 41 to 53 %. An oscillator model with its own analog phase would not remove what is left, which sits in the
+transistor PFD and pump.
+
+## What is left
+
+At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts,
+so the spread there is 20 to 25 ps with every step of 200 ps or less. That is the loop's own slow tail, and it stays
+inside the hold band of 25 ps either side of the mean (15 ps at most). At ff the phase alternates by up to 2.4 ps between cycles at
+200 ps.
+
+The settling deck takes the ratio (settle_deck and settle_first_feedback), with the code and the table given for
+that ratio's output frequency, and presets the logic to it with the wrapper's +ratio plusarg, so icp and cth follow.
+The loop bench runs it at N = 20.
