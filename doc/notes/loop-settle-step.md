@@ -13,8 +13,8 @@ Every run below is the settling deck alone, at N = 20 from the CI run's own deck
 only the step (or the one setting named) changed, or at N = 10 at tt from the same deck builder with the ring's
 table at code 154 (500 MHz at 0.899 V, from oscillator decks of the extracted ring). All are behavioural oscillator
 and divider with the rest on transistors, run as `ngspice -b settle.sp` in a run folder outside the project
-(FOLDER), two at a time on a machine shared with other simulations. The CPU per iteration moved with that load by up to 1.6 times, so the Newton
-iterations compare the cost better than the CPU.
+(FOLDER), two at a time on a machine shared with other simulations. The CPU per iteration moved with that load by up
+to 1.8 times, so the Newton iterations compare the cost better than the CPU.
 
 | corner, N | maximum step | time points | iterations | CPU | spread | largest step between cycles | static phase |
 |---|---|---|---|---|---|---|---|
@@ -40,34 +40,37 @@ although the decks are the same, so a single run says little about a spread of a
 
 ## Cause
 
-The wobble comes from the step, not from the loop. Both a smaller maximum step and a tighter truncation tolerance
-(trtol 1 in place of 7) take the jumps between cycles from about 4 ps down to about 1 ps, while the loop, its
+The wobble comes from the step, not from the loop. Either a smaller maximum step or a tighter truncation tolerance
+(trtol 1 in place of 7) takes the jumps between cycles from about 4 ps down to about 1 ps, while the loop, its
 inputs and its start are unchanged.
 
-It is not the oscillator's own phase integration. d_osc advances its phase at each time point with the frequency
-of that point over the whole step and places its next edge from there. Integrating the recorded vc of the 400 ps
-tt run that way and with the trapezoidal rule differs by 0.1 ps a reference cycle, and by less than 0.1 ps from
-one cycle to the next. Nor is it the edges of the bridge into the PFD: 20 ps edges in place of 100 ps made the jumps
-larger. What moves between cycles is where the time points fall around the feedback edge and the pump pulse, and
-with them the charge that the transistor PFD and pump put on vc. In one jump of the 100 ps run at N = 10, vc after
-the pump pulse came out 0.33 mV lower than in the cycle before, with both pulse widths within 1.5 ps of it, which
-moved fb by 2.9 ps. The 400 ps step also made the phase stick: at ss the CI run's tail lay flat at -385 ps, but
-with 200 ps or smaller steps it keeps moving, to -361 ps at 200 ps and -351 ps at 50 ps by cycle 100.
+It is not the oscillator's own phase integration. d_osc advances its phase at each time point with the frequency of
+that point over the whole step and places its next edge from there. Integrating the recorded vc of the 400 ps tt run
+that way and with the trapezoidal rule differs by 0.1 ps a reference cycle, and by less than 0.1 ps from one cycle
+to the next. Nor is it the edges of the bridge into the PFD: 20 ps edges in place of 100 ps made the jumps larger.
+What moves between cycles is where the time points fall around the feedback edge and the pump pulse, and with them
+the charge that the transistor PFD and pump put on vc. In one jump of the 100 ps run at N = 10, vc after the pump
+pulse came out 0.33 mV lower than in the cycle before, with both pulse widths within 1.5 ps of that cycle's, which
+moved fb by 2.9 ps. The 400 ps step also made the phase stick: at ss the CI run's tail lay flat at -385 ps, but with
+200 ps or smaller steps it keeps moving, to -361 ps at 200 ps and -351 ps at 50 ps by cycle 100.
 
 ## Fix
 
 The settling run's maximum step is now 200 ps. That costs about 14 % more iterations at tt (12 % at ss and 17 % at
 ff, 9 % at N = 10), which puts the run at about 370 s of CPU on the CI run's load against the twin's 480 s. A step
-of 100 ps was no better, and 50 ps was smoother still at the cost of 88 to 99 % more iterations. Tightening trtol
-to 1 costs 41 to 53 %. An oscillator model with its own analog phase would not remove what is left, which sits in the
+of 100 ps was no better, and 50 ps was smoother still at the cost of 88 to 99 % more iterations. Tightening trtol to
+1 costs 41 to 53 %. An oscillator model with its own analog phase would not remove what is left, which sits in the
 transistor PFD and pump.
 
 ## What is left
 
-At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts,
-so the spread there is 20 to 25 ps with every step of 200 ps or less. That is the loop's own slow tail, and it stays
-inside the hold band of 25 ps either side of the mean (15 ps at most). At ff the phase alternates by up to 2.4 ps between cycles at
-200 ps.
+At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts, so
+the spread there is 20 to 25 ps with every step of 200 ps or less. That is the loop's own slow tail, and it stays
+inside the hold band of 25 ps either side of the mean (15 ps at most). Run for 140 cycles at 200 ps, the ss deck
+settled at -357.7 ps with a spread of 1.5 ps over its final 20 cycles (40712 time points, 135826 iterations, 333 s
+of CPU). Those 40 % more cycles would take the run to about 440 s at ss and 510 s at tt on the CI run's load, as
+long as the twin's 480 s or longer, so the run keeps its 100 cycles. At ff the phase alternates by up to 2.4 ps
+between cycles at 200 ps.
 
 The settling deck takes the ratio (settle_deck and settle_first_feedback), with the code and the table given for
 that ratio's output frequency, and presets the logic to it with the wrapper's +ratio plusarg, so icp and cth follow.
