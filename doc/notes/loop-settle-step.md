@@ -11,10 +11,10 @@ cycles as settle_spread_ps.
 
 Every run below is the settling deck alone, at N = 20 from the CI run's own deck and model inputs of 5586214 with
 only the step (or the one setting named) changed, or at N = 10 at tt from the same deck builder with the ring's
-table at code 154 (500 MHz at 0.899 V, from oscillator decks of the extracted ring). All are behavioural oscillator
-and divider with the rest on transistors, run as `ngspice -b settle.sp` in a run folder outside the project
-(FOLDER), two at a time on a machine shared with other simulations. The CPU per iteration moved with that load by up
-to 1.8 times, so the Newton iterations compare the cost better than the CPU.
+table at code 154 (500 MHz at 0.899 V, from oscillator decks of the extracted ring) and vc preset there or 2 mV
+either side. All are behavioural oscillator and divider with the rest on transistors, run as `ngspice -b settle.sp`
+in a run folder outside the project (FOLDER), two at a time on a machine shared with other simulations. The CPU per
+iteration moved with that load by up to 1.8 times, so the Newton iterations compare the cost better than the CPU.
 
 | corner, N | maximum step | time points | iterations | CPU | spread | largest step between cycles | static phase |
 |---|---|---|---|---|---|---|---|
@@ -27,6 +27,10 @@ to 1.8 times, so the Newton iterations compare the cost better than the CPU.
 | tt, 10 | 200 ps | 22238 | 81811 | 174 s | 1.6 ps | 0.1 ps | -284.6 ps |
 | tt, 10 | 100 ps | 30951 | 102924 | 261 s | 8.8 ps | 2.8 ps | -274.9 ps |
 | tt, 10 | 50 ps | 49393 | 149433 | 490 s | 2.2 ps | 0.2 ps | -271.2 ps |
+| tt, 10, vc 2 mV up | 200 ps | 22232 | 81759 | 186 s | 12.3 ps | 3.4 ps | -295.4 ps |
+| tt, 10, vc 2 mV up | 100 ps | 30992 | 103244 | 304 s | 4.1 ps | 1.0 ps | -290.5 ps |
+| tt, 10, vc 2 mV up | 50 ps | 49367 | 149627 | 438 s | 36.5 ps | 9.0 ps | -288.2 ps |
+| tt, 10, vc 2 mV down | 200 ps | 22099 | 81201 | 189 s | 2.6 ps | 2.4 ps | -274.8 ps |
 | ss, 20 | 400 ps | 25245 | 88825 | 240 s | 8.4 ps | 4.4 ps | -385.7 ps |
 | ss, 20 | 200 ps | 30256 | 99763 | 222 s | 24.8 ps | 4.5 ps | -368.4 ps |
 | ss, 20 | 100 ps | 37165 | 118741 | 441 s | 24.5 ps | 4.3 ps | -370.8 ps |
@@ -40,9 +44,9 @@ although the decks are the same, so a single run says little about a spread of a
 
 ## Cause
 
-The wobble comes from the step, not from the loop. Either a smaller maximum step or a tighter truncation tolerance
-(trtol 1 in place of 7) takes the jumps between cycles from about 4 ps down to about 1 ps, while the loop, its
-inputs and its start are unchanged.
+The jumps between cycles come from the step, not from the loop. Either a smaller maximum step or a tighter
+truncation tolerance (trtol 1 in place of 7) takes the jumps between cycles from about 4 ps down to about 1 ps,
+while the loop, its inputs and its start are unchanged.
 
 It is not the oscillator's own phase integration. d_osc advances its phase at each time point with the frequency of
 that point over the whole step and places its next edge from there. Integrating the recorded vc of the 400 ps tt run
@@ -58,19 +62,32 @@ moved fb by 2.9 ps. The 400 ps step also made the phase stick: at ss the CI run'
 
 The settling run's maximum step is now 200 ps. That costs about 14 % more iterations at tt (12 % at ss and 17 % at
 ff, 9 % at N = 10), which puts the run at about 370 s of CPU on the CI run's load against the twin's 480 s. A step
-of 100 ps was no better, and 50 ps was smoother still at the cost of 88 to 99 % more iterations. Tightening trtol to
-1 costs 41 to 53 %. An oscillator model with its own analog phase would not remove what is left, which sits in the
-transistor PFD and pump.
+of 100 ps was no better, and 50 ps took the jumps at N = 10 down to 0.2 ps, but not the slip described below, at the
+cost of 88 to 99 % more iterations. Tightening trtol to 1 costs 41 to 53 %. An oscillator model with its own analog
+phase would not remove what is left, which sits in the transistor PFD and pump.
 
 ## What is left
 
-At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts, so
-the spread there is 20 to 25 ps with every step of 200 ps or less. That is the loop's own slow tail, and it stays
-inside the hold band of 25 ps either side of the mean (15 ps at most). Run for 140 cycles at 200 ps, the ss deck
-settled at -357.7 ps with a spread of 1.5 ps over its final 20 cycles (40712 time points, 135826 iterations, 333 s
-of CPU). Those 40 % more cycles would take the run to about 440 s at ss and 510 s at tt on the CI run's load, as
-long as the twin's 480 s or longer, so the run keeps its 100 cycles. At ff the phase alternates by up to 2.4 ps
-between cycles at 200 ps.
+The step does not cure everything. On its way to lock the phase sticks for tens of cycles and then slips by 25 to 35
+ps within about 5 cycles, at every step from 400 ps to 50 ps, and the step only decides at which cycle. At tt, N =
+10 it stuck near -330 ps and slipped to about -290 ps. In the slip of the 100 ps run, the PFD's reset overlap (the
+up pulse) went between 173 and 182 ps from one cycle to the next, and with it the cycle's mean vc by up to 0.5 mV,
+while vcap fell smoothly and no logic output changed. When the slip falls in the final 20 cycles the spread reads 12
+to 36 ps, and the run at 50 ps with vc preset 2 mV high held only 18 of the 20 cycles, as an earlier settling run at
+N = 10 did (19 of 20). The cause lies in the PFD and pump near the lock lead, not in the oscillator or the step, and
+it is open.
+
+At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts of
+the same kind, so the spread there is 20 to 25 ps with every step of 200 ps or less. It stays inside the hold band
+of 25 ps either side of the mean (15 ps at most). Run for 140 cycles at 200 ps, the ss deck settled at -357.7 ps
+with a spread of 1.5 ps over its final 20 cycles (40712 time points, 135826 iterations, 333 s of CPU). Those 40 %
+more cycles would take the run to about 440 s at ss and 510 s at tt on the CI run's load, as long as the twin's 480
+s or longer, so the run keeps its 100 cycles. At ff the phase alternates by up to 2.4 ps between cycles at 200 ps.
+
+`signoff sim signoff/gorset.toml loop --corner ss` on 79c24fe, with the settling run at 200 ps, printed hold_cycles
+20, static_phase_ps -370.6, settle_lock_cycle 32 and settle_spread_ps 24.6 (against 20, -385.3, 32 and a spread of
+5.2 ps in the CI record of 5586214). Its settling run took 369 s of CPU beside the twin's 480 s, on a machine shared
+with other simulations, and the whole bench 20.8 minutes of wall time.
 
 The settling deck takes the ratio (settle_deck and settle_first_feedback), with the code and the table given for
 that ratio's output frequency, and presets the logic to it with the wrapper's +ratio plusarg, so icp and cth follow.
