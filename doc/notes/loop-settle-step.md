@@ -68,14 +68,20 @@ phase would not remove what is left, which sits in the transistor PFD and pump.
 
 ## What is left
 
-The step does not cure everything. On its way to lock the phase sticks for tens of cycles and then slips by 25 to 35
-ps within about 5 cycles, at every step from 400 ps to 50 ps, and the step only decides at which cycle. At tt, N =
-10 it stuck near -330 ps and slipped to about -290 ps. In the slip of the 100 ps run, the PFD's reset overlap (the
-up pulse) went between 173 and 182 ps from one cycle to the next, and with it the cycle's mean vc by up to 0.5 mV,
-while vcap fell smoothly and no logic output changed. When the slip falls in the final 20 cycles the spread reads 12
-to 36 ps, and the run at 50 ps with vc preset 2 mV high held only 18 of the 20 cycles, as an earlier settling run at
-N = 10 did (19 of 20). The cause lies in the PFD and pump near the lock lead, not in the oscillator or the step, and
-it is open.
+The step does not cure everything. On its way to lock the phase sticks for tens of cycles and then slips by 25 to
+35 ps within about 5 cycles, at every maximum step from 400 ps to 50 ps, and the step only decides at which cycle. At
+tt, N = 10 it stuck near -330 ps and slipped to about -290 ps. In the slip of the 100 ps run, the PFD's reset overlap
+(the up pulse) went between 173 and 182 ps from one cycle to the next, and with it the cycle's mean vc by up to
+0.5 mV, while vcap fell smoothly and no logic output changed. When the slip falls in the final 20 cycles the spread
+reads 12 to 36 ps, and the run at 50 ps with vc preset 2 mV high held only 18 of the 20 cycles, as an earlier
+settling run at N = 10 did (19 of 20). The slip is numerical too. The PFD and pump alone at N = 10 (the
+characterisation's charge deck with 5 ps steps, leads of 250 to 360 ps in 5 ps steps) keep the overlap at 183.0 to
+183.3 ps with a charge that falls linearly with the lead, and the same settling run with trtol 1 at 400 ps or trtol 2
+at 200 ps keeps it within 177 to 179 ps and approaches lock without a slip (113712 and 103056 iterations, 5.5 and
+7.2 ps of spread). With trtol 2 at 200 ps the N = 20 runs approach lock smoothly as well, but slowly: over the final
+20 cycles the phase still moved from -267 to -256 ps at tt and from -369 to -358 ps at ss (spreads of 11.2 and
+11.1 ps, 125559 and 114443 iterations, 39 % and 29 % more than at 400 ps). With the numerics that accurate, 100
+cycles are too few for a spread of a few ps, and the CPU for a longer run is not there, so the run keeps trtol 7.
 
 At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts of
 the same kind, so the spread there is 20 to 25 ps with every step of 200 ps or less. It stays inside the hold band
