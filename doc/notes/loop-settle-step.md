@@ -94,6 +94,9 @@ s or longer, so the run keeps its 100 cycles. At ff the phase alternates by up t
 20, static_phase_ps -370.6, settle_lock_cycle 32 and settle_spread_ps 24.6 (against 20, -385.3, 32 and a spread of
 5.2 ps in the CI record of 5586214). Its settling run took 369 s of CPU beside the twin's 480 s, on a machine shared
 with other simulations, and the whole bench 20.8 minutes of wall time.
+At tt (`--corner tt`, on 8815d91, the same settling deck) it printed hold_cycles 20, static_phase_ps -256.2,
+settle_lock_cycle 32 and settle_spread_ps 1.8 (CI record: 20, -253.8, 32 and 7.2 ps), with the settling run at 388 s
+of CPU beside the twin's 541 s.
 
 The settling deck takes the ratio (settle_deck and settle_first_feedback), with the code and the table given for
 that ratio's output frequency, and presets the logic to it with the wrapper's +ratio plusarg, so icp and cth follow.
