@@ -65,6 +65,10 @@ MONITORS = ["lock", "lol"]
 OSCILLATOR_CONTROLS = [f"code{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)] + ["s"]
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(vcap)", "v(lock)", "v(lol)", "i(vdd)"]
 SETTLE_RECORD = RECORD[:-1]
+# The logic's bridges sit low in the operating point and give the wrapper's preset only after d_cosim's delay and
+# one edge, so the lines the preset holds high are driven at their level until this time, well before any reference
+# edge, and by the logic from then on.
+PRESET_HANDOVER = 1e-9
 # ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE instance, which cuts the
 # step at every edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
 TRTOL = 7
@@ -242,6 +246,16 @@ def compile_logic(corner):
     return target.name
 
 
+def preset_levels(code, vdd):
+    """The levels at which the wrapper's preset drives the logic's outputs at N = RATIO, by line."""
+    levels = {"clr": 0.0, "hold": 0.0, "pen": vdd, "s": vdd * (RATIO & 1)}
+    levels.update({f"code{bit}": vdd * (code >> bit & 1) for bit in range(8)})
+    levels.update({f"icp{bit}": vdd * (RATIO >> bit & 1) for bit in range(5)})
+    levels.update({f"cth{unit}": vdd * (unit + 10 < RATIO) for unit in range(10)})
+    levels.update({f"p{bit}": vdd * (RATIO >> (bit + 1) & 1) for bit in range(4)})
+    return levels
+
+
 def logic_lines(corner, vvp, code, locked, pump, unused=()):
     """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm.
 
@@ -255,9 +269,16 @@ def logic_lines(corner, vvp, code, locked, pump, unused=()):
     held = {"en": vdd} if pump else {"en": vdd, "pen": 0}
     monitors = MONITORS + list(held)
     driven = [name for name in LOGIC_OUTPUTS if name not in monitors and name not in unused]
+    levels = preset_levels(code, vdd)
     sources = "\n".join(f"vbench_{name} bench_{name} 0 {level:.4g}\nrbench_{name} bench_{name} {name} 1k"
                          for name, level in held.items())
-    resistors = "\n".join(f"rdrive_{name} drive_{name} {name} 1k" for name in driven)
+    resistors = []
+    for name in driven:
+        if levels[name] > 0:
+            resistors.append(f"bpreset_{name} preset_{name} 0 v = time < {PRESET_HANDOVER:g} ? {levels[name]:.4g} : "
+                             f"v(drive_{name})\nrdrive_{name} preset_{name} {name} 1k")
+        else:
+            resistors.append(f"rdrive_{name} drive_{name} {name} 1k")
     loads = "\n".join(f"cread_{name} {name} 0 2f" for name in LOGIC_INPUTS[1:])
     return f"""* logic: preset wrapper around the RTL, clocked by ref
 aread [{" ".join(LOGIC_INPUTS)}] [{digital_in}] logic_in
@@ -269,7 +290,8 @@ actl [{digital_in}] [{digital_out}] logic
 adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(f"drive_{name}" for name in driven)}] logic_out
 amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if name in MONITORS else f"logic_{name}" for name in monitors)}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
-{resistors}
+* Lines the preset holds high take their level from the operating point, as in a loop that has been running.
+{chr(10).join(resistors)}
 {sources}
 """
 
@@ -317,7 +339,11 @@ cload clk_out 0 100f
 * Presets: the filter at the lock voltage, the PFD idle, one ring node low to start the ring, and the divider at
 * count 15 with the prescaler's flip-flops low. Left to the operating point, the divider's power-up state changed
 * with the length of the run, and the first feedback edge of the free run then missed the others' by 2 ns.
+* The PFD's flip-flops are preset to their reset state, masters and slaves. With up and dn alone preset, they sat
+* halfway in the operating point and both outputs rose at time zero, and up was still high when pen rose, which
+* lifted vc by about 20 mV.
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
++ v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.xpfd.um2)=0 v(xtop.xpfd.dm2)=0
 + v(xtop.xcount.c3_n)=0 v(xtop.xcount.c2_n)=0 v(xtop.xcount.c1_n)=0 v(xtop.xcount.c0_n)=0
 + v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0
 {control_lines(corner, stop, LOOP_STEP, record, RECORD)}"""
@@ -392,13 +418,13 @@ def settle_first_feedback(table, vc, delay):
 
 
 def free_run(corner, vvp, code, vc):
-    """The loop with the logic, no reference after the reset edge and the pump held off, for the free frequency.
+    """The loop with the logic, no reference and the pump held off, for the free frequency.
 
     The bias and the ring start in their running state, so every output edge from FREE_START on gives the
     free-running frequency, and the first feedback edge sets where the loop runs' reference begins.
     """
     record = corner.folder / "free.txt"
-    wave = pulse_wave(corner.vdd, [RESET_EDGE], FREE_STOP)
+    wave = pulse_wave(corner.vdd, [], FREE_STOP)
     run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
                                            pump=False)})
     columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
@@ -422,13 +448,11 @@ def free_divider_delay(corner):
     return measure.divider_delay(out[out >= FREE_START], fb[fb >= FREE_START])
 
 
-def reference(corner, first, cycles, reset=True):
+def reference(corner, first, cycles, reset=False):
     """Reference edges from first, and a stop 6 ns after the last, before its pulse ends.
 
-    The logic's outputs reach the top only after time zero, and the PFD of the whole loop comes out of the operating
-    point with dn high, so a reference edge at RESET_EDGE clears it before pen rises. Then the reference waits for
-    the loop. The settling run's PFD starts idle, since its fb starts low, and that edge would hold up until the
-    first feedback edge, so it goes without.
+    The PFD starts idle in every run, so the reference simply waits for the loop. An edge at time zero (reset) is
+    left out unless asked for.
     """
     edges = first + REF_PERIOD * np.arange(cycles + 1)
     stop = edges[-1] + 0.3 * REF_PERIOD

@@ -139,9 +139,10 @@ def write_record(path, shift):
     out_edges = np.arange(FB_FIRST + 0.3e-9, time[-1] - 1e-9, 1e-9)
     out_edges = out_edges + np.array([shift(edge) for edge in out_edges])
     columns = [time, edges_wave(time, [10e-12, *ref_edges], 10e-9), edges_wave(time, ref_edges + 0.1e-9, 5e-9),
-               edges_wave(time, out_edges, 0.5e-9), np.full(len(time), 0.9), np.full(len(time), VDD),
+               edges_wave(time, out_edges, 0.5e-9), np.full(len(time), 0.9), np.full(len(time), 0.9),
+               np.full(len(time), VDD),
                np.zeros(len(time)), np.full(len(time), -2e-3)]
-    header = "time v(ref) v(fb) v(clk_out) v(vc) v(lock) v(lol) i(vdd)"
+    header = "time v(ref) v(fb) v(clk_out) v(vc) v(vcap) v(lock) v(lol) i(vdd)"
     np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.12e")
 
 
