@@ -39,6 +39,12 @@ loop-full: setup layout
 loop-edges: setup layout
 	$(PYTHON) scripts/loop_edges.py build/loop-edges --jobs 4
 
+# the loop bench's twin with no phase step at every corner, and doc/zero-step.md, outside CI (about an hour on
+# 2 cores); a rerun keeps the runs that finished
+.PHONY: zero-step
+zero-step: setup layout
+	$(PYTHON) scripts/zero_step.py build/zero-step --jobs 2
+
 # logic bench and reset test in Icarus, outside signoff
 logic: setup
 	$(PYTHON) benches/logic/run.py
