@@ -256,12 +256,13 @@ def preset_levels(code, vdd):
     return levels
 
 
-def logic_lines(corner, vvp, code, locked, pump, unused=()):
+def logic_lines(corner, vvp, code, locked, pump, unused=(), held_start=False):
     """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm.
 
     The analog enable comes from the bench, high from the operating point as in a loop that has been running, so
     the bias and the ring start in their running state; the logic's own en is recorded as a monitor. Without pump,
-    pen is held low by the bench as well, for the free-running run. Outputs named in unused stay digital.
+    pen is held low by the bench as well, for the free-running run. Outputs named in unused stay digital. With
+    held_start, the lines that the preset drives high are at their level from the operating point as well.
     """
     vdd = corner.vdd
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
@@ -274,7 +275,7 @@ def logic_lines(corner, vvp, code, locked, pump, unused=()):
                          for name, level in held.items())
     resistors = []
     for name in driven:
-        if levels[name] > 0:
+        if held_start and levels[name] > 0:
             resistors.append(f"bpreset_{name} preset_{name} 0 v = time < {PRESET_HANDOVER:g} ? {levels[name]:.4g} : "
                              f"v(drive_{name})\nrdrive_{name} preset_{name} {name} 1k")
         else:
@@ -290,7 +291,6 @@ actl [{digital_in}] [{digital_out}] logic
 adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(f"drive_{name}" for name in driven)}] logic_out
 amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if name in MONITORS else f"logic_{name}" for name in monitors)}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
-* Lines the preset holds high take their level from the operating point, as in a loop that has been running.
 {chr(10).join(resistors)}
 {sources}
 """
@@ -334,7 +334,8 @@ xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold c
 + icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0
 + code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0 s vdd 0 gorset_analog
 cload clk_out 0 100f
-{logic_lines(corner, vvp, code, locked, pump)}
+* Lines that the preset drives high take their level from the operating point, as in a loop that has been running.
+{logic_lines(corner, vvp, code, locked, pump, held_start=True)}
 {strike_text}
 * Presets: the filter at the lock voltage, the PFD idle, one ring node low to start the ring, and the divider at
 * count 15 with the prescaler's flip-flops low. Left to the operating point, the divider's power-up state changed

@@ -190,6 +190,9 @@ def main():
     if not options.folder:
         parser.error("a run folder is needed")
 
+    commit = loop_edges.git("rev-parse", "--short", "HEAD") or "an unrecorded commit"
+    if loop_edges.git("status", "--porcelain", "scripts/zero_step.py", "model", "benches", "rtl"):
+        commit += ", with changes"
     folder = pathlib.Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     loop_edges.take_slots(folder, options.jobs)
@@ -209,7 +212,7 @@ def main():
 
     described = json.loads((folder / options.corners[0] / "corner.json").read_text())
     run = {"command": "python3 scripts/zero_step.py " + " ".join(sys.argv[1:]).replace(str(options.folder), "FOLDER"),
-           "commit": loop_edges.git("rev-parse", "--short", "HEAD") or "an unrecorded commit",
+           "commit": commit,
            "source": described["source"], "jobs": options.jobs, "times": loop_edges.LEDGER.read()}
     (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     write_document(options.out, results, run)

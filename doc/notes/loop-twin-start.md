@@ -1,0 +1,34 @@
+# Loop bench: the transistor runs did not start in lock
+
+The transistor runs of the loop bench (free, twin, struck) preset vc and vcap to the lock voltage, but vc still rose
+by 24, 21 and 19 mV within the first nanosecond at tt, ss and ff in the clean-clone sign-off of 5586214 and took
+more than 10 ns to come back. We reran that run's tt twin deck for two reference cycles with the pump's switch
+nodes, the R2 leg nodes, the C2 leg plates, the PFD outputs and the logic's lines saved (schematic loop, extracted
+ring). It reproduced the sign-off's first three cycle errors to 0.1 ps, and showed two separate kicks.
+
+| Time | What happens | vc |
+|---|---|---|
+| 0 to 0.2 ns | The PFD comes out of the operating point with both slave latches halfway (uq and dq at 0.94 V, upb and dnb at 0.12 V, only up and dn preset low), so up and dn both rise at time zero. The edge at 10 ps that was meant to clear the PFD does not end them before pen rises. | 909.2 mV |
+| 0.2 to 0.35 ns | The logic's outputs come up from 0 V, where the bridges hold them through the operating point. The gates of R2 leg 4 (19 um nmos, 76 um pmos) and the C2 leg switches kick rl4 to 1.05 V and vc by about 21 mV, most of which comes back within 0.1 ns. | up to 930 mV |
+| 0.35 to 0.75 ns | pen is high while up is still high from the PFD's start, so the up switches pull sw4 and sw2 to 1.74 V. | 933.3 mV at 1 ns |
+
+The second kick alone leaves vc 1.4 mV high at 1 ns, settling over about 20 ns. The up pulse is the larger part.
+Part of its charge ends on C1 (vcap 0.27 mV high at 27 ns) and so stays for the rest of the run. The code lines
+also rise at about 0.25 ns, so the ring runs at code 0 for its first quarter nanosecond. That moves every feedback
+edge by a fixed amount, and the free run that places the reference has the same start, so it cancels there.
+
+## Fix
+
+Every transistor run now starts from a consistent state. The changes are in the loop bench's deck only, and no cell
+was changed.
+
+- The PFD's four flip-flop nodes (uq, dq and the masters um2, dm2) are preset to their reset state, as the settling
+  run already did (see Loop bench: the reset edge in the settling run). The reference's edge at 10 ps is dropped
+  from the twin, the struck runs and the free run, so the PFD stays idle until the first real edge.
+- Every logic line that the wrapper's preset drives high (pen, the icp and cth bits, the code and the counters'
+  ratio bits) is driven at its preset level from the operating point and handed to the logic's bridge at 1 ns.
+  The logic is only clocked by ref, whose first edge is about 20 ns later. Lines preset low already start right.
+
+With both changes the same two-cycle run at tt held vc within 0.02 mV of its preset from time zero to the first
+reference edge at 27.6 ns, and sw4, rl4 and the C2 leg plates did not move. The loop bench's own step then starts
+at that first edge.
