@@ -35,12 +35,13 @@ def phase_spread(errors):
     return float(np.max(errors) - np.min(errors)), float(errors[-1] - errors[0])
 
 
-def next_start(errors, vcap, first_fb, ring_start, gain, vc):
+def next_start(errors, vcap, first_fb, ring_start, gain, vc, delay):
     """Lead, vc and first feedback edge for the next run, from where this run went.
 
-    The next run starts at this run's last error and with vc at the vcap of its last cycle. Its ring then runs
-    at a frequency (vcap - vc) gain higher from time zero, so its first feedback edge comes that much earlier than
-    this run's.
+    The next run starts at this run's last error and with vc at the vcap of its last cycle. The reference's
+    measured edge comes delay after the time it is placed at, so the lead asked for is that much larger. The ring
+    runs at a frequency (vcap - vc) gain higher from time zero, so the first feedback edge comes that much earlier
+    than this run's.
     """
     errors, vcap = np.asarray(errors, float), np.asarray(vcap, float)
     if len(errors) < 2 or len(vcap) < 1 or not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vcap))):
@@ -49,7 +50,7 @@ def next_start(errors, vcap, first_fb, ring_start, gain, vc):
         raise measure.MeasureError(f"no ring start before the first feedback edge, or a gain of {gain:g} Hz/V")
     end = float(vcap[-1])
     first = ring_start + (first_fb - ring_start) / (1 + (end - vc) * gain / TARGET)
-    return float(errors[-1]), end, float(first)
+    return float(errors[-1] + delay), end, float(first)
 
 
 # Runs
@@ -94,7 +95,7 @@ def twin(corner, found, name, lead, vc, first):
     vcap = measure.samples_at(columns["time"], columns["v(vcap)"], ref[:CYCLES])
     flags = len(measure.rising_edges(columns["time"], columns["v(lol)"], corner.vdd / 2))
     return {"name": name, "lead": lead, "vc": vc, "first": first, "errors": errors.tolist(), "vcap": vcap.tolist(),
-            "first_fb": float(ref[0] + errors[0]), "lol_flags": flags}
+            "first_fb": float(ref[0] + errors[0]), "ref_delay": float(ref[0] - edges[0]), "lol_flags": flags}
 
 
 def corner_runs(corner, runs):
@@ -114,7 +115,7 @@ def corner_runs(corner, runs):
             if run["spread"] <= LIMIT:
                 break
             lead, vc, first = next_start(run["errors"], run["vcap"], run["first_fb"], found["ring_start"],
-                                         found["kv"], vc)
+                                         found["kv"], vc, run["ref_delay"])
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
         result["error"] = str(error)[:400]
     return result
@@ -138,7 +139,9 @@ def write_document(path, results, run):
         "locked lead rather than 500 ps ahead, so nothing should move. The first run starts at the lock lead of the "
         "pump's charge sweep (the lead at which one reference cycle leaves no net charge on vc) and at the free "
         "run's corrected vc. Each further run starts from where the one before went: at its last cycle error, with "
-        "vc and vcap at its last vcap, and with the first feedback edge moved for that vc. The runs stop once the "
+        "vc and vcap at its last vcap, and with the first feedback edge moved for that vc. The reference's measured "
+        "edge comes about 29 ps after the time it is placed at (half its 50 ps ramp and the 200 Ohm source), and "
+        "the first run measures that delay, so later runs ask for a lead that much larger. The runs stop once the "
         f"phase error stays within {ps(LIMIT)} ps over the {CYCLES} cycles, or after {RUNS} runs.",
         "",
         "| Corner | Code | Run | Lead (ps) | vc (mV) | First error (ps) | Spread (ps) | Drift (ps) | LOL flags |",

@@ -41,14 +41,14 @@ class NextStart(unittest.TestCase):
     VCAP = [0.9100, 0.9104, 0.9110]
 
     def test_starts_where_the_run_went(self):
-        lead, vc, first = zero_step.next_start(self.ERRORS, self.VCAP, 28e-9, 0.0, 500e6, 0.9100)
-        self.assertAlmostEqual(lead, -270e-12, delta=1e-16)
+        lead, vc, first = zero_step.next_start(self.ERRORS, self.VCAP, 28e-9, 0.0, 500e6, 0.9100, 29e-12)
+        self.assertAlmostEqual(lead, -241e-12, delta=1e-16)
         self.assertAlmostEqual(vc, 0.9110, delta=1e-9)
         # 1 mV at 500 MHz/V runs the ring 0.05 % fast, so the edge 28 ns out comes 14 ps earlier
         self.assertAlmostEqual(first, 28e-9 - 13.993e-12, delta=0.01e-12)
 
     def test_lower_vcap_delays_the_edge(self):
-        _, _, first = zero_step.next_start(self.ERRORS, [0.9090], 28e-9, 1e-9, 500e6, 0.9100)
+        _, _, first = zero_step.next_start(self.ERRORS, [0.9090], 28e-9, 1e-9, 500e6, 0.9100, 0.0)
         self.assertAlmostEqual(first - 28e-9, 27e-9 * 5e-4 / (1 - 5e-4), delta=0.01e-12)
 
     def test_garbled_inputs_fail(self):
@@ -58,7 +58,7 @@ class NextStart(unittest.TestCase):
                                          (self.ERRORS, self.VCAP, -500e6, 0.0),
                                          (self.ERRORS, self.VCAP, 500e6, 30e-9)):
             with self.assertRaises(measure.MeasureError):
-                zero_step.next_start(errors, vcap, 28e-9, ring, gain, 0.9100)
+                zero_step.next_start(errors, vcap, 28e-9, ring, gain, 0.9100, 29e-12)
 
 
 if __name__ == "__main__":
