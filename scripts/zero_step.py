@@ -53,6 +53,34 @@ def next_start(errors, vcap, first_fb, ring_start, gain, vc, delay):
     return float(errors[-1] + delay), end, float(first)
 
 
+def superposed_start(starts, records):
+    """First error and vc from which the loop's phase stays put, from three or more runs with other starts.
+
+    Near lock the loop is linear, so every run's phase moves from its first error by a fixed record, plus a
+    record for each unit of first error and each volt of vc. A least-squares fit over the runs gives the three
+    records cycle by cycle, and a second fit the start at which their sum is zero at every cycle.
+    """
+    starts = np.asarray(starts, float)
+    records = np.asarray(records, float)
+    if starts.ndim != 2 or starts.shape[1] != 2 or records.ndim != 2 or len(records) != len(starts):
+        raise measure.MeasureError("each run needs its first error, its vc and a record of equal length")
+    if len(starts) < 3 or records.shape[1] < 3 or not (np.all(np.isfinite(starts)) and np.all(np.isfinite(records))):
+        raise measure.MeasureError("too few runs or cycles, or a garbled one, to solve for the start")
+    scale = np.ptp(starts, axis=0)
+    if np.any(scale <= 0):
+        raise measure.MeasureError("the runs share a first error or a vc, so the start can't be solved for")
+    centre = starts.mean(axis=0)
+    design = np.column_stack([np.ones(len(starts)), (starts - centre) / scale])
+    if np.linalg.matrix_rank(design, tol=1e-6) < 3:
+        raise measure.MeasureError("the runs' starts lie on a line, so the start can't be solved for")
+    moves = records - records[:, :1]
+    fitted = np.linalg.lstsq(design, moves, rcond=None)[0]
+    offset, per_error, per_vc = fitted
+    solution = np.linalg.lstsq(np.column_stack([per_error, per_vc]), -offset, rcond=None)[0]
+    start = centre + solution * scale
+    return float(start[0]), float(start[1])
+
+
 # Runs
 
 def take_corner(folder):
@@ -116,6 +144,14 @@ def corner_runs(corner, runs):
                 break
             lead, vc, first = next_start(run["errors"], run["vcap"], run["first_fb"], found["ring_start"],
                                          found["kv"], vc, run["ref_delay"])
+            # From three runs on, the start comes from all of them together.
+            if len(result["runs"]) >= 3:
+                taken = result["runs"]
+                error, vc = superposed_start([(each["errors"][0], each["vc"]) for each in taken],
+                                             [each["errors"] for each in taken])
+                lead = error + run["ref_delay"]
+                first = found["ring_start"] + (run["first_fb"] - found["ring_start"]) / (
+                    1 + (vc - run["vc"]) * found["kv"] / TARGET)
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
         result["error"] = str(error)[:400]
     return result

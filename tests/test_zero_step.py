@@ -63,3 +63,43 @@ class NextStart(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Superposed(unittest.TestCase):
+    # a linear loop: the phase moves by a record of its own plus records per unit of first error and of vc
+    CYCLES = 24
+    TAIL = np.exp(-np.arange(24) / 6.0)
+    LOCK = (-200e-12, 0.9500)
+
+    def records(self, starts):
+        records = []
+        for error, vc in starts:
+            moves = (self.LOCK[0] - error) * (1 - self.TAIL) + (vc - self.LOCK[1]) * 30e-9 * np.arange(24) * self.TAIL
+            records.append(error + moves)
+        return records
+
+    def test_known_lock(self):
+        starts = [(-217e-12, 0.95008), (-229e-12, 0.95014), (-200e-12, 0.95015)]
+        error, vc = zero_step.superposed_start(starts, self.records(starts))
+        self.assertAlmostEqual(error, self.LOCK[0], delta=0.01e-12)
+        self.assertAlmostEqual(vc, self.LOCK[1], delta=1e-7)
+
+    def test_order_of_the_runs_does_not_matter(self):
+        starts = [(-190e-12, 0.9503), (-215e-12, 0.9498), (-205e-12, 0.9501), (-199e-12, 0.9497)]
+        forward = zero_step.superposed_start(starts, self.records(starts))
+        backward = zero_step.superposed_start(starts[::-1], self.records(starts[::-1]))
+        np.testing.assert_allclose(forward, backward, rtol=1e-9)
+        self.assertAlmostEqual(forward[0], self.LOCK[0], delta=0.01e-12)
+
+    def test_starts_on_a_line_fail(self):
+        starts = [(-210e-12, 0.9500), (-220e-12, 0.9501), (-230e-12, 0.9502)]
+        with self.assertRaises(measure.MeasureError):
+            zero_step.superposed_start(starts, self.records(starts))
+
+    def test_garbled_inputs_fail(self):
+        starts = [(-217e-12, 0.95008), (-229e-12, 0.95014), (-200e-12, 0.95015)]
+        records = self.records(starts)
+        for given, taken in ((starts[:2], records[:2]), (starts, records[:2]), (starts, [r[:2] for r in records]),
+                             (starts, [records[0], records[1], np.full(24, np.nan)])):
+            with self.assertRaises(measure.MeasureError):
+                zero_step.superposed_start(given, taken)
