@@ -65,6 +65,14 @@ MONITORS = ["lock", "lol"]
 OSCILLATOR_CONTROLS = [f"code{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)] + ["s"]
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(vcap)", "v(lock)", "v(lol)", "i(vdd)"]
 SETTLE_RECORD = RECORD[:-1]
+# The comparators' input RC nodes on vcap's side. Each input pair's gate charge moves between the evaluation and
+# the precharge, so in lock these nodes sit about 3 mV below vcap at the end of an evaluation and relax towards it
+# over about 100 ns. Left at vcap by the operating point, they handed vcap about 25 fC over the first ten cycles.
+COMPARATOR_INPUTS = ["xcmph.gp", "xcmpl.gn", "xcmpsh.gp", "xcmpsl.gn"]
+INPUTS_CYCLES = 30
+INPUTS_HOLD = (10e-9, 60e-9)
+INPUTS_STEP = 10e-12
+
 # The logic's bridges sit low in the operating point and give the wrapper's preset only after d_cosim's delay and
 # one edge, so the lines the preset holds high are driven at their level until this time, well before any reference
 # edge, and by the logic from then on.
@@ -312,15 +320,18 @@ wrdata {record} {" ".join(outputs)}
 """
 
 
-def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True):
+def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True, inputs=None):
     """The whole loop on transistors at N = 20 with the logic, started with vc and vcap preset.
 
     Every strike source is placed in every run, with zero charge where there is no deposit, so all the runs share
-    their breakpoints and stay identical up to the strike.
+    their breakpoints and stay identical up to the strike. inputs (comparator_start) presets the comparators'
+    input nodes to their locked state as well.
     """
     strike_text = "\n".join(strike_line(f"istrike{index}", sign, charge, time)
                             for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
+    rises = [time for (time, level), (_, following) in zip(ref_wave, ref_wave[1:]) if level <= 0 < following]
+    inputs_line = f"\n+ {input_presets(inputs, vc, rises[0])}" if inputs and rises else ""
     return f"""* loop at N = {RATIO}, code {code}, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
@@ -346,7 +357,7 @@ cload clk_out 0 100f
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
 + v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.xpfd.um2)=0 v(xtop.xpfd.dm2)=0
 + v(xtop.xcount.c3_n)=0 v(xtop.xcount.c2_n)=0 v(xtop.xcount.c1_n)=0 v(xtop.xcount.c0_n)=0
-+ v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0
++ v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0{inputs_line}
 {control_lines(corner, stop, LOOP_STEP, record, RECORD)}"""
 
 
@@ -418,16 +429,89 @@ def settle_first_feedback(table, vc, delay):
     return (OSC_FIRST_RISE + FB_FIRST_RISES) / frequency + delay + BRIDGE_EDGE / 2
 
 
+def inputs_deck(corner, vc, record):
+    """The window and the four comparators on a vcap held at vc, clocked by ref for INPUTS_CYCLES cycles and then
+    left evaluating."""
+    vdd = corner.vdd
+    edges = 5e-9 + REF_PERIOD * np.arange(INPUTS_CYCLES)
+    stop = edges[-1] + REF_PERIOD / 2 + INPUTS_HOLD[1] + 1e-9
+    points = " ".join(f"{time:.6g} {level:.4g}" for time, level in pulse_wave(vdd, list(edges), stop))
+    nodes = " ".join(f"v({node})" for node in COMPARATOR_INPUTS)
+    return f"""* comparators' input nodes in lock, vcap held at {vc:.5f} V
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+vdd vdd 0 {vdd}
+vref ref_source 0 pwl({points})
+rref ref_source ref 200
+vcap vcap 0 {vc:.5f}
+xwin vh vl vmid vsh vsl 0 vcap vdd 0 vwin
+xcmph ref vcap vh vhigh vhighb vdd 0 cmp
+xcmpl ref vl vcap vlow vlowb vdd 0 cmp
+xcmpsh ref vcap vsh vmid_high vmid_highb vdd 0 cmp
+xcmpsl ref vsl vcap vmid_low vmid_lowb vdd 0 cmp
+.control
+set num_threads=1
+tran {INPUTS_STEP:g} {stop:.6g} 0 {INPUTS_STEP:g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {record} v(ref) v(vcap) {nodes}
+.endc
+.end
+"""
+
+
+def read_inputs(record, vdd):
+    """Each comparator input node's offset from vcap at the end of the last evaluation, and the time constant with
+    which it relaxes towards vcap once ref stays low."""
+    names = [f"v({node})" for node in COMPARATOR_INPUTS]
+    columns = measure.read_columns(record, ["time", "v(ref)", "v(vcap)"] + names)
+    time = columns["time"]
+    rises = measure.rising_edges(time, columns["v(ref)"], vdd / 2)
+    falls = measure.rising_edges(time, -columns["v(ref)"], -vdd / 2)
+    if len(rises) != INPUTS_CYCLES or len(falls) != INPUTS_CYCLES or falls[-1] < rises[-1]:
+        raise measure.MeasureError(f"the comparators' run has {len(rises)} rising and {len(falls)} falling "
+                                   f"reference edges, not {INPUTS_CYCLES} of each")
+    found = {}
+    for node, name in zip(COMPARATOR_INPUTS, names):
+        offset = columns[name] - columns["v(vcap)"]
+        end = float(np.interp(rises[-1] - 0.3e-9, time, offset))
+        early, late = np.interp(falls[-1] + np.array(INPUTS_HOLD), time, offset)
+        if not (early * late > 0 and abs(late) < abs(early)):
+            raise measure.MeasureError(f"{node} does not relax towards vcap once ref stays low "
+                                       f"({early * 1e3:.3f} then {late * 1e3:.3f} mV)")
+        found[node] = (end, float((INPUTS_HOLD[1] - INPUTS_HOLD[0]) / np.log(early / late)))
+    return found
+
+
+def comparator_start(corner):
+    """The comparators' input offsets and time constants from the run beside the free run."""
+    return read_inputs(corner.folder / "inputs.txt", corner.vdd)
+
+
+def input_presets(inputs, vc, first):
+    """Initial conditions of the comparators' input nodes for a run whose first reference edge is at first.
+
+    ref is low from time zero to that edge, so each node starts further from vcap by the relaxation over that
+    time, and reaches its locked offset at the edge.
+    """
+    return " ".join(f"v(xtop.{node})={vc + offset * np.exp(first / tau):.5f}"
+                    for node, (offset, tau) in inputs.items())
+
+
 def free_run(corner, vvp, code, vc):
     """The loop with the logic, no reference and the pump held off, for the free frequency.
 
     The bias and the ring start in their running state, so every output edge from FREE_START on gives the
-    free-running frequency, and the first feedback edge sets where the loop runs' reference begins.
+    free-running frequency, and the first feedback edge sets where the loop runs' reference begins. The
+    comparators' run for their input presets (comparator_start) goes beside it.
     """
     record = corner.folder / "free.txt"
     wave = pulse_wave(corner.vdd, [], FREE_STOP)
     run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
-                                           pump=False)})
+                                           pump=False),
+                          "inputs": inputs_deck(corner, vc, corner.folder / "inputs.txt")})
     columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
     half = corner.vdd / 2
     fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
@@ -533,6 +617,7 @@ def loop(corner):
     try:
         fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc)
         delay = free_divider_delay(corner)
+        inputs = comparator_start(corner)
     finally:
         params = fitting.result()
         background.shutdown()
@@ -563,10 +648,10 @@ def loop(corner):
     decks = {"settle": settle_deck(corner, vvp, code, vc, table, delay, settle_stop, settle_wave,
                                    records["settle"]),
              "twin": loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
-                               records["twin"])}
+                               records["twin"], inputs=inputs)}
     for name, (_, deposit) in deposits.items():
         decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, deposit)], sign, True,
-                                records[name])
+                                records[name], inputs=inputs)
 
     started = start_decks(corner, decks)
     seconds, failures = finish_each(corner, started)

@@ -302,11 +302,13 @@ def preset(corner, share):
 
     vvp = loop_bench.compile_logic(corner)
     fb_first, ring_start, frequency_free = loop_bench.free_run(corner, vvp, code, vc)
+    inputs = loop_bench.comparator_start(corner)
     curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
     scale = frequency_free / float(curve(vc))
     vc += (TARGET - frequency_free) / gain
     fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
-    found.update(vvp=vvp, frequency_free=frequency_free, scale=scale, vc=vc, kv=gain * scale, fb_first=fb_first)
+    found.update(vvp=vvp, frequency_free=frequency_free, scale=scale, vc=vc, kv=gain * scale, fb_first=fb_first,
+                 inputs=inputs)
     return found
 
 
@@ -340,7 +342,7 @@ def twins(corner, found, fb_first, lead, pair):
             continue
         _, stop, wave = twin_reference(corner, fb_first, twin_lead)
         decks[name] = loop_bench.loop_deck(corner, found["vvp"], found["code"], found["vc"], stop, wave, [], 1, True,
-                                           corner.folder / f"{name}.txt")
+                                           corner.folder / f"{name}.txt", inputs=found.get("inputs"))
     if not decks:
         return
     running = spice.start_decks(corner, decks)

@@ -150,6 +150,7 @@ def preset(corner):
     sign, swings = loop_bench.strike_polarity(corner)
     vvp = loop_bench.compile_logic(corner)
     fb_first, ring_start, frequency_free = loop_bench.free_run(corner, vvp, code, vc)
+    inputs = loop_bench.comparator_start(corner)
 
     # the bench's correction of vc and of the first feedback edge for the free-running frequency
     vc += (spice.TARGET - frequency_free) / gain
@@ -157,7 +158,7 @@ def preset(corner):
     edges, _, _ = loop_bench.reference(corner, fb_first, loop_bench.TWIN_CYCLES)
     found = {"date": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}", "code": code, "vc": vc,
              "gain": gain, "sign": sign, "swings": {str(key): value for key, value in swings.items()},
-             "frequency_free": frequency_free, "fb_first": fb_first, "vvp": vvp,
+             "frequency_free": frequency_free, "fb_first": fb_first, "vvp": vvp, "inputs": inputs,
              "strike": edges[loop_bench.QUIET_CYCLES] + loop_bench.STRIKE_DELAY,
              "cpu": children_cpu() - spent, "wall": time.time() - started}
     path.write_text(json.dumps(found, indent=1) + "\n")
@@ -178,7 +179,7 @@ def deck(corner, found, pump, strike, record):
     edges, stop, wave = loop_bench.reference(corner, found["fb_first"], loop_bench.TWIN_CYCLES)
     sign, charge, node = (strike.sign, CHARGE, strike.node) if strike else (found["sign"], 0.0, "sw4")
     text = loop_bench.loop_deck(corner, found["vvp"], found["code"], found["vc"], stop, wave,
-                                [(found["strike"], charge)], sign, True, record)
+                                [(found["strike"], charge)], sign, True, record, inputs=found.get("inputs"))
     bench_line = loop_bench.strike_line("istrike0", sign, charge, found["strike"])
     text = replace_once(text, bench_line, loop_bench.strike_line("istrike0", sign, charge, found["strike"], node))
     if pump == "plain":

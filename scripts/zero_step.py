@@ -102,10 +102,11 @@ def preset(corner):
     vc, gain = loop_bench.tuning_gain(corner, code, known)
     vvp = loop_bench.compile_logic(corner)
     fb_first, ring_start, frequency_free = loop_bench.free_run(corner, vvp, code, vc)
+    inputs = loop_bench.comparator_start(corner)
     vc += (TARGET - frequency_free) / gain
     fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
     return {"code": code, "vc": vc, "kv": gain, "vvp": vvp, "frequency_free": frequency_free,
-            "ring_start": ring_start, "fb_first": fb_first}
+            "ring_start": ring_start, "fb_first": fb_first, "inputs": inputs}
 
 
 def twin(corner, found, name, lead, vc, first):
@@ -113,7 +114,8 @@ def twin(corner, found, name, lead, vc, first):
     record = corner.folder / f"{name}.txt"
     edges, stop, wave = loop_bench.reference(corner, first - lead, CYCLES)
     if not record.exists():
-        deck = loop_bench.loop_deck(corner, found["vvp"], found["code"], vc, stop, wave, [], 1, True, record)
+        deck = loop_bench.loop_deck(corner, found["vvp"], found["code"], vc, stop, wave, [], 1, True, record,
+                                    inputs=found["inputs"])
         spice.run_together(corner, {name: deck})
     columns, measured = loop_bench.read_run(corner, record, edges[0])
     ref = measured["ref"]
@@ -126,7 +128,7 @@ def twin(corner, found, name, lead, vc, first):
             "first_fb": float(ref[0] + errors[0]), "ref_delay": float(ref[0] - edges[0]), "lol_flags": flags}
 
 
-def corner_runs(corner, runs):
+def corner_runs(corner, runs, commit):
     """The preset, the pump's lock lead and up to runs twins, each from where the one before went."""
     result = {"corner": corner.name, "vdd": corner.vdd, "runs": []}
     try:
@@ -137,7 +139,7 @@ def corner_runs(corner, runs):
         lead, vc, first = locked["lead"], found["vc"], found["fb_first"]
         for index in range(1, runs + 1):
             run = saved(corner.folder / f"zero{index}.json",
-                        lambda: twin(corner, found, f"zero{index}", lead, vc, first))
+                        lambda: dict(twin(corner, found, f"zero{index}", lead, vc, first), commit=commit))
             run["spread"], run["drift"] = phase_spread(run["errors"])
             result["runs"].append(run)
             if run["spread"] <= LIMIT:
@@ -172,27 +174,32 @@ def write_document(path, results, run):
         "d_cosim, at N = 20 and mid-window, as the loop bench runs its twin.",
         "",
         "The twin is the loop bench's transistor run started in lock, with its reference placed at the loop's own "
-        "locked lead rather than 500 ps ahead, so nothing should move. The first run starts at the lock lead of the "
-        "pump's charge sweep (the lead at which one reference cycle leaves no net charge on vc) and at the free "
-        "run's corrected vc. Each further run starts from where the one before went: at its last cycle error, with "
-        "vc and vcap at its last vcap, and with the first feedback edge moved for that vc. The reference's measured "
-        "edge comes about 29 ps after the time it is placed at (half its 50 ps ramp and the 200 Ohm source), and "
-        "the first run measures that delay, so later runs ask for a lead that much larger. The runs stop once the "
-        f"phase error stays within {ps(LIMIT)} ps over the {CYCLES} cycles, or after {RUNS} runs.",
+        "locked lead rather than 500 ps ahead, so nothing should move. The locked lead and vc are found in steps. The "
+        "first run starts at the lock lead of the pump's charge sweep (the lead at which one reference cycle leaves "
+        "no net charge on vc) and at the free run's corrected vc. The next two runs start from where the one before "
+        "went: at its last cycle error, with vc and vcap at its last vcap, and with the first feedback edge moved for "
+        "that vc. From then on, the loop is taken as linear near lock, so that each run's phase record is a fixed "
+        "record plus one record per unit of first error and one per volt of vc. These three are fitted cycle by "
+        "cycle over every run so far, and the next run starts where their sum is zero at every cycle. The "
+        "reference's measured edge comes about 29 ps after the time it is placed at (half its 50 ps ramp and the "
+        "200 Ohm source), and each run measures that delay, so the runs after the first ask for a lead that much "
+        f"larger. The runs stop once the phase error stays within {ps(LIMIT)} ps over the {CYCLES} cycles, or after "
+        f"{run['runs']} runs.",
         "",
-        "| Corner | Code | Run | Lead (ps) | vc (mV) | First error (ps) | Spread (ps) | Drift (ps) | LOL flags |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Code | Run | Commit | Lead asked (ps) | vc (mV) | First error (ps) | Spread (ps) | Drift (ps) | "
+        "LOL flags |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         if "error" in result and not result["runs"]:
-            lines.append(f"| {result['corner']} | | | | | | failed: {result['error']} | | |")
+            lines.append(f"| {result['corner']} | | | | | | | failed: {result['error']} | | |")
             continue
         for index, twin_run in enumerate(result["runs"], 1):
-            lines.append(f"| {result['corner']} | {result['code']} | {index} | {ps(twin_run['lead'])} | "
+            lines.append(f"| {result['corner']} | {result['code']} | {index} | {twin_run['commit']} | {ps(twin_run['lead'])} | "
                          f"{twin_run['vc'] * 1e3:.2f} | {ps(twin_run['errors'][0])} | {ps(twin_run['spread'])} | "
                          f"{ps(twin_run['drift'])} | {twin_run['lol_flags']} |")
         if "error" in result:
-            lines.append(f"| {result['corner']} | | | | | | failed: {result['error']} | | |")
+            lines.append(f"| {result['corner']} | | | | | | | failed: {result['error']} | | |")
     lines += [
         "",
         "The spread is the largest cycle error less the smallest, and the drift the last less the first. An error "
@@ -246,13 +253,14 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(folder / options.corners[0])
 
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futures = {name: pool.submit(corner_runs, corner, options.runs) for name, corner in corners.items()}
+        futures = {name: pool.submit(corner_runs, corner, options.runs, commit) for name, corner in corners.items()}
         results = [futures[name].result() for name in options.corners]
 
     described = json.loads((folder / options.corners[0] / "corner.json").read_text())
     run = {"command": "python3 scripts/zero_step.py " + " ".join(sys.argv[1:]).replace(str(options.folder), "FOLDER"),
            "commit": commit,
-           "source": described["source"], "jobs": options.jobs, "times": loop_edges.LEDGER.read()}
+           "source": described["source"], "jobs": options.jobs, "runs": options.runs,
+           "times": loop_edges.LEDGER.read()}
     (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     write_document(options.out, results, run)
     for result in results:
