@@ -331,7 +331,10 @@ def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, reco
                             for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
     rises = [time for (time, level), (_, following) in zip(ref_wave, ref_wave[1:]) if level <= 0 < following]
-    inputs_line = f"\n+ {input_presets(inputs, vc, rises[0])}" if inputs and rises else ""
+    start, inputs_line = vc, ""
+    if inputs and rises:
+        start, presets = input_presets(inputs, vc, rises[0])
+        inputs_line = f"\n+ {presets}"
     return f"""* loop at N = {RATIO}, code {code}, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
@@ -354,7 +357,7 @@ cload clk_out 0 100f
 * The PFD's flip-flops are preset to their reset state, masters and slaves. With up and dn alone preset, they sat
 * halfway in the operating point and both outputs rose at time zero, and up was still high when pen rose, which
 * lifted vc by about 20 mV.
-.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
+.ic v(vc)={start:.6f} v(vcap)={start:.6f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
 + v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.xpfd.um2)=0 v(xtop.xpfd.dm2)=0
 + v(xtop.xcount.c3_n)=0 v(xtop.xcount.c2_n)=0 v(xtop.xcount.c1_n)=0 v(xtop.xcount.c0_n)=0
 + v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0{inputs_line}
@@ -430,8 +433,8 @@ def settle_first_feedback(table, vc, delay):
 
 
 def inputs_deck(corner, vc, record):
-    """The window and the four comparators on a vcap held at vc, clocked by ref for INPUTS_CYCLES cycles and then
-    left evaluating."""
+    """The window and the four comparators on the filter at N = RATIO, started at vc, clocked by ref for
+    INPUTS_CYCLES cycles and then left evaluating."""
     vdd = corner.vdd
     edges = 5e-9 + REF_PERIOD * np.arange(INPUTS_CYCLES)
     stop = edges[-1] + REF_PERIOD / 2 + INPUTS_HOLD[1] + 1e-9
@@ -444,12 +447,14 @@ def inputs_deck(corner, vc, record):
 vdd vdd 0 {vdd}
 vref ref_source 0 pwl({points})
 rref ref_source ref 200
-vcap vcap 0 {vc:.5f}
+xlpf vc vcap {icp_nodes(RATIO)} {cth_nodes(RATIO)} vdd 0 lpf
+cw_vc vc 0 10f
 xwin vh vl vmid vsh vsl 0 vcap vdd 0 vwin
 xcmph ref vcap vh vhigh vhighb vdd 0 cmp
 xcmpl ref vl vcap vlow vlowb vdd 0 cmp
 xcmpsh ref vcap vsh vmid_high vmid_highb vdd 0 cmp
 xcmpsl ref vsl vcap vmid_low vmid_lowb vdd 0 cmp
+.ic v(vc)={vc:.5f} v(vcap)={vc:.5f}
 .control
 set num_threads=1
 tran {INPUTS_STEP:g} {stop:.6g} 0 {INPUTS_STEP:g}
@@ -463,8 +468,11 @@ wrdata {record} v(ref) v(vcap) {nodes}
 
 
 def read_inputs(record, vdd):
-    """Each comparator input node's offset from vcap at the end of the last evaluation, and the time constant with
-    which it relaxes towards vcap once ref stays low."""
+    """Each comparator input node's offset from vcap at the end of the last evaluation, the time constant with which
+    it relaxes towards vcap once ref stays low, and the share of each volt of that relaxation that vcap gives up.
+
+    The share is the whole filter's: vcap's fall over the hold against the four nodes' rise.
+    """
     names = [f"v({node})" for node in COMPARATOR_INPUTS]
     columns = measure.read_columns(record, ["time", "v(ref)", "v(vcap)"] + names)
     time = columns["time"]
@@ -473,31 +481,42 @@ def read_inputs(record, vdd):
     if len(rises) != INPUTS_CYCLES or len(falls) != INPUTS_CYCLES or falls[-1] < rises[-1]:
         raise measure.MeasureError(f"the comparators' run has {len(rises)} rising and {len(falls)} falling "
                                    f"reference edges, not {INPUTS_CYCLES} of each")
+    hold = falls[-1] + np.array(INPUTS_HOLD)
+    fall = -np.diff(np.interp(hold, time, columns["v(vcap)"]))[0]
+    rise = sum(np.diff(np.interp(hold, time, columns[name]))[0] for name in names)
+    if not (fall * rise > 0 and abs(fall) < abs(rise)):
+        raise measure.MeasureError(f"vcap moved by {-fall * 1e6:.2f} uV over the hold while the comparators' inputs "
+                                   f"moved by {rise * 1e6:.2f} uV, so the filter's share can't be read")
+    share = float(fall / rise)
     found = {}
     for node, name in zip(COMPARATOR_INPUTS, names):
         offset = columns[name] - columns["v(vcap)"]
         end = float(np.interp(rises[-1] - 0.3e-9, time, offset))
-        early, late = np.interp(falls[-1] + np.array(INPUTS_HOLD), time, offset)
+        early, late = np.interp(hold, time, offset)
         if not (early * late > 0 and abs(late) < abs(early)):
             raise measure.MeasureError(f"{node} does not relax towards vcap once ref stays low "
                                        f"({early * 1e3:.3f} then {late * 1e3:.3f} mV)")
-        found[node] = (end, float((INPUTS_HOLD[1] - INPUTS_HOLD[0]) / np.log(early / late)))
+        found[node] = (end, float((INPUTS_HOLD[1] - INPUTS_HOLD[0]) / np.log(early / late)), share)
     return found
 
 
 def comparator_start(corner):
-    """The comparators' input offsets and time constants from the run beside the free run."""
+    """The comparators' input offsets, time constants and the filter's share from the run beside the free run."""
     return read_inputs(corner.folder / "inputs.txt", corner.vdd)
 
 
 def input_presets(inputs, vc, first):
-    """Initial conditions of the comparators' input nodes for a run whose first reference edge is at first.
+    """The filter's start and the initial conditions of the comparators' input nodes for a run whose first
+    reference edge is at first.
 
-    ref is low from time zero to that edge, so each node starts further from vcap by the relaxation over that
-    time, and reaches its locked offset at the edge.
+    ref is low from time zero to that edge, so each node starts further from vcap by its relaxation over that time
+    and reaches its locked offset at the edge. The charge the nodes draw meanwhile comes from the filter, which
+    starts that much higher.
     """
-    return " ".join(f"v(xtop.{node})={vc + offset * np.exp(first / tau):.5f}"
-                    for node, (offset, tau) in inputs.items())
+    start = vc - sum(share * offset * (np.exp(first / tau) - 1) for offset, tau, share in inputs.values())
+    text = " ".join(f"v(xtop.{node})={vc + offset * np.exp(first / tau):.5f}"
+                    for node, (offset, tau, _) in inputs.items())
+    return float(start), text
 
 
 def free_run(corner, vvp, code, vc):

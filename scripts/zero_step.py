@@ -212,7 +212,9 @@ def write_document(path, results, run):
         "| Run | CPU (s) | Wall (s) |",
         "|---|---|---|",
     ]
-    lines += [f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} |" for entry in run["times"]]
+    # a run made again after an interrupted one is listed once, with its last time
+    latest = {entry["run"]: entry for entry in run["times"]}
+    lines += [f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} |" for entry in latest.values()]
     lines.append("")
     pathlib.Path(path).write_text("\n".join(lines))
 

@@ -87,17 +87,19 @@ if __name__ == "__main__":
     unittest.main()
 
 
-def inputs_record(path, offset=-3.4e-3, tau=105e-9, cycles=loop_bench.INPUTS_CYCLES, vcap=0.86):
-    """A comparators' run: ref as inputs_deck drives it, vcap held, and every input node at offset from vcap at the
-    end of each evaluation, relaxing towards vcap with tau once ref stays low."""
+def inputs_record(path, offset=-3.4e-3, tau=105e-9, cycles=loop_bench.INPUTS_CYCLES, vcap=0.86, share=0.027):
+    """A comparators' run: ref as inputs_deck drives it, and every input node at offset from vcap at the end of each
+    evaluation, relaxing towards vcap with tau once ref stays low, while vcap gives up share of the nodes' rise."""
     edges = 5e-9 + 20e-9 * np.arange(cycles)
     last_fall = edges[-1] + 10e-9
     time = np.arange(0, last_fall + loop_bench.INPUTS_HOLD[1] + 1e-9, 20e-12)
     ref = np.zeros_like(time)
     for edge in edges:
         ref[(time >= edge) & (time < edge + 10e-9)] = VDD
-    node = vcap + np.where(time < last_fall, offset, offset * np.exp(-(time - last_fall) / tau))
-    columns = [time, ref, np.full_like(time, vcap)] + [node] * len(loop_bench.COMPARATOR_INPUTS)
+    nodes = len(loop_bench.COMPARATOR_INPUTS)
+    relative = np.where(time < last_fall, offset, offset * np.exp(-(time - last_fall) / tau))
+    filter_voltage = vcap - nodes * share / (1 + nodes * share) * (relative - offset)
+    columns = [time, ref, filter_voltage] + [filter_voltage + relative] * nodes
     header = "time v(ref) v(vcap) " + " ".join(f"v({name})" for name in loop_bench.COMPARATOR_INPUTS)
     np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.12e")
 
@@ -110,12 +112,18 @@ class Inputs(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def test_known_offset_and_time_constant(self):
-        for offset, tau in ((-3.4e-3, 105e-9), (2e-3, 50e-9)):
-            inputs_record(self.path, offset, tau)
-            for node, (found, constant) in loop_bench.read_inputs(self.path, VDD).items():
+    def test_known_offset_time_constant_and_share(self):
+        for offset, tau, share in ((-3.4e-3, 105e-9, 0.027), (2e-3, 50e-9, 0.012)):
+            inputs_record(self.path, offset, tau, share=share)
+            for node, (found, constant, taken) in loop_bench.read_inputs(self.path, VDD).items():
                 self.assertAlmostEqual(found, offset, delta=1e-6)
                 self.assertAlmostEqual(constant, tau, delta=0.5e-9)
+                self.assertAlmostEqual(taken, share, delta=1e-4)
+
+    def test_a_filter_that_does_not_give_way_fails(self):
+        inputs_record(self.path, share=-0.02)
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.read_inputs(self.path, VDD)
 
     def test_a_node_that_does_not_relax_fails(self):
         inputs_record(self.path, tau=-105e-9)
@@ -131,14 +139,18 @@ class Inputs(unittest.TestCase):
             loop_bench.read_inputs(self.path, VDD)
 
     def test_presets_reach_the_offset_at_the_first_edge(self):
-        inputs = {"xcmph.gp": (-3e-3, 100e-9), "xcmpl.gn": (-4e-3, 50e-9)}
-        text = loop_bench.input_presets(inputs, 0.9, 30e-9)
+        inputs = {"xcmph.gp": (-3e-3, 100e-9, 0.03), "xcmpl.gn": (-4e-3, 50e-9, 0.03)}
+        start, text = loop_bench.input_presets(inputs, 0.9, 30e-9)
         self.assertEqual(text, f"v(xtop.xcmph.gp)={0.9 - 3e-3 * np.exp(0.3):.5f} "
                                f"v(xtop.xcmpl.gn)={0.9 - 4e-3 * np.exp(0.6):.5f}")
+        # the nodes rise by 1.05 and 3.29 mV before the edge, and the filter gives up 3 % of that
+        self.assertAlmostEqual(start - 0.9, 0.03 * (3e-3 * (np.exp(0.3) - 1) + 4e-3 * (np.exp(0.6) - 1)), delta=1e-9)
 
     def test_twin_deck_carries_them(self):
         corner = FakeCorner(self.folder.name)
         edges, stop, wave = loop_bench.reference(corner, 27.6e-9, 2)
         deck = loop_bench.loop_deck(corner, "loop_ctrl.vvp", CODE, 0.909, stop, wave, [], 1, True,
-                                    corner.folder / "twin.txt", inputs={"xcmph.gp": (-3e-3, 100e-9)})
+                                    corner.folder / "twin.txt", inputs={"xcmph.gp": (-3e-3, 100e-9, 0.03)})
         self.assertIn(f"+ v(xtop.xcmph.gp)={0.909 - 3e-3 * np.exp(27.6e-9 / 100e-9):.5f}\n", deck)
+        start = 0.909 + 0.03 * 3e-3 * (np.exp(27.6e-9 / 100e-9) - 1)
+        self.assertIn(f".ic v(vc)={start:.6f} v(vcap)={start:.6f} ", deck)

@@ -32,3 +32,19 @@ was changed.
 With both changes the same two-cycle run at tt held vc within 0.02 mV of its preset from time zero to the first
 reference edge at 27.6 ns, and sw4, rl4 and the C2 leg plates did not move. The loop bench's own step then starts
 at that first edge.
+
+## The comparators' input nodes
+
+The first zero-step twins (Zero-step twin) still moved by 4.5 to 18 ps over their 24 cycles, and in every one of
+them vcap rose by 0.15 to 0.22 mV over the first ten cycles, whatever lead and vc it started from. The source is the
+four window and step comparators. Each has a 40 kOhm, 2 pF RC in front of each input, and the input pair's gate
+charge moves between evaluation and precharge. In lock the vcap side of each RC therefore sits about 3 mV below vcap
+at the end of an evaluation. The operating point leaves it at vcap, and over the first 100 ns or so (its time
+constant) the four nodes hand about 25 fC to vcap. We checked this on the window and comparators alone at ss, with
+vcap held by a source: the source took back 25 fC over the first 12 cycles.
+
+The loop bench now runs the window and comparators alone beside the free run (30 cycles, about 90 s of CPU). It
+reads each vcap-side node's offset from vcap at the end of the last evaluation and its time constant once ref stays
+low, which is -3.1 to -3.4 mV and 105 ns at ss and -4.3 to -4.6 mV and 61 ns at ff. The transistor runs preset those
+nodes so that they reach that offset at the first reference edge, because ref is low (an evaluation) from time zero
+to that edge.
