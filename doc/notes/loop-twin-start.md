@@ -43,8 +43,11 @@ at the end of an evaluation. The operating point leaves it at vcap, and over the
 constant) the four nodes hand about 25 fC to vcap. We checked this on the window and comparators alone at ss, with
 vcap held by a source: the source took back 25 fC over the first 12 cycles.
 
-The loop bench now runs the window and comparators alone beside the free run (30 cycles, about 90 s of CPU). It
-reads each vcap-side node's offset from vcap at the end of the last evaluation and its time constant once ref stays
-low, which is -3.1 to -3.4 mV and 105 ns at ss and -4.3 to -4.6 mV and 61 ns at ff. The transistor runs preset those
-nodes so that they reach that offset at the first reference edge, because ref is low (an evaluation) from time zero
-to that edge.
+The loop bench now runs the window, the four comparators and the filter alone beside the free run (30 cycles,
+about 140 to 170 s of CPU). It reads each vcap-side node's offset from vcap at the end of the last evaluation, its
+time constant once ref stays low, and the share of the nodes' rise that the filter gives up meanwhile. At ss these
+were -3.1 to -3.4 mV, 95 ns and 2.5 %, at ff -4.2 to -4.6 mV, 55 ns and 2.7 %. Because ref is low (an evaluation)
+from time zero to the first reference edge, the transistor runs preset those nodes further from vcap, so that they
+reach their offset at that edge. The charge they draw meanwhile comes from the filter, so vc and vcap start higher
+by that charge (0.12 mV at ss and 0.31 mV at ff), and reach the lock voltage at the edge. With the nodes preset and
+the filter not yet raised, vcap fell by 0.12 and 0.29 mV before the first edge at ss and ff, as this predicts.
