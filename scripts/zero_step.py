@@ -200,7 +200,17 @@ def write_document(path, results, run):
                          f"{ps(twin_run['drift'])} | {twin_run['lol_flags']} |")
         if "error" in result:
             lines.append(f"| {result['corner']} | | | | | | | failed: {result['error']} | | |")
+    within = [result["corner"] for result in results if verdict(result)]
+    beyond = [f"{result['corner']} ({ps(result['runs'][-1]['spread'])} ps)" for result in results
+              if result["runs"] and not verdict(result)]
+    summary = []
+    if within:
+        summary.append(f"The last run stays within {ps(LIMIT)} ps at {listed(within)}.")
+    if beyond:
+        summary.append(f"It does not at {listed(beyond)}.")
     lines += [
+        "",
+        " ".join(summary),
         "",
         "The spread is the largest cycle error less the smallest, and the drift the last less the first. An error "
         "is the feedback edge less the reference edge, so a negative one has the feedback leading.",
@@ -217,6 +227,10 @@ def write_document(path, results, run):
     lines += [f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} |" for entry in latest.values()]
     lines.append("")
     pathlib.Path(path).write_text("\n".join(lines))
+
+
+def listed(names):
+    return " and ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def verdict(result):

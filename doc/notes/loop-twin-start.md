@@ -51,3 +51,12 @@ from time zero to the first reference edge, the transistor runs preset those nod
 reach their offset at that edge. The charge they draw meanwhile comes from the filter, so vc and vcap start higher
 by that charge (0.12 mV at ss and 0.31 mV at ff), and reach the lock voltage at the edge. With the nodes preset and
 the filter not yet raised, vcap fell by 0.12 and 0.29 mV before the first edge at ss and ff, as this predicts.
+
+## Result
+
+With all three presets, the zero-step twin (Zero-step twin) held its phase within 0.5 and 0.4 ps over 24 cycles at
+ss and ff, once started at the lead and vcap where its first run settled. At tt the second run's phase sits at
+-243.4 to -244.1 ps, but every eighth cycle one feedback edge comes 1.5 ps early and the next is back in line, so
+the spread is 2.4 ps against the 2 ps aimed for. The first run at tt showed the same pattern with a period of three
+cycles once settled. A phase that steps back each time is not a drift of the loop, and the period changes with the
+lead, which points to the interpolation of edges on the run's 25 ps time step, but we have not checked that.
