@@ -58,5 +58,8 @@ With all three presets, the zero-step twin (Zero-step twin) held its phase withi
 ss and ff, once started at the lead and vcap where its first run settled. At tt the second run's phase sits at
 -243.4 to -244.1 ps, but every eighth cycle one feedback edge comes 1.5 ps early and the next is back in line, so
 the spread is 2.4 ps against the 2 ps aimed for. The first run at tt showed the same pattern with a period of three
-cycles once settled. A phase that steps back each time is not a drift of the loop, and the period changes with the
-lead, which points to the interpolation of edges on the run's 25 ps time step, but we have not checked that.
+cycles once settled. A phase that steps back each time is not a drift of the loop. In that run every time step around the
+feedback edges is 25 ps, and the edge's crossing falls 0.31 to 0.35 of a step after a time point in every cycle but
+the two early ones, where it falls 0.14 of a step after one. The early edges are therefore where the solver's time
+points slip against the edge, so the 1.5 ps comes from the run's time step and not from the loop. A shorter step
+would show it; we have not run one.
