@@ -61,5 +61,5 @@ the spread is 2.4 ps against the 2 ps aimed for. The first run at tt showed the 
 cycles once settled. A phase that steps back each time is not a drift of the loop. In that run every time step around the
 feedback edges is 25 ps, and the edge's crossing falls 0.31 to 0.35 of a step after a time point in every cycle but
 the two early ones, where it falls 0.14 of a step after one. The early edges are therefore where the solver's time
-points slip against the edge, so the 1.5 ps comes from the run's time step and not from the loop. A shorter step
+points slip against the edge, which points to the run's time step rather than the loop. A shorter step
 would show it; we have not run one.
