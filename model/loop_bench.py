@@ -67,6 +67,18 @@ MONITORS = ["lock", "lol"]
 OSCILLATOR_CONTROLS = [f"code{bit}" for bit in range(8)] + [f"p{bit}" for bit in range(4)] + ["s"]
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "v(vcap)", "v(lock)", "v(lol)", "i(vdd)"]
 SETTLE_RECORD = RECORD[:-1]
+# The comparators' input RC nodes on vcap's side. Each input pair's gate charge moves between the evaluation and
+# the precharge, so in lock these nodes sit about 3 mV below vcap at the end of an evaluation and relax towards it
+# over about 100 ns. Left at vcap by the operating point, they handed vcap about 25 fC over the first ten cycles.
+COMPARATOR_INPUTS = ["xcmph.gp", "xcmpl.gn", "xcmpsh.gp", "xcmpsl.gn"]
+INPUTS_CYCLES = 30
+INPUTS_HOLD = (10e-9, 60e-9)
+INPUTS_STEP = 10e-12
+
+# The logic's bridges sit low in the operating point and give the wrapper's preset only after d_cosim's delay and
+# one edge, so the lines the preset holds high are driven at their level until this time, well before any reference
+# edge, and by the logic from then on.
+PRESET_HANDOVER = 1e-9
 # ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE instance, which cuts the
 # step at every edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
 TRTOL = 7
@@ -244,12 +256,23 @@ def compile_logic(corner):
     return target.name
 
 
-def logic_lines(corner, vvp, code, locked, pump, unused=()):
+def preset_levels(code, vdd):
+    """The levels at which the wrapper's preset drives the logic's outputs at N = RATIO, by line."""
+    levels = {"clr": 0.0, "hold": 0.0, "pen": vdd, "s": vdd * (RATIO & 1)}
+    levels.update({f"code{bit}": vdd * (code >> bit & 1) for bit in range(8)})
+    levels.update({f"icp{bit}": vdd * (RATIO >> bit & 1) for bit in range(5)})
+    levels.update({f"cth{unit}": vdd * (unit + 10 < RATIO) for unit in range(10)})
+    levels.update({f"p{bit}": vdd * (RATIO >> (bit + 1) & 1) for bit in range(4)})
+    return levels
+
+
+def logic_lines(corner, vvp, code, locked, pump, unused=(), held_start=False):
     """The logic through d_cosim, read through threshold bridges and driving the top through 1 kOhm.
 
     The analog enable comes from the bench, high from the operating point as in a loop that has been running, so
     the bias and the ring start in their running state; the logic's own en is recorded as a monitor. Without pump,
-    pen is held low by the bench as well, for the free-running run. Outputs named in unused stay digital.
+    pen is held low by the bench as well, for the free-running run. Outputs named in unused stay digital. With
+    held_start, the lines that the preset drives high are at their level from the operating point as well.
     """
     vdd = corner.vdd
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
@@ -257,9 +280,16 @@ def logic_lines(corner, vvp, code, locked, pump, unused=()):
     held = {"en": vdd} if pump else {"en": vdd, "pen": 0}
     monitors = MONITORS + list(held)
     driven = [name for name in LOGIC_OUTPUTS if name not in monitors and name not in unused]
+    levels = preset_levels(code, vdd)
     sources = "\n".join(f"vbench_{name} bench_{name} 0 {level:.4g}\nrbench_{name} bench_{name} {name} 1k"
                          for name, level in held.items())
-    resistors = "\n".join(f"rdrive_{name} drive_{name} {name} 1k" for name in driven)
+    resistors = []
+    for name in driven:
+        if held_start and levels[name] > 0:
+            resistors.append(f"bpreset_{name} preset_{name} 0 v = time < {PRESET_HANDOVER:g} ? {levels[name]:.4g} : "
+                             f"v(drive_{name})\nrdrive_{name} preset_{name} {name} 1k")
+        else:
+            resistors.append(f"rdrive_{name} drive_{name} {name} 1k")
     loads = "\n".join(f"cread_{name} {name} 0 2f" for name in LOGIC_INPUTS[1:])
     return f"""* logic: preset wrapper around the RTL, clocked by ref
 aread [{" ".join(LOGIC_INPUTS)}] [{digital_in}] logic_in
@@ -271,7 +301,7 @@ actl [{digital_in}] [{digital_out}] logic
 adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(f"drive_{name}" for name in driven)}] logic_out
 amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if name in MONITORS else f"logic_{name}" for name in monitors)}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
-{resistors}
+{chr(10).join(resistors)}
 {sources}
 """
 
@@ -292,15 +322,21 @@ wrdata {record} {" ".join(outputs)}
 """
 
 
-def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True):
+def loop_deck(corner, vvp, code, vc, stop, ref_wave, strikes, sign, locked, record, pump=True, inputs=None):
     """The whole loop on transistors at N = 20 with the logic, started with vc and vcap preset.
 
     Every strike source is placed in every run, with zero charge where there is no deposit, so all the runs share
-    their breakpoints and stay identical up to the strike.
+    their breakpoints and stay identical up to the strike. inputs (comparator_start) presets the comparators'
+    input nodes to their locked state as well.
     """
     strike_text = "\n".join(strike_line(f"istrike{index}", sign, charge, time)
                             for index, (time, charge) in enumerate(strikes)) or "* no strike"
     points = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in ref_wave)
+    rises = [time for (time, level), (_, following) in zip(ref_wave, ref_wave[1:]) if level <= 0 < following]
+    start, inputs_line = vc, ""
+    if inputs and rises:
+        start, presets = input_presets(inputs, vc, rises[0])
+        inputs_line = f"\n+ {presets}"
     return f"""* loop at N = {RATIO}, code {code}, logic in the loop
 .include {corner.header}
 .include {corner.netlist}
@@ -314,14 +350,19 @@ xtop ref clk_out fb vc vcap sw4 slip vhigh vlow vmid_high vmid_low pen en hold c
 + icp4 icp3 icp2 icp1 icp0 cth9 cth8 cth7 cth6 cth5 cth4 cth3 cth2 cth1 cth0
 + code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0 s vdd 0 gorset_analog
 cload clk_out 0 100f
-{logic_lines(corner, vvp, code, locked, pump)}
+* Lines that the preset drives high take their level from the operating point, as in a loop that has been running.
+{logic_lines(corner, vvp, code, locked, pump, held_start=True)}
 {strike_text}
 * Presets: the filter at the lock voltage, the PFD idle, one ring node low to start the ring, and the divider at
 * count 15 with the prescaler's flip-flops low. Left to the operating point, the divider's power-up state changed
 * with the length of the run, and the first feedback edge of the free run then missed the others' by 2 ns.
-.ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
+* The PFD's flip-flops are preset to their reset state, masters and slaves. With up and dn alone preset, they sat
+* halfway in the operating point and both outputs rose at time zero, and up was still high when pen rose, which
+* lifted vc by about 20 mV.
+.ic v(vc)={start:.6f} v(vcap)={start:.6f} v(xtop.up)=0 v(xtop.dn)=0 v(xtop.ring_out)=0
++ v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.xpfd.um2)=0 v(xtop.xpfd.dm2)=0
 + v(xtop.xcount.c3_n)=0 v(xtop.xcount.c2_n)=0 v(xtop.xcount.c1_n)=0 v(xtop.xcount.c0_n)=0
-+ v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0
++ v(xtop.xpresc.qa_n)={corner.vdd} v(xtop.xpresc.qb)=0{inputs_line}
 {control_lines(corner, stop, LOOP_STEP, record, RECORD)}"""
 
 
@@ -405,16 +446,105 @@ def settle_first_feedback(table, vc, delay, ratio=RATIO):
     return (OSC_FIRST_RISE + ratio - 1) / frequency + delay + BRIDGE_EDGE / 2
 
 
+def inputs_deck(corner, vc, record):
+    """The window and the four comparators on the filter at N = RATIO, started at vc, clocked by ref for
+    INPUTS_CYCLES cycles and then left evaluating."""
+    vdd = corner.vdd
+    edges = 5e-9 + REF_PERIOD * np.arange(INPUTS_CYCLES)
+    stop = edges[-1] + REF_PERIOD / 2 + INPUTS_HOLD[1] + 1e-9
+    points = " ".join(f"{time:.6g} {level:.4g}" for time, level in pulse_wave(vdd, list(edges), stop))
+    nodes = " ".join(f"v({node})" for node in COMPARATOR_INPUTS)
+    return f"""* comparators' input nodes in lock, vcap held at {vc:.5f} V
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+vdd vdd 0 {vdd}
+vref ref_source 0 pwl({points})
+rref ref_source ref 200
+xlpf vc vcap {icp_nodes(RATIO)} {cth_nodes(RATIO)} vdd 0 lpf
+cw_vc vc 0 10f
+xwin vh vl vmid vsh vsl 0 vcap vdd 0 vwin
+xcmph ref vcap vh vhigh vhighb vdd 0 cmp
+xcmpl ref vl vcap vlow vlowb vdd 0 cmp
+xcmpsh ref vcap vsh vmid_high vmid_highb vdd 0 cmp
+xcmpsl ref vsl vcap vmid_low vmid_lowb vdd 0 cmp
+.ic v(vc)={vc:.5f} v(vcap)={vc:.5f}
+.control
+set num_threads=1
+tran {INPUTS_STEP:g} {stop:.6g} 0 {INPUTS_STEP:g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {record} v(ref) v(vcap) {nodes}
+.endc
+.end
+"""
+
+
+def read_inputs(record, vdd):
+    """Each comparator input node's offset from vcap at the end of the last evaluation, the time constant with which
+    it relaxes towards vcap once ref stays low, and the share of each volt of that relaxation that vcap gives up.
+
+    The share is the whole filter's: vcap's fall over the hold against the four nodes' rise.
+    """
+    names = [f"v({node})" for node in COMPARATOR_INPUTS]
+    columns = measure.read_columns(record, ["time", "v(ref)", "v(vcap)"] + names)
+    time = columns["time"]
+    rises = measure.rising_edges(time, columns["v(ref)"], vdd / 2)
+    falls = measure.rising_edges(time, -columns["v(ref)"], -vdd / 2)
+    if len(rises) != INPUTS_CYCLES or len(falls) != INPUTS_CYCLES or falls[-1] < rises[-1]:
+        raise measure.MeasureError(f"the comparators' run has {len(rises)} rising and {len(falls)} falling "
+                                   f"reference edges, not {INPUTS_CYCLES} of each")
+    hold = falls[-1] + np.array(INPUTS_HOLD)
+    fall = -np.diff(np.interp(hold, time, columns["v(vcap)"]))[0]
+    rise = sum(np.diff(np.interp(hold, time, columns[name]))[0] for name in names)
+    if not (fall * rise > 0 and abs(fall) < abs(rise)):
+        raise measure.MeasureError(f"vcap moved by {-fall * 1e6:.2f} uV over the hold while the comparators' inputs "
+                                   f"moved by {rise * 1e6:.2f} uV, so the filter's share can't be read")
+    share = float(fall / rise)
+    found = {}
+    for node, name in zip(COMPARATOR_INPUTS, names):
+        offset = columns[name] - columns["v(vcap)"]
+        end = float(np.interp(rises[-1] - 0.3e-9, time, offset))
+        early, late = np.interp(hold, time, offset)
+        if not (early * late > 0 and abs(late) < abs(early)):
+            raise measure.MeasureError(f"{node} does not relax towards vcap once ref stays low "
+                                       f"({early * 1e3:.3f} then {late * 1e3:.3f} mV)")
+        found[node] = (end, float((INPUTS_HOLD[1] - INPUTS_HOLD[0]) / np.log(early / late)), share)
+    return found
+
+
+def comparator_start(corner):
+    """The comparators' input offsets, time constants and the filter's share from the run beside the free run."""
+    return read_inputs(corner.folder / "inputs.txt", corner.vdd)
+
+
+def input_presets(inputs, vc, first):
+    """The filter's start and the initial conditions of the comparators' input nodes for a run whose first
+    reference edge is at first.
+
+    ref is low from time zero to that edge, so each node starts further from vcap by its relaxation over that time
+    and reaches its locked offset at the edge. The charge the nodes draw meanwhile comes from the filter, which
+    starts that much higher.
+    """
+    start = vc - sum(share * offset * (np.exp(first / tau) - 1) for offset, tau, share in inputs.values())
+    text = " ".join(f"v(xtop.{node})={vc + offset * np.exp(first / tau):.5f}"
+                    for node, (offset, tau, _) in inputs.items())
+    return float(start), text
+
+
 def free_run(corner, vvp, code, vc):
-    """The loop with the logic, no reference after the reset edge and the pump held off, for the free frequency.
+    """The loop with the logic, no reference and the pump held off, for the free frequency.
 
     The bias and the ring start in their running state, so every output edge from FREE_START on gives the
-    free-running frequency, and the first feedback edge sets where the loop runs' reference begins.
+    free-running frequency, and the first feedback edge sets where the loop runs' reference begins. The
+    comparators' run for their input presets (comparator_start) goes beside it.
     """
     record = corner.folder / "free.txt"
-    wave = pulse_wave(corner.vdd, [RESET_EDGE], FREE_STOP)
+    wave = pulse_wave(corner.vdd, [], FREE_STOP)
     run_together(corner, {"free": loop_deck(corner, vvp, code, vc, FREE_STOP, wave, [], 1, False, record,
-                                           pump=False)})
+                                           pump=False),
+                          "inputs": inputs_deck(corner, vc, corner.folder / "inputs.txt")})
     columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
     half = corner.vdd / 2
     fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
@@ -436,13 +566,11 @@ def free_divider_delay(corner):
     return measure.divider_delay(out[out >= FREE_START], fb[fb >= FREE_START])
 
 
-def reference(corner, first, cycles, reset=True):
+def reference(corner, first, cycles, reset=False):
     """Reference edges from first, and a stop 6 ns after the last, before its pulse ends.
 
-    The logic's outputs reach the top only after time zero, and the PFD of the whole loop comes out of the operating
-    point with dn high, so a reference edge at RESET_EDGE clears it before pen rises. Then the reference waits for
-    the loop. The settling run's PFD starts idle, since its fb starts low, and that edge would hold up until the
-    first feedback edge, so it goes without.
+    The PFD starts idle in every run, so the reference simply waits for the loop. An edge at time zero (reset) is
+    left out unless asked for.
     """
     edges = first + REF_PERIOD * np.arange(cycles + 1)
     stop = edges[-1] + 0.3 * REF_PERIOD
@@ -525,6 +653,7 @@ def loop(corner):
     try:
         fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc)
         delay = free_divider_delay(corner)
+        inputs = comparator_start(corner)
     finally:
         params = fitting.result()
         background.shutdown()
@@ -555,10 +684,10 @@ def loop(corner):
     decks = {"settle": settle_deck(corner, vvp, code, vc, table, delay, settle_stop, settle_wave,
                                    records["settle"]),
              "twin": loop_deck(corner, vvp, code, vc, twin_stop, twin_wave, [(strike, 0.0)], sign, True,
-                               records["twin"])}
+                               records["twin"], inputs=inputs)}
     for name, (_, deposit) in deposits.items():
         decks[name] = loop_deck(corner, vvp, code, vc, struck_stop, struck_wave, [(strike, deposit)], sign, True,
-                                records[name])
+                                records[name], inputs=inputs)
 
     started = start_decks(corner, decks)
     seconds, failures = finish_each(corner, started)
