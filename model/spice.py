@@ -128,23 +128,53 @@ def pulse_wave(vdd, edges, stop, width=10e-9, edge=50e-12):
     return points
 
 
+# processes that each keep a core busy, counted across the machine
+SIMULATORS = frozenset({"ngspice", "vvp", "openroad", "yosys", "magic", "klayout"})
+
+
+def running_simulations(proc="/proc"):
+    """How many simulator processes run on the machine, from each process's command name."""
+    count = 0
+    for entry in os.scandir(proc):
+        if not entry.name.isdigit():
+            continue
+        try:
+            name = pathlib.Path(entry.path, "comm").read_text().strip()
+        except OSError:
+            continue
+        count += name in SIMULATORS
+    return count
+
+
+class Idle:
+    """A core that no simulator holds. The count's lock is kept until the process has started, so that two benches
+    do not take the same core."""
+
+    def __init__(self, guard):
+        self.guard = guard
+
+
 class Slots:
     """Cores for a command bench's simulations beyond its first.
 
     signoff gives a command bench one core, which its first running simulation takes. Each further simulation that
     runs at the same time takes one of the lock files in the folder that GORSET_SLOTS names, which every command
-    bench of a sign-off shares, so the machine's load stays at the cores that CI hands out. Without GORSET_SLOTS
-    nothing is limited.
+    bench of a sign-off shares, or, where cores is given (GORSET_CORES), a core while fewer simulator processes
+    than that run on the machine. The machine's load so stays at the cores that CI hands out, and cores that other
+    benches have left idle are used. Without GORSET_SLOTS nothing is limited.
     """
 
-    def __init__(self, folder=None, poll=0.5):
+    def __init__(self, folder=None, poll=0.5, cores=None, count=running_simulations):
         self.folder = pathlib.Path(folder) if folder else None
         self.poll = poll
+        self.cores = cores
+        self.count = count
         self.guard = threading.Lock()
         self.own_free = True
 
     def take(self):
-        """A held slot, or "own" for the bench's own core, or None when nothing is limited; waits until one is free."""
+        """A held slot, "own" for the bench's own core, an Idle core, or None when nothing is limited; waits until
+        one is free."""
         if self.folder is None:
             return None
         with self.guard:
@@ -168,18 +198,33 @@ class Slots:
                     return handle
                 except BlockingIOError:
                     handle.close()
+            if self.cores and self.count() < self.cores:
+                guard = open(self.folder / "count.lock", "a")
+                fcntl.flock(guard, fcntl.LOCK_EX)
+                if self.count() < self.cores:
+                    return Idle(guard)
+                guard.close()
             time.sleep(self.poll)
+
+    def started(self, slot):
+        """Called once the slot's process runs, where the count now sees it."""
+        if isinstance(slot, Idle) and slot.guard is not None:
+            fcntl.flock(slot.guard, fcntl.LOCK_UN)
+            slot.guard.close()
+            slot.guard = None
 
     def give(self, slot):
         if slot == "own":
             with self.guard:
                 self.own_free = True
+        elif isinstance(slot, Idle):
+            self.started(slot)
         elif slot is not None:
             fcntl.flock(slot, fcntl.LOCK_UN)
             slot.close()
 
 
-SLOTS = Slots(os.environ.get("GORSET_SLOTS"))
+SLOTS = Slots(os.environ.get("GORSET_SLOTS"), cores=int(os.environ.get("GORSET_CORES") or 0) or None)
 
 
 class Child:
@@ -198,6 +243,7 @@ class Child:
             raise
         finally:
             handle.close()
+        slots.started(self.slot)
         self.returncode = None
         self.seconds = 0.0
         self.waiter = threading.Thread(target=self.wait, args=(slots,), daemon=True)

@@ -203,5 +203,79 @@ class SharedSlots(unittest.TestCase):
             slots.take()
 
 
+class IdleCores(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = pathlib.Path(self.folder.name)
+        (self.path / "slot0").touch()
+        self.running = 0
+
+    def slots(self, cores=3):
+        return spice.Slots(self.path, poll=0.01, cores=cores, count=lambda: self.running)
+
+    def test_a_core_is_taken_while_fewer_simulators_run(self):
+        slots = self.slots()
+        held = [slots.take(), slots.take()]
+        self.running = 2
+        idle = slots.take()
+        self.assertIsInstance(idle, spice.Idle)
+        slots.started(idle)
+        self.assertIsNone(idle.guard)
+        slots.give(idle)
+        for slot in held:
+            slots.give(slot)
+
+    def test_no_core_once_the_count_is_reached(self):
+        slots = self.slots()
+        held = [slots.take(), slots.take()]
+        self.running = 3
+        blocked, thread, taken = SharedSlots.waits(self, slots)
+        self.assertTrue(blocked)
+        self.running = 2
+        thread.join(2)
+        self.assertEqual(len(taken), 1)
+        self.assertIsInstance(taken[0], spice.Idle)
+        slots.give(taken[0])
+        for slot in held:
+            slots.give(slot)
+
+    def test_the_count_lock_holds_a_second_bench_until_the_first_has_started(self):
+        first, second = self.slots(), self.slots()
+        held = [first.take(), first.take(), second.take()]
+        self.running = 1
+        idle = first.take()
+        blocked, thread, taken = SharedSlots.waits(self, second)
+        self.assertTrue(blocked)
+        self.running = 3
+        first.started(idle)
+        time.sleep(0.1)
+        self.assertTrue(thread.is_alive())
+        self.running = 2
+        thread.join(2)
+        self.assertIsInstance(taken[0], spice.Idle)
+        for slots, slot in ((first, idle), (second, taken[0]), (first, held[1]), (first, held[0]),
+                            (second, held[2])):
+            slots.give(slot)
+
+    def test_without_cores_only_the_slot_files_count(self):
+        slots = spice.Slots(self.path, poll=0.01, count=lambda: 0)
+        held = [slots.take(), slots.take()]
+        blocked, thread, taken = SharedSlots.waits(self, slots)
+        self.assertTrue(blocked)
+        slots.give(held[1])
+        thread.join(2)
+        self.assertNotIsInstance(taken[0], spice.Idle)
+        slots.give(taken[0])
+
+    def test_simulators_are_counted_by_command_name(self):
+        proc = self.path / "proc"
+        for pid, name in (("11", "ngspice"), ("12", "vvp"), ("13", "python3"), ("14", "ngspice"), ("self", "ngspice")):
+            (proc / pid).mkdir(parents=True)
+            (proc / pid / "comm").write_text(name + "\n")
+        (proc / "15").mkdir()
+        self.assertEqual(spice.running_simulations(proc), 3)
+
+
 if __name__ == "__main__":
     unittest.main()
