@@ -286,9 +286,9 @@ SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which is t
 parts not yet built. `.ci/run` draws the ring, then runs `signoff run` on the chip's configuration with 7 cores
 and, on the eighth, the tests and then every other configuration in `signoff/` (the drawn ring's), and prints that
 list. It keeps the machine's load at its 8 cores: a command bench (model, noise, loop) runs each simulation beyond
-its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names (`model/spice.py`), and the
-tests and the ring hold that slot's lock until they end. `make signoff` runs the configurations one after the
-other.
+its first only on a shared slot, a lock file in the folder that `GORSET_SLOTS` names, which the tests and the ring
+hold until they end, or on a core that no simulator holds while fewer than `GORSET_CORES` (7) simulator processes
+run on the machine (`model/spice.py`). `make signoff` runs the configurations one after the other.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`. `make logic` runs the logic
 bench and the reset test alone, and `make crossings` runs every block bench at the crossings of the
