@@ -26,10 +26,11 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 5586214 (2026-12-23), at
-the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). That
-run failed: the model's agreement with the twin's phase came out at 23.5 % of the step at ff, against the 20 % it
-had met before (16.6 %), so the sign-off ended SIGNOFF FAIL (see below). The
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 6f18935 (2026-12-23), at
+the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every binding row that is built was met. The run ended SIGNOFF FAIL for one reason alone: model_agreement_vc, met
+at every corner on the like-for-like measure, was still listed in `signoff/pending`, and signoff fails a pending row
+under which nothing fails. The row was dropped from the list in the next commit. The
 ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
 simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
 circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come
@@ -41,10 +42,11 @@ flow figures come from the routed layout of the logic.
 The loop bench runs the specification's two runs at N = 20, each with the logic inside it through ngspice's
 d_cosim. The settling run has a behavioural oscillator and divider (XSPICE d_osc with the extracted ring's tuning
 at the chosen code, and d_fdiv with the divider delay measured at the corner) and every other block on transistors.
-It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles. A cycle of the final 20
-is held when its phase error lies within 25 ps of the window's mean and it counts 20 output edges. The logic's lock
-output rose at cycle 32 at every corner. The transistor runs put the
-whole loop, extracted ring and all, through 23 or 24 cycles started in lock with the reference 500 ps ahead: an
+It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles with a 200 ps step limit.
+A cycle of the final 20 is held when its phase error lies within 25 ps of the window's mean and it counts 20 output
+edges. The logic's lock output rose at cycle 32 at every corner. The transistor runs start in lock, with the PFD,
+the logic's lines and the comparators' inputs preset to their locked state (`doc/notes/loop-twin-start.md`), and put
+the whole loop, extracted ring and all, through 23 or 24 cycles with the reference 500 ps ahead: an
 unstruck twin, which gives the count, the correction, the power and the model's agreement, and a run struck with
 100 fC at the switch node of the largest pump slice two cycles in. A 200 fC run, for the stretch row, runs at tt
 only. Each figure names its run.
@@ -66,15 +68,18 @@ only. Each figure names its run.
 | Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 (loop, twin, extracted ring) | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead (loop, twin, extracted ring) | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 168.0 | 158.5 | 164.6 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 9 | 9 | 10 |
-| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 203.2 ps) | at most 20 | 10 | not run | not run |
-| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.53 | 2.85 | 4.42 |
-| Model against the twin's phase, % of the step (loop) | at most 20 | 16.6 | 10.0 | 23.5 (missed) |
-| Model against the twin's vc, % of its excursion (loop; open, see below) | at most 20 | 821 | 453 | 1351 |
-| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.3 | 3.0 | 3.2 |
+| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 168.5 | 159.9 | 167.4 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 10 | 11 | 12 |
+| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 204.5 ps) | at most 20 | 10 | not run | not run |
+| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.53 | 2.85 | 4.43 |
+| Model against the twin's phase, like for like, % of the step (loop) | at most 20 | 2.7 | 1.2 | 4.9 |
+| Model against the twin's vcap, like for like, % of its peak (loop) | at most 20 | 13.9 | 7.7 | 18.1 |
+| Model's static lead less the settling run's, ps (loop) | none | 17.6 | 54.9 | 22.3 |
+| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.6 | 2.1 | 4.8 |
 | Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -253.8 | -385.3 | -223.5 |
+| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -255.9 | -371.9 | -214.8 |
+| Spread of the settling run's final 20 cycles, ps (loop, settling run) | none | 1.8 | 25.2 | 4.1 |
+| Pump current's departure from N/20 of its N = 20 value at N = 10 and 15, % (pump_dc, schematic) | at most 5 | 0.29 | 0.16 | 0.39 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
 | Routing, antenna and unrouted-net violations (flow, routed layout) | 0 | 0 | | |
@@ -105,12 +110,19 @@ stays in `signoff/pending` (review-R43). Run once more on the landed pump, the c
 at the window's bottom at tt and ff against the twins' 105 to 114 and 196 to 199 µA, and a greatest bandwidth of
 8.19 and 13.49 MHz there (`doc/notes/model-pump-charge.md`).
 
-The model follows the twin's phase within 16.6 and 10.0 % of the step at tt and ss but misses by 23.5 % at ff, a
-row met before (16.6 % on the landed pump), and its peak displacement for the 100 fC deposit agrees within 1.3, 3.0
-and 3.2 %. The model starts at the twin's preset vc, 4.1 mV from its own lock at ff, and drifts toward that lock
-while it answers the step (review R46). Started at its own lock, the same measure gave 9.7, 11.8 and 10.3 %. vc does
-not agree (821, 453 and 1351 % of its excursion) for the same reason, and that row stays open. The like-for-like
-comparison of R46 is the repair for both.
+The agreement rows compare the model with the twin like for like. The model starts at its own lock voltage with
+the twin's first error, each phase record is taken from its own last cycle as a share of its own step, and vcap is
+read 0.9 of a period after each reference edge as its excursion from the voltage its side started at, per unit of
+its step (doc/design_review.rst, R46). The model follows the twin within 2.7, 1.2 and 4.9 % of the step on phase and
+13.9, 7.7 and 18.1 % of the peak on vcap at tt, ss and ff, and its static lead lies 17.6, 54.9 and 22.3 ps from the
+settling run's. At the window's edges (`make loop-edges`, the difference of two twins 60 ps apart, so the start
+that both share drops out) the model's phase agreed within 2.4 to 14.5 % of the step at every position reached, at
+tt, ss and ff, bottom, middle and top. Those twins were recorded before vcap was kept and on the cells of 34be76f
+with R2 at 137.4 kOhm / N, so they give no vcap figure (`doc/loop-edges.md`). The zero-step twin (`make
+zero-step`, `doc/zero-step.md`), started at its own locked lead, held its phase within 2.4, 0.5 and 0.4 ps over 24
+cycles at tt, ss and ff. The settling run's phase jumped between cycles by up to 4 ps with its old 400 ps step. At
+200 ps its final 20 cycles spread 1.8 and 4.1 ps at tt and ff, but 25.2 ps at ss, where the phase still
+approaches lock at cycle 100 (`doc/notes/loop-settle-step.md`).
 `make loop-full` ran the settling run with every block on transistors once, at tt on the cells of 1c8caaf: 20 of the
 final 20 cycles held, lock at cycle 32, no lol flag and a static phase error of 107.1 ps, against the behavioural
 settling run's 20, 32 and 114.6 ps on the same cells. It ran in six pieces of 446 to 510 CPU s, 2946 s of CPU in
@@ -242,32 +254,33 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of 5586214 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 3278 s of wall
-time and 19786 s of CPU on 8 cores, with the load at 8: the tests 94 s, the chip's spec check 2521 s and its planted
-faults 654 s, with the drawn ring's configuration beside them. It is the first run in which the model, noise and
-loop benches and the planted faults each run their own characterisation, since benches share no results (the earlier
-runs of 72216e1 and 2b4538e, which still shared decks through a cache, took 3128 and 2604 s of wall time and 21025
-and 16606 s of CPU). The pump-slice fault now runs the whole model bench at the three corners on its 2 cores, and
-that sets the faults' length. That is under the 60 minutes CI may take and the 6 CPU hours, but not the 30 minutes
-aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`, from `ps`), and the
-command benches print the CPU of each of their simulations. The bench times below are CPU, from that run.
+The clean-clone CI run of 6f18935 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 2958 s of wall
+time and 19038 s of CPU on 8 cores: the chip's spec check 2529 s and its planted faults 420 s, with the tests and the
+drawn ring's configuration on the eighth core beside them. The run before it, of 5586214 on 6 cores for the chip,
+took 3278 s and 19786 s. The chip's configuration now has 7 cores, the tests overlap it, the loop bench
+characterises from its start, command benches take cores that no simulator holds, and the pump-slice fault is
+caught by a DC sweep in place of three model benches. That is under the 60 minutes CI may take and the 6 CPU hours,
+but not the 30 minutes aimed for, which stays in `signoff/pending`. While deck benches started beside the command
+benches' extra simulations, the load reached 9 to 10 for some minutes. Every deck bench prints its own CPU (`cpu_s`,
+from `ps`), and the command benches print the CPU of each of their simulations. The bench times below are CPU, from
+that run.
 
 | Bench | CPU, tt / ss / ff |
 |---|---|
-| vco | 279 / 250 / 296 s |
-| pfd | 235 / 214 / 191 s |
-| pump | 146 / 140 / 141 s |
-| pump_dc | 2 / 1 / 4 s |
-| divider | 225 / 242 / 338 s |
+| vco | 341 / 277 / 332 s |
+| pfd | 251 / 246 / 240 s |
+| pump | 152 / 146 / 150 s |
+| pump_dc | 1 / 1 / 4 s |
+| divider | 214 / 204 / 231 s |
 | clkbuf, bias | 3 s each |
-| cmp | 288 / 236 / 230 s |
-| lockwin | 105 / 80 / 86 s |
-| model | characterisation 774 / 617 / 733 s, six charge decks of 54 to 87 s each among them |
-| noise (tt) | characterisation 561 s |
-| loop | characterisation 644 / 650 / 728 s; settling run 323 / 289 / 297 s; twin 482 / 467 / 516 s; 100 fC run 448 / 465 / 461 s; 200 fC run 499 s at tt |
+| cmp | 212 / 218 / 231 s |
+| lockwin | 83 / 77 / 86 s |
+| model | characterisation 858 / 789 / 932 s |
+| noise (tt) | characterisation 658 s |
+| loop | characterisation 678 / 594 / 809 s; settling run 358 / 350 / 321 s; twin 474 / 448 / 488 s; 100 fC run 419 / 426 / 473 s; 200 fC run 414 s at tt |
 
-No ngspice run came near 15 CPU minutes. The planted faults run after the spec check, each on 2 of the chip's 6
-cores, and the pump-slice fault's three model benches set their length. Each bench's time-out in
+No ngspice run came near 15 CPU minutes. The planted faults run after the spec check, each on 2 of the chip's 7
+cores, and the prescaler fault's three divider benches set their length. Each bench's time-out in
 `signoff/gorset.toml` was set at least twice its wall time in the run of 72216e1, and every bench ended inside it
 here.
 
