@@ -141,7 +141,7 @@ fb 250 ps ahead at tt, where dn's longer pulse balances up's lone run through th
 ![Lock transient](lock-transient.png)
 
 *Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
-(loop bench of the clean-clone CI run of 5586214, 2026-12-23, `scripts/lock_plot.py`): the phase error of fb against ref at each
+(loop bench of the clean-clone CI run of 6f18935, 2026-12-23, 200 ps step limit, `scripts/lock_plot.py`): the phase error of fb against ref at each
 reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
@@ -184,10 +184,11 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 5586214 (2026-12-23), at tt
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 6f18935 (2026-12-23), at tt
 (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both
-configurations included, except the lock window's twelve crossings, which come from `make crossings`. The model's
-agreement with the twin's phase missed its row at ff in that run, so the chip's sign-off ended SIGNOFF FAIL.
+configurations included, except the lock window's twelve crossings, which come from `make crossings`. Every built
+binding row was met. The chip's sign-off ended SIGNOFF FAIL only because the met row model_agreement_vc was still
+listed in `signoff/pending`, which the next commit corrected.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
 other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench fits at each corner from block simulations,
@@ -212,15 +213,16 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 | Cycles held in lock of the final 20 | loop, settling run | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 | loop, twin, extracted ring | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead | loop, twin, extracted ring | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 168.0 | 158.5 | 164.6 |
-| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 9 | 9 | 10 |
-| Recovery from 200 fC, cycles (stretch; peak 203.2 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 10 | not run | not run |
-| Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.53 | 2.85 | 4.42 |
-| Model against the twin's phase, % of the step | loop | at most 20 | 16.6 | 10.0 | 23.5 (missed) |
-| Model against the twin's vc, % of its excursion (open) | loop | at most 20 | 821 | 453 | 1351 |
-| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 1.3 | 3.0 | 3.2 |
+| Phase displacement from 100 fC, ps | loop, struck run, extracted ring | under 1000 | 168.5 | 159.9 | 167.4 |
+| Recovery from 100 fC to 5 % of peak, cycles | loop, struck run, extracted ring | at most 20 | 10 | 11 | 12 |
+| Recovery from 200 fC, cycles (stretch; peak 204.5 ps) | loop, 200 fC run at tt, extracted ring | at most 20 | 10 | not run | not run |
+| Power at 1.0 GHz, mW | loop, twin, extracted ring | at most 9 at tt | 3.53 | 2.85 | 4.43 |
+| Model against the twin's phase, like for like, % of the step | loop | at most 20 | 2.7 | 1.2 | 4.9 |
+| Model against the twin's vcap, like for like, % of its peak | loop | at most 20 | 13.9 | 7.7 | 18.1 |
+| Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 1.6 | 2.1 | 4.8 |
 | Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, negative with fb ahead | loop, settling run | none | -253.8 | -385.3 | -223.5 |
+| Static phase error, ps, untrimmed, negative with fb ahead | loop, settling run | none | -255.9 | -371.9 | -214.8 |
+| Pump current's departure from N/20 of its N = 20 value at N = 10 and 15, % | pump_dc, schematic | at most 5 | 0.29 | 0.16 | 0.39 |
 | Lock window threshold over the corners and twelve crossings (two of them in CI), ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |
 | Outputs unknown after reset | logic, Icarus | 0 | 0 | | |
@@ -231,8 +233,7 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 
 The run of `signoff/ring.toml` in the same CI run also found no DRC error (the kit's KLayout deck and Magic's full
 rules) and an LVS match against `cells/ring.sp` on the drawn ring, and ended in SIGNOFF PASS. The rows of
-`signoff/gorset.toml` that are still open, among them the agreement of the model's vc and every row of the hardening
-beyond the pump and of the low-power mode, are listed in `signoff/pending`.
+`signoff/gorset.toml` that are still open, among them every row of the hardening beyond the pump and of the low-power mode, are listed in `signoff/pending`.
 
 The hardened pump was benched beside a plain current-steering pump of equal current, both with the loop filter at N =
 20 and vc = 0.9 V (pump bench, schematic), with the hardened pump's fb 230 ps before ref, about its lock lead at tt, and the
