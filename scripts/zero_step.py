@@ -39,7 +39,7 @@ def next_start(errors, vcap, first_fb, ring_start, gain, vc, delay):
     """Lead, vc and first feedback edge for the next run, from where this run went.
 
     The next run starts at this run's last error and with vc at the vcap of its last cycle. The reference's
-    measured edge comes delay after the time it is placed at, so the lead asked for is that much larger. The ring
+    measured edge comes delay after the time it is placed at, so the run requests a lead that much larger. The ring
     runs at a frequency (vcap - vc) gain higher from time zero, so the first feedback edge comes that much earlier
     than this run's.
     """
