@@ -53,3 +53,15 @@ charge that R1 and the pulse widths miss (`doc/notes/model-pump-charge.md`). The
 charge is not a fixed 13 to 15 %: within about 30 ps of lock the pump's gain is 1.4 to 2.7 times R1's, so the
 filter was resized. With the old filter and the new model the twin's phase agreed within 8.8, 8.4 and 16.6 % at tt,
 ss and ff (the twin records of the loop bench runs on c09a5f0, with the model rerun on them).
+
+## Like for like
+
+The comparison above started the model at the twin's preset vc and took the share of the first error, which holds
+the static lead too, and the twin itself did not start in lock. The model now starts at its own lock voltage, each
+phase record is taken from its own last cycle as a share of its own step, and vcap is read late in each cycle as its
+excursion from the voltage its side started at (doc/design_review.rst, R46), with the twin started in lock
+(`doc/notes/loop-twin-start.md`). In the clean-clone CI run of 6f18935 the phase agreed within 2.7, 1.2 and 4.9 % of
+the step at tt, ss and ff and vcap within 13.9, 7.7 and 18.1 % of its peak, so both rows are met and
+model_agreement_vc has left `signoff/pending`. At ff the model's vcap still rises about 15 % more per unit of step
+than the twin's, with its phase a little slower in the first cycles, where fb lags by 300 to 470 ps and the charge
+sweeps' leads are sparse.
