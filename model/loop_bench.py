@@ -19,7 +19,10 @@ from spice import (RATIO, REF_PERIOD, ROOT, TARGET, SimulationError, cth_nodes, 
 BATCH = 4
 
 # run lengths in reference cycles from the first reference edge
-SETTLE_CYCLES = 100
+# The settling run's phase settles with the filter zero's time, R2 C1 or about 21 reference cycles at tt and
+# longer at ss, from a 2 ns start; at ss it still moved by 10 ps over cycles 80 to 100 and lies within 3 ps from
+# cycle 130 (doc/notes/loop-settle-step.md)
+SETTLE_CYCLES = 150
 HOLD_WINDOW = 20
 TWIN_CYCLES = 24
 STRIKE_CYCLES = 2
@@ -82,6 +85,9 @@ PRESET_HANDOVER = 1e-9
 # ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE instance, which cuts the
 # step at every edge; the loop runs keep the default of every other run here (doc/notes/loop-runtime.md)
 TRTOL = 7
+# The settling run takes 2: at 7 the charge of the transistor PFD and pump moved with where the time points fell,
+# and the phase stuck and slipped by 25 to 35 ps near lock (doc/notes/loop-settle-step.md)
+SETTLE_TRTOL = 2
 
 
 def strike_line(name, sign, charge, time, node="sw4"):
@@ -306,10 +312,10 @@ amonitor [{" ".join(f"d_{name}" for name in monitors)}] [{" ".join(f"{name}" if 
 """
 
 
-def control_lines(corner, stop, step, record, outputs):
+def control_lines(corner, stop, step, record, outputs, trtol=TRTOL):
     return f""".control
 set num_threads=1
-set xtrtol={TRTOL}
+set xtrtol={trtol}
 save {" ".join(outputs)}
 tran {step:g} {stop:.6g} 0 {step:g}
 rusage totiter traniter tranpoints tranaccept tranrej trantime
@@ -437,7 +443,7 @@ rfb fb_drive fb 1k
 * point, so a master left holding a one passes it to its slave at time zero and holds the pump on until the first
 * edge, which drove vc out of the oscillator's table at ss and ff.
 .ic v(vc)={vc:.5f} v(vcap)={vc:.5f} v(up)=0 v(dn)=0 v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.um2)=0 v(xpfd.dm2)=0
-{control_lines(corner, stop, step, record, SETTLE_RECORD)}"""
+{control_lines(corner, stop, step, record, SETTLE_RECORD, SETTLE_TRTOL)}"""
 
 
 def settle_first_feedback(table, vc, delay, ratio=RATIO):

@@ -13,7 +13,7 @@ import numpy as np
 
 import measure
 import spice
-from loop_bench import (HOLD_WINDOW, LOGIC_OUTPUTS, LOOP_STEP, MONITORS, SETTLE_CYCLES, SETTLE_LEAD, TRTOL,
+from loop_bench import (HOLD_WINDOW, LOGIC_OUTPUTS, LOOP_STEP, MONITORS, SETTLE_LEAD, TRTOL,
                         band_code, compile_logic, free_run, logic_lines, reference, tuning_gain)
 from spice import RATIO, ROOT, TARGET, Corner, SimulationError, finish_decks, start_decks
 
@@ -22,6 +22,8 @@ from spice import RATIO, ROOT, TARGET, Corner, SimulationError, finish_decks, st
 BOUNDARIES = (16, 33, 50, 67, 84)
 # mid-way through the reference's high half, where clr is low and the PFD idle
 BOUNDARY_DELAY = 5e-9
+# the whole run's length in reference cycles, the length the settling run had when this run was made
+FULL_CYCLES = 100
 
 # A continuation starts the wrapper from its idle or locked preset and then clocks it through a short pulse train
 # before it follows ref: as many edges as the run had given it while idle, so that the lock count is the run's own,
@@ -493,8 +495,8 @@ def settle_figures(corner, record, windows, first):
     ref = ref[ref > first - 1e-9]
     fb = measure.rising_edges(time, record["fb"], half)
     out = measure.rising_edges(time, record["clk_out"], half)
-    if len(ref) != SETTLE_CYCLES + 1:
-        raise measure.MeasureError(f"settle: {len(ref)} reference edges, not {SETTLE_CYCLES + 1}")
+    if len(ref) != FULL_CYCLES + 1:
+        raise measure.MeasureError(f"settle: {len(ref)} reference edges, not {FULL_CYCLES + 1}")
     errors = measure.cycle_errors(ref, fb)
     figure("step_first_error_ps", errors[0] * 1e12)
     figure("settle_vc_min_v", float(np.min(record["vc"])))
@@ -580,7 +582,7 @@ def main():
         if arguments.mode == "split":
             split_check(corner, vvp, code, vc, fb_first)
         else:
-            edges, stop, wave = reference(corner, fb_first - SETTLE_LEAD, SETTLE_CYCLES, reset=False)
+            edges, stop, wave = reference(corner, fb_first - SETTLE_LEAD, FULL_CYCLES, reset=False)
             record, windows, rows = run_pieces(corner, vvp, code, vc, edges, stop, wave, BOUNDARIES, False)
             settle_figures(corner, record, windows, edges[0])
     except (SimulationError, measure.MeasureError, StateError, OSError) as error:

@@ -39,6 +39,9 @@ class SettleDeck(unittest.TestCase):
         self.assertEqual(float(tran.group(1)), loop_bench.SETTLE_STEP)
         self.assertEqual(float(tran.group(2)), loop_bench.SETTLE_STEP)
 
+    def test_truncation_tolerance_is_the_settling_runs(self):
+        self.assertEqual(re.findall(r"(?m)^set xtrtol=(\S+)$", deck(20)), ["2"])
+
     def test_ratio_outside_the_range_fails(self):
         for ratio in (9, 21):
             with self.assertRaises(SimulationError):

@@ -61,5 +61,38 @@ the spread is 2.4 ps against the 2 ps aimed for. The first run at tt showed the 
 cycles once settled. A phase that steps back each time is not a drift of the loop. In that run every time step around the
 feedback edges is 25 ps, and the edge's crossing falls 0.31 to 0.35 of a step after a time point in every cycle but
 the two early ones, where it falls 0.14 of a step after one. The early edges are therefore where the solver's time
-points slip against the edge, which points to the run's time step rather than the loop. A shorter step
-would show it; we have not run one.
+points slip against the edge, which points to the run's time step rather than the loop.
+
+## The time grid at tt
+
+We reran the second tt run of the zero-step twin (its deck of 3a30784, cells unchanged since) three ways, in a run
+folder outside the project, two to five ngspice runs at once. Each line is one run over the same 24 cycles.
+
+| Run | First error (ps) | Spread (ps) | Drift (ps) | CPU (s) |
+|---|---|---|---|---|
+| as recorded, 25 ps steps | -244.0 | 2.4 | 0.2 | 552 |
+| 25 ps, a breakpoint source rising 2 ns before each reference edge | -243.5 | 2.2 | -0.2 | 437 |
+| 25 ps, the same source 10 ps later | -243.2 | 3.5 | -2.6 | 438 |
+| 20 ps steps | -266.1 | 17.1 | -0.8 | 427 |
+| 15 ps steps | -283.9 | 31.7 | -2.4 | 519 |
+
+The error of a feedback edge follows where the time points fall across it. The solver takes the full 25 ps step
+through the quiet part of the cycle, so each cycle's grid is set by the last cut step before the feedback edge. In
+the recorded run the grid's offset from the edge crept from 18.1 to 16.0 ps over ten cycles and then jumped to
+19.8 ps, in the same cycles as the two early edges. The error is the simulated edge's own: a cubic through four
+points in place of the straight line gives the same two early edges (2.3 ps of spread).
+
+A breakpoint 2 ns before each reference edge was meant to set the same grid in every cycle. With it, cycles 6 to 23
+lie within 0.7 ps, but two early cycles come 1.9 ps early. Placed 10 ps later it holds nothing. The solver still cuts
+steps between the breakpoint and the edge (at 1389 and 865 ps before it, around the divider's internal edges), and
+those cuts shift with the waveform, so the grid's offset drifts by 0.5 ps a cycle and jumps as before. That run also
+drifted by 2.6 ps, since a different grid puts the loop's equilibrium elsewhere.
+
+A shorter step is not a fix on its own. At 20 and 15 ps the first feedback edge comes 22 and 40 ps earlier from the
+same start, so the ring in the loop runs about 0.08 and 0.14 % faster than at 25 ps, and the lock that the zero-step
+search found at 25 ps is not the lock at those steps. A twin at another step needs the search again (about an hour on
+2 cores) and the loop bench's transistor runs at that step; the 20 ps run cost no more CPU than the 25 ps one on a
+shared machine, but its cycles stray from their trend by up to 1 ps, no smoother than at 25 ps.
+
+So the twin starts in lock at every corner, and the 2.2 to 2.4 ps at tt is the solver's grid at 25 ps around single
+feedback edges, not a drift of the loop. It stays open as a missed aim with its best figure, 2.2 ps.
