@@ -442,8 +442,10 @@ the control window, the whole CI on a clean clone with an empty HOME, and loop r
      - ``tests/test_measure.py``: C1 halved and doubled each exceed 20 % on the vcap measure, a model started
        3 mV above or below its lock exceeds 5 % on phase, a different static lead and a larger step do not count,
        and a step the other way fails; the test that once listed a doubled C1 as a miss passes.
-       ``make zero-step`` (``doc/zero-step.md``); rows model_agreement and model_agreement_vc; the like-for-like
-       table of ``make loop-edges``.
+       ``make zero-step`` (``doc/zero-step.md``): within 0.5 and 0.4 ps at ss and ff, 2.4 ps at tt against 2 ps,
+       where single feedback edges move with the solver's 25 ps time grid (best 2.2 ps in three attempts, open in
+       ``signoff/pending``); rows model_agreement and model_agreement_vc; the like-for-like table of
+       ``make loop-edges``.
    * - R47
      - serious
      - The model, noise and loop benches shared their characterisation decks through a cache, and a planted fault's
@@ -459,7 +461,11 @@ the control window, the whole CI on a clean clone with an empty HOME, and loop r
      - The jumps came from where the 400 ps time points fell around the feedback edge and the pump pulse, not from
        d_osc's phase, which a trapezoidal integration of the recorded vc matched within 0.1 ps a cycle. The run
        takes 200 ps steps, and the loop bench prints the spread of its final 20 cycles (``settle_spread_ps``).
-       The settling deck takes the ratio, with the logic preset to it, for the low-power mode's N = 10.
-     - ``tests/test_settle_spread.py``, ``tests/test_settle_deck.py``; ``settle_spread_ps`` at every corner;
-       doc/notes/loop-settle-step.md. At ss the phase still approaches lock over the final 20 cycles, and a
-       slip near lock at N = 10 is not cured by the step; both stay in ``signoff/pending``.
+       Near lock the phase also stuck and slipped by 25 to 35 ps, at every step, as the charge of the transistor
+       PFD and pump moved with where the time points fell; the run takes a truncation tolerance of 2, which
+       removes the slip. From its 2 ns start the phase settles with the filter zero's time, so the run takes
+       150 cycles, not 100. The settling deck takes the ratio, with the logic preset to it, for the low-power
+       mode's N = 10.
+     - ``tests/test_settle_spread.py``, ``tests/test_settle_deck.py`` (the step, the tolerance and the ratio);
+       ``settle_spread_ps`` at every corner; doc/notes/loop-settle-step.md, with runs at N = 10 outside the
+       sign-off.

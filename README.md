@@ -42,7 +42,8 @@ flow figures come from the routed layout of the logic.
 The loop bench runs the specification's two runs at N = 20, each with the logic inside it through ngspice's
 d_cosim. The settling run has a behavioural oscillator and divider (XSPICE d_osc with the extracted ring's tuning
 at the chosen code, and d_fdiv with the divider delay measured at the corner) and every other block on transistors.
-It starts with the reference 2 ns ahead and the lock detector cleared and runs 100 cycles with a 200 ps step limit.
+It starts with the reference 2 ns ahead and the lock detector cleared and runs 150 cycles with a 200 ps step limit
+and a truncation tolerance of 2 (`doc/notes/loop-settle-step.md`).
 A cycle of the final 20 is held when its phase error lies within 25 ps of the window's mean and it counts 20 output
 edges. The logic's lock output rose at cycle 32 at every corner. The transistor runs start in lock, with the PFD,
 the logic's lines and the comparators' inputs preset to their locked state (`doc/notes/loop-twin-start.md`), and put

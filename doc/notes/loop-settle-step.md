@@ -81,7 +81,7 @@ at 200 ps keeps it within 177 to 179 ps and approaches lock without a slip (1137
 7.2 ps of spread). With trtol 2 at 200 ps the N = 20 runs approach lock smoothly as well, but slowly: over the final
 20 cycles the phase still moved from -267 to -256 ps at tt and from -369 to -358 ps at ss (spreads of 11.2 and
 11.1 ps, 125559 and 114443 iterations, 39 % and 29 % more than at 400 ps). With the numerics that accurate, 100
-cycles are too few for a spread of a few ps, and the CPU for a longer run is not there, so the run keeps trtol 7.
+cycles are too few for a spread of a few ps (see the second fix below).
 
 At ss the phase is still approaching its lock value over the final 20 cycles, by up to 4.5 ps a cycle in bursts of
 the same kind, so the spread there is 20 to 25 ps with every step of 200 ps or less. It stays inside the hold band
@@ -101,3 +101,37 @@ of CPU beside the twin's 541 s.
 The settling deck takes the ratio (settle_deck and settle_first_feedback), with the code and the table given for
 that ratio's output frequency, and presets the logic to it with the wrapper's +ratio plusarg, so icp and cth follow.
 The loop bench runs it at N = 20.
+
+## Second fix: 150 cycles at trtol 2
+
+What is left after the first fix has two parts. Near lock the phase sticks and slips, which is numerical and goes
+with trtol 2. And from the 2 ns start the phase settles with the filter zero's time, R2 C1 or about 21 reference
+cycles at tt and longer at ss, so at ss it is still 10 to 15 ps from lock at cycle 100 whatever the numerics. The
+settling run now takes 150 cycles at trtol 2 (the loop bench's other runs keep 7), with 200 ps steps.
+
+Runs of the same kind as above, from the CI run's decks of 6f18935 at N = 20 and the N = 10 deck at tt with vc 2 mV
+high, extended to 150 or 200 cycles, at 200 ps. They ran four to eight at a time on 8 cores, so their CPU is that of
+a loaded machine, as in the sign-off. The spread and static phase are over the final 20 cycles.
+
+| corner, N | cycles | trtol | time points | iterations | CPU | spread | largest step between cycles | static phase |
+|---|---|---|---|---|---|---|---|---|
+| ss, 20 | 150 | 7 | 43340 | 144284 | 274 s | 1.5 ps | 0.1 ps | -356.8 ps |
+| tt, 20 | 150 | 7 | 47854 | 154411 | 543 s | 11.2 ps | 5.2 ps | -251.2 ps |
+| tt, 10, vc 2 mV up | 200 | 7 | 44262 | 161519 | 549 s | 1.5 ps | 1.4 ps | -285.1 ps |
+| tt, 20 | 150 | 2 | 57465 | 187162 | 610 s | 2.7 ps | 1.4 ps | -248.8 ps |
+| ss, 20 | 150 | 2 | 49836 | 166932 | 583 s | 3.1 ps | 0.9 ps | -344.5 ps |
+| ff, 20 | 150 | 2 | 51227 | 178190 | 596 s | 0.8 ps | 0.2 ps | -206.9 ps |
+| tt, 10, vc 2 mV up | 150 | 2 | 42783 | 152863 | 542 s | 2.2 ps | 0.8 ps | -292.5 ps |
+
+At trtol 7 a longer run settled at ss, but at tt a slip of 5 ps fell in the final 20 cycles, so length alone does
+not do. At trtol 2 every corner and N = 10 approach lock without a slip and end within 3.1 ps. At tt and ss the phase
+still creeps by 2 to 3 ps over the final 20 cycles, the zero's tail.
+
+We also tried a source with a breakpoint every 5 ps over the 250 ps after each reference edge, so that the PFD's
+reset falls on the same time points in every cycle. It made the ss run jumpier (9.0 ps of spread at 150 cycles, steps
+of up to 4.7 ps, 67 % more iterations) and left the N = 10 run still approaching lock at cycle 100 (8.4 ps).
+
+The settling run's iterations rise by about 80 % over 100 cycles at trtol 7. In the sign-off of 14183b1 it took 368
+to 391 s of CPU, so it should take about 700 s, within the 15 CPU minutes for one run, and it still ends before the
+twin and the struck run, which take the bench's wall time.
+
