@@ -132,6 +132,12 @@ reset falls on the same time points in every cycle. It made the ss run jumpier (
 of up to 4.7 ps, 67 % more iterations) and left the N = 10 run still approaching lock at cycle 100 (8.4 ps).
 
 The settling run's iterations rise by about 80 % over 100 cycles at trtol 7. In the sign-off of 14183b1 it took 368
-to 391 s of CPU, so it should take about 700 s, within the 15 CPU minutes for one run, and it still ends before the
-twin and the struck run, which take the bench's wall time.
+to 391 s of CPU. `signoff sim signoff/gorset.toml loop --corner ss` on 37afcaf, beside `make loop-edges` on 4 cores
+(a load of about 8), printed hold_cycles 20, static_phase_ps -344.2, settle_lock_cycle 32 and settle_spread_ps 2.2,
+with model_static_lead_error_ps 32.1 (54.9 in the CI record of 14183b1, whose settling run had not settled). Its
+settling run took 671 s of CPU and ended two minutes after the twin and the struck run (557 s each), so it now sets
+the bench's wall time, 17.8 minutes. That deck, run again with KLU in place of the default solver, gave the same
+final 20 cycles within 0.1 ps with 9 % less CPU (448 against 492 s, the two side by side), so the settling deck
+takes KLU as the loop's other decks do. At tt, with about 12 % more iterations than at ss, the run should stay
+near 700 s of CPU under the sign-off's load, inside the 15 CPU minutes for one run.
 
