@@ -122,9 +122,12 @@ a loaded machine, as in the sign-off. The spread and static phase are over the f
 | ss, 20 | 150 | 2 | 49836 | 166932 | 583 s | 3.1 ps | 0.9 ps | -344.5 ps |
 | ff, 20 | 150 | 2 | 51227 | 178190 | 596 s | 0.8 ps | 0.2 ps | -206.9 ps |
 | tt, 10, vc 2 mV up | 150 | 2 | 42783 | 152863 | 542 s | 2.2 ps | 0.8 ps | -292.5 ps |
+| tt, 10, KLU | 150 | 2 | 42741 | 152862 | 394 s | 1.0 ps | 0.8 ps | -284.8 ps |
+| tt, 10, vc 2 mV down, KLU | 150 | 2 | 42786 | 152445 | 386 s | 0.4 ps | 0.0 ps | -281.0 ps |
 
 At trtol 7 a longer run settled at ss, but at tt a slip of 5 ps fell in the final 20 cycles, so length alone does
-not do. At trtol 2 every corner and N = 10 approach lock without a slip and end within 3.1 ps. At tt and ss the phase
+not do. At trtol 2 every corner and N = 10, from vc at the table's point or 2 mV either side, approach lock without a
+slip and end within 3.1 ps, with all 20 final cycles well inside the hold band. At tt and ss the phase
 still creeps by 2 to 3 ps over the final 20 cycles, the zero's tail.
 
 We also tried a source with a breakpoint every 5 ps over the 250 ps after each reference edge, so that the PFD's
