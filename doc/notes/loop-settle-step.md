@@ -127,7 +127,7 @@ a loaded machine, as in the sign-off. The spread and static phase are over the f
 
 At trtol 7 a longer run settled at ss, but at tt a slip of 5 ps fell in the final 20 cycles, so length alone does
 not do. At trtol 2 every corner and N = 10, from vc at the table's point or 2 mV either side, approach lock without a
-slip and end within 3.1 ps, with all 20 final cycles well inside the hold band. At tt and ss the phase
+slip and end within 3.1 ps, their phase well inside the hold band of 25 ps either side of the mean. At tt and ss the phase
 still creeps by 2 to 3 ps over the final 20 cycles, the zero's tail.
 
 We also tried a source with a breakpoint every 5 ps over the 250 ps after each reference edge, so that the PFD's
