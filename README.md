@@ -103,11 +103,13 @@ lead.
 tt, ss and ff: two twins whose reference leads differ by 60 ps near the lock lead, differenced cycle by cycle and
 fitted by the sampled loop with the pump current as its one free parameter. On the landed pump it gave 1.59 to 1.73
 times the model's current at the window's bottom and 0.80 times at the top at ss (`doc/loop-edges-before.md`). On
-the steered pump (`doc/loop-edges.md`, the cells of 34be76f with R2 at 137.4 kΩ / N) the twins' current lay within
-10 % of the model's in both pairs at the bottom at tt and ff and at mid-window at ss and ff, and 1.10 to 1.17 times
-the model's in one pair or both at mid-window and the top at tt, and at the top at ss and ff. The two pairs of one
-position differ by up to 25 % themselves. The twins' sampled bandwidths at N = 20 are 2.07 to 3.66 MHz. The miss
-stays in `signoff/pending` (review-R43). Run once more on the landed pump, the corrected model gave 125 and 209 µA
+the steered pump (`doc/loop-edges.md`, one run of c888665 on the present cells, with the twins started in lock) the
+twins' current lay within 10 % of the model's in both pairs at the bottom and top at tt, at mid-window at ss and at
+the bottom at ff, and 0.88 to 1.13 times the model's in one pair or both at mid-window at tt and ff and at the top at
+ss. The two pairs of one position differ by up to 27 % themselves. The twins' sampled bandwidths at N = 20 are 2.30
+to 4.20 MHz. The top at ff failed: its free run's operating point printed an error from the lock window's resistor
+on the way to convergence, which the script counts as a failed run. The miss stays in `signoff/pending`
+(review-R43). Run once more on the landed pump, the corrected model gave 125 and 209 µA
 at the window's bottom at tt and ff against the twins' 105 to 114 and 196 to 199 µA, and a greatest bandwidth of
 8.19 and 13.49 MHz there (`doc/notes/model-pump-charge.md`).
 
@@ -117,13 +119,15 @@ read 0.9 of a period after each reference edge as its excursion from the voltage
 its step (doc/design_review.rst, R46). The model follows the twin within 2.7, 1.2 and 4.9 % of the step on phase and
 13.9, 7.7 and 18.1 % of the peak on vcap at tt, ss and ff, and its static lead lies 17.6, 54.9 and 22.3 ps from the
 settling run's. At the window's edges (`make loop-edges`, the difference of two twins 60 ps apart, so the start
-that both share drops out) the model's phase agreed within 2.4 to 14.5 % of the step at every position reached, at
-tt, ss and ff, bottom, middle and top. Those twins were recorded before vcap was kept and on the cells of 34be76f
-with R2 at 137.4 kOhm / N, so they give no vcap figure (`doc/loop-edges.md`). The zero-step twin (`make
+that both share drops out) the model agreed within 3.0 to 16.1 % of the step on phase and 3.6 to 16.0 % of the peak
+on vcap at the 7 positions the run reached, with ff top failed and ss bottom out of reach (`doc/loop-edges.md`). The zero-step twin (`make
 zero-step`, `doc/zero-step.md`), started at its own locked lead, held its phase within 2.4, 0.5 and 0.4 ps over 24
-cycles at tt, ss and ff. The settling run's phase jumped between cycles by up to 4 ps with its old 400 ps step. At
-200 ps its final 20 cycles spread 1.8 and 4.1 ps at tt and ff, but 25.2 ps at ss, where the phase still
-approaches lock at cycle 100 (`doc/notes/loop-settle-step.md`).
+cycles at tt, ss and ff. At tt single feedback edges move by 1.5 to 1.9 ps with the solver's 25 ps time grid, and the
+best of three attempts is 2.2 ps against the 2 ps aimed for (`doc/notes/loop-twin-start.md`). The settling run's
+phase jumped between cycles by up to 4 ps with its old 400 ps step, and near lock it stuck and slipped by 25 to 35 ps
+while the charge of the transistor PFD and pump moved with the time points. It now runs 150 cycles at a truncation
+tolerance of 2: one loop bench run of 37afcaf at ss gave a spread of 2.2 ps over the final 20 cycles, and runs at
+N = 10 at tt outside the sign-off 0.4 to 2.2 ps (`doc/notes/loop-settle-step.md`).
 `make loop-full` ran the settling run with every block on transistors once, at tt on the cells of 1c8caaf: 20 of the
 final 20 cycles held, lock at cycle 32, no lol flag and a static phase error of 107.1 ps, against the behavioural
 settling run's 20, 32 and 114.6 ps on the same cells. It ran in six pieces of 446 to 510 CPU s, 2946 s of CPU in
