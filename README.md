@@ -26,11 +26,10 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit 6f18935 (2026-12-23), at
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit bfcc5be (2026-12-23), at
 the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
-Every binding row that is built was met. The run ended SIGNOFF FAIL for one reason alone: model_agreement_vc, met
-at every corner on the like-for-like measure, was still listed in `signoff/pending`, and signoff fails a pending row
-under which nothing fails. The row was dropped from the list in the next commit. The
+Every binding row that is built was met, and the chip's configuration ended SIGNOFF OPEN, since the rows not built
+yet stand open in `signoff/pending`; its three planted faults were caught. The
 ring with its bank is drawn and extracted (capacitance only), and the vco, bank, model, noise and loop benches
 simulate that extracted ring, marked "extracted ring" below, with every other block on its schematic. The other
 circuit figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come
@@ -75,11 +74,11 @@ only. Each figure names its run.
 | Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.53 | 2.85 | 4.43 |
 | Model against the twin's phase, like for like, % of the step (loop) | at most 20 | 2.7 | 1.2 | 4.9 |
 | Model against the twin's vcap, like for like, % of its peak (loop) | at most 20 | 13.9 | 7.7 | 18.1 |
-| Model's static lead less the settling run's, ps (loop) | none | 17.6 | 54.9 | 22.3 |
+| Model's static lead less the settling run's, ps (loop) | none | 12.8 | 32.1 | 14.9 |
 | Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.6 | 2.1 | 4.8 |
 | Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -255.9 | -371.9 | -214.8 |
-| Spread of the settling run's final 20 cycles, ps (loop, settling run) | none | 1.8 | 25.2 | 4.1 |
+| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -248.4 | -344.2 | -206.4 |
+| Spread of the settling run's final 20 cycles, ps (loop, settling run) | none | 4.6 | 2.2 | 1.3 |
 | Pump current's departure from N/20 of its N = 20 value at N = 10 and 15, % (pump_dc, schematic) | at most 5 | 0.29 | 0.16 | 0.39 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
@@ -117,7 +116,7 @@ The agreement rows compare the model with the twin like for like. The model star
 the twin's first error, each phase record is taken from its own last cycle as a share of its own step, and vcap is
 read 0.9 of a period after each reference edge as its excursion from the voltage its side started at, per unit of
 its step (doc/design_review.rst, R46). The model follows the twin within 2.7, 1.2 and 4.9 % of the step on phase and
-13.9, 7.7 and 18.1 % of the peak on vcap at tt, ss and ff, and its static lead lies 17.6, 54.9 and 22.3 ps from the
+13.9, 7.7 and 18.1 % of the peak on vcap at tt, ss and ff, and its static lead lies 12.8, 32.1 and 14.9 ps from the
 settling run's. At the window's edges (`make loop-edges`, the difference of two twins 60 ps apart, so the start
 that both share drops out) the model agreed within 3.0 to 16.1 % of the step on phase and 3.6 to 16.0 % of the peak
 on vcap at the 7 positions the run reached, with ff top failed and ss bottom out of reach (`doc/loop-edges.md`). The zero-step twin (`make
@@ -126,8 +125,8 @@ cycles at tt, ss and ff. At tt single feedback edges move by 1.5 to 1.9 ps with 
 best of three attempts is 2.2 ps against the 2 ps aimed for (`doc/notes/loop-twin-start.md`). The settling run's
 phase jumped between cycles by up to 4 ps with its old 400 ps step, and near lock it stuck and slipped by 25 to 35 ps
 while the charge of the transistor PFD and pump moved with the time points. It now runs 150 cycles at a truncation
-tolerance of 2: one loop bench run of 37afcaf at ss gave a spread of 2.2 ps over the final 20 cycles, and runs at
-N = 10 at tt outside the sign-off 0.4 to 2.2 ps (`doc/notes/loop-settle-step.md`).
+tolerance of 2, and its final 20 cycles spread 4.6, 2.2 and 1.3 ps at tt, ss and ff in the clean-clone CI run of
+bfcc5be; runs at N = 10 at tt outside the sign-off gave 0.4 to 2.2 ps (`doc/notes/loop-settle-step.md`).
 `make loop-full` ran the settling run with every block on transistors once, at tt on the cells of 1c8caaf: 20 of the
 final 20 cycles held, lock at cycle 32, no lol flag and a static phase error of 107.1 ps, against the behavioural
 settling run's 20, 32 and 114.6 ps on the same cells. It ran in six pieces of 446 to 510 CPU s, 2946 s of CPU in
@@ -259,32 +258,32 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of 6f18935 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 2958 s of wall
-time and 19038 s of CPU on 8 cores: the chip's spec check 2529 s and its planted faults 420 s, with the tests and the
-drawn ring's configuration on the eighth core beside them. The run before it, of 5586214 on 6 cores for the chip,
-took 3278 s and 19786 s. The chip's configuration now has 7 cores, the tests overlap it, the loop bench
-characterises from its start, command benches take cores that no simulator holds, and the pump-slice fault is
-caught by a DC sweep in place of three model benches. That is under the 60 minutes CI may take and the 6 CPU hours,
-but not the 30 minutes aimed for, which stays in `signoff/pending`. While deck benches started beside the command
-benches' extra simulations, the load reached 9 to 10 for some minutes. Every deck bench prints its own CPU (`cpu_s`,
+The clean-clone CI run of bfcc5be (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 2881 s of wall
+time and 19102 s of CPU on 8 cores: the chip's spec check 2494 s and its planted faults 376 s, with the tests and the
+drawn ring's configuration on the eighth core beside them. The run of 6f18935 took 2958 s and 19038 s, and the one
+of 5586214, on 6 cores for the chip, 3278 s and 19786 s. The chip's configuration has 7 cores, the tests overlap it,
+the loop bench characterises from its start, command benches take cores that no simulator holds, and the pump-slice
+fault is caught by a DC sweep in place of three model benches. The settling run's 150 cycles at trtol 2 cost about
+160 s more CPU a corner than its 100 cycles at trtol 7. That is under the 60 minutes CI may take and the 6 CPU hours,
+but not the 30 minutes aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`,
 from `ps`), and the command benches print the CPU of each of their simulations. The bench times below are CPU, from
 that run.
 
 | Bench | CPU, tt / ss / ff |
 |---|---|
-| vco | 341 / 277 / 332 s |
-| pfd | 251 / 246 / 240 s |
-| pump | 152 / 146 / 150 s |
-| pump_dc | 1 / 1 / 4 s |
-| divider | 214 / 204 / 231 s |
-| clkbuf, bias | 3 s each |
-| cmp | 212 / 218 / 231 s |
-| lockwin | 83 / 77 / 86 s |
-| model | characterisation 858 / 789 / 932 s |
-| noise (tt) | characterisation 658 s |
-| loop | characterisation 678 / 594 / 809 s; settling run 358 / 350 / 321 s; twin 474 / 448 / 488 s; 100 fC run 419 / 426 / 473 s; 200 fC run 414 s at tt |
+| vco | 359 / 280 / 278 s |
+| pfd | 230 / 220 / 220 s |
+| pump | 159 / 150 / 159 s |
+| pump_dc | 1 / 1 / 3 s |
+| divider | 239 / 230 / 261 s |
+| clkbuf, bias | 2 to 4 s each |
+| cmp | 231 / 227 / 234 s |
+| lockwin | 85 / 94 / 96 s |
+| model | characterisation 799 / 678 / 730 s |
+| noise (tt) | characterisation 628 s |
+| loop | characterisation 579 / 580 / 630 s; settling run 543 / 527 / 509 s; twin 474 / 472 / 527 s; 100 fC run 443 / 430 / 517 s; 200 fC run 448 s at tt |
 
-No ngspice run came near 15 CPU minutes. The planted faults run after the spec check, each on 2 of the chip's 7
+No ngspice run came near 15 CPU minutes; the longest was the settling run at tt, 543 s. The planted faults run after the spec check, each on 2 of the chip's 7
 cores, and the prescaler fault's three divider benches set their length. Each bench's time-out in
 `signoff/gorset.toml` was set at least twice its wall time in the run of 72216e1, and every bench ended inside it
 here.

@@ -141,7 +141,7 @@ fb 250 ps ahead at tt, where dn's longer pulse balances up's lone run through th
 ![Lock transient](lock-transient.png)
 
 *Settling run of the loop bench at tt, behavioural oscillator and divider fitted at the corner, the rest transistors
-(loop bench of the clean-clone CI run of 6f18935, 2026-12-23, 200 ps step limit, `scripts/lock_plot.py`): the phase error of fb against ref at each
+(loop bench of the clean-clone CI run of bfcc5be, 2026-12-23, 150 cycles, 200 ps step limit, truncation tolerance 2, `scripts/lock_plot.py`): the phase error of fb against ref at each
 reference edge, vc, and the logic's lock and lol outputs.*
 
 ### Drift tracking
@@ -184,11 +184,11 @@ written to CODE. Drift tracking is off in this mode.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 6f18935 (2026-12-23), at tt
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit bfcc5be (2026-12-23), at tt
 (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), the rows of both
 configurations included, except the lock window's twelve crossings, which come from `make crossings`. Every built
-binding row was met. The chip's sign-off ended SIGNOFF FAIL only because the met row model_agreement_vc was still
-listed in `signoff/pending`, which the next commit corrected.
+binding row was met, and the chip's sign-off ended SIGNOFF OPEN, since the rows not built yet stand open in
+`signoff/pending`.
 "Extracted ring" means that the ring with its bank was drawn, extracted (capacitance only) and simulated with every
 other block on its schematic. "Schematic" means the blocks' schematics with junction areas and estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench fits at each corner from block simulations,
@@ -221,7 +221,7 @@ loop on transistors, each with the logic running inside it through ngspice's d_c
 | Model against the twin's vcap, like for like, % of its peak | loop | at most 20 | 13.9 | 7.7 | 18.1 |
 | Model's deposit peak against the 100 fC run's, % | loop | at most 20 | 1.6 | 2.1 | 4.8 |
 | Loss-of-lock flags in the loop runs | loop, logic through d_cosim | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, negative with fb ahead | loop, settling run | none | -255.9 | -371.9 | -214.8 |
+| Static phase error, ps, untrimmed, negative with fb ahead | loop, settling run | none | -248.4 | -344.2 | -206.4 |
 | Pump current's departure from N/20 of its N = 20 value at N = 10 and 15, % | pump_dc, schematic | at most 5 | 0.29 | 0.16 | 0.39 |
 | Lock window threshold over the corners and twelve crossings (two of them in CI), ns | lockwin, schematic | 2.7 to 3.7 | 3.07 to 3.26 | | |
 | Failed checks of the logic bench | logic, Icarus around the model | 0 | 0 | | |

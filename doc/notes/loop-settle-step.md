@@ -144,3 +144,7 @@ final 20 cycles within 0.1 ps with 9 % less CPU (448 against 492 s, the two side
 takes KLU as the loop's other decks do. At tt, with about 12 % more iterations than at ss, the run should stay
 near 700 s of CPU under the sign-off's load, inside the 15 CPU minutes for one run.
 
+In the clean-clone CI run of bfcc5be (150 cycles, trtol 2, KLU) the settling run's final 20 cycles spread 4.6, 2.2
+and 1.3 ps at tt, ss and ff, with static phase errors of -248.4, -344.2 and -206.4 ps, every cycle held and lock
+at cycle 32. The run took 543, 527 and 509 s of CPU. At tt the tail wanders between -250.1 and -245.4 ps, with
+steps of up to 1.4 ps from one cycle to the next.
