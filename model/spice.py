@@ -344,3 +344,10 @@ def shown_command(run):
     if folder.is_relative_to(ROOT):
         return run["command"]
     return run["command"].replace(str(run["folder"]), "FOLDER")
+
+
+def shown_paths(run, text):
+    """text with the run folder's own path written as the document names the folder (see shown_folder)."""
+    folder = pathlib.Path(run["folder"]).resolve()
+    shown = str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else "FOLDER"
+    return text.replace(str(folder), shown)

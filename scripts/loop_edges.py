@@ -563,7 +563,7 @@ def write_document(path, results, run):
             notes.append(f"At {corner}, {name}: {unreached(result, run['vdd'][corner])}")
             continue
         if "error" in result:
-            notes.append(f"At {corner}, {name}: {result['error']}")
+            notes.append(f"At {corner}, {name}: {spice.shown_paths(run, result['error'])}")
         if "model_current" not in result or not pairs:
             lines.append(f"{head} {result.get('code', '')} | failed |" + " |" * 12 + " no |")
             continue

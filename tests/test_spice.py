@@ -34,6 +34,23 @@ class Controls(unittest.TestCase):
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
+class ShownPaths(unittest.TestCase):
+    def test_folder_outside_the_project_is_written_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = {"folder": folder}
+            text = f"free: ngspice returned 0; see {pathlib.Path(folder).resolve()}/ff/top/free.log"
+            self.assertEqual(spice.shown_paths(run, text), "free: ngspice returned 0; see FOLDER/ff/top/free.log")
+
+    def test_folder_inside_the_project_is_written_from_its_root(self):
+        folder = spice.ROOT / "build" / "edges"
+        text = f"see {folder}/tt/middle/twin.log"
+        self.assertEqual(spice.shown_paths({"folder": str(folder)}, text), "see build/edges/tt/middle/twin.log")
+
+    def test_text_without_the_folder_is_kept(self):
+        self.assertEqual(spice.shown_paths({"folder": "/nonexistent/runs"}, "see /elsewhere/free.log"),
+                         "see /elsewhere/free.log")
+
+
 class Trouble(unittest.TestCase):
     def test_singular_matrix_recovered_by_transient_op_is_forgiven(self):
         output = (CASES / "ngspice_op_recovered.log").read_text()
