@@ -150,6 +150,36 @@ def capacitor_voltages(output):
     return samples(output, "vcap")
 
 
+def deciding_cases(output):
+    """The loop sweep's worst cases, as {kind: (ratio, code, vc)} for crossover, bandwidth and margin.
+
+    A case missing, named twice or garbled fails, since every user of the cases runs something at each.
+    """
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith("worst "):
+            continue
+        match = re.fullmatch(r"worst (crossover|bandwidth|margin) at ratio (\d+) code (\d+) vc (\S+) pump (\S+) A",
+                             line.strip())
+        if not match:
+            raise SimulationError(f"garbled worst-case line: {line!r}")
+        kind = match.group(1)
+        try:
+            vc = float(match.group(4))
+        except ValueError:
+            raise SimulationError(f"garbled worst-case line: {line!r}") from None
+        if kind in found:
+            raise SimulationError(f"the loop run names its worst {kind} twice")
+        ratio, code = int(match.group(2)), int(match.group(3))
+        if not (10 <= ratio <= 20 and 0 <= code <= 255 and math.isfinite(vc) and vc > 0):
+            raise SimulationError(f"the worst {kind} case is out of range: {line!r}")
+        found[kind] = (ratio, code, vc)
+    missing = [kind for kind in ("crossover", "bandwidth", "margin") if kind not in found]
+    if missing:
+        raise SimulationError(f"the loop run names no worst {', '.join(missing)} case")
+    return found
+
+
 # Runs
 
 def step_response(corner, params_path, code, vc_start, lead_s, cycles):

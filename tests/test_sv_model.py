@@ -70,6 +70,25 @@ def step_record(cases):
     return "\n".join(lines) + "\n"
 
 
+class DecidingCases(unittest.TestCase):
+    LINES = ("worst crossover at ratio 18 code 2 vc 0.7272 pump 5.1e-05 A\n"
+             "worst bandwidth at ratio 10 code 131 vc 1.0782 pump 3.3e-05 A\n"
+             "worst margin at ratio 20 code 43 vc 0.7326 pump 6e-05 A\n")
+
+    def test_each_case_read(self):
+        cases = sv_model.deciding_cases("loop_cases = 12\n" + self.LINES)
+        self.assertEqual(cases["crossover"], (18, 2, 0.7272))
+        self.assertEqual(cases["bandwidth"], (10, 131, 1.0782))
+        self.assertEqual(cases["margin"], (20, 43, 0.7326))
+
+    def test_missing_repeated_and_garbled_fail(self):
+        for text in (self.LINES.split("\n", 1)[1], self.LINES + self.LINES.split("\n", 1)[0],
+                     self.LINES.replace("vc 1.0782", "vc nan"), self.LINES.replace("code 131", "code 131x"),
+                     self.LINES.replace("ratio 18", "ratio 25"), ""):
+            with self.assertRaises(spice.SimulationError):
+                sv_model.deciding_cases(text)
+
+
 class RatioSteps(unittest.TestCase):
     def test_worst_in_both_orders(self):
         for order in ([(10, 11, 100e-9), (12, 11, 300e-9)], [(12, 11, 300e-9), (10, 11, 100e-9)]):
