@@ -813,9 +813,9 @@ def loop(corner):
 
         columns, edges = run("settle")
         _, static = measure.hold_cycles(edges["ref"], edges["fb"], edges["clk_out"], RATIO, HOLD_WINDOW)
-        model_static = float(np.mean(phase_model[-HOLD_WINDOW:]))
+        model_static, static_error = measure.static_lead_error(phase_model, static, HOLD_WINDOW)
         figure("model_static_lead_ps", model_static * 1e12)
-        figure("model_static_lead_error_ps", (model_static - static) * 1e12)
+        figure("model_static_lead_error_ps", static_error * 1e12)
 
     def deposit_agreement():
         if params is None:

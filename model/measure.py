@@ -265,6 +265,27 @@ def share_error(model, measured):
     return float(abs(model - measured) / measured)
 
 
+def static_lead_error(model_errors, settled_lead, cycles=20, spread=5e-12):
+    """The model's static lead and that lead less the settling run's, both in s.
+
+    The model's lead is the mean of its last cycles, which must have settled: their peak-to-peak and the move of
+    their mean from the cycles before must each stay within spread, so that a model still drifting or ringing gives
+    no figure.
+    """
+    errors = np.asarray(model_errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 * cycles:
+        raise MeasureError(f"the model's record has {errors.size} cycles, fewer than {2 * cycles}")
+    if not (np.all(np.isfinite(errors)) and np.isfinite(settled_lead)):
+        raise MeasureError("a static lead or a model cycle is not finite")
+    last, before = errors[-cycles:], errors[-2 * cycles:-cycles]
+    if np.ptp(last) > spread or abs(np.mean(last) - np.mean(before)) > spread:
+        raise MeasureError(f"the model's phase has not settled: {np.ptp(last) * 1e12:.1f} ps peak to peak over its "
+                           f"last {cycles} cycles, its mean {abs(np.mean(last) - np.mean(before)) * 1e12:.1f} ps "
+                           f"from the {cycles} before")
+    lead = float(np.mean(last))
+    return lead, lead - float(settled_lead)
+
+
 def divider_delay(out_edges, fb_edges):
     """Median time from each feedback edge's latest output edge to the feedback edge, modulo the output period."""
     delays = []

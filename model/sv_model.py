@@ -157,9 +157,10 @@ def deciding_cases(output):
     """
     found = {}
     for line in output.splitlines():
+        # Icarus pads the kind to the widest string of its %s
         if not line.startswith("worst "):
             continue
-        match = re.fullmatch(r"worst (crossover|bandwidth|margin) at ratio (\d+) code (\d+) vc (\S+) pump (\S+) A",
+        match = re.fullmatch(r"worst\s+(crossover|bandwidth|margin) at ratio (\d+) code (\d+) vc (\S+) pump (\S+) A",
                              line.strip())
         if not match:
             raise SimulationError(f"garbled worst-case line: {line!r}")

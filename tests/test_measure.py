@@ -473,3 +473,35 @@ class Fewest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StaticLead(unittest.TestCase):
+    @staticmethod
+    def approach(lead, cycles=150, start=466e-12, tau=12.0):
+        index = np.arange(cycles)
+        return lead + (start - lead) * np.exp(-index / tau)
+
+    def test_known_lead_and_its_sign(self):
+        lead, error = measure.static_lead_error(self.approach(-233e-12), -248e-12)
+        self.assertAlmostEqual(lead * 1e12, -233, delta=0.01)
+        self.assertAlmostEqual(error * 1e12, 15, delta=0.01)
+        _, swapped = measure.static_lead_error(self.approach(-248e-12), -233e-12)
+        self.assertAlmostEqual(swapped * 1e12, -15, delta=0.01)
+
+    def test_twice_the_lead_is_not_the_same_figure(self):
+        _, error = measure.static_lead_error(self.approach(-466e-12), -233e-12)
+        self.assertAlmostEqual(error * 1e12, -233, delta=0.01)
+
+    def test_a_model_still_drifting_or_ringing_fails(self):
+        drifting = self.approach(-233e-12, tau=60.0)
+        ringing = self.approach(-233e-12) + 4e-12 * (-1.0) ** np.arange(150)
+        for record in (drifting, ringing):
+            with self.assertRaises(measure.MeasureError):
+                measure.static_lead_error(record, -248e-12)
+
+    def test_short_missing_and_garbled_records_fail(self):
+        settled = self.approach(-233e-12)
+        for record, lead in ((settled[:30], -248e-12), ([], -248e-12), (settled, float("nan")),
+                             (np.where(np.arange(150) == 140, np.nan, settled), -248e-12)):
+            with self.assertRaises(measure.MeasureError):
+                measure.static_lead_error(record, lead)

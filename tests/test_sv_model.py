@@ -73,7 +73,7 @@ def step_record(cases):
 class DecidingCases(unittest.TestCase):
     LINES = ("worst crossover at ratio 18 code 2 vc 0.7272 pump 5.1e-05 A\n"
              "worst bandwidth at ratio 10 code 131 vc 1.0782 pump 3.3e-05 A\n"
-             "worst margin at ratio 20 code 43 vc 0.7326 pump 6e-05 A\n")
+             "worst    margin at ratio 20 code 43 vc 0.7326 pump 6e-05 A\n")
 
     def test_each_case_read(self):
         cases = sv_model.deciding_cases("loop_cases = 12\n" + self.LINES)
