@@ -1,4 +1,4 @@
-// Model runs at one corner: sampled-loop sweep, deposit estimates, ratio steps and the phase step
+// Model runs at one corner: sampled-loop sweep, deposit estimates, ratio steps, the phase step and the loop at one case
 
 `timescale 1ps/1fs
 
@@ -250,19 +250,21 @@ module gorset_runs;
       end
   endtask
 
-  // Step response for the agreement rows: ratio 20, vc and vcap preset, the first fb edge lead after its
-  // reference edge. The phase error is taken at each fb edge, and vcap late in each reference cycle, where the
-  // charge that the cycle's pulse put on C2 has mostly moved to C1.
+  // Step response for the agreement rows and the gain check: ratio 20 unless +ratio says otherwise, vc and vcap
+  // preset, the first fb edge lead after its reference edge. The phase error is taken at each fb edge, and vcap
+  // late in each reference cycle, where the charge that the cycle's pulse put on C2 has mostly moved to C1.
   localparam real VCAP_SAMPLE = 0.9 * REF_PERIOD;
 
   task automatic step_response();
-    int c, cycles;
+    int n, c, cycles;
     real v, lead;
+    if (!$value$plusargs("ratio=%d", n)) n = 20;
+    if (n < 10 || n > 20) $fatal(1, "step response at ratio %0d, outside 10 .. 20", n);
     if (!$value$plusargs("code=%d", c)) $fatal(1, "step response needs +code");
     if (!$value$plusargs("vc=%f", v)) $fatal(1, "step response needs +vc");
     if (!$value$plusargs("lead=%f", lead)) $fatal(1, "step response needs +lead");
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "step response needs +cycles");
-    start_locked(20, c, v, lead);
+    start_locked(n, c, v, lead);
     fork
       repeat (cycles) begin
         @(posedge fb);
@@ -275,6 +277,25 @@ module gorset_runs;
         $display("vcap %.9e", model.vcap_at($realtime * 1e-12));
       end
     join
+  endtask
+
+  // The sampled loop's parts at a ratio and code, at the code's lock vc, as sweep_loop takes them
+  task automatic gain_case();
+    int n, c;
+    real v;
+    if (!$value$plusargs("ratio=%d", n)) $fatal(1, "gain case needs +ratio");
+    if (!$value$plusargs("code=%d", c)) $fatal(1, "gain case needs +code");
+    if (n < 10 || n > 20) $fatal(1, "gain case at ratio %0d, outside 10 .. 20", n);
+    v = lock_vc_between(c, n / REF_PERIOD, temp, vl_v, vh_v);
+    if (v < 0.0) $fatal(1, "code %0d does not lock ratio %0d inside the window", c, n);
+    $display("case_lock_vc = %.9g", v);
+    $display("case_kv_hz_per_v = %.9g", osc_slope(c, v, temp));
+    $display("case_pump_lock_a = %.9g", pump_lock_a(n, v));
+    $display("case_c1_f = %.9g", n * c1_unit_f);
+    $display("case_c2_f = %.9g", c2_capacitance(n));
+    $display("case_r2_ohm = %.9g", 1.0 / r2_conductance(n));
+    $display("case_c_park_f = %.9g", (20 - n) * c1_unit_f);
+    $display("case_tau_park_s = %.9g", park_tau_s);
   endtask
 
   // Oscillator table lookup at one point
@@ -319,6 +340,7 @@ module gorset_runs;
     else if (run == "estimates") estimates();
     else if (run == "ratio_step") ratio_steps();
     else if (run == "step_response") step_response();
+    else if (run == "gain_case") gain_case();
     else if (run == "deposit_peak") deposit_peak();
     else if (run == "lookup") lookup();
     else if (run == "loop_case") loop_case();

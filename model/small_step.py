@@ -76,8 +76,12 @@ def checked_record(record):
 
 
 def misfit(current, record, loop, matrices):
-    model = step_record(current, loop, record[0], len(record), matrices)
-    return float(np.sqrt(np.mean((model[1:] - record[1:]) ** 2)))
+    # A current far above the loop's own makes the sampled loop unstable, and over a long record its errors
+    # overflow to inf and then nan, which argmin would take as the best. Such a current is simply a bad fit.
+    with np.errstate(over="ignore", invalid="ignore"):
+        model = step_record(current, loop, record[0], len(record), matrices)
+        cost = float(np.sqrt(np.mean((model[1:] - record[1:]) ** 2)))
+    return cost if math.isfinite(cost) else math.inf
 
 
 def fit_current(record, loop, limit=MISFIT_LIMIT):
@@ -107,7 +111,7 @@ def fit_current(record, loop, limit=MISFIT_LIMIT):
             low = left
     current = math.exp((low + high) / 2)
     share = misfit(current, record, loop, matrices) / abs(record[0])
-    if share > limit:
+    if not share <= limit:
         raise measure.MeasureError(f"the sampled loop misses the record by {100 * share:.1f} % of the step at its "
                                    f"best current, {current:.4g} A")
     return current, share

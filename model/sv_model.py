@@ -5,12 +5,29 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
+
+import measure
+import noise_budget
+import small_step
 from spice import REF_PERIOD, ROOT, SimulationError, figure, printed
 
 MODEL = ROOT / "model"
 PACKAGE = [MODEL / "gorset_pkg.sv", MODEL / "gorset_model.sv"]
 SETTLE_BAND = 1e-3
 SETTLED_SAMPLES = 10
+
+# Gain check: the lock run, then a pair of runs PAIR_STEP apart about the lock lead
+LOCK_CYCLES = 400
+LOCK_WINDOW = 20
+LOCK_SPREAD = 0.5e-12
+PAIR_STEP = 60e-12
+PAIR_CYCLES = 40
+# the pair's first leads must differ by the step within this share of it, so a swapped pair fails
+PAIR_TOLERANCE = 0.1
+# the loop run prints vc to 0.1 mV
+VC_PRINTED = 0.6e-4
+GAIN_KINDS = ("crossover", "bandwidth")
 
 
 def compile_top(folder, top, sources):
@@ -180,17 +197,110 @@ def deciding_cases(output):
     return found
 
 
+def settled_lead(errors, window=LOCK_WINDOW, spread=LOCK_SPREAD):
+    """The lead (fb minus ref) at which a run from lock has settled: the mean of its last window cycles.
+
+    The last window cycles must lie within spread of each other, and their mean within spread of the mean of the
+    window before them, so a record still moving or ringing fails.
+    """
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < 2 * window:
+        raise SimulationError(f"a lock record of {errors.size} cycles is shorter than {2 * window}")
+    if not np.all(np.isfinite(errors)):
+        raise SimulationError("the lock record holds a value that is not finite")
+    last, before = errors[-window:], errors[-2 * window:-window]
+    if np.ptp(last) > spread or abs(np.mean(last) - np.mean(before)) > spread:
+        raise SimulationError(f"the lead has not settled: {np.ptp(last) * 1e12:.2f} ps over the last {window} "
+                              f"cycles, {(np.mean(last) - np.mean(before)) * 1e12:+.2f} ps from the {window} before")
+    return float(np.mean(last))
+
+
+def pair_record(low, high, step=PAIR_STEP, tolerance=PAIR_TOLERANCE):
+    """Cycle by cycle, the run started step earlier (low) less the other; its first value must be -step.
+
+    A pair given the wrong way round, or whose first leads were not set step apart, fails.
+    """
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.ndim != 1 or low.shape != high.shape:
+        raise SimulationError(f"the pair's records hold {low.size} and {high.size} cycles")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise SimulationError("a record of the pair holds a value that is not finite")
+    record = low - high
+    if len(record) == 0 or abs(record[0] + step) > tolerance * step:
+        first = record[0] * 1e12 if len(record) else math.nan
+        raise SimulationError(f"the pair's first leads differ by {first:+.1f} ps, not {-step * 1e12:+.1f} ps")
+    return record
+
+
+def gain_error(record, loop, pump):
+    """The current that fits the sampled loop to a pair's record, its misfit, and its difference from the pump
+    current as a share of that current."""
+    if not (math.isfinite(pump) and pump > 0):
+        raise SimulationError(f"the model's pump current at lock is {pump}")
+    try:
+        current, misfit = small_step.fit_current(record, loop)
+    except measure.MeasureError as error:
+        raise SimulationError(f"the sampled loop does not fit the pair: {error}") from None
+    return current, misfit, abs(current - pump) / pump
+
+
+def worst_gain(cases):
+    """The case of the largest gain error, as (kind, figures), from {kind: figures}."""
+    if not cases:
+        raise SimulationError("no case to judge the gain at")
+    worst = None
+    for kind, case in cases.items():
+        if not math.isfinite(case["error"]):
+            raise SimulationError(f"the gain error at the worst {kind} case is {case['error']}")
+        if worst is None or case["error"] > worst[1]["error"]:
+            worst = (kind, case)
+    return worst
+
+
+def case_parts(output):
+    """Lock vc, Kv, pump current and filter of a gain_case run; each must be a positive number, but the parked
+    capacitance, which is zero at ratio 20."""
+    parts = {}
+    for name in ("lock_vc", "kv_hz_per_v", "pump_lock_a", "c1_f", "c2_f", "r2_ohm", "c_park_f", "tau_park_s"):
+        value = printed(output, f"case_{name}")
+        if not (math.isfinite(value) and (value > 0 or (name == "c_park_f" and value == 0))):
+            raise SimulationError(f"the gain case printed {name} = {value}")
+        parts[name] = value
+    return parts
+
+
+def case_loop(params_path, ratio, code, parts):
+    """The sampled loop at a case as the loop scripts build it from the parameters, with the model's own Kv.
+
+    The filter that the model printed must be the one built here, so the fit is against the loop the sweep used.
+    """
+    scalars, table = noise_budget.read_params(params_path)
+    try:
+        loop = noise_budget.model_loop(scalars, table, scalars["temp"], ratio, code, parts["lock_vc"],
+                                       parts["pump_lock_a"])
+    except (KeyError, measure.MeasureError) as error:
+        raise SimulationError(f"the loop at ratio {ratio} can't be built: {error}") from None
+    for key, name in (("c1", "c1_f"), ("c2", "c2_f"), ("r2", "r2_ohm"), ("c_park", "c_park_f"),
+                      ("tau_park", "tau_park_s")):
+        if not math.isclose(loop[key], parts[name], rel_tol=1e-6, abs_tol=1e-21):
+            raise SimulationError(f"the model's {key} at ratio {ratio} is {parts[name]:.6g}, the loop's "
+                                  f"{loop[key]:.6g}")
+    loop["kv"] = parts["kv_hz_per_v"]
+    return loop
+
+
 # Runs
 
-def step_response(corner, params_path, code, vc_start, lead_s, cycles):
+def step_response(corner, params_path, code, vc_start, lead_s, cycles, ratio=20):
     """Phase error (fb minus ref, s) and vcap (V) at each reference cycle of the model started in lock on vc_start.
 
-    Ratio 20 on the given code, with vc and vcap preset to vc_start. lead_s is where the first feedback edge would
+    The ratio on the given code, with vc and vcap preset to vc_start. lead_s is where the first feedback edge would
     fall after its reference edge with the oscillator left alone. The phase error is taken at each feedback edge
     and vcap 0.9 of a reference period after each reference edge, cycles of each.
     """
     output = runs(corner, params_path, "step_response",
-                  [f"+code={int(code)}", f"+vc={vc_start:.9g}", f"+lead={lead_s:.9g}", f"+cycles={int(cycles)}"])
+                  [f"+ratio={int(ratio)}", f"+code={int(code)}", f"+vc={vc_start:.9g}", f"+lead={lead_s:.9g}",
+                   f"+cycles={int(cycles)}"])
     errors, vcaps = phase_errors(output), capacitor_voltages(output)
     if len(errors) != cycles or len(vcaps) != cycles:
         raise SimulationError(f"the step-response run gave {len(errors)} phase errors and {len(vcaps)} vcap "
@@ -220,6 +330,50 @@ def deposit_peak(corner, params_path, code, vc, charge_coulomb):
     return peak
 
 
+def gain_case(corner, params_path, ratio, code, vc):
+    """The event model's own small-signal pump current at a case against the sampled loop's, pump_lock_a.
+
+    The model runs from lock at the ratio, code and its lock vc until the lead settles, then twice more from lock
+    with first leads PAIR_STEP apart about that lead. The pair's difference is fitted by the sampled loop with the
+    model's filter and Kv there.
+    """
+    parts = case_parts(runs(corner, params_path, "gain_case", [f"+ratio={int(ratio)}", f"+code={int(code)}"]))
+    vc_lock = parts["lock_vc"]
+    if abs(vc_lock - vc) > VC_PRINTED:
+        raise SimulationError(f"the model locks code {code} at ratio {ratio} on {vc_lock:.5f} V, not the case's "
+                              f"{vc:.4f} V")
+    lead = settled_lead(step_response(corner, params_path, code, vc_lock, 0.0, LOCK_CYCLES, ratio)[0])
+    low = step_response(corner, params_path, code, vc_lock, lead - PAIR_STEP / 2, PAIR_CYCLES, ratio)[0]
+    high = step_response(corner, params_path, code, vc_lock, lead + PAIR_STEP / 2, PAIR_CYCLES, ratio)[0]
+    record = pair_record(low, high)
+    current, misfit, error = gain_error(record, case_loop(params_path, ratio, code, parts), parts["pump_lock_a"])
+    return {"ratio": ratio, "code": code, "vc": vc_lock, "lead": lead, "kv": parts["kv_hz_per_v"],
+            "current": current, "pump": parts["pump_lock_a"], "misfit": misfit, "error": error}
+
+
+def gain_consistency(corner, params_path, loop_output):
+    """The gain check at the deciding cases of the bandwidth rows, printed case by case, then the worst."""
+    # Icarus pads the kind that the sweep prints to the longest one's width ("worst    margin"), so the spaces are
+    # squeezed before the cases are read.
+    deciding = deciding_cases(re.sub(r"(?m)^worst +", "worst ", loop_output))
+    cases = {}
+    for kind in GAIN_KINDS:
+        case = gain_case(corner, params_path, *deciding[kind])
+        cases[kind] = case
+        figure(f"gain_{kind}_ratio", case["ratio"])
+        figure(f"gain_{kind}_code", case["code"])
+        figure(f"gain_{kind}_vc_v", case["vc"])
+        figure(f"gain_{kind}_lock_lead_ps", case["lead"] * 1e12)
+        figure(f"gain_{kind}_kv_mhz_per_v", case["kv"] / 1e6)
+        figure(f"gain_{kind}_fit_ua", case["current"] * 1e6)
+        figure(f"gain_{kind}_model_ua", case["pump"] * 1e6)
+        figure(f"gain_{kind}_misfit_pct", case["misfit"] * 100)
+        figure(f"gain_{kind}_error_pct", case["error"] * 100)
+    kind, worst = worst_gain(cases)
+    figure("gain_consistency_pct", worst["error"] * 100)
+    return kind, worst
+
+
 def ramp_sources():
     logic = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "gorset_ctrl.sv" for path in logic):
@@ -230,6 +384,7 @@ def ramp_sources():
 def model_figures(corner, params_path):
     """Print the model's figures at the corner; every run is tried, and any that failed fails the whole."""
     failures = []
+    found = {}
 
     def attempt(name, action):
         try:
@@ -242,6 +397,12 @@ def model_figures(corner, params_path):
         for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw_min_cont_mhz", "bw_max_cont_mhz",
                      "pm_min_cont_deg", "loop_cases"):
             figure(name, printed(output, name))
+        found["loop"] = output
+
+    def gain():
+        if "loop" not in found:
+            raise SimulationError("the loop run gave no deciding cases")
+        gain_consistency(corner, params_path, found["loop"])
 
     def estimates():
         output = runs(corner, params_path, "estimates")
@@ -265,6 +426,7 @@ def model_figures(corner, params_path):
             figure(name, printed(output, name))
 
     attempt("loop", loop)
+    attempt("gain consistency", gain)
     attempt("estimates", estimates)
     attempt("ratio step", steps)
     attempt("ramp", ramp)
