@@ -354,9 +354,7 @@ def gain_case(corner, params_path, ratio, code, vc):
 
 def gain_consistency(corner, params_path, loop_output):
     """The gain check at the deciding cases of the bandwidth rows, printed case by case, then the worst."""
-    # Icarus pads the kind that the sweep prints to the longest one's width ("worst    margin"), so the spaces are
-    # squeezed before the cases are read.
-    deciding = deciding_cases(re.sub(r"(?m)^worst +", "worst ", loop_output))
+    deciding = deciding_cases(loop_output)
     cases = {}
     for kind in GAIN_KINDS:
         case = gain_case(corner, params_path, *deciding[kind])
