@@ -15,9 +15,35 @@ from spice import Corner, SimulationError  # noqa: E402
 
 
 def model(corner):
+    """The model's figures, then its Kv against the extracted ring's slope at the loop run's deciding cases."""
+    import os
     import fit
     import sv_model
-    sv_model.model_figures(corner, fit.characterise(corner))
+    from spice import printed
+    params = fit.characterise(corner)
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    loop_log = corner.folder / "model_loop.log"
+    loop_log.unlink(missing_ok=True)
+    failures = []
+    try:
+        sv_model.model_figures(corner, params)
+    except SimulationError as error:
+        failures.append(str(error))
+
+    def model_slope(code, vc):
+        output = sv_model.runs(corner, params, "lookup", [f"+code={code}", f"+vc={vc:.9g}", f"+temp={temperature:g}"])
+        return printed(output, "slope")
+
+    try:
+        try:
+            text = loop_log.read_text()
+        except OSError as error:
+            raise SimulationError(f"the model's loop run left no record: {error}") from None
+        fit.kv_agreement(corner, temperature, fit.deciding_cases(text), model_slope)
+    except (SimulationError, measure.MeasureError) as error:
+        failures.append(f"Kv check: {error}")
+    if failures:
+        raise SimulationError("; ".join(failures))
 
 
 def noise(corner):

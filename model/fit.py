@@ -14,7 +14,9 @@ from spice import RATIO, REF_PERIOD, TARGET, SimulationError, cth_nodes, figure,
 
 # oscillator table
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 128, 160, 192, 224, 255)
-TABLE_VC = (0.30, 0.40, 0.50, 0.60, 0.70)
+# The model's Kv is the slope of a cubic through these points, so they are 0.02 VDD apart at the window's edges,
+# where the deciding cases of the bandwidth rows lock and vtoi's pairs are close to steering fully.
+TABLE_VC = (0.30, 0.38, 0.40, 0.42, 0.45, 0.50, 0.55, 0.58, 0.60, 0.62, 0.70)
 TABLE_TEMPERATURES = (-40.0, 125.0)
 OSC_START = 5e-9
 VC_SETTLE = 50e-9
@@ -78,19 +80,30 @@ def oscillator_schedule(codes, shares):
     """Start and end of every (vc share, code) point. vc steps first, then the codes run up at one share and down at
     the next, so the bank never jumps from the last code to the first: the extracted ring at ss and -40 C paused for
     10 to 25 ns after such a jump."""
+    points = [(share, code) for index, share in enumerate(shares)
+              for code in (codes if index % 2 == 0 else codes[::-1])]
+    return point_schedule(points)
+
+
+def point_schedule(points, dwell=code_dwell):
+    """Start and end of each (vc share, code) point in the order given, with VC_SETTLE before each change of vc."""
     schedule = []
     time = OSC_START
-    for index, share in enumerate(shares):
-        time += VC_SETTLE
-        for code in (codes if index % 2 == 0 else codes[::-1]):
-            dwell = code_dwell(code)
-            schedule.append((share, code, time, time + dwell))
-            time += dwell
+    for index, (share, code) in enumerate(points):
+        if index == 0 or points[index - 1][0] != share:
+            time += VC_SETTLE
+        schedule.append((share, code, time, time + dwell(code)))
+        time += dwell(code)
     return schedule, time
 
 
 def oscillator_deck(corner, temperature, record, codes=TABLE_CODES, shares=TABLE_VC, step=OSC_STEP):
     schedule, stop = oscillator_schedule(codes, shares)
+    return schedule_deck(corner, f"oscillator table at {temperature:g} C", temperature, record, schedule, stop, step)
+
+
+def schedule_deck(corner, title, temperature, record, schedule, stop, step=OSC_STEP):
+    """The loop's oscillator run through the points of a schedule, vc and the code bits stepped at each start."""
     times = [start for _, _, start, _ in schedule]
     firsts = [(share, start) for index, (share, _, start, _) in enumerate(schedule)
               if index == 0 or schedule[index - 1][0] != share]
@@ -99,7 +112,7 @@ def oscillator_deck(corner, temperature, record, codes=TABLE_CODES, shares=TABLE
     bits = "".join(stepped_source(f"code{bit}", f"code{bit}",
                                   [corner.vdd * (code >> bit & 1) for _, code, _, _ in schedule], times)
                    for bit in range(8))
-    return deck_head(corner, f"oscillator table at {temperature:g} C", temperature) + f"""
+    return deck_head(corner, title, temperature) + f"""
 * bias with lockwin's diode load, vtoi, ring, buffer and prescaler load
 * Enable is high from the operating point, because the bias takes up to 65 ns to start from a ramp at ss.
 ven en_source 0 {corner.vdd}
@@ -1105,32 +1118,190 @@ def divider_delay(runs, ratio=RATIO, limit=4e-9, agreement=30e-12):
 
 # Oscillator table, gain and spur
 
-def bilinear(codes, shares, grid, code, share):
-    """The table's frequency at a code and vc share, interpolated bilinearly as the model does."""
-    i = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2))
-    j = int(np.clip(np.searchsorted(shares, share, side="right") - 1, 0, len(shares) - 2))
-    u = (code - codes[i]) / (codes[i + 1] - codes[i])
-    v = (share - shares[j]) / (shares[j + 1] - shares[j])
-    return ((1 - u) * (1 - v) * grid[i, j] + u * (1 - v) * grid[i + 1, j]
-            + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
+def node_slopes(points, values):
+    """Slopes at the nodes of the model's monotone cubic through the values (gorset_pkg's node_slope).
+
+    An inner node takes the three-point slope, limited to three times the smaller of its two chords, which keeps
+    the cubic monotone, and zero where the chords change sign. An end node takes its own chord.
+    """
+    points, values = np.asarray(points, float), np.asarray(values, float)
+    if len(points) < 2 or len(points) != len(values) or np.any(np.diff(points) <= 0):
+        raise measure.MeasureError("a cubic needs two or more rising points with a value each")
+    chords = np.diff(values) / np.diff(points)
+    slopes = np.empty(len(points))
+    slopes[0], slopes[-1] = chords[0], chords[-1]
+    for index in range(1, len(points) - 1):
+        below, above = chords[index - 1], chords[index]
+        if below * above <= 0.0:
+            slopes[index] = 0.0
+            continue
+        slope = ((points[index + 1] - points[index]) * below + (points[index] - points[index - 1]) * above) \
+            / (points[index + 1] - points[index - 1])
+        limit = 3.0 * min(abs(below), abs(above))
+        slopes[index] = slope if abs(slope) <= limit else math.copysign(limit, slope)
+    return slopes
 
 
-def table_gain(codes, shares, grid, vdd, target=TARGET, share=0.5, half_span=0.05):
+def cubic(points, values, at):
+    """Value and slope at a point of the model's cubic through the values (gorset_pkg's cubic).
+
+    Outside the points the value is held at the end one, with zero slope, as the model holds vc at its table's ends.
+    """
+    points, values = np.asarray(points, float), np.asarray(values, float)
+    slopes = node_slopes(points, values)
+    if at < points[0]:
+        return float(values[0]), 0.0
+    if at > points[-1]:
+        return float(values[-1]), 0.0
+    # the segment below a point that lies on a node, as the model brackets
+    index = int(np.clip(np.searchsorted(points, at, side="left") - 1, 0, len(points) - 2))
+    return segment(points[index], points[index + 1], values[index], values[index + 1], slopes[index],
+                   slopes[index + 1], at)
+
+
+def segment(low, high, value_low, value_high, slope_low, slope_high, at):
+    width = high - low
+    chord = (value_high - value_low) / width
+    fraction = (at - low) / width
+    square = 3.0 * chord - 2.0 * slope_low - slope_high
+    third = slope_low + slope_high - 2.0 * chord
+    value = value_low + width * fraction * (slope_low + fraction * (square + fraction * third))
+    slope = slope_low + fraction * (2.0 * square + 3.0 * fraction * third)
+    return float(value), float(slope)
+
+
+def table_column(codes, grid, code):
+    """The table's frequencies at every vc point for a code, linear in the code between table codes."""
+    index = int(np.clip(np.searchsorted(codes, code, side="left") - 1, 0, len(codes) - 2))
+    share = (code - codes[index]) / (codes[index + 1] - codes[index])
+    return grid[index] + share * (grid[index + 1] - grid[index])
+
+
+def table_point(codes, shares, grid, code, share):
+    """The table's frequency and its slope per unit of vc share at a code, as the model reads its table."""
+    codes, grid = np.asarray(codes, float), np.asarray(grid, float)
+    return cubic(shares, table_column(codes, grid, code), share)
+
+
+def table_gain(codes, shares, grid, vdd, target=TARGET, share=0.5):
     """Oscillator gain in Hz/V at the target frequency with vc at share of vdd, from the table.
 
     grid[i, j] is the frequency at codes[i] and shares[j]. The code is the fractional one that gives the target at
-    share, and the gain is the slope between share - half_span and share + half_span at that code.
+    share, and the gain is the model's slope there.
     """
     codes, shares, grid = np.asarray(codes, float), np.asarray(shares, float), np.asarray(grid, float)
-    column = np.array([bilinear(codes, shares, grid, code, share) for code in codes])
+    column = np.array([table_point(codes, shares, grid, code, share)[0] for code in codes])
     if not column.min() <= target <= column.max():
         raise measure.MeasureError(f"the table does not reach {target:g} Hz at {share:g} vdd")
     if np.any(np.diff(column) >= 0):
         raise measure.MeasureError("the table's frequency does not fall with the code")
     code = float(np.interp(target, column[::-1], codes[::-1]))
-    low = bilinear(codes, shares, grid, code, share - half_span)
-    high = bilinear(codes, shares, grid, code, share + half_span)
-    return (high - low) / (2 * half_span * vdd)
+    return table_point(codes, shares, grid, code, share)[1] / vdd
+
+
+# Kv against the ring at the deciding cases
+
+SLOPE_SPAN = 0.02
+# A point settles within 25 ns of the step in vc at ss, to 2e-5 of its frequency, so the second half of this
+# dwell gives the slope over 0.04 VDD to about 0.2 %.
+SLOPE_DWELL = 60e-9
+SLOPE_KINDS = ("crossover", "bandwidth")
+
+
+def slope_schedule(cases, vdd, span=SLOPE_SPAN):
+    """The points of the slope deck, each case's code at its vc less and plus span of vdd, and the schedule indices
+    of each case's pair as {kind: (low, high)}.
+
+    cases are {kind: (ratio, code, vc)}. A case runs down from its upper point where the one before ran up, so vc
+    moves by the shorter way.
+    """
+    if not cases:
+        raise measure.MeasureError("no case to take the ring's slope at")
+    points, pairs = [], {}
+    for kind, (_, code, vc) in cases.items():
+        if not (math.isfinite(vc) and span < vc / vdd < 1 - span):
+            raise measure.MeasureError(f"the {kind} case's vc of {vc} V leaves no room for points either side")
+        low, high = (vc / vdd - span, code), (vc / vdd + span, code)
+        order = [low, high] if len(pairs) % 2 == 0 else [high, low]
+        pairs[kind] = (len(points) + order.index(low), len(points) + order.index(high))
+        points += order
+    schedule, stop = point_schedule(points, dwell=lambda code: SLOPE_DWELL)
+    return schedule, stop, pairs
+
+
+def slope_deck(corner, temperature, record, schedule, stop):
+    return schedule_deck(corner, f"oscillator slope at the deciding cases at {temperature:g} C", temperature, record,
+                         schedule, stop)
+
+
+def ring_slopes(time, voltage, vdd, schedule, pairs):
+    """Kv in Hz/V of the ring at each case, from the frequencies of its two points; a ring that stalls at a point
+    or does not speed up from the lower point to the upper fails."""
+    frequencies = point_frequencies(time, voltage, vdd / 2, [(start, end) for _, _, start, end in schedule])
+    slopes = {}
+    for kind, (low, high) in pairs.items():
+        (share_low, code_low, _, _), (share_high, code_high, _, _) = schedule[low], schedule[high]
+        if code_low != code_high or not share_high > share_low:
+            raise measure.MeasureError(f"the {kind} case's points are not one code at two rising vc")
+        slope = (frequencies[high] - frequencies[low]) / ((share_high - share_low) * vdd)
+        if not slope > 0:
+            raise measure.MeasureError(f"the ring does not speed up with vc at the {kind} case: {frequencies[low]:.6g} "
+                                       f"Hz at {share_low:.4f} vdd, {frequencies[high]:.6g} Hz at {share_high:.4f} vdd")
+        slopes[kind] = float(slope)
+    return slopes
+
+
+def kv_errors(model, ring):
+    """|model - ring| / ring in % at each case, and the case of the largest; a case missing from the model, or a
+    slope that is not a number or not positive on the ring, fails."""
+    if not ring:
+        raise measure.MeasureError("no ring slope to compare")
+    errors = {}
+    for kind, kv_ring in ring.items():
+        if kind not in model:
+            raise measure.MeasureError(f"the model gave no Kv at the {kind} case")
+        if not (math.isfinite(kv_ring) and kv_ring > 0 and math.isfinite(model[kind])):
+            raise measure.MeasureError(f"the {kind} case's Kv is {model[kind]} Hz/V in the model and {kv_ring} Hz/V "
+                                       "on the ring")
+        errors[kind] = 100 * abs(model[kind] - kv_ring) / kv_ring
+    worst = max(errors, key=lambda kind: errors[kind])
+    return errors, worst
+
+
+def deciding_cases(text):
+    """The deciding cases in the record of the model's loop run, as sv_model.deciding_cases reads them. Each line
+    is read with single spaces, because Icarus pads the kind of a worst case to the longest name ("worst    margin")."""
+    import sv_model
+    return sv_model.deciding_cases("\n".join(" ".join(line.split()) for line in text.splitlines()))
+
+
+def kv_agreement(corner, temperature, cases, model_slope, kinds=SLOPE_KINDS):
+    """The model's Kv against the ring's slope from points SLOPE_SPAN of vdd either side, at each deciding case of
+    the bandwidth rows, printed case by case and as kv_error_pct, the largest difference.
+
+    model_slope(code, vc) is the model's own Kv. The ring runs at the corner's temperature in the table's deck.
+    """
+    missing = [kind for kind in kinds if kind not in cases]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} case to check Kv at")
+    chosen = {kind: cases[kind] for kind in kinds}
+    record = corner.folder / "fit_slope.txt"
+    schedule, stop, pairs = slope_schedule(chosen, corner.vdd)
+    seconds = spice.run_together(corner, {"fit_slope": slope_deck(corner, temperature, record, schedule, stop)})
+    figure("cpu_fit_slope_s", seconds["fit_slope"])
+    columns = read(record, ["time", "v(clk_out)"])
+    ring = ring_slopes(columns["time"], columns["v(clk_out)"], corner.vdd, schedule, pairs)
+    model = {kind: model_slope(code, vc) for kind, (_, code, vc) in chosen.items()}
+    errors, worst = kv_errors(model, ring)
+    for kind, (ratio, code, vc) in chosen.items():
+        figure(f"kv_{kind}_ratio", ratio)
+        figure(f"kv_{kind}_code", code)
+        figure(f"kv_{kind}_vc_share", vc / corner.vdd)
+        figure(f"kv_ring_{kind}_mhz_per_v", ring[kind] / 1e6)
+        figure(f"kv_model_{kind}_mhz_per_v", model[kind] / 1e6)
+        figure(f"kv_error_{kind}_pct", errors[kind])
+    figure("kv_error_pct", errors[worst])
+    return errors[worst], worst
 
 
 def spur_dbc(kv, ripple, fref=1 / REF_PERIOD):
@@ -1344,8 +1515,9 @@ def characterise(corner, every_temperature=True):
         grids[other] = grid
     grid = grids[temperature]
     inside = [TABLE_VC.index(share) for share in (0.40, 0.60)]
-    if np.any(grid[:, inside[1]] <= grid[:, inside[0]]):
-        raise SimulationError("the oscillator does not speed up with vc across the window at every code")
+    if np.any(np.diff(grid[:, inside[0]:inside[1] + 1], axis=1) <= 0):
+        raise SimulationError("the oscillator does not speed up with vc between every two points of the window at "
+                              "every code")
     params["kv_hz_per_v"] = table_gain(TABLE_CODES, TABLE_VC, grid, vdd)
     figure("fmax_window_ghz", grid[0, inside[1]] / 1e9)
     figure("fmin_window_ghz", grid[-1, inside[0]] / 1e9)

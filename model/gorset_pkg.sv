@@ -365,37 +365,75 @@ package gorset_pkg;
     return low;
   endfunction
 
-  // Bilinear inside the grid at one temperature; vc is held at the grid's ends, where the slope is zero
-  function void grid_eval(int t, real code, real vc);
-    int c, v;
-    real a, b, low, high, width;
-    bit held;
-    c = bracket_code(t, code);
-    v = bracket_vc(t, vc);
-    held = 0;
-    if (vc < vcs[t][0]) begin
-      vc = vcs[t][0];
-      held = 1;
-    end
-    if (vc > vcs[t][grid_vcs[t]-1]) begin
-      vc = vcs[t][grid_vcs[t]-1];
-      held = 1;
-    end
-    width = vcs[t][v+1] - vcs[t][v];
-    a = (code - codes[t][c]) / (codes[t][c+1] - codes[t][c]);
-    b = (vc - vcs[t][v]) / width;
-    low = freqs[t][c][v] + a * (freqs[t][c+1][v] - freqs[t][c][v]);
-    high = freqs[t][c][v+1] + a * (freqs[t][c+1][v+1] - freqs[t][c][v+1]);
-    grid_f = low + b * (high - low);
-    grid_k = held ? 0.0 : (high - low) / width;
+  // Monotone cubic in vc through the table's points, whose slope is the model's Kv. An inner node takes the
+  // three-point slope, limited to three times the smaller neighbouring chord so that the cubic stays monotone, and
+  // zero where the chords change sign; an end node takes its own chord. fit.py's node_slopes and cubic mirror these.
+  real cubic_f, cubic_k;
+
+  function real node_slope(real x_below, real x, real x_above, real f_below, real f, real f_above);
+    real below, above, slope, limit;
+    below = (f - f_below) / (x - x_below);
+    above = (f_above - f) / (x_above - x);
+    if (below * above <= 0.0) return 0.0;
+    slope = ((x_above - x) * below + (x - x_below) * above) / (x_above - x_below);
+    limit = 3.0 * (below < 0.0 ? -below : below);
+    if (3.0 * (above < 0.0 ? -above : above) < limit) limit = 3.0 * (above < 0.0 ? -above : above);
+    if (slope > limit) return limit;
+    if (slope < -limit) return -limit;
+    return slope;
   endfunction
 
-  // The model asks for one code at one temperature many times, so the frequency against vc is kept for the last
-  // pair asked. The cache holds only when every temperature has the same vc grid.
+  function void cubic(real low, real high, real f_low, real f_high, real k_low, real k_high, real x);
+    real width, chord, fraction, square, third;
+    width = high - low;
+    chord = (f_high - f_low) / width;
+    fraction = (x - low) / width;
+    square = 3.0 * chord - 2.0 * k_low - k_high;
+    third = k_low + k_high - 2.0 * chord;
+    cubic_f = f_low + width * fraction * (k_low + fraction * (square + fraction * third));
+    cubic_k = k_low + fraction * (2.0 * square + 3.0 * fraction * third);
+  endfunction
+
+  // The table at one temperature, linear in the code between table codes, at vc point v
+  function real column_at(int t, int c, real a, int v);
+    return freqs[t][c][v] + a * (freqs[t][c+1][v] - freqs[t][c][v]);
+  endfunction
+
+  // Cubic in vc inside the grid at one temperature; vc is held at the grid's ends, where the slope is zero
+  function void grid_eval(int t, real code, real vc);
+    int c, v, last;
+    real a, k_low, k_high;
+    c = bracket_code(t, code);
+    a = (code - codes[t][c]) / (codes[t][c+1] - codes[t][c]);
+    last = grid_vcs[t] - 1;
+    if (vc < vcs[t][0] || vc > vcs[t][last]) begin
+      grid_f = column_at(t, c, a, vc < vcs[t][0] ? 0 : last);
+      grid_k = 0.0;
+      return;
+    end
+    v = bracket_vc(t, vc);
+    if (v == 0)
+      k_low = (column_at(t, c, a, 1) - column_at(t, c, a, 0)) / (vcs[t][1] - vcs[t][0]);
+    else
+      k_low = node_slope(vcs[t][v-1], vcs[t][v], vcs[t][v+1],
+                         column_at(t, c, a, v-1), column_at(t, c, a, v), column_at(t, c, a, v+1));
+    if (v + 1 == last)
+      k_high = (column_at(t, c, a, last) - column_at(t, c, a, last-1)) / (vcs[t][last] - vcs[t][last-1]);
+    else
+      k_high = node_slope(vcs[t][v], vcs[t][v+1], vcs[t][v+2],
+                          column_at(t, c, a, v), column_at(t, c, a, v+1), column_at(t, c, a, v+2));
+    cubic(vcs[t][v], vcs[t][v+1], column_at(t, c, a, v), column_at(t, c, a, v+1), k_low, k_high, vc);
+    grid_f = cubic_f;
+    grid_k = cubic_k;
+  endfunction
+
+  // The model asks for one code at one temperature many times, so the frequency against vc and the cubic's node
+  // slopes are kept for the last pair asked. The cache holds only when every temperature has the same vc grid.
   bit cache_valid = 0;
   bit shared_vcs = 0;
   real cache_code, cache_temp;
   real cache_f [0:MAX_VCS-1];
+  real cache_k [0:MAX_VCS-1];
   int cache_segment = 0;
 
   function void check_shared_vcs();
@@ -410,7 +448,7 @@ package gorset_pkg;
   endfunction
 
   function void fill_cache(real code, real temperature);
-    int t, c;
+    int t, c, last;
     real a, w, low, high;
     t = 0;
     while (t < table_temps - 2 && temps[t+1] < temperature) t++;
@@ -418,15 +456,20 @@ package gorset_pkg;
     for (int v = 0; v < grid_vcs[0]; v++) begin
       c = bracket_code(t, code);
       a = (code - codes[t][c]) / (codes[t][c+1] - codes[t][c]);
-      low = freqs[t][c][v] + a * (freqs[t][c+1][v] - freqs[t][c][v]);
+      low = column_at(t, c, a, v);
       if (w != 0.0) begin
         c = bracket_code(t + 1, code);
         a = (code - codes[t+1][c]) / (codes[t+1][c+1] - codes[t+1][c]);
-        high = freqs[t+1][c][v] + a * (freqs[t+1][c+1][v] - freqs[t+1][c][v]);
+        high = column_at(t + 1, c, a, v);
         low += w * (high - low);
       end
       cache_f[v] = low;
     end
+    last = grid_vcs[0] - 1;
+    cache_k[0] = (cache_f[1] - cache_f[0]) / (vcs[0][1] - vcs[0][0]);
+    cache_k[last] = (cache_f[last] - cache_f[last-1]) / (vcs[0][last] - vcs[0][last-1]);
+    for (int v = 1; v < last; v++)
+      cache_k[v] = node_slope(vcs[0][v-1], vcs[0][v], vcs[0][v+1], cache_f[v-1], cache_f[v], cache_f[v+1]);
     cache_code = code;
     cache_temp = temperature;
     cache_valid = 1;
@@ -453,23 +496,24 @@ package gorset_pkg;
     if (shared_vcs) begin
       if (!cache_valid || code != cache_code || temperature != cache_temp) fill_cache(code, temperature);
       last = grid_vcs[0] - 1;
-      if (vc <= vcs[0][0]) begin
+      if (vc < vcs[0][0]) begin
         osc_f = cache_f[0];
         osc_k = 0.0;
         return;
       end
-      if (vc >= vcs[0][last]) begin
+      if (vc > vcs[0][last]) begin
         osc_f = cache_f[last];
         osc_k = 0.0;
         return;
       end
       v = cache_segment;
-      if (v >= last || vc < vcs[0][v] || vc > vcs[0][v+1]) begin
+      if (v >= last || vc <= vcs[0][v] || vc > vcs[0][v+1]) begin
         v = bracket_vc(0, vc);
         cache_segment = v;
       end
-      osc_k = (cache_f[v+1] - cache_f[v]) / (vcs[0][v+1] - vcs[0][v]);
-      osc_f = cache_f[v] + osc_k * (vc - vcs[0][v]);
+      cubic(vcs[0][v], vcs[0][v+1], cache_f[v], cache_f[v+1], cache_k[v], cache_k[v+1], vc);
+      osc_f = cubic_f;
+      osc_k = cubic_k;
       return;
     end
     if (table_temps == 1) begin

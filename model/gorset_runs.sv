@@ -292,6 +292,19 @@ module gorset_runs;
     end
   endtask
 
+  // Frequency and Kv at evenly spaced vc from vc_low to vc_high on one code, a line each
+  task automatic tuning();
+    real c, low, high, temperature, v;
+    int points;
+    if (!$value$plusargs("code=%f", c) || !$value$plusargs("temp=%f", temperature) || !$value$plusargs("vc_low=%f", low)
+        || !$value$plusargs("vc_high=%f", high) || !$value$plusargs("points=%d", points) || points < 2)
+      $fatal(1, "tuning needs +code, +temp, +vc_low, +vc_high and two or more +points");
+    for (int k = 0; k < points; k++) begin
+      v = low + (high - low) * k / (points - 1);
+      $display("tuning %.12g %.12g %.12g", v, osc_freq(c, v, temperature), osc_slope(c, v, temperature));
+    end
+  endtask
+
   // A loop given by its parts, without parked units, for checking the sampled and continuous figures
   task automatic loop_case();
     real c2, c1, r2, kv, gain, crossing;
@@ -322,6 +335,7 @@ module gorset_runs;
     else if (run == "deposit_peak") deposit_peak();
     else if (run == "lookup") lookup();
     else if (run == "loop_case") loop_case();
+    else if (run == "tuning") tuning();
     else $fatal(1, "unknown run %s", run);
     $display("assertion_failures = %0d", model.assertion_failures);
     $finish;

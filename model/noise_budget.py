@@ -89,21 +89,21 @@ def column(table, temperature, code):
         grid[np.searchsorted(codes, c), np.searchsorted(vcs, v)] = f
     if np.any(np.isnan(grid)):
         raise SimulationError("the oscillator table has holes")
-    index = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2))
-    share = (code - codes[index]) / (codes[index + 1] - codes[index])
-    return vcs, grid[index] + share * (grid[index + 1] - grid[index])
+    return vcs, fit.table_column(codes, grid, code)
+
+
+def table_frequency(table, temperature, code, vc):
+    return fit.cubic(*column(table, temperature, code), vc)[0]
 
 
 def table_slope(table, temperature, code, vc):
-    vcs, freqs = column(table, temperature, code)
-    index = int(np.clip(np.searchsorted(vcs, vc, side="right") - 1, 0, len(vcs) - 2))
-    return (freqs[index + 1] - freqs[index]) / (vcs[index + 1] - vcs[index])
+    return fit.cubic(*column(table, temperature, code), vc)[1]
 
 
 def loop_code(table, temperature, vc, target=TARGET):
     """The code that runs nearest the target at vc, with 1/f linear in the code between table codes."""
     codes = np.unique(table[table[:, 0] == temperature][:, 1])
-    periods = [1 / np.interp(vc, *column(table, temperature, code)) for code in codes]
+    periods = [1 / table_frequency(table, temperature, code, vc) for code in codes]
     # where no code reaches the target at vc, the code at the end of the bank is taken, as the loop bench does
     return int(round(np.interp(1 / target, periods, codes)))
 

@@ -633,10 +633,14 @@ class TableGain(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             fit.table_gain(self.codes, self.shares, self.grid()[::-1], VDD)
 
-    def test_bilinear_corners_and_middle(self):
+    def test_two_points_are_bilinear(self):
         grid = np.array([[1.0, 2.0], [3.0, 5.0]])
-        self.assertEqual(fit.bilinear((0, 10), (0.4, 0.6), grid, 10, 0.4), 3.0)
-        self.assertAlmostEqual(fit.bilinear((0, 10), (0.4, 0.6), grid, 5, 0.5), 2.75)
+        frequency, slope = fit.table_point((0, 10), (0.4, 0.6), grid, 10, 0.4)
+        self.assertAlmostEqual(frequency, 3.0, places=12)
+        self.assertAlmostEqual(slope, 10.0, places=9)
+        frequency, slope = fit.table_point((0, 10), (0.4, 0.6), grid, 5, 0.5)
+        self.assertAlmostEqual(frequency, 2.75, places=12)
+        self.assertAlmostEqual(slope, 7.5, places=9)
 
 
 class Spur(unittest.TestCase):
