@@ -643,6 +643,188 @@ class TableGain(unittest.TestCase):
         self.assertAlmostEqual(slope, 7.5, places=9)
 
 
+class Cubic(unittest.TestCase):
+    points = (0.54, 0.684, 0.72, 0.756, 0.81, 0.9)
+
+    def test_straight_line_is_exact(self):
+        values = [2e8 + 5.5e8 * point for point in self.points]
+        for at in (0.6, 0.72, 0.75, 0.89):
+            value, slope = fit.cubic(self.points, values, at)
+            self.assertAlmostEqual(value / (2e8 + 5.5e8 * at), 1, delta=1e-12)
+            self.assertAlmostEqual(slope / 5.5e8, 1, delta=1e-9)
+
+    def test_inner_node_takes_the_three_point_slope(self):
+        # chords of 1 and 3 over equal steps: the node's slope is their mean, where the old table stepped from 1 to 3
+        _, below = fit.cubic((0.0, 1.0, 2.0, 3.0), (0.0, 1.0, 4.0, 7.0), 1.0 - 1e-12)
+        _, above = fit.cubic((0.0, 1.0, 2.0, 3.0), (0.0, 1.0, 4.0, 7.0), 1.0 + 1e-12)
+        self.assertAlmostEqual(below, 2.0, places=6)
+        self.assertAlmostEqual(above, 2.0, places=6)
+
+    def test_stays_monotone_at_a_step_and_a_flat(self):
+        points = (0.0, 1.0, 2.0, 3.0, 4.0)
+        values = (0.0, 0.1, 5.0, 5.0, 5.1)
+        self.assertEqual(fit.node_slopes(points, values)[2], 0.0)
+        self.assertAlmostEqual(fit.node_slopes(points, values)[1], 0.3, places=12)
+        samples = [fit.cubic(points, values, at) for at in np.linspace(0, 4, 401)]
+        self.assertTrue(all(later[0] >= earlier[0] - 1e-12 for earlier, later in zip(samples, samples[1:])))
+        self.assertTrue(all(slope >= -1e-12 for _, slope in samples))
+
+    def test_falling_line_gives_a_negative_slope(self):
+        values = [1.5e9 - 5.5e8 * point for point in self.points]
+        self.assertAlmostEqual(fit.cubic(self.points, values, 0.7)[1] / -5.5e8, 1, delta=1e-9)
+
+    def test_held_beyond_the_ends(self):
+        values = [2e8 + 5.5e8 * point for point in self.points]
+        self.assertEqual(fit.cubic(self.points, values, 0.5), (values[0], 0.0))
+        self.assertEqual(fit.cubic(self.points, values, 0.95), (values[-1], 0.0))
+
+    def test_bad_points_fail(self):
+        for points, values in (((0.5,), (1.0,)), ((0.5, 0.4), (1.0, 2.0)), ((0.4, 0.5, 0.6), (1.0, 2.0))):
+            with self.assertRaises(measure.MeasureError):
+                fit.cubic(points, values, 0.45)
+
+
+def clock_record(schedule, frequencies, step=5e-12):
+    """A clock that runs at frequencies[k] through the k-th window of a schedule."""
+    rises = []
+    time = 0.0
+    for (_, _, start, end), frequency in zip(schedule, frequencies):
+        time = max(time, start)
+        while time < end:
+            rises.append(time)
+            time += 1 / frequency
+    rises = np.array(rises)
+    return square(rises, rises + 0.3e-9, schedule[-1][3] + 1e-9, step=step)
+
+
+class KvCheck(unittest.TestCase):
+    cases = {"crossover": (18, 2, 0.6877), "bandwidth": (10, 131, 1.0245)}
+
+    def record(self, vdd, slopes):
+        schedule, _, pairs = fit.slope_schedule(self.cases, vdd)
+        frequencies = [0.0] * len(schedule)
+        for kind, (low, high) in pairs.items():
+            frequencies[low] = 0.9e9 if kind == "crossover" else 0.5e9
+            frequencies[high] = frequencies[low] + slopes[kind] * 2 * fit.SLOPE_SPAN * vdd
+        return schedule, pairs, clock_record(schedule, frequencies)
+
+    def test_schedule_pairs(self):
+        schedule, _, pairs = fit.slope_schedule(self.cases, 1.71)
+        self.assertEqual(len(schedule), 4)
+        for kind, (low, high) in pairs.items():
+            _, code, vc = self.cases[kind]
+            self.assertEqual(schedule[low][1], code)
+            self.assertEqual(schedule[high][1], code)
+            self.assertAlmostEqual(schedule[low][0], vc / 1.71 - 0.02, places=12)
+            self.assertAlmostEqual(schedule[high][0], vc / 1.71 + 0.02, places=12)
+        # the second case runs down from its upper point
+        self.assertEqual(pairs, {"crossover": (0, 1), "bandwidth": (3, 2)})
+
+    def test_schedule_without_room_or_cases_fails(self):
+        for cases in ({}, {"crossover": (18, 2, 0.02)}, {"crossover": (18, 2, float("nan"))}):
+            with self.assertRaises(measure.MeasureError, msg=cases):
+                fit.slope_schedule(cases, 1.71)
+
+    def test_known_slopes(self):
+        # 441 and 318 MHz/V, and twice the first: each is read within 0.5 %
+        for slopes in ({"crossover": 441e6, "bandwidth": 318e6}, {"crossover": 882e6, "bandwidth": 318e6}):
+            schedule, pairs, (time, voltage) = self.record(1.71, slopes)
+            found = fit.ring_slopes(time, voltage, 1.71, schedule, pairs)
+            for kind, slope in slopes.items():
+                self.assertAlmostEqual(found[kind] / slope, 1, delta=0.005, msg=kind)
+
+    def test_falling_ring_fails(self):
+        schedule, pairs, (time, voltage) = self.record(1.71, {"crossover": -441e6, "bandwidth": 318e6})
+        with self.assertRaisesRegex(measure.MeasureError, "crossover"):
+            fit.ring_slopes(time, voltage, 1.71, schedule, pairs)
+
+    def test_stalled_point_fails(self):
+        schedule, pairs, (time, voltage) = self.record(1.71, {"crossover": 441e6, "bandwidth": 318e6})
+        voltage = np.where(time > schedule[2][2], 0.0, voltage)
+        with self.assertRaises(measure.MeasureError):
+            fit.ring_slopes(time, voltage, 1.71, schedule, pairs)
+
+    def test_errors_and_the_worst_in_both_orders(self):
+        ring = {"crossover": 441e6, "bandwidth": 318e6}
+        for model in ({"crossover": 529e6, "bandwidth": 320e6}, {"bandwidth": 320e6, "crossover": 529e6}):
+            errors, worst = fit.kv_errors(model, ring)
+            self.assertEqual(worst, "crossover")
+            self.assertAlmostEqual(errors["crossover"], 100 * 88 / 441, places=9)
+            self.assertAlmostEqual(errors["bandwidth"], 100 * 2 / 318, places=9)
+        errors, worst = fit.kv_errors({"crossover": 441e6, "bandwidth": 636e6}, ring)
+        self.assertEqual(worst, "bandwidth")
+        self.assertAlmostEqual(errors["bandwidth"], 100.0, places=9)
+
+    def test_model_of_the_wrong_sign_is_far_off(self):
+        errors, _ = fit.kv_errors({"crossover": -441e6}, {"crossover": 441e6})
+        self.assertAlmostEqual(errors["crossover"], 200.0, places=9)
+
+    def test_missing_and_bad_slopes_fail(self):
+        for model, ring in (({}, {"crossover": 441e6}), ({"crossover": 441e6}, {}),
+                            ({"crossover": float("nan")}, {"crossover": 441e6}),
+                            ({"crossover": 441e6}, {"crossover": 0.0}), ({"crossover": 441e6}, {"crossover": -441e6})):
+            with self.assertRaises(measure.MeasureError, msg=(model, ring)):
+                fit.kv_errors(model, ring)
+
+    def test_deciding_cases_with_padded_kinds(self):
+        text = ("worst crossover at ratio 18 code 2 vc 0.6877 pump 3.73e-05 A\n"
+                "worst bandwidth at ratio 10 code 131 vc 1.0245 pump 3.44e-05 A\n"
+                "worst    margin at ratio 10 code 131 vc 1.0245 pump 3.44e-05 A\n")
+        cases = fit.deciding_cases(text)
+        self.assertEqual(cases["crossover"], (18, 2, 0.6877))
+        self.assertEqual(cases["margin"], (10, 131, 1.0245))
+        with self.assertRaises(SimulationError):
+            fit.deciding_cases(text.replace("vc 0.6877", "vc high"))
+        with self.assertRaises(SimulationError):
+            fit.deciding_cases(text.split("\n", 1)[1])
+
+    def run_check(self, folder, write, model_slope, cases=None):
+        class Corner:
+            vdd = 1.71
+            header, netlist = "header.spice", "cells.spice"
+
+        corner = Corner()
+        corner.folder = pathlib.Path(folder)
+        original = spice.run_together
+
+        def run_together(_, decks):
+            self.assertEqual(list(decks), ["fit_slope"])
+            self.assertIn(".temp 125\n", decks["fit_slope"])
+            write(corner.folder / "fit_slope.txt")
+            return {"fit_slope": 12.5}
+
+        spice.run_together = run_together
+        try:
+            return fit.kv_agreement(corner, 125.0, cases or dict(self.cases, margin=(10, 131, 1.0245)), model_slope)
+        finally:
+            spice.run_together = original
+
+    def test_agreement_from_a_record(self):
+        ring = {"crossover": 441e6, "bandwidth": 318e6}
+        schedule, _, (time, voltage) = self.record(1.71, ring)
+
+        def write(path):
+            rows = "\n".join(f"{t:.12e} {v:.6e}" for t, v in zip(time[::4], voltage[::4]))
+            path.write_text(" time v(clk_out)\n" + rows + "\n")
+
+        model = {2: 529e6, 131: 318e6}
+        with tempfile.TemporaryDirectory() as folder:
+            worst, kind = self.run_check(folder, write, lambda code, vc: model[code])
+        self.assertEqual(kind, "crossover")
+        self.assertAlmostEqual(worst, 100 * 88 / 441, delta=0.2)
+
+    def test_missing_record_or_case_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_check(folder, lambda path: None, lambda code, vc: 4e8)
+            with self.assertRaises(measure.MeasureError):
+                self.run_check(folder, lambda path: path.write_text(" time v(clk_out)\n0 0\n1e-9 garbled\n"),
+                               lambda code, vc: 4e8)
+            with self.assertRaises(measure.MeasureError):
+                self.run_check(folder, lambda path: None, lambda code, vc: 4e8,
+                               cases={"crossover": self.cases["crossover"]})
+
+
 class Spur(unittest.TestCase):
     def test_known_value(self):
         # 550 MHz/V and 1 mV: index 0.011, sideband 0.0055

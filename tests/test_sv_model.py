@@ -6,6 +6,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import fit  # noqa: E402
 import noise_budget  # noqa: E402
@@ -394,6 +396,120 @@ class Model(unittest.TestCase):
     def test_control_voltage_past_the_rail_fires_an_assertion(self):
         with self.assertRaises(spice.SimulationError):
             sv_model.phase_step(self.corner, CASES / "model_params_small.txt", 0, 2.5, 2e-9, 5)
+
+
+# The curved tuning line of model_params_curved.txt: full slope about 0.5 VDD, falling towards the window's edges
+# as vtoi's pairs near full steering
+LINE_VDD = 1.8
+LINE_GAIN = 600e6
+LINE_BEND = 0.7
+LINE_WIDTH = 0.03 * LINE_VDD
+LINE_LOW = 0.38 * LINE_VDD
+LINE_HIGH = 0.64 * LINE_VDD
+# A cubic through the table's points follows the line's slope within 0.58 % at these points; the table's chord,
+# which the model took before, misses it by 3.5 to 6.6 % next to the grid points at 0.40 and 0.60 VDD.
+SLOPE_TOLERANCE = 0.01
+
+
+def softplus(x):
+    return max(x, 0.0) + math.log1p(math.exp(-abs(x)))
+
+
+def line_shape(vc):
+    return (vc + LINE_BEND * LINE_WIDTH * softplus((LINE_LOW - vc) / LINE_WIDTH)
+            - LINE_BEND * LINE_WIDTH * softplus((vc - LINE_HIGH) / LINE_WIDTH))
+
+
+def line_frequency(vc):
+    return 1e9 + LINE_GAIN * (line_shape(vc) - line_shape(0.5 * LINE_VDD))
+
+
+def line_slope(vc):
+    return LINE_GAIN * (1 - LINE_BEND / (1 + math.exp((vc - LINE_LOW) / LINE_WIDTH))
+                        - LINE_BEND / (1 + math.exp((LINE_HIGH - vc) / LINE_WIDTH)))
+
+
+class CurvedTuningLine(unittest.TestCase):
+    params = CASES / "model_params_curved.txt"
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.corner = Folder(cls.folder.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def tuning(self, code, temperature, low, high, points, params=None):
+        """(vc, frequency, Kv) of the model at evenly spaced vc on one code."""
+        output = sv_model.runs(self.corner, params or self.params, "tuning",
+                               [f"+code={code}", f"+temp={temperature}", f"+vc_low={low!r}", f"+vc_high={high!r}",
+                                f"+points={points}"])
+        found = [tuple(float(word) for word in line.split()[1:]) for line in output.splitlines()
+                 if line.startswith("tuning ")]
+        self.assertEqual(len(found), points)
+        return found
+
+    def edges(self, code=0, temperature=27, params=None):
+        """The model near 0.40 and 0.60 VDD, in steps of 0.001 VDD from 0.005 VDD below to 0.005 VDD above."""
+        return [point for middle in (0.40, 0.60)
+                for point in self.tuning(code, temperature, (middle - 0.005) * LINE_VDD, (middle + 0.005) * LINE_VDD,
+                                         11, params)]
+
+    def test_file_is_the_line_on_the_table_grid(self):
+        _, table = noise_budget.read_params(self.params)
+        rows = table[(table[:, 0] == 27) & (table[:, 1] == 0)]
+        np.testing.assert_allclose(np.sort(rows[:, 2]), np.array(fit.TABLE_VC) * LINE_VDD, rtol=1e-6)
+        for _, _, vc, frequency in rows:
+            self.assertAlmostEqual(frequency / line_frequency(vc), 1, delta=1e-10)
+
+    def test_kv_near_the_window_edges_is_the_local_slope(self):
+        _, table = noise_budget.read_params(self.params)
+        rows = table[(table[:, 0] == 27) & (table[:, 1] == 0)]
+        order = np.argsort(rows[:, 2])
+        grid, frequencies = rows[order, 2], rows[order, 3]
+        chord_misses = []
+        for vc, frequency, kv in self.edges():
+            self.assertAlmostEqual(kv / line_slope(vc), 1, delta=SLOPE_TOLERANCE, msg=vc)
+            self.assertAlmostEqual(frequency / line_frequency(vc), 1, delta=1e-4, msg=vc)
+            index = int(np.clip(np.searchsorted(grid, vc, side="left") - 1, 0, len(grid) - 2))
+            chord = (frequencies[index + 1] - frequencies[index]) / (grid[index + 1] - grid[index])
+            chord_misses.append(abs(chord / line_slope(vc) - 1))
+        # the chord either side of 0.40 and of 0.60 VDD
+        self.assertGreater(min(chord_misses[4], chord_misses[6], chord_misses[15], chord_misses[17]), 0.03)
+
+    def test_code_between_columns_and_twice_the_slope(self):
+        # code 255 runs 4.8 times slower, and the line at 125 C has twice the slope
+        share = 100 / 255
+        for vc, _, kv in self.tuning(100, 27, 0.70, 0.74, 5):
+            self.assertAlmostEqual(kv / (line_slope(vc) * (1 - share + share / 4.8)), 1, delta=SLOPE_TOLERANCE)
+        cool, warm, hot = (self.edges(temperature=temperature) for temperature in (27, 76, 125))
+        for (vc, _, kv), (_, _, kv_warm), (_, _, kv_hot) in zip(cool, warm, hot):
+            self.assertAlmostEqual(kv_hot / kv, 2, delta=1e-6, msg=vc)
+            self.assertAlmostEqual(kv_warm / kv, 1.5, delta=1e-6, msg=vc)
+
+    def test_falling_line_gives_a_negative_kv(self):
+        lines = self.params.read_text().splitlines()
+        falling = pathlib.Path(self.folder.name) / "falling.txt"
+        falling.write_text("\n".join(f"osc {' '.join(line.split()[1:4])} {2.6e9 - float(line.split()[4]):.12g}"
+                                     if line.startswith("osc ") else line for line in lines) + "\n")
+        for (vc, _, kv), (_, _, kv_falling) in zip(self.edges(), self.edges(params=falling)):
+            self.assertAlmostEqual(kv_falling / kv, -1, delta=1e-9, msg=vc)
+
+    def test_python_mirror_is_the_model(self):
+        scalars, table = noise_budget.read_params(self.params)
+        rows = table[table[:, 0] == 27]
+        codes, vcs = np.unique(rows[:, 1]), np.unique(rows[:, 2])
+        grid = np.array([[rows[(rows[:, 1] == code) & (rows[:, 2] == vc)][0, 3] for vc in vcs] for code in codes])
+        for code in (0, 100, 255):
+            # from beyond the table's lower end to beyond its upper end, across every grid point
+            for vc, frequency, kv in self.tuning(code, 27, 0.45, 1.35, 91):
+                self.assertAlmostEqual(noise_budget.table_frequency(table, 27, code, vc) / frequency, 1, delta=1e-10)
+                self.assertAlmostEqual(noise_budget.table_slope(table, 27, code, vc), kv, delta=1e-6 * LINE_GAIN)
+                mirrored = fit.table_point(codes, vcs / scalars["vdd"], grid, code, vc / scalars["vdd"])
+                self.assertAlmostEqual(mirrored[0] / frequency, 1, delta=1e-10)
+                self.assertAlmostEqual(mirrored[1] / scalars["vdd"], kv, delta=1e-6 * LINE_GAIN)
 
 
 if __name__ == "__main__":
