@@ -498,13 +498,22 @@ class CurvedTuningLine(unittest.TestCase):
             self.assertAlmostEqual(kv_falling / kv, -1, delta=1e-9, msg=vc)
 
     def test_python_mirror_is_the_model(self):
-        scalars, table = noise_budget.read_params(self.params)
+        # The second file drops a vc point at 125 C, which takes the model off its cache to the grid of each
+        # temperature.
+        uneven = pathlib.Path(self.folder.name) / "uneven.txt"
+        uneven.write_text("".join(line + "\n" for line in self.params.read_text().splitlines()
+                                  if not line.startswith(("osc 125 0 0.81 ", "osc 125 255 0.81 "))))
+        for params in (self.params, uneven):
+            self.mirror(params)
+
+    def mirror(self, params):
+        scalars, table = noise_budget.read_params(params)
         rows = table[table[:, 0] == 27]
         codes, vcs = np.unique(rows[:, 1]), np.unique(rows[:, 2])
         grid = np.array([[rows[(rows[:, 1] == code) & (rows[:, 2] == vc)][0, 3] for vc in vcs] for code in codes])
         for code in (0, 100, 255):
             # from beyond the table's lower end to beyond its upper end, across every grid point
-            for vc, frequency, kv in self.tuning(code, 27, 0.45, 1.35, 91):
+            for vc, frequency, kv in self.tuning(code, 27, 0.45, 1.35, 91, params):
                 self.assertAlmostEqual(noise_budget.table_frequency(table, 27, code, vc) / frequency, 1, delta=1e-10)
                 self.assertAlmostEqual(noise_budget.table_slope(table, 27, code, vc), kv, delta=1e-6 * LINE_GAIN)
                 mirrored = fit.table_point(codes, vcs / scalars["vdd"], grid, code, vc / scalars["vdd"])
