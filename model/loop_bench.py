@@ -628,7 +628,14 @@ def model_lock_vc(params, code):
     vcs, frequencies_at = noise_budget.column(table, scalars["temp"], code)
     if np.any(np.diff(frequencies_at) <= 0) or not frequencies_at[0] <= TARGET <= frequencies_at[-1]:
         raise SimulationError(f"the model's table does not reach {TARGET:g} Hz monotonically at code {code}")
-    return float(np.interp(TARGET, frequencies_at, vcs))
+    low, high = float(vcs[0]), float(vcs[-1])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if noise_budget.table_frequency(table, scalars["temp"], code, middle) < TARGET:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def loop(corner):

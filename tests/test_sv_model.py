@@ -523,3 +523,22 @@ class CurvedTuningLine(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ModelLockVc(unittest.TestCase):
+    def test_the_loop_bench_lock_is_where_the_model_runs_at_the_target(self):
+        # On the curved line the cubic and the old straight segments differ by several mV between grid points
+        import loop_bench
+        params = CASES / "model_params_curved.txt"
+        scalars, _ = noise_budget.read_params(params)
+        with tempfile.TemporaryDirectory() as folder:
+            for code in (10, 40):
+                vc = loop_bench.model_lock_vc(params, code)
+                output = sv_model.runs(Folder(folder), params, "lookup",
+                                       [f"+code={code}", f"+vc={vc:.9g}", f"+temp={scalars['temp']:g}"])
+                self.assertAlmostEqual(spice.printed(output, "freq") / spice.TARGET, 1, delta=1e-7)
+
+    def test_a_code_that_never_reaches_the_target_fails(self):
+        import loop_bench
+        with self.assertRaises(spice.SimulationError):
+            loop_bench.model_lock_vc(CASES / "model_params_ss_fitted.txt", 40)
