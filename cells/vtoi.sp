@@ -5,27 +5,48 @@
 Xen1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xen2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* offset reference, v0 = 0.51 vdd from a ratio of two equal-width resistors
+* references from one string: v0 = 0.51 vdd for the converter, vcl = 0.71 vdd for the clamp
+* The top resistor is split at vcl 1 um short of its old 45 um, which pays for the extra pair of contacts,
+* so v0 keeps its ratio within 0.01 %.
 Xdiv1 divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRdiv1 divtop v0 vss sky130_fd_pr__res_high_po w=0.35 l=45
+XRdiv0 divtop vcl vss sky130_fd_pr__res_high_po w=0.35 l=26
+XRdiv1 vcl v0 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XRdiv2 v0 vss vss sky130_fd_pr__res_high_po w=0.35 l=48
 
 * tail mirror of the bias cell's 20 uA
-Xtd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L = 12 keeps the tails in weak inversion and in saturation with pair 1's tail only 0.1 V above vss at the
+* window's bottom at ss; the old tails ran in triode there and pair 1 lost current. L = 1 um keeps the gate
+* load on ibias small, since 2 um long tails delayed vtoi's start after the bias cell by 10 ns.
+Xtd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xtoff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1 src1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 15 uA
+Xt2 src2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 15 uA
+Xt3 src3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 7.5 uA, clamp pair
 
-* difference amplifier: two pairs on one load force a = (vc + v0)/2
-* The pairs saturate 0.2 V outside the window, which is the clamp on the ring current.
-* Tails at 3/4 of the diode: with a full copy the pairs steered 0.27 V at ss and code 255 ran 30 % over its
-* window-top frequency with vc at the rail. Their drains sit 0.1 to 0.2 V above vss, so they also run in triode.
-Xt1 src1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xt2 src2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xa1 load a src1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xa2 vbp vc src1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xa3 load a src2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xa4 vbp v0 src2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xl1 load load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xl2 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pairs: a against vc and a against v0, summed on two diodes, force a = (vc + v0)/2
+* About 4.9 kohm on each side widens the pairs, so pair 1 steers fully only 0.23 vdd or more from v0.
+Xa1 pa a s11 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ W/L = 12 lifts the sources for the tails; short, so a sees a small gate load
+Xa2 pb vc s12 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR11 s11 src1 vss sky130_fd_pr__res_high_po w=0.35 l=4
+XR12 s12 src1 vss sky130_fd_pr__res_high_po w=0.35 l=4
+Xa3 pa a s21 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xa4 pb v0 s22 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR21 s21 src2 vss sky130_fd_pr__res_high_po w=0.35 l=4
+XR22 s22 src2 vss sky130_fd_pr__res_high_po w=0.35 l=4
+
+* clamp pair: a's side conducts only near vcl, so with vc at the rail a stops near 0.66 vdd
+Xa5 pa a src3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, its offset only moves the clamp
+Xa6 vdd vcl src3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* folding into vbp
+* The pairs' drains sit on pfet diodes near vdd - 0.7 V. Drawn straight from vbp, 0.45 to 0.6 V, they put the
+* vc device in triode at the window's top once the tails were given headroom at its bottom.
+Xd1 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small, for folding poles well above the crossover
+Xp1 vbp pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp2 nd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 um2: at 2/0.5 this mirror was the amplifier's largest flicker source
+Xn2 vbp nd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * converter, about 90 uA at mid-window
 * Rv is about 10.1 kohm at 1.41 um, because the kit draws no 1 um res_high_po
@@ -39,9 +60,10 @@ Xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.5
 * disable
 Xoff1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoff2 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff3 nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decoupling against ring kickback, also the amplifier's dominant pole
-Xdc1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xdc1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ 121 um2 for about 67 deg of margin against the folding poles
 Xdc2 vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw1 vbp vss 10f   $ wire load
 Cw2 vbn vss 10f   $ wire load
