@@ -5,12 +5,12 @@
 Xen1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xen2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* references from one string: v0 = 0.51 vdd for the converter, vcl = 0.71 vdd for the clamp
+* references from one string: v0 = 0.51 vdd for the converter, vcl = 0.69 vdd for the clamp
 * The top resistor is split at vcl 1 um short of its old 45 um, which pays for the extra pair of contacts,
 * so v0 keeps its ratio within 0.01 %.
 Xdiv1 divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRdiv0 divtop vcl vss sky130_fd_pr__res_high_po w=0.35 l=26
-XRdiv1 vcl v0 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRdiv0 divtop vcl vss sky130_fd_pr__res_high_po w=0.35 l=27.9
+XRdiv1 vcl v0 vss sky130_fd_pr__res_high_po w=0.35 l=16.1
 XRdiv2 v0 vss vss sky130_fd_pr__res_high_po w=0.35 l=48
 
 * tail mirror of the bias cell's 20 uA
@@ -21,7 +21,7 @@ Xtd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=
 Xtoff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xt1 src1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 15 uA
 Xt2 src2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 15 uA
-Xt3 src3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 7.5 uA, clamp pair
+Xt3 src3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 15 uA, so the clamp pair alone can match pair 1
 
 * input pairs: a against vc and a against v0, summed on two diodes, force a = (vc + v0)/2
 * About 4.9 kohm on each side widens the pairs, so pair 1 steers fully only 0.23 vdd or more from v0.
@@ -34,9 +34,9 @@ Xa4 pb v0 s22 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 XR21 s21 src2 vss sky130_fd_pr__res_high_po w=0.35 l=4
 XR22 s22 src2 vss sky130_fd_pr__res_high_po w=0.35 l=4
 
-* clamp pair: a's side conducts only near vcl, so with vc at the rail a stops near 0.66 vdd
-Xa5 pa a src3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, its offset only moves the clamp
-Xa6 vdd vcl src3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp pair: a's side conducts only near vcl, so with vc at the rail a stops near 0.64 vdd
+Xa5 pa a src3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ weak inversion for a sharp knee; its offset only moves the clamp
+Xa6 vdd vcl src3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * folding into vbp
 * The pairs' drains sit on pfet diodes near vdd - 0.7 V. Drawn straight from vbp, 0.45 to 0.6 V, they put the
