@@ -49,12 +49,15 @@ Xn1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 Xn2 vbp nd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * converter, about 90 uA at mid-window
-* Rv is about 10.1 kohm at 1.41 um, because the kit draws no 1 um res_high_po
+* Rv is about 10.3 kohm at 1.41 um, because the kit draws no 1 um res_high_po; 43.5 um long takes back the
+* frequency that the wider Xcp adds at code 0
 Xcv a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRv a vss vss sky130_fd_pr__res_high_po w=1.41 l=42.75
+XRv a vss vss sky130_fd_pr__res_high_po w=1.41 l=43.5
 
-* pull-down bias, ring pull-downs run at twice the pull-up current
-Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pull-down bias, ring pull-downs run at about twice the pull-up current
+* 6.4 um, not 6: with the wider linear range vbp falls further at ss, -40 C and 1.71 V, and clkbuf stopped at code 0
+* from 0.60 VDD up; the stronger pull-down deepens the ring's low level (doc/notes/ring-stall-cold.md)
+Xcp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38
 Xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * disable

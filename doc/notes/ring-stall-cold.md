@@ -77,3 +77,23 @@ In the clean-clone sign-off of 8d70859, the first whole run with this change, th
 so every loop row at ss had no value. There was no time left to find out why, so vtoi is back at Xcp 6 um and Rv
 42.75 um, the sizes of every earlier sign-off, and the output buffer's stall at ss, -40 C and 1.71 V stands open in
 `signoff/pending` as ring-stall-cold.
+
+## Landed with the wider linear range
+
+vtoi's wider linear range (doc/notes/vtoi-linear-range.md) holds a at (vc + v0)/2 up to the window's top at this
+crossing, where the old amplifier sagged, so vbp falls lower and the stall moved inside the window. The model
+bench's oscillator table at ss and -40 C (`signoff sim signoff/gorset.toml model --corner ss` on 475949c with the
+kv model merged) found clk_out stopped at code 0 at 0.58 and 0.60 VDD and failed. The oscillator deck at that
+crossing, codes 0 and 16 from 0.50 to 0.70 VDD (a run folder outside the project, extracted ring), gave:
+
+| vtoi | Code 0 at 0.60 VDD, GHz | Code 0 at 0.70 VDD, GHz | Code 16 at 0.70 VDD, GHz |
+|---|---|---|---|
+| old amplifier, Xcp 6 um | 1.265 | stopped | 1.168 |
+| wide range, Xcp 6 um | stopped | stopped | stopped |
+| wide range, Xcp 6.4 um, Rv 43.5 um | 1.259 | 1.354 | 1.197 |
+
+So the pull-down bias of the first fix is back, Xcp 6.4 um and Rv 43.5 um. The loop bench at ss on these cells
+(`signoff sim signoff/gorset.toml loop --corner ss`, 1291 s of CPU and 602 s of wall beside other runs) met every
+loop row, where the first attempt had stopped with "Timestep too small": lock 20 of 20, correction +1, 100 fC peak
+153.5 ps and recovery 10 cycles, power 2.94 mW, model agreement 1.2 % and 8.6 %, model static lead 32.7 ps. The
+model bench at ss on them had no stalled point in its cold table (osc_stalled_points_cold 0).
