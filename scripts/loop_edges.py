@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Small phase steps on the transistor loop at the bottom, middle and top of the control window, and
-doc/loop-edges.md."""
+"""Small phase steps on the transistor loop at the bottom, middle and top of the control window and at the model's
+deciding cases of the bandwidth rows, and doc/loop-edges.md."""
 import argparse
 import datetime
 import fcntl
@@ -8,6 +8,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import threading
@@ -25,12 +26,15 @@ import noise_budget  # noqa: E402
 import small_step  # noqa: E402
 import spice  # noqa: E402
 import sv_model  # noqa: E402
-from spice import RATIO, TARGET, SimulationError  # noqa: E402
+from spice import RATIO, REF_PERIOD, TARGET, SimulationError  # noqa: E402
 
 CONFIG = "signoff/gorset.toml"
 CELLS = ["pfd", "vcp", "lpf", "vtoi", "ring", "clkbuf", "presc", "counters", "bias", "cmp", "vwin", "lockwin"]
 CORNERS = ("tt", "ss", "ff")
 POSITIONS = {"bottom": 0.42, "middle": 0.50, "top": 0.58}
+# the model loop sweep's least open-loop crossover and greatest closed-loop bandwidth
+DECIDING = ("crossover", "bandwidth")
+PLACES = tuple(POSITIONS) + DECIDING
 
 # tuning points either side of the position, in shares of vdd
 TUNING_SPAN = 0.04
@@ -46,22 +50,49 @@ CROSSING_SPAN = 150e-12
 STEP_HALF = 30e-12
 TWIN_CYCLES = 16
 
+# codes tried either way of the model's own for one that locks inside the window
+CODE_STEPS = 3
+CODE_LINES = [f"v(code{bit})" for bit in range(7, -1, -1)]
+# The code lines are read from here on. Before it the preset hands them over to the logic.
+CODE_CHECK_START = 2e-9
+
+# rows bandwidth_low and bandwidth_high, and how far inside both the transistors' figures must lie
+CROSSOVER_LEAST = 1.5e6
+BANDWIDTH_MOST = 5.0e6
+GOAL = 0.10
+# the pairs of one round must agree within this share of their mean
+REPEAT = 0.05
+# A chord of the charge sweep this many times steeper than the slope at lock marks the edge of the band where short
+# dn pulses are swallowed. No twin of a deciding case starts beyond that edge.
+STEEP = 1.5
+
+# Pairs at a deciding case, in rounds. A round whose pairs do not repeat is followed by the next, and the figure is
+# the mean of the first round that repeats. A pair starts from the free run's first fb edge ("free") or from the one
+# the first pair measured ("measured"), about the charge sweep's lock lead ("lock") or the lead the earlier pairs'
+# twins held at their end ("held").
+ROUNDS = (
+    ({"name": "twin", "start": "free", "centre": "lock", "half": STEP_HALF, "cycles": TWIN_CYCLES},
+     {"name": "centred", "start": "measured", "centre": "lock", "half": STEP_HALF, "cycles": TWIN_CYCLES}),
+    ({"name": "held", "start": "measured", "centre": "held", "half": STEP_HALF, "cycles": 24},
+     {"name": "held_wide", "start": "measured", "centre": "held", "half": 60e-12, "cycles": 24}),
+)
+
 
 # Runs and their times
 
 class Ledger:
-    """CPU and wall time of every ngspice run, one JSON line each in runs.jsonl of the run folder."""
+    """CPU and wall time of every simulator run, one JSON line each in runs.jsonl of the run folder."""
 
     def __init__(self):
         self.path = None
         self.guard = threading.Lock()
 
-    def add(self, folder, child):
+    def add(self, folder, name, cpu, wall, returncode, ended):
         if self.path is None:
             return
-        line = json.dumps({"run": str(pathlib.Path(folder).relative_to(self.path.parent) / child.name),
-                           "cpu": round(child.seconds, 2), "wall": round(child.ended - child.started, 2),
-                           "returncode": child.returncode, "ended": round(child.ended, 1)})
+        line = json.dumps({"run": str(pathlib.Path(folder).relative_to(self.path.parent) / name),
+                           "cpu": round(cpu, 2), "wall": round(wall, 2), "returncode": returncode,
+                           "ended": round(ended, 1)})
         with self.guard, open(self.path, "a") as handle:
             fcntl.flock(handle, fcntl.LOCK_EX)
             handle.write(line + "\n")
@@ -89,13 +120,56 @@ class TimedChild(spice.Child):
 
 
 plain_finish = spice.finish_decks
+FORGIVING = False
+
+# ngspice's complaint when a behavioural source's power overflows, as the lock window's resistor body does on some
+# Newton steps towards the operating point at ff
+RANGE_ERROR = re.compile(r"^Error: \S+, \S+ out of range for \S+\s*$")
+REACHED = re.compile(r"(?i)stepping completed|transient op finished successfully")
+
+
+def run_trouble(output):
+    """Lines of an ngspice log that void its run: spice.trouble_lines, except that range errors of a behavioural
+    source are forgiven when ngspice then reached the operating point and the transient ran to its end.
+
+    A range error after the operating point, or in a run without the rusage report that follows the transient,
+    still voids it.
+    """
+    pending, kept = [], []
+    for line in output.splitlines():
+        if RANGE_ERROR.match(line.strip()):
+            pending.append(line)
+            continue
+        if REACHED.search(line):
+            pending = []
+        kept.append(line)
+    trouble = spice.trouble_lines("\n".join(kept))
+    forgiven = any(RANGE_ERROR.match(line.strip()) for line in output.splitlines()) and not pending
+    if forgiven and not re.search(r"(?m)^\s*Transient time", output):
+        trouble.append("a range error on the way to the operating point, and no sign that the transient ended")
+    return pending + trouble
+
+
+def checked_finish(corner, running):
+    """spice.finish_decks with run_trouble in place of spice.trouble_lines."""
+    seconds, failures = {}, []
+    for child in running:
+        child.waiter.join()
+        seconds[child.name] = child.seconds
+        trouble = run_trouble(child.log.read_text(errors="replace"))
+        if child.returncode != 0 or trouble:
+            failures.append(f"{child.name}: ngspice returned {child.returncode}; {trouble[:2]}; see {child.log}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return seconds
 
 
 def timed_finish(corner, running):
     for child in running:
         child.waiter.join()
-        LEDGER.add(corner.folder, child)
-    return plain_finish(corner, running)
+        LEDGER.add(corner.folder, child.name, child.seconds, child.ended - child.started, child.returncode,
+                   child.ended)
+    return (checked_finish if FORGIVING else plain_finish)(corner, running)
 
 
 def take_slots(folder, jobs):
@@ -108,14 +182,18 @@ def take_slots(folder, jobs):
         for index in range(jobs):
             (slots / f"slot{index}").touch()
         os.environ["GORSET_SLOTS"] = str(slots)
-    use_slots(folder)
+    use_slots(folder, forgiving=True)
 
 
-def use_slots(folder):
+def use_slots(folder, forgiving=False):
+    """The slots and the ledger in this process. Only the loop runs forgive a range error on the way to the
+    operating point; the characterisation keeps the model benches' own check."""
+    global FORGIVING
     spice.SLOTS = spice.Slots(os.environ["GORSET_SLOTS"])
     spice.SLOTS.own_free = False
     spice.Child = TimedChild
     spice.finish_decks = timed_finish
+    FORGIVING = forgiving
     LEDGER.path = folder / "runs.jsonl"
 
 
@@ -219,14 +297,58 @@ def characterise_once(corner, folder, params):
 
 # Code and lock vc at a position
 
-def position_code(corner, share, known):
-    """The code whose ring runs nearest the target at share of vdd, from 1/f nearly linear in the code."""
-    return loop_bench.band_code(corner, known, share * corner.vdd,
-                                lambda code: tuning_points(corner, share, code))
+def target(ratio):
+    """The output frequency at which the loop locks at the ratio."""
+    return ratio / REF_PERIOD
 
 
-def tuning_points(corner, share, code):
-    return [(code, (share + offset) * corner.vdd) for offset in (-TUNING_SPAN, 0.0, TUNING_SPAN)]
+def band_code(corner, known, vc, goal, beside):
+    """The code whose ring runs nearest goal at vc, with every frequency simulated in known.
+
+    As loop_bench.band_code, for any target: 1/f is close to a straight line in the code, so codes 0 and 128 give a
+    first code, and neighbouring codes are tried until the target lies between a code and the next. beside(code)
+    names further points to simulate in the same round as the first code and its neighbours.
+    """
+    def fetch(*points):
+        missing = [point for point in points if point not in known]
+        if missing:
+            known.update(loop_bench.frequencies(corner, missing))
+
+    def at(code):
+        fetch((code, vc))
+        return known[(code, vc)]
+
+    fetch((0, vc), (128, vc))
+    slope = (1 / at(128) - 1 / at(0)) / 128
+    if slope <= 0:
+        raise SimulationError(f"the bank does not slow the ring at {vc:.3f} V: {at(0):.4g} Hz at code 0, "
+                              f"{at(128):.4g} Hz at code 128")
+    code = int(np.clip(round((1 / goal - 1 / at(0)) / slope), 0, 254))
+    fetch(*[(near, vc) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)], *beside(code))
+    for _ in range(8):
+        if at(code) < goal and code > 0:
+            code -= 1
+        elif at(code + 1) >= goal and code < 254:
+            code += 1
+        else:
+            break
+    else:
+        raise SimulationError(f"no pair of neighbouring codes brackets {goal:g} Hz near code {code} at {vc:.3f} V")
+    return code + 1 if abs(at(code + 1) - goal) < abs(at(code) - goal) else code
+
+
+def tuning_points(corner, vc, code):
+    return [(code, vc + offset * corner.vdd) for offset in (-TUNING_SPAN, 0.0, TUNING_SPAN)]
+
+
+def tuning(corner, known, code, vc):
+    """The ring's tuning points at the code about vc. Any the code search did not simulate are simulated here, since
+    the search can end on a code other than the one whose points went with its first round."""
+    points = tuning_points(corner, vc, code)
+    missing = [point for point in points if point not in known]
+    if missing:
+        known.update(loop_bench.frequencies(corner, missing))
+    return [volts for _, volts in points], [known[point] for point in points]
 
 
 def lock_point(volts, hertz, target=TARGET):
@@ -241,6 +363,43 @@ def lock_point(volts, hertz, target=TARGET):
     if len(roots) != 1:
         raise SimulationError(f"the tuning points give no single rising crossing of {target:g} Hz")
     return float(roots[0]), float(slope(roots[0]))
+
+
+def window_bounds(params):
+    """The lock vc that the window lets through without a code step: between the comparators' thresholds, less
+    their offset and vcap's ripple on each side."""
+    scalars, _ = noise_budget.read_params(params)
+    try:
+        guard = abs(scalars["cmp_offset_v"]) + scalars["ripple_v"]
+        low, high = scalars["vl_v"] + guard, scalars["vh_v"] - guard
+    except KeyError as error:
+        raise SimulationError(f"the model parameters have no {error}") from None
+    if not 0 < low < high:
+        raise SimulationError(f"the window's bounds {low:.4f} and {high:.4f} V leave no room to lock")
+    return low, high
+
+
+def window_side(vc, window):
+    """-1 below the window, 1 above it, 0 inside; a garbled window or vc fails."""
+    low, high = window
+    if not (math.isfinite(vc) and math.isfinite(low) and math.isfinite(high) and low < high):
+        raise SimulationError(f"vc {vc} against the window {low} to {high} can't be placed")
+    return -1 if vc < low else 1 if vc > high else 0
+
+
+def lock_lead(corner, found):
+    record = corner.folder / "charge.txt"
+    # The first cycle repeats the first lead and is not read, because it starts from the preset filter.
+    leads = (CHARGE_LEADS[0],) + CHARGE_LEADS
+    deck = fit.charge_deck(corner, record, found["ratio"], share=found["vc"] / corner.vdd, leads=leads,
+                           period=CHARGE_PERIOD)
+    spice.run_together(corner, {"charge": deck})
+    columns = fit.read(record, ["time"] + fit.CHARGE_COLUMNS)
+    _, _, charges = fit.sweep_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["i(vmeter)"],
+                                      corner.vdd / 2, leads, CHARGE_PERIOD)
+    charges = charges[1:]
+    slope, lead = lock_crossing(CHARGE_LEADS, charges)
+    return {"lead": lead, "charge_slope": slope, "charges": [float(charge) for charge in charges]}
 
 
 def lock_crossing(leads, charges, span=CROSSING_SPAN):
@@ -261,12 +420,145 @@ def lock_crossing(leads, charges, span=CROSSING_SPAN):
     return fit.local_slope(leads[near], charges[near])
 
 
+def steep_lead(leads, charges, lock, slope, steep=STEEP):
+    """The lowest lead above lock at which a chord of the sweep is steeper than steep times slope, the start of the
+    part where short dn pulses are swallowed, or None where the sweep shows no such chord."""
+    leads, charges = np.asarray(leads, float), np.asarray(charges, float)
+    if len(leads) != len(charges) or len(leads) < 3 or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("the charge sweep is garbled")
+    if not (math.isfinite(lock) and math.isfinite(slope) and slope > 0):
+        raise measure.MeasureError(f"a lock lead of {lock} with a slope of {slope} can't bound the step")
+    order = np.argsort(leads)
+    leads, charges = leads[order], charges[order]
+    chords = np.diff(charges) / np.diff(leads)
+    for index in np.nonzero(leads[:-1] >= lock)[0]:
+        if chords[index] > steep * slope:
+            return float(leads[index])
+    return None
+
+
 def step_difference(low, high):
     """Cycle by cycle, the low-lead twin's errors minus the high-lead twin's."""
     low, high = np.asarray(low, float), np.asarray(high, float)
     if len(low) != len(high):
         raise measure.MeasureError(f"the twins' records hold {len(low)} and {len(high)} cycles")
     return low - high
+
+
+# Loop decks at any ratio
+
+def preset_levels(code, ratio, vdd):
+    """The levels at which the wrapper's preset drives the logic's outputs at the ratio (loop_bench.preset_levels
+    at N = 20)."""
+    levels = {"clr": 0.0, "hold": 0.0, "pen": vdd, "s": vdd * (ratio & 1)}
+    levels.update({f"code{bit}": vdd * (code >> bit & 1) for bit in range(8)})
+    levels.update({f"icp{bit}": vdd * (ratio >> bit & 1) for bit in range(5)})
+    levels.update({f"cth{unit}": vdd * (unit + 10 < ratio) for unit in range(10)})
+    levels.update({f"p{bit}": vdd * (ratio >> (bit + 1) & 1) for bit in range(4)})
+    return levels
+
+
+def drive_lines(name, level):
+    """loop_bench.logic_lines' drive of one logic output with held_start: held at its preset level from the
+    operating point when that is high."""
+    if level > 0:
+        return (f"bpreset_{name} preset_{name} 0 v = time < {loop_bench.PRESET_HANDOVER:g} ? {level:.4g} : "
+                f"v(drive_{name})\nrdrive_{name} preset_{name} {name} 1k")
+    return f"rdrive_{name} drive_{name} {name} 1k"
+
+
+def swapped(text, old, new):
+    if text.count(old) != 1:
+        raise SimulationError(f"the deck holds {text.count(old)} copies of {old.strip()!r}, not one to change")
+    return text.replace(old, new)
+
+
+def at_ratio(deck, code, ratio, locked, vdd):
+    """A loop deck of loop_bench (N = 20) moved to the ratio: its title, the logic's preset and the lines that the
+    preset holds from the operating point."""
+    if ratio == RATIO:
+        return deck
+    if not 10 <= ratio <= 20:
+        raise SimulationError(f"the loop runs take N = 10 to 20, not {ratio}")
+    deck = swapped(deck, f"* loop at N = {RATIO}, code {code},", f"* loop at N = {ratio}, code {code},")
+    plusargs = f'"+code={code}" "+locked={int(locked)}"]'
+    deck = swapped(deck, plusargs, plusargs[:-1] + f' "+ratio={ratio}"]')
+    old, new = preset_levels(code, RATIO, vdd), preset_levels(code, ratio, vdd)
+    for name in old:
+        if name not in ("pen", "hold", "clr") and (old[name] > 0) != (new[name] > 0):
+            deck = swapped(deck, "\n" + drive_lines(name, old[name]) + "\n", "\n" + drive_lines(name, new[name]) + "\n")
+    return deck
+
+
+def with_code_lines(deck, record):
+    """The deck with the ring's code lines saved and written beside loop_bench.RECORD."""
+    names = " ".join(loop_bench.RECORD)
+    deck = swapped(deck, f"\nsave {names}\n", f"\nsave {names} {' '.join(CODE_LINES)}\n")
+    return swapped(deck, f"\nwrdata {record} {names}\n", f"\nwrdata {record} {names} {' '.join(CODE_LINES)}\n")
+
+
+def loop_deck(corner, vvp, code, vc, ratio, stop, wave, record, locked=True, pump=True, inputs=None):
+    deck = loop_bench.loop_deck(corner, vvp, code, vc, stop, wave, [], 1, locked, record, pump=pump, inputs=inputs)
+    return with_code_lines(at_ratio(deck, code, ratio, locked, corner.vdd), record)
+
+
+def inputs_deck(corner, vc, ratio, record):
+    """loop_bench.inputs_deck with the filter's legs at the ratio."""
+    deck = loop_bench.inputs_deck(corner, vc, record)
+    if ratio == RATIO:
+        return deck
+    return swapped(deck, f"xlpf vc vcap {spice.icp_nodes(RATIO)} {spice.cth_nodes(RATIO)} vdd 0 lpf",
+                   f"xlpf vc vcap {spice.icp_nodes(ratio)} {spice.cth_nodes(ratio)} vdd 0 lpf")
+
+
+def divided_counts(fb, out):
+    """Output edges in each whole feedback period."""
+    fb, out = np.asarray(fb, float), np.asarray(out, float)
+    if len(fb) < 2:
+        raise measure.MeasureError(f"{len(fb)} feedback edges give no whole period to count")
+    return [int(np.count_nonzero((out >= start) & (out < end))) for start, end in zip(fb[:-1], fb[1:])]
+
+
+def free_run(corner, vvp, code, vc, ratio):
+    """loop_bench.free_run at the ratio: the first fb edge, the first output edge and the free-running frequency,
+    with the comparators' run beside it. The divider must give ratio output edges in every whole fb period."""
+    record = corner.folder / "free.txt"
+    wave = spice.pulse_wave(corner.vdd, [], loop_bench.FREE_STOP)
+    spice.run_together(corner, {
+        "free": loop_deck(corner, vvp, code, vc, ratio, loop_bench.FREE_STOP, wave, record, locked=False, pump=False),
+        "inputs": inputs_deck(corner, vc, ratio, corner.folder / "inputs.txt")})
+    columns = measure.read_columns(record, ["time", "v(fb)", "v(clk_out)"])
+    half = corner.vdd / 2
+    fb = measure.rising_edges(columns["time"], columns["v(fb)"], half)
+    out = measure.rising_edges(columns["time"], columns["v(clk_out)"], half)
+    if len(fb) < 1:
+        raise SimulationError(f"the free-running loop gave no feedback edge in {loop_bench.FREE_STOP:g} s")
+    steady = out[out >= loop_bench.FREE_START]
+    if len(steady) < 20:
+        raise SimulationError(f"the free-running loop gave {len(steady)} output edges after "
+                              f"{loop_bench.FREE_START:g} s")
+    counts = divided_counts(fb[fb >= loop_bench.FREE_START], steady)
+    if any(count != ratio for count in counts):
+        raise SimulationError(f"the divider gave {counts} output edges a feedback period, not {ratio}")
+    return fb[0], out[0], (len(steady) - 1) / (steady[-1] - steady[0])
+
+
+def held_code(time, columns, code, vdd, start=CODE_CHECK_START):
+    """Fail where any code line lies on the wrong side of vdd/2 for the code after start: drift tracking stepped
+    the code within the run, so it is no small-step record."""
+    time = np.asarray(time, float)
+    after = time >= start
+    if not np.any(after):
+        raise measure.MeasureError(f"the run ends before {start:g} s, so its code can't be read")
+    wrong = np.zeros(np.count_nonzero(after), bool)
+    for bit in range(8):
+        values = np.asarray(columns[f"v(code{bit})"], float)[after]
+        wrong |= values < vdd / 2 if code >> bit & 1 else values > vdd / 2
+    if np.any(wrong):
+        index = int(np.argmax(wrong))
+        seen = sum(1 << bit for bit in range(8) if columns[f"v(code{bit})"][after][index] > vdd / 2)
+        raise measure.MeasureError(f"the code stepped from {code} to {seen} at {time[after][index] * 1e9:.1f} ns, "
+                                   "so the run is no small-step record")
 
 
 # One position
@@ -279,71 +571,88 @@ def saved(path, make):
     return found
 
 
-def preset(corner, share):
-    """Code, lock vc, ring gain, and the free run's correction, as loop_bench presets its twin."""
-    known = {}
-    code = position_code(corner, share, known)
-    points = tuning_points(corner, share, code)
-    volts = [vc for _, vc in points]
-    hertz = [known[point] for point in points]
-    found = {"code": code, "tuning_v": volts, "tuning_hz": hertz, "position_hz": known[(code, share * corner.vdd)]}
-    try:
-        vc, gain = lock_point(volts, hertz)
-    except SimulationError:
-        # the end of the bank runs too slow or too fast across the tuning points
-        if code not in (0, 254):
-            raise
-        found.update(vc_ring=None, kv_ring=None, reached=False)
-        return found
-    found.update(vc_ring=vc, kv_ring=gain)
-    if abs(vc / corner.vdd - share) > REACH:
-        found["reached"] = False
-        return found
-    found["reached"] = True
+def preset(corner, place, case=None, window=None):
+    """Code, lock vc, ring gain, and the free run's correction, as loop_bench presets its twin.
 
-    vvp = loop_bench.compile_logic(corner)
-    fb_first, ring_start, frequency_free = loop_bench.free_run(corner, vvp, code, vc)
+    A window position takes the code whose ring runs nearest the target at its vc. A deciding case takes the model's
+    code, or the nearest one that locks inside the window, since a lock outside it lets drift tracking step the code
+    within the twins. Neighbouring codes lock a few mV apart, and the free run moves the lock by about as much.
+    """
+    ratio = place["ratio"]
+    goal = target(ratio)
+    known = {}
+    if case is None:
+        at = place["share"] * corner.vdd
+        code = band_code(corner, known, at, goal, lambda code: tuning_points(corner, at, code))
+    else:
+        _, code, at = case
+    found = {"ratio": ratio, "target": goal, "position_v": at, "codes": []}
+    scale = 1.0
+    vvp = None
+    while True:
+        volts, hertz = tuning(corner, known, code, at)
+        found.update(code=code, tuning_v=volts, tuning_hz=hertz, position_hz=known[(code, at)])
+        try:
+            vc, gain = lock_point(volts, hertz, goal)
+        except SimulationError:
+            # the end of the bank runs too slow or too fast across the tuning points
+            if code not in (0, 254, 255):
+                raise
+            found.update(vc_ring=None, kv_ring=None, reached=False)
+            return found
+        found.update(vc_ring=vc, kv_ring=gain)
+        if abs(vc - at) > REACH * corner.vdd:
+            found["reached"] = False
+            return found
+        found["reached"] = True
+
+        # A code whose lock, as the last free run would move it, lies outside the window is passed over unrun.
+        if window is not None and len(found["codes"]) < CODE_STEPS:
+            side = window_side(lock_point(volts, np.asarray(hertz) * scale, goal)[0], window)
+            if side:
+                found["codes"].append({"code": code, "vc": None, "side": side})
+                code += 1 if side < 0 else -1
+                continue
+
+        vvp = vvp or loop_bench.compile_logic(corner)
+        fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc, ratio)
+        curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
+        scale = frequency_free / float(curve(vc))
+        vc_locked = vc + (goal - frequency_free) / gain
+        side = window_side(vc_locked, window) if window is not None else 0
+        found["codes"].append({"code": code, "vc": vc_locked, "side": side})
+        if side == 0:
+            break
+        if len(found["codes"]) > CODE_STEPS:
+            raise SimulationError(f"no code within {CODE_STEPS} of the model's {case[1]} locks inside the window "
+                                  f"({window[0]:.4f} to {window[1]:.4f} V): {found['codes']}")
+        # a slower ring, at a higher code, locks higher
+        code += 1 if side < 0 else -1
+
     inputs = loop_bench.comparator_start(corner)
-    curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
-    scale = frequency_free / float(curve(vc))
-    vc += (TARGET - frequency_free) / gain
-    fb_first = ring_start + (fb_first - ring_start) * frequency_free / TARGET
-    found.update(vvp=vvp, frequency_free=frequency_free, scale=scale, vc=vc, kv=gain * scale, fb_first=fb_first,
-                 inputs=inputs)
+    fb_first = ring_start + (fb_first - ring_start) * frequency_free / goal
+    found.update(vvp=vvp, frequency_free=frequency_free, scale=scale, vc=vc_locked, kv=gain * scale,
+                 fb_first=fb_first, inputs=inputs)
     return found
 
 
-def lock_lead(corner, found):
-    record = corner.folder / "charge.txt"
-    # The first cycle repeats the first lead and is not read, because it starts from the preset filter.
-    leads = (CHARGE_LEADS[0],) + CHARGE_LEADS
-    deck = fit.charge_deck(corner, record, RATIO, share=found["vc"] / corner.vdd, leads=leads, period=CHARGE_PERIOD)
-    spice.run_together(corner, {"charge": deck})
-    columns = fit.read(record, ["time"] + fit.CHARGE_COLUMNS)
-    _, _, charges = fit.sweep_charges(columns["time"], columns["v(ref)"], columns["v(fb)"], columns["i(vmeter)"],
-                                      corner.vdd / 2, leads, CHARGE_PERIOD)
-    charges = charges[1:]
-    slope, lead = lock_crossing(CHARGE_LEADS, charges)
-    return {"lead": lead, "charge_slope": slope, "charges": [float(charge) for charge in charges]}
+def pair_leads(pair, lead, half=STEP_HALF):
+    return {f"{pair}_low": lead - half, f"{pair}_high": lead + half}
 
 
-def pair_leads(pair, lead):
-    return {f"{pair}_low": lead - STEP_HALF, f"{pair}_high": lead + STEP_HALF}
+def twin_reference(corner, fb_first, lead, cycles=TWIN_CYCLES):
+    return loop_bench.reference(corner, fb_first - lead, cycles)
 
 
-def twin_reference(corner, fb_first, lead):
-    return loop_bench.reference(corner, fb_first - lead, TWIN_CYCLES)
-
-
-def twins(corner, found, fb_first, lead, pair):
+def twins(corner, found, fb_first, lead, pair, half=STEP_HALF, cycles=TWIN_CYCLES):
     """A pair of twins side by side; each one's outcome in NAME.json, kept for a rerun."""
     decks = {}
-    for name, twin_lead in pair_leads(pair, lead).items():
+    for name, twin_lead in pair_leads(pair, lead, half).items():
         if (corner.folder / f"{name}.json").exists():
             continue
-        _, stop, wave = twin_reference(corner, fb_first, twin_lead)
-        decks[name] = loop_bench.loop_deck(corner, found["vvp"], found["code"], found["vc"], stop, wave, [], 1, True,
-                                           corner.folder / f"{name}.txt", inputs=found.get("inputs"))
+        _, stop, wave = twin_reference(corner, fb_first, twin_lead, cycles)
+        decks[name] = loop_deck(corner, found["vvp"], found["code"], found["vc"], found.get("ratio", RATIO), stop,
+                                wave, corner.folder / f"{name}.txt", inputs=found.get("inputs"))
     if not decks:
         return
     running = spice.start_decks(corner, decks)
@@ -358,44 +667,43 @@ def twins(corner, found, fb_first, lead, pair):
         (corner.folder / f"{child.name}.json").write_text(json.dumps(outcome) + "\n")
 
 
-def twin_errors(corner, fb_first, lead, name):
-    """fb minus ref at each reference edge, vcap late in each cycle (None in a record made before vcap was kept),
-    and the loss-of-lock flags."""
+def twin_errors(corner, found, fb_first, lead, name, cycles=TWIN_CYCLES):
+    """fb minus ref at each reference edge, vcap late in each cycle, and the loss-of-lock flags. A twin whose code
+    changed fails."""
     outcome = json.loads((corner.folder / f"{name}.json").read_text())
     if "error" in outcome:
         raise SimulationError(f"{name}: {outcome['error']}")
-    edges, _, _ = twin_reference(corner, fb_first, lead)
+    edges, _, _ = twin_reference(corner, fb_first, lead, cycles)
     path = corner.folder / f"{name}.txt"
-    with open(path) as handle:
-        kept = handle.readline().split()
-    names = [name for name in loop_bench.RECORD if name in kept or name != "v(vcap)"]
-    columns, measured = loop_bench.read_run(corner, path, edges[0], names)
+    columns, measured = loop_bench.read_run(corner, path, edges[0], loop_bench.RECORD + CODE_LINES)
+    try:
+        held_code(columns["time"], columns, found["code"], corner.vdd)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{name}: {error}") from None
     ref = measured["ref"]
-    if len(ref) != TWIN_CYCLES + 1:
-        raise measure.MeasureError(f"{name}: {len(ref)} reference edges, not {TWIN_CYCLES + 1}")
-    errors = measure.cycle_errors(ref[:TWIN_CYCLES], measured["fb"])
-    vcaps = None
-    if "v(vcap)" in columns:
-        vcaps = measure.samples_at(columns["time"], columns["v(vcap)"],
-                                   ref[:TWIN_CYCLES] + loop_bench.VCAP_SAMPLE * spice.REF_PERIOD)
+    if len(ref) != cycles + 1:
+        raise measure.MeasureError(f"{name}: {len(ref)} reference edges, not {cycles + 1}")
+    errors = measure.cycle_errors(ref[:cycles], measured["fb"])
+    vcaps = measure.samples_at(columns["time"], columns["v(vcap)"],
+                               ref[:cycles] + loop_bench.VCAP_SAMPLE * spice.REF_PERIOD)
     flags = len(measure.rising_edges(columns["time"], columns["v(lol)"], corner.vdd / 2))
     return errors, vcaps, flags
 
 
-def pair_errors(corner, fb_first, lead, pair):
-    (low_name, low_lead), (high_name, high_lead) = pair_leads(pair, lead).items()
-    low, low_vcaps, low_flags = twin_errors(corner, fb_first, low_lead, low_name)
-    high, high_vcaps, high_flags = twin_errors(corner, fb_first, high_lead, high_name)
-    vcaps = None if low_vcaps is None or high_vcaps is None else (low_vcaps, high_vcaps)
-    return low, high, low_flags + high_flags, vcaps
+def pair_errors(corner, found, fb_first, lead, pair, half=STEP_HALF, cycles=TWIN_CYCLES):
+    (low_name, low_lead), (high_name, high_lead) = pair_leads(pair, lead, half).items()
+    low, low_vcaps, low_flags = twin_errors(corner, found, fb_first, low_lead, low_name, cycles)
+    high, high_vcaps, high_flags = twin_errors(corner, found, fb_first, high_lead, high_name, cycles)
+    return low, high, low_flags + high_flags, (low_vcaps, high_vcaps)
 
 
 def pair_agreement(corner, found, params, low, high, vcaps):
     """The model's like-for-like agreement with a pair: the model runs the two twins' first errors from its own lock
     voltage, and the two differences, each a clean step, are compared as the loop bench compares its twin."""
     own = loop_bench.model_lock_vc(params, found["code"])
-    model_low, model_low_vcaps = sv_model.step_response(corner, params, found["code"], own, low[0], TWIN_CYCLES)
-    model_high, model_high_vcaps = sv_model.step_response(corner, params, found["code"], own, high[0], TWIN_CYCLES)
+    cycles = len(low)
+    model_low, model_low_vcaps = sv_model.step_response(corner, params, found["code"], own, low[0], cycles)
+    model_high, model_high_vcaps = sv_model.step_response(corner, params, found["code"], own, high[0], cycles)
     record, model = step_difference(low, high), step_difference(model_low, model_high)
     figures = {"model_lock_vc": own, "model_record": [float(value) for value in model],
                "model_phase_error": measure.model_error(record, model), "model_vc_error": None}
@@ -405,9 +713,25 @@ def pair_agreement(corner, found, params, low, high, vcaps):
     return figures
 
 
-def start_offset(low, high, lead):
+def start_offset(low, high, lead, half=STEP_HALF):
     """How much later than asked the twins' first fb edges came, from their first errors."""
-    return 0.5 * (low[0] - (lead - STEP_HALF) + high[0] - (lead + STEP_HALF))
+    return 0.5 * (low[0] - (lead - half) + high[0] - (lead + half))
+
+
+def sampled_crossover(loop, current, points=4000, period=REF_PERIOD):
+    """Open-loop unity-gain frequency of the sampled loop at the current, with the open loop of
+    small_step.sampled_bandwidth. An open loop that never falls through 1 below half the reference frequency
+    fails."""
+    step, b = small_step.loop_matrices(loop, period)
+    sweep = np.geomspace(1e3, 0.5 / period * (1 - 1e-6), points)
+    magnitude = np.array([abs(current * np.linalg.solve(np.exp(2j * np.pi * frequency * period) * np.eye(4) - step,
+                                                        step @ b)[3]) for frequency in sweep])
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise measure.MeasureError("the sampled open loop does not fall through unity gain inside the sweep")
+    k = below[0]
+    fraction = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
+    return float(math.exp(math.log(sweep[k - 1]) + fraction * math.log(sweep[k] / sweep[k - 1])))
 
 
 def pair_figures(low, high, flags, ring):
@@ -417,27 +741,30 @@ def pair_figures(low, high, flags, ring):
     held = float(np.mean(np.concatenate([low[-4:], high[-4:]])))
     return {"record": [float(value) for value in record], "low": [float(value) for value in low],
             "high": [float(value) for value in high], "lol_flags": flags, "held": held, "current": current,
-            "misfit": misfit, "bandwidth": small_step.sampled_bandwidth(ring, current)}
+            "misfit": misfit, "bandwidth": small_step.sampled_bandwidth(ring, current),
+            "crossover": sampled_crossover(ring, current)}
 
 
 def model_figures(found, params):
     scalars, table = noise_budget.read_params(params)
-    current = fit.lock_current(scalars, RATIO, found["vc"], scalars["vdd"])
-    model = noise_budget.model_loop(scalars, table, scalars["temp"], RATIO, found["code"], found["vc"], current)
+    ratio = found.get("ratio", RATIO)
+    current = fit.lock_current(scalars, ratio, found["vc"], scalars["vdd"])
+    model = noise_budget.model_loop(scalars, table, scalars["temp"], ratio, found["code"], found["vc"], current)
     return model, {"model_current": current, "kv_model": float(model["kv"]),
-                   "model_bandwidth": small_step.sampled_bandwidth(model, current)}
+                   "model_bandwidth": small_step.sampled_bandwidth(model, current),
+                   "model_crossover": sampled_crossover(model, current)}
 
 
-def position(corner, share, params_future):
-    """Every run at one position, each kept for a rerun, then its figures; failures go in the result.
+def position(corner, place, params_future):
+    """Every run at one window position, each kept for a rerun, then its figures; failures go in the result.
 
     The first pair starts from the free run's first fb edge. The loop's start moves that edge by tens of ps, so a
     second, centred pair starts from the first pair's own first fb edge and puts both twins' first errors at the
     lock lead less and plus the half step.
     """
-    result = {"share": share, "vdd": corner.vdd, "pairs": {}}
+    result = {"share": place["share"], "ratio": place["ratio"], "vdd": corner.vdd, "pairs": {}}
     try:
-        found = saved(corner.folder / "preset.json", lambda: preset(corner, share))
+        found = saved(corner.folder / "preset.json", lambda: preset(corner, place))
         result.update(found)
         if not found["reached"]:
             return result
@@ -445,7 +772,7 @@ def position(corner, share, params_future):
         result.update(locked)
         lead = locked["lead"]
         twins(corner, found, found["fb_first"], lead, "twin")
-        low, high, flags, vcaps = pair_errors(corner, found["fb_first"], lead, "twin")
+        low, high, flags, vcaps = pair_errors(corner, found, found["fb_first"], lead, "twin")
         result["start_offset"] = start_offset(low, high, lead)
         centred_first = found["fb_first"] + result["start_offset"]
         twins(corner, found, centred_first, lead, "centred")
@@ -454,15 +781,184 @@ def position(corner, share, params_future):
         result.update(figures)
         ring = dict(model, kv=found["kv"])
         recorded = {"twin": (low, high, flags, vcaps),
-                    "centred": pair_errors(corner, centred_first, lead, "centred")}
+                    "centred": pair_errors(corner, found, centred_first, lead, "centred")}
         # the model's image is built afresh, since the run folder is kept between runs of the script
         (corner.folder / "gorset_runs.vvp").unlink(missing_ok=True)
         for pair, (low, high, flags, vcaps) in recorded.items():
             result["pairs"][pair] = pair_figures(low, high, flags, ring)
+            if found["ratio"] != RATIO:
+                # the model's step-response run is at N = 20 only
+                continue
             try:
                 result["pairs"][pair].update(pair_agreement(corner, found, params, low, high, vcaps))
             except (SimulationError, measure.MeasureError) as error:
                 result["pairs"][pair]["agreement_error"] = str(error)[:300]
+    except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+        result["error"] = str(error)[:400]
+    return result
+
+
+# The deciding cases
+
+def model_cases(corner, params_future):
+    """The model loop sweep's deciding cases and figures at the corner, from its own run of gorset_runs, kept for
+    a rerun."""
+    folder = corner.folder / "deciding"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cases.json"
+    if path.exists():
+        return json.loads(path.read_text())
+    params = params_future.result()
+    image = sv_model.compile_top(folder, "gorset_runs", sv_model.PACKAGE + [sv_model.MODEL / "gorset_runs.sv"])
+    command = ["vvp", "-n", str(image), f"+params={pathlib.Path(params).resolve()}", "+run=loop"]
+    slot = spice.SLOTS.take()
+    started = time.time()
+    try:
+        with open(folder / "model_loop.log", "w") as log:
+            process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        spice.SLOTS.started(slot)
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        spice.SLOTS.give(slot)
+    returncode = os.waitstatus_to_exitcode(status)
+    LEDGER.add(folder, "model_loop", usage.ru_utime + usage.ru_stime, time.time() - started, returncode, time.time())
+    output = (folder / "model_loop.log").read_text(errors="replace")
+    sv_model.check_output("model_loop", returncode, output)
+    found = read_cases(output)
+    path.write_text(json.dumps(found, indent=1) + "\n")
+    return found
+
+
+def read_cases(output):
+    """The deciding cases and the rows' figures of a model loop run.
+
+    Icarus pads a %s of a conditional string to the longest of its choices ("worst    margin at ..."), so each
+    worst-case line is read with its runs of spaces closed up.
+    """
+    lines = [" ".join(line.split()) if line.startswith("worst ") else line for line in output.splitlines()]
+    cases = sv_model.deciding_cases("\n".join(lines))
+    found = {kind: list(cases[kind]) for kind in DECIDING}
+    found["crossover_model"] = spice.printed(output, "bw_min_mhz") * 1e6
+    found["bandwidth_model"] = spice.printed(output, "bw_max_mhz") * 1e6
+    for kind in DECIDING:
+        if not (math.isfinite(found[f"{kind}_model"]) and found[f"{kind}_model"] > 0):
+            raise SimulationError(f"the model loop run gives a {kind} of {found[f'{kind}_model']} Hz")
+    return found
+
+
+def repeat_spread(values):
+    """The largest less the smallest of the pairs' figures as a share of their mean. Fewer than two figures, or one
+    that is not a positive number, fails."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 2:
+        raise measure.MeasureError(f"{values.size} figures can't show that pairs repeat")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError(f"a pair's figure is not a positive number: {values}")
+    return float((values.max() - values.min()) / values.mean())
+
+
+def round_outcome(values, limit=REPEAT):
+    """The spread of one round's figures, whether it repeats, and the mean, which only a round that repeats has."""
+    spread = repeat_spread(values)
+    repeats = spread <= limit
+    return {"spread": spread, "repeats": repeats, "mean": float(np.mean(values)) if repeats else None}
+
+
+def margins(kind, figure):
+    """Margin of a deciding figure to its row and to the goal GOAL inside it, in Hz, positive inside."""
+    if not (figure is not None and math.isfinite(figure) and figure > 0):
+        raise measure.MeasureError(f"a {kind} of {figure} Hz has no margin")
+    if kind == "crossover":
+        return {"row": figure - CROSSOVER_LEAST, "goal": figure - CROSSOVER_LEAST * (1 + GOAL)}
+    if kind == "bandwidth":
+        return {"row": BANDWIDTH_MOST - figure, "goal": BANDWIDTH_MOST * (1 - GOAL) - figure}
+    raise ValueError(f"no row for {kind}")
+
+
+def deciding_verdict(result):
+    """One word for a deciding case: failed, unsteady (no round repeats), outside (the row), short (of the goal) or
+    met."""
+    if "error" in result or not result.get("reached", False):
+        return "failed"
+    if result.get("figure") is None:
+        return "unsteady"
+    if result["margins"]["row"] < 0:
+        return "outside"
+    if result["margins"]["goal"] < 0:
+        return "short"
+    return "met"
+
+
+def pair_centre(pair, lock, held):
+    return lock if pair["centre"] == "lock" else held
+
+
+def deciding(corner, kind, params_future, cases_future):
+    """Pairs at the model's deciding case of one kind, in ROUNDS, each kept for a rerun; failures go in the result.
+
+    Every pair's figure is the sampled loop's crossover (kind crossover) or closed-loop bandwidth (kind bandwidth)
+    at its fitted current, the ring's Kv and the model's filter at the case's ratio. A pair whose high twin would
+    start beyond the edge of the swallowed band is not run.
+    """
+    result = {"kind": kind, "vdd": corner.vdd, "pairs": {}, "rounds": [], "figure": None}
+    try:
+        cases = cases_future.result()
+        case = cases[kind]
+        result.update(case=case, model_figure=cases[f"{kind}_model"])
+        params = params_future.result()
+        window = window_bounds(params)
+        result["window"] = list(window)
+        place = {"ratio": case[0]}
+        found = saved(corner.folder / "preset.json", lambda: preset(corner, place, case, window))
+        result.update(found)
+        if not found["reached"]:
+            return result
+        locked = saved(corner.folder / "lock.json", lambda: lock_lead(corner, found))
+        result.update(locked)
+        lead = locked["lead"]
+        steep = steep_lead(CHARGE_LEADS, locked["charges"], lead, locked["charge_slope"])
+        result["steep"] = steep
+        model, figures = model_figures(found, params)
+        result.update(figures)
+        ring = dict(model, kv=found["kv"])
+
+        offset, held = None, []
+        for pairs in ROUNDS:
+            values, names = [], []
+            # every pair of a round centres on the leads that the earlier rounds held
+            earlier = float(np.mean(held)) if held else math.nan
+            for pair in pairs:
+                name, half, cycles = pair["name"], pair["half"], pair["cycles"]
+                first = found["fb_first"] + (offset if pair["start"] == "measured" else 0.0)
+                centre = pair_centre(pair, lead, earlier)
+                if not math.isfinite(centre):
+                    raise measure.MeasureError(f"{name}: no earlier pair held a lead to centre on")
+                if pair["start"] == "measured" and offset is None:
+                    raise measure.MeasureError(f"{name}: no earlier pair measured the start offset")
+                if steep is None or centre + half > steep:
+                    result["pairs"][name] = {"skipped": f"its high twin would start at {(centre + half) * 1e12:.0f} "
+                                             "ps, past the edge of the swallowed band at "
+                                             f"{fmt(steep, 0, 1e12)} ps"}
+                    continue
+                twins(corner, found, first, centre, name, half, cycles)
+                low, high, flags, _ = pair_errors(corner, found, first, centre, name, half, cycles)
+                figures = pair_figures(low, high, flags, ring)
+                figures.update(centre=centre, half=half, cycles=cycles, start=start_offset(low, high, centre, half))
+                result["pairs"][name] = figures
+                if offset is None and pair["start"] == "free":
+                    offset = figures["start"]
+                held.append(figures["held"])
+                values.append(figures[kind])
+                names.append(name)
+            outcome = {"pairs": names}
+            if len(values) >= 2:
+                outcome.update(round_outcome(values))
+            result["rounds"].append(outcome)
+            if outcome.get("repeats"):
+                result["figure"] = outcome["mean"]
+                break
+        if result["figure"] is not None:
+            result["margins"] = margins(kind, result["figure"])
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
         result["error"] = str(error)[:400]
     return result
@@ -478,12 +974,13 @@ def fmt(value, digits=1, scale=1.0):
 
 def unreached(result, vdd):
     """Why no code puts the lock vc at the position."""
-    share, code = result["share"], result["code"]
+    at, code = result["position_v"], result["code"]
     megahertz = result["position_hz"] / 1e6
+    goal = result.get("target", TARGET) / 1e6
     if result["vc_ring"] is None:
-        return (f"code {code}, the end of the bank, runs at {megahertz:.0f} MHz at {share:.2f} vdd and does not reach "
-                f"1.0 GHz within {TUNING_SPAN:g} vdd of it, so no code puts the lock vc there.")
-    return (f"the nearest code, {code}, runs at {megahertz:.0f} MHz at {share:.2f} vdd and locks at "
+        return (f"code {code}, the end of the bank, runs at {megahertz:.0f} MHz at {at / vdd:.3f} vdd and does not "
+                f"reach {goal:.0f} MHz within {TUNING_SPAN:g} vdd of it, so no code puts the lock vc there.")
+    return (f"the nearest code, {code}, runs at {megahertz:.0f} MHz at {at / vdd:.3f} vdd and locks at "
             f"{result['vc_ring']:.3f} V ({result['vc_ring'] / vdd:.3f} vdd), so no code puts the lock vc there.")
 
 
@@ -503,7 +1000,7 @@ def agrees(result):
         abs(ratios(result, pair)[0] - 1) <= AGREEMENT for pair in PAIR_TITLES)
 
 
-def write_document(path, results, run):
+def write_document(path, results, decided, run):
     lines = [
         "# Small-signal loop gain at the edges of the control window",
         "",
@@ -515,12 +1012,40 @@ def write_document(path, results, run):
         lines += [f"The script's commit holds {run['head_cells']}. These runs, and the model's characterisation "
                   "read here, simulate the cells named above.", ""]
     lines += [
-        "The model judges the bandwidth rows with the pump's small-signal current at lock. We measure that current "
-        "on the transistor loop at the bottom, middle and top of the control window (lock vc near 0.42, 0.50 and "
-        f"0.58 of vdd) at N = {RATIO}, 1.0 GHz out. Every loop run holds the extracted ring, every other block on "
-        "its schematic, and the logic through d_cosim.",
+        "The model judges the bandwidth rows with the pump's small-signal current at lock. We measure the loop's "
+        "small-signal gain on transistors with small phase steps, at the bottom, middle and top of the control "
+        "window and at the cases where the model's loop sweep decides the rows. Every loop run holds the extracted "
+        "ring, every other block on its schematic, and the logic through d_cosim.",
+    ]
+    if results:
+        lines += window_lines(results, run)
+    if decided:
+        lines += deciding_lines(decided)
+    lines += time_lines(run)
+    lines += ["", "## Outcome", ""]
+    if results:
+        outside = [f"{corner} {name}" for (corner, name), result in results.items()
+                   if result.get("pairs") and run["ratio"] == RATIO and not agreement_holds(result)]
+        lines += [verdict(results), "",
+                  (f"The model's like-for-like agreement misses {MODEL_AGREEMENT * 100:.0f} %, or could not be "
+                   f"measured, at {', '.join(outside)}.") if outside else
+                  f"The model's like-for-like agreement lies within {MODEL_AGREEMENT * 100:.0f} % at every position "
+                  "measured." if run["ratio"] == RATIO else
+                  f"The model's step-response run is at N = {RATIO} only, so no like-for-like agreement is measured."]
+    if decided:
+        lines += ([""] if results else []) + [deciding_outcome(decided)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def window_lines(results, run):
+    ratio = run["ratio"]
+    lines = [
         "",
-        "At each position the code is the one whose extracted ring, in the oscillator deck, runs nearest 1.0 GHz at "
+        "## The window positions",
+        "",
+        "The window positions lie at lock vc near 0.42, 0.50 and 0.58 of vdd, at "
+        f"N = {ratio}, {target(ratio) / 1e9:.1f} GHz out. At each position the code is the one whose extracted ring, "
+        f"in the oscillator deck, runs nearest {target(ratio) / 1e9:.1f} GHz at "
         f"that vc. Three tuning points {TUNING_SPAN:g} vdd apart give the lock vc and the ring's gain Kv there, and "
         "a free run of the loop corrects both, as the loop bench presets its twin. A charge deck at the lock vc "
         f"(PFD, pump and filter, leads from {CHARGE_LEADS[0] * 1e12:.0f} to {CHARGE_LEADS[-1] * 1e12:.0f} ps every "
@@ -535,7 +1060,7 @@ def write_document(path, results, run):
         "C1 at the model's filter values for the corner, the ring's Kv, and the pump acting at each reference edge "
         "with a charge of the current times the error) is fitted to that record with the pump current as its one "
         "free parameter. The model's current is the one its sampled loop takes at the same vc (gorset_pkg's "
-        "pump_lock_a), the down current vc/R1 of the slices on at this N times the gain at lock that the "
+        "pump_lock_a), the down current vc/R1 of the slices on at the ratio times the gain at lock that the "
         "characterisation's charge sweeps give at 0.40, 0.50 and 0.60 vdd, interpolated in vc. The two currents "
         "must agree within 10 %.",
         "",
@@ -593,7 +1118,8 @@ def write_document(path, results, run):
     if notes:
         lines += [""] + [f"- {note}" for note in notes]
 
-    lines += agreement_lines(results)
+    if run["ratio"] == RATIO:
+        lines += agreement_lines(results)
 
     for pair, title in PAIR_TITLES.items():
         measured = [(key, result["pairs"][pair]) for key, result in results.items() if pair in result.get("pairs", {})]
@@ -616,10 +1142,14 @@ def write_document(path, results, run):
         lines += ["", "The logic raised loss of lock in " + ", ".join(flagged) + "." if flagged else
                   "The logic raised no loss of lock in these twins."]
 
-    lines += ["", "## Run times", "",
-              "CPU and wall time of every ngspice run, each single-threaded, at most "
-              f"{run['jobs']} at once, on a machine that other simulations shared.", "",
-              "| Run | CPU, s | Wall, s | ngspice |", "|---|---|---|---|"]
+    return lines
+
+
+def time_lines(run):
+    lines = ["", "## Run times", "",
+             "CPU and wall time of every simulator run, each single-threaded, at most "
+             f"{run['jobs']} at once, on a machine that other simulations shared.", "",
+             "| Run | CPU, s | Wall, s | Simulator |", "|---|---|---|---|"]
     for entry in sorted(run["times"], key=lambda entry: entry["run"]):
         status = "ran" if entry["returncode"] == 0 else f"failed ({entry['returncode']})"
         lines.append(f"| {entry['run']} | {entry['cpu']:.0f} | {entry['wall']:.0f} | {status} |")
@@ -627,14 +1157,144 @@ def write_document(path, results, run):
                  "last end) | |")
     if any(entry["returncode"] != 0 for entry in run["times"]):
         lines += ["", "A run marked failed stopped early. It was run again, and only the run that finished is read."]
-    outside = [f"{corner} {name}" for (corner, name), result in results.items()
-               if result.get("pairs") and not agreement_holds(result)]
-    lines += ["", "## Outcome", "", verdict(results)]
-    lines += ["", (f"The model's like-for-like agreement misses {MODEL_AGREEMENT * 100:.0f} %, or could not be "
-                   f"measured, at {', '.join(outside)}.") if outside else
-              f"The model's like-for-like agreement lies within {MODEL_AGREEMENT * 100:.0f} % at every position "
-              "measured."]
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+KIND_TITLES = {"crossover": "least crossover", "bandwidth": "greatest bandwidth"}
+VERDICTS = {"failed": "failed", "unsteady": "pairs do not repeat", "outside": "outside the row",
+            "short": "inside the row, short of the goal", "met": "goal met"}
+
+
+def pair_text(result, name):
+    figures = result["pairs"].get(name)
+    if figures is None:
+        return f"{name} not run"
+    if "skipped" in figures:
+        return f"{name} skipped"
+    return f"{name} {figures[result['kind']] / 1e6:.3f}"
+
+
+def round_text(result, outcome):
+    pairs = ", ".join(pair_text(result, name) for name in outcome["pairs"])
+    spread = f" ({outcome['spread'] * 100:.1f} %)" if "spread" in outcome else " (fewer than two pairs)"
+    return pairs + spread
+
+
+def margin_text(result, key, limit):
+    if result.get("figure") is None:
+        return ""
+    margin = result["margins"][key]
+    return f"{margin / 1e6:+.3f} ({margin / limit * 100:+.1f} %)"
+
+
+def deciding_lines(decided):
+    lines = [
+        "",
+        "## The deciding cases",
+        "",
+        "The model's loop sweep runs every ratio and every code that locks inside the window, and names the case of "
+        "its least sampled open-loop crossover (row bandwidth_low, at least "
+        f"{CROSSOVER_LEAST / 1e6:.1f} MHz) and of its greatest sampled closed-loop -3 dB bandwidth (row "
+        f"bandwidth_high, at most {BANDWIDTH_MOST / 1e6:.1f} MHz) as a ratio, a code and a lock vc. The model's loop "
+        "run at the corner, on the parameters of the characterisation above, gives those cases here. The "
+        f"transistors' figures must lie {GOAL * 100:.0f} % inside both rows, a crossover of at least "
+        f"{CROSSOVER_LEAST * (1 + GOAL) / 1e6:.2f} MHz and a bandwidth of at most "
+        f"{BANDWIDTH_MOST * (1 - GOAL) / 1e6:.2f} MHz.",
+        "",
+        "At each case the transistor loop runs at the model's ratio and code, preset as at the window positions, "
+        "with tuning points about the model's vc. A code whose lock vc, after the free run's correction, lies "
+        "outside the window (the comparators' thresholds less their offset and vcap's ripple) would be stepped by "
+        f"drift tracking within the twins, so the next code inwards is taken, up to {CODE_STEPS} codes away. Every "
+        "twin records the code lines, and a twin whose code changed is not read as a small step.",
+        "",
+        "The pairs run in rounds. In the first, a pair from the free run's first fb edge and a pair centred on the "
+        f"lock lead ({STEP_HALF * 1e12:.0f} ps either side, {TWIN_CYCLES} cycles). When their figures differ by more "
+        f"than {REPEAT * 100:.0f} % of their mean, a second round centres two pairs on the lead that the first "
+        "round's twins held at their end, 30 and 60 ps either side over 24 cycles. The figure is the mean of the "
+        "first round that repeats, and a case where no round repeats has none. A pair whose high twin would start "
+        "past the edge of the band where short dn pulses are swallowed (the first lead above lock where a chord of "
+        f"the charge sweep is {STEEP:g} times as steep as the slope at lock) is not run. Each pair's figure is the "
+        "sampled loop's crossover or bandwidth at its fitted current, with the ring's Kv and the model's filter at "
+        "the case's ratio (the idle C1 units parked as in the model).",
+        "",
+        "| Corner | Case | Model case: N, code, vc V | Code, vc V (share) | Lock lead / band edge, ps "
+        "| Pairs by round, MHz (spread) | Transistors, MHz | Model, MHz | Row margin, MHz (%) | Goal margin, MHz (%) "
+        "| Outcome |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    notes = []
+    for (corner, kind), result in decided.items():
+        head = f"| {corner} | {KIND_TITLES[kind]} |"
+        case = result.get("case")
+        case_text = f"{case[0]}, {case[1]}, {case[2]:.4f}" if case else "failed"
+        if "error" in result:
+            notes.append(f"At {corner}, {KIND_TITLES[kind]}: {result['error']}")
+        if case and result.get("reached") is False:
+            notes.append(f"At {corner}, {KIND_TITLES[kind]}: {unreached(result, result['vdd'])}")
+        vc = result.get("vc")
+        where = f"{result['code']}, {vc:.4f} ({vc / result['vdd']:.3f})" if vc is not None else "n/a"
+        lead = (f"{fmt(result.get('lead'), 1, 1e12)} / {fmt(result.get('steep'), 0, 1e12)}"
+                if "lead" in result else "n/a")
+        rounds = "; ".join(round_text(result, outcome) for outcome in result.get("rounds", [])) or "none"
+        limit = CROSSOVER_LEAST if kind == "crossover" else BANDWIDTH_MOST
+        goal = limit * (1 + GOAL) if kind == "crossover" else limit * (1 - GOAL)
+        lines.append(f"{head} {case_text} | {where} | {lead} | {rounds} | {fmt(result.get('figure'), 3, 1e-6)} | "
+                     f"{fmt(result.get('model_figure'), 3, 1e-6)} | {margin_text(result, 'row', limit)} | "
+                     f"{margin_text(result, 'goal', goal)} | {VERDICTS[deciding_verdict(result)]} |")
+        stepped = [entry for entry in result.get("codes", [])[:-1]]
+        if stepped:
+            notes.append(f"At {corner}, {KIND_TITLES[kind]}: " + ", ".join(
+                f"code {entry['code']} locks {'below' if entry['side'] < 0 else 'above'} the window"
+                + (f" at {entry['vc']:.4f} V" if entry["vc"] is not None else "") for entry in stepped)
+                + f", so code {result['code']} is taken.")
+        for name, figures in result.get("pairs", {}).items():
+            if "skipped" in figures:
+                notes.append(f"At {corner}, {KIND_TITLES[kind]}, pair {name} is not run: {figures['skipped']}.")
+    lines += ["", "The margins are the figure's distance inside the row and inside the goal, as a share of the "
+              "row's limit and of the goal."]
+    if notes:
+        lines += [""] + [f"- {note}" for note in notes]
+
+    measured = [(corner, kind, name, figures) for (corner, kind), result in decided.items()
+                for name, figures in result.get("pairs", {}).items() if "record" in figures]
+    if not measured:
+        return lines
+    lines += ["", "Every pair at the deciding cases:", "",
+              "| Corner | Case | Pair | Centre, ps | Half step, ps | Cycles | Start offset, ps | Held lead, ps "
+              "| Fitted current, uA | Misfit, % | Crossover, MHz | Bandwidth, MHz | Loss of lock |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, kind, name, figures in measured:
+        lines.append(f"| {corner} | {KIND_TITLES[kind]} | {name} | {figures['centre'] * 1e12:.1f} | "
+                     f"{figures['half'] * 1e12:.0f} | {figures['cycles']} | {figures['start'] * 1e12:.1f} | "
+                     f"{figures['held'] * 1e12:.1f} | {figures['current'] * 1e6:.2f} | {figures['misfit'] * 100:.1f} | "
+                     f"{figures['crossover'] / 1e6:.3f} | {fmt(figures['bandwidth'], 3, 1e-6)} | "
+                     f"{figures['lol_flags']} |")
+    longest = max(len(figures["record"]) for *_, figures in measured)
+    lines += ["", "## Step records at the deciding cases", "",
+              "fb minus ref of the low-lead twin less that of the high-lead twin at each reference edge, in ps.", "",
+              "| Cycle | " + " | ".join(f"{corner} {kind} {name}" for corner, kind, name, _ in measured) + " |",
+              "|---" * (len(measured) + 1) + "|"]
+    for cycle in range(longest):
+        lines.append(f"| {cycle} | " + " | ".join(
+            f"{figures['record'][cycle] * 1e12:.1f}" if cycle < len(figures["record"]) else ""
+            for *_, figures in measured) + " |")
+    return lines
+
+
+def deciding_outcome(decided):
+    """The closing sentence on the deciding cases, grouped by outcome."""
+    groups = {}
+    for (corner, kind), result in decided.items():
+        groups.setdefault(deciding_verdict(result), []).append(f"{corner} {KIND_TITLES[kind]}")
+    parts = []
+    for verdict_name, text in (("failed", "failed"), ("unsteady", "gave pairs that do not repeat within "
+                                                       f"{REPEAT * 100:.0f} % in any round"),
+                               ("outside", "lies outside its row"),
+                               ("short", f"lies inside its row but less than {GOAL * 100:.0f} % inside"),
+                               ("met", f"lies at least {GOAL * 100:.0f} % inside its row")):
+        if verdict_name in groups:
+            parts.append(f"{', '.join(groups[verdict_name])} {text}")
+    return "At the deciding cases, " + "; ".join(parts) + "."
 
 
 MODEL_AGREEMENT = 0.20
@@ -737,11 +1397,40 @@ def print_table(results):
                   f"the step, vcap {agreement_text(figures, 'model_vc_error')} % of the peak")
 
 
+def print_deciding(decided):
+    for (corner, kind), result in decided.items():
+        head = f"loop_edges: {corner} {KIND_TITLES[kind]}"
+        if "error" in result:
+            print(f"{head}: failed: {result['error']}")
+        if "case" in result:
+            ratio, code, vc = result["case"]
+            print(f"{head}: model case N = {ratio}, code {code}, vc {vc:.4f} V, model "
+                  f"{result['model_figure'] / 1e6:.3f} MHz")
+        if "vc" in result:
+            print(f"{head}: code {result['code']}, vc {result['vc']:.4f} V, Kv {result['kv'] / 1e6:.0f} MHz/V (model "
+                  f"{result['kv_model'] / 1e6:.0f}), lock lead {result['lead'] * 1e12:.1f} ps, band edge "
+                  f"{fmt(result.get('steep'), 0, 1e12)} ps")
+        for name, figures in result.get("pairs", {}).items():
+            if "skipped" in figures:
+                print(f"{head}:   {name}: not run, {figures['skipped']}")
+                continue
+            print(f"{head}:   {name}: centre {figures['centre'] * 1e12:.1f} ps, half {figures['half'] * 1e12:.0f} ps, "
+                  f"{figures['cycles']} cycles, fitted {figures['current'] * 1e6:.2f} uA, crossover "
+                  f"{figures['crossover'] / 1e6:.3f} MHz, bandwidth {fmt(figures['bandwidth'], 3, 1e-6)} MHz, "
+                  f"misfit {figures['misfit'] * 100:.1f} %, held {figures['held'] * 1e12:.1f} ps")
+            print(f"{head}:   record, ps: " + " ".join(f"{value * 1e12:.1f}" for value in figures["record"]))
+        for outcome in result.get("rounds", []):
+            print(f"{head}:   round: {round_text(result, outcome)}")
+        print(f"{head}: {VERDICTS[deciding_verdict(result)]}, figure {fmt(result.get('figure'), 3, 1e-6)} MHz")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", nargs="?", help="run folder, kept between runs")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
-    parser.add_argument("--positions", nargs="+", default=list(POSITIONS), choices=list(POSITIONS))
+    parser.add_argument("--positions", nargs="+", default=list(PLACES), choices=list(PLACES),
+                        help="window positions and the model's deciding cases")
+    parser.add_argument("--ratio", type=int, default=RATIO, help="the window positions' ratio N, 10 to 20")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--out", default=str(ROOT / "doc" / "loop-edges.md"))
     parser.add_argument("--take-corner", help=argparse.SUPPRESS)
@@ -755,6 +1444,8 @@ def main():
         return 0
     if not options.folder:
         parser.error("a run folder is needed")
+    if not 10 <= options.ratio <= 20:
+        parser.error(f"the ratio must lie between 10 and 20, not {options.ratio}")
 
     folder = pathlib.Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -766,17 +1457,31 @@ def main():
             fetch_corner(folder / name, name)
         corners[name] = Corner(folder / name)
 
-    # The characterisations wait behind the positions' first runs for slots; only the fits read them.
-    positions = [(name, place) for place in options.positions for name in options.corners]
-    with ThreadPoolExecutor(max_workers=len(positions) + len(corners)) as pool:
+    # The characterisations wait behind the positions' first runs for slots; only the fits and the deciding cases
+    # read them.
+    places = [place for place in options.positions if place in POSITIONS]
+    kinds = [place for place in options.positions if place in DECIDING]
+    positions = [(name, place) for place in places for name in options.corners]
+    cases = [(name, kind) for kind in kinds for name in options.corners]
+    suffix = "" if options.ratio == RATIO else f"_n{options.ratio}"
+    with ThreadPoolExecutor(max_workers=len(positions) + len(cases) + 2 * len(corners)) as pool:
         params = {name: pool.submit(characterised, corner) for name, corner in corners.items()}
-        futures = {(name, place): pool.submit(position, Corner(corners[name].folder / place, corners[name].folder),
-                                              POSITIONS[place], params[name])
-                   for name, place in positions}
-        results = {key: futures[key].result() for key in sorted(futures, key=lambda key: (
-            options.corners.index(key[0]), options.positions.index(key[1])))}
+        models = {name: pool.submit(model_cases, corner, params[name]) for name, corner in corners.items()
+                  if kinds}
+        futures = {(name, place): pool.submit(
+            position, Corner(corners[name].folder / f"{place}{suffix}", corners[name].folder),
+            {"share": POSITIONS[place], "ratio": options.ratio}, params[name]) for name, place in positions}
+        deciding_futures = {(name, kind): pool.submit(
+            deciding, Corner(corners[name].folder / kind, corners[name].folder), kind, params[name], models[name])
+            for name, kind in cases}
 
-    for name, future in params.items():
+        def order(key):
+            return options.corners.index(key[0]), options.positions.index(key[1])
+
+        results = {key: futures[key].result() for key in sorted(futures, key=order)}
+        decided = {key: deciding_futures[key].result() for key in sorted(deciding_futures, key=order)}
+
+    for name, future in list(params.items()) + list(models.items()):
         try:
             future.result()
         except SimulationError as error:
@@ -785,19 +1490,25 @@ def main():
     run = {"command": "python3 scripts/loop_edges.py " + " ".join(sys.argv[1:]), "folder": options.folder,
            "date": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}", "source": described["source"],
            "vdd": {name: corner.vdd for name, corner in corners.items()}, "jobs": options.jobs,
-           "times": LEDGER.read(), "script": script_commit(), "head_cells": source()}
+           "ratio": options.ratio, "times": LEDGER.read(), "script": script_commit(), "head_cells": source()}
     run["span"] = run_span(run["times"])
-    (folder / "results.json").write_text(json.dumps({f"{key[0]} {key[1]}": value for key, value in results.items()},
-                                                    indent=1) + "\n")
-    write_document(options.out, results, run)
+    (folder / "results.json").write_text(json.dumps(
+        {f"{key[0]} {key[1]}": value for key, value in list(results.items()) + list(decided.items())},
+        indent=1) + "\n")
+    write_document(options.out, results, decided, run)
     print_table(results)
+    print_deciding(decided)
     print(f"loop_edges: written to {options.out}")
     missed = [f"{corner} {name}" for (corner, name), result in results.items()
               if result.get("reached", True) and not agrees(result)]
     if missed:
         print(f"loop_edges: the model's current misses the fitted one by more than {AGREEMENT * 100:.0f} %, or a pair "
               f"failed, at {', '.join(missed)}")
-    return 1 if missed else 0
+    short = [f"{corner} {KIND_TITLES[kind]}" for (corner, kind), result in decided.items()
+             if deciding_verdict(result) != "met"]
+    if short:
+        print(f"loop_edges: no repeating figure at least {GOAL * 100:.0f} % inside its row at {', '.join(short)}")
+    return 1 if missed or short else 0
 
 
 if __name__ == "__main__":
