@@ -130,10 +130,10 @@ REACHED = re.compile(r"(?i)stepping completed|transient op finished successfully
 
 def run_trouble(output):
     """Lines of an ngspice log that void its run: spice.trouble_lines, except that range errors of a behavioural
-    source are forgiven when ngspice then reached the operating point and the transient ran to its end.
+    source are forgiven when ngspice then reached the operating point by a stepping and went on to the transient.
 
     A range error after the operating point, or in a run without the rusage report that follows the transient,
-    still voids it.
+    still voids it. The readers of the run's record check that it holds every edge asked for.
     """
     pending, kept = [], []
     for line in output.splitlines():
@@ -145,8 +145,8 @@ def run_trouble(output):
         kept.append(line)
     trouble = spice.trouble_lines("\n".join(kept))
     forgiven = any(RANGE_ERROR.match(line.strip()) for line in output.splitlines()) and not pending
-    if forgiven and not re.search(r"(?m)^\s*Transient time", output):
-        trouble.append("a range error on the way to the operating point, and no sign that the transient ended")
+    if forgiven and not re.search(r"(?m)^Transient analysis time = ", output):
+        trouble.append("a range error on the way to the operating point, and no rusage report after the transient")
     return pending + trouble
 
 
@@ -546,6 +546,9 @@ def free_run(corner, vvp, code, vc, ratio):
 def held_code(time, columns, code, vdd, start=CODE_CHECK_START):
     """Fail where any code line lies on the wrong side of vdd/2 for the code after start: drift tracking stepped
     the code within the run, so it is no small-step record."""
+    missing = [name for name in CODE_LINES if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"the run records no {', '.join(missing)}, so its code can't be read")
     time = np.asarray(time, float)
     after = time >= start
     if not np.any(after):
@@ -889,8 +892,45 @@ def deciding_verdict(result):
     return "met"
 
 
-def pair_centre(pair, lock, held):
-    return lock if pair["centre"] == "lock" else held
+def run_rounds(rounds, kind, lead, steep, fb_first, measured):
+    """The pairs of each round in turn until a round repeats: every pair's figures, each round's outcome, and the
+    figure, the mean of the round that repeats or None.
+
+    measured(pair, first, centre) runs one pair from its first fb edge about its centre lead and returns its
+    figures, among them kind, the start offset and the lead held at the end.
+    """
+    pairs, outcomes = {}, []
+    offset, held = None, []
+    for round_pairs in rounds:
+        # every pair of a round centres on the leads that the earlier rounds held
+        earlier = float(np.mean(held)) if held else None
+        values, names = [], []
+        for pair in round_pairs:
+            name, half = pair["name"], pair["half"]
+            if pair["start"] == "measured" and offset is None:
+                raise measure.MeasureError(f"{name}: no earlier pair measured the start offset")
+            if pair["centre"] == "held" and earlier is None:
+                raise measure.MeasureError(f"{name}: no earlier round held a lead to centre on")
+            centre = lead if pair["centre"] == "lock" else earlier
+            if steep is None or centre + half > steep:
+                pairs[name] = {"skipped": f"its high twin would start at {(centre + half) * 1e12:.0f} ps, past the "
+                                          f"edge of the swallowed band at {fmt(steep, 0, 1e12)} ps"}
+                continue
+            first = fb_first + (offset if pair["start"] == "measured" else 0.0)
+            figures = measured(pair, first, centre)
+            pairs[name] = figures
+            if offset is None and pair["start"] == "free":
+                offset = figures["start"]
+            held.append(figures["held"])
+            values.append(figures[kind])
+            names.append(name)
+        outcome = {"pairs": names}
+        if len(values) >= 2:
+            outcome.update(round_outcome(values))
+        outcomes.append(outcome)
+        if outcome.get("repeats"):
+            return {"pairs": pairs, "rounds": outcomes, "figure": outcome["mean"]}
+    return {"pairs": pairs, "rounds": outcomes, "figure": None}
 
 
 def deciding(corner, kind, params_future, cases_future):
@@ -922,41 +962,15 @@ def deciding(corner, kind, params_future, cases_future):
         result.update(figures)
         ring = dict(model, kv=found["kv"])
 
-        offset, held = None, []
-        for pairs in ROUNDS:
-            values, names = [], []
-            # every pair of a round centres on the leads that the earlier rounds held
-            earlier = float(np.mean(held)) if held else math.nan
-            for pair in pairs:
-                name, half, cycles = pair["name"], pair["half"], pair["cycles"]
-                first = found["fb_first"] + (offset if pair["start"] == "measured" else 0.0)
-                centre = pair_centre(pair, lead, earlier)
-                if not math.isfinite(centre):
-                    raise measure.MeasureError(f"{name}: no earlier pair held a lead to centre on")
-                if pair["start"] == "measured" and offset is None:
-                    raise measure.MeasureError(f"{name}: no earlier pair measured the start offset")
-                if steep is None or centre + half > steep:
-                    result["pairs"][name] = {"skipped": f"its high twin would start at {(centre + half) * 1e12:.0f} "
-                                             "ps, past the edge of the swallowed band at "
-                                             f"{fmt(steep, 0, 1e12)} ps"}
-                    continue
-                twins(corner, found, first, centre, name, half, cycles)
-                low, high, flags, _ = pair_errors(corner, found, first, centre, name, half, cycles)
-                figures = pair_figures(low, high, flags, ring)
-                figures.update(centre=centre, half=half, cycles=cycles, start=start_offset(low, high, centre, half))
-                result["pairs"][name] = figures
-                if offset is None and pair["start"] == "free":
-                    offset = figures["start"]
-                held.append(figures["held"])
-                values.append(figures[kind])
-                names.append(name)
-            outcome = {"pairs": names}
-            if len(values) >= 2:
-                outcome.update(round_outcome(values))
-            result["rounds"].append(outcome)
-            if outcome.get("repeats"):
-                result["figure"] = outcome["mean"]
-                break
+        def measured(pair, first, centre):
+            name, half, cycles = pair["name"], pair["half"], pair["cycles"]
+            twins(corner, found, first, centre, name, half, cycles)
+            low, high, flags, _ = pair_errors(corner, found, first, centre, name, half, cycles)
+            figures = pair_figures(low, high, flags, ring)
+            figures.update(centre=centre, half=half, cycles=cycles, start=start_offset(low, high, centre, half))
+            return figures
+
+        result.update(run_rounds(ROUNDS, kind, lead, steep, found["fb_first"], measured))
         if result["figure"] is not None:
             result["margins"] = margins(kind, result["figure"])
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:

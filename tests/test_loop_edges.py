@@ -7,6 +7,7 @@ import unittest
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import loop_edges  # noqa: E402
 
@@ -14,6 +15,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import measure  # noqa: E402
 import noise_budget  # noqa: E402
 import small_step  # noqa: E402
+import loop_bench  # noqa: E402
 from spice import REF_PERIOD, SimulationError  # noqa: E402
 
 # a loop of the size of the N = 20 filter
@@ -315,6 +317,475 @@ class AgreementHolds(unittest.TestCase):
         missing = self.result((0.05, 0.05), (0.05, 0.05))
         del missing["pairs"]["centred"]
         self.assertFalse(loop_edges.agreement_holds(missing))
+
+
+class Crossover(unittest.TestCase):
+    def test_slow_loop_crossover_is_continuous(self):
+        # far below the reference the sampled loop's unity gain falls where the continuous loop's does
+        current = 10e-6
+        sweep = np.geomspace(1e3, 25e6, 20000)
+        gain = noise_budget.loop_gain(sweep, dict(LOOP, icp=current))[0]
+        continuous = sweep[np.argmax(np.abs(gain) < 1)]
+        self.assertAlmostEqual(loop_edges.sampled_crossover(LOOP, current) / continuous, 1, delta=0.05)
+
+    def test_twice_the_current(self):
+        # above the filter's zero the open loop falls about as 1/f, so the crossover nearly doubles
+        once = loop_edges.sampled_crossover(LOOP, CURRENT)
+        twice = loop_edges.sampled_crossover(LOOP, 2 * CURRENT)
+        self.assertGreater(twice / once, 1.6)
+        self.assertLess(twice / once, 2.3)
+
+    def test_crossover_below_the_bandwidth(self):
+        self.assertLess(loop_edges.sampled_crossover(LOOP, CURRENT), small_step.sampled_bandwidth(LOOP, CURRENT))
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.sampled_crossover(LOOP, 1e-12)
+
+
+class Repeat(unittest.TestCase):
+    def test_spread_in_both_orders(self):
+        for values in ((1.60e6, 1.68e6), (1.68e6, 1.60e6)):
+            self.assertAlmostEqual(loop_edges.repeat_spread(values), 0.08 / 1.64, delta=1e-9)
+
+    def test_round_that_repeats_gives_its_mean(self):
+        outcome = loop_edges.round_outcome([4.44e6, 4.60e6, 4.52e6])
+        self.assertTrue(outcome["repeats"])
+        self.assertAlmostEqual(outcome["mean"], 4.52e6, delta=1)
+
+    def test_round_that_does_not_repeat_gives_no_mean(self):
+        for values in ((1.49e6, 1.62e6), (1.62e6, 1.49e6), (1.0e6, 2.0e6)):
+            outcome = loop_edges.round_outcome(values)
+            self.assertFalse(outcome["repeats"])
+            self.assertIsNone(outcome["mean"])
+        self.assertAlmostEqual(loop_edges.repeat_spread((1.0e6, 2.0e6)), 2 / 3, delta=1e-9)
+
+    def test_garbled_figures_fail(self):
+        for values in ((1.6e6,), (), (1.6e6, math.nan), (1.6e6, -1.6e6), (1.6e6, 0.0), [[1.6e6, 1.6e6]]):
+            with self.assertRaises(measure.MeasureError):
+                loop_edges.repeat_spread(values)
+
+
+class Margins(unittest.TestCase):
+    def test_crossover(self):
+        margins = loop_edges.margins("crossover", 1.60e6)
+        self.assertAlmostEqual(margins["row"], 0.10e6, delta=1)
+        self.assertAlmostEqual(margins["goal"], -0.05e6, delta=1)
+
+    def test_bandwidth(self):
+        margins = loop_edges.margins("bandwidth", 4.44e6)
+        self.assertAlmostEqual(margins["row"], 0.56e6, delta=1)
+        self.assertAlmostEqual(margins["goal"], 0.06e6, delta=1)
+        outside = loop_edges.margins("bandwidth", 5.2e6)
+        self.assertLess(outside["row"], 0)
+
+    def test_garbled_figure_fails(self):
+        for figure in (None, math.nan, -1.6e6):
+            with self.assertRaises(measure.MeasureError):
+                loop_edges.margins("crossover", figure)
+        with self.assertRaises(ValueError):
+            loop_edges.margins("margin", 1.6e6)
+
+    def test_verdicts(self):
+        def result(figure, kind="crossover", **extra):
+            found = {"kind": kind, "reached": True, "figure": figure, **extra}
+            if figure is not None:
+                found["margins"] = loop_edges.margins(kind, figure)
+            return found
+
+        self.assertEqual(loop_edges.deciding_verdict(result(1.70e6)), "met")
+        self.assertEqual(loop_edges.deciding_verdict(result(1.60e6)), "short")
+        self.assertEqual(loop_edges.deciding_verdict(result(1.45e6)), "outside")
+        self.assertEqual(loop_edges.deciding_verdict(result(4.40e6, "bandwidth")), "met")
+        self.assertEqual(loop_edges.deciding_verdict(result(4.70e6, "bandwidth")), "short")
+        self.assertEqual(loop_edges.deciding_verdict(result(None)), "unsteady")
+        self.assertEqual(loop_edges.deciding_verdict(result(1.70e6, error="free: ngspice returned 1")), "failed")
+        self.assertEqual(loop_edges.deciding_verdict({"kind": "crossover", "reached": False}), "failed")
+
+
+class Rounds(unittest.TestCase):
+    LEAD = -300e-12
+
+    def runner(self, figures):
+        """A pair whose figure comes from figures by name, started 30 ps early, holding 20 ps below the lock."""
+        self.calls = []
+
+        def measured(pair, first, centre):
+            self.calls.append((pair["name"], first, centre))
+            return {"crossover": figures[pair["name"]], "start": -30e-12, "held": self.LEAD - 20e-12}
+
+        return measured
+
+    def test_first_round_repeats(self):
+        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, -250e-12, 1e-6,
+                                      self.runner({"twin": 1.60e6, "centred": 1.66e6}))
+        self.assertAlmostEqual(found["figure"], 1.63e6, delta=1)
+        self.assertEqual([name for name, *_ in self.calls], ["twin", "centred"])
+        # the centred pair starts from the fb edge the first pair measured, about the lock lead
+        self.assertAlmostEqual(self.calls[1][1], 1e-6 - 30e-12, delta=1e-18)
+        self.assertAlmostEqual(self.calls[1][2], self.LEAD, delta=1e-18)
+
+    def test_second_round_on_the_held_lead(self):
+        figures = {"twin": 1.49e6, "centred": 1.62e6, "held": 1.55e6, "held_wide": 1.58e6}
+        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, -200e-12, 1e-6,
+                                      self.runner(figures))
+        self.assertFalse(found["rounds"][0]["repeats"])
+        self.assertTrue(found["rounds"][1]["repeats"])
+        # the first round's pairs are printed, never averaged in
+        self.assertAlmostEqual(found["figure"], 1.565e6, delta=1)
+        self.assertEqual([centre for *_, centre in self.calls[2:]], [self.LEAD - 20e-12] * 2)
+
+    def test_no_round_repeats(self):
+        figures = {"twin": 1.49e6, "centred": 1.62e6, "held": 1.50e6, "held_wide": 1.70e6}
+        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, -200e-12, 1e-6,
+                                      self.runner(figures))
+        self.assertIsNone(found["figure"])
+        self.assertEqual(len(found["rounds"]), len(loop_edges.ROUNDS))
+
+    def test_pair_past_the_swallowed_band_is_not_run(self):
+        # the band starts 50 ps above the lock: the 60 ps half step about the held lead would reach 60 ps above it
+        figures = {"twin": 1.49e6, "centred": 1.62e6, "held": 1.55e6, "held_wide": 1.56e6}
+        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, self.LEAD + 35e-12, 1e-6,
+                                      self.runner(figures))
+        self.assertIn("skipped", found["pairs"]["held_wide"])
+        self.assertNotIn("held_wide", [name for name, *_ in self.calls])
+        self.assertIsNone(found["figure"])
+        self.assertNotIn("repeats", found["rounds"][1])
+
+    def test_no_band_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, None, 1e-6,
+                                  self.runner({"twin": 1.6e6, "centred": 1.6e6}))
+        self.assertEqual(self.calls, [])
+
+
+class SteepLead(unittest.TestCase):
+    leads = np.array(loop_edges.CHARGE_LEADS)
+
+    def charges(self):
+        # 68 fC/ns up to -170 ps and three times as steep above, as at ss near the top of the window
+        return np.where(self.leads < -170e-12, 68e-6 * (self.leads + 216e-12),
+                        68e-6 * 46e-12 + 204e-6 * (self.leads + 170e-12))
+
+    def test_edge_of_the_steep_part(self):
+        edge = loop_edges.steep_lead(self.leads, self.charges(), -216e-12, 68e-6)
+        self.assertAlmostEqual(edge * 1e12, -190, delta=1e-6)
+
+    def test_order_of_leads(self):
+        order = np.random.default_rng(4).permutation(len(self.leads))
+        edge = loop_edges.steep_lead(self.leads[order], self.charges()[order], -216e-12, 68e-6)
+        self.assertAlmostEqual(edge * 1e12, -190, delta=1e-6)
+
+    def test_twice_the_slope_at_lock_finds_no_edge(self):
+        # against a lock slope twice as steep, a chord three times 68 fC/ns is only 1.5 times it
+        self.assertIsNone(loop_edges.steep_lead(self.leads, self.charges() * 0 + 1e-4 * self.leads, -216e-12, 1e-4))
+        self.assertIsNone(loop_edges.steep_lead(self.leads, self.charges(), -216e-12, 2 * 204e-6 / 1.5))
+
+    def test_garbled_sweep_fails(self):
+        charges = self.charges()
+        charges[4] = math.nan
+        for arguments in ((self.leads, charges, -216e-12, 68e-6), (self.leads, self.charges()[:-1], -216e-12, 68e-6),
+                          (self.leads, self.charges(), -216e-12, -68e-6)):
+            with self.assertRaises(measure.MeasureError):
+                loop_edges.steep_lead(*arguments)
+
+
+class CaseReading(unittest.TestCase):
+    def test_padded_model_output(self):
+        # Icarus pads "margin" to the width of "crossover" in the loop run's worst-case lines
+        output = (CASES / "model_loop_worst.log").read_text()
+        self.assertIn("worst    margin", output)
+        cases = loop_edges.read_cases(output)
+        self.assertEqual(cases["crossover"], [18, 2, 0.6871])
+        self.assertEqual(cases["bandwidth"], [10, 131, 1.023])
+        self.assertAlmostEqual(cases["crossover_model"], 1.69508e6, delta=1)
+        self.assertAlmostEqual(cases["bandwidth_model"], 4.36516e6, delta=1)
+
+    def test_missing_or_garbled_fails(self):
+        output = (CASES / "model_loop_worst.log").read_text()
+        for text in (output.replace("worst crossover", "best crossover"), output.replace("bw_max_mhz", "bw_top_mhz"),
+                     output.replace("vc 1.0230", "vc x"), output.replace("bw_min_mhz = 1.69508", "bw_min_mhz = -1"),
+                     ""):
+            with self.assertRaises(SimulationError):
+                loop_edges.read_cases(text)
+
+
+class FakeCorner:
+    vdd = 1.8
+    header = "/corner/header.spice"
+    netlist = "/corner/cells.spice"
+    folder = pathlib.Path("/corner/position")
+
+
+class FakeRing(unittest.TestCase):
+    """A ring whose 1/f bends with the code, so that the line through codes 0 and 128 misses by a code or two, and
+    whose lock vc at 1 GHz rises 4 mV a code."""
+
+    def frequency(self, code, vc):
+        return (0.6e9 + 0.8e9 * vc) / (1 + 0.002 * code + 5e-6 * code ** 2)
+
+    def setUp(self):
+        self.asked = []
+        self.free_scale = 1.0
+        self.saved = (loop_bench.frequencies, loop_bench.compile_logic, loop_bench.comparator_start,
+                      loop_edges.free_run)
+
+        def frequencies(corner, points):
+            self.asked.append(list(points))
+            return {point: self.frequency(*point) for point in points}
+
+        def free_run(corner, vvp, code, vc, ratio):
+            return 1e-6, 0.0, self.frequency(code, vc) * self.free_scale
+
+        loop_bench.frequencies = frequencies
+        loop_bench.compile_logic = lambda corner: "loop_ctrl.vvp"
+        loop_bench.comparator_start = lambda corner: {}
+        loop_edges.free_run = free_run
+
+    def tearDown(self):
+        (loop_bench.frequencies, loop_bench.compile_logic, loop_bench.comparator_start,
+         loop_edges.free_run) = self.saved
+
+    def lock(self, code, goal=1e9):
+        return ((1 + 0.002 * code + 5e-6 * code ** 2) * goal - 0.6e9) / 0.8e9
+
+
+class SearchOffTheFirstCode(FakeRing):
+    def test_tuning_points_of_the_code_found(self):
+        found = loop_edges.preset(FakeCorner(), {"share": 0.5, "ratio": 20})
+        slope = (1 / self.frequency(128, 0.9) - 1 / self.frequency(0, 0.9)) / 128
+        first = round((1 / 1e9 - 1 / self.frequency(0, 0.9)) / slope)
+        self.assertGreaterEqual(abs(found["code"] - first), 1)
+        # the code found had its tuning points simulated after the search's first round, which did not hold them
+        points = loop_edges.tuning_points(FakeCorner(), 0.9, found["code"])
+        self.assertFalse(set(points) <= set(self.asked[1]))
+        self.assertTrue(set(points) <= {point for batch in self.asked for point in batch})
+        self.assertEqual(found["tuning_v"], [vc for _, vc in points])
+        self.assertAlmostEqual(found["vc"], self.lock(found["code"]), delta=1e-4)
+        self.assertLessEqual(abs(self.frequency(found["code"], 0.9) - 1e9),
+                             abs(self.frequency(found["code"] + 1, 0.9) - 1e9))
+        self.assertLessEqual(abs(self.frequency(found["code"], 0.9) - 1e9),
+                             abs(self.frequency(found["code"] - 1, 0.9) - 1e9))
+
+    def test_target_follows_the_ratio(self):
+        found = loop_edges.preset(FakeCorner(), {"share": 0.5, "ratio": 19})
+        self.assertAlmostEqual(found["target"], 0.95e9, delta=1)
+        self.assertGreater(found["code"], 140)
+        self.assertAlmostEqual(self.frequency(found["code"], found["vc"]) / 0.95e9, 1, delta=1e-4)
+
+
+class WindowLock(FakeRing):
+    def window_below(self, code):
+        """A window whose bottom lies 2 mV above the code's lock."""
+        return self.lock(code) + 0.002, 1.2
+
+    def test_code_just_below_the_window_is_passed_over(self):
+        case = (20, 100, self.lock(100))
+        found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, self.window_below(100))
+        self.assertEqual(found["code"], 101)
+        self.assertEqual(found["codes"][0], {"code": 100, "vc": None, "side": -1})
+        self.assertEqual(found["codes"][-1]["side"], 0)
+
+    def test_code_just_above_the_window_steps_down(self):
+        case = (20, 100, self.lock(100))
+        found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (0.5, self.lock(100) - 0.002))
+        self.assertEqual(found["code"], 99)
+
+    def test_free_run_moves_the_lock_out(self):
+        # the loop's ring runs 0.2 % fast, about 6 mV of vc, so code 100 locks below a window 2 mV under its table lock
+        self.free_scale = 1.002
+        case = (20, 100, self.lock(100))
+        found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (self.lock(100) - 0.002, 1.2))
+        self.assertEqual(found["codes"][0]["code"], 100)
+        self.assertLess(found["codes"][0]["vc"], self.lock(100) - 0.002)
+        self.assertGreater(found["code"], 100)
+        self.assertGreaterEqual(found["vc"], self.lock(100) - 0.002)
+
+    def test_no_code_inside_fails(self):
+        case = (20, 100, self.lock(100))
+        with self.assertRaises(SimulationError):
+            loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (self.lock(100) + 0.05, self.lock(100) + 0.051))
+
+    def test_window_side(self):
+        self.assertEqual(loop_edges.window_side(0.80, (0.684, 1.026)), 0)
+        self.assertEqual(loop_edges.window_side(0.6815, (0.684, 1.026)), -1)
+        self.assertEqual(loop_edges.window_side(1.03, (0.684, 1.026)), 1)
+        with self.assertRaises(SimulationError):
+            loop_edges.window_side(math.nan, (0.684, 1.026))
+        with self.assertRaises(SimulationError):
+            loop_edges.window_side(0.8, (1.026, 0.684))
+
+
+class HeldCode(unittest.TestCase):
+    time = np.linspace(0, 400e-9, 4001)
+
+    def columns(self, code, stepped=None, at=150e-9, vdd=1.8):
+        columns = {}
+        for bit in range(8):
+            level = np.full(len(self.time), vdd * (code >> bit & 1))
+            if stepped is not None:
+                level[self.time >= at] = vdd * (stepped >> bit & 1)
+            columns[f"v(code{bit})"] = level
+        return columns
+
+    def test_held_code_passes(self):
+        loop_edges.held_code(self.time, self.columns(42), 42, 1.8)
+
+    def test_step_within_the_run_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "from 42 to 43 at 150.0 ns"):
+            loop_edges.held_code(self.time, self.columns(42, 43), 42, 1.8)
+        with self.assertRaisesRegex(measure.MeasureError, "from 43 to 42"):
+            loop_edges.held_code(self.time, self.columns(43, 42), 43, 1.8)
+
+    def test_wrong_code_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.held_code(self.time, self.columns(42), 43, 1.8)
+
+    def test_preset_before_the_start_is_not_read(self):
+        columns = self.columns(42, 42)
+        columns["v(code1)"][self.time < 1e-9] = 0.0
+        loop_edges.held_code(self.time, columns, 42, 1.8)
+
+    def test_missing_or_short_record_fails(self):
+        columns = self.columns(42)
+        del columns["v(code3)"]
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.held_code(self.time, columns, 42, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.held_code(self.time[:10], {name: values[:10] for name, values in self.columns(42).items()},
+                                 42, 1.8)
+
+
+class RatioDecks(unittest.TestCase):
+    def deck(self, ratio, pump=True):
+        return loop_edges.loop_deck(FakeCorner(), "loop_ctrl.vvp", 42, 0.9, ratio, 300e-9, [(0, 0), (1e-9, 0)],
+                                    "/corner/twin.txt", locked=pump, pump=pump)
+
+    def test_levels_at_twenty_are_the_loop_bench_ones(self):
+        for code in (0, 42, 255):
+            self.assertEqual(loop_edges.preset_levels(code, 20, 1.8), loop_bench.preset_levels(code, 1.8))
+
+    def test_ratio_ten_holds_its_own_lines(self):
+        deck = self.deck(10)
+        self.assertIn('"+code=42" "+locked=1" "+ratio=10"]', deck)
+        # N = 10: icp 01010, p 0101, s 0, no thermometer unit
+        for name in ("icp3", "icp1", "p2", "p0"):
+            self.assertIn(f"bpreset_{name} preset_{name} 0", deck)
+        for name in ("icp4", "icp2", "p3", "p1", "s", "cth0", "cth9"):
+            self.assertNotIn(f"bpreset_{name} ", deck)
+            self.assertIn(f"\nrdrive_{name} drive_{name} {name} 1k\n", deck)
+
+    def test_odd_ratio_sets_the_swallow(self):
+        deck = self.deck(19)
+        for name in ("s", "icp4", "icp1", "icp0", "p3", "p0", "cth8"):
+            self.assertIn(f"bpreset_{name} preset_{name} 0", deck)
+        for name in ("icp2", "p1", "cth9"):
+            self.assertNotIn(f"bpreset_{name} ", deck)
+
+    def test_twenty_is_the_loop_bench_deck_with_the_code_lines(self):
+        deck = self.deck(20)
+        plain = loop_bench.loop_deck(FakeCorner(), "loop_ctrl.vvp", 42, 0.9, 300e-9, [(0, 0), (1e-9, 0)], [], 1, True,
+                                     "/corner/twin.txt")
+        self.assertNotIn("+ratio=", deck)
+        self.assertEqual(deck.replace(" " + " ".join(loop_edges.CODE_LINES), ""), plain)
+        self.assertEqual(deck.count(" ".join(loop_edges.CODE_LINES)), 2)
+
+    def test_free_run_deck_moves_too(self):
+        deck = self.deck(10, pump=False)
+        self.assertIn('"+locked=0" "+ratio=10"]', deck)
+        self.assertIn("bpreset_icp3", deck)
+
+    def test_deck_without_the_expected_line_fails(self):
+        with self.assertRaises(SimulationError):
+            loop_edges.at_ratio("* loop at N = 20, code 42, logic in the loop\n", 42, 10, True, 1.8)
+        with self.assertRaises(SimulationError):
+            loop_edges.with_code_lines("* loop\n", "/corner/twin.txt")
+        with self.assertRaises(SimulationError):
+            loop_edges.at_ratio(self.deck(20), 42, 21, True, 1.8)
+
+    def test_inputs_deck_filter_at_the_ratio(self):
+        deck = loop_edges.inputs_deck(FakeCorner(), 0.9, 10, "/corner/inputs.txt")
+        self.assertIn("xlpf vc vcap 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lpf", deck)
+
+
+class DividedCounts(unittest.TestCase):
+    def test_counts(self):
+        out = np.arange(0, 100e-9, 1e-9) + 0.3e-9
+        fb = np.array([10e-9, 30e-9, 50e-9, 70e-9])
+        self.assertEqual(loop_edges.divided_counts(fb, out), [20, 20, 20])
+        self.assertEqual(loop_edges.divided_counts(fb, np.delete(out, 35)), [20, 19, 20])
+        self.assertEqual(loop_edges.divided_counts(fb[::2], out), [40])
+
+    def test_too_few_feedback_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_edges.divided_counts([10e-9], np.arange(0, 100e-9, 1e-9))
+
+
+class RangeErrors(unittest.TestCase):
+    def log(self, name):
+        return (CASES / name).read_text()
+
+    def test_range_error_before_a_converged_point_is_forgiven(self):
+        # the ff top free run: the lock window's resistor body overflows on the first Newton step, gmin stepping
+        # then reaches the operating point and the transient runs to its end
+        output = self.log("ngspice_range_recovered.log")
+        self.assertTrue(loop_edges.spice.trouble_lines(output))
+        self.assertEqual(loop_edges.run_trouble(output), [])
+
+    def test_unconverged_point_still_fails(self):
+        trouble = loop_edges.run_trouble(self.log("ngspice_range_unconverged.log"))
+        self.assertTrue(any("out of range" in line for line in trouble))
+        self.assertTrue(any("timestep too small" in line for line in trouble))
+
+    def test_range_error_in_the_transient_fails(self):
+        trouble = loop_edges.run_trouble(self.log("ngspice_range_in_transient.log"))
+        self.assertEqual(trouble, ["Error: 3.1e+301, 2 out of range for ^"])
+
+    def test_run_without_its_rusage_report_fails(self):
+        output = self.log("ngspice_range_recovered.log")
+        self.assertTrue(loop_edges.run_trouble(output.split("No. of Data Rows")[0]))
+
+    def test_other_errors_still_fail(self):
+        output = self.log("ngspice_range_recovered.log") + "Error: no such vector v(code9)\n"
+        self.assertEqual(loop_edges.run_trouble(output), ["Error: no such vector v(code9)"])
+
+    def test_singular_matrix_as_before(self):
+        self.assertEqual(loop_edges.run_trouble(self.log("ngspice_op_recovered.log")), [])
+        self.assertTrue(loop_edges.run_trouble(self.log("ngspice_op_failed.log")))
+
+
+class Finish(unittest.TestCase):
+    class Child:
+        def __init__(self, log, returncode):
+            self.name, self.log, self.returncode, self.seconds = "free", log, returncode, 37.2
+            self.started, self.ended = 100.0, 137.5
+            self.waiter = type("Waiter", (), {"join": lambda self: None})()
+
+    def test_forgiven_run_passes_and_a_failed_exit_fails(self):
+        log = CASES / "ngspice_range_recovered.log"
+        self.assertEqual(loop_edges.checked_finish(None, [self.Child(log, 0)]), {"free": 37.2})
+        with self.assertRaises(SimulationError):
+            loop_edges.checked_finish(None, [self.Child(log, 1)])
+        with self.assertRaises(SimulationError):
+            loop_edges.checked_finish(None, [self.Child(CASES / "ngspice_range_in_transient.log", 0)])
+
+    def test_characterisation_keeps_the_strict_check(self):
+        saved = (loop_edges.spice.SLOTS, loop_edges.spice.Child, loop_edges.spice.finish_decks, loop_edges.FORGIVING,
+                 loop_edges.LEDGER.path, os.environ.get("GORSET_SLOTS"))
+        corner = type("Corner", (), {"folder": CASES})()
+        try:
+            os.environ["GORSET_SLOTS"] = str(CASES)
+            loop_edges.use_slots(CASES.parent / "unused", forgiving=False)
+            loop_edges.LEDGER.path = None
+            with self.assertRaises(SimulationError):
+                loop_edges.timed_finish(corner, [self.Child(CASES / "ngspice_range_recovered.log", 0)])
+        finally:
+            (loop_edges.spice.SLOTS, loop_edges.spice.Child, loop_edges.spice.finish_decks, loop_edges.FORGIVING,
+             loop_edges.LEDGER.path, slots) = saved
+            if slots is None:
+                os.environ.pop("GORSET_SLOTS", None)
+            else:
+                os.environ["GORSET_SLOTS"] = slots
 
 
 if __name__ == "__main__":
