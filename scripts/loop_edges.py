@@ -64,17 +64,18 @@ GOAL = 0.10
 REPEAT = 0.05
 # A chord of the charge sweep this many times steeper than the slope at lock marks the edge of the band where short
 # dn pulses are swallowed. No twin of a deciding case starts beyond that edge.
-STEEP = 1.5
+STEEP = 1.25
 
-# Pairs at a deciding case, in rounds. A round whose pairs do not repeat is followed by the next, and the figure is
-# the mean of the first round that repeats. A pair starts from the free run's first fb edge ("free") or from the one
-# the first pair measured ("measured"), about the charge sweep's lock lead ("lock") or the lead the earlier pairs'
-# twins held at their end ("held").
+# The first pair at a deciding case starts from the free run's first fb edge about the charge sweep's lock lead, and
+# gives the start offset and the lead that the loop holds, some 20 ps below the sweep's. Its twins lie unevenly
+# about that lead, so it is printed but does not count. The rounds then centre their pairs on the held lead. A round
+# whose pairs do not repeat is followed by the next, and the figure is the mean of the first round that repeats.
+FIRST_PAIR = {"name": "twin", "start": "free", "centre": "lock", "half": STEP_HALF, "cycles": TWIN_CYCLES}
 ROUNDS = (
-    ({"name": "twin", "start": "free", "centre": "lock", "half": STEP_HALF, "cycles": TWIN_CYCLES},
-     {"name": "centred", "start": "measured", "centre": "lock", "half": STEP_HALF, "cycles": TWIN_CYCLES}),
-    ({"name": "held", "start": "measured", "centre": "held", "half": STEP_HALF, "cycles": 24},
+    ({"name": "held", "start": "measured", "centre": "held", "half": 30e-12, "cycles": 24},
      {"name": "held_wide", "start": "measured", "centre": "held", "half": 60e-12, "cycles": 24}),
+    ({"name": "long", "start": "measured", "centre": "held", "half": 45e-12, "cycles": 32},
+     {"name": "long_wide", "start": "measured", "centre": "held", "half": 60e-12, "cycles": 32}),
 )
 
 
@@ -647,11 +648,21 @@ def twin_reference(corner, fb_first, lead, cycles=TWIN_CYCLES):
     return loop_bench.reference(corner, fb_first - lead, cycles)
 
 
+def kept_twin(path, fb_first, lead, cycles):
+    """Whether a twin kept from an earlier run of the script was run with these edges; one run with others is run
+    again."""
+    if not path.exists():
+        return False
+    kept = json.loads(path.read_text())
+    return (abs(kept.get("fb_first", math.inf) - fb_first) < 1e-15 and abs(kept.get("lead", math.inf) - lead) < 1e-15
+            and kept.get("cycles") == cycles)
+
+
 def twins(corner, found, fb_first, lead, pair, half=STEP_HALF, cycles=TWIN_CYCLES):
     """A pair of twins side by side; each one's outcome in NAME.json, kept for a rerun."""
     decks = {}
     for name, twin_lead in pair_leads(pair, lead, half).items():
-        if (corner.folder / f"{name}.json").exists():
+        if kept_twin(corner.folder / f"{name}.json", fb_first, twin_lead, cycles):
             continue
         _, stop, wave = twin_reference(corner, fb_first, twin_lead, cycles)
         decks[name] = loop_deck(corner, found["vvp"], found["code"], found["vc"], found.get("ratio", RATIO), stop,
@@ -659,8 +670,9 @@ def twins(corner, found, fb_first, lead, pair, half=STEP_HALF, cycles=TWIN_CYCLE
     if not decks:
         return
     running = spice.start_decks(corner, decks)
+    leads = pair_leads(pair, lead, half)
     for child in running:
-        outcome = {"name": child.name, "fb_first": fb_first}
+        outcome = {"name": child.name, "fb_first": fb_first, "lead": leads[child.name], "cycles": cycles}
         try:
             outcome["cpu"] = spice.finish_decks(corner, [child])[child.name]
         except SimulationError as error:
@@ -892,38 +904,41 @@ def deciding_verdict(result):
     return "met"
 
 
-def run_rounds(rounds, kind, lead, steep, fb_first, measured):
-    """The pairs of each round in turn until a round repeats: every pair's figures, each round's outcome, and the
-    figure, the mean of the round that repeats or None.
+def run_rounds(first_pair, rounds, kind, lead, steep, fb_first, measured):
+    """The first pair, then the pairs of each round in turn until a round repeats: every pair's figures, each round's
+    outcome, and the figure, the mean of the round that repeats or None.
 
     measured(pair, first, centre) runs one pair from its first fb edge about its centre lead and returns its
-    figures, among them kind, the start offset and the lead held at the end.
+    figures, among them kind, the start offset and the lead held at the end. A round's pairs centre on the mean lead
+    that the earlier pairs held.
     """
-    pairs, outcomes = {}, []
-    offset, held = None, []
+    pairs, outcomes, held = {}, [], []
+
+    def clear(pair, centre):
+        if steep is not None and centre + pair["half"] <= steep:
+            return True
+        pairs[pair["name"]] = {"skipped": f"its high twin would start at {(centre + pair['half']) * 1e12:.0f} ps, past "
+                                          f"the edge of the swallowed band at {fmt(steep, 0, 1e12)} ps"}
+        return False
+
+    if not clear(first_pair, lead):
+        raise measure.MeasureError(f"the first pair can't run: {pairs[first_pair['name']]['skipped']}")
+    figures = measured(first_pair, fb_first, lead)
+    pairs[first_pair["name"]] = figures
+    offset = figures["start"]
+    held.append(figures["held"])
+
     for round_pairs in rounds:
-        # every pair of a round centres on the leads that the earlier rounds held
-        earlier = float(np.mean(held)) if held else None
+        centre = float(np.mean(held))
         values, names = [], []
         for pair in round_pairs:
-            name, half = pair["name"], pair["half"]
-            if pair["start"] == "measured" and offset is None:
-                raise measure.MeasureError(f"{name}: no earlier pair measured the start offset")
-            if pair["centre"] == "held" and earlier is None:
-                raise measure.MeasureError(f"{name}: no earlier round held a lead to centre on")
-            centre = lead if pair["centre"] == "lock" else earlier
-            if steep is None or centre + half > steep:
-                pairs[name] = {"skipped": f"its high twin would start at {(centre + half) * 1e12:.0f} ps, past the "
-                                          f"edge of the swallowed band at {fmt(steep, 0, 1e12)} ps"}
+            if not clear(pair, centre):
                 continue
-            first = fb_first + (offset if pair["start"] == "measured" else 0.0)
-            figures = measured(pair, first, centre)
-            pairs[name] = figures
-            if offset is None and pair["start"] == "free":
-                offset = figures["start"]
-            held.append(figures["held"])
+            figures = measured(pair, fb_first + offset, centre)
+            pairs[pair["name"]] = figures
             values.append(figures[kind])
-            names.append(name)
+            names.append(pair["name"])
+        held += [pairs[name]["held"] for name in names]
         outcome = {"pairs": names}
         if len(values) >= 2:
             outcome.update(round_outcome(values))
@@ -970,7 +985,7 @@ def deciding(corner, kind, params_future, cases_future):
             figures.update(centre=centre, half=half, cycles=cycles, start=start_offset(low, high, centre, half))
             return figures
 
-        result.update(run_rounds(ROUNDS, kind, lead, steep, found["fb_first"], measured))
+        result.update(run_rounds(FIRST_PAIR, ROUNDS, kind, lead, steep, found["fb_first"], measured))
         if result["figure"] is not None:
             result["margins"] = margins(kind, result["figure"])
     except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
@@ -1221,15 +1236,20 @@ def deciding_lines(decided):
         f"drift tracking within the twins, so the next code inwards is taken, up to {CODE_STEPS} codes away. Every "
         "twin records the code lines, and a twin whose code changed is not read as a small step.",
         "",
-        "The pairs run in rounds. In the first, a pair from the free run's first fb edge and a pair centred on the "
-        f"lock lead ({STEP_HALF * 1e12:.0f} ps either side, {TWIN_CYCLES} cycles). When their figures differ by more "
-        f"than {REPEAT * 100:.0f} % of their mean, a second round centres two pairs on the lead that the first "
-        "round's twins held at their end, 30 and 60 ps either side over 24 cycles. The figure is the mean of the "
-        "first round that repeats, and a case where no round repeats has none. A pair whose high twin would start "
-        "past the edge of the band where short dn pulses are swallowed (the first lead above lock where a chord of "
-        f"the charge sweep is {STEEP:g} times as steep as the slope at lock) is not run. Each pair's figure is the "
-        "sampled loop's crossover or bandwidth at its fitted current, with the ring's Kv and the model's filter at "
-        "the case's ratio (the idle C1 units parked as in the model).",
+        "The first pair starts from the free run's first fb edge with its twins "
+        f"{STEP_HALF * 1e12:.0f} ps either side of the charge sweep's lock lead, as at the window positions. It "
+        "gives the start offset and the lead that the loop itself holds at the end of the twins, which lies some "
+        "20 ps below the sweep's. Its twins sit unevenly about that lead, and a pair off centre reads the even part "
+        "of the pump's nonlinearity as gain, so the first pair is printed but does not count. The rounds then start "
+        "from the measured first fb edge and centre their pairs on the held lead, in the first round 30 and 60 ps "
+        "either side over 24 cycles, and, where those differ by more than "
+        f"{REPEAT * 100:.0f} % of their mean, in the second round 45 and 60 ps over 32 cycles about the lead that "
+        "every earlier pair held. The figure is the mean of the first round that repeats, and a case where no round "
+        "repeats has none. A pair whose high twin would start past the edge of the band where short dn pulses are "
+        "swallowed (the first lead above lock where a chord of the charge sweep is "
+        f"{STEEP:g} times as steep as the slope at lock) is not run. Each pair's figure is the sampled loop's "
+        "crossover or bandwidth at its fitted current, with the ring's Kv and the model's filter at the case's "
+        "ratio (the idle C1 units parked as in the model).",
         "",
         "| Corner | Case | Model case: N, code, vc V | Code, vc V (share) | Lock lead / band edge, ps "
         "| Pairs by round, MHz (spread) | Transistors, MHz | Model, MHz | Row margin, MHz (%) | Goal margin, MHz (%) "
@@ -1249,7 +1269,9 @@ def deciding_lines(decided):
         where = f"{result['code']}, {vc:.4f} ({vc / result['vdd']:.3f})" if vc is not None else "n/a"
         lead = (f"{fmt(result.get('lead'), 1, 1e12)} / {fmt(result.get('steep'), 0, 1e12)}"
                 if "lead" in result else "n/a")
-        rounds = "; ".join(round_text(result, outcome) for outcome in result.get("rounds", [])) or "none"
+        rounds = "; ".join([f"first: {pair_text(result, FIRST_PAIR['name'])}"] * (FIRST_PAIR["name"] in
+                                                                                result.get("pairs", {}))
+                           + [round_text(result, outcome) for outcome in result.get("rounds", [])]) or "none"
         limit = CROSSOVER_LEAST if kind == "crossover" else BANDWIDTH_MOST
         goal = limit * (1 + GOAL) if kind == "crossover" else limit * (1 - GOAL)
         lines.append(f"{head} {case_text} | {where} | {lead} | {rounds} | {fmt(result.get('figure'), 3, 1e-6)} | "

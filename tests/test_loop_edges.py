@@ -407,56 +407,77 @@ class Rounds(unittest.TestCase):
     LEAD = -300e-12
 
     def runner(self, figures):
-        """A pair whose figure comes from figures by name, started 30 ps early, holding 20 ps below the lock."""
+        """A pair whose figure comes from figures by name, started 30 ps early; the first pair holds 20 ps below the
+        lock and every later one 22 ps below."""
         self.calls = []
 
         def measured(pair, first, centre):
-            self.calls.append((pair["name"], first, centre))
-            return {"crossover": figures[pair["name"]], "start": -30e-12, "held": self.LEAD - 20e-12}
+            self.calls.append((pair["name"], first, centre, pair["half"]))
+            held = self.LEAD - (20e-12 if pair["name"] == "twin" else 22e-12)
+            return {"crossover": figures[pair["name"]], "start": -30e-12, "held": held}
 
         return measured
 
-    def test_first_round_repeats(self):
-        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, -250e-12, 1e-6,
-                                      self.runner({"twin": 1.60e6, "centred": 1.66e6}))
-        self.assertAlmostEqual(found["figure"], 1.63e6, delta=1)
-        self.assertEqual([name for name, *_ in self.calls], ["twin", "centred"])
-        # the centred pair starts from the fb edge the first pair measured, about the lock lead
-        self.assertAlmostEqual(self.calls[1][1], 1e-6 - 30e-12, delta=1e-18)
-        self.assertAlmostEqual(self.calls[1][2], self.LEAD, delta=1e-18)
+    def rounds(self, figures, steep=-100e-12):
+        return loop_edges.run_rounds(loop_edges.FIRST_PAIR, loop_edges.ROUNDS, "crossover", self.LEAD, steep, 1e-6,
+                                     self.runner(figures))
 
-    def test_second_round_on_the_held_lead(self):
-        figures = {"twin": 1.49e6, "centred": 1.62e6, "held": 1.55e6, "held_wide": 1.58e6}
-        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, -200e-12, 1e-6,
-                                      self.runner(figures))
+    def test_first_round_repeats(self):
+        found = self.rounds({"twin": 1.40e6, "held": 1.60e6, "held_wide": 1.66e6})
+        self.assertAlmostEqual(found["figure"], 1.63e6, delta=1)
+        self.assertEqual([call[0] for call in self.calls], ["twin", "held", "held_wide"])
+        # the first pair starts from the free run about the lock lead, and the round from the fb edge it measured,
+        # about the lead it held
+        self.assertEqual(self.calls[0][1:3], (1e-6, self.LEAD))
+        for _, first, centre, _ in self.calls[1:]:
+            self.assertAlmostEqual(first, 1e-6 - 30e-12, delta=1e-18)
+            self.assertAlmostEqual(centre, self.LEAD - 20e-12, delta=1e-18)
+        self.assertEqual([call[3] for call in self.calls[1:]], [30e-12, 60e-12])
+
+    def test_second_round_on_every_lead_held(self):
+        figures = {"twin": 1.40e6, "held": 1.49e6, "held_wide": 1.62e6, "long": 1.55e6, "long_wide": 1.58e6}
+        found = self.rounds(figures)
         self.assertFalse(found["rounds"][0]["repeats"])
         self.assertTrue(found["rounds"][1]["repeats"])
-        # the first round's pairs are printed, never averaged in
+        # the first round's pairs and the first pair are printed, never averaged in
         self.assertAlmostEqual(found["figure"], 1.565e6, delta=1)
-        self.assertEqual([centre for *_, centre in self.calls[2:]], [self.LEAD - 20e-12] * 2)
+        self.assertEqual(set(found["pairs"]), set(figures))
+        for _, _, centre, _ in self.calls[3:]:
+            self.assertAlmostEqual(centre, self.LEAD - 64e-12 / 3, delta=1e-18)
 
     def test_no_round_repeats(self):
-        figures = {"twin": 1.49e6, "centred": 1.62e6, "held": 1.50e6, "held_wide": 1.70e6}
-        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, -200e-12, 1e-6,
-                                      self.runner(figures))
+        figures = {"twin": 1.60e6, "held": 1.49e6, "held_wide": 1.62e6, "long": 1.50e6, "long_wide": 1.70e6}
+        found = self.rounds(figures)
         self.assertIsNone(found["figure"])
         self.assertEqual(len(found["rounds"]), len(loop_edges.ROUNDS))
 
     def test_pair_past_the_swallowed_band_is_not_run(self):
-        # the band starts 50 ps above the lock: the 60 ps half step about the held lead would reach 60 ps above it
-        figures = {"twin": 1.49e6, "centred": 1.62e6, "held": 1.55e6, "held_wide": 1.56e6}
-        found = loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, self.LEAD + 35e-12, 1e-6,
-                                      self.runner(figures))
+        # the band starts 60 ps above the lock: a 60 ps half step about the held lead would reach 40 ps above it
+        figures = {"twin": 1.49e6, "held": 1.55e6, "held_wide": 1.56e6, "long": 1.57e6, "long_wide": 1.58e6}
+        found = self.rounds(figures, steep=self.LEAD + 35e-12)
         self.assertIn("skipped", found["pairs"]["held_wide"])
-        self.assertNotIn("held_wide", [name for name, *_ in self.calls])
+        self.assertIn("skipped", found["pairs"]["long_wide"])
+        self.assertNotIn("held_wide", [call[0] for call in self.calls])
         self.assertIsNone(found["figure"])
-        self.assertNotIn("repeats", found["rounds"][1])
+        self.assertNotIn("repeats", found["rounds"][0])
 
     def test_no_band_edge_fails(self):
         with self.assertRaises(measure.MeasureError):
-            loop_edges.run_rounds(loop_edges.ROUNDS, "crossover", self.LEAD, None, 1e-6,
-                                  self.runner({"twin": 1.6e6, "centred": 1.6e6}))
+            self.rounds({"twin": 1.6e6}, steep=None)
         self.assertEqual(self.calls, [])
+
+
+class KeptTwins(unittest.TestCase):
+    def test_only_a_twin_with_the_same_edges_is_kept(self):
+        path = CASES / "kept_twin.json"
+        self.assertTrue(loop_edges.kept_twin(path, 3.1629e-08, -5.131e-10, 16))
+        self.assertFalse(loop_edges.kept_twin(path, 3.1629e-08, -5.130e-10, 16))
+        self.assertFalse(loop_edges.kept_twin(path, 3.1630e-08, -5.131e-10, 16))
+        self.assertFalse(loop_edges.kept_twin(path, 3.1629e-08, -5.131e-10, 24))
+        self.assertFalse(loop_edges.kept_twin(CASES / "no_such_twin.json", 3.1629e-08, -5.131e-10, 16))
+
+    def test_twin_kept_without_its_edges_runs_again(self):
+        self.assertFalse(loop_edges.kept_twin(CASES / "kept_twin_old.json", 3.1629e-08, -5.131e-10, 16))
 
 
 class SteepLead(unittest.TestCase):
