@@ -50,8 +50,10 @@ CROSSING_SPAN = 150e-12
 STEP_HALF = 30e-12
 TWIN_CYCLES = 16
 
-# codes tried either way of the model's own for one that locks inside the window
+# codes tried either way of the model's own for the one that locks inside the window nearest its vc, and the free
+# runs allowed while the choice settles
 CODE_STEPS = 3
+FREE_RUNS = 3
 CODE_LINES = [f"v(code{bit})" for bit in range(7, -1, -1)]
 # The code lines are read from here on. Before it the preset hands them over to the logic.
 CODE_CHECK_START = 2e-9
@@ -367,11 +369,11 @@ def lock_point(volts, hertz, target=TARGET):
 
 
 def window_bounds(params):
-    """The lock vc that the window lets through without a code step: between the comparators' thresholds, less
-    their offset and vcap's ripple on each side."""
+    """The lock vc that the window lets through without a code step: between the comparators' thresholds, moved
+    inwards by their offset (as the model's vc_high and vc_low take it) and by vcap's ripple."""
     scalars, _ = noise_budget.read_params(params)
     try:
-        guard = abs(scalars["cmp_offset_v"]) + scalars["ripple_v"]
+        guard = scalars["cmp_offset_v"] + scalars["ripple_v"]
         low, high = scalars["vl_v"] + guard, scalars["vh_v"] - guard
     except KeyError as error:
         raise SimulationError(f"the model parameters have no {error}") from None
@@ -567,20 +569,51 @@ def held_code(time, columns, code, vdd, start=CODE_CHECK_START):
 
 # One position
 
-def saved(path, make):
+def saved(path, make, made_for=None):
+    """The result kept in path, or a new one from make(). A result kept for other inputs than made_for is made
+    again, since a rerun can bring a new model case or a new preset."""
     if path.exists():
-        return json.loads(path.read_text())
+        kept = json.loads(path.read_text())
+        if made_for is None or kept.get("made_for") == made_for:
+            return kept
     found = make()
+    if made_for is not None:
+        found["made_for"] = made_for
     path.write_text(json.dumps(found, indent=1) + "\n")
     return found
+
+
+def nearest_inside(code, lock_of, at, window, tried, steps=CODE_STEPS):
+    """The code whose lock lies inside the window and nearest at, starting from code: a code that locks outside is
+    left inwards, and a neighbour towards at is taken while its lock is nearer and inside. lock_of(code) gives a
+    code's lock vc, or None where it never reaches the target. Every code left goes in tried."""
+    lock = lock_of(code)
+    for _ in range(steps + 1):
+        if lock is None:
+            raise SimulationError(f"code {code} does not reach the target within its tuning points")
+        side = window_side(lock, window)
+        if side:
+            # a slower ring, at a higher code, locks higher
+            following = code + 1 if side < 0 else code - 1
+        else:
+            following = code + 1 if lock < at else code - 1
+            other = lock_of(following) if 0 <= following <= 255 else None
+            if other is None or window_side(other, window) or abs(other - at) >= abs(lock - at):
+                return code
+        tried.append({"code": code, "vc": lock, "free": False})
+        code, lock = following, lock_of(following) if 0 <= following <= 255 else None
+    raise SimulationError(f"no code within {steps} of the model's locks inside the window ({window[0]:.4f} to "
+                          f"{window[1]:.4f} V) nearest {at:.4f} V: {tried}")
 
 
 def preset(corner, place, case=None, window=None):
     """Code, lock vc, ring gain, and the free run's correction, as loop_bench presets its twin.
 
-    A window position takes the code whose ring runs nearest the target at its vc. A deciding case takes the model's
-    code, or the nearest one that locks inside the window, since a lock outside it lets drift tracking step the code
-    within the twins. Neighbouring codes lock a few mV apart, and the free run moves the lock by about as much.
+    A window position takes the code whose ring runs nearest the target at its vc. A deciding case takes the code
+    whose lock lies inside the window and nearest the model's vc, starting from the model's code, since a lock
+    outside the window lets drift tracking step the code within the twins. Neighbouring codes lock a few mV apart
+    and the free run moves the lock by about as much, so the choice is made again with the ring as the free run
+    scales it.
     """
     ratio = place["ratio"]
     goal = target(ratio)
@@ -592,8 +625,18 @@ def preset(corner, place, case=None, window=None):
         _, code, at = case
     found = {"ratio": ratio, "target": goal, "position_v": at, "codes": []}
     scale = 1.0
+
+    def lock_of(code):
+        volts, hertz = tuning(corner, known, code, at)
+        try:
+            return lock_point(volts, np.asarray(hertz) * scale, goal)[0]
+        except SimulationError:
+            return None
+
     vvp = None
-    while True:
+    for _ in range(FREE_RUNS):
+        if window is not None:
+            code = nearest_inside(code, lock_of, at, window, found["codes"])
         volts, hertz = tuning(corner, known, code, at)
         found.update(code=code, tuning_v=volts, tuning_hz=hertz, position_hz=known[(code, at)])
         try:
@@ -610,28 +653,19 @@ def preset(corner, place, case=None, window=None):
             return found
         found["reached"] = True
 
-        # A code whose lock, as the last free run would move it, lies outside the window is passed over unrun.
-        if window is not None and len(found["codes"]) < CODE_STEPS:
-            side = window_side(lock_point(volts, np.asarray(hertz) * scale, goal)[0], window)
-            if side:
-                found["codes"].append({"code": code, "vc": None, "side": side})
-                code += 1 if side < 0 else -1
-                continue
-
         vvp = vvp or loop_bench.compile_logic(corner)
         fb_first, ring_start, frequency_free = free_run(corner, vvp, code, vc, ratio)
         curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
         scale = frequency_free / float(curve(vc))
         vc_locked = vc + (goal - frequency_free) / gain
-        side = window_side(vc_locked, window) if window is not None else 0
-        found["codes"].append({"code": code, "vc": vc_locked, "side": side})
-        if side == 0:
+        found["codes"].append({"code": code, "vc": vc_locked, "free": True})
+        settled = window is None or (not window_side(vc_locked, window)
+                                     and nearest_inside(code, lock_of, at, window, []) == code)
+        if settled:
             break
-        if len(found["codes"]) > CODE_STEPS:
-            raise SimulationError(f"no code within {CODE_STEPS} of the model's {case[1]} locks inside the window "
-                                  f"({window[0]:.4f} to {window[1]:.4f} V): {found['codes']}")
-        # a slower ring, at a higher code, locks higher
-        code += 1 if side < 0 else -1
+    else:
+        raise SimulationError(f"after {FREE_RUNS} free runs no code stays inside the window nearest {at:.4f} V: "
+                              f"{found['codes']}")
 
     inputs = loop_bench.comparator_start(corner)
     fb_first = ring_start + (fb_first - ring_start) * frequency_free / goal
@@ -964,11 +998,12 @@ def deciding(corner, kind, params_future, cases_future):
         window = window_bounds(params)
         result["window"] = list(window)
         place = {"ratio": case[0]}
-        found = saved(corner.folder / "preset.json", lambda: preset(corner, place, case, window))
+        found = saved(corner.folder / "preset.json", lambda: preset(corner, place, case, window),
+                      [*case, *window])
         result.update(found)
         if not found["reached"]:
             return result
-        locked = saved(corner.folder / "lock.json", lambda: lock_lead(corner, found))
+        locked = saved(corner.folder / "lock.json", lambda: lock_lead(corner, found), [found["ratio"], found["vc"]])
         result.update(locked)
         lead = locked["lead"]
         steep = steep_lead(CHARGE_LEADS, locked["charges"], lead, locked["charge_slope"])
@@ -1230,11 +1265,12 @@ def deciding_lines(decided):
         f"{CROSSOVER_LEAST * (1 + GOAL) / 1e6:.2f} MHz and a bandwidth of at most "
         f"{BANDWIDTH_MOST * (1 - GOAL) / 1e6:.2f} MHz.",
         "",
-        "At each case the transistor loop runs at the model's ratio and code, preset as at the window positions, "
-        "with tuning points about the model's vc. A code whose lock vc, after the free run's correction, lies "
-        "outside the window (the comparators' thresholds less their offset and vcap's ripple) would be stepped by "
-        f"drift tracking within the twins, so the next code inwards is taken, up to {CODE_STEPS} codes away. Every "
-        "twin records the code lines, and a twin whose code changed is not read as a small step.",
+        "At each case the transistor loop runs at the model's ratio, preset as at the window positions, with "
+        "tuning points about the model's vc. Its code is the one whose lock vc lies nearest the model's vc inside "
+        "the window (the comparators' thresholds moved inwards by their offset and vcap's ripple), found from the "
+        f"model's code within {CODE_STEPS} codes and chosen again once the free run has corrected the ring. A lock "
+        "outside the window would let drift tracking step the code within the twins, so every twin records the "
+        "code lines, and a twin whose code changed is not read as a small step.",
         "",
         "The first pair starts from the free run's first fb edge with its twins "
         f"{STEP_HALF * 1e12:.0f} ps either side of the charge sweep's lock lead, as at the window positions. It "
@@ -1277,12 +1313,11 @@ def deciding_lines(decided):
         lines.append(f"{head} {case_text} | {where} | {lead} | {rounds} | {fmt(result.get('figure'), 3, 1e-6)} | "
                      f"{fmt(result.get('model_figure'), 3, 1e-6)} | {margin_text(result, 'row', limit)} | "
                      f"{margin_text(result, 'goal', goal)} | {VERDICTS[deciding_verdict(result)]} |")
-        stepped = [entry for entry in result.get("codes", [])[:-1]]
-        if stepped:
-            notes.append(f"At {corner}, {KIND_TITLES[kind]}: " + ", ".join(
-                f"code {entry['code']} locks {'below' if entry['side'] < 0 else 'above'} the window"
-                + (f" at {entry['vc']:.4f} V" if entry["vc"] is not None else "") for entry in stepped)
-                + f", so code {result['code']} is taken.")
+        tried = result.get("codes", [])
+        if len(tried) > 1:
+            notes.append(f"At {corner}, {KIND_TITLES[kind]}, the codes tried lock at " + ", ".join(
+                f"{entry['vc']:.4f} V (code {entry['code']}{', free run' if entry['free'] else ''})"
+                for entry in tried) + f", and code {result['code']} is taken.")
         for name, figures in result.get("pairs", {}).items():
             if "skipped" in figures:
                 notes.append(f"At {corner}, {KIND_TITLES[kind]}, pair {name} is not run: {figures['skipped']}.")

@@ -2,6 +2,7 @@ import math
 import os
 import pathlib
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -467,6 +468,23 @@ class Rounds(unittest.TestCase):
         self.assertEqual(self.calls, [])
 
 
+class KeptResults(unittest.TestCase):
+    def test_result_made_for_other_inputs_is_made_again(self):
+        made = []
+
+        def make():
+            made.append(1)
+            return {"code": 2 + len(made)}
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "preset.json"
+            self.assertEqual(loop_edges.saved(path, make, [18, 2, 0.6871])["code"], 3)
+            self.assertEqual(loop_edges.saved(path, make, [18, 2, 0.6871])["code"], 3)
+            self.assertEqual(loop_edges.saved(path, make, [18, 1, 0.6871])["code"], 4)
+            self.assertEqual(loop_edges.saved(path, make)["code"], 4)
+        self.assertEqual(len(made), 2)
+
+
 class KeptTwins(unittest.TestCase):
     def test_only_a_twin_with_the_same_edges_is_kept(self):
         path = CASES / "kept_twin.json"
@@ -604,28 +622,56 @@ class WindowLock(FakeRing):
         case = (20, 100, self.lock(100))
         found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, self.window_below(100))
         self.assertEqual(found["code"], 101)
-        self.assertEqual(found["codes"][0], {"code": 100, "vc": None, "side": -1})
-        self.assertEqual(found["codes"][-1]["side"], 0)
+        self.assertEqual(found["codes"][0]["code"], 100)
+        self.assertFalse(found["codes"][0]["free"])
+        self.assertEqual(found["codes"][-1]["code"], 101)
+        self.assertTrue(found["codes"][-1]["free"])
 
     def test_code_just_above_the_window_steps_down(self):
         case = (20, 100, self.lock(100))
         found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (0.5, self.lock(100) - 0.002))
         self.assertEqual(found["code"], 99)
 
+    def test_nearer_code_inside_is_taken(self):
+        # the model's vc lies 3 mV above code 100's lock and 0.8 mV below code 101's
+        case = (20, 100, self.lock(100) + 0.003)
+        found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (0.5, 1.2))
+        self.assertEqual(found["code"], 101)
+        case = (20, 101, self.lock(100) + 0.001)
+        self.assertEqual(loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (0.5, 1.2))["code"], 100)
+
+    def test_nearer_code_outside_is_not_taken(self):
+        case = (20, 100, self.lock(100) + 0.003)
+        found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (0.5, self.lock(100) + 0.002))
+        self.assertEqual(found["code"], 100)
+
     def test_free_run_moves_the_lock_out(self):
-        # the loop's ring runs 0.2 % fast, about 6 mV of vc, so code 100 locks below a window 2 mV under its table lock
+        # the loop's ring runs 0.2 % fast, 2.5 mV of vc, so code 100 locks below a window 2 mV under its table lock
         self.free_scale = 1.002
         case = (20, 100, self.lock(100))
         found = loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (self.lock(100) - 0.002, 1.2))
-        self.assertEqual(found["codes"][0]["code"], 100)
+        self.assertEqual([entry["code"] for entry in found["codes"] if entry["free"]], [100, 101])
         self.assertLess(found["codes"][0]["vc"], self.lock(100) - 0.002)
-        self.assertGreater(found["code"], 100)
+        self.assertEqual(found["code"], 101)
         self.assertGreaterEqual(found["vc"], self.lock(100) - 0.002)
 
     def test_no_code_inside_fails(self):
         case = (20, 100, self.lock(100))
         with self.assertRaises(SimulationError):
             loop_edges.preset(FakeCorner(), {"ratio": 20}, case, (self.lock(100) + 0.05, self.lock(100) + 0.051))
+
+    def test_window_bounds_take_the_offset_signed(self):
+        # tt: the comparators trip 1.6 mV inside the thresholds, ss: 0.46 mV outside them
+        for offset, low, high in ((0.0015957, 0.722046, 1.077954), (-0.00046, 0.71999, 1.08001)):
+            with self.subTest(offset=offset), tempfile.TemporaryDirectory() as folder:
+                path = pathlib.Path(folder) / "model.params"
+                path.write_text(f"vdd 1.8\ntemp 27\nvl_v 0.72\nvh_v 1.08\ncmp_offset_v {offset}\n"
+                                "ripple_v 0.00045\nosc 27 0 0.9 1e9\n")
+                bounds = loop_edges.window_bounds(path)
+                self.assertAlmostEqual(bounds[0], low, delta=2e-6)
+                self.assertAlmostEqual(bounds[1], high, delta=2e-6)
+        with self.assertRaises(SimulationError):
+            loop_edges.window_bounds(CASES / "model_params_garbled.txt")
 
     def test_window_side(self):
         self.assertEqual(loop_edges.window_side(0.80, (0.684, 1.026)), 0)
