@@ -77,7 +77,7 @@ ROUNDS = (
     ({"name": "held", "start": "measured", "centre": "held", "half": 30e-12, "cycles": 24},
      {"name": "held_wide", "start": "measured", "centre": "held", "half": 60e-12, "cycles": 24}),
     ({"name": "long", "start": "measured", "centre": "held", "half": 45e-12, "cycles": 32},
-     {"name": "long_wide", "start": "measured", "centre": "held", "half": 60e-12, "cycles": 32}),
+     {"name": "long_narrow", "start": "measured", "centre": "held", "half": 30e-12, "cycles": 32}),
 )
 
 
@@ -944,29 +944,31 @@ def run_rounds(first_pair, rounds, kind, lead, steep, fb_first, measured):
 
     measured(pair, first, centre) runs one pair from its first fb edge about its centre lead and returns its
     figures, among them kind, the start offset and the lead held at the end. A round's pairs centre on the mean lead
-    that the earlier pairs held.
+    that the earlier pairs held. The loop holds its lead below the charge sweep's lock lead, and its swallowed band
+    is taken to lie as far below the sweep's, so the rounds' twins keep clear of the band edge moved by that much.
     """
     pairs, outcomes, held = {}, [], []
 
-    def clear(pair, centre):
-        if steep is not None and centre + pair["half"] <= steep:
+    def clear(pair, centre, edge):
+        if edge is not None and centre + pair["half"] <= edge:
             return True
         pairs[pair["name"]] = {"skipped": f"its high twin would start at {(centre + pair['half']) * 1e12:.0f} ps, past "
-                                          f"the edge of the swallowed band at {fmt(steep, 0, 1e12)} ps"}
+                                          f"the edge of the swallowed band at {fmt(edge, 0, 1e12)} ps"}
         return False
 
-    if not clear(first_pair, lead):
+    if not clear(first_pair, lead, steep):
         raise measure.MeasureError(f"the first pair can't run: {pairs[first_pair['name']]['skipped']}")
     figures = measured(first_pair, fb_first, lead)
     pairs[first_pair["name"]] = figures
     offset = figures["start"]
     held.append(figures["held"])
+    edge = steep + min(figures["held"] - lead, 0.0)
 
     for round_pairs in rounds:
         centre = float(np.mean(held))
         values, names = [], []
         for pair in round_pairs:
-            if not clear(pair, centre):
+            if not clear(pair, centre, edge):
                 continue
             figures = measured(pair, fb_first + offset, centre)
             pairs[pair["name"]] = figures
@@ -978,8 +980,8 @@ def run_rounds(first_pair, rounds, kind, lead, steep, fb_first, measured):
             outcome.update(round_outcome(values))
         outcomes.append(outcome)
         if outcome.get("repeats"):
-            return {"pairs": pairs, "rounds": outcomes, "figure": outcome["mean"]}
-    return {"pairs": pairs, "rounds": outcomes, "figure": None}
+            return {"pairs": pairs, "rounds": outcomes, "figure": outcome["mean"], "band_edge": edge}
+    return {"pairs": pairs, "rounds": outcomes, "figure": None, "band_edge": edge}
 
 
 def deciding(corner, kind, params_future, cases_future):
@@ -1279,15 +1281,16 @@ def deciding_lines(decided):
         "of the pump's nonlinearity as gain, so the first pair is printed but does not count. The rounds then start "
         "from the measured first fb edge and centre their pairs on the held lead, in the first round 30 and 60 ps "
         "either side over 24 cycles, and, where those differ by more than "
-        f"{REPEAT * 100:.0f} % of their mean, in the second round 45 and 60 ps over 32 cycles about the lead that "
+        f"{REPEAT * 100:.0f} % of their mean, in the second round 45 and 30 ps over 32 cycles about the lead that "
         "every earlier pair held. The figure is the mean of the first round that repeats, and a case where no round "
         "repeats has none. A pair whose high twin would start past the edge of the band where short dn pulses are "
-        "swallowed (the first lead above lock where a chord of the charge sweep is "
-        f"{STEEP:g} times as steep as the slope at lock) is not run. Each pair's figure is the sampled loop's "
+        "swallowed is not run. That edge is the first lead above lock where a chord of the charge sweep is "
+        f"{STEEP:g} times as steep as the slope at lock, moved down by as much as the first pair's held lead lies "
+        "below the sweep's lock lead. Each pair's figure is the sampled loop's "
         "crossover or bandwidth at its fitted current, with the ring's Kv and the model's filter at the case's "
         "ratio (the idle C1 units parked as in the model).",
         "",
-        "| Corner | Case | Model case: N, code, vc V | Code, vc V (share) | Lock lead / band edge, ps "
+        "| Corner | Case | Model case: N, code, vc V | Code, vc V (share) | Lock lead / band edge in the loop, ps "
         "| Pairs by round, MHz (spread) | Transistors, MHz | Model, MHz | Row margin, MHz (%) | Goal margin, MHz (%) "
         "| Outcome |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
@@ -1303,7 +1306,7 @@ def deciding_lines(decided):
             notes.append(f"At {corner}, {KIND_TITLES[kind]}: {unreached(result, result['vdd'])}")
         vc = result.get("vc")
         where = f"{result['code']}, {vc:.4f} ({vc / result['vdd']:.3f})" if vc is not None else "n/a"
-        lead = (f"{fmt(result.get('lead'), 1, 1e12)} / {fmt(result.get('steep'), 0, 1e12)}"
+        lead = (f"{fmt(result.get('lead'), 1, 1e12)} / {fmt(result.get('band_edge'), 0, 1e12)}"
                 if "lead" in result else "n/a")
         rounds = "; ".join([f"first: {pair_text(result, FIRST_PAIR['name'])}"] * (FIRST_PAIR["name"] in
                                                                                 result.get("pairs", {}))
@@ -1480,7 +1483,8 @@ def print_deciding(decided):
         if "vc" in result:
             print(f"{head}: code {result['code']}, vc {result['vc']:.4f} V, Kv {result['kv'] / 1e6:.0f} MHz/V (model "
                   f"{result['kv_model'] / 1e6:.0f}), lock lead {result['lead'] * 1e12:.1f} ps, band edge "
-                  f"{fmt(result.get('steep'), 0, 1e12)} ps")
+                  f"{fmt(result.get('steep'), 0, 1e12)} ps in the sweep, {fmt(result.get('band_edge'), 0, 1e12)} ps "
+                  "in the loop")
         for name, figures in result.get("pairs", {}).items():
             if "skipped" in figures:
                 print(f"{head}:   {name}: not run, {figures['skipped']}")

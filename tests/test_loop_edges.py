@@ -436,7 +436,7 @@ class Rounds(unittest.TestCase):
         self.assertEqual([call[3] for call in self.calls[1:]], [30e-12, 60e-12])
 
     def test_second_round_on_every_lead_held(self):
-        figures = {"twin": 1.40e6, "held": 1.49e6, "held_wide": 1.62e6, "long": 1.55e6, "long_wide": 1.58e6}
+        figures = {"twin": 1.40e6, "held": 1.49e6, "held_wide": 1.62e6, "long": 1.55e6, "long_narrow": 1.58e6}
         found = self.rounds(figures)
         self.assertFalse(found["rounds"][0]["repeats"])
         self.assertTrue(found["rounds"][1]["repeats"])
@@ -447,20 +447,28 @@ class Rounds(unittest.TestCase):
             self.assertAlmostEqual(centre, self.LEAD - 64e-12 / 3, delta=1e-18)
 
     def test_no_round_repeats(self):
-        figures = {"twin": 1.60e6, "held": 1.49e6, "held_wide": 1.62e6, "long": 1.50e6, "long_wide": 1.70e6}
+        figures = {"twin": 1.60e6, "held": 1.49e6, "held_wide": 1.62e6, "long": 1.50e6, "long_narrow": 1.70e6}
         found = self.rounds(figures)
         self.assertIsNone(found["figure"])
         self.assertEqual(len(found["rounds"]), len(loop_edges.ROUNDS))
 
     def test_pair_past_the_swallowed_band_is_not_run(self):
-        # the band starts 60 ps above the lock: a 60 ps half step about the held lead would reach 40 ps above it
-        figures = {"twin": 1.49e6, "held": 1.55e6, "held_wide": 1.56e6, "long": 1.57e6, "long_wide": 1.58e6}
+        # The sweep's band starts 35 ps above its lock lead, and the loop holds 20 ps below that lead, so the band
+        # starts 15 ps above the sweep's lock lead in the loop: the 60 and 45 ps half steps about the held lead
+        # would reach into it.
+        figures = {"twin": 1.49e6, "held": 1.55e6, "held_wide": 1.56e6, "long": 1.57e6, "long_narrow": 1.58e6}
         found = self.rounds(figures, steep=self.LEAD + 35e-12)
+        self.assertAlmostEqual(found["band_edge"], self.LEAD + 15e-12, delta=1e-18)
         self.assertIn("skipped", found["pairs"]["held_wide"])
-        self.assertIn("skipped", found["pairs"]["long_wide"])
-        self.assertNotIn("held_wide", [call[0] for call in self.calls])
+        self.assertIn("skipped", found["pairs"]["long"])
+        self.assertEqual([call[0] for call in self.calls], ["twin", "held", "long_narrow"])
         self.assertIsNone(found["figure"])
         self.assertNotIn("repeats", found["rounds"][0])
+        # 10 ps more room lets the 45 ps step in, but not the 60 ps one
+        found = self.rounds(figures, steep=self.LEAD + 45e-12)
+        self.assertIn("skipped", found["pairs"]["held_wide"])
+        self.assertNotIn("skipped", found["pairs"]["long"])
+        self.assertAlmostEqual(found["figure"], 1.575e6, delta=1)
 
     def test_no_band_edge_fails(self):
         with self.assertRaises(measure.MeasureError):
