@@ -469,3 +469,39 @@ the control window, the whole CI on a clean clone with an empty HOME, and loop r
      - ``tests/test_settle_spread.py``, ``tests/test_settle_deck.py`` (the step, the tolerance and the ratio);
        ``settle_spread_ps`` at every corner; doc/notes/loop-settle-step.md, with runs at N = 10 outside the
        sign-off.
+   * - R49
+     - serious
+     - The bandwidth rows were decided where no transistor run had looked. The model's loop sweep put every least
+       crossover at N = 18 to 20 at the window's bottom and every greatest bandwidth at N = 10 at its top, while
+       ``make loop-edges`` ran N = 20 at 0.42, 0.50 and 0.58 VDD only. Small-step twins there gave a least
+       crossover of 1.49 to 1.62 MHz at ss (model 1.692) and a greatest closed-loop bandwidth of 4.44 to 4.74 MHz
+       (model 4.365), so the loop gain spread about 3:1 against the 2.7:1 that keeps 10 % inside both rows.
+     - vtoi's linear range widened (degenerated input pairs on saturated tails, folded onto a current-mirror
+       output, with a clamp pair of its own), so that Kv at 0.40 VDD is within 10 % of Kv at 0.45 VDD at every
+       corner (doc/notes/vtoi-linear-range.md). The loop is not re-centred: R2 and the pump stay, because a lower
+       gain would push the model's ratio step at ss (1.97 µs) over its 2 µs row.
+     - ``make loop-edges`` in its deciding-case mode (``--positions crossover bandwidth``) at each corner's cases
+       from the model's loop run, with pairs that repeat within 5 % (doc/loop-edges.md); ``tests/test_loop_edges.py``;
+       rows bandwidth_low and bandwidth_high.
+   * - R50
+     - serious
+     - The model's Kv was the chord of its table, whose vc grid was 0.30 to 0.70 VDD in 0.1 VDD steps, so at
+       0.40 VDD it took the 0.40 to 0.50 chord, 1.22 times the ring's local slope (ss, N = 18, code 2: 529 against
+       441 MHz/V). With the ring's slope the least crossover was 1.43 MHz at ss, under the row.
+     - The table is dense at the window's edges (0.30, 0.38, 0.40, 0.42, 0.45, 0.50, 0.55, 0.58, 0.60, 0.62 and
+       0.70 VDD) and the model puts a monotone cubic through each code's column, whose derivative is Kv. The
+       Python side (fit, noise_budget, the loop bench's lock vc) reads the same cubic (doc/notes/model-kv-slope.md).
+     - Row model_kv_agreement; ``tests/test_fit.py`` and ``tests/test_sv_model.py``: on a curved tuning line the
+       model's Kv lies within 1 % of the derivative where the new table's chord misses by 3.5 to 6.6 % and the old
+       table's by up to 32 %, and the Kv check's known answer, factor of 2, sign, both orders and garbled input.
+   * - R51
+     - serious
+     - The like-for-like agreement passed a model that locked on the wrong side, and pump_lock_a, the sampled loop's
+       gain that alone decides the bandwidth rows, was read by no agreement row, so a gain table twice too large
+       moved bandwidth_high and nothing else.
+     - The event model's own small step at the deciding cases (a pair 60 ps apart about its own lock lead, fitted
+       by the sampled loop) is held to pump_lock_a, and the model's static lead to the settling run's, read only
+       once the model's phase has settled (doc/notes/model-gain-consistency.md).
+     - Rows model_gain_consistency and model_static_lead; ``tests/test_gain_consistency.py`` (a doubled gain table
+       moves the figure from 5.8 to about 50 %, a swapped pair fails); ``tests/test_measure.py`` StaticLead (the
+       sign, a drifting or ringing model and a garbled record fail).
