@@ -503,5 +503,5 @@ the control window, the whole CI on a clean clone with an empty HOME, and loop r
        by the sampled loop) is held to pump_lock_a, and the model's static lead to the settling run's, read only
        once the model's phase has settled (doc/notes/model-gain-consistency.md).
      - Rows model_gain_consistency and model_static_lead; ``tests/test_gain_consistency.py`` (a doubled gain table
-       moves the figure from 8.7 to 48.6 % on the fitted ss parameters, a swapped pair fails); ``tests/test_measure.py`` StaticLead (the
-       sign, a drifting or ringing model and a garbled record fail).
+       moves the figure from 8.7 to 48.6 % on the fitted ss parameters, a swapped pair fails);
+       ``tests/test_measure.py`` StaticLead (the sign, a drifting or ringing model and a garbled record fail).
