@@ -33,11 +33,12 @@ loop-full: setup layout
 	GORSET_SLOTS=$${GORSET_SLOTS:-$(CURDIR)/build/loop-full/slots} signoff sim model/loop_full.toml loop_full --corner $(CORNER) --out build/loop-full/sim-$(CORNER)
 	cat build/loop-full/settle-$(CORNER).txt
 
-# small phase steps on the transistor loop at the bottom, middle and top of the window at every corner, and
-# doc/loop-edges.md, outside CI (about 75 minutes and 4.4 CPU hours on 4 cores); a rerun keeps the runs that finished
+# small phase steps on the transistor loop at the bottom, middle and top of the window and at the model's deciding
+# cases of the bandwidth rows at every corner, and doc/loop-edges.md, outside CI (about 1 to 1.5 hours and 5 to 6 CPU
+# hours on 6 cores of a half-loaded machine, twice that when it is full); a rerun keeps the runs that finished
 .PHONY: loop-edges
 loop-edges: setup layout
-	$(PYTHON) scripts/loop_edges.py build/loop-edges --jobs 4
+	$(PYTHON) scripts/loop_edges.py build/loop-edges --jobs 6
 
 # the loop bench's twin with no phase step at every corner, and doc/zero-step.md, outside CI (about an hour on
 # 2 cores); a rerun keeps the runs that finished

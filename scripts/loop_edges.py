@@ -69,7 +69,7 @@ REPEAT = 0.05
 STEEP = 1.25
 
 # The first pair at a deciding case starts from the free run's first fb edge about the charge sweep's lock lead, and
-# gives the start offset and the lead that the loop holds, some 20 ps below the sweep's. Its twins lie unevenly
+# gives the start offset and the lead that the loop holds, 10 to 25 ps below the sweep's. Its twins lie unevenly
 # about that lead, so it is printed but does not count. The rounds then centre their pairs on the held lead. A round
 # whose pairs do not repeat is followed by the next, and the figure is the mean of the first round that repeats.
 FIRST_PAIR = {"name": "twin", "start": "free", "centre": "lock", "half": STEP_HALF, "cycles": TWIN_CYCLES}
@@ -1262,7 +1262,7 @@ def deciding_lines(decided):
         "its least sampled open-loop crossover (row bandwidth_low, at least "
         f"{CROSSOVER_LEAST / 1e6:.1f} MHz) and of its greatest sampled closed-loop -3 dB bandwidth (row "
         f"bandwidth_high, at most {BANDWIDTH_MOST / 1e6:.1f} MHz) as a ratio, a code and a lock vc. The model's loop "
-        "run at the corner, on the parameters of the characterisation above, gives those cases here. The "
+        "run at the corner, on the parameters that the model's characterisation fits there, gives those cases. The "
         f"transistors' figures must lie {GOAL * 100:.0f} % inside both rows, a crossover of at least "
         f"{CROSSOVER_LEAST * (1 + GOAL) / 1e6:.2f} MHz and a bandwidth of at most "
         f"{BANDWIDTH_MOST * (1 - GOAL) / 1e6:.2f} MHz.",
@@ -1276,9 +1276,10 @@ def deciding_lines(decided):
         "",
         "The first pair starts from the free run's first fb edge with its twins "
         f"{STEP_HALF * 1e12:.0f} ps either side of the charge sweep's lock lead, as at the window positions. It "
-        "gives the start offset and the lead that the loop itself holds at the end of the twins, which lies some "
-        "20 ps below the sweep's. Its twins sit unevenly about that lead, and a pair off centre reads the even part "
-        "of the pump's nonlinearity as gain, so the first pair is printed but does not count. The rounds then start "
+        "gives the start offset and the lead that the loop itself holds at the end of the twins, which lies 10 "
+        "to 25 ps below the sweep's. Its twins sit unevenly about that lead, and such pairs read up to 8 % apart where "
+        "pairs centred on it agreed within 3 % (Loop edges: the deciding cases), so the first pair is printed but "
+        "does not count. The rounds then start "
         "from the measured first fb edge and centre their pairs on the held lead, in the first round 30 and 60 ps "
         "either side over 24 cycles, and, where those differ by more than "
         f"{REPEAT * 100:.0f} % of their mean, in the second round 45 and 30 ps over 32 cycles about the lead that "
