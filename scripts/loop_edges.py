@@ -1361,14 +1361,13 @@ def deciding_outcome(decided):
     groups = {}
     for (corner, kind), result in decided.items():
         groups.setdefault(deciding_verdict(result), []).append(f"{corner} {KIND_TITLES[kind]}")
-    parts = []
-    for verdict_name, text in (("failed", "failed"), ("unsteady", "gave pairs that do not repeat within "
-                                                       f"{REPEAT * 100:.0f} % in any round"),
-                               ("outside", "lies outside its row"),
-                               ("short", f"lies inside its row but less than {GOAL * 100:.0f} % inside"),
-                               ("met", f"lies at least {GOAL * 100:.0f} % inside its row")):
-        if verdict_name in groups:
-            parts.append(f"{', '.join(groups[verdict_name])} {text}")
+    inside = f"{GOAL * 100:.0f} % inside"
+    texts = {"failed": ("failed", "failed"),
+             "unsteady": (f"gave pairs that do not repeat within {REPEAT * 100:.0f} % in any round",) * 2,
+             "outside": ("lies outside its row", "lie outside their rows"),
+             "short": (f"lies inside its row but less than {inside}", f"lie inside their rows but less than {inside}"),
+             "met": (f"lies at least {inside} its row", f"lie at least {inside} their rows")}
+    parts = [f"{', '.join(groups[name])} {texts[name][len(groups[name]) > 1]}" for name in texts if name in groups]
     return "At the deciding cases, " + "; ".join(parts) + "."
 
 

@@ -387,6 +387,18 @@ class Margins(unittest.TestCase):
         with self.assertRaises(ValueError):
             loop_edges.margins("margin", 1.6e6)
 
+    def test_outcome_sentence(self):
+        def result(figure):
+            return {"kind": "crossover", "reached": True, "figure": figure,
+                    "margins": loop_edges.margins("crossover", figure)}
+
+        decided = {("ss", "crossover"): result(1.58e6), ("tt", "crossover"): result(1.59e6),
+                   ("ff", "crossover"): result(1.70e6), ("ff", "bandwidth"): {"kind": "bandwidth", "error": "x"}}
+        text = loop_edges.deciding_outcome(decided)
+        self.assertIn("ss least crossover, tt least crossover lie inside their rows but less than 10 % inside", text)
+        self.assertIn("ff least crossover lies at least 10 % inside its row", text)
+        self.assertIn("ff greatest bandwidth failed", text)
+
     def test_verdicts(self):
         def result(figure, kind="crossover", **extra):
             found = {"kind": kind, "reached": True, "figure": figure, **extra}
