@@ -91,8 +91,9 @@ crossing, codes 0 and 16 from 0.50 to 0.70 VDD (a run folder outside the project
 | old amplifier, Xcp 6 um | 1.265 | stopped | 1.168 |
 | wide range, Xcp 6 um | stopped | stopped | stopped |
 | wide range, Xcp 6.4 um, Rv 43.5 um | 1.259 | 1.354 | 1.197 |
+| wide range at 22.5 uA a pair, Xcp 6.4 um, Rv 43.5 um (as landed) | 1.260 | 1.360 | 1.202 |
 
-So the pull-down bias of the first fix is back, Xcp 6.4 um and Rv 43.5 um. The loop bench at ss on these cells
+The first three rows are of the amplifier with 15 uA pairs (475949c), the last of the landed one. So the pull-down bias of the first fix is back, Xcp 6.4 um and Rv 43.5 um. The loop bench at ss on the 15 uA amplifier with it
 (`signoff sim signoff/gorset.toml loop --corner ss`, 1291 s of CPU and 602 s of wall beside other runs) met every
 loop row, where the first attempt had stopped with "Timestep too small": lock 20 of 20, correction +1, 100 fC peak
 153.5 ps and recovery 10 cycles, power 2.94 mW, model agreement 1.2 % and 8.6 %, model static lead 32.7 ps. The
