@@ -26,7 +26,7 @@ bank is drawn (`layout/ring.tcl`), and every bench that holds the ring simulates
 
 ## Results
 
-The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit bfcc5be (2026-12-23), at
+The figures below were printed by one sign-off run, `.ci/run` on a clean clone of commit e604ec0 (2026-12-23), at
 the sign-off corners tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 Every binding row that is built was met, and the chip's configuration ended SIGNOFF OPEN, since the rows not built
 yet stand open in `signoff/pending`; its three planted faults were caught. The
@@ -53,32 +53,34 @@ only. Each figure names its run.
 
 | Row (bench, run, source) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency in the window, GHz (vco, extracted ring) | at least 1.0 | 1.398 | 1.111 | 1.746 |
-| Lowest frequency in the window, GHz (vco, extracted ring) | at most 0.5 | 0.319 | 0.260 | 0.383 |
-| Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 19.2 | 20.4 | 18.8 |
-| Largest one-code step, % (vco, extracted ring) | at most 2 | 1.020 | 0.991 | 1.099 |
-| Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.039 |  |   |
-| Reference spur, dBc (model, from the pump's ripple at the lock lead and the extracted ring's gain) | at most -32 | -52.4 | -50.2 | -56.7 |
-| Least sampled crossover, MHz (model, with the pump's gain at lock) | at least 1.5 | 1.788 | 1.692 | 1.916 |
-| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock) | at most 5 | 4.044 | 4.365 | 3.811 |
-| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 71.8 | 70.9 | 71.3 |
-| Settling after a one-step ratio change, µs (model) | at most 2 | 1.550 | 1.930 | 1.169 |
+| Highest frequency in the window, GHz (vco, extracted ring) | at least 1.0 | 1.410 | 1.103 | 1.786 |
+| Lowest frequency in the window, GHz (vco, extracted ring) | at most 0.5 | 0.312 | 0.254 | 0.379 |
+| Least overlap of adjacent codes, % (vco, extracted ring) | at least 10 | 20.2 | 20.4 | 20.0 |
+| Largest one-code step, % (vco, extracted ring) | at most 2 | 1.059 | 1.270 | 1.123 |
+| Largest one-code step with mismatch, 8 samples, % (bank, extracted ring) | at most 2 | 1.059 |  |   |
+| Reference spur, dBc (model, from the pump's ripple at the lock lead and the extracted ring's gain) | at most -32 | -52.0 | -50.1 | -56.3 |
+| Least sampled crossover, MHz (model, with the pump's gain at lock and Kv the ring's local slope) | at least 1.5 | 1.890 | 1.727 | 1.992 |
+| Greatest sampled closed-loop bandwidth, MHz (model, with the pump's gain at lock and Kv the ring's local slope) | at most 5 | 4.070 | 3.987 | 4.055 |
+| Least phase margin, degrees (model, with the pump's gain at lock) | at least 55 | 71.8 | 71.5 | 71.2 |
+| Settling after a one-step ratio change, µs (model) | at most 2 | 1.510 | 1.890 | 1.191 |
 | Loss-of-lock flags through the temperature ramp (model with the logic) | 0 | 0 | 0 | 0 |
-| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 9.29 | | |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, ps rms (noise, an estimate from simulated sensitivities and device noise) | at most 15 (stretch 12) | 8.80 | | |
 | Cycles held in lock of the final 20 (loop, settling run, behavioural oscillator and divider) | at least 20 | 20 | 20 | 20 |
 | Cycles of the first ten whose output edges do not number 20 (loop, twin, extracted ring) | 0 | 0 | 0 | 0 |
 | Sign of vc's correction of a 500 ps lead (loop, twin, extracted ring) | +1 | 1 | 1 | 1 |
-| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 168.5 | 159.9 | 167.4 |
-| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 10 | 11 | 12 |
-| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 204.5 ps) | at most 20 | 10 | not run | not run |
-| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.53 | 2.85 | 4.43 |
-| Model against the twin's phase, like for like, % of the step (loop) | at most 20 | 2.7 | 1.2 | 4.9 |
-| Model against the twin's vcap, like for like, % of its peak (loop) | at most 20 | 13.9 | 7.7 | 18.1 |
-| Model's static lead less the settling run's, ps (loop) | none | 12.8 | 32.1 | 14.9 |
-| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 1.6 | 2.1 | 4.8 |
+| Phase displacement from 100 fC, ps (loop, struck run, extracted ring) | under 1000 | 159.8 | 151.1 | 165.2 |
+| Recovery from 100 fC to 5 % of peak, cycles (loop, struck run, extracted ring) | at most 20 | 10 | 10 | 16 |
+| Recovery from 200 fC, cycles (loop, 200 fC run at tt, extracted ring, stretch; peak 191.8 ps) | at most 20 | 10 | not run | not run |
+| Power at 1.0 GHz, mW (loop, twin's last ten cycles, extracted ring) | at most 9 at tt | 3.67 | 3.01 | 4.57 |
+| Model against the twin's phase, like for like, % of the step (loop) | at most 20 | 1.1 | 1.2 | 2.0 |
+| Model against the twin's vcap, like for like, % of its peak (loop) | at most 20 | 9.9 | 9.0 | 11.1 |
+| Model's static lead less the settling run's, ps (loop) | within ±50 | 12.7 | 30.5 | 11.6 |
+| Model's Kv against the extracted ring's slope at the deciding cases, % (model) | at most 5 | 0.35 | 0.11 | 0.28 |
+| Model's own small step against its pump gain at lock at the deciding cases, % (model) | at most 10 | 3.2 | 9.2 | 1.7 |
+| Model's peak displacement for the charge reaching vc against the 100 fC run's, % (loop) | at most 20 | 4.0 | 2.2 | 0.4 |
 | Loss-of-lock flags in the loop runs (loop, logic through d_cosim) | 0 | 0 | 0 | 0 |
-| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -248.4 | -344.2 | -206.4 |
-| Spread of the settling run's final 20 cycles, ps (loop, settling run) | none | 4.6 | 2.2 | 1.3 |
+| Static phase error, ps, untrimmed, negative with fb ahead (loop, settling run) | none | -250.3 | -340.2 | -203.9 |
+| Spread of the settling run's final 20 cycles, ps (loop, settling run) | none | 2.5 | 1.6 | 0.1 |
 | Pump current's departure from N/20 of its N = 20 value at N = 10 and 15, % (pump_dc, schematic) | at most 5 | 0.29 | 0.16 | 0.39 |
 | Failed checks of the logic bench (logic, Icarus around the model) | 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | 0 | 0 | | |
@@ -97,6 +99,21 @@ characterisation sweeps the phase lead with the PFD driving the pump at 0.40, 0.
 of each pulse pair, and the sampled-loop sweep and the noise budget take each sweep's slope at its lock lead, fitted
 over 30 ps either side, both interpolated in vc and the ratio. The ripple for the spur is taken with fb at the lock
 lead.
+
+The bandwidth rows are decided at the window's edges. The model's loop sweep puts every least crossover at N = 18
+or 19 at the window's bottom and every greatest bandwidth at N = 10 at its top, and the model's Kv there is the
+ring's local slope: the oscillator table is dense at the window's edges (0.38, 0.40, 0.42, 0.58, 0.60 and 0.62 VDD
+among its points) and a monotone cubic through each code's column gives the frequency, whose derivative is Kv
+(`doc/notes/model-kv-slope.md`). The table's old chord across 0.40 VDD was 1.2 times the local slope and hid a least
+crossover of 1.43 MHz at ss. vtoi now holds the ring's Kv at the window's bottom: its input pairs are degenerated and
+run on saturated tails, with a clamp pair of their own, so Kv at 0.40 VDD lies within 5 to 7 % of Kv at 0.45 VDD on
+the extracted ring where it lay 18 to 20 % below before (`doc/notes/vtoi-linear-range.md`). The model bench checks
+its Kv against the extracted ring at the deciding cases (row model_kv_agreement) and its own event model's small step
+against the sampled loop's pump gain there (row model_gain_consistency, `doc/notes/model-gain-consistency.md`).
+`scripts/loop_edges.py --positions crossover bandwidth` runs small-step twin pairs on transistors at each corner's
+deciding cases. On the cells before the wider linear range it gave a least crossover of 1.578 MHz at ss and
+1.589 MHz at tt and a greatest bandwidth of 4.681 MHz at ss (`doc/notes/loop-edges-deciding.md`). That run has not
+been repeated on the landed vtoi, so the six cases stand open in `signoff/pending` (review-R49).
 
 `make loop-edges` measures the transistor loop's small-signal gain at the bottom, middle and top of the window at
 tt, ss and ff: two twins whose reference leads differ by 60 ps near the lock lead, differenced cycle by cycle and
@@ -258,32 +275,32 @@ Each fault is a patch under `tests/faults/` that the sign-off applies to a copy 
 
 ### Run times
 
-The clean-clone CI run of bfcc5be (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 2881 s of wall
-time and 19102 s of CPU on 8 cores: the chip's spec check 2494 s and its planted faults 376 s, with the tests and the
-drawn ring's configuration on the eighth core beside them. The run of 6f18935 took 2958 s and 19038 s, and the one
-of 5586214, on 6 cores for the chip, 3278 s and 19786 s. The chip's configuration has 7 cores, the tests overlap it,
-the loop bench characterises from its start, command benches take cores that no simulator holds, and the pump-slice
-fault is caught by a DC sweep in place of three model benches. The settling run's 150 cycles at trtol 2 cost about
-160 s more CPU a corner than its 100 cycles at trtol 7. That is under the 60 minutes CI may take and the 6 CPU hours,
-but not the 30 minutes aimed for, which stays in `signoff/pending`. Every deck bench prints its own CPU (`cpu_s`,
-from `ps`), and the command benches print the CPU of each of their simulations. The bench times below are CPU, from
-that run.
+The clean-clone CI run of e604ec0 (`.ci/run` with an empty HOME, `/usr/bin/time`, 2026-12-23) took 2646 s of wall
+time and 12847 s of CPU (12675 s user, 172 s system) on 8 cores: the chip's spec check 2387 s and its planted
+faults 254 s, with the tests and the drawn ring's configuration on the eighth core beside them. The run of bfcc5be
+took 2881 s and 19102 s, and the one of 6f18935 2958 s and 19038 s. The chip's configuration has 7 cores, the tests
+overlap it, the loop bench characterises from its start, command benches take cores that no simulator holds, and
+the pump-slice fault is caught by a DC sweep in place of three model benches. That is under the 60 minutes CI may
+take and the 6 CPU hours, but not the 30 minutes aimed for, which stays in `signoff/pending`. Every deck bench
+prints its own CPU (`cpu_s`, from `ps`), and the command benches print the CPU of each of their simulations. The
+bench times below are CPU as printed in that run (the model's Kv check and its SV runs are not in its figure).
 
 | Bench | CPU, tt / ss / ff |
 |---|---|
-| vco | 359 / 280 / 278 s |
-| pfd | 230 / 220 / 220 s |
-| pump | 159 / 150 / 159 s |
+| vco | 218 / 204 / 229 s |
+| pfd | 93 / 97 / 101 s |
+| pump | 73 / 78 / 75 s |
 | pump_dc | 1 / 1 / 3 s |
-| divider | 239 / 230 / 261 s |
-| clkbuf, bias | 2 to 4 s each |
-| cmp | 231 / 227 / 234 s |
-| lockwin | 85 / 94 / 96 s |
-| model | characterisation 799 / 678 / 730 s |
-| noise (tt) | characterisation 628 s |
-| loop | characterisation 579 / 580 / 630 s; settling run 543 / 527 / 509 s; twin 474 / 472 / 527 s; 100 fC run 443 / 430 / 517 s; 200 fC run 448 s at tt |
+| divider | 144 / 132 / 164 s |
+| clkbuf, bias | 2 to 3 s each |
+| cmp | 141 / 130 / 152 s |
+| lockwin | 70 / 68 / 71 s |
+| bank (tt, 8 samples) | 668 s |
+| model | characterisation 771 / 583 / 645 s |
+| noise (tt) | characterisation 439 s |
+| loop | characterisation 445 / 416 / 508 s; settling run 289 / 239 / 282 s; twin 334 / 284 / 347 s; 100 fC run 299 / 251 / 309 s; 200 fC run 285 s at tt |
 
-No ngspice run came near 15 CPU minutes; the longest was the settling run at tt, 543 s. The planted faults run after the spec check, each on 2 of the chip's 7
+No ngspice run came near 15 CPU minutes; the longest was the twin at ff, 347 s. The planted faults run after the spec check, each on 2 of the chip's 7
 cores, and the prescaler fault's three divider benches set their length. Each bench's time-out in
 `signoff/gorset.toml` was set at least twice its wall time in the run of 72216e1, and every bench ended inside it
 here.
