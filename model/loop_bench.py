@@ -120,7 +120,7 @@ def frequencies(corner, points, beside=None):
     return found
 
 
-def band_code(corner, known, vc=None, beside=None):
+def band_code(corner, known, vc=None, beside=None, target=TARGET):
     """The code whose frequency at vc (mid-window unless given) lies nearest the target, with every frequency it
     simulated in known.
 
@@ -146,22 +146,22 @@ def band_code(corner, known, vc=None, beside=None):
     if slope <= 0:
         raise SimulationError(f"the bank does not slow the ring at {vc:.3f} V: {at(0):.4g} Hz at code 0, "
                               f"{at(128):.4g} Hz at code 128")
-    code = int(np.clip(round((1 / TARGET - 1 / at(0)) / slope), 0, 254))
+    code = int(np.clip(round((1 / target - 1 / at(0)) / slope), 0, 254))
 
     # The line's code is nearly always within one of the answer, so its neighbours and the points beside go in
     # one round; the search below then mostly reads known values.
     nearby = [(near, vc) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)]
     fetch(*nearby, *beside(code))
     for _ in range(8):
-        if at(code) < TARGET and code > 0:
+        if at(code) < target and code > 0:
             code -= 1
-        elif at(code + 1) >= TARGET and code < 254:
+        elif at(code + 1) >= target and code < 254:
             code += 1
         else:
             break
     else:
-        raise SimulationError(f"no pair of neighbouring codes brackets {TARGET:g} Hz near code {code} at {vc:.3f} V")
-    return code + 1 if abs(at(code + 1) - TARGET) < abs(at(code) - TARGET) else code
+        raise SimulationError(f"no pair of neighbouring codes brackets {target:g} Hz near code {code} at {vc:.3f} V")
+    return code + 1 if abs(at(code + 1) - target) < abs(at(code) - target) else code
 
 
 def tuning_points(corner, code):

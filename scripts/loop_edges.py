@@ -306,38 +306,9 @@ def target(ratio):
 
 
 def band_code(corner, known, vc, goal, beside):
-    """The code whose ring runs nearest goal at vc, with every frequency simulated in known.
-
-    As loop_bench.band_code, for any target: 1/f is close to a straight line in the code, so codes 0 and 128 give a
-    first code, and neighbouring codes are tried until the target lies between a code and the next. beside(code)
-    names further points to simulate in the same round as the first code and its neighbours.
-    """
-    def fetch(*points):
-        missing = [point for point in points if point not in known]
-        if missing:
-            known.update(loop_bench.frequencies(corner, missing))
-
-    def at(code):
-        fetch((code, vc))
-        return known[(code, vc)]
-
-    fetch((0, vc), (128, vc))
-    slope = (1 / at(128) - 1 / at(0)) / 128
-    if slope <= 0:
-        raise SimulationError(f"the bank does not slow the ring at {vc:.3f} V: {at(0):.4g} Hz at code 0, "
-                              f"{at(128):.4g} Hz at code 128")
-    code = int(np.clip(round((1 / goal - 1 / at(0)) / slope), 0, 254))
-    fetch(*[(near, vc) for near in range(max(code - 1, 0), min(code + 2, 255) + 1)], *beside(code))
-    for _ in range(8):
-        if at(code) < goal and code > 0:
-            code -= 1
-        elif at(code + 1) >= goal and code < 254:
-            code += 1
-        else:
-            break
-    else:
-        raise SimulationError(f"no pair of neighbouring codes brackets {goal:g} Hz near code {code} at {vc:.3f} V")
-    return code + 1 if abs(at(code + 1) - goal) < abs(at(code) - goal) else code
+    """The code whose ring runs nearest goal at vc, with every frequency simulated in known (loop_bench.band_code
+    at any target)."""
+    return loop_bench.band_code(corner, known, vc, beside, target=goal)
 
 
 def tuning_points(corner, vc, code):
