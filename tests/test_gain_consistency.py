@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import small_step  # noqa: E402
 import spice  # noqa: E402
 import sv_model  # noqa: E402
+from tests.test_sv_model import ModelFolder  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 WIDE = CASES / "model_params_gain_wide.txt"
@@ -177,17 +178,8 @@ class Parts(unittest.TestCase):
             sv_model.case_loop(FITTED, 18, 2, dict(parts, c2_f=2 * parts["c2_f"]))
 
 
-class Model(unittest.TestCase):
+class Model(ModelFolder):
     """The event model's own small step against pump_lock_a, through the model bench's driver."""
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        cls.corner = Folder(cls.folder.name)
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
 
     def consistency(self, params):
         printed = io.StringIO()

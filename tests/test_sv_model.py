@@ -24,6 +24,19 @@ class Folder:
         self.folder = pathlib.Path(folder)
 
 
+class ModelFolder(unittest.TestCase):
+    """Model runs of a test class share one folder, which stands in for the corner."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.corner = Folder(cls.folder.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+
 def exponential(start, step, tau, error, count, target=1e9, period=20e-9):
     """Frequency samples settling exponentially from a relative error to the target."""
     return [(step + k * period, target * (1 + error * math.exp(-k * period / tau))) for k in range(1, count + 1)]
@@ -137,15 +150,7 @@ class Output(unittest.TestCase):
                 sv_model.check_output("run", returncode, output)
 
 
-class Model(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        cls.corner = Folder(cls.folder.name)
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
+class Model(ModelFolder):
 
     def lookup(self, params, code, vc, temp):
         output = sv_model.runs(self.corner, params, "lookup", [f"+code={code}", f"+vc={vc}", f"+temp={temp}"])
@@ -429,17 +434,8 @@ def line_slope(vc):
                         - LINE_BEND / (1 + math.exp((LINE_HIGH - vc) / LINE_WIDTH)))
 
 
-class CurvedTuningLine(unittest.TestCase):
+class CurvedTuningLine(ModelFolder):
     params = CASES / "model_params_curved.txt"
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        cls.corner = Folder(cls.folder.name)
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
 
     def tuning(self, code, temperature, low, high, points, params=None):
         """(vc, frequency, Kv) of the model at evenly spaced vc on one code."""
