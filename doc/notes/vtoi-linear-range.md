@@ -59,9 +59,10 @@ decks of scripts/tuning.py in a run folder outside the project), MHz/V, and Kv(0
 
 On the landed cells the model bench's Kv check (clean-clone CI run of e604ec0) found the extracted ring's slope at
 the least-crossover cases 537, 540 and 553 MHz/V at tt, ss and ff (N = 18 code 28 at 0.401 VDD, N = 18 code 1 at
-0.402 VDD, N = 19 code 50 at 0.401 VDD), against 440 to 472 MHz/V at the old cases. With vc at the rail no code
-runs more than 21.8 % above its window-top frequency at ss, 18.4 % at tt, 17.3 % at ff and 20.7 % at ff, 125 C and
-1.71 V (15 uA pairs), against 23.9 % before. The vco rows in that CI run: 1.103 to 1.786 GHz at the top, 0.254 to
+0.402 VDD, N = 19 code 50 at 0.401 VDD), against 440 to 472 MHz/V at the old cases. With vc at the rail, codes 0, 64, 128, 192 and 255 ran at most 21.8 % above their window-top frequency at ss,
+18.4 % at tt, 17.3 % at ff and 20.7 % at ff, 125 C and 1.71 V on the 15 uA amplifier, and 22.5, 19.2, 18.1 and
+21.3 % with the 22.5 uA pairs and 0.5 um tails, against 23.9 % before; the landed cells were not run with vc at the
+rail. The vco rows in that CI run: 1.103 to 1.786 GHz at the top, 0.254 to
 0.379 GHz at the bottom, overlap at least 20.0 % and steps at most 1.27 %.
 
 ## Open
