@@ -47,17 +47,19 @@ bias that the stall at ss, -40 C and 1.71 V needs once a follows (vc + v0)/2 up 
 Kv from tuning points 0.02 VDD either side (extracted ring with vtoi, the bias cell, clkbuf and the prescaler load,
 decks of scripts/tuning.py in a run folder outside the project), MHz/V, and Kv(0.40)/Kv(0.45):
 
-| Corner, code | Before (eb131d8) | 15 uA pairs (475949c) | 22.5 uA pairs, tails 0.5 um long (not landed) |
-|---|---|---|---|
-| ss, 0 | 426 / 519 = 0.82 | 531 / 558 = 0.95 | 551 / 582 = 0.95 |
-| ss, 2 | 420 / 512 = 0.82 | 523 / 550 = 0.95 | 542 / 576 = 0.94 |
-| ss, 131 | 209 / 259 = 0.81 | 259 / 277 = 0.94 | 269 / 289 = 0.93 |
-| tt, 22 | 442 / 545 = 0.81 | 575 / 590 = 0.97 | 567 / 586 = 0.97 |
-| tt, 181 | 205 / 256 = 0.80 | 266 / 276 = 0.96 | 262 / 275 = 0.96 |
-| ff, 43 | 487 / 594 = 0.82 | 621 / 631 = 0.98 | 582 / 598 = 0.97 |
-| ff, 236 | 212 / 261 = 0.81 | 268 / 275 = 0.97 | 251 / 259 = 0.97 |
+| Corner, code | Before (eb131d8) | 15 uA pairs (475949c) | 22.5 uA pairs, tails 0.5 um long (not landed) | As landed (e604ec0) |
+|---|---|---|---|---|
+| ss, 0 | 426 / 519 = 0.82 | 531 / 558 = 0.95 | 551 / 582 = 0.95 | 530 / 573 = 0.93 (70 ns) |
+| ss, 2 | 420 / 512 = 0.82 | 523 / 550 = 0.95 | 542 / 576 = 0.94 | 537 / 568 = 0.95 (150 ns); 521 / 567 = 0.92 (70 ns) |
+| ss, 131 | 209 / 259 = 0.81 | 259 / 277 = 0.94 | 269 / 289 = 0.93 | 262 / 282 = 0.93 (150 ns); 243 / 282 = 0.86 (70 ns) |
+| tt, 22 | 442 / 545 = 0.81 | 575 / 590 = 0.97 | 567 / 586 = 0.97 | 565 / 581 = 0.97 |
+| tt, 181 | 205 / 256 = 0.80 | 266 / 276 = 0.96 | 262 / 275 = 0.96 | 257 / 267 = 0.96 |
+| ff, 43 | 487 / 594 = 0.82 | 621 / 631 = 0.98 | 582 / 598 = 0.97 | 583 / 591 = 0.99 |
+| ff, 236 | 212 / 261 = 0.81 | 268 / 275 = 0.97 | 251 / 259 = 0.97 | 249 / 255 = 0.98 |
 
-On the landed cells the model bench's Kv check (clean-clone CI run of e604ec0) found the extracted ring's slope at
+The landed cells were read 70 ns after en, as the other columns, and at ss codes 2 and 131 also 150 ns after en.
+At ss the landed tails start the ring late (below), so the 70 ns points at the slow codes are short of settled and
+make the ratio look worse; read at 150 ns it is 0.93 to 0.95. On the landed cells the model bench's Kv check (clean-clone CI run of e604ec0) found the extracted ring's slope at
 the least-crossover cases 537, 540 and 553 MHz/V at tt, ss and ff (N = 18 code 28 at 0.401 VDD, N = 18 code 1 at
 0.402 VDD, N = 19 code 50 at 0.401 VDD), against 440 to 472 MHz/V at the old cases. With vc at the rail, codes 0, 64, 128, 192 and 255 ran at most 21.8 % above their window-top frequency at ss,
 18.4 % at tt, 17.3 % at ff and 20.7 % at ff, 125 C and 1.71 V on the 15 uA amplifier, and 22.5, 19.2, 18.1 and
