@@ -106,7 +106,7 @@ ring's local slope: the oscillator table is dense at the window's edges (0.38, 0
 among its points) and a monotone cubic through each code's column gives the frequency, whose derivative is Kv
 (`doc/notes/model-kv-slope.md`). The table's old chord across 0.40 VDD was 1.2 times the local slope and hid a least
 crossover of 1.43 MHz at ss. vtoi now holds the ring's Kv at the window's bottom: its input pairs are degenerated and
-run on saturated tails, with a clamp pair of their own, so Kv at 0.40 VDD lies within 5 to 7 % of Kv at 0.45 VDD on
+run on saturated tails, with a clamp pair of their own, so Kv at 0.40 VDD lies within 1 to 7 % of Kv at 0.45 VDD on
 the extracted ring where it lay 18 to 20 % below before (`doc/notes/vtoi-linear-range.md`). The model bench checks
 its Kv against the extracted ring at the deciding cases (row model_kv_agreement) and its own event model's small step
 against the sampled loop's pump gain there (row model_gain_consistency, `doc/notes/model-gain-consistency.md`).
