@@ -262,13 +262,13 @@ def compile_logic(corner):
     return target.name
 
 
-def preset_levels(code, vdd):
-    """The levels at which the wrapper's preset drives the logic's outputs at N = RATIO, by line."""
-    levels = {"clr": 0.0, "hold": 0.0, "pen": vdd, "s": vdd * (RATIO & 1)}
+def preset_levels(code, vdd, ratio=RATIO):
+    """The levels at which the wrapper's preset drives the logic's outputs at the ratio, by line."""
+    levels = {"clr": 0.0, "hold": 0.0, "pen": vdd, "s": vdd * (ratio & 1)}
     levels.update({f"code{bit}": vdd * (code >> bit & 1) for bit in range(8)})
-    levels.update({f"icp{bit}": vdd * (RATIO >> bit & 1) for bit in range(5)})
-    levels.update({f"cth{unit}": vdd * (unit + 10 < RATIO) for unit in range(10)})
-    levels.update({f"p{bit}": vdd * (RATIO >> (bit + 1) & 1) for bit in range(4)})
+    levels.update({f"icp{bit}": vdd * (ratio >> bit & 1) for bit in range(5)})
+    levels.update({f"cth{unit}": vdd * (unit + 10 < ratio) for unit in range(10)})
+    levels.update({f"p{bit}": vdd * (ratio >> (bit + 1) & 1) for bit in range(4)})
     return levels
 
 

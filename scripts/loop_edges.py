@@ -422,14 +422,8 @@ def step_difference(low, high):
 # Loop decks at any ratio
 
 def preset_levels(code, ratio, vdd):
-    """The levels at which the wrapper's preset drives the logic's outputs at the ratio (loop_bench.preset_levels
-    at N = 20)."""
-    levels = {"clr": 0.0, "hold": 0.0, "pen": vdd, "s": vdd * (ratio & 1)}
-    levels.update({f"code{bit}": vdd * (code >> bit & 1) for bit in range(8)})
-    levels.update({f"icp{bit}": vdd * (ratio >> bit & 1) for bit in range(5)})
-    levels.update({f"cth{unit}": vdd * (unit + 10 < ratio) for unit in range(10)})
-    levels.update({f"p{bit}": vdd * (ratio >> (bit + 1) & 1) for bit in range(4)})
-    return levels
+    """The levels at which the wrapper's preset drives the logic's outputs at the ratio."""
+    return loop_bench.preset_levels(code, vdd, ratio)
 
 
 def drive_lines(name, level):
