@@ -57,15 +57,16 @@ decks of scripts/tuning.py in a run folder outside the project), MHz/V, and Kv(0
 | ff, 43 | 487 / 594 = 0.82 | 621 / 631 = 0.98 | 582 / 598 = 0.97 | 583 / 591 = 0.99 |
 | ff, 236 | 212 / 261 = 0.81 | 268 / 275 = 0.97 | 251 / 259 = 0.97 | 249 / 255 = 0.98 |
 
-The landed cells were read 70 ns after en, as the other columns, and at ss codes 2 and 131 also 150 ns after en.
-At ss the landed tails start the ring late (below), so the 70 ns points at the slow codes are short of settled and
-make the ratio look worse; read at 150 ns it is 0.93 to 0.95. On the landed cells the model bench's Kv check (clean-clone CI run of e604ec0) found the extracted ring's slope at
-the least-crossover cases 537, 540 and 553 MHz/V at tt, ss and ff (N = 18 code 28 at 0.401 VDD, N = 18 code 1 at
-0.402 VDD, N = 19 code 50 at 0.401 VDD), against 440 to 472 MHz/V at the old cases. With vc at the rail, codes 0, 64, 128, 192 and 255 ran at most 21.8 % above their window-top frequency at ss,
-18.4 % at tt, 17.3 % at ff and 20.7 % at ff, 125 C and 1.71 V on the 15 uA amplifier, and 22.5, 19.2, 18.1 and
-21.3 % with the 22.5 uA pairs and 0.5 um tails, against 23.9 % before; the landed cells were not run with vc at the
-rail. The vco rows in that CI run: 1.103 to 1.786 GHz at the top, 0.254 to
-0.379 GHz at the bottom, overlap at least 20.0 % and steps at most 1.27 %.
+The landed cells were read 70 ns after en, as the other columns, and at ss codes 2 and 131 also 150 ns after en. At
+ss the landed tails start the ring late (below), so the 70 ns points at the slow codes are short of settled and make
+the ratio look worse; read at 150 ns it is 0.93 to 0.95. On the landed cells the model bench's Kv check (clean-clone
+CI run of e604ec0) found the extracted ring's slope at the least-crossover cases 537, 540 and 553 MHz/V at tt, ss
+and ff (N = 18 code 28 at 0.401 VDD, N = 18 code 1 at 0.402 VDD, N = 19 code 50 at 0.401 VDD), against 440 to 472
+MHz/V at the old cases. With vc at the rail, codes 0, 64, 128, 192 and 255 ran at most 21.8 % above their window-top
+frequency at ss, 18.4 % at tt, 17.3 % at ff and 20.7 % at ff, 125 C and 1.71 V on the 15 uA amplifier, and 22.5,
+19.2, 18.1 and 21.3 % with the 22.5 uA pairs and 0.5 um tails, against 23.9 % before; the landed cells were not run
+with vc at the rail. The vco rows in that CI run: 1.103 to 1.786 GHz at the top, 0.254 to 0.379 GHz at the bottom,
+overlap at least 20.0 % and steps at most 1.27 %.
 
 ## Open
 
