@@ -114,9 +114,10 @@ against the sampled loop's pump gain there (row model_gain_consistency, `doc/not
 deciding cases. On the cells before the wider linear range it gave a least crossover of 1.578 MHz at ss and
 1.589 MHz at tt and a greatest bandwidth of 4.681 MHz at ss (`doc/notes/loop-edges-deciding.md`). On the landed
 cells at ss, where both rows had the least room, it gives 1.868 MHz and 3.953 MHz, each the mean of two pairs within
-3.3 % of each other and both at least 10 % inside their rows (`doc/loop-edges-deciding.md`, transistors with the
-extracted ring). The cases at tt and ff have not been run on the landed cells and stand open in `signoff/pending`
-(review-R49).
+3.3 % of each other and both at least 10 % inside their rows, and at tt a least crossover of 1.939 MHz
+(`doc/loop-edges-deciding.md`, transistors with the extracted ring). At tt the greatest-bandwidth pairs read 3.655 to
+3.948 MHz but lie 7.7 % apart, so that case has no figure, and ff has not been run on the landed cells; both stand
+open in `signoff/pending` (review-R49).
 
 `make loop-edges` measures the transistor loop's small-signal gain at the bottom, middle and top of the window at
 tt, ss and ff: two twins whose reference leads differ by 60 ps near the lock lead, differenced cycle by cycle and
