@@ -4,7 +4,7 @@
 
 * input inverter, the only load on the ring node
 * pfet 2.4 um against nfet 0.9 um puts the switching point near vdd/2, so the ring's slow edges are
-* cut near their middle. The duty cycle still moves by about 4 % between 125 C and -40 C.
+* cut near their middle. The duty cycle still moves with temperature.
 Xi1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 Xi2 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 

@@ -114,7 +114,7 @@ loop is locked, no earlier change is still masked, and vcap sits on the side of 
 from. An up-step keeps the code only with vcap below 0.49 VDD and a down-step only with vcap above 0.51 VDD, which the
 step comparators judge. The new P, S and slice codes are applied on the falling edge of the reference, in the middle
 of a divider cycle, so the counters never load a value that is changing. The model settles such a step to 0.1 % of
-frequency in 0.91 to 1.31 µs over the corners (results below).
+frequency within 1.93 µs over the corners (results below).
 
 Any other write runs a full band search. A string of one-step writes therefore can never walk vc out of its window on
 one code, because every write that arrives inside the mask of an earlier change is treated as a new search.
@@ -353,10 +353,11 @@ protection against upsets, and the specification leaves their hardening, with a 
 The ring carries no hardening of its own, although the 130 nm experiments found the VCO the most sensitive block once
 the pump was hardened (Chapter V, "Conclusion"). The off R2 and C2 legs are not isolated, as shown above.
 
-**Known limits.** At ss and -40 °C, a crossing of the specification's ranges rather than a sign-off corner, the
-output buffer stops following the extracted ring at code 0 for vc above 0.60 VDD. The window comparators keep a locked loop below that. The
-constant-gm bias gives 13.4 to 30.5 µA at the crossings of process, temperature and passives, outside its own rows of
-15 to 25 µA, while the blocks that mirror it meet their rows there (`doc/crossings.md`).
+**Known limits.** At ss and -40 °C, a crossing of the specification's ranges rather than a sign-off corner, the output
+buffer stops following the extracted ring at the fastest codes. With low resistors and capacitors it also stops inside
+the control window, at code 0 from mid-window, which the window comparators do not prevent. The constant-gm bias gives
+13.4 to 30.5 µA at the crossings of process, temperature and passives, outside its own rows of 15 to 25 µA, while the
+blocks that mirror it meet their rows there (`doc/crossings.md`).
 
 ![The ring with its bank, drawn in Magic](ring-layout.png)
 
